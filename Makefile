@@ -1,0 +1,48 @@
+CARGO ?= cargo
+BUILD := build
+TOOL := target/release/wellmatch
+ARRAYS := lna_mirror
+CONFIGS := signoff/lna.toml
+
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+# Cargo is a rustup proxy that fails without HOME; fall back to the machine's toolchain.
+ifeq ($(shell $(CARGO) --version >/dev/null 2>&1 && echo ok),)
+export RUSTUP_HOME := /root/.rustup
+export CARGO_HOME := $(CURDIR)/$(BUILD)/cargo-home
+export PATH := /root/.cargo/bin:$(PATH)
+endif
+
+NETLISTS := $(ARRAYS:%=$(BUILD)/spice/%.spice)
+LAYOUTS := $(ARRAYS:%=$(BUILD)/gds/%.gds)
+SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
+
+.PHONY: all test unit signoff clean
+
+all: $(NETLISTS) $(LAYOUTS)
+
+$(TOOL): $(SOURCES)
+	$(CARGO) build --release --locked
+	touch $@
+
+$(BUILD)/spice/%.spice: tests/cases/%.toml $(TOOL)
+	$(TOOL) netlist --array $< --out $(BUILD)
+
+$(BUILD)/gds/%.gds: tests/cases/%.toml $(TOOL)
+	$(TOOL) layout --array $< --out $(BUILD)
+
+test: unit signoff
+
+unit: all
+	$(CARGO) test --release --locked
+
+# SIGNOFF OPEN exits 0; any other failure stops the target.
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run -v $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)/spice $(BUILD)/gds $(BUILD)/lef $(BUILD)/signoff $(BUILD)/test

@@ -1,0 +1,218 @@
+Design review
+=============
+
+The LNA keeps the shunt-feedback noise-cancelling stage of the paper
+(Wide-band CMOS low-noise amplifier exploiting thermal noise canceling,
+Sections III and V). The first plan combined the X and Y paths with the
+paper's source-follower adder. After the findings below that adder was
+replaced by a current-mirror adder, in which M3 drives a unity pmos mirror
+(M6, M7) into ``out`` and a slow servo sets the injector M5. The probes behind
+findings 1 to 15 were short schematic runs on IHP SG13G2 models with ideal
+references, so their figures describe a plan and not a sized design. Findings
+12 to 15 concern only what the current-mirror adder introduced. Finding 16
+comes from a second reading of the plan, in which nothing was simulated, and
+its figures are arithmetic. The source of findings 1 to 15 is Design review
+of the first plan, and the changed plan is in wellmatch architecture (The LNA,
+Operating point and budgets).
+
+Only the first cell exists today. ``lna_mirror`` is the nmos array of M1, M2
+and M3, drawn by the wellmatch tiler and run through the DRC, LVS, PEX and LEF
+checks of signoff. ``.ci/run`` sets RUSTUP_HOME and CARGO_HOME and stops with
+a clear message if ``cargo --version`` fails. There are no benches, sizing,
+device tables, equations or buffer yet. Where the covering test does not
+exist, the table names the pending signoff row that holds it.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1
+     - The gate of the follower M3 had to rise above the supply. At ss,
+       -40 C, 1.08 V, M2 and M2C need 0.42 V at ``out``, and M3 at 0.7 mA
+       with body effect then needs 1.10 V at its gate. Its pmos feed reaches
+       only 0.91 V.
+     - high
+     - The follower is removed. M3 feeds a unity pmos mirror (M6, M7) into
+       ``out``, and the DC level of ``out`` is tied to that of X (see 12
+       and 13).
+     - The sizing headroom table at all 45 points (Vds - Vdsat of 50 mV or
+       more for each device) and the ``op`` bench after extraction. Not built
+       yet. Pending as ``wellmatch:sizing`` and ``lna:spec:supply_current``.
+   * - 2
+     - I3 is the small difference I2 - I5 of two large currents. Under its
+       cascode M2 sees 0.15 to 0.3 V against 0.6 V at M1, so I2 is only 65
+       to 75% of W2/W1 times I1. At ss_fast_passives, -40 C, 1.08 V this
+       left 4 uA in M3, which turned off, and NF rose to 4.85 dB.
+     - high
+     - I5 was first mirrored from a replica of M2 at the drain voltage of M2.
+       Since finding 12 the servo sets M5 instead. The device tables gain a
+       Vds axis.
+     - Sizing prints each branch current at all 45 points and refuses a
+       design whose ``out`` leaves its window. The Monte Carlo run prints the
+       spread of ``out`` and of the cancellation gain. Not built yet. Pending
+       as ``wellmatch:sizing``, ``wellmatch:monte-carlo`` and
+       ``wellmatch:tables``.
+   * - 3
+     - Y is loaded. At L = 0.13 um, ro1 and ro4 leave about 450 ohm at Y.
+       vY/vX is then -3.8 to -4.5 rather than -7, Zin is 72 to 94 ohm, and
+       the ideal gain formula is 1.4 to 1.9 dB too high, which is beyond the
+       1 dB prediction limit.
+     - high
+     - The equations carry gds1, gds4, C_Y and the Miller capacitance of M1.
+       M4 is long, and the tables gain an L axis.
+     - The lcapy test with Y loaded and the 1 dB prediction check on each
+       design. Not built yet. Pending as ``wellmatch:derivation``,
+       ``wellmatch:predict`` and ``wellmatch:equations``.
+   * - 4
+     - After re-centring, S11 at 2 GHz misses at the hot corners (-9.4 dB at
+       ss, 85 C, 1.08 V and -9.5 to -9.6 dB at ff_slow_passives, 85 C).
+       The C_X budget had no Miller term for M1, which is about 260 fF.
+     - high
+     - C_X includes the Miller terms. On the schematic the sizing keeps
+       1.5 dB of S11 margin at 2 GHz at the hot corners. The X net is kept
+       short in the layout.
+     - The ``ac`` bench on the schematic at all 45 points during sizing, and
+       again after extraction. No bench yet. Pending as ``lna:spec:s11``,
+       ``wellmatch:sizing`` and ``wellmatch:layout``.
+   * - 5
+     - The noise budget was too hopeful. A short injector without
+       degeneration had EF 0.28 at 0.2 GHz with flicker noise, and NF was
+       3.04 dB at ss, 85 C on the schematic. Biasing M2 at the density of
+       least NFmin (gm/ID near 4) would cost 17 mA for 70 mS.
+     - medium
+     - M5 is long and runs at high overdrive, which took its share from 15%
+       to 3% in the later probe. The density of M2 is chosen by noise per
+       milliamp against C_X, and the tables still report the least-noise
+       density.
+     - The ``noise`` bench with the share of each device at all 45 points on
+       the schematic, during sizing. No bench yet. Pending as
+       ``lna:spec:nf``, ``wellmatch:sizing`` and ``wellmatch:least-noise``.
+   * - 6
+     - The decoupling of the mirror gate lines sets two rows. With 1 pF, NF
+       at tt was 3.58 dB. With the decoupling returned to ``vss``, PSRR was
+       17 dB at 10 MHz and 14.6 dB at 500 MHz.
+     - medium
+     - Each mirror gate line gets at least 10 pF of pmos capacitors returned
+       to ``vdd``.
+     - A schematic sweep of the value and of the return rail, kept as a
+       case, and the ``psrr`` bench after extraction. Not built yet. Pending
+       as ``wellmatch:decoupling-sweep``, ``lna:spec:psrr_10m`` and
+       ``lna:spec:psrr_500m``.
+   * - 7
+     - The quarter-width fault on the auxiliary device may not fail the gain
+       row. A copy re-sized around the narrow device loses only about 5 dB
+       of its 18 to 20 dB. A copy that keeps I5 fails the headroom check,
+       which signoff counts as a crash.
+     - medium
+     - The narrow width is applied to the sized design after the headroom
+       check, with the other devices as sized. There are two entries, one for
+       ``spec:nf`` and one for ``spec:gain``. A row the fault does not trip
+       stays listed as a miss.
+     - The two fault entries of the LNA signoff configuration. Not written
+       yet. Pending as ``wellmatch:fault-nf-quarter-width`` and
+       ``wellmatch:fault-gain-quarter-width``.
+   * - 8
+     - With an empty HOME, cargo does not start, because it is a rustup
+       proxy.
+     - medium
+     - ``.ci/run`` sets RUSTUP_HOME and CARGO_HOME and stops with a clear
+       message if ``cargo --version`` fails.
+     - Covered now by ``.ci/run`` run with an empty HOME on a clean clone.
+   * - 9
+     - The buffer configuration had a stretch row only. The signoff spec check
+       fails such a configuration ("no binding row is measured by a bench"),
+       so the buffer could not pass.
+     - medium
+     - The locked buffer limits gain a binding row, ``cin_ff`` at most
+       250 fF, which is the load the LNA benches assume.
+     - ``signoff run signoff/buffer.toml``. The run does not exist yet.
+       Pending as ``wellmatch:buffer``.
+   * - 10
+     - The cancellation figure cannot be taken after extraction. Devices are
+       renumbered, the fingers of M1 and M2 are interleaved, and a copy
+       without M2 has no DC point. The cut also falls from 15.4 dB at
+       0.5 GHz to 7.8 dB at 2 GHz.
+     - low
+     - The ``cancel`` bench injects an AC current at ``y``, uses node
+       voltages alone and reports the worst value over the band.
+     - The ``cancel`` bench on the extracted netlist. No bench yet. Pending
+       as ``wellmatch:cancel-bench``.
+   * - 11
+     - In the follower design the 0.7 mA of M3 held IIP3 near -21 dBm, and
+       tones close to the target would clip on each cycle.
+     - low
+     - The follower is removed, and the output devices carry milliamps. The
+       two tones are applied at two levels, both at -40 dBm or below, and the
+       3:1 slope is checked.
+     - The ``ip3`` bench. No bench yet. Pending as ``wellmatch:ip3-bench``.
+   * - 12
+     - At 1.08 V a replica cannot bias the injector. The diode gate of M5 had
+       to sit at 9 to 79 mV, out of reach for a cascoded replica at the drain
+       voltage of M2 (0.25 to 0.32 V). Built that way, I5 was 0.6 to 1.1 mA
+       short, M2C went into triode and the gain at 2 GHz was 10.2 dB at ss,
+       85 C, 1.08 V.
+     - high
+     - A slow servo sets the gate of M5 to hold the DC level of ``out``, and
+       M5 has resistor degeneration.
+     - The ``loop`` bench (phase margin, and settling from both initial
+       states), the ``op`` bench at all 45 points and the headroom table
+       over the Monte Carlo samples. Not built yet. Pending as
+       ``wellmatch:servo-loop``, ``wellmatch:sizing`` and
+       ``wellmatch:monte-carlo``.
+   * - 13
+     - The DC error at ``out`` had one sign only (-0.05 to -0.42 mA through
+       RL) with a mismatch sigma of 0.2 mA, and the ``vcm`` diode could only
+       sink current. In 40 seeds one sample turned MR off, ``out`` fell to
+       0.13 V and NF reached 3.40 to 3.71 dB.
+     - high
+     - The servo removes the DC error. ``vcm`` is a decoupled node without a
+       DC feed, and ``vref`` (a diode replica of M1) only gives the servo its
+       target.
+     - The Monte Carlo run with the spread of ``out`` and of each headroom
+       figure, and the ``nf_mismatch`` row. Not built yet. Pending as
+       ``wellmatch:monte-carlo`` and ``lna:spec:nf_mismatch``.
+   * - 14
+     - With the ``vcm`` capacitor returned to ``vdd``, ``out`` follows the
+       supply above the pole of the reference, and PSRR at 500 MHz was 16.3
+       to 18.8 dB. Returned to ``vss`` it gave 28.7 to 36.4 dB.
+     - medium
+     - Each decoupling capacitor returns to the rail of the node it holds.
+       The pmos gate lines go to ``vdd``, while ``vcm``, ``vref`` and the
+       cascode bias go to ``vss``.
+     - The ``psrr`` bench at all 45 points, with the ``vdd`` return kept as
+       a case of the decoupling sweep. Not built yet. Pending as
+       ``lna:spec:psrr_10m``, ``lna:spec:psrr_500m`` and
+       ``wellmatch:decoupling-sweep``.
+   * - 15
+     - The gain model had no impedance at ``vcm``. At 0.1 GHz a 20 pF
+       capacitor is still about 80 ohm. That accounts for 2.5 to 4 dB of the
+       gain droop and would fail the 1 dB prediction check at the low band
+       edge.
+     - medium
+     - Z_vcm is carried in the equations and in the lcapy circuit.
+     - The lcapy test and the prediction check over the band. Not built yet.
+       Pending as ``wellmatch:derivation``, ``wellmatch:predict`` and
+       ``wellmatch:equations``.
+   * - 16
+     - From the second reading of the plan. The NF bench would take the 50 ohm
+       source resistor at the circuit temperature. At 85 C (358 K) the source
+       share is then larger than at the 290 K that defines noise figure, and
+       the printed NF is too low. At ss, 1.08 V, 85 C a printed 3.50 dB
+       (F = 2.239) carries added noise of 1.239 times a 358 K source, which
+       is 1.530 times a 290 K source, and the true NF is 4.03 dB. The row
+       would pass while the true NF misses 3.5 dB, and the 3.1 dB schematic
+       budget is really 3.59 dB at 85 C.
+     - high
+     - The noise bench and the predictions refer the source share to 290 K,
+       with NF = 10 log10(1 + (total/share - 1) T/290) and T the simulation
+       temperature in kelvin. The NF budget is redone before sizing.
+     - The ``noise`` bench. No bench yet. Pending as
+       ``wellmatch:nf-reference-290k`` and ``lna:spec:nf``.

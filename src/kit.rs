@@ -1,0 +1,202 @@
+use std::path::{Path, PathBuf};
+
+use crate::error::{Error, Result};
+
+/// A drawing layer as GDS layer and datatype.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Layer {
+    pub number: i16,
+    pub datatype: i16,
+}
+
+/// A rule value in nanometres (areas in square nanometres), with the rule that sets it.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Rule {
+    pub value: i64,
+    pub name: &'static str,
+    pub section: &'static str,
+}
+
+const fn rule(value: i64, name: &'static str, section: &'static str) -> Rule {
+    Rule { value, name, section }
+}
+
+const fn layer(number: i16, datatype: i16) -> Layer {
+    Layer { number, datatype }
+}
+
+#[derive(Clone, Debug)]
+pub struct Layers {
+    pub activ: Layer,
+    pub gatpoly: Layer,
+    pub cont: Layer,
+    pub psd: Layer,
+    pub metal1: Layer,
+    pub metal1_pin: Layer,
+    pub metal1_text: Layer,
+    pub via1: Layer,
+    pub metal2: Layer,
+    pub via2: Layer,
+    pub metal3: Layer,
+    pub metal3_pin: Layer,
+    pub metal3_text: Layer,
+    pub boundary: Layer,
+}
+
+/// The drawing rules that the unit finger, the tiler and the guard ring use.
+#[derive(Clone, Debug)]
+pub struct Rules {
+    pub grid: Rule,
+    pub activ_width: Rule,
+    pub activ_space: Rule,
+    pub gate_length: Rule,
+    pub poly_space: Rule,
+    pub poly_endcap: Rule,
+    pub poly_to_activ: Rule,
+    pub cont_size: Rule,
+    pub cont_space: Rule,
+    pub activ_encloses_cont: Rule,
+    pub poly_encloses_cont: Rule,
+    pub poly_cont_to_activ: Rule,
+    pub activ_cont_to_poly: Rule,
+    pub psd_overlaps_cont: Rule,
+    pub psd_width: Rule,
+    pub psd_space: Rule,
+    pub psd_encloses_pactiv: Rule,
+    pub psd_to_nactiv: Rule,
+    pub psd_to_nfet_gate: Rule,
+    pub metal1_width: Rule,
+    pub metal1_space: Rule,
+    pub metal1_wide_space: Rule,
+    pub metal1_endcap: Rule,
+    pub metal1_area: Rule,
+    pub via1_size: Rule,
+    pub via1_space: Rule,
+    pub metal1_encloses_via1: Rule,
+    pub metal1_endcap_via1: Rule,
+    pub metal_width: Rule,
+    pub metal_space: Rule,
+    pub metal_wide_space: Rule,
+    pub metal_encloses_via: Rule,
+    pub metal_endcap_via: Rule,
+    pub metal_area: Rule,
+    pub via_size: Rule,
+    pub via_space: Rule,
+    pub tie_distance: Rule,
+}
+
+#[derive(Clone, Debug)]
+pub struct Kit {
+    pub name: &'static str,
+    pub nmos_model: &'static str,
+    pub nmos_min_length: i64,
+    pub layers: Layers,
+    pub rules: Rules,
+}
+
+// SG13G2 LAYERS, SG13G2 Layout Rules section 2
+const SG13G2_LAYERS: Layers = Layers {
+    activ: layer(1, 0),
+    gatpoly: layer(5, 0),
+    cont: layer(6, 0),
+    psd: layer(14, 0),
+    metal1: layer(8, 0),
+    metal1_pin: layer(8, 2),
+    metal1_text: layer(8, 25),
+    via1: layer(19, 0),
+    metal2: layer(10, 0),
+    via2: layer(29, 0),
+    metal3: layer(30, 0),
+    metal3_pin: layer(30, 2),
+    metal3_text: layer(30, 25),
+    boundary: layer(189, 0),
+};
+
+// SG13G2 RULES, SG13G2 Layout Rules
+const SG13G2_RULES: Rules = Rules {
+    grid: rule(5, "grid", "3.1"),
+    activ_width: rule(150, "Act.a", "5.5"),
+    activ_space: rule(210, "Act.b", "5.5"),
+    gate_length: rule(130, "Gat.a1", "5.8"),
+    poly_space: rule(180, "Gat.b", "5.8"),
+    poly_endcap: rule(180, "Gat.c", "5.8"),
+    poly_to_activ: rule(70, "Gat.d", "5.8"),
+    cont_size: rule(160, "Cnt.a", "5.14"),
+    cont_space: rule(180, "Cnt.b", "5.14"),
+    activ_encloses_cont: rule(70, "Cnt.c", "5.14"),
+    poly_encloses_cont: rule(70, "Cnt.d", "5.14"),
+    poly_cont_to_activ: rule(140, "Cnt.e", "5.14"),
+    activ_cont_to_poly: rule(110, "Cnt.f", "5.14"),
+    psd_overlaps_cont: rule(90, "Cnt.g2", "5.14"),
+    psd_width: rule(310, "pSD.a", "5.10"),
+    psd_space: rule(310, "pSD.b", "5.10"),
+    psd_encloses_pactiv: rule(30, "pSD.c1", "5.10"),
+    psd_to_nactiv: rule(180, "pSD.d", "5.10"),
+    psd_to_nfet_gate: rule(300, "pSD.j", "5.10"),
+    metal1_width: rule(160, "M1.a", "5.16"),
+    metal1_space: rule(180, "M1.b", "5.16"),
+    metal1_wide_space: rule(220, "M1.e", "5.16"),
+    metal1_endcap: rule(50, "M1.c1", "5.16"),
+    metal1_area: rule(90_000, "M1.d", "5.16"),
+    via1_size: rule(190, "V1.a", "5.19"),
+    via1_space: rule(220, "V1.b", "5.19"),
+    metal1_encloses_via1: rule(10, "V1.c", "5.19"),
+    metal1_endcap_via1: rule(50, "V1.c1", "5.19"),
+    metal_width: rule(200, "Mn.a", "5.17"),
+    metal_space: rule(210, "Mn.b", "5.17"),
+    metal_wide_space: rule(240, "Mn.e", "5.17"),
+    metal_encloses_via: rule(5, "Mn.c", "5.17"),
+    metal_endcap_via: rule(50, "Mn.c1", "5.17"),
+    metal_area: rule(144_000, "Mn.d", "5.17"),
+    via_size: rule(190, "Vn.a", "5.20"),
+    via_space: rule(220, "Vn.b", "5.20"),
+    tie_distance: rule(20_000, "LU.b", "7.2.2"),
+};
+
+const KNOWN: &[&str] = &["ihp-sg13g2"];
+
+impl Kit {
+    /// The kit of this name, if wellmatch has its data and PDK_ROOT holds it.
+    pub fn named(name: &str) -> Result<Kit> {
+        if !KNOWN.contains(&name) {
+            return Err(Error::new(format!(
+                "kit '{name}' is not known to wellmatch (known: {})",
+                KNOWN.join(", ")
+            )));
+        }
+        let root = pdk_root()?;
+        let folder = root.join(name);
+        if !folder.is_dir() {
+            return Err(Error::new(format!(
+                "kit '{name}' is not on this machine: {} does not exist",
+                folder.display()
+            )));
+        }
+        Ok(Kit {
+            name: "ihp-sg13g2",
+            nmos_model: "sg13_lv_nmos",
+            nmos_min_length: 130,
+            layers: SG13G2_LAYERS,
+            rules: SG13G2_RULES,
+        })
+    }
+
+    /// Rounds a length up to the drawing grid.
+    pub fn snap_up(&self, value: i64) -> i64 {
+        let grid = self.rules.grid.value;
+        (value + grid - 1).div_euclid(grid) * grid
+    }
+
+    /// Rounds a length down to the drawing grid.
+    pub fn snap_down(&self, value: i64) -> i64 {
+        let grid = self.rules.grid.value;
+        value.div_euclid(grid) * grid
+    }
+}
+
+fn pdk_root() -> Result<PathBuf> {
+    match std::env::var_os("PDK_ROOT") {
+        Some(root) if !root.is_empty() => Ok(Path::new(&root).to_path_buf()),
+        _ => Err(Error::new("PDK_ROOT is not set, so no kit can be found")),
+    }
+}

@@ -1,0 +1,577 @@
+use std::path::Path;
+
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+
+use crate::array::ArraySpec;
+use crate::error::{Error, Result};
+use crate::geometry::{Cell, Rect};
+use crate::kit::Kit;
+use crate::tiler::{self, Placement, Slot};
+
+/// Dimensions of the nmos unit finger, all derived from the kit's rules.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Finger {
+    pub width: i64,
+    pub length: i64,
+    /// Distance between neighbouring source/drain contact columns.
+    pub pitch: i64,
+    /// Activ beyond the centre of an outer contact column.
+    pub activ_overhang: i64,
+    /// Width of the Metal1 strip on a contact column, wide enough to land a Via1.
+    pub strip_width: i64,
+    /// Contacts in each column, and the gap from the Activ edge to the first one.
+    pub contacts: usize,
+    pub contact_margin: i64,
+    pub poly_endcap: i64,
+    /// Gate contact and its poly pad and Metal1 cover, above the Activ top.
+    pub gate_contact_y0: i64,
+    pub pad_y0: i64,
+    pub pad_y1: i64,
+    pub pad_width: i64,
+    pub gate_metal_y0: i64,
+    pub gate_metal_y1: i64,
+}
+
+impl Finger {
+    pub fn new(kit: &Kit, width: i64) -> Result<Finger> {
+        let r = &kit.rules;
+        let cont = r.cont_size.value;
+        let length = kit.nmos_min_length;
+        let pitch = cont + 2 * r.activ_cont_to_poly.value + length;
+        let activ_overhang = cont / 2 + r.activ_encloses_cont.value;
+        let strip_width = r.via1_size.value + 2 * r.metal1_encloses_via1.value;
+
+        let contact_pitch = cont + r.cont_space.value;
+        let room = width - 2 * r.activ_encloses_cont.value - cont;
+        if room < 0 {
+            return Err(Error::new(format!("a finger of {width} nm is too narrow for a contact")));
+        }
+        let contacts = (room / contact_pitch) as usize + 1;
+        let span = (contacts as i64 - 1) * contact_pitch + cont;
+        let contact_margin = kit.snap_down((width - span) / 2);
+
+        // The gate contact sits high enough that its Metal1 clears the strips' ends.
+        let strip_top = r.metal1_endcap.value - r.activ_encloses_cont.value;
+        let gate_metal_y0 = strip_top + r.metal1_space.value;
+        let gate_contact_y0 = (gate_metal_y0 + r.metal1_endcap.value).max(r.poly_cont_to_activ.value);
+        let pad_y0 = gate_contact_y0 - r.poly_encloses_cont.value;
+        let pad_y1 = gate_contact_y0 + cont + r.poly_encloses_cont.value;
+        Ok(Finger {
+            width,
+            length,
+            pitch,
+            activ_overhang,
+            strip_width,
+            contacts,
+            contact_margin,
+            poly_endcap: r.poly_endcap.value,
+            gate_contact_y0,
+            pad_y0,
+            pad_y1,
+            pad_width: cont + 2 * r.poly_encloses_cont.value,
+            gate_metal_y0,
+            gate_metal_y1: gate_contact_y0 + cont + r.metal1_endcap.value,
+        })
+    }
+
+    /// Lower and upper ends of a contact column's Metal1 strip, from the Activ bottom.
+    pub fn strip_span(&self, kit: &Kit) -> (i64, i64) {
+        let endcap = kit.rules.metal1_endcap.value;
+        (self.contact_margin - endcap, self.width - self.contact_margin + endcap)
+    }
+
+    /// The unit cell: one gate between two contact columns, origin at the left column's
+    /// centre and the Activ bottom.
+    pub fn cell(&self, kit: &Kit, name: &str) -> Cell {
+        let l = &kit.layers;
+        let cont = kit.rules.cont_size.value;
+        let contact_pitch = cont + kit.rules.cont_space.value;
+        let mut cell = Cell::new(name);
+        let gate_x = self.pitch / 2;
+
+        cell.add(l.activ, Rect::new(-self.activ_overhang, 0, self.pitch + self.activ_overhang, self.width));
+
+        // SOURCE AND DRAIN COLUMNS
+        let (strip_y0, strip_y1) = self.strip_span(kit);
+        for column_x in [0, self.pitch] {
+            for j in 0..self.contacts {
+                let y = self.contact_margin + j as i64 * contact_pitch;
+                cell.add(l.cont, Rect::new(column_x - cont / 2, y, column_x + cont / 2, y + cont));
+            }
+            cell.add(l.metal1, Rect::new(column_x - self.strip_width / 2, strip_y0, column_x + self.strip_width / 2, strip_y1));
+        }
+
+        // GATE WITH ITS CONTACT PAD
+        let top = self.width;
+        cell.add(
+            l.gatpoly,
+            Rect::new(gate_x - self.length / 2, -self.poly_endcap, gate_x + self.length / 2, top + self.pad_y1),
+        );
+        cell.add(
+            l.gatpoly,
+            Rect::new(gate_x - self.pad_width / 2, top + self.pad_y0, gate_x + self.pad_width / 2, top + self.pad_y1),
+        );
+        cell.add(
+            l.cont,
+            Rect::new(gate_x - cont / 2, top + self.gate_contact_y0, gate_x + cont / 2, top + self.gate_contact_y0 + cont),
+        );
+        cell.add(
+            l.metal1,
+            Rect::new(
+                gate_x - self.strip_width / 2,
+                top + self.gate_metal_y0,
+                gate_x + self.strip_width / 2,
+                top + self.gate_metal_y1,
+            ),
+        );
+        cell
+    }
+}
+
+/// Spacing choices of the array, in nanometres, each at or above the rule it serves.
+struct Plan {
+    ring_width: i64,
+    ring_gap_x: i64,
+    tie_height: i64,
+    tie_gap: i64,
+    tie_inset: i64,
+    track_space: i64,
+    track_min_width: i64,
+    gate_track_width: i64,
+    gate_track_offset: i64,
+    row_gap: i64,
+    strap_width: i64,
+    strap_pitch: i64,
+}
+
+impl Plan {
+    fn new(kit: &Kit) -> Plan {
+        let r = &kit.rules;
+        let cont_with_activ = r.cont_size.value + 2 * r.activ_encloses_cont.value;
+        Plan {
+            ring_width: 400,
+            // pSD of the ring keeps pSD.d from the n+ fingers, with margin
+            ring_gap_x: 500,
+            tie_height: cont_with_activ,
+            // pSD of the tie keeps pSD.j from the gates, and poly keeps Gat.d from the tie
+            tie_gap: 400,
+            tie_inset: 300,
+            track_space: 300,
+            track_min_width: r.via1_size.value + 2 * r.metal_endcap_via.value + 10,
+            gate_track_width: 300,
+            gate_track_offset: 500,
+            row_gap: 500,
+            strap_width: 400,
+            strap_pitch: 1500,
+        }
+    }
+}
+
+/// Where a device's fingers were drawn: gate centres in x and Activ centres in y, in nm.
+#[derive(Clone, Debug, PartialEq)]
+pub struct FingerPlace {
+    pub device: usize,
+    pub x: i64,
+    pub y: i64,
+}
+
+#[derive(Clone, Debug)]
+pub struct ArrayLayout {
+    pub unit: Cell,
+    pub top: Cell,
+    pub placement: Placement,
+    pub finger: Finger,
+    pub boundary: Rect,
+    pub fingers: Vec<FingerPlace>,
+    pub dummies: usize,
+}
+
+impl ArrayLayout {
+    pub fn area_um2(&self) -> f64 {
+        self.boundary.area() as f64 / 1e6
+    }
+}
+
+/// Draws a matched nmos array: common-centroid rows of finger pairs with a dummy finger at
+/// each row end, a substrate tie row under every row, a closed p+ guard ring, Metal2 tracks
+/// per net and Metal3 straps to the pins.
+pub fn draw_array(spec: &ArraySpec) -> Result<ArrayLayout> {
+    let kit = &spec.kit;
+    let l = &kit.layers;
+    let r = &kit.rules;
+    let plan = Plan::new(kit);
+    let finger = Finger::new(kit, spec.finger_width)?;
+    let cont = r.cont_size.value;
+    let via = r.via1_size.value;
+    let source = spec.source.as_str();
+
+    let names: Vec<&str> = spec.devices.iter().map(|d| d.name.as_str()).collect();
+    let pairs: Vec<usize> = spec.devices.iter().map(|d| d.fingers / 2).collect();
+    let gate_nets = |row: &[Slot]| -> Vec<String> {
+        let mut nets = vec![source.to_string()];
+        for slot in row {
+            if let Slot::Device(d) = slot {
+                if !nets.contains(&spec.devices[*d].gate) {
+                    nets.push(spec.devices[*d].gate.clone());
+                }
+            }
+        }
+        nets
+    };
+    let drain_nets = |row: &[Slot]| -> Vec<String> {
+        let mut nets: Vec<String> = Vec::new();
+        for slot in row {
+            if let Slot::Device(d) = slot {
+                if !nets.contains(&spec.devices[*d].drain) {
+                    nets.push(spec.devices[*d].drain.clone());
+                }
+            }
+        }
+        nets
+    };
+
+    // Row pitch for the centroid metric; exact heights follow from the tracks.
+    let pitch_y_estimate = finger.width + plan.tie_height + plan.tie_gap + 2000;
+    let placement = tiler::place(&names, &pairs, spec.rows, 2 * finger.pitch, pitch_y_estimate)
+        .map_err(|err| Error::new(format!("{}: {}", spec.cell, err.message())))?;
+
+    let gates = 2 * placement.columns + 2;
+    let activ_width = 2 * finger.activ_overhang + gates as i64 * finger.pitch;
+
+    // Interior of the ring, lower left at the origin.
+    let xi0 = 0;
+    let x_activ = xi0 + plan.ring_gap_x;
+    let xi1 = x_activ + activ_width + plan.ring_gap_x;
+    let column_x = |k: usize| x_activ + finger.activ_overhang + k as i64 * finger.pitch;
+    let gate_x = |g: usize| column_x(g) + finger.pitch / 2;
+
+    let unit_name = format!("{}_finger", spec.cell);
+    let unit = finger.cell(kit, &unit_name);
+    let mut top = Cell::new(&spec.cell);
+    let mut fingers = Vec::new();
+    let mut dummies = 0;
+    let (_, strip_y1) = finger.strip_span(kit);
+
+    // Tracks of each net, for the straps: (net, y0, y1).
+    let mut tracks: Vec<(String, i64, i64)> = Vec::new();
+    let mut y_base = plan.tie_inset;
+
+    for (row_index, row) in placement.slots.iter().enumerate() {
+        let y_activ = y_base + plan.tie_height + plan.tie_gap;
+
+        // SUBSTRATE TIE ROW
+        let tie = Rect::new(xi0 + plan.tie_inset, y_base, xi1 - plan.tie_inset, y_base + plan.tie_height);
+        top.add(l.activ, tie);
+        let psd_bottom = if row_index == 0 { 0 } else { tie.y0 - r.psd_encloses_pactiv.value };
+        top.add(l.psd, Rect::new(xi0, psd_bottom, xi1, tie.y1 + r.psd_encloses_pactiv.value));
+        for x in contact_positions(kit, tie.x0, tie.x1, r.activ_encloses_cont.value) {
+            top.add(l.cont, Rect::centred(x, (tie.y0 + tie.y1) / 2, cont, cont));
+        }
+        top.add(l.metal1, Rect::new(xi0 - plan.ring_width / 2, tie.y0, xi1 + plan.ring_width / 2, tie.y1));
+
+        // FINGERS
+        let gate_net = |g: usize| -> String {
+            if g == 0 || g == gates - 1 {
+                return source.to_string();
+            }
+            match row[(g - 1) / 2] {
+                Slot::Device(d) => spec.devices[d].gate.clone(),
+                Slot::Dummy => source.to_string(),
+            }
+        };
+        let column_net = |k: usize| -> String {
+            if k >= 2 && k % 2 == 0 && k <= 2 * placement.columns {
+                if let Slot::Device(d) = row[(k - 2) / 2] {
+                    return spec.devices[d].drain.clone();
+                }
+            }
+            source.to_string()
+        };
+        for g in 0..gates {
+            top.place(&unit_name, column_x(g), y_activ);
+            let owner = if g == 0 || g == gates - 1 { Slot::Dummy } else { row[(g - 1) / 2] };
+            match owner {
+                Slot::Device(d) => fingers.push(FingerPlace { device: d, x: gate_x(g), y: y_activ + finger.width / 2 }),
+                Slot::Dummy => dummies += 1,
+            }
+        }
+
+        // SOURCES DOWN TO THE TIE ROW
+        for k in 0..=gates {
+            if column_net(k) == source {
+                let x = column_x(k);
+                top.add(
+                    l.metal1,
+                    Rect::new(x - finger.strip_width / 2, tie.y0 + plan.tie_height / 2, x + finger.strip_width / 2, y_activ + strip_y1),
+                );
+            }
+        }
+
+        // DRAIN TRACKS OVER THE FINGERS
+        let drains = drain_nets(row);
+        let span_y0 = y_activ + finger.contact_margin;
+        let span = finger.width - 2 * finger.contact_margin;
+        let count = drains.len() as i64;
+        let track_width = if count == 0 {
+            0
+        } else {
+            kit.snap_down((span - (count - 1) * plan.track_space) / count)
+        };
+        if count > 0 && track_width < plan.track_min_width {
+            return Err(Error::new(format!(
+                "{}: a finger of {} um leaves {} nm for each of {} drain tracks in row {}; {} nm are needed",
+                spec.cell,
+                spec.finger_width as f64 / 1000.0,
+                track_width,
+                count,
+                row_index,
+                plan.track_min_width
+            )));
+        }
+        for (i, net) in drains.iter().enumerate() {
+            let y0 = span_y0 + i as i64 * (track_width + plan.track_space);
+            let y1 = y0 + track_width;
+            top.add(l.metal2, Rect::new(x_activ, y0, x_activ + activ_width, y1));
+            tracks.push((net.clone(), y0, y1));
+            for k in 0..=gates {
+                if &column_net(k) == net {
+                    for y in via_positions(y0, y1, via, r.via1_space.value, r.metal_endcap_via.value) {
+                        top.add(l.via1, Rect::centred(column_x(k), y, via, via));
+                    }
+                }
+            }
+        }
+
+        // GATE TRACKS ABOVE THE FINGERS
+        let gate_tracks = gate_nets(row);
+        let first = y_activ + finger.width + plan.gate_track_offset;
+        for (i, net) in gate_tracks.iter().enumerate() {
+            let y0 = first + i as i64 * (plan.gate_track_width + plan.track_space);
+            let y1 = y0 + plan.gate_track_width;
+            let centre = (y0 + y1) / 2;
+            if net == source {
+                // The dummies' gate track lands on the guard ring at both sides.
+                let ring_x = [xi0 - plan.ring_width / 2, xi1 + plan.ring_width / 2];
+                let reach = via / 2 + r.metal_endcap_via.value;
+                top.add(l.metal2, Rect::new(ring_x[0] - reach, y0, ring_x[1] + reach, y1));
+                for x in ring_x {
+                    top.add(l.via1, Rect::centred(x, centre, via, via));
+                }
+            } else {
+                top.add(l.metal2, Rect::new(x_activ, y0, x_activ + activ_width, y1));
+                tracks.push((net.clone(), y0, y1));
+            }
+            for g in 0..gates {
+                if &gate_net(g) == net {
+                    let x = gate_x(g);
+                    let stub_top = centre + via / 2 + r.metal1_endcap_via1.value;
+                    top.add(
+                        l.metal1,
+                        Rect::new(x - finger.strip_width / 2, y_activ + finger.width + finger.gate_metal_y0, x + finger.strip_width / 2, stub_top),
+                    );
+                    top.add(l.via1, Rect::centred(x, centre, via, via));
+                }
+            }
+        }
+        let row_top = first + gate_tracks.len() as i64 * (plan.gate_track_width + plan.track_space) - plan.track_space;
+        y_base = row_top + plan.row_gap;
+    }
+
+    // GUARD RING
+    let yi0 = 0;
+    let yi1 = y_base;
+    let w = plan.ring_width;
+    let sides = [
+        Rect::new(xi0 - w, yi0 - w, xi1 + w, yi0),
+        Rect::new(xi0 - w, yi1, xi1 + w, yi1 + w),
+        Rect::new(xi0 - w, yi0, xi0, yi1),
+        Rect::new(xi1, yi0, xi1 + w, yi1),
+    ];
+    let enclose = r.psd_encloses_pactiv.value;
+    for (i, side) in sides.iter().enumerate() {
+        top.add(l.activ, *side);
+        top.add(l.metal1, *side);
+        top.add(l.psd, side.grown(enclose));
+        let centre_x = (side.x0 + side.x1) / 2;
+        let centre_y = (side.y0 + side.y1) / 2;
+        if i < 2 {
+            for x in contact_positions(kit, side.x0, side.x1, r.activ_encloses_cont.value) {
+                top.add(l.cont, Rect::centred(x, centre_y, cont, cont));
+            }
+        } else {
+            // Clear of the contacts in the top and bottom sides.
+            let margin = (r.cont_space.value - (w - cont) / 2).max(r.activ_encloses_cont.value);
+            for y in contact_positions(kit, side.y0, side.y1, margin) {
+                top.add(l.cont, Rect::centred(centre_x, y, cont, cont));
+            }
+        }
+    }
+    let boundary = Rect::new(xi0 - w - enclose, yi0 - w - enclose, xi1 + w + enclose, yi1 + w + enclose);
+    top.add(l.boundary, boundary);
+
+    // STRAPS TO THE PINS
+    let ports = spec.ports();
+    let strapped: Vec<&String> = ports.iter().filter(|p| p.as_str() != source).collect();
+    let middle = (xi0 + xi1) / 2;
+    for (i, net) in strapped.iter().enumerate() {
+        let offset = (2 * i as i64 - (strapped.len() as i64 - 1)) * plan.strap_pitch / 2;
+        let x = kit.snap_down(middle + offset);
+        let own: Vec<&(String, i64, i64)> = tracks.iter().filter(|(n, _, _)| n == *net).collect();
+        let Some(lowest) = own.iter().map(|(_, y0, _)| *y0).min() else {
+            return Err(Error::new(format!("{}: net {net} has no track to strap", spec.cell)));
+        };
+        let strap = Rect::new(x - plan.strap_width / 2, lowest, x + plan.strap_width / 2, boundary.y1);
+        top.add(l.metal3, strap);
+        top.add(l.metal3_pin, strap);
+        let label_y = yi1 + w / 2;
+        top.label(l.metal3_pin, net, x, label_y);
+        top.label(l.metal3_text, net, x, label_y);
+        for (_, y0, y1) in own {
+            for y in via_positions(*y0, *y1, via, r.via_space.value, r.metal_endcap_via.value) {
+                top.add(l.via2, Rect::centred(x, y, via, via));
+            }
+        }
+    }
+
+    // SOURCE PIN ON THE RING
+    for side in sides {
+        top.add(l.metal1_pin, side);
+    }
+    top.label(l.metal1_pin, source, middle, yi1 + w / 2);
+    top.label(l.metal1_text, source, middle, yi1 + w / 2);
+
+    // Lower left of the boundary at the origin.
+    let (dx, dy) = (-boundary.x0, -boundary.y0);
+    for (_, rect) in top.shapes.iter_mut() {
+        *rect = rect.moved(dx, dy);
+    }
+    for label in top.labels.iter_mut() {
+        label.x += dx;
+        label.y += dy;
+    }
+    for instance in top.instances.iter_mut() {
+        instance.x += dx;
+        instance.y += dy;
+    }
+    for place in fingers.iter_mut() {
+        place.x += dx;
+        place.y += dy;
+    }
+    let boundary = boundary.moved(dx, dy);
+
+    Ok(ArrayLayout { unit, top, placement, finger, boundary, fingers, dummies })
+}
+
+/// Centres of contacts along [a, b], at the contact pitch and centred, keeping `margin` at both ends.
+fn contact_positions(kit: &Kit, a: i64, b: i64, margin: i64) -> Vec<i64> {
+    let cont = kit.rules.cont_size.value;
+    let pitch = cont + kit.rules.cont_space.value;
+    let room = b - a - 2 * margin - cont;
+    if room < 0 {
+        return Vec::new();
+    }
+    let count = room / pitch + 1;
+    let span = (count - 1) * pitch + cont;
+    let start = kit.snap_down(a + (b - a - span) / 2) + cont / 2;
+    (0..count).map(|i| start + i * pitch).collect()
+}
+
+/// Centres of vias stacked across a horizontal track from y0 to y1.
+fn via_positions(y0: i64, y1: i64, via: i64, space: i64, endcap: i64) -> Vec<i64> {
+    let room = y1 - y0 - 2 * endcap - via;
+    let count = if room < 0 { 1 } else { room / (via + space) + 1 };
+    let span = (count - 1) * (via + space);
+    let first = (y0 + y1) / 2 - span / 2;
+    let first = first - first.rem_euclid(5);
+    (0..count).map(|i| first + i * (via + space)).collect()
+}
+
+// GDS
+
+fn gds_rect(layer: crate::kit::Layer, rect: &Rect) -> GdsElement {
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer: layer.number,
+        datatype: layer.datatype,
+        xy: vec![
+            GdsPoint::new(rect.x0 as i32, rect.y0 as i32),
+            GdsPoint::new(rect.x1 as i32, rect.y0 as i32),
+            GdsPoint::new(rect.x1 as i32, rect.y1 as i32),
+            GdsPoint::new(rect.x0 as i32, rect.y1 as i32),
+            GdsPoint::new(rect.x0 as i32, rect.y0 as i32),
+        ],
+        ..Default::default()
+    })
+}
+
+fn gds_struct(cell: &Cell) -> GdsStruct {
+    let mut gds = GdsStruct::new(cell.name.clone());
+    gds.dates = fixed_dates();
+    for (layer, rect) in &cell.shapes {
+        gds.elems.push(gds_rect(*layer, rect));
+    }
+    for instance in &cell.instances {
+        gds.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: instance.cell.clone(),
+            xy: GdsPoint::new(instance.x as i32, instance.y as i32),
+            ..Default::default()
+        }));
+    }
+    for label in &cell.labels {
+        gds.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: label.text.clone(),
+            layer: label.layer.number,
+            texttype: label.layer.datatype,
+            xy: GdsPoint::new(label.x as i32, label.y as i32),
+            ..Default::default()
+        }));
+    }
+    gds
+}
+
+// Fixed dates keep the GDS the same from run to run.
+fn fixed_dates() -> gds21::GdsDateTimes {
+    let date = chrono::NaiveDate::from_ymd_opt(2026, 1, 1)
+        .and_then(|d| d.and_hms_opt(0, 0, 0))
+        .expect("a valid date");
+    gds21::GdsDateTimes { modified: date, accessed: date }
+}
+
+/// A GDS library of the given cells, 1 nm database unit.
+pub fn gds_library(name: &str, cells: &[&Cell]) -> GdsLibrary {
+    let mut lib = GdsLibrary::new(name);
+    lib.dates = fixed_dates();
+    lib.units = GdsUnits::new(1e-3, 1e-9);
+    lib.structs = cells.iter().map(|c| gds_struct(c)).collect();
+    lib
+}
+
+pub fn write_gds(path: &Path, lib: &GdsLibrary) -> Result<()> {
+    lib.save(path).map_err(|err| Error::new(format!("cannot write {}: {err:?}", path.display())))
+}
+
+/// Reads the rectangles and labels of one struct back from a GDS library.
+pub fn cell_from_gds(lib: &GdsLibrary, name: &str) -> Result<Cell> {
+    let Some(gds) = lib.structs.iter().find(|s| s.name == name) else {
+        return Err(Error::new(format!("the GDS has no cell {name}")));
+    };
+    let mut cell = Cell::new(name);
+    for elem in &gds.elems {
+        match elem {
+            GdsElement::GdsBoundary(b) => {
+                let xs: Vec<i64> = b.xy.iter().map(|p| p.x as i64).collect();
+                let ys: Vec<i64> = b.xy.iter().map(|p| p.y as i64).collect();
+                let rect = Rect::new(*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap());
+                if b.xy.len() != 5 || rect.area() == 0 {
+                    return Err(Error::new(format!("cell {name}: a boundary is not a rectangle")));
+                }
+                cell.add(crate::kit::Layer { number: b.layer, datatype: b.datatype }, rect);
+            }
+            GdsElement::GdsStructRef(s) => cell.place(&s.name, s.xy.x as i64, s.xy.y as i64),
+            GdsElement::GdsTextElem(t) => {
+                cell.label(crate::kit::Layer { number: t.layer, datatype: t.texttype }, &t.string, t.xy.x as i64, t.xy.y as i64)
+            }
+            _ => return Err(Error::new(format!("cell {name}: an element of a kind wellmatch does not write"))),
+        }
+    }
+    Ok(cell)
+}

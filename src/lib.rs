@@ -1,0 +1,12 @@
+//! Sizing, netlisting and drawing of wide-band noise-cancelling LNAs on IHP SG13G2.
+
+pub mod array;
+pub mod error;
+pub mod geometry;
+pub mod kit;
+pub mod layout;
+pub mod lef;
+pub mod netlist;
+pub mod tiler;
+
+pub use error::{Error, Result};

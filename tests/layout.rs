@@ -1,0 +1,85 @@
+mod common;
+
+use common::{case, scratch};
+use gds21::GdsLibrary;
+use wellmatch::array::ArraySpec;
+use wellmatch::kit::Kit;
+use wellmatch::layout::{cell_from_gds, draw_array, gds_library, write_gds, Finger};
+
+#[test]
+fn the_unit_finger_survives_a_gds_round_trip() {
+    let kit = Kit::named("ihp-sg13g2").unwrap();
+    let finger = Finger::new(&kit, 3000).unwrap();
+    let unit = finger.cell(&kit, "finger");
+    let path = scratch("round_trip").join("finger.gds");
+    write_gds(&path, &gds_library("finger", &[&unit])).unwrap();
+
+    let back = cell_from_gds(&GdsLibrary::load(&path).unwrap(), "finger").unwrap();
+    let mut written = unit.shapes.clone();
+    let mut read = back.shapes.clone();
+    written.sort();
+    read.sort();
+    assert_eq!(written, read);
+    assert_eq!(finger.contacts, 8);
+    assert_eq!(finger.pitch, 510);
+}
+
+#[test]
+fn a_truncated_gds_fails() {
+    let path = scratch("truncated").join("finger.gds");
+    let kit = Kit::named("ihp-sg13g2").unwrap();
+    let unit = Finger::new(&kit, 3000).unwrap().cell(&kit, "finger");
+    write_gds(&path, &gds_library("finger", &[&unit])).unwrap();
+    let bytes = std::fs::read(&path).unwrap();
+    std::fs::write(&path, &bytes[..bytes.len() / 2]).unwrap();
+    assert!(GdsLibrary::load(&path).is_err());
+}
+
+#[test]
+fn the_mirror_area_matches_a_hand_calculation() {
+    let spec = ArraySpec::load(&case("lna_mirror.toml")).unwrap();
+    let drawn = draw_array(&spec).unwrap();
+
+    // 156 fingers are 78 pairs in 4 rows of 20 slots, and each row has 2 * 20 + 2 gates.
+    // Across: ring and pSD 0.43 and gap 0.5 on each side, Activ 0.15 beyond the outer columns.
+    let gates = 2.0 * 20.0 + 2.0;
+    let width = 2.0 * (0.43 + 0.5) + 2.0 * 0.15 + gates * 0.51;
+    // Up: each row is tie 0.3, gap 0.4, finger 3.0, 0.5 to the gate tracks, three tracks of
+    // 0.3 at 0.6 pitch, and 0.5 to the next row; 0.3 under the first tie and the ring at both ends.
+    let row = 0.3 + 0.4 + 3.0 + 0.5 + (3.0 * 0.6 - 0.3) + 0.5;
+    let height = 2.0 * 0.43 + 0.3 + 4.0 * row;
+    let area = width * height;
+
+    assert_eq!(drawn.placement.columns, 20);
+    assert!((drawn.boundary.width() as f64 / 1000.0 - width).abs() < 1e-9, "width {}", drawn.boundary.width());
+    assert!((drawn.boundary.height() as f64 / 1000.0 - height).abs() < 1e-9, "height {}", drawn.boundary.height());
+    assert!((drawn.area_um2() - area).abs() < 1e-6, "{} against {area}", drawn.area_um2());
+}
+
+#[test]
+fn every_row_ends_in_dummies_and_the_drawn_centroids_meet() {
+    let spec = ArraySpec::load(&case("lna_mirror.toml")).unwrap();
+    let drawn = draw_array(&spec).unwrap();
+    assert_eq!(drawn.dummies, 2 * 4 + 2 * 2);
+    let centre_x = (drawn.boundary.x0 + drawn.boundary.x1) as f64 / 2.0;
+    for (device, spec_device) in spec.devices.iter().enumerate() {
+        let own: Vec<_> = drawn.fingers.iter().filter(|f| f.device == device).collect();
+        assert_eq!(own.len(), spec_device.fingers);
+        let x = own.iter().map(|f| f.x as f64).sum::<f64>() / own.len() as f64;
+        assert!((x - centre_x).abs() < 1.0, "{} centroid {x} against {centre_x}", spec_device.name);
+    }
+    let ys: Vec<f64> = (0..spec.devices.len())
+        .map(|d| {
+            let own: Vec<_> = drawn.fingers.iter().filter(|f| f.device == d).collect();
+            own.iter().map(|f| f.y as f64).sum::<f64>() / own.len() as f64
+        })
+        .collect();
+    assert!(ys.iter().all(|y| (y - ys[0]).abs() < 1.0), "{ys:?}");
+}
+
+#[test]
+fn two_devices_draw() {
+    let spec = ArraySpec::load(&case("two_devices.toml")).unwrap();
+    let drawn = draw_array(&spec).unwrap();
+    assert_eq!(drawn.fingers.len(), 28);
+}

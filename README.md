@@ -1,0 +1,58 @@
+# wellmatch
+
+wellmatch sizes, netlists and draws wide-band noise-cancelling LNAs on IHP SG13G2. It is one Rust crate with a library and a command-line program. It draws its own devices (unit fingers, common-centroid arrays with dummies, substrate ties and guard rings), writes GDS with gds21 and LEF with lef21, writes the schematic SPICE apart from the layout, and leaves the judgement to `signoff`.
+
+The first block is `lna`, a 0.1 to 2 GHz LNA for a 50 ohm source at 1.2 V. Today only its first cell is built: `lna_mirror`, the matched nmos array of M1, M2 and M3. Everything else of the specification is listed in `signoff/pending`.
+
+## Use
+
+On a fresh machine of the project's kind, from the repository's root:
+
+| Command | Does |
+|---|---|
+| `make` | builds the tool and every netlist and layout under `build/` |
+| `make test` | runs every test and `signoff run` for every configuration |
+
+Both set up what they need themselves: they set PDK=ihp-sg13g2 (the machine's default kit is another), take PDK_ROOT from the environment or `/opt/pdk`, and fall back to the machine's Rust toolchain (RUSTUP_HOME=/root/.rustup, a CARGO_HOME under `build/`) when `cargo --version` fails, as it does with an empty HOME. `.ci/run` does the same with a CARGO_HOME of its own, installs what it uses from Debian, prints `signoff/pending` and calls `make test`.
+
+## Tools the project needs
+
+| Tool | For |
+|---|---|
+| `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS and extraction with Magic and netgen, the LEF check, the specification rows and the faults |
+| Rust (cargo) | the tool itself; crates come from crates.io |
+| Magic, netgen, KLayout, ngspice 45 | run by `signoff` |
+| IHP SG13G2 0.3.0 | the kit, under `$PDK_ROOT/ihp-sg13g2` |
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and is not a sign-off.
+
+## Commands
+
+| Command | Output |
+|---|---|
+| `wellmatch netlist --array FILE [--out DIR]` | `DIR/spice/CELL.spice`, the schematic of the array |
+| `wellmatch layout --array FILE [--out DIR]` | `DIR/gds/CELL.gds` and `DIR/lef/CELL.lef` |
+| `wellmatch area --array FILE` | the array's bounding box |
+
+A missing or garbled input, a finger count of zero or an odd one, and a kit that is not on the machine each stop the command with a message that names the file, and nothing is written.
+
+## The mirror array
+
+`tests/cases/lna_mirror.toml` gives the finger counts and finger width until the sizing exists. The counts keep the ratio of the schematic probe in the architecture (M1 120 um, M2 310 um, M3 36 um) at a finger width of 3 um.
+
+| Device | Gate | Drain | Fingers | Width |
+|---|---|---|---|---|
+| M1 | `in` | `y` | 40 | 120 um |
+| M2 | `in` | `c` | 104 | 312 um |
+| M3 | `y` | `d3` | 12 | 36 um |
+
+Sources and bulk are on `vss`. Fingers are paired on a shared drain, so every count is even. The pairs are placed in four rows so that each slot and its point reflection through the array centre hold the same device, which puts every device's centroid at the centre in x and in y. A dummy finger ends every row, spare slots become dummy pairs at the outside, and all dummies have every terminal on `vss`. Each row has a p+ tie row under it, and a closed p+ guard ring surrounds the array. Drains run on Metal2 tracks over the fingers, gates on Metal2 tracks above them, and Metal3 straps carry every net but `vss` to its pin at the top edge. `vss` is pinned on the guard ring's Metal1.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| `src/` | the crate: `kit`, `array`, `tiler`, `layout`, `lef`, `netlist` |
+| `tests/` | the tests, with inputs we write in `tests/cases/` |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/design_review.rst` | the project's review table |
