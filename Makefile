@@ -18,7 +18,7 @@ NETLISTS := $(ARRAYS:%=$(BUILD)/spice/%.spice)
 LAYOUTS := $(ARRAYS:%=$(BUILD)/gds/%.gds)
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all test unit signoff clean
+.PHONY: all test unit check signoff clean
 
 all: $(NETLISTS) $(LAYOUTS)
 
@@ -32,10 +32,15 @@ $(BUILD)/spice/%.spice: tests/cases/%.toml $(TOOL)
 $(BUILD)/gds/%.gds: tests/cases/%.toml $(TOOL)
 	$(TOOL) layout --array $< --out $(BUILD)
 
-test: unit signoff
+test: unit check signoff
 
 unit: all
 	$(CARGO) test --release --locked
+
+check: all
+	@for array in $(ARRAYS); do \
+	  $(TOOL) check-layout $(BUILD)/gds/$$array.gds $$array || exit 1; \
+	done
 
 # SIGNOFF OPEN exits 0; any other failure stops the target.
 signoff: all

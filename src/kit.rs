@@ -41,6 +41,7 @@ pub struct Layers {
     pub metal3_pin: Layer,
     pub metal3_text: Layer,
     pub boundary: Layer,
+    pub text: Layer,
 }
 
 /// The drawing rules that the unit finger, the tiler and the guard ring use.
@@ -110,6 +111,7 @@ const SG13G2_LAYERS: Layers = Layers {
     metal3_pin: layer(30, 2),
     metal3_text: layer(30, 25),
     boundary: layer(189, 0),
+    text: layer(63, 0),
 };
 
 // SG13G2 RULES, SG13G2 Layout Rules

@@ -256,6 +256,9 @@ pub fn draw_array(spec: &ArraySpec) -> Result<ArrayLayout> {
     let mut tracks: Vec<(String, i64, i64)> = Vec::new();
     let mut y_base = plan.tie_inset;
 
+    // Every row gets the same number of gate tracks, so rows sit at one pitch.
+    let track_rows = placement.slots.iter().map(|row| gate_nets(row).len()).max().unwrap_or(1);
+
     for (row_index, row) in placement.slots.iter().enumerate() {
         let y_activ = y_base + plan.tie_height + plan.tie_gap;
 
@@ -373,7 +376,7 @@ pub fn draw_array(spec: &ArraySpec) -> Result<ArrayLayout> {
                 }
             }
         }
-        let row_top = first + gate_tracks.len() as i64 * (plan.gate_track_width + plan.track_space) - plan.track_space;
+        let row_top = first + track_rows as i64 * (plan.gate_track_width + plan.track_space) - plan.track_space;
         y_base = row_top + plan.row_gap;
     }
 
@@ -432,6 +435,9 @@ pub fn draw_array(spec: &ArraySpec) -> Result<ArrayLayout> {
             }
         }
     }
+
+    // ARRAY NAME FOR THE LAYOUT CHECK
+    top.label(l.text, &spec.cell, xi0 + plan.tie_inset, yi0 + plan.tie_inset / 2);
 
     // SOURCE PIN ON THE RING
     for side in sides {

@@ -1,6 +1,7 @@
 //! Sizing, netlisting and drawing of wide-band noise-cancelling LNAs on IHP SG13G2.
 
 pub mod array;
+pub mod check;
 pub mod error;
 pub mod geometry;
 pub mod kit;

@@ -3,6 +3,8 @@ use std::process::ExitCode;
 
 use lef21::LefPinDirection;
 use wellmatch::array::ArraySpec;
+use wellmatch::check::{self, Limits};
+use wellmatch::kit::Kit;
 use wellmatch::geometry::Rect;
 use wellmatch::layout::{self, ArrayLayout};
 use wellmatch::lef::{self, PinSpec};
@@ -11,11 +13,14 @@ use wellmatch::{Error, Result};
 
 const USAGE: &str = "\
 usage: wellmatch COMMAND --array FILE [--out DIR]
+       wellmatch check-layout GDS [CELL] [--centroid-tolerance-um X] [--kit NAME]
 
 commands:
-  netlist   write the array's schematic to DIR/spice/CELL.spice
-  layout    write the array's layout to DIR/gds/CELL.gds and its abstract to DIR/lef/CELL.lef
-  area      print the array's bounding box in um and um2
+  netlist       write the array's schematic to DIR/spice/CELL.spice
+  layout        write the array's layout to DIR/gds/CELL.gds and its abstract to DIR/lef/CELL.lef
+  area          print the array's bounding box in um and um2
+  check-layout  check every nmos array of a cell in a GDS file: closed guard ring, dummies at
+                every row end, substrate ties and common-centroid balance (0.05 um by default)
 
 DIR defaults to build. Nothing is written when the input has an error.";
 
@@ -138,8 +143,71 @@ fn run(options: &Options) -> Result<()> {
     Ok(())
 }
 
+fn check_layout(args: &[String]) -> Result<bool> {
+    let mut positional = Vec::new();
+    let mut limits = Limits::default();
+    let mut kit_name = "ihp-sg13g2".to_string();
+    let mut iter = args.iter();
+    while let Some(arg) = iter.next() {
+        match arg.as_str() {
+            "--centroid-tolerance-um" => {
+                let text = iter.next().ok_or_else(|| Error::new("--centroid-tolerance-um needs a value"))?;
+                let value: f64 = text.parse().map_err(|_| Error::new(format!("--centroid-tolerance-um {text} is not a number")))?;
+                if !(value >= 0.0 && value.is_finite()) {
+                    return Err(Error::new(format!("--centroid-tolerance-um {text} must not be negative")));
+                }
+                limits.centroid_tolerance = (value * 1000.0).round() as i64;
+            }
+            "--kit" => kit_name = iter.next().ok_or_else(|| Error::new("--kit needs a name"))?.clone(),
+            text if text.starts_with('-') => return Err(Error::new(format!("unexpected argument '{text}'\n{USAGE}"))),
+            text => positional.push(text.to_string()),
+        }
+    }
+    let (path, cell) = match positional.as_slice() {
+        [path] => (PathBuf::from(path), None),
+        [path, cell] => (PathBuf::from(path), Some(cell.as_str())),
+        _ => return Err(Error::new(format!("check-layout needs a GDS file and at most one cell\n{USAGE}"))),
+    };
+    let kit = Kit::named(&kit_name)?;
+    let report = check::check_file(&kit, &path, cell, &limits)?;
+    for miss in &report.misses {
+        println!("{miss}");
+    }
+    if !report.misses.is_empty() {
+        eprintln!("wellmatch: check-layout {}: {} misses", path.display(), report.misses.len());
+        return Ok(false);
+    }
+    let arrays: Vec<String> = report
+        .arrays
+        .iter()
+        .map(|a| {
+            format!(
+                "{} ({} rows, {} dummies, {} tie rows, ring closed, {} devices within {:.3} um of the centre)",
+                a.name,
+                a.rows,
+                a.dummies,
+                a.ties,
+                a.centroids.len(),
+                limits.centroid_tolerance as f64 / 1000.0
+            )
+        })
+        .collect();
+    println!("check-layout {}: {} array(s) pass: {}", path.display(), report.arrays.len(), arrays.join("; "));
+    Ok(true)
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
+    if args.first().map(String::as_str) == Some("check-layout") {
+        return match check_layout(&args[1..]) {
+            Ok(true) => ExitCode::SUCCESS,
+            Ok(false) => ExitCode::FAILURE,
+            Err(err) => {
+                eprintln!("wellmatch: {err}");
+                ExitCode::from(2)
+            }
+        };
+    }
     let result = parse(&args).and_then(|options| run(&options));
     match result {
         Ok(()) => ExitCode::SUCCESS,

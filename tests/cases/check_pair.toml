@@ -1,0 +1,17 @@
+# A small two-row pair with unequal counts, drawn to make the layout check's cases.
+kit = "ihp-sg13g2"
+cell = "check_pair"
+finger_width_um = 1.5
+rows = 2
+
+[[device]]
+name = "MA"
+gate = "ga"
+drain = "a"
+fingers = 4
+
+[[device]]
+name = "MB"
+gate = "gb"
+drain = "b"
+fingers = 8

@@ -1,0 +1,17 @@
+# The same pair with its devices given in the other order.
+kit = "ihp-sg13g2"
+cell = "check_pair_reversed"
+finger_width_um = 1.5
+rows = 2
+
+[[device]]
+name = "MB"
+gate = "gb"
+drain = "b"
+fingers = 8
+
+[[device]]
+name = "MA"
+gate = "ga"
+drain = "a"
+fingers = 4

@@ -11,7 +11,7 @@ On a fresh machine of the project's kind, from the repository's root:
 | Command | Does |
 |---|---|
 | `make` | builds the tool and every netlist and layout under `build/` |
-| `make test` | runs every test and `signoff run` for every configuration |
+| `make test` | runs every test, the layout check on every array that `make` builds, and `signoff run` for every configuration |
 
 Both set up what they need themselves: they set PDK=ihp-sg13g2 (the machine's default kit is another), take PDK_ROOT from the environment or `/opt/pdk`, and fall back to the machine's Rust toolchain (RUSTUP_HOME=/root/.rustup, a CARGO_HOME under `build/`) when `cargo --version` fails, as it does with an empty HOME. `.ci/run` does the same with a CARGO_HOME of its own, installs what it uses from Debian, prints `signoff/pending` and calls `make test`.
 
@@ -33,8 +33,22 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `wellmatch netlist --array FILE [--out DIR]` | `DIR/spice/CELL.spice`, the schematic of the array |
 | `wellmatch layout --array FILE [--out DIR]` | `DIR/gds/CELL.gds` and `DIR/lef/CELL.lef` |
 | `wellmatch area --array FILE` | the array's bounding box |
+| `wellmatch check-layout GDS [CELL]` | the tiler's own layout check, read from the GDS; one line per miss and exit 1, or a one-line summary and exit 0 |
 
 A missing or garbled input, a finger count of zero or an odd one, and a kit that is not on the machine each stop the command with a message that names the file, and nothing is written.
+
+## The layout check
+
+signoff's DRC and LVS do not judge what the tiler promises, so `wellmatch check-layout` reads the written GDS and checks every nmos array of the cell. It finds the fingers (GatPoly over n+ Activ), follows the nets through contacts, vias and Metal1 to Metal3 to the pin labels, and groups the fingers into rows (one n+ Activ each) and arrays (the rows inside one p+ ring). For each array it checks that:
+
+| Rule | Met when |
+|---|---|
+| guard ring | a p+ ring (Activ with pSD) encloses the rows, it and its Metal1 have no gap through which the outside reaches the rows, and every point of it lies within 1 um of one of its contacts |
+| substrate ties | at least one contacted p+ tie with Metal1 lies inside the ring |
+| dummies | the finger at each end of every row has its gate and both sides on one net |
+| common centroid | each device's finger centroid lies within 0.05 um of the centre of the array's fingers, in x and in y (`--centroid-tolerance-um` sets another) |
+
+A device is the set of fingers with the same gate net and the same pair of side nets. A miss names the array (the TEXT label that the tiler writes inside the ring), the rule and the place in um. A GDS that cannot be read, a non-rectangular shape, a rotated instance or a gate that does not have two diffusion sides stops the check with exit 2. The test cases are kept as text in `tests/cases/check/`, written from `tests/cases/check_pair.toml` by the ignored test `write_check_cases`, and turned into GDS when the tests run, since the project commits no GDS.
 
 ## The mirror array
 
