@@ -6,6 +6,9 @@ CONFIGS := signoff/lna.toml
 
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+# The OpenMP runtime's idle thread in ngspice spins otherwise, and parallel runs crawl.
+export OMP_WAIT_POLICY := PASSIVE
+WORKERS ?= $(shell nproc)
 
 # Cargo is a rustup proxy that fails without HOME; fall back to the machine's toolchain.
 ifeq ($(shell $(CARGO) --version >/dev/null 2>&1 && echo ok),)
@@ -14,17 +17,21 @@ export CARGO_HOME := $(CURDIR)/$(BUILD)/cargo-home
 export PATH := /root/.cargo/bin:$(PATH)
 endif
 
+TABLES := $(BUILD)/tables/least_noise.csv
 NETLISTS := $(ARRAYS:%=$(BUILD)/spice/%.spice)
 LAYOUTS := $(ARRAYS:%=$(BUILD)/gds/%.gds)
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
 .PHONY: all test unit check signoff clean
 
-all: $(NETLISTS) $(LAYOUTS)
+all: $(TABLES) $(NETLISTS) $(LAYOUTS)
 
 $(TOOL): $(SOURCES)
 	$(CARGO) build --release --locked
 	touch $@
+
+$(TABLES): signoff/lna.limits.toml $(TOOL)
+	$(TOOL) tables --workers $(WORKERS) --out $(BUILD)
 
 $(BUILD)/spice/%.spice: tests/cases/%.toml $(TOOL)
 	$(TOOL) netlist --array $< --out $(BUILD)
@@ -50,4 +57,4 @@ signoff: all
 	done
 
 clean:
-	rm -rf $(BUILD)/spice $(BUILD)/gds $(BUILD)/lef $(BUILD)/signoff $(BUILD)/test
+	rm -rf $(BUILD)/tables $(BUILD)/spice $(BUILD)/gds $(BUILD)/lef $(BUILD)/signoff $(BUILD)/test

@@ -91,6 +91,8 @@ pub struct Kit {
     pub name: &'static str,
     pub nmos_model: &'static str,
     pub nmos_min_length: i64,
+    /// The corner library of the 1.2 V devices; its sections are mos_tt, mos_ss, mos_ff and others.
+    pub mos_library: &'static str,
     pub layers: Layers,
     pub rules: Rules,
 }
@@ -178,9 +180,15 @@ impl Kit {
             name: "ihp-sg13g2",
             nmos_model: "sg13_lv_nmos",
             nmos_min_length: 130,
+            mos_library: "cornerMOSlv.lib",
             layers: SG13G2_LAYERS,
             rules: SG13G2_RULES,
         })
+    }
+
+    /// The section of the corner library for a process corner.
+    pub fn mos_section(&self, corner: &str) -> String {
+        format!("mos_{corner}")
     }
 
     /// Rounds a length up to the drawing grid.

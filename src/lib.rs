@@ -8,6 +8,8 @@ pub mod kit;
 pub mod layout;
 pub mod lef;
 pub mod netlist;
+pub mod spice;
+pub mod tables;
 pub mod tiler;
 
 pub use error::{Error, Result};

@@ -14,6 +14,7 @@ use wellmatch::{Error, Result};
 const USAGE: &str = "\
 usage: wellmatch COMMAND --array FILE [--out DIR]
        wellmatch check-layout GDS [CELL] [--centroid-tolerance-um X] [--kit NAME]
+       wellmatch tables [--workers N] [--out DIR] [--limits FILE]
 
 commands:
   netlist       write the array's schematic to DIR/spice/CELL.spice
@@ -21,6 +22,9 @@ commands:
   area          print the array's bounding box in um and um2
   check-layout  check every nmos array of a cell in a GDS file: closed guard ring, dummies at
                 every row end, substrate ties and common-centroid balance (0.05 um by default)
+  tables        sweep sg13_lv_nmos and sg13_lv_pmos at every process corner and temperature of
+                the limits file (signoff/lna.limits.toml) into DIR/tables, with NFmin at 1 GHz
+                and the density of least noise
 
 DIR defaults to build. Nothing is written when the input has an error.";
 
@@ -196,8 +200,54 @@ fn check_layout(args: &[String]) -> Result<bool> {
     Ok(true)
 }
 
+fn tables(args: &[String]) -> Result<()> {
+    let mut workers = 2usize;
+    let mut out = PathBuf::from("build");
+    let mut limits = PathBuf::from("signoff/lna.limits.toml");
+    let mut iter = args.iter();
+    while let Some(arg) = iter.next() {
+        let mut value = |flag: &str| iter.next().cloned().ok_or_else(|| Error::new(format!("{flag} needs a value")));
+        match arg.as_str() {
+            "--workers" => {
+                let text = value("--workers")?;
+                workers = text.parse().ok().filter(|n: &usize| *n > 0).ok_or_else(|| Error::new(format!("--workers {text} is not a positive count")))?;
+            }
+            "--out" => out = PathBuf::from(value("--out")?),
+            "--limits" => limits = PathBuf::from(value("--limits")?),
+            text => return Err(Error::new(format!("unexpected argument '{text}'\n{USAGE}"))),
+        }
+    }
+    let kit = Kit::named("ihp-sg13g2")?;
+    let (corners, temps) = wellmatch::tables::corners_of(&limits)?;
+    let sim = wellmatch::spice::Simulator::new(&kit, std::time::Duration::from_secs(600))?;
+    let folder = out.join("tables");
+    make_dir(&folder)?;
+    let sweep = wellmatch::tables::Sweep::full();
+    eprintln!("tables: {} corners ({}) at {:?} C, {} lengths, {workers} workers", corners.len(), corners.join(", "), temps, sweep.lengths_um.len());
+    let summary = wellmatch::tables::run_all(&kit, &sim, &corners, &temps, &sweep, &folder, workers)?;
+    println!("tables: {} runs in {:.1} s; wrote {}", summary.runs, summary.seconds, summary.tables.iter().map(|p| p.display().to_string()).collect::<Vec<_>>().join(", "));
+    println!("least NFmin at 1 GHz (Vds = {} V):", sweep.noise_vds);
+    println!("{:<6} {:<6} {:>6} {:>6} {:>12} {:>10} {:>8}", "device", "corner", "temp", "L um", "ID/W uA/um", "NFmin dB", "Vgs V");
+    for (device, corner, temp, l, found) in &summary.least {
+        println!(
+            "{:<6} {:<6} {:>6} {:>6.2} {:>12.2} {:>10.3} {:>8.3}{}",
+            device, corner, temp, l, found.id_per_w, found.nfmin_db, found.vgs, if found.at_edge { "  at the sweep's edge" } else { "" }
+        );
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
+    if args.first().map(String::as_str) == Some("tables") {
+        return match tables(&args[1..]) {
+            Ok(()) => ExitCode::SUCCESS,
+            Err(err) => {
+                eprintln!("wellmatch: {err}");
+                ExitCode::FAILURE
+            }
+        };
+    }
     if args.first().map(String::as_str) == Some("check-layout") {
         return match check_layout(&args[1..]) {
             Ok(true) => ExitCode::SUCCESS,

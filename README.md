@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, from the repository's root:
 
 | Command | Does |
 |---|---|
-| `make` | builds the tool and every netlist and layout under `build/` |
+| `make` | builds the tool, the device tables, and every netlist and layout under `build/` |
 | `make test` | runs every test, the layout check on every array that `make` builds, and `signoff run` for every configuration |
 
 Both set up what they need themselves: they set PDK=ihp-sg13g2 (the machine's default kit is another), take PDK_ROOT from the environment or `/opt/pdk`, and fall back to the machine's Rust toolchain (RUSTUP_HOME=/root/.rustup, a CARGO_HOME under `build/`) when `cargo --version` fails, as it does with an empty HOME. `.ci/run` does the same with a CARGO_HOME of its own, installs what it uses from Debian, prints `signoff/pending` and calls `make test`.
@@ -33,9 +33,14 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `wellmatch netlist --array FILE [--out DIR]` | `DIR/spice/CELL.spice`, the schematic of the array |
 | `wellmatch layout --array FILE [--out DIR]` | `DIR/gds/CELL.gds` and `DIR/lef/CELL.lef` |
 | `wellmatch area --array FILE` | the array's bounding box |
+| `wellmatch tables [--workers N] [--out DIR]` | `DIR/tables/{nmos,pmos}_{tt,ss,ff}.csv`, `nfmin.csv` and `least_noise.csv`, with the least-noise densities printed |
 | `wellmatch check-layout GDS [CELL]` | the tiler's own layout check, read from the GDS; one line per miss and exit 1, or a one-line summary and exit 0 |
 
 A missing or garbled input, a finger count of zero or an odd one, and a kit that is not on the machine each stop the command with a message that names the file, and nothing is written.
+
+## Device tables
+
+`wellmatch tables` sweeps sg13_lv_nmos and sg13_lv_pmos at every process corner and temperature of the locked LNA limits, over Vgs, Vds and L, and finds NFmin at 1 GHz and the density of least noise. `doc/tables.md` describes the sweep and its results. Every ngspice run has a folder of its own per worker and one thread, and is judged by its log as well as its exit code.
 
 ## The layout check
 
@@ -66,7 +71,8 @@ Sources and bulk are on `vss`. Fingers are paired on a shared drain, so every co
 
 | Path | Holds |
 |---|---|
-| `src/` | the crate: `kit`, `array`, `tiler`, `layout`, `lef`, `netlist` |
+| `src/` | the crate: `kit`, `array`, `tiler`, `layout`, `lef`, `netlist`, `check`, `spice`, `tables` |
 | `tests/` | the tests, with inputs we write in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/design_review.rst` | the project's review table |
+| `doc/tables.md` | the device tables, with plots written by `doc/plot_tables.py` |
