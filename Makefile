@@ -17,12 +17,17 @@ export CARGO_HOME := $(CURDIR)/$(BUILD)/cargo-home
 export PATH := /root/.cargo/bin:$(PATH)
 endif
 
+# The derivation test's own Python, outside the tree so that signoff's fault copies stay small.
+VENV ?= /tmp/wellmatch-venv-lcapy-1.26
+PYTEST := $(VENV)/bin/pytest
+VENV_READY := $(VENV)/installed
+
 TABLES := $(BUILD)/tables/least_noise.csv
 NETLISTS := $(ARRAYS:%=$(BUILD)/spice/%.spice)
 LAYOUTS := $(ARRAYS:%=$(BUILD)/gds/%.gds)
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all test unit check signoff clean
+.PHONY: all test unit derivation check signoff clean
 
 all: $(TABLES) $(NETLISTS) $(LAYOUTS)
 
@@ -39,10 +44,18 @@ $(BUILD)/spice/%.spice: tests/cases/%.toml $(TOOL)
 $(BUILD)/gds/%.gds: tests/cases/%.toml $(TOOL)
 	$(TOOL) layout --array $< --out $(BUILD)
 
-test: unit check signoff
+test: unit derivation check signoff
 
 unit: all
 	$(CARGO) test --release --locked
+
+$(VENV_READY):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir lcapy==1.26 pytest==9.2.0
+	touch $@
+
+derivation: $(TOOL) $(VENV_READY)
+	WELLMATCH=$(CURDIR)/$(TOOL) $(PYTEST) -q tests/test_derivation.py
 
 check: all
 	@for array in $(ARRAYS); do \

@@ -95,6 +95,18 @@ pub struct Kit {
     pub mos_library: &'static str,
     pub layers: Layers,
     pub rules: Rules,
+    /// Salicided n+ GatPoly, ohm per square.
+    pub poly_sheet_ohm: Value,
+    /// Metal1 to silicide on n+ GatPoly, ohm per contact.
+    pub gate_contact_ohm: Value,
+}
+
+/// An electrical value of the kit with the document section that gives it.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Value {
+    pub value: f64,
+    pub name: &'static str,
+    pub section: &'static str,
 }
 
 // SG13G2 LAYERS, SG13G2 Layout Rules section 2
@@ -183,6 +195,9 @@ impl Kit {
             mos_library: "cornerMOSlv.lib",
             layers: SG13G2_LAYERS,
             rules: SG13G2_RULES,
+            // SG13G2 Process Specification, sections 2.7 (Rsil) and 2.14, typical values
+            poly_sheet_ohm: Value { value: 7.0, name: "RSNRSIL", section: "2.7" },
+            gate_contact_ohm: Value { value: 15.0, name: "RCM1NPLY", section: "2.14" },
         })
     }
 

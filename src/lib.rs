@@ -2,6 +2,7 @@
 
 pub mod array;
 pub mod check;
+pub mod equations;
 pub mod error;
 pub mod geometry;
 pub mod kit;

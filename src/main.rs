@@ -15,6 +15,7 @@ const USAGE: &str = "\
 usage: wellmatch COMMAND --array FILE [--out DIR]
        wellmatch check-layout GDS [CELL] [--centroid-tolerance-um X] [--kit NAME]
        wellmatch tables [--workers N] [--out DIR] [--limits FILE]
+       wellmatch equations FILE
 
 commands:
   netlist       write the array's schematic to DIR/spice/CELL.spice
@@ -25,6 +26,8 @@ commands:
   tables        sweep sg13_lv_nmos and sg13_lv_pmos at every process corner and temperature of
                 the limits file (signoff/lna.limits.toml) into DIR/tables, with NFmin at 1 GHz
                 and the density of least noise
+  equations     evaluate the stage's design equations for the [[point]]s of a parameter file
+                and print them as JSON
 
 DIR defaults to build. Nothing is written when the input has an error.";
 
@@ -239,6 +242,25 @@ fn tables(args: &[String]) -> Result<()> {
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
+    if args.first().map(String::as_str) == Some("equations") {
+        let result = match &args[1..] {
+            [file] => Kit::named("ihp-sg13g2").and_then(|kit| {
+                let stages = wellmatch::equations::Stage::load_all(Path::new(file))?;
+                wellmatch::equations::report_json(&kit, &stages)
+            }),
+            _ => Err(Error::new(format!("equations needs one parameter file\n{USAGE}"))),
+        };
+        return match result {
+            Ok(json) => {
+                print!("{json}");
+                ExitCode::SUCCESS
+            }
+            Err(err) => {
+                eprintln!("wellmatch: {err}");
+                ExitCode::FAILURE
+            }
+        };
+    }
     if args.first().map(String::as_str) == Some("tables") {
         return match tables(&args[1..]) {
             Ok(()) => ExitCode::SUCCESS,

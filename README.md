@@ -11,7 +11,7 @@ On a fresh machine of the project's kind, from the repository's root:
 | Command | Does |
 |---|---|
 | `make` | builds the tool, the device tables, and every netlist and layout under `build/` |
-| `make test` | runs every test, the layout check on every array that `make` builds, and `signoff run` for every configuration |
+| `make test` | runs every test (cargo's and the lcapy derivation), the layout check on every array that `make` builds, and `signoff run` for every configuration |
 
 Both set up what they need themselves: they set PDK=ihp-sg13g2 (the machine's default kit is another), take PDK_ROOT from the environment or `/opt/pdk`, and fall back to the machine's Rust toolchain (RUSTUP_HOME=/root/.rustup, a CARGO_HOME under `build/`) when `cargo --version` fails, as it does with an empty HOME. `.ci/run` does the same with a CARGO_HOME of its own, installs what it uses from Debian, prints `signoff/pending` and calls `make test`.
 
@@ -34,6 +34,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `wellmatch layout --array FILE [--out DIR]` | `DIR/gds/CELL.gds` and `DIR/lef/CELL.lef` |
 | `wellmatch area --array FILE` | the array's bounding box |
 | `wellmatch tables [--workers N] [--out DIR]` | `DIR/tables/{nmos,pmos}_{tt,ss,ff}.csv`, `nfmin.csv` and `least_noise.csv`, with the least-noise densities printed |
+| `wellmatch equations FILE` | the design equations of the stage for every `[[point]]` of a parameter file, as JSON on standard output |
 | `wellmatch check-layout GDS [CELL]` | the tiler's own layout check, read from the GDS; one line per miss and exit 1, or a one-line summary and exit 0 |
 
 A missing or garbled input, a finger count of zero or an odd one, and a kit that is not on the machine each stop the command with a message that names the file, and nothing is written.
@@ -41,6 +42,12 @@ A missing or garbled input, a finger count of zero or an odd one, and a kit that
 ## Device tables
 
 `wellmatch tables` sweeps sg13_lv_nmos and sg13_lv_pmos at every process corner and temperature of the locked LNA limits, over Vgs, Vds and L, and finds NFmin at 1 GHz and the density of least noise. `doc/tables.md` describes the sweep and its results. Every ngspice run has a folder of its own per worker and one thread, and is judged by its log as well as its exit code.
+
+## Design equations
+
+`wellmatch equations` evaluates the stage at the small-signal parameters of each point of a file such as `tests/cases/equations/points.toml`. It gives the paper's ideal forms (the cancellation gain A = 1 + RF/Rs, the gain, and the excess noise factors of the matching device, the feedback resistor and the auxiliary device with the input pole) and the loaded stage solved exactly: gds1 and gds4 and the capacitance at Y, Cgd1 between X and Y, about twice Cgd2 in the capacitance at X, the M6 and M7 mirror with its pole, RL with CL at `vcm`, the load capacitance and the servo through M5. Every noise source of the loaded stage has its own excess noise factor, with the source's share referred to 290 K. The gate resistance per finger follows Methodology for Simultaneous Noise and Impedance Matching in W-Band LNAs (eqs. 16 and 17) with the sheet and contact resistances of the kit, and the finger width is the widest on a 10 nm grid whose share of M2's gate resistance stays within the point's budget.
+
+`tests/test_derivation.py` derives the same quantities with lcapy from the stage's circuit, at six points, one of them loaded far enough that the unloaded forms are off by more than 10%, and requires agreement to a relative error of 1e-6. `make test` installs lcapy and pytest into a virtual environment of its own (`/tmp/wellmatch-venv-lcapy-1.26` by default, `VENV=` sets another).
 
 ## The layout check
 
@@ -71,7 +78,7 @@ Sources and bulk are on `vss`. Fingers are paired on a shared drain, so every co
 
 | Path | Holds |
 |---|---|
-| `src/` | the crate: `kit`, `array`, `tiler`, `layout`, `lef`, `netlist`, `check`, `spice`, `tables` |
+| `src/` | the crate: `kit`, `array`, `tiler`, `layout`, `lef`, `netlist`, `check`, `spice`, `tables`, `equations` |
 | `tests/` | the tests, with inputs we write in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/design_review.rst` | the project's review table |
