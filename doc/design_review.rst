@@ -16,11 +16,13 @@ of the first plan, and the changed plan is in wellmatch architecture (The LNA,
 Operating point and budgets).
 
 Only the first cell exists today. ``lna_mirror`` is the nmos array of M1, M2
-and M3, drawn by the wellmatch tiler and run through the DRC, LVS, PEX and LEF
-checks of signoff. ``.ci/run`` sets RUSTUP_HOME and CARGO_HOME and stops with
-a clear message if ``cargo --version`` fails. There are no benches, sizing,
-device tables, equations or buffer yet. Where the covering test does not
-exist, the table names the pending signoff row that holds it.
+and M3, drawn by the wellmatch tiler, run through the DRC, LVS, PEX and LEF
+checks of signoff and through the tiler's own layout check. The device tables
+and the design equations with their lcapy derivation exist as well.
+``.ci/run`` sets RUSTUP_HOME and CARGO_HOME and stops with a clear message if
+``cargo --version`` fails. There are no benches, sizing or buffer yet. Where
+the covering test does not exist, the table names the pending signoff row
+that holds it.
 
 Findings
 --------
@@ -57,9 +59,10 @@ Findings
        Vds axis.
      - Sizing prints each branch current at all 45 points and refuses a
        design whose ``out`` leaves its window. The Monte Carlo run prints the
-       spread of ``out`` and of the cancellation gain. Not built yet. Pending
-       as ``wellmatch:sizing``, ``wellmatch:monte-carlo`` and
-       ``wellmatch:tables``.
+       spread of ``out`` and of the cancellation gain. The tables with their
+       Vds axis exist (``wellmatch tables``). The sizing and the Monte Carlo
+       run are not built yet. Pending as ``wellmatch:sizing`` and
+       ``wellmatch:monte-carlo``.
    * - 3
      - Y is loaded. At L = 0.13 um, ro1 and ro4 leave about 450 ohm at Y.
        vY/vX is then -3.8 to -4.5 rather than -7, Zin is 72 to 94 ohm, and
@@ -68,9 +71,11 @@ Findings
      - high
      - The equations carry gds1, gds4, C_Y and the Miller capacitance of M1.
        M4 is long, and the tables gain an L axis.
-     - The lcapy test with Y loaded and the 1 dB prediction check on each
-       design. Not built yet. Pending as ``wellmatch:derivation``,
-       ``wellmatch:predict`` and ``wellmatch:equations``.
+     - ``tests/test_derivation.py`` derives the loaded stage with lcapy and
+       matches ``wellmatch equations`` to 1e-6 at six points. Its ``loaded``
+       point has Y at 450 ohm, where the unloaded gain and Zin are more than
+       10% off. The 1 dB prediction check on each design is not built yet.
+       Pending as ``wellmatch:predict``.
    * - 4
      - After re-centring, S11 at 2 GHz misses at the hot corners (-9.4 dB at
        ss, 85 C, 1.08 V and -9.5 to -9.6 dB at ff_slow_passives, 85 C).
@@ -94,7 +99,8 @@ Findings
        density.
      - The ``noise`` bench with the share of each device at all 45 points on
        the schematic, during sizing. No bench yet. Pending as
-       ``lna:spec:nf``, ``wellmatch:sizing`` and ``wellmatch:least-noise``.
+       ``lna:spec:nf`` and ``wellmatch:sizing``. The least-noise density is
+       reported by ``wellmatch tables`` (``doc/tables.md``).
    * - 6
      - The decoupling of the mirror gate lines sets two rows. With 1 pF, NF
        at tt was 3.58 dB. With the decoupling returned to ``vss``, PSRR was
@@ -198,9 +204,10 @@ Findings
        edge.
      - medium
      - Z_vcm is carried in the equations and in the lcapy circuit.
-     - The lcapy test and the prediction check over the band. Not built yet.
-       Pending as ``wellmatch:derivation``, ``wellmatch:predict`` and
-       ``wellmatch:equations``.
+     - ``tests/test_derivation.py`` carries RL with CL at ``vcm`` in its
+       circuit, and its ``low_edge`` point has 20 pF at 0.1 GHz. The
+       prediction check over the band is not built yet. Pending as
+       ``wellmatch:predict``.
    * - 16
      - From the second reading of the plan. The NF bench would take the 50 ohm
        source resistor at the circuit temperature. At 85 C (358 K) the source
@@ -214,5 +221,10 @@ Findings
      - The noise bench and the predictions refer the source share to 290 K,
        with NF = 10 log10(1 + (total/share - 1) T/290) and T the simulation
        temperature in kelvin. The NF budget is redone before sizing.
-     - The ``noise`` bench. No bench yet. Pending as
-       ``wellmatch:nf-reference-290k`` and ``lna:spec:nf``.
+     - The NF of ``wellmatch tables`` and the noise factor of
+       ``wellmatch equations`` already refer the source share to 290 K. The
+       test ``the_source_share_is_referred_to_290_kelvin`` in
+       ``tests/tables.rs`` turns the 3.50 dB at 358 K into 4.03 dB, and the
+       lcapy test compares the noise factor at 233 to 358 K. The ``noise``
+       bench is not built yet. Pending as ``wellmatch:nf-reference-290k``
+       and ``lna:spec:nf``.

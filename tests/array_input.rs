@@ -76,3 +76,19 @@ fn the_command_writes_nothing_on_an_error() {
     }
     assert_eq!(std::fs::read_dir(&out).unwrap().count(), 0);
 }
+
+#[test]
+fn finger_widths_just_past_their_limits_fail() {
+    let text = |width: &str| {
+        format!(
+            "kit = \"ihp-sg13g2\"\ncell = \"w\"\nfinger_width_um = {width}\nrows = 1\n\n[[device]]\nname = \"M1\"\ngate = \"g\"\ndrain = \"d\"\nfingers = 2\n"
+        )
+    };
+    for good in ["0.3", "20.0", "3.01"] {
+        assert!(ArraySpec::parse(&text(good), "inline").is_ok(), "{good}");
+    }
+    for bad in ["0.29", "20.01", "3.005", "-1.0"] {
+        let err = ArraySpec::parse(&text(bad), "inline").unwrap_err();
+        assert!(err.to_string().contains("finger_width_um"), "{bad}: {err}");
+    }
+}

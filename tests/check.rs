@@ -61,6 +61,21 @@ fn a_centroid_just_past_the_tolerance_fails() {
 }
 
 #[test]
+fn ring_contacts_just_within_reach_pass_and_just_past_fail() {
+    let near = check_case("check/ring_5_contacts_out.txt");
+    assert!(near.misses.is_empty(), "{:?}", near.misses);
+    let far = check_case("check/ring_6_contacts_out.txt");
+    assert_eq!(rules(&far), ["guard ring"], "{:?}", far.misses);
+    assert!(far.misses[0].detail.contains("no contact within 1.000 um"), "{}", far.misses[0]);
+}
+
+#[test]
+fn an_array_without_tie_rows_fails() {
+    let report = check_case("check/no_ties.txt");
+    assert!(rules(&report).contains(&"substrate ties"), "{:?}", report.misses);
+}
+
+#[test]
 fn a_row_without_its_left_dummy_fails_on_the_left_only() {
     let report = check_case("check/no_left_dummy.txt");
     let dummies: Vec<_> = report.misses.iter().filter(|m| m.rule == "dummies").collect();
@@ -138,10 +153,10 @@ fn centroids_do_not_depend_on_the_order_of_fingers() {
 
 // THE MIRROR ARRAY
 
-fn mirror() -> (ArraySpec, ArrayLayout, Report) {
+fn mirror(folder: &str) -> (ArraySpec, ArrayLayout, Report) {
     let spec = ArraySpec::load(&case("lna_mirror.toml")).unwrap();
     let drawn = draw_array(&spec).unwrap();
-    let path = scratch("check_mirror").join("lna_mirror.gds");
+    let path = scratch(folder).join("lna_mirror.gds");
     write_gds(&path, &gds_library("lna_mirror", &[&drawn.unit, &drawn.top])).unwrap();
     let report = check_file(&kit(), &path, Some("lna_mirror"), &Limits::default()).unwrap();
     (spec, drawn, report)
@@ -149,7 +164,7 @@ fn mirror() -> (ArraySpec, ArrayLayout, Report) {
 
 #[test]
 fn the_mirror_passes_the_check() {
-    let (_, _, report) = mirror();
+    let (_, _, report) = mirror("check_mirror_passes");
     assert!(report.misses.is_empty(), "{:?}", report.misses);
     assert_eq!(report.arrays.len(), 1);
     assert_eq!((report.arrays[0].rows, report.arrays[0].dummies, report.arrays[0].ties), (4, 12, 4));
@@ -157,7 +172,7 @@ fn the_mirror_passes_the_check() {
 
 #[test]
 fn the_mirror_centroid_of_m3_matches_a_hand_calculation() {
-    let (_, drawn, report) = mirror();
+    let (_, drawn, report) = mirror("check_mirror_centroid");
 
     // M3's six pairs sit in slots of the placement. A slot s holds gates 2s+1 and 2s+2 of
     // its row, whose centres are 0.43 + 0.5 + 0.15 + 0.255 + 0.51 g um from the left edge.
@@ -323,6 +338,41 @@ fn write_check_cases() {
             &flat(&drawn, &[], &moved),
         );
     }
+
+    // Five and six neighbouring contacts of the ring's bottom side removed: gaps of 1.88 and
+    // 2.22 um between contact edges, so the point between lies 0.94 and 1.11 um from one.
+    let mut bottom: Vec<Rect> = drawn
+        .top
+        .shapes
+        .iter()
+        .filter(|(l, r)| *l == spec.kit.layers.cont && r.y1 <= 430)
+        .map(|(_, r)| *r)
+        .collect();
+    bottom.sort();
+    let first = bottom.len() / 2;
+    for count in [5, 6] {
+        let removed: Vec<String> = bottom[first..first + count]
+            .iter()
+            .map(|r| format!("rect 6/0 {} {} {} {}", r.x0, r.y0, r.x1, r.y1))
+            .collect();
+        let lines: Vec<String> = flat(&drawn, &[], &[]).into_iter().filter(|l| !removed.contains(l)).collect();
+        write(
+            &format!("ring_{count}_contacts_out.txt"),
+            &[format!("{count} neighbouring contacts of the ring's bottom side removed.")],
+            &lines,
+        );
+    }
+
+    // Every tie row's Activ removed, which leaves the ring as the only p+ tie.
+    let tie_height = 300;
+    let lines: Vec<String> = flat(&drawn, &[], &[])
+        .into_iter()
+        .filter(|l| {
+            let f: Vec<&str> = l.split_whitespace().collect();
+            !(f[0] == "rect" && f[1] == "1/0" && f[5].parse::<i64>().unwrap() - f[3].parse::<i64>().unwrap() == tie_height)
+        })
+        .collect();
+    write("no_ties.txt", &["The Activ of every substrate tie row removed.".to_string()], &lines);
 
     // The end fingers of the bottom row.
     let bottom = drawn.top.instances.iter().map(|i| i.y).min().unwrap();

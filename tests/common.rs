@@ -1,3 +1,5 @@
+#![allow(dead_code)]
+
 use std::path::PathBuf;
 
 pub fn case(name: &str) -> PathBuf {
@@ -49,7 +51,10 @@ pub fn gds_from_case(name: &str) -> PathBuf {
             other => panic!("{name}: unknown line kind {other}"),
         }
     }
-    let path = scratch(&format!("case_{}", name.replace('/', "_"))).join("case.gds");
+    // Tests run in parallel and may read the same case, so each call writes a GDS of its own.
+    static CALLS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+    let call = CALLS.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+    let path = scratch(&format!("case_{}_{call}", name.replace('/', "_"))).join("case.gds");
     library.save(&path).unwrap();
     path
 }
