@@ -84,13 +84,4 @@ impl Cell {
     pub fn place(&mut self, cell: &str, x: i64, y: i64) {
         self.instances.push(Instance { cell: cell.to_string(), x, y });
     }
-
-    /// Bounding box of the cell's own rectangles on one layer.
-    pub fn extent(&self, layer: Layer) -> Option<Rect> {
-        self.shapes
-            .iter()
-            .filter(|(l, _)| *l == layer)
-            .map(|(_, r)| *r)
-            .reduce(|a, b| a.union(&b))
-    }
 }

@@ -206,12 +206,6 @@ impl Kit {
         format!("mos_{corner}")
     }
 
-    /// Rounds a length up to the drawing grid.
-    pub fn snap_up(&self, value: i64) -> i64 {
-        let grid = self.rules.grid.value;
-        (value + grid - 1).div_euclid(grid) * grid
-    }
-
     /// Rounds a length down to the drawing grid.
     pub fn snap_down(&self, value: i64) -> i64 {
         let grid = self.rules.grid.value;

@@ -182,6 +182,8 @@ pub struct ArrayLayout {
     pub placement: Placement,
     pub finger: Finger,
     pub boundary: Rect,
+    /// The inner edge of the guard ring.
+    pub inside: Rect,
     pub fingers: Vec<FingerPlace>,
     pub dummies: usize,
 }
@@ -338,7 +340,7 @@ pub fn draw_array(spec: &ArraySpec) -> Result<ArrayLayout> {
             tracks.push((net.clone(), y0, y1));
             for k in 0..=gates {
                 if &column_net(k) == net {
-                    for y in via_positions(y0, y1, via, r.via1_space.value, r.metal_endcap_via.value) {
+                    for y in via_positions(kit, y0, y1, via, r.via1_space.value, r.metal_endcap_via.value) {
                         top.add(l.via1, Rect::centred(column_x(k), y, via, via));
                     }
                 }
@@ -430,7 +432,7 @@ pub fn draw_array(spec: &ArraySpec) -> Result<ArrayLayout> {
         top.label(l.metal3_pin, net, x, label_y);
         top.label(l.metal3_text, net, x, label_y);
         for (_, y0, y1) in own {
-            for y in via_positions(*y0, *y1, via, r.via_space.value, r.metal_endcap_via.value) {
+            for y in via_positions(kit, *y0, *y1, via, r.via_space.value, r.metal_endcap_via.value) {
                 top.add(l.via2, Rect::centred(x, y, via, via));
             }
         }
@@ -464,8 +466,9 @@ pub fn draw_array(spec: &ArraySpec) -> Result<ArrayLayout> {
         place.y += dy;
     }
     let boundary = boundary.moved(dx, dy);
+    let inside = Rect::new(xi0, yi0, xi1, yi1).moved(dx, dy);
 
-    Ok(ArrayLayout { unit, top, placement, finger, boundary, fingers, dummies })
+    Ok(ArrayLayout { unit, top, placement, finger, boundary, inside, fingers, dummies })
 }
 
 /// Centres of contacts along [a, b], at the contact pitch and centred, keeping `margin` at both ends.
@@ -483,12 +486,11 @@ fn contact_positions(kit: &Kit, a: i64, b: i64, margin: i64) -> Vec<i64> {
 }
 
 /// Centres of vias stacked across a horizontal track from y0 to y1.
-fn via_positions(y0: i64, y1: i64, via: i64, space: i64, endcap: i64) -> Vec<i64> {
+fn via_positions(kit: &Kit, y0: i64, y1: i64, via: i64, space: i64, endcap: i64) -> Vec<i64> {
     let room = y1 - y0 - 2 * endcap - via;
     let count = if room < 0 { 1 } else { room / (via + space) + 1 };
     let span = (count - 1) * (via + space);
-    let first = (y0 + y1) / 2 - span / 2;
-    let first = first - first.rem_euclid(5);
+    let first = kit.snap_down((y0 + y1) / 2 - span / 2);
     (0..count).map(|i| first + i * (via + space)).collect()
 }
 

@@ -5,7 +5,6 @@ use lef21::LefPinDirection;
 use wellmatch::array::ArraySpec;
 use wellmatch::check::{self, Limits};
 use wellmatch::kit::Kit;
-use wellmatch::geometry::Rect;
 use wellmatch::layout::{self, ArrayLayout};
 use wellmatch::lef::{self, PinSpec};
 use wellmatch::netlist;
@@ -101,13 +100,7 @@ fn layout_views(spec: &ArraySpec, drawn: &ArrayLayout) -> Result<(gds21::GdsLibr
             PinSpec { name: net, direction: direction.clone(), ground: *ground, pin_layer, layer_name }
         })
         .collect();
-    let ring = drawn
-        .top
-        .extent(layers.activ)
-        .ok_or_else(|| Error::new(format!("{}: the layout has no Activ", spec.cell)))?;
-    let ring_width = 400;
-    let inside = Rect::new(ring.x0 + ring_width, ring.y0 + ring_width, ring.x1 - ring_width, ring.y1 - ring_width);
-    let obstructions = [("Metal1", inside), ("Metal2", drawn.boundary)];
+    let obstructions = [("Metal1", drawn.inside), ("Metal2", drawn.boundary)];
     let abstract_view = lef::abstract_of(&drawn.top, &drawn.boundary, &pin_specs, &obstructions)?;
     Ok((library, abstract_view))
 }
