@@ -290,6 +290,18 @@ impl Grid {
         list.into_iter().filter(|c| *c != usize::MAX)
     }
 
+    /// The bounding box of every piece of a numbering from `pieces`.
+    fn piece_bounds(&self, piece: &[usize], count: usize) -> Vec<Rect> {
+        let mut list: Vec<Option<Rect>> = vec![None; count];
+        for (cell, p) in piece.iter().enumerate() {
+            if *p != usize::MAX {
+                let r = self.rect_of(cell);
+                list[*p] = Some(list[*p].map_or(r, |b| b.union(&r)));
+            }
+        }
+        list.into_iter().map(|r| r.expect("a piece has cells")).collect()
+    }
+
     /// Connected pieces of a mask: a piece number per cell (usize::MAX outside) and the count.
     fn pieces(&self, mask: &[bool]) -> (Vec<usize>, usize) {
         let mut piece = vec![usize::MAX; mask.len()];
@@ -455,6 +467,7 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
         }
     }
     let (row_piece, row_count) = grid.pieces(&nactiv);
+    let row_bounds = grid.piece_bounds(&row_piece, row_count);
     let mut fingers_by_row: Vec<Vec<FoundFinger>> = vec![Vec::new(); row_count];
     for own in &gate_cells {
         let rect = bounds(&grid, own.iter().copied()).expect("a gate has cells");
@@ -483,7 +496,7 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
         if fingers.is_empty() {
             continue;
         }
-        let rect = bounds(&grid, (0..cells).filter(|c| row_piece[*c] == index)).expect("a row has cells");
+        let rect = row_bounds[index];
         let across = rect.width() >= rect.height();
         fingers.sort_by_key(|f| if across { (f.gate.x0, f.gate.y0) } else { (f.gate.y0, f.gate.x0) });
         rows.push((rect, fingers, index));
@@ -491,17 +504,7 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
 
     // GUARD RINGS AROUND THE ROWS
     let (ptap_piece, ptap_count) = grid.pieces(&ptap);
-    let ptap_bounds: Vec<Rect> = {
-        let mut list: Vec<Option<Rect>> = vec![None; ptap_count];
-        for c in 0..cells {
-            let p = ptap_piece[c];
-            if p != usize::MAX {
-                let r = grid.rect_of(c);
-                list[p] = Some(list[p].map_or(r, |b: Rect| b.union(&r)));
-            }
-        }
-        list.into_iter().map(|r| r.expect("a piece has cells")).collect()
-    };
+    let ptap_bounds = grid.piece_bounds(&ptap_piece, ptap_count);
     let mut arrays: BTreeMap<Option<usize>, Vec<usize>> = BTreeMap::new();
     for (index, (rect, _, _)) in rows.iter().enumerate() {
         let ring = (0..ptap_count)
@@ -544,24 +547,13 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
                     }
                 }
                 let in_ring: Vec<bool> = (0..cells).map(|c| band[c] && cont[c]).collect();
-                let ring_contacts: Vec<Rect> = {
-                    let (piece, count) = grid.pieces(&in_ring);
-                    let mut list: Vec<Option<Rect>> = vec![None; count];
-                    for c in 0..cells {
-                        if piece[c] != usize::MAX {
-                            let r = grid.rect_of(c);
-                            list[piece[c]] = Some(list[piece[c]].map_or(r, |b: Rect| b.union(&r)));
-                        }
-                    }
-                    list.into_iter().flatten().map(|r| r.grown(reach)).collect()
-                };
+                let (piece, count) = grid.pieces(&in_ring);
+                let ring_contacts: Vec<Rect> = grid.piece_bounds(&piece, count).iter().map(|r| r.grown(reach)).collect();
                 let covered = grid.mask(&ring_contacts);
                 let bare: Vec<bool> = (0..cells).map(|c| band[c] && !covered[c]).collect();
                 let (piece, count) = grid.pieces(&bare);
-                for k in 0..count {
-                    if let Some(r) = bounds(&grid, (0..cells).filter(|c| piece[*c] == k)) {
-                        miss("guard ring", format!("no contact within {:.3} um", reach as f64 / 1000.0), centre(&r));
-                    }
+                for r in grid.piece_bounds(&piece, count) {
+                    miss("guard ring", format!("no contact within {:.3} um", reach as f64 / 1000.0), centre(&r));
                 }
             }
         }
@@ -684,5 +676,5 @@ fn openings(grid: &Grid, band: &[bool], outline: &Rect, rows: &[usize]) -> Vec<R
         .map(|c| reached[c] && inside(c) && (grid.neighbours(c).count() < 4 || grid.neighbours(c).any(|n| reached[n] && !inside(n))))
         .collect();
     let (piece, count) = grid.pieces(&entry);
-    (0..count).filter_map(|k| bounds(grid, (0..cells).filter(|c| piece[*c] == k))).collect()
+    grid.piece_bounds(&piece, count)
 }

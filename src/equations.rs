@@ -6,9 +6,8 @@ use serde::Deserialize;
 
 use crate::error::{Error, Result};
 use crate::kit::Kit;
+use crate::units::{BOLTZMANN, REFERENCE_KELVIN};
 
-const BOLTZMANN: f64 = 1.380649e-23;
-const REFERENCE_KELVIN: f64 = 290.0;
 
 // COMPLEX NUMBERS
 

@@ -12,5 +12,6 @@ pub mod netlist;
 pub mod spice;
 pub mod tables;
 pub mod tiler;
+pub mod units;
 
 pub use error::{Error, Result};

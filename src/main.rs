@@ -233,52 +233,26 @@ fn tables(args: &[String]) -> Result<()> {
     Ok(())
 }
 
+fn equations(args: &[String]) -> Result<()> {
+    let [file] = args else { return Err(Error::new(format!("equations needs one parameter file\n{USAGE}"))) };
+    let kit = Kit::named("ihp-sg13g2")?;
+    let stages = wellmatch::equations::Stage::load_all(Path::new(file))?;
+    print!("{}", wellmatch::equations::report_json(&kit, &stages)?);
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
-    if args.first().map(String::as_str) == Some("equations") {
-        let result = match &args[1..] {
-            [file] => Kit::named("ihp-sg13g2").and_then(|kit| {
-                let stages = wellmatch::equations::Stage::load_all(Path::new(file))?;
-                wellmatch::equations::report_json(&kit, &stages)
-            }),
-            _ => Err(Error::new(format!("equations needs one parameter file\n{USAGE}"))),
-        };
-        return match result {
-            Ok(json) => {
-                print!("{json}");
-                ExitCode::SUCCESS
-            }
-            Err(err) => {
-                eprintln!("wellmatch: {err}");
-                ExitCode::FAILURE
-            }
-        };
-    }
-    if args.first().map(String::as_str) == Some("tables") {
-        return match tables(&args[1..]) {
-            Ok(()) => ExitCode::SUCCESS,
-            Err(err) => {
-                eprintln!("wellmatch: {err}");
-                ExitCode::FAILURE
-            }
-        };
-    }
-    if args.first().map(String::as_str) == Some("check-layout") {
-        return match check_layout(&args[1..]) {
-            Ok(true) => ExitCode::SUCCESS,
-            Ok(false) => ExitCode::FAILURE,
-            Err(err) => {
-                eprintln!("wellmatch: {err}");
-                ExitCode::from(2)
-            }
-        };
-    }
-    let result = parse(&args).and_then(|options| run(&options));
-    match result {
-        Ok(()) => ExitCode::SUCCESS,
-        Err(err) => {
-            eprintln!("wellmatch: {err}");
-            ExitCode::FAILURE
-        }
-    }
+    let done = |_| ExitCode::SUCCESS;
+    // A layout check that cannot run exits 2, apart from the 1 of a miss.
+    let (result, error_code) = match args.first().map(String::as_str) {
+        Some("equations") => (equations(&args[1..]).map(done), 1),
+        Some("tables") => (tables(&args[1..]).map(done), 1),
+        Some("check-layout") => (check_layout(&args[1..]).map(|pass| if pass { ExitCode::SUCCESS } else { ExitCode::FAILURE }), 2),
+        _ => (parse(&args).and_then(|options| run(&options)).map(done), 1),
+    };
+    result.unwrap_or_else(|err| {
+        eprintln!("wellmatch: {err}");
+        ExitCode::from(error_code)
+    })
 }

@@ -9,10 +9,9 @@ use serde::Deserialize;
 
 use crate::error::{Error, Result};
 use crate::kit::Kit;
+use crate::units::{BOLTZMANN, REFERENCE_KELVIN};
 use crate::spice::{read_columns, Simulator};
 
-const BOLTZMANN: f64 = 1.380649e-23;
-const REFERENCE_KELVIN: f64 = 290.0;
 
 /// A device the tables cover.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
