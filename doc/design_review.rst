@@ -131,7 +131,10 @@ Findings
      - medium
      - ``.ci/run`` sets RUSTUP_HOME and CARGO_HOME and stops with a clear
        message if ``cargo --version`` fails.
-     - Covered now by ``.ci/run`` run with an empty HOME on a clean clone.
+     - ``.ci/run`` on a clean clone of main at 8fbe53e, run on 2026-12-23
+       with HOME=/nonexistent and with neither cargo nor pyenv on PATH,
+       built the crate with its own CARGO_HOME and passed (50 s). Later
+       commits are not recorded here.
    * - 9
      - The buffer configuration had a stretch row only. The signoff spec check
        fails such a configuration ("no binding row is measured by a bench"),
