@@ -1,7 +1,7 @@
 use std::collections::{BTreeMap, HashMap};
 use std::path::Path;
 
-use gds21::{GdsElement, GdsLibrary};
+use gds21::{GdsElement, GdsLibrary, GdsPoint};
 
 use crate::error::{Error, Result};
 use crate::geometry::{Label, Rect};
@@ -14,11 +14,13 @@ pub struct Limits {
     pub centroid_tolerance: i64,
     /// Largest distance from any point of the guard ring to one of its contacts.
     pub ring_contact_reach: i64,
+    /// Largest gap across a row between its Activ and the Activ of the tie beside it.
+    pub tie_reach: i64,
 }
 
 impl Default for Limits {
     fn default() -> Limits {
-        Limits { centroid_tolerance: 50, ring_contact_reach: 1000 }
+        Limits { centroid_tolerance: 50, ring_contact_reach: 1000, tie_reach: 500 }
     }
 }
 
@@ -98,12 +100,29 @@ pub fn check_file(kit: &Kit, path: &Path, cell: Option<&str>, limits: &Limits) -
     }
     let library = GdsLibrary::load(path)
         .map_err(|err| Error::new(format!("{}: cannot read the GDS ({err:?})", path.display())))?;
+    let scale = nm_per_unit(library.units.db_unit()).map_err(|err| Error::new(format!("{}: {err}", path.display())))?;
     let top = match cell {
         Some(name) => name.to_string(),
         None => top_cell(&library).map_err(|err| Error::new(format!("{}: {err}", path.display())))?,
     };
-    let (shapes, labels) = flatten(&library, &top).map_err(|err| Error::new(format!("{}: {err}", path.display())))?;
+    let (shapes, labels) = flatten(&library, &top, scale).map_err(|err| Error::new(format!("{}: {err}", path.display())))?;
     check_shapes(kit, &top, &shapes, &labels, limits).map_err(|err| Error::new(format!("{}: {err}", path.display())))
+}
+
+/// The whole number of nanometres in a database unit given in metres, at most 1 mm so that
+/// scaled coordinates cannot overflow.
+pub fn nm_per_unit(metres: f64) -> Result<i64> {
+    let nm = metres / 1e-9;
+    let whole = nm.round();
+    if !(whole >= 1.0 && (nm - whole).abs() <= 1e-6 * whole) {
+        return Err(Error::new(format!(
+            "the database unit of {metres:.3e} m is not a whole number of nanometres, which the check does not read"
+        )));
+    }
+    if whole > 1e6 {
+        return Err(Error::new(format!("the database unit of {metres:.3e} m is over 1 mm, which the check does not read")));
+    }
+    Ok(whole as i64)
 }
 
 /// The one cell that no other cell places.
@@ -126,19 +145,20 @@ fn top_cell(library: &GdsLibrary) -> Result<String> {
     }
 }
 
-/// Every rectangle and label of a cell with its instances, placed in the cell's coordinates.
-pub fn flatten(library: &GdsLibrary, name: &str) -> Result<(Vec<(Layer, Rect)>, Vec<Label>)> {
+/// Every rectangle and label of a cell with its instances, placed in the cell's coordinates
+/// and scaled from database units to nanometres.
+pub fn flatten(library: &GdsLibrary, name: &str, scale: i64) -> Result<(Vec<(Layer, Rect)>, Vec<Label>)> {
     let mut shapes = Vec::new();
     let mut labels = Vec::new();
-    flatten_into(library, name, 0, 0, 0, &mut shapes, &mut labels)?;
+    flatten_into(library, name, (0, 0), scale, 0, &mut shapes, &mut labels)?;
     Ok((shapes, labels))
 }
 
 fn flatten_into(
     library: &GdsLibrary,
     name: &str,
-    dx: i64,
-    dy: i64,
+    offset: (i64, i64),
+    scale: i64,
     depth: usize,
     shapes: &mut Vec<(Layer, Rect)>,
     labels: &mut Vec<Label>,
@@ -149,43 +169,63 @@ fn flatten_into(
     let Some(cell) = library.structs.iter().find(|s| s.name == name) else {
         return Err(Error::new(format!("the GDS has no cell {name}")));
     };
+    let place = |p: &GdsPoint| (offset.0 + scale * p.x as i64, offset.1 + scale * p.y as i64);
+    let at = |points: &[GdsPoint]| match points.first().map(place) {
+        Some((x, y)) => format!("at ({:.3}, {:.3}) um", x as f64 / 1000.0, y as f64 / 1000.0),
+        None => "with no points".to_string(),
+    };
     for elem in &cell.elems {
         match elem {
             GdsElement::GdsBoundary(b) => {
                 let layer = Layer { number: b.layer, datatype: b.datatype };
-                let rect = rectangle(&b.xy.iter().map(|p| (p.x as i64, p.y as i64)).collect::<Vec<_>>())
-                    .ok_or_else(|| Error::new(format!("cell {name}: a boundary on {}/{} is not a rectangle", b.layer, b.datatype)))?;
-                shapes.push((layer, rect.moved(dx, dy)));
+                let rect = rectangle(&b.xy.iter().map(place).collect::<Vec<_>>()).ok_or_else(|| {
+                    Error::new(format!("cell {name}: the boundary on {}/{} {} is not a rectangle, which the check does not read", b.layer, b.datatype, at(&b.xy)))
+                })?;
+                shapes.push((layer, rect));
             }
             GdsElement::GdsBox(b) => {
                 let layer = Layer { number: b.layer, datatype: b.boxtype };
-                let rect = rectangle(&b.xy.iter().map(|p| (p.x as i64, p.y as i64)).collect::<Vec<_>>())
-                    .ok_or_else(|| Error::new(format!("cell {name}: a box on {}/{} is not a rectangle", b.layer, b.boxtype)))?;
-                shapes.push((layer, rect.moved(dx, dy)));
+                let rect = rectangle(&b.xy.iter().map(place).collect::<Vec<_>>()).ok_or_else(|| {
+                    Error::new(format!("cell {name}: the box on {}/{} {} is not a rectangle, which the check does not read", b.layer, b.boxtype, at(&b.xy)))
+                })?;
+                shapes.push((layer, rect));
             }
-            GdsElement::GdsTextElem(t) => labels.push(Label {
-                layer: Layer { number: t.layer, datatype: t.texttype },
-                text: t.string.clone(),
-                x: t.xy.x as i64 + dx,
-                y: t.xy.y as i64 + dy,
-            }),
+            GdsElement::GdsTextElem(t) => {
+                let (x, y) = place(&t.xy);
+                labels.push(Label { layer: Layer { number: t.layer, datatype: t.texttype }, text: t.string.clone(), x, y });
+            }
             GdsElement::GdsStructRef(r) => {
                 if let Some(strans) = &r.strans {
                     let turned = strans.angle.map(|a| a.abs() > 1e-9).unwrap_or(false);
                     let scaled = strans.mag.map(|m| (m - 1.0).abs() > 1e-9).unwrap_or(false);
                     if strans.reflected || turned || scaled {
-                        return Err(Error::new(format!("cell {name}: instance of {} is turned, mirrored or scaled, which the check does not read", r.name)));
+                        return Err(Error::new(format!(
+                            "cell {name}: the instance of {} {} is turned, mirrored or scaled, which the check does not read",
+                            r.name,
+                            at(std::slice::from_ref(&r.xy))
+                        )));
                     }
                 }
-                flatten_into(library, &r.name, dx + r.xy.x as i64, dy + r.xy.y as i64, depth + 1, shapes, labels)?;
+                flatten_into(library, &r.name, place(&r.xy), scale, depth + 1, shapes, labels)?;
             }
             GdsElement::GdsArrayRef(r) => {
-                return Err(Error::new(format!("cell {name}: an array instance of {}, which the check does not read", r.name)))
+                return Err(Error::new(format!(
+                    "cell {name}: an array instance of {} {}, which the check does not read",
+                    r.name,
+                    at(&r.xy)
+                )))
             }
             GdsElement::GdsPath(p) => {
-                return Err(Error::new(format!("cell {name}: a path on {}/{}, which the check does not read", p.layer, p.datatype)))
+                return Err(Error::new(format!(
+                    "cell {name}: a path on {}/{} {}, which the check does not read",
+                    p.layer,
+                    p.datatype,
+                    at(&p.xy)
+                )))
             }
-            GdsElement::GdsNode(_) => return Err(Error::new(format!("cell {name}: a node element, which the check does not read"))),
+            GdsElement::GdsNode(n) => {
+                return Err(Error::new(format!("cell {name}: a node on {}/{}, which the check does not read", n.layer, n.nodetype)))
+            }
         }
     }
     Ok(())
@@ -386,15 +426,16 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
     }
     let grid = Grid::new(&grid_rects);
 
+    // Connectivity comes from the drawing datatypes alone, so pin shapes conduct nothing.
     let activ = grid.mask(&on(l.activ));
     let psd = grid.mask(&on(l.psd));
     let poly = grid.mask(&on(l.gatpoly));
     let cont = grid.mask(&contacts);
-    let metal1 = grid.mask(&[on(l.metal1), on(l.metal1_pin)].concat());
+    let metal1 = grid.mask(&on(l.metal1));
     let via1 = grid.mask(&on(l.via1));
     let metal2 = grid.mask(&on(l.metal2));
     let via2 = grid.mask(&on(l.via2));
-    let metal3 = grid.mask(&[on(l.metal3), on(l.metal3_pin)].concat());
+    let metal3 = grid.mask(&on(l.metal3));
     let cells = grid.cells();
 
     let ndiff: Vec<bool> = (0..cells).map(|c| activ[c] && !psd[c] && !poly[c]).collect();
@@ -439,24 +480,48 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
             }
         }
     }
+    let root: Vec<usize> = (0..total).map(|n| nets.find(n)).collect();
+
+    // PIN LABELS
     let mut names: HashMap<usize, String> = HashMap::new();
+    let mut kinds: HashMap<usize, (bool, bool)> = HashMap::new();
+    let mut label_misses: Vec<(String, (i64, i64))> = Vec::new();
+    let mut doubly_named: Vec<usize> = Vec::new();
     for label in labels {
-        let layer = if [l.metal1_pin, l.metal1_text].contains(&label.layer) {
-            METAL1
-        } else if [l.metal3_pin, l.metal3_text].contains(&label.layer) {
-            METAL3
-        } else {
+        let (layer, pin) = match label.layer {
+            x if x == l.metal1_pin => (METAL1, true),
+            x if x == l.metal1_text => (METAL1, false),
+            x if x == l.metal3_pin => (METAL3, true),
+            x if x == l.metal3_text => (METAL3, false),
+            _ => continue,
+        };
+        // A label on the right or top edge of its metal still lies on it.
+        let found = [(0, 0), (-1, 0), (0, -1), (-1, -1)]
+            .iter()
+            .find_map(|(dx, dy)| grid.cell_at(label.x + dx, label.y + dy).and_then(|c| node(layer, c)));
+        let Some(n) = found else {
+            let kind = if pin { "pin" } else { "text" };
+            let drawn = if layer == METAL1 { l.metal1 } else { l.metal3 };
+            label_misses.push((
+                format!("the {kind} label {} on {}/{} lies on no drawn metal of {}/{}", label.text, label.layer.number, label.layer.datatype, drawn.number, drawn.datatype),
+                (label.x, label.y),
+            ));
             continue;
         };
-        if let Some(n) = grid.cell_at(label.x, label.y).and_then(|c| node(layer, c)) {
-            let root = nets.find(n);
-            names.entry(root).or_insert_with(|| label.text.clone());
+        let net = root[n];
+        let name = names.entry(net).or_insert_with(|| label.text.clone());
+        if *name != label.text && !doubly_named.contains(&net) {
+            doubly_named.push(net);
+            label_misses.push((format!("one net carries the labels {name} and {}", label.text), (label.x, label.y)));
+        }
+        let kind = kinds.entry(net).or_default();
+        if pin {
+            kind.0 = true;
+        } else {
+            kind.1 = true;
         }
     }
-    let mut net_name = |n: usize| -> String {
-        let root = nets.find(n);
-        names.get(&root).cloned().unwrap_or_else(|| format!("net{root}"))
-    };
+    let net_name = |n: usize| -> String { names.get(&root[n]).cloned().unwrap_or_else(|| format!("net{}", root[n])) };
 
     // FINGERS
     let (gate_piece, gate_count) = grid.pieces(&gate);
@@ -469,6 +534,7 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
     let (row_piece, row_count) = grid.pieces(&nactiv);
     let row_bounds = grid.piece_bounds(&row_piece, row_count);
     let mut fingers_by_row: Vec<Vec<FoundFinger>> = vec![Vec::new(); row_count];
+    let mut finger_nets: Vec<(usize, usize, &'static str, (i64, i64))> = Vec::new(); // row piece, net, terminal, place
     for own in &gate_cells {
         let rect = bounds(&grid, own.iter().copied()).expect("a gate has cells");
         let mut sides: Vec<usize> = own
@@ -487,9 +553,15 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
                 sides.len()
             )));
         }
-        let gate_net = net_name(node(POLY, own[0]).expect("a gate is poly"));
-        let side_nets = [net_name(offsets[NDIFF] + sides[0]), net_name(offsets[NDIFF] + sides[1])];
-        fingers_by_row[row_piece[own[0]]].push(FoundFinger { gate: rect, gate_net, side_nets });
+        let gate_node = node(POLY, own[0]).expect("a gate is poly");
+        let side_nodes = [offsets[NDIFF] + sides[0], offsets[NDIFF] + sides[1]];
+        let row = row_piece[own[0]];
+        finger_nets.push((row, root[gate_node], "gate", centre(&rect)));
+        for side in side_nodes {
+            finger_nets.push((row, root[side], "side", centre(&rect)));
+        }
+        let side_nets = [net_name(side_nodes[0]), net_name(side_nodes[1])];
+        fingers_by_row[row].push(FoundFinger { gate: rect, gate_net: net_name(gate_node), side_nets });
     }
     let mut rows: Vec<(Rect, Vec<FoundFinger>, usize)> = Vec::new();
     for (index, mut fingers) in fingers_by_row.into_iter().enumerate() {
@@ -515,6 +587,7 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
 
     let text_labels: Vec<&Label> = labels.iter().filter(|x| x.layer == l.text).collect();
     let mut report = Report::default();
+    let mut areas: Vec<(String, Rect)> = Vec::new();
     for (ring, row_indices) in arrays {
         let span = row_indices.iter().map(|i| rows[*i].0).reduce(|a, b| a.union(&b)).expect("an array has rows");
         let area = ring.map(|p| ptap_bounds[p]).unwrap_or(span);
@@ -528,6 +601,7 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
                 text_labels.iter().find(|t| near.x0 <= t.x && t.x <= near.x1 && near.y0 <= t.y && t.y <= near.y1).map(|t| t.text.clone())
             })
             .unwrap_or_else(|| format!("{cell} array at ({:.3}, {:.3})", area.x0 as f64 / 1000.0, area.y0 as f64 / 1000.0));
+        areas.push((name.clone(), area));
         let mut array = ArrayReport { name: name.clone(), rows: row_indices.len(), ..ArrayReport::default() };
         let mut miss = |rule: &'static str, detail: String, at: (i64, i64)| {
             report.misses.push(Miss { array: name.clone(), rule, detail, x: at.0, y: at.1 });
@@ -546,7 +620,7 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
                         miss("guard ring", format!("{what} of the ring open"), centre(&gap));
                     }
                 }
-                let in_ring: Vec<bool> = (0..cells).map(|c| band[c] && cont[c]).collect();
+                let in_ring: Vec<bool> = (0..cells).map(|c| band[c] && cont[c] && metal1[c]).collect();
                 let (piece, count) = grid.pieces(&in_ring);
                 let ring_contacts: Vec<Rect> = grid.piece_bounds(&piece, count).iter().map(|r| r.grown(reach)).collect();
                 let covered = grid.mask(&ring_contacts);
@@ -558,15 +632,40 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
             }
         }
 
-        // SUBSTRATE TIES
+        // SUBSTRATE TIES BESIDE EVERY ROW
         let inner = ring.map(|p| ptap_bounds[p]).unwrap_or(span.grown(5000));
-        let ties: Vec<usize> = (0..ptap_count)
+        let ties: Vec<Rect> = (0..ptap_count)
             .filter(|q| Some(*q) != ring && strictly_inside(&ptap_bounds[*q], &inner))
             .filter(|q| (0..cells).any(|c| ptap_piece[c] == *q && cont[c] && metal1[c]))
+            .map(|q| ptap_bounds[q])
             .collect();
         array.ties = ties.len();
-        if ties.is_empty() {
-            miss("substrate ties", "no contacted p+ tie inside the ring".to_string(), centre(&span));
+        for i in &row_indices {
+            let row = &rows[*i].0;
+            if !ties.iter().any(|tie| beside(tie, row, limits.tie_reach)) {
+                miss(
+                    "substrate ties",
+                    format!("no contacted p+ tie along the whole row within {:.3} um of its Activ", limits.tie_reach as f64 / 1000.0),
+                    centre(row),
+                );
+            }
+        }
+
+        // PIN LABELS OF THE FINGERS' NETS
+        let mut checked: Vec<usize> = Vec::new();
+        for (row, net, terminal, at) in &finger_nets {
+            if !own_pieces.contains(row) || checked.contains(net) {
+                continue;
+            }
+            checked.push(*net);
+            let lacking = match kinds.get(net) {
+                Some((true, true)) => continue,
+                Some((true, false)) => "no text label",
+                Some((false, true)) => "no pin label",
+                _ => "no pin or text label",
+            };
+            let name = names.get(net).map(|n| format!("net {n}")).unwrap_or_else(|| "the net".to_string());
+            miss("pin labels", format!("{name} of a finger's {terminal} has {lacking} on drawn Metal1 or Metal3"), *at);
         }
 
         // DUMMIES AT ROW ENDS
@@ -613,7 +712,27 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
     if report.arrays.is_empty() {
         return Err(Error::new(format!("cell {cell} has no nmos finger to check")));
     }
+
+    // LABELS OFF THEIR METAL OR NAMING ONE NET TWICE
+    for (detail, (x, y)) in label_misses {
+        let array = areas
+            .iter()
+            .find(|(_, a)| a.x0 <= x && x <= a.x1 && a.y0 <= y && y <= a.y1)
+            .map(|(name, _)| name.clone())
+            .unwrap_or_else(|| cell.to_string());
+        report.misses.push(Miss { array, rule: "pin labels", detail, x, y });
+    }
     Ok(report)
+}
+
+/// Whether a tie runs along the whole row, on either side, with a gap to the row's Activ of at most `reach`.
+fn beside(tie: &Rect, row: &Rect, reach: i64) -> bool {
+    let gap = |a0: i64, a1: i64, b0: i64, b1: i64| (b0 - a1).max(a0 - b1).max(0);
+    if row.width() >= row.height() {
+        tie.x0 <= row.x0 && row.x1 <= tie.x1 && gap(tie.y0, tie.y1, row.y0, row.y1) <= reach
+    } else {
+        tie.y0 <= row.y0 && row.y1 <= tie.y1 && gap(tie.x0, tie.x1, row.x0, row.x1) <= reach
+    }
 }
 
 /// Whether a centroid lies further than the tolerance from the centre, in x or in y.

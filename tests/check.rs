@@ -5,7 +5,7 @@ use std::process::Command;
 
 use common::{case, gds_from_case, scratch};
 use wellmatch::array::ArraySpec;
-use wellmatch::check::{centroids, check_file, off_centre, Centroid, Limits, Report};
+use wellmatch::check::{centroids, check_file, nm_per_unit, off_centre, Centroid, Limits, Report};
 use wellmatch::geometry::Rect;
 use wellmatch::kit::Kit;
 use wellmatch::layout::{draw_array, gds_library, write_gds, ArrayLayout};
@@ -105,6 +105,144 @@ fn two_devices_given_in_both_orders_pass_alike() {
     assert_eq!(sorted(&forward), [("g=ga d/s=a/vss".to_string(), 4), ("g=gb d/s=b/vss".to_string(), 8)]);
 }
 
+// DRAWN LAYERS ONLY
+
+#[test]
+fn a_slot_in_the_ring_drawn_metal1_alone_fails_at_the_slot() {
+    let report = check_case("check/ring_metal1_slot.txt");
+    assert_eq!(rules(&report), ["guard ring"], "{:?}", report.misses);
+    assert!(report.misses[0].detail.contains("Metal1 of the ring open"), "{}", report.misses[0]);
+    let x_cut = first_value(&case("check/ring_metal1_slot.txt"), "# cut at x =");
+    assert!((report.misses[0].x - x_cut).abs() <= 5, "slot reported at {} against the cut at {x_cut}", report.misses[0].x);
+}
+
+#[test]
+fn the_ring_left_side_drawn_metal1_deleted_fails() {
+    let report = check_case("check/ring_left_metal1_deleted.txt");
+    assert!(rules(&report).iter().all(|r| *r == "guard ring"), "{:?}", report.misses);
+    let open = report.misses.iter().find(|m| m.detail.contains("Metal1 of the ring open")).expect("the Metal1 gap is named");
+    assert!(open.x < 430, "{open}");
+    // Contacts without Metal1 over them reach nothing.
+    assert!(report.misses.iter().any(|m| m.detail.contains("no contact within") && m.x < 430), "{:?}", report.misses);
+}
+
+// DATABASE UNIT
+
+#[test]
+fn a_5nm_unit_gives_the_result_of_the_1nm_unit() {
+    for name in ["closed", "shift_45nm", "shift_55nm"] {
+        let fine = check_case(&format!("check/{name}.txt"));
+        let coarse = check_case(&format!("check/{name}_5nm_unit.txt"));
+        assert_eq!(fine.misses, coarse.misses, "{name}");
+        let summary = |report: &Report| -> Vec<(usize, usize, usize, Vec<Centroid>)> {
+            report.arrays.iter().map(|a| (a.rows, a.dummies, a.ties, a.centroids.clone())).collect()
+        };
+        assert_eq!(summary(&fine), summary(&coarse), "{name}");
+    }
+    assert_eq!(rules(&check_case("check/shift_55nm_5nm_unit.txt")), ["common centroid"]);
+}
+
+#[test]
+fn a_unit_of_no_whole_nanometres_stops_the_check() {
+    let err = check_file(&kit(), &gds_from_case("check/closed_odd_unit.txt"), None, &Limits::default()).unwrap_err();
+    assert!(err.to_string().contains("the database unit of 2.500e-9 m is not a whole number of nanometres"), "{err}");
+}
+
+#[test]
+fn units_scale_by_whole_nanometres_only() {
+    assert_eq!(nm_per_unit(1e-9).unwrap(), 1);
+    assert_eq!(nm_per_unit(5e-9).unwrap(), 5);
+    assert_eq!(nm_per_unit(1e-6).unwrap(), 1000);
+    assert_eq!(nm_per_unit(1e-3).unwrap(), 1_000_000);
+    for unit in [2.5e-9, 0.5e-9, 1e-10, 0.0, -1e-9, f64::NAN, f64::INFINITY] {
+        assert!(nm_per_unit(unit).unwrap_err().to_string().contains("not a whole number of nanometres"), "{unit}");
+    }
+    for unit in [1.000001e-3, 1.0] {
+        assert!(nm_per_unit(unit).unwrap_err().to_string().contains("is over 1 mm"), "{unit}");
+    }
+}
+
+// PIN LABELS
+
+#[test]
+fn nets_without_labels_fail() {
+    for (name, lacking) in [("no_labels", "no pin or text label"), ("no_pin_labels", "no pin label"), ("no_text_labels", "no text label")] {
+        let report = check_case(&format!("check/{name}.txt"));
+        assert_eq!(report.misses.len(), 5, "{name}: one per net of vss, ga, gb, a and b: {:?}", report.misses);
+        assert!(report.misses.iter().all(|m| m.rule == "pin labels" && m.detail.contains(lacking)), "{name}: {:?}", report.misses);
+    }
+}
+
+#[test]
+fn a_label_moved_off_its_metal_fails() {
+    let report = check_case("check/label_a_moved.txt");
+    assert!(rules(&report).iter().all(|r| *r == "pin labels"), "{:?}", report.misses);
+    let stray: Vec<_> = report.misses.iter().filter(|m| m.detail.contains("lies on no drawn metal of 30/0")).collect();
+    assert_eq!(stray.len(), 2, "{:?}", report.misses);
+    assert!(stray.iter().any(|m| m.detail.contains("pin label a")) && stray.iter().any(|m| m.detail.contains("text label a")));
+    assert!(report.misses.iter().any(|m| m.detail.contains("the net of a finger's side has no pin or text label")), "{:?}", report.misses);
+}
+
+#[test]
+fn a_label_on_the_edge_of_its_metal_passes_and_just_past_fails() {
+    let on = check_case("check/label_a_on_edge.txt");
+    assert!(on.misses.is_empty(), "{:?}", on.misses);
+    let past = check_case("check/label_a_past_edge.txt");
+    assert_eq!(past.misses.iter().filter(|m| m.detail.contains("label a on 30/")).count(), 2, "{:?}", past.misses);
+}
+
+#[test]
+fn two_labels_on_one_net_fail() {
+    let report = check_case("check/second_label_on_a.txt");
+    assert_eq!(rules(&report), ["pin labels"], "{:?}", report.misses);
+    assert!(report.misses[0].detail.contains("one net carries the labels a and b"), "{}", report.misses[0]);
+}
+
+// SUBSTRATE TIES
+
+fn upper_row_lacks_its_tie(report: &Report) {
+    assert_eq!(rules(report), ["substrate ties"], "{:?}", report.misses);
+    assert!(report.misses[0].detail.contains("within 0.500 um of its Activ"), "{}", report.misses[0]);
+    assert!(report.misses[0].y > 5000, "the upper row is named: {}", report.misses[0]);
+}
+
+#[test]
+fn a_tie_without_contacts_fails() {
+    let report = check_case("check/uncontacted_tie.txt");
+    upper_row_lacks_its_tie(&report);
+    assert_eq!(report.arrays[0].ties, 1);
+}
+
+#[test]
+fn a_tie_without_psd_fails() {
+    let report = check_case("check/tie_psd_stripped.txt");
+    upper_row_lacks_its_tie(&report);
+    assert_eq!(report.arrays[0].ties, 1);
+}
+
+#[test]
+fn a_tie_without_metal1_on_its_contacts_fails() {
+    let report = check_case("check/tie_metal1_deleted.txt");
+    let ties: Vec<_> = report.misses.iter().filter(|m| m.rule == "substrate ties").collect();
+    assert_eq!(ties.len(), 1, "{:?}", report.misses);
+    assert!(ties[0].y > 5000, "the upper row is named: {}", ties[0]);
+    assert_eq!(report.arrays[0].ties, 1);
+}
+
+#[test]
+fn a_tie_just_along_the_whole_row_passes_and_just_short_fails() {
+    let along = check_case("check/tie_trimmed_200nm.txt");
+    assert!(along.misses.is_empty(), "{:?}", along.misses);
+    upper_row_lacks_its_tie(&check_case("check/tie_trimmed_205nm.txt"));
+}
+
+#[test]
+fn a_tie_just_within_reach_passes_and_just_past_fails() {
+    let near = check_case("check/tie_gap_500nm.txt");
+    assert!(near.misses.is_empty(), "{:?}", near.misses);
+    upper_row_lacks_its_tie(&check_case("check/tie_gap_505nm.txt"));
+}
+
 #[test]
 fn a_missing_gds_fails_with_a_clear_message() {
     let err = check_file(&kit(), Path::new("build/test/no_such.gds"), None, &Limits::default()).unwrap_err();
@@ -154,8 +292,14 @@ fn centroids_do_not_depend_on_the_order_of_fingers() {
 // THE MIRROR ARRAY
 
 fn mirror(folder: &str) -> (ArraySpec, ArrayLayout, Report) {
+    mirror_edited(folder, |_| {})
+}
+
+/// The mirror array as the tiler draws it, edited before it is written and checked.
+fn mirror_edited(folder: &str, edit: impl FnOnce(&mut ArrayLayout)) -> (ArraySpec, ArrayLayout, Report) {
     let spec = ArraySpec::load(&case("lna_mirror.toml")).unwrap();
-    let drawn = draw_array(&spec).unwrap();
+    let mut drawn = draw_array(&spec).unwrap();
+    edit(&mut drawn);
     let path = scratch(folder).join("lna_mirror.gds");
     write_gds(&path, &gds_library("lna_mirror", &[&drawn.unit, &drawn.top])).unwrap();
     let report = check_file(&kit(), &path, Some("lna_mirror"), &Limits::default()).unwrap();
@@ -201,6 +345,45 @@ fn the_mirror_centroid_of_m3_matches_a_hand_calculation() {
     assert!((hand_x - hand_centre).abs() < 1e-6);
 }
 
+#[test]
+fn the_mirror_with_its_y_labels_moved_fails() {
+    let (_, _, report) = mirror_edited("check_mirror_y_moved", |drawn| {
+        for label in drawn.top.labels.iter_mut().filter(|t| t.text == "y") {
+            label.x += 750;
+        }
+    });
+    assert!(rules(&report).iter().all(|r| *r == "pin labels"), "{:?}", report.misses);
+    assert_eq!(report.misses.iter().filter(|m| m.detail.contains("label y on 30/")).count(), 2, "{:?}", report.misses);
+    assert!(report.misses.iter().any(|m| m.detail.contains("the net of a finger's side")), "{:?}", report.misses);
+}
+
+#[test]
+fn the_mirror_without_the_ring_left_side_drawn_metal1_fails() {
+    let kit = kit();
+    let (_, _, report) = mirror_edited("check_mirror_left_metal1", |drawn| {
+        let inside = drawn.inside;
+        let before = drawn.top.shapes.len();
+        drawn.top.shapes.retain(|(l, r)| !(*l == kit.layers.metal1 && r.x1 == inside.x0 && r.y0 == inside.y0 && r.y1 == inside.y1));
+        assert_eq!(drawn.top.shapes.len(), before - 1);
+    });
+    assert!(rules(&report).iter().all(|r| *r == "guard ring"), "{:?}", report.misses);
+    assert!(report.misses.iter().any(|m| m.detail.contains("Metal1 of the ring open")), "{:?}", report.misses);
+}
+
+#[test]
+fn the_mirror_with_one_tie_stripped_of_psd_fails() {
+    let kit = kit();
+    let (_, _, report) = mirror_edited("check_mirror_tie_psd", |drawn| {
+        // The pSD of the tie rows above the first, each 0.36 um high.
+        let mut ties: Vec<usize> = (0..drawn.top.shapes.len()).filter(|i| drawn.top.shapes[*i].0 == kit.layers.psd && drawn.top.shapes[*i].1.height() == 360).collect();
+        assert_eq!(ties.len(), 3);
+        ties.sort_by_key(|i| drawn.top.shapes[*i].1.y0);
+        drawn.top.shapes.remove(ties[1]);
+    });
+    assert_eq!(rules(&report), ["substrate ties"], "{:?}", report.misses);
+    assert_eq!(report.arrays[0].ties, 3);
+}
+
 // COMMAND
 
 #[test]
@@ -220,6 +403,23 @@ fn the_command_exits_by_outcome() {
 
     let broken = run(Path::new("build/test/no_such.gds"));
     assert_eq!(broken.status.code(), Some(2));
+}
+
+#[test]
+fn the_command_stops_with_2_on_what_it_does_not_read() {
+    let run = |path: &Path| Command::new(env!("CARGO_BIN_EXE_wellmatch")).arg("check-layout").arg(path).output().unwrap();
+    for (name, message) in [
+        ("rotated_instance", "cell check_pair: the instance of check_pair_part at (-1.000, -1.000) um is turned, mirrored or scaled"),
+        ("path", "cell check_pair: a path on 8/0 at (-1.000, -1.000) um"),
+        ("polygon", "cell check_pair: the boundary on 8/0 at (-1.000, -1.000) um is not a rectangle"),
+        ("closed_odd_unit", "the database unit of 2.500e-9 m is not a whole number of nanometres"),
+    ] {
+        let out = run(&gds_from_case(&format!("check/{name}.txt")));
+        assert_eq!(out.status.code(), Some(2), "{name}");
+        let err = String::from_utf8_lossy(&out.stderr);
+        assert!(err.contains(message), "{name}: {err}");
+        assert!(out.stdout.is_empty(), "{name}");
+    }
 }
 
 // CASE WRITER
@@ -277,6 +477,43 @@ fn instance_of(drawn: &ArrayLayout, x: i64, y: i64) -> usize {
     drawn.top.instances.iter().position(|i| i.x == x && i.y == y).expect("an instance at the finger")
 }
 
+/// The case in a database unit of `numerator / denominator` nm, every coordinate divided exactly.
+fn in_units(lines: &[String], numerator: i64, denominator: i64) -> Vec<String> {
+    let convert = |value: &str| {
+        let scaled = value.parse::<i64>().unwrap() * denominator;
+        assert_eq!(scaled % numerator, 0, "{value} nm is not a whole number of database units");
+        (scaled / numerator).to_string()
+    };
+    let mut out = vec![format!("units {}", numerator as f64 / denominator as f64)];
+    for line in lines {
+        let mut fields: Vec<String> = line.split_whitespace().map(str::to_string).collect();
+        let numbers = match fields[0].as_str() {
+            "rect" => 2..6,
+            "text" => 3..5,
+            _ => 0..0,
+        };
+        for i in numbers {
+            fields[i] = convert(&fields[i]);
+        }
+        out.push(fields.join(" "));
+    }
+    out
+}
+
+fn rect_line(layer: &wellmatch::kit::Layer, r: &Rect) -> String {
+    format!("rect {}/{} {} {} {} {}", layer.number, layer.datatype, r.x0, r.y0, r.x1, r.y1)
+}
+
+fn without(lines: &[String], doomed: &[String]) -> Vec<String> {
+    assert!(doomed.iter().all(|d| lines.contains(d)), "a line to remove is not in the case");
+    lines.iter().filter(|l| !doomed.contains(l)).cloned().collect()
+}
+
+fn is_label(line: &str, layers: &[&str]) -> bool {
+    let fields: Vec<&str> = line.split_whitespace().collect();
+    fields[0] == "text" && layers.contains(&fields[1])
+}
+
 /// Rewrites tests/cases/check/ from the check_pair inputs; run by hand after a tiler change.
 #[test]
 #[ignore]
@@ -330,13 +567,12 @@ fn write_check_cases() {
         .filter(|f| f.device == 0)
         .map(|f| instance_of(&drawn, f.x - pitch / 2, f.y - width / 2))
         .collect();
+    let mut shifted = Vec::new();
     for shift in [45, 55] {
         let moved: Vec<(usize, i64)> = own.iter().map(|i| (*i, shift)).collect();
-        write(
-            &format!("shift_{shift}nm.txt"),
-            &[format!("Every finger of MA moved {shift} nm to the right.")],
-            &flat(&drawn, &[], &moved),
-        );
+        let lines = flat(&drawn, &[], &moved);
+        write(&format!("shift_{shift}nm.txt"), &[format!("Every finger of MA moved {shift} nm to the right.")], &lines);
+        shifted.push((shift, lines));
     }
 
     // Five and six neighbouring contacts of the ring's bottom side removed: gaps of 1.88 and
@@ -382,4 +618,192 @@ fn write_check_cases() {
     write("no_left_dummy.txt", &["The bottom row's left dummy finger removed.".to_string()], &flat(&drawn, &[leftmost], &[]));
     write("no_right_dummy.txt", &["The bottom row's right dummy finger removed.".to_string()], &flat(&drawn, &[rightmost], &[]));
 
+    // The ring's drawn Metal1 cut or its left side deleted, with its pin shapes left whole.
+    let layers = &spec.kit.layers;
+    let closed = flat(&drawn, &[], &[]);
+    write(
+        "ring_metal1_slot.txt",
+        &[
+            format!("cut at x = {x_cut}"),
+            "A slot of one 5 nm grid step through the drawn Metal1 (8/0) of the ring's bottom side alone; the pin shape (8/2) stays whole.".to_string(),
+        ],
+        &cut(&closed, x_cut, &["8/0"], 430),
+    );
+    let inside = drawn.inside;
+    let left_side = drawn
+        .top
+        .shapes
+        .iter()
+        .find(|(l, r)| *l == layers.metal1 && r.x1 == inside.x0 && r.y0 == inside.y0 && r.y1 == inside.y1)
+        .map(|(_, r)| *r)
+        .unwrap();
+    write(
+        "ring_left_metal1_deleted.txt",
+        &["The drawn Metal1 (8/0) of the ring's left side deleted; the pin shape (8/2) stays.".to_string()],
+        &without(&closed, &[rect_line(&layers.metal1, &left_side)]),
+    );
+
+    // The same layouts in other database units.
+    write("closed_5nm_unit.txt", &["closed.txt written at 5 nm per database unit.".to_string()], &in_units(&closed, 5, 1));
+    for (shift, lines) in &shifted {
+        write(
+            &format!("shift_{shift}nm_5nm_unit.txt"),
+            &[format!("shift_{shift}nm.txt written at 5 nm per database unit.")],
+            &in_units(lines, 5, 1),
+        );
+    }
+    write(
+        "closed_odd_unit.txt",
+        &["closed.txt written at 2.5 nm per database unit, which is not a whole number of nanometres.".to_string()],
+        &in_units(&closed, 5, 2),
+    );
+
+    // Pin labels removed, moved off their metal, or doubled on one net.
+    let all_kinds = ["8/2", "8/25", "30/2", "30/25"];
+    write(
+        "no_labels.txt",
+        &["Every pin and text label on Metal1 and Metal3 removed; the array's name stays.".to_string()],
+        &closed.iter().filter(|l| !is_label(l, &all_kinds)).cloned().collect::<Vec<_>>(),
+    );
+    write(
+        "no_pin_labels.txt",
+        &["Every label on the pin datatype (8/2, 30/2) removed; the text labels (8/25, 30/25) stay.".to_string()],
+        &closed.iter().filter(|l| !is_label(l, &["8/2", "30/2"])).cloned().collect::<Vec<_>>(),
+    );
+    write(
+        "no_text_labels.txt",
+        &["Every label on the text datatype (8/25, 30/25) removed; the pin labels (8/2, 30/2) stay.".to_string()],
+        &closed.iter().filter(|l| !is_label(l, &["8/25", "30/25"])).cloned().collect::<Vec<_>>(),
+    );
+    let label_of_a = drawn.top.labels.iter().find(|t| t.text == "a" && t.layer == layers.metal3_pin).unwrap();
+    let move_by = 750;
+    let moved: Vec<String> = closed
+        .iter()
+        .map(|l| {
+            let f: Vec<&str> = l.split_whitespace().collect();
+            if is_label(l, &["30/2", "30/25"]) && f[2] == "a" {
+                format!("text {} a {} {}", f[1], label_of_a.x + move_by, label_of_a.y)
+            } else {
+                l.clone()
+            }
+        })
+        .collect();
+    write(
+        "label_a_moved.txt",
+        &[format!("The pin and text labels of a moved {move_by} nm to the right, between two Metal3 straps.")],
+        &moved,
+    );
+    let strap = drawn
+        .top
+        .shapes
+        .iter()
+        .find(|(l, r)| *l == layers.metal3 && r.x0 <= label_of_a.x && label_of_a.x <= r.x1 && r.y0 <= label_of_a.y && label_of_a.y <= r.y1)
+        .map(|(_, r)| *r)
+        .unwrap();
+    for (name, x, note) in [("label_a_on_edge.txt", strap.x1, "on the right edge of"), ("label_a_past_edge.txt", strap.x1 + 5, "5 nm to the right of")] {
+        let lines: Vec<String> = closed
+            .iter()
+            .map(|l| {
+                let f: Vec<&str> = l.split_whitespace().collect();
+                if is_label(l, &["30/2", "30/25"]) && f[2] == "a" {
+                    format!("text {} a {x} {}", f[1], label_of_a.y)
+                } else {
+                    l.clone()
+                }
+            })
+            .collect();
+        write(name, &[format!("The pin and text labels of a moved {note} its Metal3 strap.")], &lines);
+    }
+    let mut doubled = closed.clone();
+    for kind in ["30/2", "30/25"] {
+        doubled.push(format!("text {kind} b {} {}", label_of_a.x, label_of_a.y));
+    }
+    write("second_label_on_a.txt", &["Pin and text labels b added on the Metal3 strap of a.".to_string()], &doubled);
+
+    // The tie row under the upper row: contacts removed, pSD stripped, or moved away from the row.
+    let mut tie_rows: Vec<Rect> = drawn.top.shapes.iter().filter(|(l, r)| *l == layers.activ && r.height() == tie_height).map(|(_, r)| *r).collect();
+    tie_rows.sort();
+    let tie = tie_rows[1];
+    let tie_contacts: Vec<String> = drawn
+        .top
+        .shapes
+        .iter()
+        .filter(|(l, r)| *l == layers.cont && tie.x0 <= r.x0 && r.x1 <= tie.x1 && tie.y0 <= r.y0 && r.y1 <= tie.y1)
+        .map(|(l, r)| rect_line(l, r))
+        .collect();
+    let tie_psd = drawn
+        .top
+        .shapes
+        .iter()
+        .find(|(l, r)| *l == layers.psd && r.y0 < tie.y0 && tie.y1 < r.y1 && r.height() < 2 * tie_height)
+        .map(|(_, r)| *r)
+        .unwrap();
+    let tie_metal = drawn.top.shapes.iter().find(|(l, r)| *l == layers.metal1 && r.y0 == tie.y0 && r.y1 == tie.y1).map(|(_, r)| *r).unwrap();
+    write(
+        "uncontacted_tie.txt",
+        &[format!("The {} contacts of the tie row under the upper row removed.", tie_contacts.len())],
+        &without(&closed, &tie_contacts),
+    );
+    write(
+        "tie_psd_stripped.txt",
+        &["The pSD of the tie row under the upper row removed.".to_string()],
+        &without(&closed, &[rect_line(&layers.psd, &tie_psd)]),
+    );
+    let mut bare: Vec<String> = drawn
+        .top
+        .shapes
+        .iter()
+        .filter(|(l, r)| *l == layers.metal1 && r.y0 == (tie.y0 + tie.y1) / 2)
+        .map(|(l, r)| rect_line(l, r))
+        .collect();
+    let strips = bare.len();
+    bare.push(rect_line(&layers.metal1, &tie_metal));
+    write(
+        "tie_metal1_deleted.txt",
+        &[format!("The Metal1 of the tie row under the upper row deleted, with the {strips} source strips that land on it; its contacts stay.")],
+        &without(&closed, &bare),
+    );
+    let row_y0 = drawn.top.instances.iter().map(|i| i.y).filter(|y| *y > tie.y1).min().unwrap();
+    for gap in [500, 505] {
+        let down = gap - (row_y0 - tie.y1);
+        let shapes = [(layers.activ, tie), (layers.psd, tie_psd), (layers.metal1, tie_metal)];
+        let mut lines = without(&closed, &shapes.iter().map(|(l, r)| rect_line(l, r)).collect::<Vec<_>>());
+        lines.retain(|l| !tie_contacts.contains(l));
+        for (l, r) in shapes {
+            lines.push(rect_line(&l, &r.moved(0, -down)));
+        }
+        for line in &tie_contacts {
+            let v: Vec<i64> = line.split_whitespace().skip(2).map(|f| f.parse().unwrap()).collect();
+            lines.push(rect_line(&layers.cont, &Rect::new(v[0], v[1] - down, v[2], v[3] - down)));
+        }
+        write(
+            &format!("tie_gap_{gap}nm.txt"),
+            &[format!("The tie row under the upper row moved {down} nm down, {gap} nm from the row's Activ.")],
+            &lines,
+        );
+    }
+
+    let row_x1 = drawn.top.instances.iter().map(|i| i.x).max().unwrap() + drawn.finger.pitch + drawn.finger.activ_overhang;
+    for short in [0, 5] {
+        let trimmed = Rect::new(tie.x0, tie.y0, row_x1 - short, tie.y1);
+        let mut lines = without(&closed, &[rect_line(&layers.activ, &tie)]);
+        lines.push(rect_line(&layers.activ, &trimmed));
+        write(
+            &format!("tie_trimmed_{}nm.txt", tie.x1 - trimmed.x1),
+            &[format!("The Activ of the tie row under the upper row trimmed at its right end to {short} nm short of the row's Activ.")],
+            &lines,
+        );
+    }
+
+    // Elements that the check does not read.
+    let mut turned = vec!["cell check_pair_part".to_string(), "rect 8/0 0 0 200 200".to_string()];
+    turned.extend(closed.iter().cloned());
+    turned.push("sref check_pair_part -1000 -1000 90".to_string());
+    write("rotated_instance.txt", &["An instance turned by 90 degrees at (-1, -1) um.".to_string()], &turned);
+    let mut path = closed.clone();
+    path.push("path 8/0 200 -1000 -1000 -1000 1000".to_string());
+    write("path.txt", &["A Metal1 path from (-1, -1) um.".to_string()], &path);
+    let mut polygon = closed.clone();
+    polygon.push("poly 8/0 -1000 -1000 -500 -1000 -500 -800 -800 -800 -800 -500 -1000 -500".to_string());
+    write("polygon.txt", &["An L-shaped Metal1 boundary from (-1, -1) um.".to_string()], &polygon);
 }

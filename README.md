@@ -51,16 +51,19 @@ A missing or garbled input, a finger count of zero or an odd one, and a kit that
 
 ## The layout check
 
-signoff's DRC and LVS do not judge what the tiler promises, so `wellmatch check-layout` reads the written GDS and checks every nmos array of the cell. It finds the fingers (GatPoly over n+ Activ), follows the nets through contacts, vias and Metal1 to Metal3 to the pin labels, and groups the fingers into rows (one n+ Activ each) and arrays (the rows inside one p+ ring). For each array it checks that:
+signoff's DRC and LVS do not judge what the tiler promises, so `wellmatch check-layout` reads the written GDS and checks every nmos array of the cell. Coordinates are scaled from the file's database unit to nanometres. The check finds the fingers (GatPoly over n+ Activ), follows the nets through contacts, vias and the drawn Metal1 to Metal3 to the labels, and groups the fingers into rows (one n+ Activ each) and arrays (the rows inside one p+ ring). Only the drawing datatype of a metal (Metal1 8/0, Metal3 30/0) conducts, so pin shapes (8/2, 30/2) connect nothing. The kit's LVS also adds metal fill and removes metal slits (Metal1 8/22 and 8/24), which the check does not read. For each array it checks that:
 
 | Rule | Met when |
 |---|---|
-| guard ring | a p+ ring (Activ with pSD) encloses the rows, it and its Metal1 have no gap through which the outside reaches the rows, and every point of it lies within 1 um of one of its contacts |
-| substrate ties | at least one contacted p+ tie with Metal1 lies inside the ring |
+| guard ring | a p+ ring (Activ with pSD) encloses the rows, it and its drawn Metal1 have no gap through which the outside reaches the rows, and every point of it lies within 1 um of one of its contacts under drawn Metal1 |
+| substrate ties | every row has a p+ tie beside it: a p+ tie inside the ring, with a contact under drawn Metal1, whose bounding box runs along the whole row and lies within 0.5 um of the row's Activ on either side (the tiler draws one 0.4 um below every row) |
+| pin labels | every net that reaches a finger's gate or either side carries a pin label (8/2 or 30/2) and a text label (8/25 or 30/25), every such label lies on drawn metal of its own layer (its edge included), and no net carries two different labels |
 | dummies | the finger at each end of every row has its gate and both sides on one net |
 | common centroid | each device's finger centroid lies within 0.05 um of the centre of the array's fingers, in x and in y (`--centroid-tolerance-um` sets another) |
 
-A device is the set of fingers with the same gate net and the same pair of side nets. A miss names the array (the TEXT label that the tiler writes inside the ring), the rule and the place in um. A GDS that cannot be read, a non-rectangular shape, a rotated instance or a gate that does not have two diffusion sides stops the check with exit 2. The test cases are kept as text in `tests/cases/check/`, written from `tests/cases/check_pair.toml` by the ignored test `write_check_cases`, and turned into GDS when the tests run, since the project commits no GDS.
+A device is the set of fingers with the same gate net and the same pair of side nets. A miss names the array (the TEXT label that the tiler writes inside the ring), the rule and the place in um. A label that lies outside every array is reported under the cell's name. The check stops with exit 2 on a GDS that cannot be read, on a database unit that is not a whole number of nanometres or is over 1 mm, and on a gate that does not have two diffusion sides. It also stops with exit 2 on a non-rectangular shape, a path, a node, an array instance or a turned, mirrored or scaled instance, with a message naming the cell, the element and its place.
+
+The test cases are kept as text in `tests/cases/check/`, written from `tests/cases/check_pair.toml` by the ignored test `write_check_cases`, and turned into GDS when the tests run, since the project commits no GDS. Three edits are also made on the mirror array's own drawing in `tests/check.rs`: the drawn Metal1 of the ring's left side deleted, the pSD of one tie row deleted, and the labels of `y` moved off their strap.
 
 ## The mirror array
 
