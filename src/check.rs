@@ -426,16 +426,25 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
     }
     let grid = Grid::new(&grid_rects);
 
-    // Connectivity comes from the drawing datatypes alone, so pin shapes conduct nothing.
-    let activ = grid.mask(&on(l.activ));
+    // Conductors as the kit's LVS derives them: drawing and fill, less the slits of a metal.
+    // Pin shapes conduct nothing.
+    let conductor = |drawn: Layer, slotted: bool| -> Vec<bool> {
+        let mut mask = grid.mask(&[on(drawn), on(drawn.filler())].concat());
+        if slotted {
+            let slits = grid.mask(&on(drawn.slit()));
+            mask.iter_mut().zip(slits).for_each(|(cell, slit)| *cell &= !slit);
+        }
+        mask
+    };
+    let activ = conductor(l.activ, false);
     let psd = grid.mask(&on(l.psd));
-    let poly = grid.mask(&on(l.gatpoly));
+    let poly = conductor(l.gatpoly, false);
     let cont = grid.mask(&contacts);
-    let metal1 = grid.mask(&on(l.metal1));
+    let metal1 = conductor(l.metal1, true);
     let via1 = grid.mask(&on(l.via1));
-    let metal2 = grid.mask(&on(l.metal2));
+    let metal2 = conductor(l.metal2, true);
     let via2 = grid.mask(&on(l.via2));
-    let metal3 = grid.mask(&on(l.metal3));
+    let metal3 = conductor(l.metal3, true);
     let cells = grid.cells();
 
     let ndiff: Vec<bool> = (0..cells).map(|c| activ[c] && !psd[c] && !poly[c]).collect();

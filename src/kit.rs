@@ -25,6 +25,22 @@ const fn layer(number: i16, datatype: i16) -> Layer {
     Layer { number, datatype }
 }
 
+// FILL AND SLIT PURPOSES, SG13G2 Layout Rules section 2
+const FILLER: i16 = 22;
+const SLIT: i16 = 24;
+
+impl Layer {
+    /// The fill of the same layer, which conducts like the drawing.
+    pub const fn filler(self) -> Layer {
+        layer(self.number, FILLER)
+    }
+
+    /// The slits of the same layer, which cut the drawing and its fill.
+    pub const fn slit(self) -> Layer {
+        layer(self.number, SLIT)
+    }
+}
+
 #[derive(Clone, Debug)]
 pub struct Layers {
     pub activ: Layer,

@@ -117,6 +117,15 @@ fn a_slot_in_the_ring_drawn_metal1_alone_fails_at_the_slot() {
 }
 
 #[test]
+fn a_metal1_slit_across_the_ring_fails_at_the_slit() {
+    let report = check_case("check/ring_metal1_slit.txt");
+    assert_eq!(rules(&report), ["guard ring"], "{:?}", report.misses);
+    assert!(report.misses[0].detail.contains("Metal1 of the ring open"), "{}", report.misses[0]);
+    let x_cut = first_value(&case("check/ring_metal1_slit.txt"), "# cut at x =");
+    assert!((report.misses[0].x - x_cut).abs() <= 5, "slit reported at {} against the cut at {x_cut}", report.misses[0].x);
+}
+
+#[test]
 fn the_ring_left_side_drawn_metal1_deleted_fails() {
     let report = check_case("check/ring_left_metal1_deleted.txt");
     assert!(rules(&report).iter().all(|r| *r == "guard ring"), "{:?}", report.misses);
@@ -628,6 +637,16 @@ fn write_check_cases() {
             "A slot of one 5 nm grid step through the drawn Metal1 (8/0) of the ring's bottom side alone; the pin shape (8/2) stays whole.".to_string(),
         ],
         &cut(&closed, x_cut, &["8/0"], 430),
+    );
+    let mut slit = closed.clone();
+    slit.push(format!("rect 8/24 {} 0 {} 430", x_cut, x_cut + 5));
+    write(
+        "ring_metal1_slit.txt",
+        &[
+            format!("cut at x = {x_cut}"),
+            "A Metal1 slit (8/24) of one 5 nm grid step across the ring's bottom side; the drawn Metal1 and its pin shape stay whole.".to_string(),
+        ],
+        &slit,
     );
     let inside = drawn.inside;
     let left_side = drawn

@@ -51,7 +51,7 @@ A missing or garbled input, a finger count of zero or an odd one, and a kit that
 
 ## The layout check
 
-signoff's DRC and LVS do not judge what the tiler promises, so `wellmatch check-layout` reads the written GDS and checks every nmos array of the cell. Coordinates are scaled from the file's database unit to nanometres. The check finds the fingers (GatPoly over n+ Activ), follows the nets through contacts, vias and the drawn Metal1 to Metal3 to the labels, and groups the fingers into rows (one n+ Activ each) and arrays (the rows inside one p+ ring). Only the drawing datatype of a metal (Metal1 8/0, Metal3 30/0) conducts, so pin shapes (8/2, 30/2) connect nothing. The kit's LVS also adds metal fill and removes metal slits (Metal1 8/22 and 8/24), which the check does not read. For each array it checks that:
+signoff's DRC and LVS do not judge what the tiler promises, so `wellmatch check-layout` reads the written GDS and checks every nmos array of the cell. Coordinates are scaled from the file's database unit to nanometres. The check finds the fingers (GatPoly over n+ Activ), follows the nets through contacts, vias and Metal1 to Metal3 to the labels, and groups the fingers into rows (one n+ Activ each) and arrays (the rows inside one p+ ring). Conductors are taken as the kit's LVS takes them: the drawing and the fill of a layer (datatypes 0 and 22), less the slits of a metal (datatype 24). Pin shapes (8/2, 30/2) connect nothing. Below, "drawn" metal means metal taken this way. For each array it checks that:
 
 | Rule | Met when |
 |---|---|
