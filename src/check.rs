@@ -496,6 +496,7 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
     let mut kinds: HashMap<usize, (bool, bool)> = HashMap::new();
     let mut label_misses: Vec<(String, (i64, i64))> = Vec::new();
     let mut doubly_named: Vec<usize> = Vec::new();
+    let mut labelled: HashMap<String, Vec<usize>> = HashMap::new();
     for label in labels {
         let (layer, pin) = match label.layer {
             x if x == l.metal1_pin => (METAL1, true),
@@ -518,6 +519,13 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
             continue;
         };
         let net = root[n];
+        let nets_of_name = labelled.entry(label.text.clone()).or_default();
+        if !nets_of_name.contains(&net) {
+            nets_of_name.push(net);
+            if nets_of_name.len() == 2 {
+                label_misses.push((format!("the label {} names two separate nets", label.text), (label.x, label.y)));
+            }
+        }
         let name = names.entry(net).or_insert_with(|| label.text.clone());
         if *name != label.text && !doubly_named.contains(&net) {
             doubly_named.push(net);

@@ -203,8 +203,16 @@ fn a_label_on_the_edge_of_its_metal_passes_and_just_past_fails() {
 #[test]
 fn two_labels_on_one_net_fail() {
     let report = check_case("check/second_label_on_a.txt");
+    assert_eq!(rules(&report), ["pin labels", "pin labels"], "{:?}", report.misses);
+    assert!(report.misses.iter().any(|m| m.detail.contains("one net carries the labels a and b")), "{:?}", report.misses);
+    assert!(report.misses.iter().any(|m| m.detail.contains("the label b names two separate nets")), "{:?}", report.misses);
+}
+
+#[test]
+fn one_label_on_two_nets_fails() {
+    let report = check_case("check/label_a_on_two_nets.txt");
     assert_eq!(rules(&report), ["pin labels"], "{:?}", report.misses);
-    assert!(report.misses[0].detail.contains("one net carries the labels a and b"), "{}", report.misses[0]);
+    assert!(report.misses[0].detail.contains("the label a names two separate nets"), "{}", report.misses[0]);
 }
 
 // SUBSTRATE TIES
@@ -738,6 +746,9 @@ fn write_check_cases() {
         doubled.push(format!("text {kind} b {} {}", label_of_a.x, label_of_a.y));
     }
     write("second_label_on_a.txt", &["Pin and text labels b added on the Metal3 strap of a.".to_string()], &doubled);
+    let renamed: Vec<String> =
+        closed.iter().map(|l| if is_label(l, &["30/2", "30/25"]) && l.split_whitespace().nth(2) == Some("b") { l.replacen(" b ", " a ", 1) } else { l.clone() }).collect();
+    write("label_a_on_two_nets.txt", &["The pin and text labels of b renamed a, so that a names two separate nets.".to_string()], &renamed);
 
     // The tie row under the upper row: contacts removed, pSD stripped, or moved away from the row.
     let mut tie_rows: Vec<Rect> = drawn.top.shapes.iter().filter(|(l, r)| *l == layers.activ && r.height() == tie_height).map(|(_, r)| *r).collect();

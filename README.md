@@ -57,7 +57,7 @@ signoff's DRC and LVS do not judge what the tiler promises, so `wellmatch check-
 |---|---|
 | guard ring | a p+ ring (Activ with pSD) encloses the rows, it and its drawn Metal1 have no gap through which the outside reaches the rows, and every point of it lies within 1 um of one of its contacts under drawn Metal1 |
 | substrate ties | every row has a p+ tie beside it: a p+ tie inside the ring, with a contact under drawn Metal1, whose bounding box runs along the whole row and lies within 0.5 um of the row's Activ on either side (the tiler draws one 0.4 um below every row) |
-| pin labels | every net that reaches a finger's gate or either side carries a pin label (8/2 or 30/2) and a text label (8/25 or 30/25), every such label lies on drawn metal of its own layer (its edge included), and no net carries two different labels |
+| pin labels | every net that reaches a finger's gate or either side carries a pin label (8/2 or 30/2) and a text label (8/25 or 30/25), every such label lies on drawn metal of its own layer (its edge included), no net carries two different labels, and no label names two separate nets |
 | dummies | the finger at each end of every row has its gate and both sides on one net |
 | common centroid | each device's finger centroid lies within 0.05 um of the centre of the array's fingers, in x and in y (`--centroid-tolerance-um` sets another) |
 
