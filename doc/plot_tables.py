@@ -41,14 +41,18 @@ def device_curves(tables, device):
     return by_length(chosen)
 
 
-def noise_curves(tables, device):
+def chosen_noise(row, device, rfmode):
+    return row["device"] == device and row["corner"] == "tt" and row["temp_c"] == TEMPERATURE and row["rfmode"] == rfmode
+
+
+def noise_curves(tables, device, rfmode):
     rows = read_rows(tables / "nfmin.csv")
-    return by_length([row for row in rows if row["device"] == device and row["corner"] == "tt" and row["temp_c"] == TEMPERATURE])
+    return by_length([row for row in rows if chosen_noise(row, device, rfmode)])
 
 
-def least_points(tables, device):
+def least_points(tables, device, rfmode):
     rows = read_rows(tables / "least_noise.csv")
-    return {row["l_um"]: row for row in rows if row["device"] == device and row["corner"] == "tt" and row["temp_c"] == TEMPERATURE}
+    return {row["l_um"]: row for row in rows if chosen_noise(row, device, rfmode)}
 
 
 # FIGURES
@@ -89,19 +93,24 @@ def plot_ft(tables, output, run_date):
 
 
 def plot_nfmin(tables, output, run_date):
-    figure, axes = new_figure("NFmin at 1 GHz against ID/W, tt, 27 C, |Vds| = 0.6 V, least noise marked", run_date)
+    figure, axes = new_figure("NFmin at 1 GHz against ID/W, tt, 27 C, |Vds| = 0.6 V, rfmode=0 solid, rfmode=1 dashed, least noise marked", run_date)
     for axis, device in zip(axes, DEVICES):
-        least = least_points(tables, device)
-        for length, curve in noise_curves(tables, device).items():
-            line, = axis.plot([row["id_per_w_a_per_m"] for row in curve], [row["nfmin_db"] for row in curve], label=f"{length:g}")
-            if length in least:
-                point = least[length]
-                axis.plot(point["id_per_w_a_per_m"], point["nfmin_db"], "o", color=line.get_color(), markersize=7, markeredgecolor="black")
+        colours = {}
+        for rfmode, style, marker in [(0.0, "-", "o"), (1.0, "--", "s")]:
+            least = least_points(tables, device, rfmode)
+            for length, curve in noise_curves(tables, device, rfmode).items():
+                label = f"{length:g}" if rfmode == 0.0 else None
+                line, = axis.plot([row["id_per_w_a_per_m"] for row in curve], [row["nfmin_db"] for row in curve], style, color=colours.get(length), label=label)
+                colours[length] = line.get_color()
+                if length in least:
+                    point = least[length]
+                    axis.plot(point["id_per_w_a_per_m"], point["nfmin_db"], marker, color=line.get_color(), markersize=7, markeredgecolor="black")
         axis.set(xscale="log", yscale="log", title=device, xlabel="ID/W (uA/um)", ylabel="NFmin (dB)")
         left, right = axis.get_xlim()
         axis.axvspan(left, 10.0, color="gray", alpha=0.12, label="below search floor")
         axis.set_xlim(left, right)
-        axis.plot([], [], "o", color="white", markeredgecolor="black", label="least noise")
+        axis.plot([], [], "o", color="white", markeredgecolor="black", label="least, rfmode=0")
+        axis.plot([], [], "s", color="white", markeredgecolor="black", label="least, rfmode=1")
     finish(figure, axes, output / "tables_nfmin.png")
 
 

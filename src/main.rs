@@ -24,7 +24,7 @@ commands:
                 every row end, substrate ties and common-centroid balance (0.05 um by default)
   tables        sweep sg13_lv_nmos and sg13_lv_pmos at every process corner and temperature of
                 the limits file (signoff/lna.limits.toml) into DIR/tables, with NFmin at 1 GHz
-                and the density of least noise
+                and the density of least noise (the noise runs of tt, 27 C also at rfmode=1)
   equations     evaluate the stage's design equations for the [[point]]s of a parameter file
                 and print them as JSON
 
@@ -223,11 +223,20 @@ fn tables(args: &[String]) -> Result<()> {
     let summary = wellmatch::tables::run_all(&kit, &sim, &corners, &temps, &sweep, &folder, workers)?;
     println!("tables: {} runs in {:.1} s; wrote {}", summary.runs, summary.seconds, summary.tables.iter().map(|p| p.display().to_string()).collect::<Vec<_>>().join(", "));
     println!("least NFmin at 1 GHz (Vds = {} V):", sweep.noise_vds);
-    println!("{:<6} {:<6} {:>6} {:>6} {:>12} {:>10} {:>8}", "device", "corner", "temp", "L um", "ID/W uA/um", "NFmin dB", "Vgs V");
-    for (device, corner, temp, l, found) in &summary.least {
+    println!("{:<6} {:<6} {:>6} {:>6} {:>6} {:>12} {:>10} {:>8}", "device", "corner", "temp", "L um", "rfmode", "ID/W uA/um", "NFmin dB", "Vgs V");
+    for least in &summary.least {
+        let found = &least.found;
         println!(
-            "{:<6} {:<6} {:>6} {:>6.2} {:>12.2} {:>10.3} {:>8.3}{}",
-            device, corner, temp, l, found.id_per_w, found.nfmin_db, found.vgs, if found.at_edge { "  at the sweep's edge" } else { "" }
+            "{:<6} {:<6} {:>6} {:>6.2} {:>6} {:>12.2} {:>10.3} {:>8.3}{}",
+            least.device,
+            least.corner,
+            least.temp_c,
+            least.l_um,
+            least.rfmode,
+            found.id_per_w,
+            found.nfmin_db,
+            found.vgs,
+            if found.at_edge { "  at the sweep's edge" } else { "" }
         );
     }
     Ok(())

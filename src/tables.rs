@@ -14,7 +14,7 @@ use crate::spice::{read_columns, Simulator};
 
 
 /// A device the tables cover.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+#[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Device {
     pub name: &'static str,
     pub model: &'static str,
@@ -22,10 +22,28 @@ pub struct Device {
     pub inner: &'static str,
     /// +1 for nmos, -1 for pmos: terminal voltages are this times the table's magnitudes.
     pub sign: i32,
+    /// The model card's outer fringe capacitance at rfmode=0 is cfrw = fringe_f / ng for a
+    /// finger 1 um wide, on each of the gate's two edges.
+    pub fringe_f: f64,
+    /// The card's dwq, by which the finger width of the fringe is widened (um).
+    pub fringe_dwq_um: f64,
 }
 
-pub const NMOS: Device = Device { name: "nmos", model: "sg13_lv_nmos", inner: "n.x1.nsg13_lv_nmos", sign: 1 };
-pub const PMOS: Device = Device { name: "pmos", model: "sg13_lv_pmos", inner: "n.x1.nsg13_lv_pmos", sign: -1 };
+pub const NMOS: Device =
+    Device { name: "nmos", model: "sg13_lv_nmos", inner: "n.x1.nsg13_lv_nmos", sign: 1, fringe_f: 2e-16, fringe_dwq_um: -0.01 };
+pub const PMOS: Device =
+    Device { name: "pmos", model: "sg13_lv_pmos", inner: "n.x1.nsg13_lv_pmos", sign: -1, fringe_f: 1e-16, fringe_dwq_um: 0.015 };
+
+impl Device {
+    /// Fringe capacitance of one gate edge per metre of gate width, at a finger count and width.
+    ///
+    /// PSP gives each finger cfrw (Wf + dwq) / 1 um on each edge, and the card divides cfrw by
+    /// ng, so the device's fringe stays fixed as the fingers grow and its share per width falls
+    /// as 1/ng.
+    pub fn fringe_per_w(&self, fingers: usize, finger_width_um: f64) -> f64 {
+        self.fringe_f / 1e-6 * (finger_width_um + self.fringe_dwq_um) / finger_width_um / fingers as f64
+    }
+}
 
 /// The grid of one sweep, with voltages as magnitudes.
 #[derive(Clone, Debug)]
@@ -39,6 +57,8 @@ pub struct Sweep {
     pub noise_vgs: Vec<f64>,
     pub noise_vds: f64,
     pub noise_fingers: usize,
+    /// Corner and temperature of the noise runs that are repeated at rfmode=1.
+    pub rfmode_corner: (&'static str, f64),
     pub frequency: f64,
     /// Source impedances (ohm, ohm) at which NF is computed for the noise-parameter fit.
     pub sources: Vec<(f64, f64)>,
@@ -48,13 +68,14 @@ impl Sweep {
     pub fn full() -> Sweep {
         Sweep {
             lengths_um: vec![0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0],
-            vgs: (0.0, 1.3, 0.025),
+            vgs: (0.075, 1.3, 0.025),
             vds: (0.05, 1.3, 0.05),
             finger_width_um: 3.0,
             fingers: 4,
-            noise_vgs: (0..21).map(|i| 0.3 + 0.05 * i as f64).collect(),
+            noise_vgs: (0..21).map(|i| (30 + 5 * i) as f64 / 100.0).collect(),
             noise_vds: 0.6,
             noise_fingers: 40,
+            rfmode_corner: ("tt", 27.0),
             frequency: 1e9,
             sources: vec![(50.0, 0.0), (200.0, 0.0), (100.0, 300.0), (400.0, 300.0), (200.0, 800.0), (600.0, 900.0)],
         }
@@ -86,7 +107,7 @@ pub struct Point {
     pub vdsat: f64,
 }
 
-const CSV_HEADER: &str = "temp_c,l_um,vgs_v,vds_v,id_per_w_a_per_m,gm_id_per_v,gm_gds,ft_hz,cgg_f_per_m,cgd_f_per_m,gds_s_per_m,vdsat_v";
+const CSV_HEADER: &str = "temp_c,l_um,fingers,finger_width_um,vgs_v,vds_v,id_per_w_a_per_m,gm_id_per_v,gm_gds,ft_hz,cgg_f_per_m,cgd_f_per_m,gds_s_per_m,vdsat_v";
 
 // DECKS
 
@@ -109,7 +130,7 @@ pub fn dc_deck(device: &Device, corner: &str, temp_c: f64, l_um: f64, sweep: &Sw
     let w = sweep.finger_width_um * sweep.fingers as f64;
     let _ = writeln!(deck, "vg g 0 0\nvd d 0 0");
     let _ = writeln!(deck, "x1 d g 0 0 {} w={w}u l={l_um}u ng={}", device.model, sweep.fingers);
-    let names = ["ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cgd", "vdss"];
+    let names = ["ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cgd", "vdss", "lp_cgbov"];
     let vectors: Vec<String> = names.iter().map(|n| format!("@{}[{n}]", device.inner)).collect();
     let _ = writeln!(deck, ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=8");
     let _ = writeln!(deck, "save v(d) {}", vectors.join(" "));
@@ -119,20 +140,28 @@ pub fn dc_deck(device: &Device, corner: &str, temp_c: f64, l_um: f64, sweep: &Sw
     deck
 }
 
-/// Reads the DC sweep into points; voltages and currents as magnitudes.
-pub fn parse_dc(text: &str, name: &str, temp_c: f64, l_um: f64, width_m: f64) -> Result<Vec<Point>> {
-    let (header, rows) = read_columns(text, name)?;
-    if header.len() != 10 {
-        return Err(Error::new(format!("{name}: expected 10 columns, found {}", header.len())));
+/// Reads the DC sweep into points; voltages as magnitudes. Every value that cannot be zero or
+/// negative must be positive as the model gives it, or the run fails at the row's line.
+pub fn parse_dc(text: &str, name: &str, temp_c: f64, l_um: f64, sweep: &Sweep) -> Result<Vec<Point>> {
+    let file = format!("{name}: table.txt");
+    let (header, rows) = read_columns(text, &file)?;
+    if header.len() != 11 {
+        return Err(Error::new(format!("{file}: expected 11 columns, found {}", header.len())));
     }
+    let width_m = sweep.width_m();
+    let lines = text.lines().enumerate().filter(|(_, l)| !l.trim().is_empty()).map(|(n, _)| n + 1).skip(1);
     let mut points = Vec::with_capacity(rows.len());
-    for row in rows {
+    for (row, line) in rows.iter().zip(lines) {
         let (vgs, vds) = (row[0].abs(), row[1].abs());
-        let (id, gm, gds) = (row[2].abs(), row[3].abs(), row[4].abs());
-        let cgg = row[5] + row[6] + row[7];
+        let (id, gm, gds) = (row[2], row[3], row[4]);
+        // The card's gate-bulk overlap is given per finger.
+        let cgg = row[5] + row[6] + row[7] + sweep.fingers as f64 * row[10];
         let cgd = row[8] + row[7];
-        if id <= 0.0 || gds <= 0.0 || cgg <= 0.0 {
-            continue;
+        let vdsat = row[9];
+        for (quantity, value) in [("ID", id), ("gm", gm), ("gds", gds), ("Cgg", cgg), ("Cgd", cgd), ("Vdsat", vdsat)] {
+            if value <= 0.0 {
+                return Err(Error::new(format!("{file}:{line}: {quantity} = {value:e} at |Vgs| = {vgs} V, |Vds| = {vds} V is not positive")));
+            }
         }
         points.push(Point {
             temp_c,
@@ -146,11 +175,8 @@ pub fn parse_dc(text: &str, name: &str, temp_c: f64, l_um: f64, width_m: f64) ->
             cgg_per_w: cgg / width_m,
             cgd_per_w: cgd / width_m,
             gds_per_w: gds / width_m,
-            vdsat: row[9].abs(),
+            vdsat,
         });
-    }
-    if points.is_empty() {
-        return Err(Error::new(format!("{name}: the sweep gave no point with current")));
     }
     Ok(points)
 }
@@ -161,12 +187,12 @@ fn round_to(value: f64, step: f64) -> f64 {
 
 /// Noise runs of one device at one length: at each gate voltage the bias current, then the
 /// input-referred noise at 1 GHz from each source impedance.
-pub fn noise_deck(device: &Device, corner: &str, temp_c: f64, l_um: f64, sweep: &Sweep, kit: &Kit) -> String {
+pub fn noise_deck(device: &Device, corner: &str, temp_c: f64, l_um: f64, sweep: &Sweep, kit: &Kit, rfmode: u8) -> String {
     let mut deck = header(device, corner, temp_c, kit);
     let s = device.sign as f64;
     let w = sweep.finger_width_um * sweep.noise_fingers as f64;
     let _ = writeln!(deck, "vs in 0 dc 0 ac 1\nrs in a 50\nls a g 1e-15");
-    let _ = writeln!(deck, "x1 d g 0 0 {} w={w}u l={l_um}u ng={}", device.model, sweep.noise_fingers);
+    let _ = writeln!(deck, "x1 d g 0 0 {} w={w}u l={l_um}u ng={} rfmode={rfmode}", device.model, sweep.noise_fingers);
     let _ = writeln!(deck, "vd d 0 dc {}\nh1 out 0 vd 1", s * sweep.noise_vds);
     let _ = writeln!(deck, ".control");
     let f = sweep.frequency;
@@ -254,7 +280,11 @@ pub fn fit_noise(points: &[((f64, f64), f64)]) -> Result<NoiseParameters> {
         return Err(Error::new("the fit gave no real optimum source conductance"));
     }
     let gopt = g2.sqrt();
-    let mut params = NoiseParameters { fmin: a + 2.0 * b * gopt, rn: b, gopt, bopt, residual: 0.0 };
+    let fmin = a + 2.0 * b * gopt;
+    if fmin < 1.0 {
+        return Err(Error::new(format!("the fit gave Fmin = {fmin:.6}, below 1")));
+    }
+    let mut params = NoiseParameters { fmin, rn: b, gopt, bopt, residual: 0.0 };
     params.residual = points
         .iter()
         .map(|((r, x), f)| {
@@ -295,35 +325,58 @@ pub struct NoisePoint {
     pub params: NoiseParameters,
 }
 
-/// Reads a noise run: every bias with its current, then its fitted noise parameters.
-pub fn parse_noise(run_log_lines: (&[String], &[String]), name: &str, temp_c: f64, l_um: f64, width_m: f64) -> Result<Vec<NoisePoint>> {
-    let (bias_lines, noise_lines) = run_log_lines;
-    let number = |text: &str| -> Result<f64> {
-        text.parse::<f64>().map_err(|_| Error::new(format!("{name}: '{text}' in the noise output is not a number")))
-    };
-    let mut out = Vec::new();
-    for line in bias_lines {
-        let fields: Vec<&str> = line.split_whitespace().collect();
-        if fields.len() != 2 {
-            return Err(Error::new(format!("{name}: unreadable bias line '{line}'")));
+/// Reads the log of a noise run: every bias with its current, then its fitted noise parameters.
+/// A NOISE line must follow the BIAS line of its gate voltage, and errors name the log's line.
+pub fn parse_noise(log: &str, name: &str, temp_c: f64, l_um: f64, width_m: f64) -> Result<Vec<NoisePoint>> {
+    let file = format!("{name}.log");
+    let mut biases: Vec<(usize, f64, f64)> = Vec::new();
+    let mut samples: Vec<(f64, (f64, f64), f64)> = Vec::new();
+    for (n, text) in log.lines().enumerate() {
+        let at = |what: String| Error::new(format!("{file}:{}: {what}", n + 1));
+        let (marker, count) = match text.split_whitespace().next() {
+            Some("BIAS") => ("BIAS", 2),
+            Some("NOISE") => ("NOISE", 4),
+            _ => continue,
+        };
+        let fields: Vec<f64> = text
+            .split_whitespace()
+            .skip(1)
+            .map(|f| f.parse::<f64>())
+            .collect::<std::result::Result<_, _>>()
+            .map_err(|_| at(format!("unreadable {marker} line '{text}'")))?;
+        if fields.len() != count || fields.iter().any(|v| !v.is_finite()) {
+            return Err(at(format!("a {marker} line needs {count} finite numbers: '{text}'")));
         }
-        let (vgs, id) = (number(fields[0])?, number(fields[1])?.abs());
-        let mut samples = Vec::new();
-        for noise in noise_lines {
-            let f: Vec<&str> = noise.split_whitespace().collect();
-            if f.len() != 4 {
-                return Err(Error::new(format!("{name}: unreadable noise line '{noise}'")));
+        let vgs = fields[0];
+        let known = biases.iter().any(|b| (b.1 - vgs).abs() < 1e-9);
+        if marker == "BIAS" {
+            if known {
+                return Err(at(format!("a second BIAS line at Vgs = {vgs} V")));
             }
-            if (number(f[0])? - vgs).abs() < 1e-9 {
-                let (r, x, vn) = (number(f[1])?, number(f[2])?, number(f[3])?);
-                samples.push(((r, x), noise_factor(vn, r, temp_c)));
+            if fields[1] <= 0.0 {
+                return Err(at(format!("the bias current {:e} A at Vgs = {vgs} V is not positive", fields[1])));
             }
+            biases.push((n + 1, vgs, fields[1]));
+            continue;
         }
-        let params = fit_noise(&samples).map_err(|err| Error::new(format!("{name}: at Vgs = {vgs} V: {err}")))?;
-        out.push(NoisePoint { temp_c, l_um, vgs, id_per_w: id / width_m, params });
+        if !known {
+            return Err(at(format!("a NOISE line at Vgs = {vgs} V follows no BIAS line of that Vgs")));
+        }
+        let (r, x, vn) = (fields[1], fields[2], fields[3]);
+        let f = noise_factor(vn, r, temp_c);
+        if r <= 0.0 || vn <= 0.0 || f < 1.0 {
+            return Err(at(format!("NF from {r} + j{x} ohm at Vgs = {vgs} V is impossible (F = {f:.6}, noise {vn:e} V/sqrt(Hz))")));
+        }
+        samples.push((vgs, (r, x), f));
     }
-    if out.is_empty() {
-        return Err(Error::new(format!("{name}: the noise run gave no bias point")));
+    if biases.is_empty() {
+        return Err(Error::new(format!("{file}: the noise run gave no bias point")));
+    }
+    let mut out = Vec::new();
+    for (line, vgs, id) in biases {
+        let points: Vec<((f64, f64), f64)> = samples.iter().filter(|s| (s.0 - vgs).abs() < 1e-9).map(|s| (s.1, s.2)).collect();
+        let params = fit_noise(&points).map_err(|err| Error::new(format!("{file}:{line}: at Vgs = {vgs} V: {err}")))?;
+        out.push(NoisePoint { temp_c, l_um, vgs, id_per_w: id / width_m, params });
     }
     Ok(out)
 }
@@ -423,24 +476,41 @@ pub fn corners_of(path: &Path) -> Result<(Vec<String>, Vec<f64>)> {
 
 // CSV
 
-pub fn write_csv(path: &Path, title: &str, points: &[Point]) -> Result<()> {
+pub fn write_csv(path: &Path, title: &str, fingers: usize, finger_width_um: f64, points: &[Point]) -> Result<()> {
     let mut text = format!("# {title}\n{CSV_HEADER}\n");
     for p in points {
         let _ = writeln!(
             text,
-            "{},{},{:.6},{:.6},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e}",
+            "{},{},{fingers},{finger_width_um},{:.6},{:.6},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e}",
             p.temp_c, p.l_um, p.vgs, p.vds, p.id_per_w, p.gm_id, p.gm_gds, p.ft, p.cgg_per_w, p.cgd_per_w, p.gds_per_w, p.vdsat
         );
     }
     std::fs::write(path, text).map_err(|err| Error::new(format!("cannot write {}: {err}", path.display())))
 }
 
-/// A table as the sizing reads it.
+/// A table as the sizing reads it, swept at one finger count and finger width.
 #[derive(Clone, Debug)]
 pub struct Table {
     pub path: PathBuf,
+    pub fingers: usize,
+    pub finger_width_um: f64,
     pub points: Vec<Point>,
 }
+
+/// Columns of a table row that must be positive, by index; the voltages may also be zero.
+const POSITIVE: [(usize, &str); 11] = [
+    (1, "l_um"),
+    (2, "fingers"),
+    (3, "finger_width_um"),
+    (6, "id_per_w_a_per_m"),
+    (7, "gm_id_per_v"),
+    (8, "gm_gds"),
+    (9, "ft_hz"),
+    (10, "cgg_f_per_m"),
+    (11, "cgd_f_per_m"),
+    (12, "gds_s_per_m"),
+    (13, "vdsat_v"),
+];
 
 impl Table {
     pub fn load(path: &Path) -> Result<Table> {
@@ -449,38 +519,61 @@ impl Table {
         let mut lines = text.lines().enumerate().filter(|(_, l)| !l.starts_with('#') && !l.trim().is_empty());
         match lines.next() {
             Some((_, line)) if line.trim() == CSV_HEADER => {}
-            Some((n, _)) => return Err(Error::new(format!("{origin}:{}: the header is not a wellmatch table's", n + 1))),
+            Some((n, _)) => {
+                return Err(Error::new(format!(
+                    "{origin}:{}: the header is not a wellmatch table's, which states the finger count and finger width ({CSV_HEADER})",
+                    n + 1
+                )))
+            }
             None => return Err(Error::new(format!("{origin}: the table is empty"))),
         }
         let mut points = Vec::new();
+        let mut geometry: Option<(f64, f64)> = None;
         for (n, line) in lines {
+            let at = |what: String| Error::new(format!("{origin}:{}: {what}", n + 1));
             let v: Vec<f64> = line
                 .split(',')
                 .map(|f| f.trim().parse::<f64>())
                 .collect::<std::result::Result<_, _>>()
-                .map_err(|_| Error::new(format!("{origin}:{}: not a row of numbers", n + 1)))?;
-            if v.len() != 12 || v.iter().any(|x| !x.is_finite()) {
-                return Err(Error::new(format!("{origin}:{}: a row needs 12 finite values, found {}", n + 1, v.len())));
+                .map_err(|_| at("not a row of numbers".to_string()))?;
+            if v.len() != 14 || v.iter().any(|x| !x.is_finite()) {
+                return Err(at(format!("a row needs 14 finite values, found {}", v.len())));
+            }
+            if let Some((index, column)) = POSITIVE.iter().find(|(i, _)| v[*i] <= 0.0) {
+                return Err(at(format!("{column} = {} must be positive", v[*index])));
+            }
+            if v[4] < 0.0 || v[5] < 0.0 {
+                return Err(at(format!("the voltages are magnitudes, not {} and {} V", v[4], v[5])));
+            }
+            if v[2].fract() != 0.0 {
+                return Err(at(format!("a finger count of {} is not whole", v[2])));
+            }
+            match geometry {
+                None => geometry = Some((v[2], v[3])),
+                Some(first) if first != (v[2], v[3]) => {
+                    return Err(at(format!("{} fingers of {} um, where the table began with {} of {} um", v[2], v[3], first.0, first.1)))
+                }
+                Some(_) => {}
             }
             points.push(Point {
                 temp_c: v[0],
                 l_um: v[1],
-                vgs: v[2],
-                vds: v[3],
-                id_per_w: v[4],
-                gm_id: v[5],
-                gm_gds: v[6],
-                ft: v[7],
-                cgg_per_w: v[8],
-                cgd_per_w: v[9],
-                gds_per_w: v[10],
-                vdsat: v[11],
+                vgs: v[4],
+                vds: v[5],
+                id_per_w: v[6],
+                gm_id: v[7],
+                gm_gds: v[8],
+                ft: v[9],
+                cgg_per_w: v[10],
+                cgd_per_w: v[11],
+                gds_per_w: v[12],
+                vdsat: v[13],
             });
         }
-        if points.is_empty() {
+        let Some((fingers, finger_width_um)) = geometry else {
             return Err(Error::new(format!("{origin}: the table has no rows")));
-        }
-        Ok(Table { path: path.to_path_buf(), points })
+        };
+        Ok(Table { path: path.to_path_buf(), fingers: fingers as usize, finger_width_um, points })
     }
 
     /// The point at a grid bias, within 1 mV.
@@ -488,6 +581,17 @@ impl Table {
         self.points.iter().find(|p| {
             (p.temp_c - temp_c).abs() < 1e-6 && (p.l_um - l_um).abs() < 1e-6 && (p.vgs - vgs).abs() < 1e-3 && (p.vds - vds).abs() < 1e-3
         })
+    }
+
+    /// Cgg/W and Cgd/W of a point at another finger count of the table's finger width. Only
+    /// the fringe term of the overlap capacitances depends on the count: Cgg takes it on both
+    /// gate edges and Cgd on the drain edge.
+    pub fn capacitances_at(&self, device: &Device, point: &Point, fingers: usize) -> Result<(f64, f64)> {
+        if fingers == 0 {
+            return Err(Error::new(format!("{}: capacitances at zero fingers", self.path.display())));
+        }
+        let change = device.fringe_per_w(fingers, self.finger_width_um) - device.fringe_per_w(self.fingers, self.finger_width_um);
+        Ok((point.cgg_per_w + 2.0 * change, point.cgd_per_w + change))
     }
 }
 
@@ -501,18 +605,17 @@ struct Job {
     temp_c: f64,
     l_um: f64,
     noise: bool,
+    rfmode: u8,
 }
 
 impl Job {
     fn name(&self) -> String {
-        format!(
-            "{}_{}_{}_{}_{}",
-            if self.noise { "noise" } else { "dc" },
-            self.device.name,
-            self.corner,
-            self.temp_c as i64,
-            format!("{:.2}", self.l_um).replace('.', "p")
-        )
+        let kind = match (self.noise, self.rfmode) {
+            (false, _) => "dc",
+            (true, 0) => "noise",
+            (true, _) => "noise_rfmode1",
+        };
+        format!("{kind}_{}_{}_{}_{}", self.device.name, self.corner, self.temp_c as i64, format!("{:.2}", self.l_um).replace('.', "p"))
     }
 }
 
@@ -521,16 +624,26 @@ enum Outcome {
     Noise(Vec<NoisePoint>),
 }
 
+/// The least-noise density of one noise curve.
+pub struct Least {
+    pub device: String,
+    pub corner: String,
+    pub temp_c: f64,
+    pub l_um: f64,
+    pub rfmode: u8,
+    pub found: LeastNoise,
+}
+
 /// What a whole sweep found.
 pub struct Summary {
     pub tables: Vec<PathBuf>,
-    pub least: Vec<(String, String, f64, f64, LeastNoise)>,
+    pub least: Vec<Least>,
     pub runs: usize,
     pub seconds: f64,
 }
 
 /// Sweeps both devices at every process corner and temperature, `workers` ngspice runs at a
-/// time, each in a run folder of its own.
+/// time, each in a run folder of its own, and repeats the noise runs of one corner at rfmode=1.
 pub fn run_all(kit: &Kit, sim: &Simulator, corners: &[String], temps: &[f64], sweep: &Sweep, out: &Path, workers: usize) -> Result<Summary> {
     let started = Instant::now();
     let mut jobs = Vec::new();
@@ -539,13 +652,21 @@ pub fn run_all(kit: &Kit, sim: &Simulator, corners: &[String], temps: &[f64], sw
             for temp_c in temps {
                 for l_um in &sweep.lengths_um {
                     for noise in [false, true] {
-                        jobs.push(Job { device, corner: corner.clone(), temp_c: *temp_c, l_um: *l_um, noise });
+                        jobs.push(Job { device, corner: corner.clone(), temp_c: *temp_c, l_um: *l_um, noise, rfmode: 0 });
                     }
                 }
             }
         }
     }
+    let (rf_corner, rf_temp) = sweep.rfmode_corner;
+    for device in [NMOS, PMOS] {
+        for l_um in &sweep.lengths_um {
+            jobs.push(Job { device, corner: rf_corner.to_string(), temp_c: rf_temp, l_um: *l_um, noise: true, rfmode: 1 });
+        }
+    }
     let total = jobs.len();
+    let failed = out.join("run").join("failed");
+    let _ = std::fs::remove_dir_all(&failed);
     let queue = Arc::new(Mutex::new(jobs.into_iter().enumerate().collect::<Vec<_>>()));
     let done = Arc::new(AtomicUsize::new(0));
     let results: Arc<Mutex<Vec<(usize, Job, Result<Outcome>)>>> = Arc::new(Mutex::new(Vec::new()));
@@ -557,22 +678,23 @@ pub fn run_all(kit: &Kit, sim: &Simulator, corners: &[String], temps: &[f64], sw
             let done = Arc::clone(&done);
             let results = Arc::clone(&results);
             let folder = out.join("run").join(format!("worker-{worker}"));
+            let failed = &failed;
             scope.spawn(move || loop {
                 let Some((index, job)) = queue.lock().unwrap().pop() else { break };
                 let name = job.name();
                 let begun = Instant::now();
                 let outcome = if job.noise {
-                    let deck = noise_deck(&job.device, &job.corner, job.temp_c, job.l_um, sweep, kit);
-                    sim.run(&folder, &name, &deck).and_then(|run| {
-                        let (bias, noise) = (run.marked("BIAS"), run.marked("NOISE"));
-                        parse_noise((&bias, &noise), &name, job.temp_c, job.l_um, sweep.noise_width_m()).map(Outcome::Noise)
-                    })
+                    let deck = noise_deck(&job.device, &job.corner, job.temp_c, job.l_um, sweep, kit, job.rfmode);
+                    sim.run(&folder, &name, &deck)
+                        .and_then(|run| parse_noise(&run.log, &name, job.temp_c, job.l_um, sweep.noise_width_m()).map(Outcome::Noise))
                 } else {
                     let deck = dc_deck(&job.device, &job.corner, job.temp_c, job.l_um, sweep, kit);
                     sim.run(&folder, &name, &deck)
                         .and_then(|run| run.output("table.txt"))
-                        .and_then(|text| parse_dc(&text, &name, job.temp_c, job.l_um, sweep.width_m()).map(Outcome::Dc))
+                        .and_then(|text| parse_dc(&text, &name, job.temp_c, job.l_um, sweep).map(Outcome::Dc))
                 };
+                // The next run clears the worker's folder, so a failed run's files are kept.
+                let outcome = outcome.map_err(|err| keep_failed(&folder, &failed.join(&name), err));
                 let count = done.fetch_add(1, Ordering::SeqCst) + 1;
                 let state = if outcome.is_ok() { "done" } else { "FAILED" };
                 eprintln!("[{count}/{total}] {name} {state} in {:.1} s", begun.elapsed().as_secs_f64());
@@ -598,11 +720,6 @@ pub fn run_all(kit: &Kit, sim: &Simulator, corners: &[String], temps: &[f64], sw
     }
 
     let mut tables = Vec::new();
-    let mut least = Vec::new();
-    let mut least_csv = String::from("# wellmatch tables: density of least NFmin at 1 GHz, per device, corner, temperature and L\n");
-    least_csv.push_str("device,corner,temp_c,l_um,id_per_w_a_per_m,nfmin_db,vgs_v,at_edge\n");
-    let mut nfmin_csv = String::from("# wellmatch tables: noise parameters at 1 GHz fitted to NF at six source impedances\n");
-    nfmin_csv.push_str("device,corner,temp_c,l_um,vgs_v,vds_v,id_per_w_a_per_m,nfmin_db,rn_ohm,gopt_s,bopt_s,fit_residual\n");
     for device in [NMOS, PMOS] {
         for corner in corners {
             let points: Vec<Point> = dc
@@ -612,32 +729,40 @@ pub fn run_all(kit: &Kit, sim: &Simulator, corners: &[String], temps: &[f64], sw
                 .collect();
             let path = out.join(format!("{}_{corner}.csv", device.name));
             let title = format!(
-                "wellmatch tables: {} at {}, W = {} um in {} fingers, ngspice; per-width values per metre",
+                "wellmatch tables: {} at {}, W = {} um in {} fingers of {} um, ngspice; per-width values per metre",
                 device.model,
                 kit.mos_section(corner),
                 sweep.finger_width_um * sweep.fingers as f64,
-                sweep.fingers
+                sweep.fingers,
+                sweep.finger_width_um
             );
-            write_csv(&path, &title, &points)?;
+            write_csv(&path, &title, sweep.fingers, sweep.finger_width_um, &points)?;
             tables.push(path);
-            for (job, curve) in noise.iter().filter(|(j, _)| j.device == device && &j.corner == corner) {
-                for p in curve {
-                    let _ = writeln!(
-                        nfmin_csv,
-                        "{},{corner},{},{},{:.3},{},{:.6e},{:.4},{:.4e},{:.4e},{:.4e},{:.2e}",
-                        device.name, p.temp_c, p.l_um, p.vgs, sweep.noise_vds, p.id_per_w, p.params.nfmin_db(), p.params.rn, p.params.gopt, p.params.bopt, p.params.residual
-                    );
-                }
-                let points: Vec<(f64, f64, f64)> = curve.iter().map(|p| (p.id_per_w, p.params.nfmin_db(), p.vgs)).collect();
-                let found = least_noise(&points, SEARCH_FLOOR_A_PER_M).map_err(|err| Error::new(format!("{}: {err}", job.name())))?;
-                let _ = writeln!(
-                    least_csv,
-                    "{},{corner},{},{},{:.6e},{:.4},{:.3},{}",
-                    device.name, job.temp_c, job.l_um, found.id_per_w, found.nfmin_db, found.vgs, found.at_edge
-                );
-                least.push((device.name.to_string(), corner.clone(), job.temp_c, job.l_um, found));
-            }
         }
+    }
+
+    let mut least = Vec::new();
+    let mut least_csv = String::from("# wellmatch tables: density of least NFmin at 1 GHz, per device, corner, temperature, L and rfmode\n");
+    least_csv.push_str("device,corner,temp_c,l_um,rfmode,id_per_w_a_per_m,nfmin_db,vgs_v,at_edge\n");
+    let mut nfmin_csv = String::from("# wellmatch tables: noise parameters at 1 GHz fitted to NF at six source impedances\n");
+    nfmin_csv.push_str("device,corner,temp_c,l_um,rfmode,vgs_v,vds_v,id_per_w_a_per_m,nfmin_db,rn_ohm,gopt_s,bopt_s,fit_residual\n");
+    for (job, curve) in &noise {
+        let (device, corner, rfmode) = (job.device.name, &job.corner, job.rfmode);
+        for p in curve {
+            let _ = writeln!(
+                nfmin_csv,
+                "{device},{corner},{},{},{rfmode},{:.3},{},{:.6e},{:.4},{:.4e},{:.4e},{:.4e},{:.2e}",
+                p.temp_c, p.l_um, p.vgs, sweep.noise_vds, p.id_per_w, p.params.nfmin_db(), p.params.rn, p.params.gopt, p.params.bopt, p.params.residual
+            );
+        }
+        let points: Vec<(f64, f64, f64)> = curve.iter().map(|p| (p.id_per_w, p.params.nfmin_db(), p.vgs)).collect();
+        let found = least_noise(&points, SEARCH_FLOOR_A_PER_M).map_err(|err| Error::new(format!("{}: {err}", job.name())))?;
+        let _ = writeln!(
+            least_csv,
+            "{device},{corner},{},{},{rfmode},{:.6e},{:.4},{:.3},{}",
+            job.temp_c, job.l_um, found.id_per_w, found.nfmin_db, found.vgs, found.at_edge
+        );
+        least.push(Least { device: device.to_string(), corner: corner.clone(), temp_c: job.temp_c, l_um: job.l_um, rfmode, found });
     }
     for (name, text) in [("nfmin.csv", &nfmin_csv), ("least_noise.csv", &least_csv)] {
         let path = out.join(name);
@@ -645,4 +770,18 @@ pub fn run_all(kit: &Kit, sim: &Simulator, corners: &[String], temps: &[f64], sw
         tables.push(path);
     }
     Ok(Summary { tables, least, runs: total, seconds: started.elapsed().as_secs_f64() })
+}
+
+/// Moves the files of a failed run to a folder of their own and names it in the error.
+fn keep_failed(folder: &Path, kept: &Path, err: Error) -> Error {
+    let _ = std::fs::remove_dir_all(kept);
+    let moved = std::fs::create_dir_all(kept).is_ok()
+        && std::fs::read_dir(folder)
+            .map(|entries| entries.flatten().all(|e| std::fs::rename(e.path(), kept.join(e.file_name())).is_ok()))
+            .unwrap_or(false);
+    if moved {
+        Error::new(format!("{err} (the run is kept in {})", kept.display()))
+    } else {
+        Error::new(format!("{err} (the run's files could not be kept in {})", kept.display()))
+    }
 }

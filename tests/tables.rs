@@ -1,5 +1,6 @@
 mod common;
 
+use std::f64::consts::PI;
 use std::path::{Path, PathBuf};
 use std::time::Duration;
 
@@ -7,8 +8,8 @@ use common::{case, scratch};
 use wellmatch::kit::Kit;
 use wellmatch::spice::{judge, read_columns, Simulator};
 use wellmatch::tables::{
-    corners_of, dc_deck, fit_noise, least_noise, noise_deck, noise_factor, parse_dc, parse_noise, NoiseParameters, Sweep, Table, NMOS,
-    PMOS, SEARCH_FLOOR_A_PER_M,
+    corners_of, dc_deck, fit_noise, least_noise, noise_deck, noise_factor, parse_dc, parse_noise, run_all, Device, NoiseParameters,
+    Point, Sweep, Table, NMOS, PMOS, SEARCH_FLOOR_A_PER_M,
 };
 
 fn kit() -> Kit {
@@ -31,6 +32,60 @@ fn short_sweep() -> Sweep {
     sweep.vds = (0.6, 0.6, 0.1);
     sweep.noise_vgs = vec![0.6, 0.7, 0.8, 0.9, 1.0];
     sweep
+}
+
+fn relative(a: f64, b: f64) -> f64 {
+    (a / b - 1.0).abs()
+}
+
+/// One point of the table's own DC deck and parser at tt, 27 C and L = 0.13 um.
+fn table_point(device: &Device, vgs: f64, vds: f64, test: &str) -> Point {
+    let mut sweep = Sweep::full();
+    sweep.vgs = (vgs, vgs, 0.1);
+    sweep.vds = (vds, vds, 0.1);
+    let deck = dc_deck(device, "tt", 27.0, 0.13, &sweep, &kit());
+    let run = simulator().run(&scratch(&format!("{test}_table_{}", device.name)), "dc", &deck).unwrap();
+    let points = parse_dc(&run.output("table.txt").unwrap(), "dc", 27.0, 0.13, &sweep).unwrap();
+    assert_eq!(points.len(), 1, "{}", device.name);
+    assert!((points[0].vgs - vgs).abs() < 1e-9 && (points[0].vds - vds).abs() < 1e-9);
+    points[0]
+}
+
+/// Values of a whole device at one bias from a deck of its own: ID and the model's vdss and
+/// vth from `op`, then two 1 MHz `ac` runs, from the gate and from the drain. The branch
+/// current of a source flows into its positive node, so the current into a terminal is
+/// -i(v) for nmos and pmos alike.
+struct Reference {
+    id: f64,
+    vdsat: f64,
+    vth: f64,
+    gm: f64,
+    gds: f64,
+    cgg: f64,
+    cgd: f64,
+}
+
+fn reference(device: &Device, width_um: f64, fingers: usize, vgs: f64, vds: f64, test: &str) -> Reference {
+    let s = device.sign as f64;
+    let deck = format!(
+        "reference of {model}\n.lib cornerMOSlv.lib mos_tt\n.temp 27\nvg g 0 dc {vg} ac 1\nvd d 0 dc {vd} ac 0\n\
+         x1 d g 0 0 {model} w={width_um}u l=0.13u ng={fingers}\n.control\nop\nlet id = -i(vd)\n\
+         echo \"OP $&id $&@n.x1.n{model}[vdss] $&@n.x1.n{model}[vth]\"\n\
+         ac lin 1 1e6 1e6\nlet gm = -real(i(vd))\nlet cgg = -imag(i(vg)) / (2 * pi * 1e6)\necho \"GATE $&gm $&cgg\"\n\
+         alter vg acmag = 0\nalter vd acmag = 1\nac lin 1 1e6 1e6\nlet gds = -real(i(vd))\nlet cgd = imag(i(vg)) / (2 * pi * 1e6)\n\
+         echo \"DRAIN $&gds $&cgd\"\n.endc\n.end\n",
+        model = device.model,
+        vg = s * vgs,
+        vd = s * vds,
+    );
+    let run = simulator().run(&scratch(&format!("{test}_reference_{}_{fingers}", device.name)), "reference", &deck).unwrap();
+    let numbers = |marker: &str| -> Vec<f64> {
+        let lines = run.marked(marker);
+        assert_eq!(lines.len(), 1, "{marker}");
+        lines[0].split_whitespace().map(|v| v.parse().unwrap()).collect()
+    };
+    let (op, gate, drain) = (numbers("OP"), numbers("GATE"), numbers("DRAIN"));
+    Reference { id: s * op[0], vdsat: op[1], vth: op[2].abs(), gm: gate[0], cgg: gate[1], gds: drain[0], cgd: drain[1] }
 }
 
 // RUNS ARE JUDGED BY THEIR LOGS
@@ -76,11 +131,11 @@ fn an_empty_sweep_fails() {
     let err = simulator().run(&scratch("empty_sweep"), "dc_empty", &deck).unwrap_err();
     assert!(err.to_string().contains("dc_empty"), "{err}");
 
-    let header_only = "v-sweep v(d) a b c d e f g h\n";
-    let err = parse_dc(header_only, "header_only", 27.0, 0.13, 12e-6).unwrap_err();
+    let header_only = "v-sweep v(d) a b c d e f g h i\n";
+    let err = parse_dc(header_only, "header_only", 27.0, 0.13, &sweep).unwrap_err();
     assert!(err.to_string().contains("no points"), "{err}");
-    let no_current = "v-sweep v(d) a b c d e f g h\n0 0.6 0 0 0 1e-15 1e-15 1e-15 0 0.1\n";
-    assert!(parse_dc(no_current, "no_current", 27.0, 0.13, 12e-6).is_err());
+    let no_current = "v-sweep v(d) a b c d e f g h i\n0 0.6 0 0 0 1e-15 1e-15 1e-15 0 0.1 0\n";
+    assert!(parse_dc(no_current, "no_current", 27.0, 0.13, &sweep).is_err());
 }
 
 #[test]
@@ -91,6 +146,75 @@ fn a_garbled_run_output_fails() {
     assert!(read_columns("a b\n1 nan\n", "nan").is_err());
 }
 
+fn parse_case(name: &str) -> wellmatch::Result<Vec<Point>> {
+    parse_dc(&std::fs::read_to_string(case(name)).unwrap(), "dc_case", 27.0, 0.13, &Sweep::full())
+}
+
+#[test]
+fn a_dc_row_that_is_not_positive_fails_with_its_line() {
+    assert_eq!(parse_case("tables/dc_good.txt").unwrap().len(), 3);
+    for (name, line, quantity) in [
+        ("dc_id_zero", 3, "ID"),
+        ("dc_gds_negative", 4, "gds"),
+        ("dc_cgg_negative", 2, "Cgg"),
+        ("dc_cgd_negative", 3, "Cgd"),
+        ("dc_vdsat_zero", 4, "Vdsat"),
+        ("dc_gm_negative", 4, "gm"),
+    ] {
+        let err = parse_case(&format!("tables/{name}.txt")).unwrap_err().to_string();
+        assert!(err.contains(&format!("dc_case: table.txt:{line}: {quantity} = ")), "{name}: {err}");
+    }
+}
+
+fn noise_case(name: &str) -> wellmatch::Result<Vec<wellmatch::tables::NoisePoint>> {
+    parse_noise(&std::fs::read_to_string(case(name)).unwrap(), "noise_case", 27.0, 0.13, 120e-6)
+}
+
+#[test]
+fn a_noise_log_is_read_with_its_biases() {
+    let curve = noise_case("tables/noise_good.txt").unwrap();
+    assert_eq!(curve.iter().map(|p| p.vgs).collect::<Vec<_>>(), [0.8, 0.95]);
+    assert!((curve[0].id_per_w - 0.0120601 / 120e-6).abs() < 1e-9);
+    assert!(curve.iter().all(|p| p.params.fmin > 1.0 && p.params.residual < 1e-3));
+}
+
+#[test]
+fn a_noise_line_without_its_bias_fails_with_its_line() {
+    let err = noise_case("tables/noise_orphan.txt").unwrap_err().to_string();
+    assert!(err.contains("noise_case.log:67: a NOISE line at Vgs = 0.9 V follows no BIAS line"), "{err}");
+
+    // A NOISE line ahead of its BIAS line is an orphan too.
+    let log = "NOISE 0.8 50 0 1.03166E-09\nBIAS 0.8 0.0120601\n";
+    let err = parse_noise(log, "early", 27.0, 0.13, 120e-6).unwrap_err().to_string();
+    assert!(err.contains("early.log:1:"), "{err}");
+    let log = "BIAS 0.8 0.0120601\nBIAS 0.8 0.0120601\n";
+    let err = parse_noise(log, "twice", 27.0, 0.13, 120e-6).unwrap_err().to_string();
+    assert!(err.contains("twice.log:2: a second BIAS line"), "{err}");
+    let log = "BIAS 0.8 0.0120601\nNOISE 0.8 50 0 x\n";
+    let err = parse_noise(log, "garbled", 27.0, 0.13, 120e-6).unwrap_err().to_string();
+    assert!(err.contains("garbled.log:2: unreadable NOISE line"), "{err}");
+    let err = parse_noise("Circuit: nothing\n", "empty", 27.0, 0.13, 120e-6).unwrap_err().to_string();
+    assert!(err.contains("empty.log: the noise run gave no bias point"), "{err}");
+}
+
+#[test]
+fn a_noise_factor_below_one_fails_with_its_line() {
+    let err = noise_case("tables/noise_below_one.txt").unwrap_err().to_string();
+    assert!(err.contains("noise_case.log:61: NF from 50 + j0 ohm at Vgs = 0.95 V is impossible (F = 0.99999"), "{err}");
+    let log = "BIAS 0.8 0\n";
+    let err = parse_noise(log, "no_current", 27.0, 0.13, 120e-6).unwrap_err().to_string();
+    assert!(err.contains("no_current.log:1: the bias current"), "{err}");
+}
+
+#[test]
+fn a_fit_below_one_fails() {
+    let known = NoiseParameters { fmin: 0.999, rn: 12.0, gopt: 2e-3, bopt: -4e-3, residual: 0.0 };
+    let points: Vec<((f64, f64), f64)> = Sweep::full().sources.iter().map(|(r, x)| ((*r, *x), factor(&known, *r, *x))).collect();
+    assert!(points.iter().all(|(_, f)| *f > 1.0));
+    let err = fit_noise(&points).unwrap_err();
+    assert!(err.to_string().contains("below 1"), "{err}");
+}
+
 // ONE DECK OF EACH KIND
 
 #[test]
@@ -99,11 +223,143 @@ fn a_short_sweep_of_both_devices_runs() {
     for device in [NMOS, PMOS] {
         let deck = dc_deck(&device, "tt", 27.0, 0.13, &sweep, &kit());
         let run = simulator().run(&scratch(&format!("short_{}", device.name)), "dc", &deck).unwrap();
-        let points = parse_dc(&run.output("table.txt").unwrap(), "dc", 27.0, 0.13, sweep.width_m()).unwrap();
+        let points = parse_dc(&run.output("table.txt").unwrap(), "dc", 27.0, 0.13, &sweep).unwrap();
         assert_eq!(points.len(), 6, "{}", device.name);
         assert!(points.windows(2).all(|p| p[1].id_per_w > p[0].id_per_w), "{}", device.name);
         assert!(points.iter().all(|p| p.vgs >= 0.5 && (p.vds - 0.6).abs() < 1e-9));
     }
+}
+
+// THE TABLE'S DECK AGAINST A DECK OF ITS OWN
+
+/// Every column of the table's deck and parser at one bias, against op and ac runs of a device
+/// of 12 um in 4 fingers written out here.
+fn check_one_point(device: &Device) {
+    let (vgs, vds) = (0.8, 0.6);
+    let point = table_point(device, vgs, vds, "one_point");
+    let reference = reference(device, 12.0, 4, vgs, vds, "one_point");
+    let width = 12e-6;
+    let columns = [
+        ("ID/W", point.id_per_w, reference.id / width),
+        ("gm/ID", point.gm_id, reference.gm / reference.id),
+        ("gm/gds", point.gm_gds, reference.gm / reference.gds),
+        ("fT", point.ft, reference.gm / (2.0 * PI * reference.cgg)),
+        ("Cgg/W", point.cgg_per_w, reference.cgg / width),
+        ("Cgd/W", point.cgd_per_w, reference.cgd / width),
+        ("gds/W", point.gds_per_w, reference.gds / width),
+        ("Vdsat", point.vdsat, reference.vdsat),
+    ];
+    for (column, table, own) in columns {
+        assert!(relative(table, own) < 1e-4, "{} {column}: {table:e} from the table's deck, {own:e} from the reference", device.name);
+    }
+
+    // vdss is a saturation voltage: below Vgs - Vth and well away from the bias's Vds.
+    assert!(reference.vdsat > 0.05 && reference.vdsat < vgs - reference.vth, "{}: vdss {} V, Vth {} V", device.name, reference.vdsat, reference.vth);
+    assert!((reference.vdsat - vds).abs() > 0.1, "{}: vdss {} V too near Vds", device.name, reference.vdsat);
+}
+
+#[test]
+fn the_nmos_deck_matches_an_op_and_ac_run_at_one_bias() {
+    check_one_point(&NMOS);
+}
+
+#[test]
+fn the_pmos_deck_matches_an_op_and_ac_run_at_one_bias() {
+    check_one_point(&PMOS);
+}
+
+// FINGER COUNT OF THE CAPACITANCES
+
+fn one_point_table(point: Point) -> Table {
+    Table { path: PathBuf::from("one_point"), fingers: 4, finger_width_um: 3.0, points: vec![point] }
+}
+
+#[test]
+fn capacitances_at_another_finger_count_match_a_run_at_that_count() {
+    let (vgs, vds) = (0.8, 0.6);
+    for device in [NMOS, PMOS] {
+        let point = table_point(&device, vgs, vds, "fingers");
+        let table = one_point_table(point);
+        for (width_um, fingers) in [(120.0, 40), (3.0, 1)] {
+            let run = reference(&device, width_um, fingers, vgs, vds, "fingers");
+            let (cgg, cgd) = table.capacitances_at(&device, &point, fingers).unwrap();
+            let (cgg_run, cgd_run) = (run.cgg / (width_um * 1e-6), run.cgd / (width_um * 1e-6));
+            assert!(relative(cgg, cgg_run) < 1e-4, "{} at {fingers} fingers: Cgg/W {cgg:e} by the rule, {cgg_run:e} from the run", device.name);
+            assert!(relative(cgd, cgd_run) < 1e-4, "{} at {fingers} fingers: Cgd/W {cgd:e} by the rule, {cgd_run:e} from the run", device.name);
+
+            // The correction is far larger than the tolerance, so a factor of 2 or a wrong sign fails.
+            assert!(relative(point.cgg_per_w, cgg_run) > 0.02 && relative(point.cgd_per_w, cgd_run) > 0.02, "{} at {fingers}", device.name);
+        }
+    }
+}
+
+#[test]
+fn capacitances_at_the_tables_own_count_are_the_tables() {
+    let point = small_table().at(27.0, 0.13, 0.8, 0.6).copied().unwrap();
+    let table = one_point_table(point);
+    assert_eq!(table.capacitances_at(&NMOS, &point, 4).unwrap(), (point.cgg_per_w, point.cgd_per_w));
+    let (fewer, _) = table.capacitances_at(&NMOS, &point, 2).unwrap();
+    let (more, _) = table.capacitances_at(&NMOS, &point, 8).unwrap();
+    assert!(fewer > point.cgg_per_w && more < point.cgg_per_w);
+    let err = table.capacitances_at(&NMOS, &point, 0).unwrap_err();
+    assert!(err.to_string().contains("zero fingers"), "{err}");
+}
+
+// RFMODE AND THE WHOLE SWEEP
+
+#[test]
+fn rfmode_reaches_the_noise_deck_and_raises_nfmin() {
+    let mut sweep = short_sweep();
+    sweep.noise_vgs = vec![0.8];
+    let mut nfmin = Vec::new();
+    for rfmode in [0, 1] {
+        let deck = noise_deck(&NMOS, "tt", 27.0, 0.13, &sweep, &kit(), rfmode);
+        assert!(deck.contains(&format!("ng=40 rfmode={rfmode}\n")), "{deck}");
+        let run = simulator().run(&scratch(&format!("rfmode_{rfmode}")), "noise", &deck).unwrap();
+        nfmin.push(parse_noise(&run.log, "noise", 27.0, 0.13, sweep.noise_width_m()).unwrap()[0].params.nfmin_db());
+    }
+    assert!(nfmin[1] > nfmin[0] + 0.1, "NFmin {} dB at rfmode=0, {} dB at rfmode=1", nfmin[0], nfmin[1]);
+}
+
+#[test]
+fn a_short_sweep_writes_every_file_with_its_columns() {
+    let mut sweep = short_sweep();
+    sweep.vgs = (0.7, 0.9, 0.1);
+    let out = scratch("run_all");
+    let summary = run_all(&kit(), &simulator(), &["tt".to_string()], &[27.0], &sweep, &out, 2).unwrap();
+    assert_eq!(summary.runs, 6);
+    let modes: Vec<(String, u8)> = summary.least.iter().map(|l| (l.device.clone(), l.rfmode)).collect();
+    assert_eq!(modes, [("nmos".to_string(), 0), ("pmos".to_string(), 0), ("nmos".to_string(), 1), ("pmos".to_string(), 1)]);
+
+    let table = Table::load(&out.join("nmos_tt.csv")).unwrap();
+    assert_eq!((table.fingers, table.finger_width_um, table.points.len()), (4, 3.0, 3));
+    let least = std::fs::read_to_string(out.join("least_noise.csv")).unwrap();
+    let nfmin = std::fs::read_to_string(out.join("nfmin.csv")).unwrap();
+    for (text, header, rows) in [
+        (&least, "device,corner,temp_c,l_um,rfmode,id_per_w_a_per_m,nfmin_db,vgs_v,at_edge", 4),
+        (&nfmin, "device,corner,temp_c,l_um,rfmode,vgs_v,vds_v,id_per_w_a_per_m,nfmin_db,rn_ohm,gopt_s,bopt_s,fit_residual", 20),
+    ] {
+        let lines: Vec<&str> = text.lines().filter(|l| !l.starts_with('#')).collect();
+        assert_eq!(lines[0], header);
+        assert_eq!(lines.len(), rows + 1);
+        for line in &lines[1..] {
+            let fields: Vec<&str> = line.split(',').collect();
+            assert_eq!(fields.len(), header.split(',').count(), "{line}");
+            assert!(fields.iter().all(|f| !f.is_empty()) && ["0", "1"].contains(&fields[4]), "{line}");
+        }
+    }
+}
+
+#[test]
+fn a_failed_run_is_kept_and_named() {
+    let mut sweep = short_sweep();
+    sweep.rfmode_corner = ("nokit", 27.0);
+    let out = scratch("run_all_nokit");
+    let err = run_all(&kit(), &simulator(), &["nokit".to_string()], &[27.0], &sweep, &out, 2).err().expect("every run fails").to_string();
+    assert!(err.starts_with("6 of 6 runs failed"), "{err}");
+    let kept = out.join("run").join("failed").join("dc_nmos_nokit_27_0p13");
+    assert!(err.contains(&format!("(the run is kept in {})", kept.display())), "{err}");
+    assert!(kept.join("dc_nmos_nokit_27_0p13.log").is_file());
 }
 
 // HAND CHECKS
@@ -163,10 +419,9 @@ fn ft_matches_where_the_current_gain_falls_to_one() {
 #[test]
 fn nfmin_at_the_least_noise_density_matches_a_direct_run_at_the_optimum_source() {
     let sweep = short_sweep();
-    let deck = noise_deck(&NMOS, "tt", 27.0, 0.13, &sweep, &kit());
+    let deck = noise_deck(&NMOS, "tt", 27.0, 0.13, &sweep, &kit(), 0);
     let run = simulator().run(&scratch("nfmin_fit"), "noise", &deck).unwrap();
-    let (bias, noise) = (run.marked("BIAS"), run.marked("NOISE"));
-    let curve = parse_noise((&bias, &noise), "noise", 27.0, 0.13, sweep.noise_width_m()).unwrap();
+    let curve = parse_noise(&run.log, "noise", 27.0, 0.13, sweep.noise_width_m()).unwrap();
     let points: Vec<(f64, f64, f64)> = curve.iter().map(|p| (p.id_per_w, p.params.nfmin_db(), p.vgs)).collect();
     let least = least_noise(&points, SEARCH_FLOOR_A_PER_M).unwrap();
     let fitted = curve.iter().find(|p| p.vgs == least.vgs).unwrap().params;
@@ -176,7 +431,7 @@ fn nfmin_at_the_least_noise_density_matches_a_direct_run_at_the_optimum_source()
     let mut direct = short_sweep();
     direct.noise_vgs = vec![least.vgs];
     direct.sources = vec![(r, x)];
-    let deck = noise_deck(&NMOS, "tt", 27.0, 0.13, &direct, &kit());
+    let deck = noise_deck(&NMOS, "tt", 27.0, 0.13, &direct, &kit(), 0);
     let run = simulator().run(&scratch("nfmin_direct"), "direct", &deck).unwrap();
     let line = &run.marked("NOISE")[0];
     let vn: f64 = line.split_whitespace().nth(3).unwrap().parse().unwrap();
@@ -245,6 +500,17 @@ fn points_below_the_floor_are_left_out() {
 }
 
 #[test]
+fn the_search_floor_is_10_a_per_m() {
+    // The least lies between 10 and 20 A/m; a point just below the floor is lower still.
+    let curve = [(9.9, 0.05, 0.3), (10.0, 0.30, 0.4), (15.0, 0.10, 0.5), (25.0, 0.20, 0.6), (50.0, 0.40, 0.7)];
+    let found = least_noise(&curve, SEARCH_FLOOR_A_PER_M).unwrap();
+    assert_eq!((found.id_per_w, found.at_edge), (15.0, false));
+    let mut reversed = curve;
+    reversed.reverse();
+    assert_eq!(least_noise(&reversed, SEARCH_FLOOR_A_PER_M).unwrap().id_per_w, 15.0);
+}
+
+#[test]
 fn a_flat_curve_has_no_least() {
     let flat = [(20.0, 0.200, 0.5), (50.0, 0.205, 0.6), (100.0, 0.201, 0.7), (200.0, 0.2095, 0.8)];
     let err = least_noise(&flat, 10.0).unwrap_err();
@@ -266,6 +532,7 @@ fn a_flat_curve_has_no_least() {
 fn the_loader_reads_the_small_table() {
     let table = small_table();
     assert!(table.points.len() > 100);
+    assert_eq!((table.fingers, table.finger_width_um), (4, 3.0));
     let point = table.at(27.0, 0.13, 0.8, 0.6).unwrap();
     assert!(point.ft > 1e10 && point.gm_id > 1.0 && point.gm_gds > 1.0 && point.vdsat > 0.0);
 }
@@ -282,6 +549,46 @@ fn a_garbled_table_fails_with_its_line() {
     assert!(err.to_string().contains("garbled.csv:4"), "{err}");
     let err = Table::load(&case("tables/wrong_header.csv")).unwrap_err();
     assert!(err.to_string().contains("wrong_header.csv:2"), "{err}");
+}
+
+#[test]
+fn a_table_that_does_not_state_its_fingers_fails() {
+    let err = Table::load(&case("tables/no_fingers.csv")).unwrap_err().to_string();
+    assert!(err.contains("no_fingers.csv:2: the header is not a wellmatch table's, which states the finger count"), "{err}");
+    let err = Table::load(&case("tables/mixed_fingers.csv")).unwrap_err().to_string();
+    assert!(err.contains("mixed_fingers.csv:5: 40 fingers of 3 um, where the table began with 4 of 3 um"), "{err}");
+}
+
+#[test]
+fn a_negative_density_fails_with_its_line() {
+    let err = Table::load(&case("tables/negative_density.csv")).unwrap_err().to_string();
+    assert!(err.contains("negative_density.csv:4: id_per_w_a_per_m = -29.14437 must be positive"), "{err}");
+}
+
+#[test]
+fn every_value_that_cannot_be_zero_or_negative_fails_with_its_line() {
+    let text = std::fs::read_to_string(case("tables/nmos_tt_small.csv")).unwrap();
+    let lines: Vec<&str> = text.lines().take(3).collect();
+    let header: Vec<&str> = lines[1].split(',').collect();
+    let row: Vec<&str> = lines[2].split(',').collect();
+    let folder = scratch("impossible_tables");
+    for (index, column) in header.iter().enumerate() {
+        for value in ["0", "-1", "1e-300", "0.5"] {
+            let mut changed = row.clone();
+            changed[index] = value;
+            let path = folder.join(format!("{column}_{value}.csv"));
+            std::fs::write(&path, format!("{}\n{}\n{}\n", lines[0], lines[1], changed.join(","))).unwrap();
+            let result = Table::load(&path);
+            let may_be_zero = ["temp_c", "vgs_v", "vds_v"].contains(column);
+            let whole = *column != "fingers" || value != "1e-300" && value != "0.5";
+            let fails = value == "-1" && *column != "temp_c" || value == "0" && !may_be_zero || !whole;
+            match result {
+                Err(err) if fails => assert!(err.to_string().contains(&format!("{}:3: ", path.display())), "{column} = {value}: {err}"),
+                Ok(_) if !fails => {}
+                other => panic!("{column} = {value}: {:?}", other.map(|t| t.points.len())),
+            }
+        }
+    }
 }
 
 #[test]
@@ -305,5 +612,5 @@ fn write_small_table() {
     let title = "Generated by the ignored test write_small_table in tests/tables.rs from build/tables/nmos_tt.csv \
                  (sg13_lv_nmos, mos_tt, 27 C, L = 0.13 um, Vds = 0.3, 0.55, 0.6 and 0.65 V); do not edit";
     std::fs::create_dir_all(case("tables")).unwrap();
-    wellmatch::tables::write_csv(&case("tables/nmos_tt_small.csv"), title, &kept).unwrap();
+    wellmatch::tables::write_csv(&case("tables/nmos_tt_small.csv"), title, full.fingers, full.finger_width_um, &kept).unwrap();
 }

@@ -41,7 +41,11 @@ A missing or garbled input, a finger count of zero or an odd one, and a kit that
 
 ## Device tables
 
-`wellmatch tables` sweeps sg13_lv_nmos and sg13_lv_pmos at every process corner and temperature of the locked LNA limits, over Vgs, Vds and L, and finds NFmin at 1 GHz and the density of least noise. `doc/tables.md` describes the sweep and its results. Every ngspice run has a folder of its own per worker and one thread, and is judged by its log as well as its exit code.
+`wellmatch tables` sweeps sg13_lv_nmos and sg13_lv_pmos at every process corner and temperature of the locked LNA limits, over Vgs, Vds and L at 4 fingers of 3 um, and finds NFmin at 1 GHz (at 40 fingers of 3 um) and the density of least noise. The noise runs use the kit's default rfmode=0, and are repeated at rfmode=1 at tt and 27 C. Every row of a table states its finger count and finger width, and `Table::capacitances_at` gives Cgg and Cgd at another finger count by the rule of the model card's fringe term. `doc/tables.md` describes the sweep, the rule and the results.
+
+Every ngspice run has a folder of its own per worker and one thread, and is judged by its log as well as its exit code. A garbled or impossible value stops the run with an error that names the file and line. Such values are a current, gm, gds, capacitance or Vdsat that is not positive, a noise factor below 1, and a noise line without its bias. The files of a failed run are kept in `DIR/tables/run/failed/NAME`.
+
+In `tests/tables.rs`, `the_nmos_deck_matches_an_op_and_ac_run_at_one_bias` and its pmos twin compare every column of one table point with an `op` run and two 1 MHz `ac` runs of a deck written in the test. `capacitances_at_another_finger_count_match_a_run_at_that_count` compares the finger-count rule with runs at 40 fingers and at 1 finger.
 
 ## Design equations
 
