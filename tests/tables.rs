@@ -230,6 +230,27 @@ fn a_short_sweep_of_both_devices_runs() {
     }
 }
 
+#[test]
+fn the_sweep_starts_where_the_model_gives_a_positive_gm() {
+    // At -40 C and high |Vds| the gate dependence of the drain leakage outweighs the channel's,
+    // and the model's gm turns negative at |Vgs| of 50 mV and below.
+    let mut sweep = Sweep::full();
+    sweep.vds = (1.3, 1.3, 0.05);
+    for (device, corner, l_um) in [(PMOS, "ss", 1.0), (PMOS, "ss", 0.75), (PMOS, "tt", 1.0), (NMOS, "ss", 0.13)] {
+        let deck = dc_deck(&device, corner, -40.0, l_um, &sweep, &kit());
+        let run = simulator().run(&scratch(&format!("sweep_start_{}_{corner}_{l_um}", device.name)), "dc", &deck).unwrap();
+        let points = parse_dc(&run.output("table.txt").unwrap(), "dc", -40.0, l_um, &sweep).unwrap();
+        assert_eq!(points[0].vgs, sweep.vgs.0);
+    }
+
+    // One step lower, the pmos at ss fails.
+    sweep.vgs.0 -= sweep.vgs.2;
+    let deck = dc_deck(&PMOS, "ss", -40.0, 1.0, &sweep, &kit());
+    let run = simulator().run(&scratch("sweep_start_one_step_lower"), "dc", &deck).unwrap();
+    let err = parse_dc(&run.output("table.txt").unwrap(), "dc", -40.0, 1.0, &sweep).unwrap_err().to_string();
+    assert!(err.contains("dc: table.txt:2: gm = -"), "{err}");
+}
+
 // THE TABLE'S DECK AGAINST A DECK OF ITS OWN
 
 /// Every column of the table's deck and parser at one bias, against op and ac runs of a device

@@ -58,7 +58,7 @@ With the sweep starting at Vgs = 0 and these checks in place, 13 of the 266 runs
 
 At these biases the channel is off (ID/W below 1e-6 A/m). The model's gm is the gate derivative of the whole drain current, which there is mostly gate-induced drain leakage, and that leakage falls as the gate turns on. gm/ID then compares the leakage's derivative with the channel current. Before these checks the tables took magnitudes and held such rows with gm/ID of up to 560 1/V.
 
-The smallest sweep that the model covers at every corner starts at 75 mV, so the sweep now starts there. No other row of the full sweep is refused. Rows just above the start are still touched by the leakage at -40 C and high |Vds|. At pmos, ss, -40 C, L = 0.75 um and |Vds| = 1.3 V the model's gm is 31% below the derivative of the channel current alone at |Vgs| = 0.075 V, 10% below at 0.1 V and 1.5% below at 0.15 V. These densities lie far below any the sizing uses.
+The smallest sweep that the model covers at every corner starts at 75 mV, so the sweep now starts there. No other row of the full sweep is refused. The test `the_sweep_starts_where_the_model_gives_a_positive_gm` runs the worst of these cases at |Vds| = 1.3 V from the sweep's start, and requires a start one step lower to fail on the pmos at ss, -40 C and L = 1.0 um. Rows just above the start are still touched by the leakage at -40 C and high |Vds|. At pmos, ss, -40 C, L = 0.75 um and |Vds| = 1.3 V the model's gm is 31% below the derivative of the channel current alone at |Vgs| = 0.075 V, 10% below at 0.1 V and 1.5% below at 0.15 V. These densities lie far below any the sizing uses.
 
 ## Finger count of the capacitances
 
