@@ -43,7 +43,7 @@ A run stops with an error when its output is garbled or impossible, and the erro
 
 Cgd and Vdsat are required to be positive because the model gives them so over the whole sweep. The intrinsic Cgd of the pmos is slightly negative at some biases, but the drain overlap always outweighs it (the least Cgd/W of any table is 0.30 fF/um), and vdss lies between 0.079 and 0.87 V.
 
-The next run clears each worker's run folder, so the files of a failed run are moved to `DIR/tables/run/failed/NAME`, and the error names that folder. The committed cases under `tests/cases/tables` hold one garbled or impossible output of each kind, and the tests `a_dc_row_that_is_not_positive_fails_with_its_line`, `a_noise_line_without_its_bias_fails_with_its_line`, `a_noise_factor_below_one_fails_with_its_line`, `a_negative_density_fails_with_its_line` and `every_value_that_cannot_be_zero_or_negative_fails_with_its_line` read them.
+The next run clears each worker's run folder, so the files of a failed run are moved to `DIR/tables/run/failed/NAME`, and the error names that folder. The committed cases under `tests/cases/tables` hold one garbled or impossible output of each kind, which the tests `a_dc_row_that_is_not_positive_fails_with_its_line`, `a_noise_line_without_its_bias_fails_with_its_line`, `a_noise_factor_below_one_fails_with_its_line`, `a_negative_density_fails_with_its_line` and `a_table_that_does_not_state_its_fingers_fails` read. `every_value_that_cannot_be_zero_or_negative_fails_with_its_line` sets each column of a row of the committed excerpt to zero, to a negative value and to a fraction in turn, and `a_failed_run_is_kept_and_named` checks the folder of a failed run.
 
 ### Why the sweep starts at 75 mV
 
@@ -56,13 +56,13 @@ With the sweep starting at Vgs = 0 and these checks in place, 13 of the 266 runs
 | pmos | ss | every length | \|Vgs\| = 0 to 0.05 V, \|Vds\| 0.55 to 1.3 V |
 | pmos | ff | 1.0 | \|Vgs\| = 0, \|Vds\| = 1.3 V |
 
-At these biases the channel is off (ID/W below 1e-6 A/m). The model's gm is the gate derivative of the whole drain current, which there is mostly gate-induced drain leakage, and that leakage falls as the gate turns on. gm/ID then compares the leakage's derivative with the channel current. Before these checks the tables took magnitudes and held such rows with gm/ID of up to 560 1/V.
+At these biases the channel is off (ID/W below 1e-6 A/m). The model's gm is the gate derivative of the whole drain current, which there is mostly gate-drain tunnelling and gate-induced drain leakage, about a hundred times the channel current. Both fall as the gate turns on. At pmos, ss, -40 C, L = 0.75 um, |Vgs| = 0 and |Vds| = 1.3 V, ngspice's operating point puts about three quarters of the negative gm on the gate-induced drain leakage and the rest on the tunnelling. gm/ID then compares these derivatives with the channel current. Before these checks the tables took magnitudes and held such rows with gm/ID of up to 560 1/V.
 
 The smallest sweep that the model covers at every corner starts at 75 mV, so the sweep now starts there. No other row of the full sweep is refused. The test `the_sweep_starts_where_the_model_gives_a_positive_gm` runs the worst of these cases at |Vds| = 1.3 V from the sweep's start, and requires a start one step lower to fail on the pmos at ss, -40 C and L = 1.0 um. Rows just above the start are still touched by the leakage at -40 C and high |Vds|. At pmos, ss, -40 C, L = 0.75 um and |Vds| = 1.3 V the model's gm is 31% below the derivative of the channel current alone at |Vgs| = 0.075 V, 10% below at 0.1 V and 1.5% below at 0.15 V. These densities lie far below any the sizing uses.
 
 ## Finger count of the capacitances
 
-The capacitance columns depend on the finger count, so the sizing must read them at the count it draws. At rfmode=0 the model card gives the outer fringe capacitance as cfrw = 2e-16/ng F (nmos) and 1e-16/ng F (pmos) for a finger 1 um wide. The model (PSP 103.6, as shipped with the kit) gives each finger cfrw (Wf + dwq)/1 um on each gate edge, where Wf is the finger width and dwq is -0.01 um (nmos) and +0.015 um (pmos). The fringe of the whole device therefore stays fixed as the fingers grow, and its share per width falls as 1/ng. Nothing else in Cgg or Cgd depends on the count at a fixed finger width.
+The capacitance columns depend on the finger count, so the sizing must read them at the count it draws. At rfmode=0 the model card gives the outer fringe capacitance as cfrw = 2e-16/ng F (nmos) and 1e-16/ng F (pmos) for a finger 1 um wide. The model (the PSP 103.6 source shipped with the kit) gives each finger cfrw (Wf + dwq)/1 um on each gate edge, where Wf is the finger width and dwq is -0.01 um (nmos) and +0.015 um (pmos). The fringe of the whole device therefore stays fixed as the fingers grow, and its share per width falls as 1/ng. Nothing else in Cgg or Cgd depends on the count at a fixed finger width.
 
 The rule for a table swept at n0 fingers of width Wf, read at n fingers of the same width, is then
 
@@ -118,7 +118,7 @@ pmos:
 | 0.75 | 27.4 | 2.560 | 1.10 | 21.4 | 4.967 | 1.00 | -6.0 (-22%) |
 | 1.0 | 25.7 | 3.594 | 1.20 | 18.7 | 6.925 | 1.05 | -7.0 (-27%) |
 
-At rfmode=0 the nmos least lies between 78 and 142 uA/um at every length, and the pmos least moves to lower densities while its NFmin grows quickly as the gate gets longer. At rfmode=1 NFmin is between 0.35 and 3.3 dB higher, and the least-noise density falls by 22% to 53%, to between 50 and 75 uA/um for the nmos and between 19 and 49 uA/um for the pmos. Since rfmode=0 carries almost no gate resistance, its NFmin is a lower bound that the sizing should not be held to. The gate resistance of rfmode=1 is the card's own figure, not that of our layout.
+At rfmode=0 the nmos least lies between 78 and 142 uA/um at every length, and the pmos least moves to lower densities while its NFmin grows quickly as the gate gets longer. At rfmode=1 NFmin is between 0.35 and 3.3 dB higher, and the least-noise density falls by 22% to 53%, to between 50 and 75 uA/um for the nmos and between 19 and 49 uA/um for the pmos. Since rfmode=0 carries almost no gate resistance, its NFmin leaves out most of the gate's thermal noise, and the sizing should not be held to it. The gate resistance of rfmode=1 is the card's own figure, not that of our layout.
 
 The least is shallow at short gates. At L = 0.13 um the nmos NFmin stays within 0.01 dB of its least from 36 to 429 uA/um at rfmode=0, and from 54 to 161 uA/um at rfmode=1. At L = 1.0 um the same window is 78 to 98 uA/um and 50 to 59 uA/um. The density of least noise is therefore a soft target at short gates.
 
