@@ -15,6 +15,12 @@ its figures are arithmetic. The source of findings 1 to 15 is Design review
 of the first plan, and the changed plan is in wellmatch architecture (The LNA,
 Operating point and budgets).
 
+Every NF quoted here comes from the kit's default MOS card (rfmode=0). That
+card carries no gate resistance apart from a contact term of under 1 ohm, no
+non-quasi-static effect, and has its excess short-channel noise off. The
+device tables (Device tables, rfmode) show NFmin 0.35 to 3.3 dB higher at
+rfmode=1, which adds the gate resistance, so these figures are optimistic.
+
 Only the first cell exists today. ``lna_mirror`` is the nmos array of M1, M2
 and M3, drawn by the wellmatch tiler, run through the DRC, LVS, PEX and LEF
 checks of signoff and through the tiler's own layout check. The device tables
