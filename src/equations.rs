@@ -281,9 +281,13 @@ fn out_current(p: &Stage, vx: Complex, vy: Complex) -> Complex {
 pub struct Loaded {
     pub vy_over_vx: Complex,
     pub vny_over_vnx: Complex,
+    /// The gm2/gm3 at which M1's noise vanishes at out, mirror included.
+    pub cancellation_gain: Complex,
     pub zin: Complex,
     pub zin_with_cx: Complex,
-    pub s11_db: f64,
+    pub gamma: Complex,
+    /// None at an exact match, where |gamma| is zero and has no level in dB.
+    pub s11_db: Option<f64>,
     pub gain: Complex,
     pub gain_db: f64,
     pub mirror_pole_hz: f64,
@@ -338,12 +342,14 @@ pub fn loaded(p: &Stage) -> Loaded {
     Loaded {
         vy_over_vx,
         vny_over_vnx,
+        cancellation_gain: mirror(p) * vny_over_vnx,
         zin,
         zin_with_cx,
-        s11_db: 20.0 * gamma.abs().log10(),
+        gamma,
+        s11_db: if gamma.abs() == 0.0 { None } else { Some(20.0 * gamma.abs().log10()) },
         gain,
         gain_db: 20.0 * gain.abs().log10(),
-        mirror_pole_hz: p.gm6 / (2.0 * std::f64::consts::PI * p.cm.max(f64::MIN_POSITIVE)),
+        mirror_pole_hz: p.gm6 / (2.0 * std::f64::consts::PI * p.cm),
         excess,
         noise_factor,
         nf_db: 10.0 * noise_factor.log10(),
@@ -353,7 +359,9 @@ pub fn loaded(p: &Stage) -> Loaded {
 // THE PAPER'S IDEAL FORMS
 
 /// The forms of the paper (Wide-band CMOS low-noise amplifier exploiting thermal noise
-/// canceling, Sections III.A, III.B and IV.C) with Y unloaded and no capacitance but C_X.
+/// canceling, Sections III.A, III.B and IV.C). They are exact for the stage with Y unloaded, no
+/// capacitance, a unity mirror without its pole, no servo, `vcm` shorted, only M1, RF and M2
+/// noisy and the source at the devices' temperature. The input pole and eq. 13 add C_X.
 #[derive(Clone, Debug)]
 pub struct Ideal {
     pub cancellation_gain: f64,
@@ -424,80 +432,108 @@ pub fn gate_share(p: &Stage, rg2: f64) -> f64 {
     rg2 * (1.0 + p.rs / p.rf).powi(2) / p.rs
 }
 
+/// The widest finger that fits the budget, and whether it is the widest that the search tries.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct FingerWidth {
+    pub width_um: f64,
+    pub at_search_limit: bool,
+}
+
 /// The widest finger, on a 10 nm grid from 0.3 um to 20 um, whose share of M2's gate
 /// resistance stays within the budget.
-pub fn choose_finger_width(kit: &Kit, p: &Stage, gate: &Gate, double_sided: bool) -> Result<f64> {
-    let share = |w: f64| gate_share(p, m2_gate_resistance(kit, gate, w, double_sided));
+pub fn choose_finger_width(kit: &Kit, p: &Stage, gate: &Gate, double_sided: bool) -> Result<FingerWidth> {
+    let share = |w: u32| gate_share(p, m2_gate_resistance(kit, gate, w as f64 / 100.0, double_sided));
     let (least, most) = (30u32, 2000u32);
-    if share(least as f64 / 100.0) > gate.budget {
+    if share(least) > gate.budget {
         return Err(Error::new(format!(
             "even a 0.3 um finger gives M2 a gate-resistance share of {:.4}, over the budget of {}",
-            share(0.3),
+            share(least),
             gate.budget
         )));
     }
-    let widest = (least..=most).rev().find(|w| share(*w as f64 / 100.0) <= gate.budget).expect("the least width fits");
-    Ok(widest as f64 / 100.0)
+    let widest = (least..=most).rev().find(|w| share(*w) <= gate.budget).expect("the least width fits");
+    Ok(FingerWidth { width_um: widest as f64 / 100.0, at_search_limit: widest == most })
 }
 
 // JSON
 
-/// A number for JSON, which has no infinity: a perfect match's S11 is written as null.
-fn num(value: f64) -> String {
+/// A number for JSON, which has no infinity or NaN.
+fn number(name: &str, value: f64) -> Result<String> {
     if value.is_finite() {
-        format!("{value:e}")
+        Ok(format!("{value:e}"))
     } else {
-        "null".to_string()
+        Err(Error::new(format!("{name} = {value} is not a finite number")))
     }
 }
 
-fn complex_json(c: Complex) -> String {
-    format!("{{\"re\": {}, \"im\": {}}}", num(c.re), num(c.im))
+fn complex_json(name: &str, c: Complex) -> Result<String> {
+    Ok(format!("{{\"re\": {}, \"im\": {}}}", number(name, c.re)?, number(name, c.im)?))
 }
 
-/// Every quantity of every point, as JSON.
-pub fn report_json(kit: &Kit, stages: &[Stage]) -> Result<String> {
-    let mut points = Vec::new();
-    for p in stages {
-        let l = loaded(p);
-        let i = ideal(p);
-        let excess: Vec<String> = l.excess.iter().map(|(k, v)| format!("\"{k}\": {}", num(*v))).collect();
-        let mut fields = vec![
-            format!("\"name\": {:?}", p.name),
-            format!("\"frequency_hz\": {}", num(p.frequency_hz)),
-            format!("\"vy_over_vx\": {}", complex_json(l.vy_over_vx)),
-            format!("\"vny_over_vnx\": {}", complex_json(l.vny_over_vnx)),
-            format!("\"cancellation_gain\": {}", complex_json(l.vny_over_vnx)),
-            format!("\"zin\": {}", complex_json(l.zin)),
-            format!("\"zin_with_cx\": {}", complex_json(l.zin_with_cx)),
-            format!("\"s11_db\": {}", num(l.s11_db)),
-            format!("\"gain\": {}", complex_json(l.gain)),
-            format!("\"gain_db\": {}", num(l.gain_db)),
-            format!("\"mirror_pole_hz\": {}", num(l.mirror_pole_hz)),
-            format!("\"excess\": {{{}}}", excess.join(", ")),
-            format!("\"noise_factor\": {}", num(l.noise_factor)),
-            format!("\"nf_db\": {}", num(l.nf_db)),
-            format!(
-                "\"ideal\": {{\"cancellation_gain\": {}, \"vy_over_vx\": {}, \"zin\": {}, \"gain\": {}, \"ef_m1\": {}, \"ef_rf\": {}, \"ef_a\": {}, \"noise_factor\": {}, \"input_pole_hz\": {}, \"noise_factor_at_f\": {}}}",
-                num(i.cancellation_gain), num(i.vy_over_vx), num(i.zin), num(i.gain), num(i.ef_m1), num(i.ef_rf), num(i.ef_a), num(i.noise_factor), num(i.input_pole_hz), num(i.noise_factor_at_f)
-            ),
-        ];
-        if let Some(gate) = &p.gate {
-            let mut parts = Vec::new();
-            for (style, double) in [("single", false), ("double", true)] {
-                let finger = finger_gate_resistance(kit, gate, gate.finger_width_um, double);
-                let rg2 = m2_gate_resistance(kit, gate, gate.finger_width_um, double);
-                let choice = choose_finger_width(kit, p, gate, double).map_err(|err| Error::new(format!("{}: {style}-sided: {err}", p.name)))?;
-                parts.push(format!(
-                    "\"{style}\": {{\"finger_ohm\": {}, \"m2_ohm\": {}, \"share\": {}, \"widest_finger_um\": {choice}}}",
-                    num(finger),
-                    num(rg2),
-                    num(gate_share(p, rg2))
-                ));
-            }
-            fields.push(format!("\"gate\": {{{}}}", parts.join(", ")));
+fn fields_json(prefix: &str, values: &[(&str, f64)]) -> Result<Vec<String>> {
+    values.iter().map(|(key, value)| Ok(format!("\"{key}\": {}", number(&format!("{prefix}.{key}"), *value)?))).collect()
+}
+
+/// S11 in dB, or null with s11_exact_match at an exact match, where the level is minus infinity.
+pub fn s11_json(s11_db: Option<f64>) -> Result<String> {
+    match s11_db {
+        Some(db) => Ok(format!("\"s11_db\": {}, \"s11_exact_match\": false", number("s11_db", db)?)),
+        None => Ok("\"s11_db\": null, \"s11_exact_match\": true".to_string()),
+    }
+}
+
+fn point_json(kit: &Kit, p: &Stage) -> Result<String> {
+    let l = loaded(p);
+    let i = ideal(p);
+    let excess: Vec<(&str, f64)> = l.excess.iter().map(|(k, v)| (*k, *v)).collect();
+    let ideal_values = [
+        ("cancellation_gain", i.cancellation_gain),
+        ("vy_over_vx", i.vy_over_vx),
+        ("zin", i.zin),
+        ("gain", i.gain),
+        ("ef_m1", i.ef_m1),
+        ("ef_rf", i.ef_rf),
+        ("ef_a", i.ef_a),
+        ("noise_factor", i.noise_factor),
+        ("input_pole_hz", i.input_pole_hz),
+        ("noise_factor_at_f", i.noise_factor_at_f),
+    ];
+    let mut fields = vec![
+        format!("\"name\": {:?}", p.name),
+        format!("\"frequency_hz\": {}", number("frequency_hz", p.frequency_hz)?),
+        format!("\"vy_over_vx\": {}", complex_json("vy_over_vx", l.vy_over_vx)?),
+        format!("\"vny_over_vnx\": {}", complex_json("vny_over_vnx", l.vny_over_vnx)?),
+        format!("\"cancellation_gain\": {}", complex_json("cancellation_gain", l.cancellation_gain)?),
+        format!("\"zin\": {}", complex_json("zin", l.zin)?),
+        format!("\"zin_with_cx\": {}", complex_json("zin_with_cx", l.zin_with_cx)?),
+        s11_json(l.s11_db)?,
+        format!("\"gain\": {}", complex_json("gain", l.gain)?),
+        format!("\"gain_db\": {}", number("gain_db", l.gain_db)?),
+        format!("\"mirror_pole_hz\": {}", number("mirror_pole_hz", l.mirror_pole_hz)?),
+        format!("\"excess\": {{{}}}", fields_json("excess", &excess)?.join(", ")),
+        format!("\"noise_factor\": {}", number("noise_factor", l.noise_factor)?),
+        format!("\"nf_db\": {}", number("nf_db", l.nf_db)?),
+        format!("\"ideal\": {{{}}}", fields_json("ideal", &ideal_values)?.join(", ")),
+    ];
+    if let Some(gate) = &p.gate {
+        let mut parts = Vec::new();
+        for (style, double) in [("single", false), ("double", true)] {
+            let finger = finger_gate_resistance(kit, gate, gate.finger_width_um, double);
+            let rg2 = m2_gate_resistance(kit, gate, gate.finger_width_um, double);
+            let choice = choose_finger_width(kit, p, gate, double).map_err(|err| Error::new(format!("{style}-sided: {err}")))?;
+            let values = [("finger_ohm", finger), ("m2_ohm", rg2), ("share", gate_share(p, rg2)), ("widest_finger_um", choice.width_um)];
+            let mut object = fields_json(&format!("gate.{style}"), &values)?;
+            object.push(format!("\"at_search_limit\": {}", choice.at_search_limit));
+            parts.push(format!("\"{style}\": {{{}}}", object.join(", ")));
         }
-        points.push(format!("    {{{}}}", fields.join(", ")));
+        fields.push(format!("\"gate\": {{{}}}", parts.join(", ")));
     }
-    Ok(format!("{{\"points\": [\n{}\n]}}\n", points.join(",\n")))
+    Ok(format!("    {{{}}}", fields.join(", ")))
+}
+
+/// Every quantity of every point as JSON, or the first quantity that is not a finite number.
+pub fn report_json(kit: &Kit, origin: &str, stages: &[Stage]) -> Result<String> {
+    let points: Result<Vec<String>> =
+        stages.iter().map(|p| point_json(kit, p).map_err(|err| Error::new(format!("{origin}: {}: {err}", p.name)))).collect();
+    Ok(format!("{{\"points\": [\n{}\n]}}\n", points?.join(",\n")))
 }

@@ -237,7 +237,7 @@ fn equations(args: &[String]) -> Result<()> {
     let [file] = args else { return Err(Error::new(format!("equations needs one parameter file\n{USAGE}"))) };
     let kit = Kit::named("ihp-sg13g2")?;
     let stages = wellmatch::equations::Stage::load_all(Path::new(file))?;
-    print!("{}", wellmatch::equations::report_json(&kit, &stages)?);
+    print!("{}", wellmatch::equations::report_json(&kit, file, &stages)?);
     Ok(())
 }
 

@@ -4,7 +4,8 @@ use std::process::Command;
 
 use common::case;
 use wellmatch::equations::{
-    choose_finger_width, finger_gate_resistance, gate_share, ideal, loaded, m2_gate_resistance, Gate, Stage,
+    choose_finger_width, finger_gate_resistance, gate_share, ideal, loaded, m2_gate_resistance, report_json, s11_json, FingerWidth, Gate,
+    Stage,
 };
 use wellmatch::kit::Kit;
 
@@ -22,6 +23,16 @@ fn point(name: &str) -> Stage {
 
 fn error_of(name: &str) -> String {
     Stage::load_all(&case(name)).unwrap_err().to_string()
+}
+
+fn run(file: &str) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_wellmatch")).arg("equations").arg(case(file)).output().unwrap()
+}
+
+fn width(budget: f64, double: bool) -> FingerWidth {
+    let p = point("probe");
+    let gate = Gate { budget, ..p.gate.clone().unwrap() };
+    choose_finger_width(&kit(), &p, &gate, double).unwrap()
 }
 
 // HAND CALCULATIONS
@@ -78,17 +89,57 @@ fn the_loaded_input_follows_zin_with_the_y_impedance() {
 // FINGER WIDTH
 
 #[test]
+fn the_gate_share_matches_a_hand_calculation() {
+    let p = point("probe");
+    let gate = p.gate.clone().unwrap();
+    // 3 um fingers, 310 um in parallel, times (1 + 50/400)^2 / 50 ohm.
+    let single: f64 = (15.0 / 1.0 + 7.0 / 0.13 * (0.29 + 3.0 / 3.0)) * 3.0 / 310.0;
+    let double: f64 = (15.0 / 2.0 + 7.0 / (2.0 * 0.13) * (0.29 + 3.0 / 6.0)) * 3.0 / 310.0;
+    assert!((single - 0.817370).abs() < 1e-6 && (double - 0.278412).abs() < 1e-6);
+    for (rg2, double_sided, share) in [(single, false, 0.0206897), (double, true, 0.0070473)] {
+        let hand = rg2 * (1.0 + 50.0 / 400.0_f64).powi(2) / 50.0;
+        assert!((hand - share).abs() < 1e-7);
+        let tool = m2_gate_resistance(&kit(), &gate, 3.0, double_sided);
+        assert!((tool - rg2).abs() < 1e-12, "{tool} against {rg2}");
+        assert!((gate_share(&p, tool) - hand).abs() < 1e-12, "{} against {hand}", gate_share(&p, tool));
+    }
+}
+
+#[test]
+fn the_finger_width_meets_a_budget_written_as_a_number() {
+    // Single-sided shares by hand: 0.0205769 at 2.99 um, 0.0206897 at 3 um, 0.0208028 at 3.01 um.
+    assert_eq!(width(0.02069, false), FingerWidth { width_um: 3.0, at_search_limit: false });
+    assert_eq!(width(0.02068, false), FingerWidth { width_um: 2.99, at_search_limit: false });
+    // The probe's budget: 0.0099599 at 1.89 um and 0.0100404 at 1.9 um.
+    assert_eq!(width(0.01, false).width_um, 1.89);
+}
+
+#[test]
 fn the_finger_width_sits_just_inside_its_budget() {
     let p = point("probe");
     let mut gate: Gate = p.gate.clone().unwrap();
     for double in [false, true] {
         gate.budget = gate_share(&p, m2_gate_resistance(&kit(), &gate, 3.0, double));
-        assert_eq!(choose_finger_width(&kit(), &p, &gate, double).unwrap(), 3.0);
+        assert_eq!(choose_finger_width(&kit(), &p, &gate, double).unwrap().width_um, 3.0);
         gate.budget *= 1.0 - 1e-9;
-        assert_eq!(choose_finger_width(&kit(), &p, &gate, double).unwrap(), 2.99);
+        assert_eq!(choose_finger_width(&kit(), &p, &gate, double).unwrap().width_um, 2.99);
     }
     gate.budget = 1e-6;
     assert!(choose_finger_width(&kit(), &p, &gate, false).unwrap_err().to_string().contains("over the budget"));
+}
+
+#[test]
+fn the_widest_finger_of_the_search_is_reported_as_its_limit() {
+    // Double-sided shares by hand: 0.1713965 at 19.99 um and 0.1715555 at 20 um.
+    assert_eq!(width(0.1716, true), FingerWidth { width_um: 20.0, at_search_limit: true });
+    assert_eq!(width(0.1715, true), FingerWidth { width_um: 19.99, at_search_limit: false });
+
+    let mut p = point("probe");
+    p.gate.as_mut().unwrap().budget = 0.1716;
+    let text = report_json(&kit(), "limit.toml", &[p]).unwrap();
+    // Double-sided fingers of 2W give M2 the gate resistance of single-sided ones of W.
+    assert!(text.contains("\"widest_finger_um\": 1e1, \"at_search_limit\": false}"), "{text}");
+    assert!(text.contains("\"widest_finger_um\": 2e1, \"at_search_limit\": true}"), "{text}");
 }
 
 // BAD INPUT
@@ -117,12 +168,67 @@ fn a_garbled_file_fails() {
 
 #[test]
 fn the_command_prints_json_or_fails() {
-    let run = |file: &str| Command::new(env!("CARGO_BIN_EXE_wellmatch")).arg("equations").arg(case(file)).output().unwrap();
     let good = run("equations/points.toml");
     assert!(good.status.success());
     let text = String::from_utf8(good.stdout).unwrap();
     assert!(text.starts_with("{\"points\": [") && text.contains("\"name\": \"loaded\""), "{text}");
+    assert_eq!(text.matches("\"s11_exact_match\": false").count(), points().len(), "{text}");
     let bad = run("equations/negative.toml");
     assert!(!bad.status.success());
     assert!(bad.stdout.is_empty());
+}
+
+// RESULTS THAT ARE NOT FINITE
+
+#[test]
+fn a_zero_signal_path_stops_the_command() {
+    let output = run("equations/path_gain_zero.toml");
+    let message = String::from_utf8(output.stderr).unwrap();
+    assert_eq!(output.status.code(), Some(1), "{message}");
+    assert!(output.stdout.is_empty(), "the good point before it is printed");
+    assert!(message.contains("path_gain_zero.toml: path_gain_zero: ideal.ef_m1 = inf is not a finite number"), "{message}");
+}
+
+#[test]
+fn an_input_pole_at_infinity_stops_the_command() {
+    let output = run("equations/no_cx.toml");
+    let message = String::from_utf8(output.stderr).unwrap();
+    assert_eq!(output.status.code(), Some(1), "{message}");
+    assert!(output.stdout.is_empty());
+    assert!(message.contains("no_cx.toml: no_cx: ideal.input_pole_hz = inf"), "{message}");
+}
+
+#[test]
+fn the_library_names_the_point_and_the_quantity() {
+    let stages = Stage::load_all(&case("equations/path_gain_zero.toml")).unwrap();
+    let message = report_json(&kit(), "zero.toml", &stages).unwrap_err().to_string();
+    assert_eq!(message, "zero.toml: path_gain_zero: ideal.ef_m1 = inf is not a finite number");
+
+    let mut p = point("probe");
+    p.cm = 0.0;
+    let message = report_json(&kit(), "mirror.toml", &[point("ideal"), p]).unwrap_err().to_string();
+    assert_eq!(message, "mirror.toml: probe: mirror_pole_hz = inf is not a finite number");
+}
+
+#[test]
+fn an_exact_match_is_reported_as_such() {
+    let p = Stage::load_all(&case("equations/exact_match.toml")).unwrap().remove(0);
+    let l = loaded(&p);
+    assert_eq!((l.zin_with_cx.re, l.zin_with_cx.im, l.gamma.abs()), (50.0, 0.0, 0.0));
+    assert_eq!(l.s11_db, None);
+
+    let output = run("equations/exact_match.toml");
+    assert!(output.status.success());
+    let text = String::from_utf8(output.stdout).unwrap();
+    assert!(text.contains("\"s11_db\": null, \"s11_exact_match\": true"), "{text}");
+    assert_eq!(text.matches("null").count(), 1, "{text}");
+}
+
+#[test]
+fn only_an_exact_match_has_no_s11_in_db() {
+    assert_eq!(s11_json(None).unwrap(), "\"s11_db\": null, \"s11_exact_match\": true");
+    assert_eq!(s11_json(Some(-13.5)).unwrap(), "\"s11_db\": -1.35e1, \"s11_exact_match\": false");
+    for value in [f64::NEG_INFINITY, f64::NAN] {
+        assert!(s11_json(Some(value)).unwrap_err().to_string().starts_with("s11_db = "));
+    }
 }

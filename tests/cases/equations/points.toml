@@ -37,7 +37,9 @@ contacts = 1
 m2_width_um = 310.0
 budget = 0.01
 
-# Y unloaded, no capacitance, ideal mirror and no servo: the paper's forms hold exactly.
+# Y unloaded, ideal mirror and no servo: the paper's forms hold to 1e-8. The capacitances of
+# 1 aF at X and at the mirror put their poles above 1e15 Hz, because a capacitance of zero has
+# its pole at infinity and stops the command.
 [[point]]
 name = "ideal"
 frequency_hz = 1.0e6
@@ -49,7 +51,7 @@ gm1 = 0.02
 gds1 = 0.0
 gds4 = 0.0
 gm4 = 0.0
-cx = 0.0
+cx = 1e-18
 cgd1 = 0.0
 cy = 0.0
 gm2 = 0.09
@@ -57,7 +59,7 @@ rg2 = 0.0
 gm3 = 0.01
 gm6 = 0.01
 gm7 = 0.01
-cm = 0.0
+cm = 1e-18
 gm5 = 0.0
 rl = 100.0
 cl = 1.0

@@ -45,9 +45,26 @@ A missing or garbled input, a finger count of zero or an odd one, and a kit that
 
 ## Design equations
 
-`wellmatch equations` evaluates the stage at the small-signal parameters of each point of a file such as `tests/cases/equations/points.toml`. It gives the paper's ideal forms (the cancellation gain A = 1 + RF/Rs, the gain, and the excess noise factors of the matching device, the feedback resistor and the auxiliary device with the input pole) and the loaded stage solved exactly: gds1 and gds4 and the capacitance at Y, Cgd1 between X and Y, about twice Cgd2 in the capacitance at X, the M6 and M7 mirror with its pole, RL with CL at `vcm`, the load capacitance and the servo through M5. Every noise source of the loaded stage has its own excess noise factor, with the source's share referred to 290 K. The gate resistance per finger follows Methodology for Simultaneous Noise and Impedance Matching in W-Band LNAs (eqs. 16 and 17) with the sheet and contact resistances of the kit, and the finger width is the widest on a 10 nm grid whose share of M2's gate resistance stays within the point's budget.
+`wellmatch equations` evaluates the stage at the small-signal parameters of each point of a file such as `tests/cases/equations/points.toml`. It gives the paper's ideal forms (the cancellation gain A = 1 + RF/Rs, the gain, and the excess noise factors of the matching device, the feedback resistor and the auxiliary device with the input pole) and the loaded stage solved exactly: gds1 and gds4 and the capacitance at Y, Cgd1 between X and Y, about twice Cgd2 in the capacitance at X, the M6 and M7 mirror with its pole, RL with CL at `vcm`, the load capacitance and the servo through M5. The loaded stage's cancellation gain is the gm2/gm3 at which M1's noise vanishes at `out`, so it carries the mirror's gain and pole. Every noise source of the loaded stage has its own excess noise factor, with the source's share referred to 290 K. The gate resistance per finger follows Methodology for Simultaneous Noise and Impedance Matching in W-Band LNAs (eqs. 16 and 17) with the sheet and contact resistances of the kit, and the finger width is the widest on a 10 nm grid from 0.3 um to 20 um whose share of M2's gate resistance stays within the point's budget. A width of 20 um is the limit of the search rather than of the budget, and is printed with `"at_search_limit": true`.
 
-`tests/test_derivation.py` derives the same quantities with lcapy from the stage's circuit, at six points, one of them loaded far enough that the unloaded forms are off by more than 10%, and requires agreement to a relative error of 1e-6. `make test` installs lcapy and pytest into a virtual environment of its own (`/tmp/wellmatch-venv-lcapy-1.26` by default, `VENV=` sets another).
+Every printed number is finite. A quantity that is not (the input pole when C_X is zero, the mirror pole when its capacitance is zero, or the ideal excess noise factors when the ideal signal path has no gain) stops the command with exit 1 and a message that names the file, the point and the quantity, and nothing is printed. The one exception is an exact match, where |gamma| is zero. S11 is then printed as `"s11_db": null` with `"s11_exact_match": true`, which is otherwise false. `tests/cases/equations/exact_match.toml` reaches an exact match with finite inputs.
+
+`tests/test_derivation.py` derives the printed figures with lcapy from the stage's circuit, at the six points of `points.toml` and the one of `exact_match.toml`, and requires agreement to a relative error of 1e-6. One point is loaded far enough that the unloaded forms are off by more than 10%. The ideal forms are derived from the circuit for which they are exact: Y unloaded, no capacitance, a unity mirror without a pole, no servo and no M5, `vcm` shorted, only M1, RF and M2 noisy, and the source at the devices' temperature.
+
+| Printed | Derived in the lcapy test from |
+|---|---|
+| `frequency_hz` | the point's input |
+| `vy_over_vx`, `vny_over_vnx`, `gain`, `gain_db` | the node voltages of the stage for the source and for M1's noise |
+| `zin`, `zin_with_cx` | the voltage at X for a unit current into X, without and with C_X |
+| `s11_db`, `s11_exact_match` | 20 log10 \|gamma\| of `zin_with_cx` against Rs, or \|gamma\| within 1e-6 of zero at an exact match |
+| `cancellation_gain` | the gm2/gm3 at which M1's noise at `out` vanishes, from two runs |
+| `mirror_pole_hz` | the pole of the impedance at the mirror's gate line |
+| `excess`, `noise_factor`, `nf_db` | each source's noise at `out` over the source's at 290 K, and 10 log10 F |
+| `ideal.vy_over_vx`, `ideal.zin`, `ideal.gain`, `ideal.cancellation_gain` | the same derivations on the idealised circuit |
+| `ideal.ef_m1`, `ideal.ef_rf`, `ideal.ef_a`, `ideal.noise_factor` | the noise of M1, RF and M2 at `out` in the idealised circuit |
+| `ideal.input_pole_hz`, `ideal.noise_factor_at_f` | the paper's formulas (f_p = 1/(pi Rs C_X) and eq. 13) written in the test, on the derived ideal noise factor, because they are the paper's approximations |
+
+The lcapy test does not compare the point's name or the `gate` block (the resistance of a finger and of M2, the share, the widest finger and the search limit). `tests/equations.rs` checks these against hand calculations written in the test. `make test` installs lcapy and pytest into a virtual environment of its own (`/tmp/wellmatch-venv-lcapy-1.26` by default, `VENV=` sets another).
 
 ## The layout check
 
