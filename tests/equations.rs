@@ -208,6 +208,12 @@ fn the_library_names_the_point_and_the_quantity() {
     p.cm = 0.0;
     let message = report_json(&kit(), "mirror.toml", &[point("ideal"), p]).unwrap_err().to_string();
     assert_eq!(message, "mirror.toml: probe: mirror_pole_hz = inf is not a finite number");
+
+    // A finite but huge C_X overflows the node equations.
+    let mut p = point("probe");
+    p.cx = 1e300;
+    let message = report_json(&kit(), "overflow.toml", &[p]).unwrap_err().to_string();
+    assert_eq!(message, "overflow.toml: probe: vy_over_vx = NaN is not a finite number");
 }
 
 #[test]
