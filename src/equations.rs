@@ -286,7 +286,6 @@ pub struct Loaded {
     pub zin: Complex,
     pub zin_with_cx: Complex,
     pub gamma: Complex,
-    /// None at an exact match, where |gamma| is zero and has no level in dB.
     pub s11_db: Option<f64>,
     pub gain: Complex,
     pub gain_db: f64,
@@ -294,6 +293,15 @@ pub struct Loaded {
     pub excess: BTreeMap<&'static str, f64>,
     pub noise_factor: f64,
     pub nf_db: f64,
+}
+
+/// S11 in dB, or None at an exact match, where |gamma| is zero.
+pub fn s11_db(gamma: Complex) -> Option<f64> {
+    if gamma.abs() == 0.0 {
+        None
+    } else {
+        Some(20.0 * gamma.abs().log10())
+    }
 }
 
 pub fn loaded(p: &Stage) -> Loaded {
@@ -346,7 +354,7 @@ pub fn loaded(p: &Stage) -> Loaded {
         zin,
         zin_with_cx,
         gamma,
-        s11_db: if gamma.abs() == 0.0 { None } else { Some(20.0 * gamma.abs().log10()) },
+        s11_db: s11_db(gamma),
         gain,
         gain_db: 20.0 * gain.abs().log10(),
         mirror_pole_hz: p.gm6 / (2.0 * std::f64::consts::PI * p.cm),

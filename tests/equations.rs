@@ -4,8 +4,8 @@ use std::process::Command;
 
 use common::case;
 use wellmatch::equations::{
-    choose_finger_width, finger_gate_resistance, gate_share, ideal, loaded, m2_gate_resistance, report_json, s11_json, FingerWidth, Gate,
-    Stage,
+    choose_finger_width, finger_gate_resistance, gate_share, ideal, loaded, m2_gate_resistance, report_json, s11_db, s11_json, Complex,
+    FingerWidth, Gate, Stage,
 };
 use wellmatch::kit::Kit;
 
@@ -232,6 +232,14 @@ fn an_exact_match_is_reported_as_such() {
 
 #[test]
 fn only_an_exact_match_has_no_s11_in_db() {
+    assert_eq!(s11_db(Complex::new(0.0, 0.0)), None);
+    assert_eq!(s11_db(Complex::new(-0.0, 0.0)), None);
+    // |gamma| = 0.5 with a real part of zero, 20 log10 0.5 = -6.0206 dB.
+    let reactive = s11_db(Complex::new(0.0, 0.5)).unwrap();
+    assert!((reactive + 6.0206).abs() < 1e-4, "{reactive}");
+    assert!((s11_db(Complex::new(0.1, 0.0)).unwrap() + 20.0).abs() < 1e-12);
+    assert!(s11_db(Complex::new(f64::NAN, 0.0)).unwrap().is_nan());
+
     assert_eq!(s11_json(None).unwrap(), "\"s11_db\": null, \"s11_exact_match\": true");
     assert_eq!(s11_json(Some(-13.5)).unwrap(), "\"s11_db\": -1.35e1, \"s11_exact_match\": false");
     for value in [f64::NEG_INFINITY, f64::NAN] {
