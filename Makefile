@@ -49,7 +49,9 @@ test: unit derivation check signoff
 unit: all
 	$(CARGO) test --release --locked
 
+# A venv left without its stamp is half made (an earlier run stopped), so it is made anew.
 $(VENV_READY):
+	rm -rf $(VENV)
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --no-cache-dir lcapy==1.26 pytest==9.2.0
 	touch $@
