@@ -78,7 +78,12 @@ Findings
      - The equations carry gds1, gds4, C_Y and the Miller capacitance of M1.
        M4 is long, and the tables gain an L axis.
      - ``tests/test_derivation.py`` derives the loaded stage with lcapy and
-       matches ``wellmatch equations`` to 1e-6 at six points. Its ``loaded``
+       matches every printed figure of ``wellmatch equations`` but the gate
+       block to 1e-6 at seven points (the six of ``points.toml`` and an
+       exact match). The ideal forms are derived on the circuit for which
+       they are exact, apart from the input pole and the noise rise of
+       eq. 13, which are compared with the paper's formulas written in the
+       test. Its ``loaded``
        point has Y at 450 ohm, where the unloaded gain and Zin are more than
        10% off. The 1 dB prediction check on each design is not built yet.
        Pending as ``wellmatch:predict``.
