@@ -108,21 +108,14 @@ fn two_devices_given_in_both_orders_pass_alike() {
 // DRAWN LAYERS ONLY
 
 #[test]
-fn a_slot_in_the_ring_drawn_metal1_alone_fails_at_the_slot() {
-    let report = check_case("check/ring_metal1_slot.txt");
-    assert_eq!(rules(&report), ["guard ring"], "{:?}", report.misses);
-    assert!(report.misses[0].detail.contains("Metal1 of the ring open"), "{}", report.misses[0]);
-    let x_cut = first_value(&case("check/ring_metal1_slot.txt"), "# cut at x =");
-    assert!((report.misses[0].x - x_cut).abs() <= 5, "slot reported at {} against the cut at {x_cut}", report.misses[0].x);
-}
-
-#[test]
-fn a_metal1_slit_across_the_ring_fails_at_the_slit() {
-    let report = check_case("check/ring_metal1_slit.txt");
-    assert_eq!(rules(&report), ["guard ring"], "{:?}", report.misses);
-    assert!(report.misses[0].detail.contains("Metal1 of the ring open"), "{}", report.misses[0]);
-    let x_cut = first_value(&case("check/ring_metal1_slit.txt"), "# cut at x =");
-    assert!((report.misses[0].x - x_cut).abs() <= 5, "slit reported at {} against the cut at {x_cut}", report.misses[0].x);
+fn a_slot_or_a_slit_in_the_ring_metal1_alone_fails_at_the_cut() {
+    for name in ["check/ring_metal1_slot.txt", "check/ring_metal1_slit.txt"] {
+        let report = check_case(name);
+        assert_eq!(rules(&report), ["guard ring"], "{name}: {:?}", report.misses);
+        assert!(report.misses[0].detail.contains("Metal1 of the ring open"), "{name}: {}", report.misses[0]);
+        let x_cut = first_value(&case(name), "# cut at x =");
+        assert!((report.misses[0].x - x_cut).abs() <= 5, "{name}: reported at {} against the cut at {x_cut}", report.misses[0].x);
+    }
 }
 
 #[test]
