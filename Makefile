@@ -25,7 +25,7 @@ VENV_READY := $(VENV)/installed
 TABLES := $(BUILD)/tables/least_noise.csv
 NETLISTS := $(ARRAYS:%=$(BUILD)/spice/%.spice)
 LAYOUTS := $(ARRAYS:%=$(BUILD)/gds/%.gds)
-SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
+SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 .PHONY: all test unit derivation check signoff clean
 
@@ -38,10 +38,10 @@ $(TOOL): $(SOURCES)
 $(TABLES): signoff/lna.limits.toml $(TOOL)
 	$(TOOL) tables --workers $(WORKERS) --out $(BUILD)
 
-$(BUILD)/spice/%.spice: tests/cases/%.toml $(TOOL)
+$(BUILD)/spice/%.spice: designs/%.toml $(TOOL)
 	$(TOOL) netlist --array $< --out $(BUILD)
 
-$(BUILD)/gds/%.gds: tests/cases/%.toml $(TOOL)
+$(BUILD)/gds/%.gds: designs/%.toml $(TOOL)
 	$(TOOL) layout --array $< --out $(BUILD)
 
 test: unit derivation check signoff

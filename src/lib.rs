@@ -1,17 +1,15 @@
 //! Sizing, netlisting and drawing of wide-band noise-cancelling LNAs on IHP SG13G2.
 
-pub mod array;
+pub mod cells;
 pub mod check;
 pub mod equations;
 pub mod error;
 pub mod geometry;
 pub mod kit;
 pub mod layout;
-pub mod lef;
 pub mod netlist;
 pub mod spice;
 pub mod tables;
-pub mod tiler;
 pub mod units;
 
 pub use error::{Error, Result};

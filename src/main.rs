@@ -2,11 +2,11 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use lef21::LefPinDirection;
-use wellmatch::array::ArraySpec;
+use wellmatch::cells::array::ArraySpec;
 use wellmatch::check::{self, Limits};
 use wellmatch::kit::Kit;
 use wellmatch::layout::{self, ArrayLayout};
-use wellmatch::lef::{self, PinSpec};
+use wellmatch::layout::lef::{self, PinSpec};
 use wellmatch::netlist;
 use wellmatch::{Error, Result};
 
@@ -107,14 +107,16 @@ fn layout_views(spec: &ArraySpec, drawn: &ArrayLayout) -> Result<(gds21::GdsLibr
 
 fn run(options: &Options) -> Result<()> {
     let spec = ArraySpec::load(&options.array)?;
+    if options.command == "netlist" {
+        let placement = layout::placement(&spec)?;
+        let text = netlist::array_spice(&spec, &placement, &options.array.display().to_string());
+        let path = options.out.join("spice").join(format!("{}.spice", spec.cell));
+        write_file(&path, &text)?;
+        eprintln!("wrote {}", path.display());
+        return Ok(());
+    }
     let drawn = layout::draw_array(&spec)?;
     match options.command.as_str() {
-        "netlist" => {
-            let text = netlist::array_spice(&spec, drawn.dummies, &options.array.display().to_string());
-            let path = options.out.join("spice").join(format!("{}.spice", spec.cell));
-            write_file(&path, &text)?;
-            eprintln!("wrote {}", path.display());
-        }
         "layout" => {
             let (library, abstract_view) = layout_views(&spec, &drawn)?;
             let gds = options.out.join("gds").join(format!("{}.gds", spec.cell));

@@ -2,8 +2,8 @@ mod common;
 
 use std::process::Command;
 
-use common::{case, scratch};
-use wellmatch::array::ArraySpec;
+use common::{case, design, scratch};
+use wellmatch::cells::array::ArraySpec;
 use wellmatch::kit::Kit;
 
 fn error_of(name: &str) -> String {
@@ -15,7 +15,7 @@ fn error_of(name: &str) -> String {
 
 #[test]
 fn the_mirror_case_loads() {
-    let spec = ArraySpec::load(&case("lna_mirror.toml")).unwrap();
+    let spec = ArraySpec::load(&design("lna_mirror.toml")).unwrap();
     assert_eq!(spec.finger_width, 3000);
     assert_eq!(spec.ports(), ["in", "y", "c", "d3", "vss"]);
     let fingers: Vec<usize> = spec.devices.iter().map(|d| d.fingers).collect();

@@ -3,8 +3,8 @@ mod common;
 use std::path::Path;
 use std::process::Command;
 
-use common::{case, gds_from_case, scratch};
-use wellmatch::array::ArraySpec;
+use common::{case, design, gds_from_case, scratch};
+use wellmatch::cells::array::ArraySpec;
 use wellmatch::check::{centroids, check_file, nm_per_unit, off_centre, Centroid, Limits, Report};
 use wellmatch::geometry::Rect;
 use wellmatch::kit::Kit;
@@ -307,7 +307,7 @@ fn mirror(folder: &str) -> (ArraySpec, ArrayLayout, Report) {
 
 /// The mirror array as the tiler draws it, edited before it is written and checked.
 fn mirror_edited(folder: &str, edit: impl FnOnce(&mut ArrayLayout)) -> (ArraySpec, ArrayLayout, Report) {
-    let spec = ArraySpec::load(&case("lna_mirror.toml")).unwrap();
+    let spec = ArraySpec::load(&design("lna_mirror.toml")).unwrap();
     let mut drawn = draw_array(&spec).unwrap();
     edit(&mut drawn);
     let path = scratch(folder).join("lna_mirror.gds");
@@ -335,7 +335,7 @@ fn the_mirror_centroid_of_m3_matches_a_hand_calculation() {
     let mut count = 0;
     for row in &drawn.placement.slots {
         for (slot, content) in row.iter().enumerate() {
-            if *content == wellmatch::tiler::Slot::Device(2) {
+            if *content == wellmatch::layout::tiler::Slot::Device(2) {
                 for gate in [2 * slot + 1, 2 * slot + 2] {
                     sum += left + 0.51 * gate as f64;
                     count += 1;

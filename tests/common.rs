@@ -86,3 +86,7 @@ pub fn gds_from_case(name: &str) -> PathBuf {
     library.save(&path).unwrap();
     path
 }
+
+pub fn design(name: &str) -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("designs").join(name)
+}

@@ -1,10 +1,11 @@
 mod common;
 
-use common::{case, scratch};
+use common::{case, design, scratch};
 use gds21::GdsLibrary;
-use wellmatch::array::ArraySpec;
+use wellmatch::cells::array::ArraySpec;
 use wellmatch::kit::Kit;
-use wellmatch::layout::{cell_from_gds, draw_array, gds_library, write_gds, Finger};
+use wellmatch::cells::finger::Finger;
+use wellmatch::layout::{cell_from_gds, draw_array, gds_library, placement, write_gds};
 
 #[test]
 fn the_unit_finger_survives_a_gds_round_trip() {
@@ -37,7 +38,7 @@ fn a_truncated_gds_fails() {
 
 #[test]
 fn the_mirror_area_matches_a_hand_calculation() {
-    let spec = ArraySpec::load(&case("lna_mirror.toml")).unwrap();
+    let spec = ArraySpec::load(&design("lna_mirror.toml")).unwrap();
     let drawn = draw_array(&spec).unwrap();
 
     // 156 fingers are 78 pairs in 4 rows of 20 slots, and each row has 2 * 20 + 2 gates.
@@ -58,9 +59,10 @@ fn the_mirror_area_matches_a_hand_calculation() {
 
 #[test]
 fn every_row_ends_in_dummies_and_the_drawn_centroids_meet() {
-    let spec = ArraySpec::load(&case("lna_mirror.toml")).unwrap();
+    let spec = ArraySpec::load(&design("lna_mirror.toml")).unwrap();
     let drawn = draw_array(&spec).unwrap();
     assert_eq!(drawn.dummies, 2 * 4 + 2 * 2);
+    assert_eq!(placement(&spec).unwrap().dummy_fingers(), drawn.dummies);
     let centre_x = (drawn.boundary.x0 + drawn.boundary.x1) as f64 / 2.0;
     for (device, spec_device) in spec.devices.iter().enumerate() {
         let own: Vec<_> = drawn.fingers.iter().filter(|f| f.device == device).collect();

@@ -1,4 +1,4 @@
-use wellmatch::tiler::{place, Placement, Slot};
+use wellmatch::layout::tiler::{place, Placement, Slot};
 
 fn assert_common_centroid(placement: &Placement, pairs: &[usize]) {
     let centre = ((placement.columns as f64 - 1.0) / 2.0, (placement.rows as f64 - 1.0) / 2.0);

@@ -1,132 +1,9 @@
-use std::path::Path;
-
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
-
-use crate::array::ArraySpec;
+use crate::cells::array::ArraySpec;
+use crate::cells::finger::Finger;
 use crate::error::{Error, Result};
 use crate::geometry::{Cell, Rect};
 use crate::kit::Kit;
-use crate::tiler::{self, Placement, Slot};
-
-/// Dimensions of the nmos unit finger, all derived from the kit's rules.
-#[derive(Clone, Debug, PartialEq, Eq)]
-pub struct Finger {
-    pub width: i64,
-    pub length: i64,
-    /// Distance between neighbouring source/drain contact columns.
-    pub pitch: i64,
-    /// Activ beyond the centre of an outer contact column.
-    pub activ_overhang: i64,
-    /// Width of the Metal1 strip on a contact column, wide enough to land a Via1.
-    pub strip_width: i64,
-    /// Contacts in each column, and the gap from the Activ edge to the first one.
-    pub contacts: usize,
-    pub contact_margin: i64,
-    pub poly_endcap: i64,
-    /// Gate contact and its poly pad and Metal1 cover, above the Activ top.
-    pub gate_contact_y0: i64,
-    pub pad_y0: i64,
-    pub pad_y1: i64,
-    pub pad_width: i64,
-    pub gate_metal_y0: i64,
-    pub gate_metal_y1: i64,
-}
-
-impl Finger {
-    pub fn new(kit: &Kit, width: i64) -> Result<Finger> {
-        let r = &kit.rules;
-        let cont = r.cont_size.value;
-        let length = kit.nmos_min_length;
-        let pitch = cont + 2 * r.activ_cont_to_poly.value + length;
-        let activ_overhang = cont / 2 + r.activ_encloses_cont.value;
-        let strip_width = r.via1_size.value + 2 * r.metal1_encloses_via1.value;
-
-        let contact_pitch = cont + r.cont_space.value;
-        let room = width - 2 * r.activ_encloses_cont.value - cont;
-        if room < 0 {
-            return Err(Error::new(format!("a finger of {width} nm is too narrow for a contact")));
-        }
-        let contacts = (room / contact_pitch) as usize + 1;
-        let span = (contacts as i64 - 1) * contact_pitch + cont;
-        let contact_margin = kit.snap_down((width - span) / 2);
-
-        // The gate contact sits high enough that its Metal1 clears the strips' ends.
-        let strip_top = r.metal1_endcap.value - r.activ_encloses_cont.value;
-        let gate_metal_y0 = strip_top + r.metal1_space.value;
-        let gate_contact_y0 = (gate_metal_y0 + r.metal1_endcap.value).max(r.poly_cont_to_activ.value);
-        let pad_y0 = gate_contact_y0 - r.poly_encloses_cont.value;
-        let pad_y1 = gate_contact_y0 + cont + r.poly_encloses_cont.value;
-        Ok(Finger {
-            width,
-            length,
-            pitch,
-            activ_overhang,
-            strip_width,
-            contacts,
-            contact_margin,
-            poly_endcap: r.poly_endcap.value,
-            gate_contact_y0,
-            pad_y0,
-            pad_y1,
-            pad_width: cont + 2 * r.poly_encloses_cont.value,
-            gate_metal_y0,
-            gate_metal_y1: gate_contact_y0 + cont + r.metal1_endcap.value,
-        })
-    }
-
-    /// Lower and upper ends of a contact column's Metal1 strip, from the Activ bottom.
-    pub fn strip_span(&self, kit: &Kit) -> (i64, i64) {
-        let endcap = kit.rules.metal1_endcap.value;
-        (self.contact_margin - endcap, self.width - self.contact_margin + endcap)
-    }
-
-    /// The unit cell: one gate between two contact columns, origin at the left column's
-    /// centre and the Activ bottom.
-    pub fn cell(&self, kit: &Kit, name: &str) -> Cell {
-        let l = &kit.layers;
-        let cont = kit.rules.cont_size.value;
-        let contact_pitch = cont + kit.rules.cont_space.value;
-        let mut cell = Cell::new(name);
-        let gate_x = self.pitch / 2;
-
-        cell.add(l.activ, Rect::new(-self.activ_overhang, 0, self.pitch + self.activ_overhang, self.width));
-
-        // SOURCE AND DRAIN COLUMNS
-        let (strip_y0, strip_y1) = self.strip_span(kit);
-        for column_x in [0, self.pitch] {
-            for j in 0..self.contacts {
-                let y = self.contact_margin + j as i64 * contact_pitch;
-                cell.add(l.cont, Rect::new(column_x - cont / 2, y, column_x + cont / 2, y + cont));
-            }
-            cell.add(l.metal1, Rect::new(column_x - self.strip_width / 2, strip_y0, column_x + self.strip_width / 2, strip_y1));
-        }
-
-        // GATE WITH ITS CONTACT PAD
-        let top = self.width;
-        cell.add(
-            l.gatpoly,
-            Rect::new(gate_x - self.length / 2, -self.poly_endcap, gate_x + self.length / 2, top + self.pad_y1),
-        );
-        cell.add(
-            l.gatpoly,
-            Rect::new(gate_x - self.pad_width / 2, top + self.pad_y0, gate_x + self.pad_width / 2, top + self.pad_y1),
-        );
-        cell.add(
-            l.cont,
-            Rect::new(gate_x - cont / 2, top + self.gate_contact_y0, gate_x + cont / 2, top + self.gate_contact_y0 + cont),
-        );
-        cell.add(
-            l.metal1,
-            Rect::new(
-                gate_x - self.strip_width / 2,
-                top + self.gate_metal_y0,
-                gate_x + self.strip_width / 2,
-                top + self.gate_metal_y1,
-            ),
-        );
-        cell
-    }
-}
+use crate::layout::tiler::{self, Placement, Slot};
 
 /// Spacing choices of the array, in nanometres, each at or above the rule it serves.
 struct Plan {
@@ -194,6 +71,19 @@ impl ArrayLayout {
     }
 }
 
+/// The slots of a matched array, shared by its drawing and its schematic.
+pub fn placement(spec: &ArraySpec) -> Result<Placement> {
+    let plan = Plan::new(&spec.kit);
+    let finger = Finger::new(&spec.kit, spec.finger_width)?;
+    let names: Vec<&str> = spec.devices.iter().map(|d| d.name.as_str()).collect();
+    let pairs: Vec<usize> = spec.devices.iter().map(|d| d.fingers / 2).collect();
+
+    // Row pitch for the centroid metric; exact heights follow from the tracks.
+    let pitch_y_estimate = finger.width + plan.tie_height + plan.tie_gap + 2000;
+    tiler::place(&names, &pairs, spec.rows, 2 * finger.pitch, pitch_y_estimate)
+        .map_err(|err| Error::new(format!("{}: {}", spec.cell, err.message())))
+}
+
 /// Draws a matched nmos array: common-centroid rows of finger pairs with a dummy finger at
 /// each row end, a substrate tie row under every row, a closed p+ guard ring, Metal2 tracks
 /// per net and Metal3 straps to the pins.
@@ -207,8 +97,6 @@ pub fn draw_array(spec: &ArraySpec) -> Result<ArrayLayout> {
     let via = r.via1_size.value;
     let source = spec.source.as_str();
 
-    let names: Vec<&str> = spec.devices.iter().map(|d| d.name.as_str()).collect();
-    let pairs: Vec<usize> = spec.devices.iter().map(|d| d.fingers / 2).collect();
     let gate_nets = |row: &[Slot]| -> Vec<String> {
         let mut nets = vec![source.to_string()];
         for slot in row {
@@ -232,10 +120,7 @@ pub fn draw_array(spec: &ArraySpec) -> Result<ArrayLayout> {
         nets
     };
 
-    // Row pitch for the centroid metric; exact heights follow from the tracks.
-    let pitch_y_estimate = finger.width + plan.tie_height + plan.tie_gap + 2000;
-    let placement = tiler::place(&names, &pairs, spec.rows, 2 * finger.pitch, pitch_y_estimate)
-        .map_err(|err| Error::new(format!("{}: {}", spec.cell, err.message())))?;
+    let placement = placement(spec)?;
 
     let gates = 2 * placement.columns + 2;
     let activ_width = 2 * finger.activ_overhang + gates as i64 * finger.pitch;
@@ -492,94 +377,4 @@ fn via_positions(kit: &Kit, y0: i64, y1: i64, via: i64, space: i64, endcap: i64)
     let span = (count - 1) * (via + space);
     let first = kit.snap_down((y0 + y1) / 2 - span / 2);
     (0..count).map(|i| first + i * (via + space)).collect()
-}
-
-// GDS
-
-fn gds_rect(layer: crate::kit::Layer, rect: &Rect) -> GdsElement {
-    GdsElement::GdsBoundary(GdsBoundary {
-        layer: layer.number,
-        datatype: layer.datatype,
-        xy: vec![
-            GdsPoint::new(rect.x0 as i32, rect.y0 as i32),
-            GdsPoint::new(rect.x1 as i32, rect.y0 as i32),
-            GdsPoint::new(rect.x1 as i32, rect.y1 as i32),
-            GdsPoint::new(rect.x0 as i32, rect.y1 as i32),
-            GdsPoint::new(rect.x0 as i32, rect.y0 as i32),
-        ],
-        ..Default::default()
-    })
-}
-
-fn gds_struct(cell: &Cell) -> GdsStruct {
-    let mut gds = GdsStruct::new(cell.name.clone());
-    gds.dates = fixed_dates();
-    for (layer, rect) in &cell.shapes {
-        gds.elems.push(gds_rect(*layer, rect));
-    }
-    for instance in &cell.instances {
-        gds.elems.push(GdsElement::GdsStructRef(GdsStructRef {
-            name: instance.cell.clone(),
-            xy: GdsPoint::new(instance.x as i32, instance.y as i32),
-            ..Default::default()
-        }));
-    }
-    for label in &cell.labels {
-        gds.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-            string: label.text.clone(),
-            layer: label.layer.number,
-            texttype: label.layer.datatype,
-            xy: GdsPoint::new(label.x as i32, label.y as i32),
-            ..Default::default()
-        }));
-    }
-    gds
-}
-
-// Fixed dates keep the GDS the same from run to run.
-fn fixed_dates() -> gds21::GdsDateTimes {
-    let date = chrono::NaiveDate::from_ymd_opt(2026, 1, 1)
-        .and_then(|d| d.and_hms_opt(0, 0, 0))
-        .expect("a valid date");
-    gds21::GdsDateTimes { modified: date, accessed: date }
-}
-
-/// A GDS library of the given cells, 1 nm database unit.
-pub fn gds_library(name: &str, cells: &[&Cell]) -> GdsLibrary {
-    let mut lib = GdsLibrary::new(name);
-    lib.dates = fixed_dates();
-    lib.units = GdsUnits::new(1e-3, 1e-9);
-    lib.structs = cells.iter().map(|c| gds_struct(c)).collect();
-    lib
-}
-
-pub fn write_gds(path: &Path, lib: &GdsLibrary) -> Result<()> {
-    lib.save(path).map_err(|err| Error::new(format!("cannot write {}: {err:?}", path.display())))
-}
-
-/// Reads the rectangles and labels of one struct back from a GDS library.
-pub fn cell_from_gds(lib: &GdsLibrary, name: &str) -> Result<Cell> {
-    let Some(gds) = lib.structs.iter().find(|s| s.name == name) else {
-        return Err(Error::new(format!("the GDS has no cell {name}")));
-    };
-    let mut cell = Cell::new(name);
-    for elem in &gds.elems {
-        match elem {
-            GdsElement::GdsBoundary(b) => {
-                let xs: Vec<i64> = b.xy.iter().map(|p| p.x as i64).collect();
-                let ys: Vec<i64> = b.xy.iter().map(|p| p.y as i64).collect();
-                let rect = Rect::new(*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap());
-                if b.xy.len() != 5 || rect.area() == 0 {
-                    return Err(Error::new(format!("cell {name}: a boundary is not a rectangle")));
-                }
-                cell.add(crate::kit::Layer { number: b.layer, datatype: b.datatype }, rect);
-            }
-            GdsElement::GdsStructRef(s) => cell.place(&s.name, s.xy.x as i64, s.xy.y as i64),
-            GdsElement::GdsTextElem(t) => {
-                cell.label(crate::kit::Layer { number: t.layer, datatype: t.texttype }, &t.string, t.xy.x as i64, t.xy.y as i64)
-            }
-            _ => return Err(Error::new(format!("cell {name}: an element of a kind wellmatch does not write"))),
-        }
-    }
-    Ok(cell)
 }

@@ -1,4 +1,5 @@
-use crate::array::ArraySpec;
+use crate::cells::array::ArraySpec;
+use crate::layout::tiler::Placement;
 
 /// Formats nanometres as a SPICE length in micrometres.
 pub fn micrometres(nm: i64) -> String {
@@ -8,9 +9,11 @@ pub fn micrometres(nm: i64) -> String {
 }
 
 /// The schematic of a matched array: one kit device per array device with its total width and
-/// finger count, and the dummy fingers as one device with every terminal on the source.
-pub fn array_spice(spec: &ArraySpec, dummies: usize, origin: &str) -> String {
+/// finger count, and the dummy fingers of the placement as one device with every terminal on
+/// the source.
+pub fn array_spice(spec: &ArraySpec, placement: &Placement, origin: &str) -> String {
     let kit = &spec.kit;
+    let dummies = placement.dummy_fingers();
     let length = micrometres(kit.nmos_min_length);
     let mut text = String::new();
     text.push_str(&format!("* {}: matched nmos array, written by wellmatch netlist from {origin}\n", spec.cell));

@@ -35,6 +35,11 @@ impl Placement {
     pub fn count(&self, slot: Slot) -> usize {
         self.slots.iter().flatten().filter(|s| **s == slot).count()
     }
+
+    /// Dummy fingers: one at each row end and two in every spare slot.
+    pub fn dummy_fingers(&self) -> usize {
+        2 * self.rows + 2 * self.count(Slot::Dummy)
+    }
 }
 
 /// Places finger pairs in common-centroid order.

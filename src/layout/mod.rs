@@ -1,0 +1,7 @@
+pub mod array;
+pub mod gds;
+pub mod lef;
+pub mod tiler;
+
+pub use array::{draw_array, placement, ArrayLayout, FingerPlace};
+pub use gds::{cell_from_gds, gds_library, write_gds};

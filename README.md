@@ -88,7 +88,7 @@ The test cases are kept as text in `tests/cases/check/`, written from `tests/cas
 
 ## The mirror array
 
-`tests/cases/lna_mirror.toml` gives the finger counts and finger width until the sizing exists. The counts keep the ratio of the schematic probe in the architecture (M1 120 um, M2 310 um, M3 36 um) at a finger width of 3 um.
+`designs/lna_mirror.toml` gives the finger counts and finger width until the sizing exists. The counts keep the ratio of the schematic probe in the architecture (M1 120 um, M2 310 um, M3 36 um) at a finger width of 3 um.
 
 | Device | Gate | Drain | Fingers | Width |
 |---|---|---|---|---|
