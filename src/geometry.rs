@@ -11,12 +11,22 @@ pub struct Rect {
 
 impl Rect {
     pub fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
-        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
+        Rect {
+            x0: x0.min(x1),
+            y0: y0.min(y1),
+            x1: x0.max(x1),
+            y1: y0.max(y1),
+        }
     }
 
     /// A rectangle of the given width and height centred on (x, y).
     pub fn centred(x: i64, y: i64, width: i64, height: i64) -> Rect {
-        Rect::new(x - width / 2, y - height / 2, x - width / 2 + width, y - height / 2 + height)
+        Rect::new(
+            x - width / 2,
+            y - height / 2,
+            x - width / 2 + width,
+            y - height / 2 + height,
+        )
     }
 
     pub fn width(&self) -> i64 {
@@ -32,7 +42,12 @@ impl Rect {
     }
 
     pub fn moved(&self, dx: i64, dy: i64) -> Rect {
-        Rect { x0: self.x0 + dx, y0: self.y0 + dy, x1: self.x1 + dx, y1: self.y1 + dy }
+        Rect {
+            x0: self.x0 + dx,
+            y0: self.y0 + dy,
+            x1: self.x1 + dx,
+            y1: self.y1 + dy,
+        }
     }
 
     pub fn grown(&self, by: i64) -> Rect {
@@ -40,7 +55,12 @@ impl Rect {
     }
 
     pub fn union(&self, other: &Rect) -> Rect {
-        Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
+        Rect::new(
+            self.x0.min(other.x0),
+            self.y0.min(other.y0),
+            self.x1.max(other.x1),
+            self.y1.max(other.y1),
+        )
     }
 }
 
@@ -70,7 +90,10 @@ pub struct Cell {
 
 impl Cell {
     pub fn new(name: impl Into<String>) -> Cell {
-        Cell { name: name.into(), ..Cell::default() }
+        Cell {
+            name: name.into(),
+            ..Cell::default()
+        }
     }
 
     pub fn add(&mut self, layer: Layer, rect: Rect) {
@@ -78,10 +101,19 @@ impl Cell {
     }
 
     pub fn label(&mut self, layer: Layer, text: &str, x: i64, y: i64) {
-        self.labels.push(Label { layer, text: text.to_string(), x, y });
+        self.labels.push(Label {
+            layer,
+            text: text.to_string(),
+            x,
+            y,
+        });
     }
 
     pub fn place(&mut self, cell: &str, x: i64, y: i64) {
-        self.instances.push(Instance { cell: cell.to_string(), x, y });
+        self.instances.push(Instance {
+            cell: cell.to_string(),
+            x,
+            y,
+        });
     }
 }

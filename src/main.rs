@@ -5,8 +5,8 @@ use lef21::LefPinDirection;
 use wellmatch::cells::array::ArraySpec;
 use wellmatch::check::{self, Limits};
 use wellmatch::kit::Kit;
-use wellmatch::layout::{self, ArrayLayout};
 use wellmatch::layout::lef::{self, PinSpec};
+use wellmatch::layout::{self, ArrayLayout};
 use wellmatch::netlist;
 use wellmatch::{Error, Result};
 
@@ -53,9 +53,17 @@ fn parse(args: &[String]) -> Result<Options> {
             text => return Err(Error::new(format!("unexpected argument '{text}'\n{USAGE}"))),
         }
     }
-    let Some(command) = command else { return Err(Error::new(USAGE)) };
-    let Some(array) = array else { return Err(Error::new(format!("{command} needs --array FILE\n{USAGE}"))) };
-    Ok(Options { command, array, out })
+    let Some(command) = command else {
+        return Err(Error::new(USAGE));
+    };
+    let Some(array) = array else {
+        return Err(Error::new(format!("{command} needs --array FILE\n{USAGE}")));
+    };
+    Ok(Options {
+        command,
+        array,
+        out,
+    })
 }
 
 fn pins_of(spec: &ArraySpec) -> Vec<(String, LefPinDirection, bool)> {
@@ -79,25 +87,40 @@ fn pins_of(spec: &ArraySpec) -> Vec<(String, LefPinDirection, bool)> {
 
 fn write_file(path: &Path, text: &str) -> Result<()> {
     if let Some(parent) = path.parent() {
-        std::fs::create_dir_all(parent).map_err(|err| Error::new(format!("cannot make {}: {err}", parent.display())))?;
+        std::fs::create_dir_all(parent)
+            .map_err(|err| Error::new(format!("cannot make {}: {err}", parent.display())))?;
     }
-    std::fs::write(path, text).map_err(|err| Error::new(format!("cannot write {}: {err}", path.display())))
+    std::fs::write(path, text)
+        .map_err(|err| Error::new(format!("cannot write {}: {err}", path.display())))
 }
 
 fn make_dir(path: &Path) -> Result<()> {
-    std::fs::create_dir_all(path).map_err(|err| Error::new(format!("cannot make {}: {err}", path.display())))
+    std::fs::create_dir_all(path)
+        .map_err(|err| Error::new(format!("cannot make {}: {err}", path.display())))
 }
 
-fn layout_views(spec: &ArraySpec, drawn: &ArrayLayout) -> Result<(gds21::GdsLibrary, lef21::LefLibrary)> {
+fn layout_views(
+    spec: &ArraySpec,
+    drawn: &ArrayLayout,
+) -> Result<(gds21::GdsLibrary, lef21::LefLibrary)> {
     let layers = &spec.kit.layers;
     let library = layout::gds_library(&spec.cell, &[&drawn.unit, &drawn.top]);
     let pins = pins_of(spec);
     let pin_specs: Vec<PinSpec> = pins
         .iter()
         .map(|(net, direction, ground)| {
-            let (pin_layer, layer_name) =
-                if *ground { (layers.metal1_pin, "Metal1") } else { (layers.metal3_pin, "Metal3") };
-            PinSpec { name: net, direction: direction.clone(), ground: *ground, pin_layer, layer_name }
+            let (pin_layer, layer_name) = if *ground {
+                (layers.metal1_pin, "Metal1")
+            } else {
+                (layers.metal3_pin, "Metal3")
+            };
+            PinSpec {
+                name: net,
+                direction: direction.clone(),
+                ground: *ground,
+                pin_layer,
+                layer_name,
+            }
         })
         .collect();
     let obstructions = [("Metal1", drawn.inside), ("Metal2", drawn.boundary)];
@@ -110,7 +133,10 @@ fn run(options: &Options) -> Result<()> {
     if options.command == "netlist" {
         let placement = layout::placement(&spec)?;
         let text = netlist::array_spice(&spec, &placement, &options.array.display().to_string());
-        let path = options.out.join("spice").join(format!("{}.spice", spec.cell));
+        let path = options
+            .out
+            .join("spice")
+            .join(format!("{}.spice", spec.cell));
         write_file(&path, &text)?;
         eprintln!("wrote {}", path.display());
         return Ok(());
@@ -153,22 +179,39 @@ fn check_layout(args: &[String]) -> Result<bool> {
     while let Some(arg) = iter.next() {
         match arg.as_str() {
             "--centroid-tolerance-um" => {
-                let text = iter.next().ok_or_else(|| Error::new("--centroid-tolerance-um needs a value"))?;
-                let value: f64 = text.parse().map_err(|_| Error::new(format!("--centroid-tolerance-um {text} is not a number")))?;
+                let text = iter
+                    .next()
+                    .ok_or_else(|| Error::new("--centroid-tolerance-um needs a value"))?;
+                let value: f64 = text.parse().map_err(|_| {
+                    Error::new(format!("--centroid-tolerance-um {text} is not a number"))
+                })?;
                 if !(value >= 0.0 && value.is_finite()) {
-                    return Err(Error::new(format!("--centroid-tolerance-um {text} must not be negative")));
+                    return Err(Error::new(format!(
+                        "--centroid-tolerance-um {text} must not be negative"
+                    )));
                 }
                 limits.centroid_tolerance = (value * 1000.0).round() as i64;
             }
-            "--kit" => kit_name = iter.next().ok_or_else(|| Error::new("--kit needs a name"))?.clone(),
-            text if text.starts_with('-') => return Err(Error::new(format!("unexpected argument '{text}'\n{USAGE}"))),
+            "--kit" => {
+                kit_name = iter
+                    .next()
+                    .ok_or_else(|| Error::new("--kit needs a name"))?
+                    .clone()
+            }
+            text if text.starts_with('-') => {
+                return Err(Error::new(format!("unexpected argument '{text}'\n{USAGE}")))
+            }
             text => positional.push(text.to_string()),
         }
     }
     let (path, cell) = match positional.as_slice() {
         [path] => (PathBuf::from(path), None),
         [path, cell] => (PathBuf::from(path), Some(cell.as_str())),
-        _ => return Err(Error::new(format!("check-layout needs a GDS file and at most one cell\n{USAGE}"))),
+        _ => {
+            return Err(Error::new(format!(
+                "check-layout needs a GDS file and at most one cell\n{USAGE}"
+            )))
+        }
     };
     let kit = Kit::named(&kit_name)?;
     let report = check::check_file(&kit, &path, cell, &limits)?;
@@ -176,7 +219,11 @@ fn check_layout(args: &[String]) -> Result<bool> {
         println!("{miss}");
     }
     if !report.misses.is_empty() {
-        eprintln!("wellmatch: check-layout {}: {} misses", path.display(), report.misses.len());
+        eprintln!(
+            "wellmatch: check-layout {}: {} misses",
+            path.display(),
+            report.misses.len()
+        );
         return Ok(false);
     }
     let arrays: Vec<String> = report
@@ -194,7 +241,12 @@ fn check_layout(args: &[String]) -> Result<bool> {
             )
         })
         .collect();
-    println!("check-layout {}: {} array(s) pass: {}", path.display(), report.arrays.len(), arrays.join("; "));
+    println!(
+        "check-layout {}: {} array(s) pass: {}",
+        path.display(),
+        report.arrays.len(),
+        arrays.join("; ")
+    );
     Ok(true)
 }
 
@@ -204,11 +256,21 @@ fn tables(args: &[String]) -> Result<()> {
     let mut limits = PathBuf::from("signoff/lna.limits.toml");
     let mut iter = args.iter();
     while let Some(arg) = iter.next() {
-        let mut value = |flag: &str| iter.next().cloned().ok_or_else(|| Error::new(format!("{flag} needs a value")));
+        let mut value = |flag: &str| {
+            iter.next()
+                .cloned()
+                .ok_or_else(|| Error::new(format!("{flag} needs a value")))
+        };
         match arg.as_str() {
             "--workers" => {
                 let text = value("--workers")?;
-                workers = text.parse().ok().filter(|n: &usize| *n > 0).ok_or_else(|| Error::new(format!("--workers {text} is not a positive count")))?;
+                workers = text
+                    .parse()
+                    .ok()
+                    .filter(|n: &usize| *n > 0)
+                    .ok_or_else(|| {
+                        Error::new(format!("--workers {text} is not a positive count"))
+                    })?;
             }
             "--out" => out = PathBuf::from(value("--out")?),
             "--limits" => limits = PathBuf::from(value("--limits")?),
@@ -221,11 +283,31 @@ fn tables(args: &[String]) -> Result<()> {
     let folder = out.join("tables");
     make_dir(&folder)?;
     let sweep = wellmatch::tables::Sweep::full();
-    eprintln!("tables: {} corners ({}) at {:?} C, {} lengths, {workers} workers", corners.len(), corners.join(", "), temps, sweep.lengths_um.len());
-    let summary = wellmatch::tables::run_all(&kit, &sim, &corners, &temps, &sweep, &folder, workers)?;
-    println!("tables: {} runs in {:.1} s; wrote {}", summary.runs, summary.seconds, summary.tables.iter().map(|p| p.display().to_string()).collect::<Vec<_>>().join(", "));
+    eprintln!(
+        "tables: {} corners ({}) at {:?} C, {} lengths, {workers} workers",
+        corners.len(),
+        corners.join(", "),
+        temps,
+        sweep.lengths_um.len()
+    );
+    let summary =
+        wellmatch::tables::run_all(&kit, &sim, &corners, &temps, &sweep, &folder, workers)?;
+    println!(
+        "tables: {} runs in {:.1} s; wrote {}",
+        summary.runs,
+        summary.seconds,
+        summary
+            .tables
+            .iter()
+            .map(|p| p.display().to_string())
+            .collect::<Vec<_>>()
+            .join(", ")
+    );
     println!("least NFmin at 1 GHz (Vds = {} V):", sweep.noise_vds);
-    println!("{:<6} {:<6} {:>6} {:>6} {:>6} {:>12} {:>10} {:>8}", "device", "corner", "temp", "L um", "rfmode", "ID/W uA/um", "NFmin dB", "Vgs V");
+    println!(
+        "{:<6} {:<6} {:>6} {:>6} {:>6} {:>12} {:>10} {:>8}",
+        "device", "corner", "temp", "L um", "rfmode", "ID/W uA/um", "NFmin dB", "Vgs V"
+    );
     for least in &summary.least {
         let found = &least.found;
         println!(
@@ -238,17 +320,28 @@ fn tables(args: &[String]) -> Result<()> {
             found.id_per_w,
             found.nfmin_db,
             found.vgs,
-            if found.at_edge { "  at the sweep's edge" } else { "" }
+            if found.at_edge {
+                "  at the sweep's edge"
+            } else {
+                ""
+            }
         );
     }
     Ok(())
 }
 
 fn equations(args: &[String]) -> Result<()> {
-    let [file] = args else { return Err(Error::new(format!("equations needs one parameter file\n{USAGE}"))) };
+    let [file] = args else {
+        return Err(Error::new(format!(
+            "equations needs one parameter file\n{USAGE}"
+        )));
+    };
     let kit = Kit::named("ihp-sg13g2")?;
     let stages = wellmatch::equations::Stage::load_all(Path::new(file))?;
-    print!("{}", wellmatch::equations::report_json(&kit, file, &stages)?);
+    print!(
+        "{}",
+        wellmatch::equations::report_json(&kit, file, &stages)?
+    );
     Ok(())
 }
 
@@ -259,7 +352,16 @@ fn main() -> ExitCode {
     let (result, error_code) = match args.first().map(String::as_str) {
         Some("equations") => (equations(&args[1..]).map(done), 1),
         Some("tables") => (tables(&args[1..]).map(done), 1),
-        Some("check-layout") => (check_layout(&args[1..]).map(|pass| if pass { ExitCode::SUCCESS } else { ExitCode::FAILURE }), 2),
+        Some("check-layout") => (
+            check_layout(&args[1..]).map(|pass| {
+                if pass {
+                    ExitCode::SUCCESS
+                } else {
+                    ExitCode::FAILURE
+                }
+            }),
+            2,
+        ),
         _ => (parse(&args).and_then(|options| run(&options)).map(done), 1),
     };
     result.unwrap_or_else(|err| {

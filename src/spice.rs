@@ -38,7 +38,10 @@ impl Run {
     pub fn marked(&self, marker: &str) -> Vec<String> {
         self.log
             .lines()
-            .filter_map(|line| line.strip_prefix(marker).and_then(|rest| rest.strip_prefix(' ')))
+            .filter_map(|line| {
+                line.strip_prefix(marker)
+                    .and_then(|rest| rest.strip_prefix(' '))
+            })
             .map(str::to_string)
             .collect()
     }
@@ -46,30 +49,51 @@ impl Run {
 
 impl Simulator {
     pub fn new(kit: &Kit, timeout: Duration) -> Result<Simulator> {
-        let root = std::env::var_os("PDK_ROOT").map(PathBuf::from).ok_or_else(|| Error::new("PDK_ROOT is not set"))?;
-        let spiceinit = root.join(kit.name).join("libs.tech").join("ngspice").join(".spiceinit");
-        Ok(Simulator { pdk_root: root, kit_name: kit.name.to_string(), spiceinit, timeout })
+        let root = std::env::var_os("PDK_ROOT")
+            .map(PathBuf::from)
+            .ok_or_else(|| Error::new("PDK_ROOT is not set"))?;
+        let spiceinit = root
+            .join(kit.name)
+            .join("libs.tech")
+            .join("ngspice")
+            .join(".spiceinit");
+        Ok(Simulator {
+            pdk_root: root,
+            kit_name: kit.name.to_string(),
+            spiceinit,
+            timeout,
+        })
     }
 
     /// Writes the deck into the folder with the kit's .spiceinit beside it, runs ngspice in
     /// batch mode and judges the run by its exit code and its log.
     pub fn run(&self, folder: &Path, name: &str, deck: &str) -> Result<Run> {
-        std::fs::create_dir_all(folder).map_err(|err| Error::new(format!("cannot make {}: {err}", folder.display())))?;
+        std::fs::create_dir_all(folder)
+            .map_err(|err| Error::new(format!("cannot make {}: {err}", folder.display())))?;
         if !self.spiceinit.is_file() {
-            return Err(Error::new(format!("{name}: the kit's .spiceinit is missing ({})", self.spiceinit.display())));
+            return Err(Error::new(format!(
+                "{name}: the kit's .spiceinit is missing ({})",
+                self.spiceinit.display()
+            )));
         }
         // Outputs of the folder's last run must not pass for this one's.
-        for entry in std::fs::read_dir(folder).map_err(|err| Error::new(format!("cannot read {}: {err}", folder.display())))? {
-            let path = entry.map_err(|err| Error::new(format!("cannot read {}: {err}", folder.display())))?.path();
+        for entry in std::fs::read_dir(folder)
+            .map_err(|err| Error::new(format!("cannot read {}: {err}", folder.display())))?
+        {
+            let path = entry
+                .map_err(|err| Error::new(format!("cannot read {}: {err}", folder.display())))?
+                .path();
             if path.is_file() {
-                std::fs::remove_file(&path).map_err(|err| Error::new(format!("cannot clear {}: {err}", path.display())))?;
+                std::fs::remove_file(&path)
+                    .map_err(|err| Error::new(format!("cannot clear {}: {err}", path.display())))?;
             }
         }
         std::fs::copy(&self.spiceinit, folder.join(".spiceinit"))
             .map_err(|err| Error::new(format!("{name}: cannot copy .spiceinit: {err}")))?;
         let deck_file = format!("{name}.sp");
         let log_file = format!("{name}.log");
-        std::fs::write(folder.join(&deck_file), deck).map_err(|err| Error::new(format!("{name}: cannot write the deck: {err}")))?;
+        std::fs::write(folder.join(&deck_file), deck)
+            .map_err(|err| Error::new(format!("{name}: cannot write the deck: {err}")))?;
 
         let mut child = Command::new("ngspice")
             .args(["-b", &deck_file, "-o", &log_file])
@@ -92,7 +116,10 @@ impl Simulator {
                 Ok(None) if started.elapsed() > self.timeout => {
                     let _ = child.kill();
                     let _ = child.wait();
-                    return Err(Error::new(format!("{name}: ngspice ran past {} s and was stopped", self.timeout.as_secs())));
+                    return Err(Error::new(format!(
+                        "{name}: ngspice ran past {} s and was stopped",
+                        self.timeout.as_secs()
+                    )));
                 }
                 Ok(None) => std::thread::sleep(Duration::from_millis(20)),
                 Err(err) => return Err(Error::new(format!("{name}: lost ngspice: {err}"))),
@@ -101,7 +128,11 @@ impl Simulator {
         let log = std::fs::read_to_string(folder.join(&log_file))
             .map_err(|err| Error::new(format!("{name}: ngspice wrote no log ({err})")))?;
         judge(&log, name, status.code())?;
-        Ok(Run { name: name.to_string(), folder: folder.to_path_buf(), log })
+        Ok(Run {
+            name: name.to_string(),
+            folder: folder.to_path_buf(),
+            log,
+        })
     }
 }
 
@@ -125,7 +156,10 @@ pub fn judge(log: &str, name: &str, exit: Option<i32>) -> Result<()> {
     for line in log.lines() {
         let lower = line.to_ascii_lowercase();
         if SIGNS.iter().any(|sign| lower.contains(sign)) {
-            return Err(Error::new(format!("{name}: ngspice reported: {}", line.trim())));
+            return Err(Error::new(format!(
+                "{name}: ngspice reported: {}",
+                line.trim()
+            )));
         }
     }
     match exit {
@@ -150,12 +184,26 @@ pub fn read_columns(text: &str, name: &str) -> Result<(Vec<String>, Vec<Vec<f64>
             .split_whitespace()
             .map(|v| v.parse::<f64>())
             .collect::<std::result::Result<_, _>>()
-            .map_err(|_| Error::new(format!("{name}: row {} is not numbers: {}", number + 1, line.trim())))?;
+            .map_err(|_| {
+                Error::new(format!(
+                    "{name}: row {} is not numbers: {}",
+                    number + 1,
+                    line.trim()
+                ))
+            })?;
         if values.len() != header.len() {
-            return Err(Error::new(format!("{name}: row {} has {} values for {} columns", number + 1, values.len(), header.len())));
+            return Err(Error::new(format!(
+                "{name}: row {} has {} values for {} columns",
+                number + 1,
+                values.len(),
+                header.len()
+            )));
         }
         if values.iter().any(|v| !v.is_finite()) {
-            return Err(Error::new(format!("{name}: row {} holds a value that is not finite", number + 1)));
+            return Err(Error::new(format!(
+                "{name}: row {} holds a value that is not finite",
+                number + 1
+            )));
         }
         rows.push(values);
     }

@@ -30,17 +30,32 @@ fn a_closed_ring_passes() {
     assert!(report.misses.is_empty(), "{:?}", report.misses);
     let array = &report.arrays[0];
     assert_eq!(array.name, "check_pair");
-    assert_eq!((array.rows, array.dummies, array.ties, array.centroids.len()), (2, 4, 2, 2));
+    assert_eq!(
+        (array.rows, array.dummies, array.ties, array.centroids.len()),
+        (2, 4, 2, 2)
+    );
 }
 
 #[test]
 fn a_ring_gap_of_one_grid_step_fails_at_the_gap() {
     let report = check_case("check/ring_gap.txt");
     assert!(!report.misses.is_empty());
-    assert!(rules(&report).iter().all(|r| *r == "guard ring"), "{:?}", report.misses);
-    let gap = report.misses.iter().find(|m| m.detail.contains("Activ and pSD")).expect("the Activ gap is named");
+    assert!(
+        rules(&report).iter().all(|r| *r == "guard ring"),
+        "{:?}",
+        report.misses
+    );
+    let gap = report
+        .misses
+        .iter()
+        .find(|m| m.detail.contains("Activ and pSD"))
+        .expect("the Activ gap is named");
     let x_cut = first_value(&case("check/ring_gap.txt"), "# cut at x =");
-    assert!((gap.x - x_cut).abs() <= 5, "gap reported at {} against the cut at {x_cut}", gap.x);
+    assert!(
+        (gap.x - x_cut).abs() <= 5,
+        "gap reported at {} against the cut at {x_cut}",
+        gap.x
+    );
     assert!(gap.y < 500, "{gap}");
 }
 
@@ -48,7 +63,11 @@ fn a_ring_gap_of_one_grid_step_fails_at_the_gap() {
 fn a_centroid_just_inside_the_tolerance_passes() {
     let report = check_case("check/shift_45nm.txt");
     assert!(report.misses.is_empty(), "{:?}", report.misses);
-    let shifted = report.arrays[0].centroids.iter().find(|c| c.device.starts_with("g=ga")).unwrap();
+    let shifted = report.arrays[0]
+        .centroids
+        .iter()
+        .find(|c| c.device.starts_with("g=ga"))
+        .unwrap();
     assert!((shifted.dx - 45.0).abs() < 1e-9, "{shifted:?}");
 }
 
@@ -56,8 +75,16 @@ fn a_centroid_just_inside_the_tolerance_passes() {
 fn a_centroid_just_past_the_tolerance_fails() {
     let report = check_case("check/shift_55nm.txt");
     assert_eq!(rules(&report), ["common centroid"], "{:?}", report.misses);
-    assert!(report.misses[0].detail.contains("g=ga"), "{}", report.misses[0]);
-    assert!(report.misses[0].detail.contains("0.055 um in x"), "{}", report.misses[0]);
+    assert!(
+        report.misses[0].detail.contains("g=ga"),
+        "{}",
+        report.misses[0]
+    );
+    assert!(
+        report.misses[0].detail.contains("0.055 um in x"),
+        "{}",
+        report.misses[0]
+    );
 }
 
 #[test]
@@ -66,19 +93,31 @@ fn ring_contacts_just_within_reach_pass_and_just_past_fail() {
     assert!(near.misses.is_empty(), "{:?}", near.misses);
     let far = check_case("check/ring_6_contacts_out.txt");
     assert_eq!(rules(&far), ["guard ring"], "{:?}", far.misses);
-    assert!(far.misses[0].detail.contains("no contact within 1.000 um"), "{}", far.misses[0]);
+    assert!(
+        far.misses[0].detail.contains("no contact within 1.000 um"),
+        "{}",
+        far.misses[0]
+    );
 }
 
 #[test]
 fn an_array_without_tie_rows_fails() {
     let report = check_case("check/no_ties.txt");
-    assert!(rules(&report).contains(&"substrate ties"), "{:?}", report.misses);
+    assert!(
+        rules(&report).contains(&"substrate ties"),
+        "{:?}",
+        report.misses
+    );
 }
 
 #[test]
 fn a_row_without_its_left_dummy_fails_on_the_left_only() {
     let report = check_case("check/no_left_dummy.txt");
-    let dummies: Vec<_> = report.misses.iter().filter(|m| m.rule == "dummies").collect();
+    let dummies: Vec<_> = report
+        .misses
+        .iter()
+        .filter(|m| m.rule == "dummies")
+        .collect();
     assert_eq!(dummies.len(), 1, "{:?}", report.misses);
     assert!(dummies[0].detail.contains("at its left"), "{}", dummies[0]);
 }
@@ -86,7 +125,11 @@ fn a_row_without_its_left_dummy_fails_on_the_left_only() {
 #[test]
 fn a_row_without_its_right_dummy_fails_on_the_right_only() {
     let report = check_case("check/no_right_dummy.txt");
-    let dummies: Vec<_> = report.misses.iter().filter(|m| m.rule == "dummies").collect();
+    let dummies: Vec<_> = report
+        .misses
+        .iter()
+        .filter(|m| m.rule == "dummies")
+        .collect();
     assert_eq!(dummies.len(), 1, "{:?}", report.misses);
     assert!(dummies[0].detail.contains("at its right"), "{}", dummies[0]);
 }
@@ -97,12 +140,22 @@ fn two_devices_given_in_both_orders_pass_alike() {
     let backward = check_case("check/closed_reversed.txt");
     assert!(backward.misses.is_empty(), "{:?}", backward.misses);
     let sorted = |report: &Report| {
-        let mut list: Vec<(String, usize)> = report.arrays[0].centroids.iter().map(|c| (c.device.clone(), c.fingers)).collect();
+        let mut list: Vec<(String, usize)> = report.arrays[0]
+            .centroids
+            .iter()
+            .map(|c| (c.device.clone(), c.fingers))
+            .collect();
         list.sort();
         list
     };
     assert_eq!(sorted(&forward), sorted(&backward));
-    assert_eq!(sorted(&forward), [("g=ga d/s=a/vss".to_string(), 4), ("g=gb d/s=b/vss".to_string(), 8)]);
+    assert_eq!(
+        sorted(&forward),
+        [
+            ("g=ga d/s=a/vss".to_string(), 4),
+            ("g=gb d/s=b/vss".to_string(), 8)
+        ]
+    );
 }
 
 // DRAWN LAYERS ONLY
@@ -111,21 +164,49 @@ fn two_devices_given_in_both_orders_pass_alike() {
 fn a_slot_or_a_slit_in_the_ring_metal1_alone_fails_at_the_cut() {
     for name in ["check/ring_metal1_slot.txt", "check/ring_metal1_slit.txt"] {
         let report = check_case(name);
-        assert_eq!(rules(&report), ["guard ring"], "{name}: {:?}", report.misses);
-        assert!(report.misses[0].detail.contains("Metal1 of the ring open"), "{name}: {}", report.misses[0]);
+        assert_eq!(
+            rules(&report),
+            ["guard ring"],
+            "{name}: {:?}",
+            report.misses
+        );
+        assert!(
+            report.misses[0].detail.contains("Metal1 of the ring open"),
+            "{name}: {}",
+            report.misses[0]
+        );
         let x_cut = first_value(&case(name), "# cut at x =");
-        assert!((report.misses[0].x - x_cut).abs() <= 5, "{name}: reported at {} against the cut at {x_cut}", report.misses[0].x);
+        assert!(
+            (report.misses[0].x - x_cut).abs() <= 5,
+            "{name}: reported at {} against the cut at {x_cut}",
+            report.misses[0].x
+        );
     }
 }
 
 #[test]
 fn the_ring_left_side_drawn_metal1_deleted_fails() {
     let report = check_case("check/ring_left_metal1_deleted.txt");
-    assert!(rules(&report).iter().all(|r| *r == "guard ring"), "{:?}", report.misses);
-    let open = report.misses.iter().find(|m| m.detail.contains("Metal1 of the ring open")).expect("the Metal1 gap is named");
+    assert!(
+        rules(&report).iter().all(|r| *r == "guard ring"),
+        "{:?}",
+        report.misses
+    );
+    let open = report
+        .misses
+        .iter()
+        .find(|m| m.detail.contains("Metal1 of the ring open"))
+        .expect("the Metal1 gap is named");
     assert!(open.x < 430, "{open}");
     // Contacts without Metal1 over them reach nothing.
-    assert!(report.misses.iter().any(|m| m.detail.contains("no contact within") && m.x < 430), "{:?}", report.misses);
+    assert!(
+        report
+            .misses
+            .iter()
+            .any(|m| m.detail.contains("no contact within") && m.x < 430),
+        "{:?}",
+        report.misses
+    );
 }
 
 // DATABASE UNIT
@@ -137,17 +218,34 @@ fn a_5nm_unit_gives_the_result_of_the_1nm_unit() {
         let coarse = check_case(&format!("check/{name}_5nm_unit.txt"));
         assert_eq!(fine.misses, coarse.misses, "{name}");
         let summary = |report: &Report| -> Vec<(usize, usize, usize, Vec<Centroid>)> {
-            report.arrays.iter().map(|a| (a.rows, a.dummies, a.ties, a.centroids.clone())).collect()
+            report
+                .arrays
+                .iter()
+                .map(|a| (a.rows, a.dummies, a.ties, a.centroids.clone()))
+                .collect()
         };
         assert_eq!(summary(&fine), summary(&coarse), "{name}");
     }
-    assert_eq!(rules(&check_case("check/shift_55nm_5nm_unit.txt")), ["common centroid"]);
+    assert_eq!(
+        rules(&check_case("check/shift_55nm_5nm_unit.txt")),
+        ["common centroid"]
+    );
 }
 
 #[test]
 fn a_unit_of_no_whole_nanometres_stops_the_check() {
-    let err = check_file(&kit(), &gds_from_case("check/closed_odd_unit.txt"), None, &Limits::default()).unwrap_err();
-    assert!(err.to_string().contains("the database unit of 2.500e-9 m is not a whole number of nanometres"), "{err}");
+    let err = check_file(
+        &kit(),
+        &gds_from_case("check/closed_odd_unit.txt"),
+        None,
+        &Limits::default(),
+    )
+    .unwrap_err();
+    assert!(
+        err.to_string()
+            .contains("the database unit of 2.500e-9 m is not a whole number of nanometres"),
+        "{err}"
+    );
 }
 
 #[test]
@@ -157,10 +255,22 @@ fn units_scale_by_whole_nanometres_only() {
     assert_eq!(nm_per_unit(1e-6).unwrap(), 1000);
     assert_eq!(nm_per_unit(1e-3).unwrap(), 1_000_000);
     for unit in [2.5e-9, 0.5e-9, 1e-10, 0.0, -1e-9, f64::NAN, f64::INFINITY] {
-        assert!(nm_per_unit(unit).unwrap_err().to_string().contains("not a whole number of nanometres"), "{unit}");
+        assert!(
+            nm_per_unit(unit)
+                .unwrap_err()
+                .to_string()
+                .contains("not a whole number of nanometres"),
+            "{unit}"
+        );
     }
     for unit in [1.000001e-3, 1.0] {
-        assert!(nm_per_unit(unit).unwrap_err().to_string().contains("is over 1 mm"), "{unit}");
+        assert!(
+            nm_per_unit(unit)
+                .unwrap_err()
+                .to_string()
+                .contains("is over 1 mm"),
+            "{unit}"
+        );
     }
 }
 
@@ -168,21 +278,54 @@ fn units_scale_by_whole_nanometres_only() {
 
 #[test]
 fn nets_without_labels_fail() {
-    for (name, lacking) in [("no_labels", "no pin or text label"), ("no_pin_labels", "no pin label"), ("no_text_labels", "no text label")] {
+    for (name, lacking) in [
+        ("no_labels", "no pin or text label"),
+        ("no_pin_labels", "no pin label"),
+        ("no_text_labels", "no text label"),
+    ] {
         let report = check_case(&format!("check/{name}.txt"));
-        assert_eq!(report.misses.len(), 5, "{name}: one per net of vss, ga, gb, a and b: {:?}", report.misses);
-        assert!(report.misses.iter().all(|m| m.rule == "pin labels" && m.detail.contains(lacking)), "{name}: {:?}", report.misses);
+        assert_eq!(
+            report.misses.len(),
+            5,
+            "{name}: one per net of vss, ga, gb, a and b: {:?}",
+            report.misses
+        );
+        assert!(
+            report
+                .misses
+                .iter()
+                .all(|m| m.rule == "pin labels" && m.detail.contains(lacking)),
+            "{name}: {:?}",
+            report.misses
+        );
     }
 }
 
 #[test]
 fn a_label_moved_off_its_metal_fails() {
     let report = check_case("check/label_a_moved.txt");
-    assert!(rules(&report).iter().all(|r| *r == "pin labels"), "{:?}", report.misses);
-    let stray: Vec<_> = report.misses.iter().filter(|m| m.detail.contains("lies on no drawn metal of 30/0")).collect();
+    assert!(
+        rules(&report).iter().all(|r| *r == "pin labels"),
+        "{:?}",
+        report.misses
+    );
+    let stray: Vec<_> = report
+        .misses
+        .iter()
+        .filter(|m| m.detail.contains("lies on no drawn metal of 30/0"))
+        .collect();
     assert_eq!(stray.len(), 2, "{:?}", report.misses);
-    assert!(stray.iter().any(|m| m.detail.contains("pin label a")) && stray.iter().any(|m| m.detail.contains("text label a")));
-    assert!(report.misses.iter().any(|m| m.detail.contains("the net of a finger's side has no pin or text label")), "{:?}", report.misses);
+    assert!(
+        stray.iter().any(|m| m.detail.contains("pin label a"))
+            && stray.iter().any(|m| m.detail.contains("text label a"))
+    );
+    assert!(
+        report.misses.iter().any(|m| m
+            .detail
+            .contains("the net of a finger's side has no pin or text label")),
+        "{:?}",
+        report.misses
+    );
 }
 
 #[test]
@@ -190,30 +333,73 @@ fn a_label_on_the_edge_of_its_metal_passes_and_just_past_fails() {
     let on = check_case("check/label_a_on_edge.txt");
     assert!(on.misses.is_empty(), "{:?}", on.misses);
     let past = check_case("check/label_a_past_edge.txt");
-    assert_eq!(past.misses.iter().filter(|m| m.detail.contains("label a on 30/")).count(), 2, "{:?}", past.misses);
+    assert_eq!(
+        past.misses
+            .iter()
+            .filter(|m| m.detail.contains("label a on 30/"))
+            .count(),
+        2,
+        "{:?}",
+        past.misses
+    );
 }
 
 #[test]
 fn two_labels_on_one_net_fail() {
     let report = check_case("check/second_label_on_a.txt");
-    assert_eq!(rules(&report), ["pin labels", "pin labels"], "{:?}", report.misses);
-    assert!(report.misses.iter().any(|m| m.detail.contains("one net carries the labels a and b")), "{:?}", report.misses);
-    assert!(report.misses.iter().any(|m| m.detail.contains("the label b names two separate nets")), "{:?}", report.misses);
+    assert_eq!(
+        rules(&report),
+        ["pin labels", "pin labels"],
+        "{:?}",
+        report.misses
+    );
+    assert!(
+        report
+            .misses
+            .iter()
+            .any(|m| m.detail.contains("one net carries the labels a and b")),
+        "{:?}",
+        report.misses
+    );
+    assert!(
+        report
+            .misses
+            .iter()
+            .any(|m| m.detail.contains("the label b names two separate nets")),
+        "{:?}",
+        report.misses
+    );
 }
 
 #[test]
 fn one_label_on_two_nets_fails() {
     let report = check_case("check/label_a_on_two_nets.txt");
     assert_eq!(rules(&report), ["pin labels"], "{:?}", report.misses);
-    assert!(report.misses[0].detail.contains("the label a names two separate nets"), "{}", report.misses[0]);
+    assert!(
+        report.misses[0]
+            .detail
+            .contains("the label a names two separate nets"),
+        "{}",
+        report.misses[0]
+    );
 }
 
 // SUBSTRATE TIES
 
 fn upper_row_lacks_its_tie(report: &Report) {
     assert_eq!(rules(report), ["substrate ties"], "{:?}", report.misses);
-    assert!(report.misses[0].detail.contains("within 0.500 um of its Activ"), "{}", report.misses[0]);
-    assert!(report.misses[0].y > 5000, "the upper row is named: {}", report.misses[0]);
+    assert!(
+        report.misses[0]
+            .detail
+            .contains("within 0.500 um of its Activ"),
+        "{}",
+        report.misses[0]
+    );
+    assert!(
+        report.misses[0].y > 5000,
+        "the upper row is named: {}",
+        report.misses[0]
+    );
 }
 
 #[test]
@@ -233,7 +419,11 @@ fn a_tie_without_psd_fails() {
 #[test]
 fn a_tie_without_metal1_on_its_contacts_fails() {
     let report = check_case("check/tie_metal1_deleted.txt");
-    let ties: Vec<_> = report.misses.iter().filter(|m| m.rule == "substrate ties").collect();
+    let ties: Vec<_> = report
+        .misses
+        .iter()
+        .filter(|m| m.rule == "substrate ties")
+        .collect();
     assert_eq!(ties.len(), 1, "{:?}", report.misses);
     assert!(ties[0].y > 5000, "the upper row is named: {}", ties[0]);
     assert_eq!(report.arrays[0].ties, 1);
@@ -255,8 +445,17 @@ fn a_tie_just_within_reach_passes_and_just_past_fails() {
 
 #[test]
 fn a_missing_gds_fails_with_a_clear_message() {
-    let err = check_file(&kit(), Path::new("build/test/no_such.gds"), None, &Limits::default()).unwrap_err();
-    assert!(err.to_string().contains("no_such.gds: no such GDS file"), "{err}");
+    let err = check_file(
+        &kit(),
+        Path::new("build/test/no_such.gds"),
+        None,
+        &Limits::default(),
+    )
+    .unwrap_err();
+    assert!(
+        err.to_string().contains("no_such.gds: no such GDS file"),
+        "{err}"
+    );
 }
 
 #[test]
@@ -266,13 +465,24 @@ fn a_truncated_gds_fails_with_a_clear_message() {
     let path = scratch("check_truncated").join("truncated.gds");
     std::fs::write(&path, &bytes[..bytes.len() * 2 / 3]).unwrap();
     let err = check_file(&kit(), &path, None, &Limits::default()).unwrap_err();
-    assert!(err.to_string().contains("truncated.gds: cannot read the GDS"), "{err}");
+    assert!(
+        err.to_string()
+            .contains("truncated.gds: cannot read the GDS"),
+        "{err}"
+    );
 }
 
 // CENTROID RULE
 
 fn centroid(dx: f64, dy: f64) -> Centroid {
-    Centroid { device: "d".to_string(), fingers: 2, x: dx, y: dy, dx, dy }
+    Centroid {
+        device: "d".to_string(),
+        fingers: 2,
+        x: dx,
+        y: dy,
+        dx,
+        dy,
+    }
 }
 
 #[test]
@@ -288,14 +498,21 @@ fn the_worse_axis_decides_in_both_orders() {
 
 #[test]
 fn centroids_do_not_depend_on_the_order_of_fingers() {
-    let a = [("A".to_string(), 0, 0), ("B".to_string(), 10, 20), ("A".to_string(), 30, 40)];
+    let a = [
+        ("A".to_string(), 0, 0),
+        ("B".to_string(), 10, 20),
+        ("A".to_string(), 30, 40),
+    ];
     let b = [a[2].clone(), a[1].clone(), a[0].clone()];
     let mut first = centroids(&a, (15.0, 20.0));
     let mut second = centroids(&b, (15.0, 20.0));
     first.sort_by(|p, q| p.device.cmp(&q.device));
     second.sort_by(|p, q| p.device.cmp(&q.device));
     assert_eq!(first, second);
-    assert_eq!((first[0].x, first[0].y, first[0].dx, first[0].dy), (15.0, 20.0, 0.0, 0.0));
+    assert_eq!(
+        (first[0].x, first[0].y, first[0].dx, first[0].dy),
+        (15.0, 20.0, 0.0, 0.0)
+    );
     assert_eq!((first[1].dx, first[1].dy), (-5.0, 0.0));
 }
 
@@ -306,12 +523,19 @@ fn mirror(folder: &str) -> (ArraySpec, ArrayLayout, Report) {
 }
 
 /// The mirror array as the tiler draws it, edited before it is written and checked.
-fn mirror_edited(folder: &str, edit: impl FnOnce(&mut ArrayLayout)) -> (ArraySpec, ArrayLayout, Report) {
+fn mirror_edited(
+    folder: &str,
+    edit: impl FnOnce(&mut ArrayLayout),
+) -> (ArraySpec, ArrayLayout, Report) {
     let spec = ArraySpec::load(&design("lna_mirror.toml")).unwrap();
     let mut drawn = draw_array(&spec).unwrap();
     edit(&mut drawn);
     let path = scratch(folder).join("lna_mirror.gds");
-    write_gds(&path, &gds_library("lna_mirror", &[&drawn.unit, &drawn.top])).unwrap();
+    write_gds(
+        &path,
+        &gds_library("lna_mirror", &[&drawn.unit, &drawn.top]),
+    )
+    .unwrap();
     let report = check_file(&kit(), &path, Some("lna_mirror"), &Limits::default()).unwrap();
     (spec, drawn, report)
 }
@@ -321,7 +545,14 @@ fn the_mirror_passes_the_check() {
     let (_, _, report) = mirror("check_mirror_passes");
     assert!(report.misses.is_empty(), "{:?}", report.misses);
     assert_eq!(report.arrays.len(), 1);
-    assert_eq!((report.arrays[0].rows, report.arrays[0].dummies, report.arrays[0].ties), (4, 12, 4));
+    assert_eq!(
+        (
+            report.arrays[0].rows,
+            report.arrays[0].dummies,
+            report.arrays[0].ties
+        ),
+        (4, 12, 4)
+    );
 }
 
 #[test]
@@ -347,10 +578,18 @@ fn the_mirror_centroid_of_m3_matches_a_hand_calculation() {
     let gates = 2 * drawn.placement.columns + 2;
     let hand_centre = left + 0.51 * (gates - 1) as f64 / 2.0;
 
-    let m3 = report.arrays[0].centroids.iter().find(|c| c.device == "g=y d/s=d3/vss").expect("M3 is found");
+    let m3 = report.arrays[0]
+        .centroids
+        .iter()
+        .find(|c| c.device == "g=y d/s=d3/vss")
+        .expect("M3 is found");
     assert_eq!(count, 12);
     assert_eq!(m3.fingers, 12);
-    assert!((m3.x / 1000.0 - hand_x).abs() < 1e-6, "{} against {hand_x}", m3.x);
+    assert!(
+        (m3.x / 1000.0 - hand_x).abs() < 1e-6,
+        "{} against {hand_x}",
+        m3.x
+    );
     assert!((report.arrays[0].centre.0 / 1000.0 - hand_centre).abs() < 1e-6);
     assert!((hand_x - hand_centre).abs() < 1e-6);
 }
@@ -362,9 +601,29 @@ fn the_mirror_with_its_y_labels_moved_fails() {
             label.x += 750;
         }
     });
-    assert!(rules(&report).iter().all(|r| *r == "pin labels"), "{:?}", report.misses);
-    assert_eq!(report.misses.iter().filter(|m| m.detail.contains("label y on 30/")).count(), 2, "{:?}", report.misses);
-    assert!(report.misses.iter().any(|m| m.detail.contains("the net of a finger's side")), "{:?}", report.misses);
+    assert!(
+        rules(&report).iter().all(|r| *r == "pin labels"),
+        "{:?}",
+        report.misses
+    );
+    assert_eq!(
+        report
+            .misses
+            .iter()
+            .filter(|m| m.detail.contains("label y on 30/"))
+            .count(),
+        2,
+        "{:?}",
+        report.misses
+    );
+    assert!(
+        report
+            .misses
+            .iter()
+            .any(|m| m.detail.contains("the net of a finger's side")),
+        "{:?}",
+        report.misses
+    );
 }
 
 #[test]
@@ -373,11 +632,27 @@ fn the_mirror_without_the_ring_left_side_drawn_metal1_fails() {
     let (_, _, report) = mirror_edited("check_mirror_left_metal1", |drawn| {
         let inside = drawn.inside;
         let before = drawn.top.shapes.len();
-        drawn.top.shapes.retain(|(l, r)| !(*l == kit.layers.metal1 && r.x1 == inside.x0 && r.y0 == inside.y0 && r.y1 == inside.y1));
+        drawn.top.shapes.retain(|(l, r)| {
+            !(*l == kit.layers.metal1
+                && r.x1 == inside.x0
+                && r.y0 == inside.y0
+                && r.y1 == inside.y1)
+        });
         assert_eq!(drawn.top.shapes.len(), before - 1);
     });
-    assert!(rules(&report).iter().all(|r| *r == "guard ring"), "{:?}", report.misses);
-    assert!(report.misses.iter().any(|m| m.detail.contains("Metal1 of the ring open")), "{:?}", report.misses);
+    assert!(
+        rules(&report).iter().all(|r| *r == "guard ring"),
+        "{:?}",
+        report.misses
+    );
+    assert!(
+        report
+            .misses
+            .iter()
+            .any(|m| m.detail.contains("Metal1 of the ring open")),
+        "{:?}",
+        report.misses
+    );
 }
 
 #[test]
@@ -385,7 +660,11 @@ fn the_mirror_with_one_tie_stripped_of_psd_fails() {
     let kit = kit();
     let (_, _, report) = mirror_edited("check_mirror_tie_psd", |drawn| {
         // The pSD of the tie rows above the first, each 0.36 um high.
-        let mut ties: Vec<usize> = (0..drawn.top.shapes.len()).filter(|i| drawn.top.shapes[*i].0 == kit.layers.psd && drawn.top.shapes[*i].1.height() == 360).collect();
+        let mut ties: Vec<usize> = (0..drawn.top.shapes.len())
+            .filter(|i| {
+                drawn.top.shapes[*i].0 == kit.layers.psd && drawn.top.shapes[*i].1.height() == 360
+            })
+            .collect();
         assert_eq!(ties.len(), 3);
         ties.sort_by_key(|i| drawn.top.shapes[*i].1.y0);
         drawn.top.shapes.remove(ties[1]);
@@ -398,7 +677,13 @@ fn the_mirror_with_one_tie_stripped_of_psd_fails() {
 
 #[test]
 fn the_command_exits_by_outcome() {
-    let run = |path: &Path| Command::new(env!("CARGO_BIN_EXE_wellmatch")).arg("check-layout").arg(path).output().unwrap();
+    let run = |path: &Path| {
+        Command::new(env!("CARGO_BIN_EXE_wellmatch"))
+            .arg("check-layout")
+            .arg(path)
+            .output()
+            .unwrap()
+    };
 
     let passed = run(&gds_from_case("check/closed.txt"));
     assert_eq!(passed.status.code(), Some(0));
@@ -409,7 +694,11 @@ fn the_command_exits_by_outcome() {
     let missed = run(&gds_from_case("check/no_left_dummy.txt"));
     assert_eq!(missed.status.code(), Some(1));
     let out = String::from_utf8_lossy(&missed.stdout);
-    assert!(out.lines().all(|l| l.starts_with("check_pair: ") && l.ends_with(" um")), "{out}");
+    assert!(
+        out.lines()
+            .all(|l| l.starts_with("check_pair: ") && l.ends_with(" um")),
+        "{out}"
+    );
 
     let broken = run(Path::new("build/test/no_such.gds"));
     assert_eq!(broken.status.code(), Some(2));
@@ -417,7 +706,13 @@ fn the_command_exits_by_outcome() {
 
 #[test]
 fn the_command_stops_with_2_on_what_it_does_not_read() {
-    let run = |path: &Path| Command::new(env!("CARGO_BIN_EXE_wellmatch")).arg("check-layout").arg(path).output().unwrap();
+    let run = |path: &Path| {
+        Command::new(env!("CARGO_BIN_EXE_wellmatch"))
+            .arg("check-layout")
+            .arg(path)
+            .output()
+            .unwrap()
+    };
     for (name, message) in [
         ("rotated_instance", "cell check_pair: the instance of check_pair_part at (-1.000, -1.000) um is turned, mirrored or scaled"),
         ("path", "cell check_pair: a path on 8/0 at (-1.000, -1.000) um"),
@@ -436,7 +731,10 @@ fn the_command_stops_with_2_on_what_it_does_not_read() {
 
 fn first_value(path: &Path, prefix: &str) -> i64 {
     let text = std::fs::read_to_string(path).unwrap();
-    let line = text.lines().find(|l| l.starts_with(prefix)).expect("the case names its cut");
+    let line = text
+        .lines()
+        .find(|l| l.starts_with(prefix))
+        .expect("the case names its cut");
     line[prefix.len()..].trim().parse().unwrap()
 }
 
@@ -444,20 +742,44 @@ fn flat(drawn: &ArrayLayout, skip: &[usize], shift: &[(usize, i64)]) -> Vec<Stri
     let mut lines = vec![format!("cell {}", drawn.top.name)];
     let layer = |l: &wellmatch::kit::Layer| format!("{}/{}", l.number, l.datatype);
     for (l, r) in &drawn.top.shapes {
-        lines.push(format!("rect {} {} {} {} {}", layer(l), r.x0, r.y0, r.x1, r.y1));
+        lines.push(format!(
+            "rect {} {} {} {} {}",
+            layer(l),
+            r.x0,
+            r.y0,
+            r.x1,
+            r.y1
+        ));
     }
     for (index, instance) in drawn.top.instances.iter().enumerate() {
         if skip.contains(&index) {
             continue;
         }
-        let dx = shift.iter().find(|(i, _)| *i == index).map(|(_, d)| *d).unwrap_or(0);
+        let dx = shift
+            .iter()
+            .find(|(i, _)| *i == index)
+            .map(|(_, d)| *d)
+            .unwrap_or(0);
         for (l, r) in &drawn.unit.shapes {
             let r = r.moved(instance.x + dx, instance.y);
-            lines.push(format!("rect {} {} {} {} {}", layer(l), r.x0, r.y0, r.x1, r.y1));
+            lines.push(format!(
+                "rect {} {} {} {} {}",
+                layer(l),
+                r.x0,
+                r.y0,
+                r.x1,
+                r.y1
+            ));
         }
     }
     for label in &drawn.top.labels {
-        lines.push(format!("text {} {} {} {}", layer(&label.layer), label.text, label.x, label.y));
+        lines.push(format!(
+            "text {} {} {} {}",
+            layer(&label.layer),
+            label.text,
+            label.x,
+            label.y
+        ));
     }
     lines
 }
@@ -470,9 +792,15 @@ fn cut(lines: &[String], x: i64, layers: &[&str], below: i64) -> Vec<String> {
             let v: Vec<i64> = fields[2..6].iter().map(|f| f.parse().unwrap()).collect();
             let r = Rect::new(v[0], v[1], v[2], v[3]);
             if r.y1 <= below && r.x0 < x + 5 && x < r.x1 {
-                for piece in [Rect::new(r.x0, r.y0, x, r.y1), Rect::new(x + 5, r.y0, r.x1, r.y1)] {
+                for piece in [
+                    Rect::new(r.x0, r.y0, x, r.y1),
+                    Rect::new(x + 5, r.y0, r.x1, r.y1),
+                ] {
                     if piece.width() > 0 && piece.x0 >= r.x0 && piece.x1 <= r.x1 {
-                        out.push(format!("rect {} {} {} {} {}", fields[1], piece.x0, piece.y0, piece.x1, piece.y1));
+                        out.push(format!(
+                            "rect {} {} {} {} {}",
+                            fields[1], piece.x0, piece.y0, piece.x1, piece.y1
+                        ));
                     }
                 }
                 continue;
@@ -484,14 +812,23 @@ fn cut(lines: &[String], x: i64, layers: &[&str], below: i64) -> Vec<String> {
 }
 
 fn instance_of(drawn: &ArrayLayout, x: i64, y: i64) -> usize {
-    drawn.top.instances.iter().position(|i| i.x == x && i.y == y).expect("an instance at the finger")
+    drawn
+        .top
+        .instances
+        .iter()
+        .position(|i| i.x == x && i.y == y)
+        .expect("an instance at the finger")
 }
 
 /// The case in a database unit of `numerator / denominator` nm, every coordinate divided exactly.
 fn in_units(lines: &[String], numerator: i64, denominator: i64) -> Vec<String> {
     let convert = |value: &str| {
         let scaled = value.parse::<i64>().unwrap() * denominator;
-        assert_eq!(scaled % numerator, 0, "{value} nm is not a whole number of database units");
+        assert_eq!(
+            scaled % numerator,
+            0,
+            "{value} nm is not a whole number of database units"
+        );
         (scaled / numerator).to_string()
     };
     let mut out = vec![format!("units {}", numerator as f64 / denominator as f64)];
@@ -511,12 +848,22 @@ fn in_units(lines: &[String], numerator: i64, denominator: i64) -> Vec<String> {
 }
 
 fn rect_line(layer: &wellmatch::kit::Layer, r: &Rect) -> String {
-    format!("rect {}/{} {} {} {} {}", layer.number, layer.datatype, r.x0, r.y0, r.x1, r.y1)
+    format!(
+        "rect {}/{} {} {} {} {}",
+        layer.number, layer.datatype, r.x0, r.y0, r.x1, r.y1
+    )
 }
 
 fn without(lines: &[String], doomed: &[String]) -> Vec<String> {
-    assert!(doomed.iter().all(|d| lines.contains(d)), "a line to remove is not in the case");
-    lines.iter().filter(|l| !doomed.contains(l)).cloned().collect()
+    assert!(
+        doomed.iter().all(|d| lines.contains(d)),
+        "a line to remove is not in the case"
+    );
+    lines
+        .iter()
+        .filter(|l| !doomed.contains(l))
+        .cloned()
+        .collect()
 }
 
 fn is_label(line: &str, layers: &[&str]) -> bool {
@@ -543,7 +890,8 @@ fn write_check_cases() {
 
     let spec = ArraySpec::load(&case("check_pair.toml")).unwrap();
     let drawn = draw_array(&spec).unwrap();
-    let reversed = draw_array(&ArraySpec::load(&case("check_pair_reversed.toml")).unwrap()).unwrap();
+    let reversed =
+        draw_array(&ArraySpec::load(&case("check_pair_reversed.toml")).unwrap()).unwrap();
     let pitch = drawn.finger.pitch;
     let width = drawn.finger.width;
 
@@ -552,7 +900,11 @@ fn write_check_cases() {
     for line in backward.iter_mut() {
         *line = line.replace("check_pair_reversed", "check_pair");
     }
-    write("closed_reversed.txt", &["The same pair drawn from its devices in the other order.".to_string()], &backward);
+    write(
+        "closed_reversed.txt",
+        &["The same pair drawn from its devices in the other order.".to_string()],
+        &backward,
+    );
 
     // A 5 nm slot through the bottom side of the ring, between two of its contacts.
     let ring_contacts: Vec<i64> = drawn
@@ -562,11 +914,21 @@ fn write_check_cases() {
         .filter(|(l, r)| *l == spec.kit.layers.cont && r.y1 <= 430)
         .map(|(_, r)| r.x1)
         .collect();
-    let x_cut = ring_contacts.iter().copied().filter(|x| *x > drawn.boundary.width() / 2).min().unwrap() + 50;
+    let x_cut = ring_contacts
+        .iter()
+        .copied()
+        .filter(|x| *x > drawn.boundary.width() / 2)
+        .min()
+        .unwrap()
+        + 50;
     let layers = ["1/0", "14/0", "8/0", "8/2"];
     write(
         "ring_gap.txt",
-        &[format!("cut at x = {x_cut}"), "A slot of one 5 nm grid step through Activ, pSD and Metal1 of the ring's bottom side.".to_string()],
+        &[
+            format!("cut at x = {x_cut}"),
+            "A slot of one 5 nm grid step through Activ, pSD and Metal1 of the ring's bottom side."
+                .to_string(),
+        ],
         &cut(&flat(&drawn, &[], &[]), x_cut, &layers, 430),
     );
 
@@ -581,7 +943,11 @@ fn write_check_cases() {
     for shift in [45, 55] {
         let moved: Vec<(usize, i64)> = own.iter().map(|i| (*i, shift)).collect();
         let lines = flat(&drawn, &[], &moved);
-        write(&format!("shift_{shift}nm.txt"), &[format!("Every finger of MA moved {shift} nm to the right.")], &lines);
+        write(
+            &format!("shift_{shift}nm.txt"),
+            &[format!("Every finger of MA moved {shift} nm to the right.")],
+            &lines,
+        );
         shifted.push((shift, lines));
     }
 
@@ -601,10 +967,15 @@ fn write_check_cases() {
             .iter()
             .map(|r| format!("rect 6/0 {} {} {} {}", r.x0, r.y0, r.x1, r.y1))
             .collect();
-        let lines: Vec<String> = flat(&drawn, &[], &[]).into_iter().filter(|l| !removed.contains(l)).collect();
+        let lines: Vec<String> = flat(&drawn, &[], &[])
+            .into_iter()
+            .filter(|l| !removed.contains(l))
+            .collect();
         write(
             &format!("ring_{count}_contacts_out.txt"),
-            &[format!("{count} neighbouring contacts of the ring's bottom side removed.")],
+            &[format!(
+                "{count} neighbouring contacts of the ring's bottom side removed."
+            )],
             &lines,
         );
     }
@@ -615,18 +986,39 @@ fn write_check_cases() {
         .into_iter()
         .filter(|l| {
             let f: Vec<&str> = l.split_whitespace().collect();
-            !(f[0] == "rect" && f[1] == "1/0" && f[5].parse::<i64>().unwrap() - f[3].parse::<i64>().unwrap() == tie_height)
+            !(f[0] == "rect"
+                && f[1] == "1/0"
+                && f[5].parse::<i64>().unwrap() - f[3].parse::<i64>().unwrap() == tie_height)
         })
         .collect();
-    write("no_ties.txt", &["The Activ of every substrate tie row removed.".to_string()], &lines);
+    write(
+        "no_ties.txt",
+        &["The Activ of every substrate tie row removed.".to_string()],
+        &lines,
+    );
 
     // The end fingers of the bottom row.
     let bottom = drawn.top.instances.iter().map(|i| i.y).min().unwrap();
-    let row: Vec<(usize, i64)> = drawn.top.instances.iter().enumerate().filter(|(_, i)| i.y == bottom).map(|(k, i)| (k, i.x)).collect();
+    let row: Vec<(usize, i64)> = drawn
+        .top
+        .instances
+        .iter()
+        .enumerate()
+        .filter(|(_, i)| i.y == bottom)
+        .map(|(k, i)| (k, i.x))
+        .collect();
     let leftmost = row.iter().min_by_key(|(_, x)| *x).unwrap().0;
     let rightmost = row.iter().max_by_key(|(_, x)| *x).unwrap().0;
-    write("no_left_dummy.txt", &["The bottom row's left dummy finger removed.".to_string()], &flat(&drawn, &[leftmost], &[]));
-    write("no_right_dummy.txt", &["The bottom row's right dummy finger removed.".to_string()], &flat(&drawn, &[rightmost], &[]));
+    write(
+        "no_left_dummy.txt",
+        &["The bottom row's left dummy finger removed.".to_string()],
+        &flat(&drawn, &[leftmost], &[]),
+    );
+    write(
+        "no_right_dummy.txt",
+        &["The bottom row's right dummy finger removed.".to_string()],
+        &flat(&drawn, &[rightmost], &[]),
+    );
 
     // The ring's drawn Metal1 cut or its left side deleted, with its pin shapes left whole.
     let layers = &spec.kit.layers;
@@ -654,21 +1046,32 @@ fn write_check_cases() {
         .top
         .shapes
         .iter()
-        .find(|(l, r)| *l == layers.metal1 && r.x1 == inside.x0 && r.y0 == inside.y0 && r.y1 == inside.y1)
+        .find(|(l, r)| {
+            *l == layers.metal1 && r.x1 == inside.x0 && r.y0 == inside.y0 && r.y1 == inside.y1
+        })
         .map(|(_, r)| *r)
         .unwrap();
     write(
         "ring_left_metal1_deleted.txt",
-        &["The drawn Metal1 (8/0) of the ring's left side deleted; the pin shape (8/2) stays.".to_string()],
+        &[
+            "The drawn Metal1 (8/0) of the ring's left side deleted; the pin shape (8/2) stays."
+                .to_string(),
+        ],
         &without(&closed, &[rect_line(&layers.metal1, &left_side)]),
     );
 
     // The same layouts in other database units.
-    write("closed_5nm_unit.txt", &["closed.txt written at 5 nm per database unit.".to_string()], &in_units(&closed, 5, 1));
+    write(
+        "closed_5nm_unit.txt",
+        &["closed.txt written at 5 nm per database unit.".to_string()],
+        &in_units(&closed, 5, 1),
+    );
     for (shift, lines) in &shifted {
         write(
             &format!("shift_{shift}nm_5nm_unit.txt"),
-            &[format!("shift_{shift}nm.txt written at 5 nm per database unit.")],
+            &[format!(
+                "shift_{shift}nm.txt written at 5 nm per database unit."
+            )],
             &in_units(lines, 5, 1),
         );
     }
@@ -682,8 +1085,15 @@ fn write_check_cases() {
     let all_kinds = ["8/2", "8/25", "30/2", "30/25"];
     write(
         "no_labels.txt",
-        &["Every pin and text label on Metal1 and Metal3 removed; the array's name stays.".to_string()],
-        &closed.iter().filter(|l| !is_label(l, &all_kinds)).cloned().collect::<Vec<_>>(),
+        &[
+            "Every pin and text label on Metal1 and Metal3 removed; the array's name stays."
+                .to_string(),
+        ],
+        &closed
+            .iter()
+            .filter(|l| !is_label(l, &all_kinds))
+            .cloned()
+            .collect::<Vec<_>>(),
     );
     write(
         "no_pin_labels.txt",
@@ -695,14 +1105,24 @@ fn write_check_cases() {
         &["Every label on the text datatype (8/25, 30/25) removed; the pin labels (8/2, 30/2) stay.".to_string()],
         &closed.iter().filter(|l| !is_label(l, &["8/25", "30/25"])).cloned().collect::<Vec<_>>(),
     );
-    let label_of_a = drawn.top.labels.iter().find(|t| t.text == "a" && t.layer == layers.metal3_pin).unwrap();
+    let label_of_a = drawn
+        .top
+        .labels
+        .iter()
+        .find(|t| t.text == "a" && t.layer == layers.metal3_pin)
+        .unwrap();
     let move_by = 750;
     let moved: Vec<String> = closed
         .iter()
         .map(|l| {
             let f: Vec<&str> = l.split_whitespace().collect();
             if is_label(l, &["30/2", "30/25"]) && f[2] == "a" {
-                format!("text {} a {} {}", f[1], label_of_a.x + move_by, label_of_a.y)
+                format!(
+                    "text {} a {} {}",
+                    f[1],
+                    label_of_a.x + move_by,
+                    label_of_a.y
+                )
             } else {
                 l.clone()
             }
@@ -717,10 +1137,23 @@ fn write_check_cases() {
         .top
         .shapes
         .iter()
-        .find(|(l, r)| *l == layers.metal3 && r.x0 <= label_of_a.x && label_of_a.x <= r.x1 && r.y0 <= label_of_a.y && label_of_a.y <= r.y1)
+        .find(|(l, r)| {
+            *l == layers.metal3
+                && r.x0 <= label_of_a.x
+                && label_of_a.x <= r.x1
+                && r.y0 <= label_of_a.y
+                && label_of_a.y <= r.y1
+        })
         .map(|(_, r)| *r)
         .unwrap();
-    for (name, x, note) in [("label_a_on_edge.txt", strap.x1, "on the right edge of"), ("label_a_past_edge.txt", strap.x1 + 5, "5 nm to the right of")] {
+    for (name, x, note) in [
+        ("label_a_on_edge.txt", strap.x1, "on the right edge of"),
+        (
+            "label_a_past_edge.txt",
+            strap.x1 + 5,
+            "5 nm to the right of",
+        ),
+    ] {
         let lines: Vec<String> = closed
             .iter()
             .map(|l| {
@@ -732,39 +1165,87 @@ fn write_check_cases() {
                 }
             })
             .collect();
-        write(name, &[format!("The pin and text labels of a moved {note} its Metal3 strap.")], &lines);
+        write(
+            name,
+            &[format!(
+                "The pin and text labels of a moved {note} its Metal3 strap."
+            )],
+            &lines,
+        );
     }
     let mut doubled = closed.clone();
     for kind in ["30/2", "30/25"] {
         doubled.push(format!("text {kind} b {} {}", label_of_a.x, label_of_a.y));
     }
-    write("second_label_on_a.txt", &["Pin and text labels b added on the Metal3 strap of a.".to_string()], &doubled);
-    let renamed: Vec<String> =
-        closed.iter().map(|l| if is_label(l, &["30/2", "30/25"]) && l.split_whitespace().nth(2) == Some("b") { l.replacen(" b ", " a ", 1) } else { l.clone() }).collect();
-    write("label_a_on_two_nets.txt", &["The pin and text labels of b renamed a, so that a names two separate nets.".to_string()], &renamed);
+    write(
+        "second_label_on_a.txt",
+        &["Pin and text labels b added on the Metal3 strap of a.".to_string()],
+        &doubled,
+    );
+    let renamed: Vec<String> = closed
+        .iter()
+        .map(|l| {
+            if is_label(l, &["30/2", "30/25"]) && l.split_whitespace().nth(2) == Some("b") {
+                l.replacen(" b ", " a ", 1)
+            } else {
+                l.clone()
+            }
+        })
+        .collect();
+    write(
+        "label_a_on_two_nets.txt",
+        &[
+            "The pin and text labels of b renamed a, so that a names two separate nets."
+                .to_string(),
+        ],
+        &renamed,
+    );
 
     // The tie row under the upper row: contacts removed, pSD stripped, or moved away from the row.
-    let mut tie_rows: Vec<Rect> = drawn.top.shapes.iter().filter(|(l, r)| *l == layers.activ && r.height() == tie_height).map(|(_, r)| *r).collect();
+    let mut tie_rows: Vec<Rect> = drawn
+        .top
+        .shapes
+        .iter()
+        .filter(|(l, r)| *l == layers.activ && r.height() == tie_height)
+        .map(|(_, r)| *r)
+        .collect();
     tie_rows.sort();
     let tie = tie_rows[1];
     let tie_contacts: Vec<String> = drawn
         .top
         .shapes
         .iter()
-        .filter(|(l, r)| *l == layers.cont && tie.x0 <= r.x0 && r.x1 <= tie.x1 && tie.y0 <= r.y0 && r.y1 <= tie.y1)
+        .filter(|(l, r)| {
+            *l == layers.cont
+                && tie.x0 <= r.x0
+                && r.x1 <= tie.x1
+                && tie.y0 <= r.y0
+                && r.y1 <= tie.y1
+        })
         .map(|(l, r)| rect_line(l, r))
         .collect();
     let tie_psd = drawn
         .top
         .shapes
         .iter()
-        .find(|(l, r)| *l == layers.psd && r.y0 < tie.y0 && tie.y1 < r.y1 && r.height() < 2 * tie_height)
+        .find(|(l, r)| {
+            *l == layers.psd && r.y0 < tie.y0 && tie.y1 < r.y1 && r.height() < 2 * tie_height
+        })
         .map(|(_, r)| *r)
         .unwrap();
-    let tie_metal = drawn.top.shapes.iter().find(|(l, r)| *l == layers.metal1 && r.y0 == tie.y0 && r.y1 == tie.y1).map(|(_, r)| *r).unwrap();
+    let tie_metal = drawn
+        .top
+        .shapes
+        .iter()
+        .find(|(l, r)| *l == layers.metal1 && r.y0 == tie.y0 && r.y1 == tie.y1)
+        .map(|(_, r)| *r)
+        .unwrap();
     write(
         "uncontacted_tie.txt",
-        &[format!("The {} contacts of the tie row under the upper row removed.", tie_contacts.len())],
+        &[format!(
+            "The {} contacts of the tie row under the upper row removed.",
+            tie_contacts.len()
+        )],
         &without(&closed, &tie_contacts),
     );
     write(
@@ -786,18 +1267,42 @@ fn write_check_cases() {
         &[format!("The Metal1 of the tie row under the upper row deleted, with the {strips} source strips that land on it; its contacts stay.")],
         &without(&closed, &bare),
     );
-    let row_y0 = drawn.top.instances.iter().map(|i| i.y).filter(|y| *y > tie.y1).min().unwrap();
+    let row_y0 = drawn
+        .top
+        .instances
+        .iter()
+        .map(|i| i.y)
+        .filter(|y| *y > tie.y1)
+        .min()
+        .unwrap();
     for gap in [500, 505] {
         let down = gap - (row_y0 - tie.y1);
-        let shapes = [(layers.activ, tie), (layers.psd, tie_psd), (layers.metal1, tie_metal)];
-        let mut lines = without(&closed, &shapes.iter().map(|(l, r)| rect_line(l, r)).collect::<Vec<_>>());
+        let shapes = [
+            (layers.activ, tie),
+            (layers.psd, tie_psd),
+            (layers.metal1, tie_metal),
+        ];
+        let mut lines = without(
+            &closed,
+            &shapes
+                .iter()
+                .map(|(l, r)| rect_line(l, r))
+                .collect::<Vec<_>>(),
+        );
         lines.retain(|l| !tie_contacts.contains(l));
         for (l, r) in shapes {
             lines.push(rect_line(&l, &r.moved(0, -down)));
         }
         for line in &tie_contacts {
-            let v: Vec<i64> = line.split_whitespace().skip(2).map(|f| f.parse().unwrap()).collect();
-            lines.push(rect_line(&layers.cont, &Rect::new(v[0], v[1] - down, v[2], v[3] - down)));
+            let v: Vec<i64> = line
+                .split_whitespace()
+                .skip(2)
+                .map(|f| f.parse().unwrap())
+                .collect();
+            lines.push(rect_line(
+                &layers.cont,
+                &Rect::new(v[0], v[1] - down, v[2], v[3] - down),
+            ));
         }
         write(
             &format!("tie_gap_{gap}nm.txt"),
@@ -806,7 +1311,9 @@ fn write_check_cases() {
         );
     }
 
-    let row_x1 = drawn.top.instances.iter().map(|i| i.x).max().unwrap() + drawn.finger.pitch + drawn.finger.activ_overhang;
+    let row_x1 = drawn.top.instances.iter().map(|i| i.x).max().unwrap()
+        + drawn.finger.pitch
+        + drawn.finger.activ_overhang;
     for short in [0, 5] {
         let trimmed = Rect::new(tie.x0, tie.y0, row_x1 - short, tie.y1);
         let mut lines = without(&closed, &[rect_line(&layers.activ, &tie)]);
@@ -819,14 +1326,31 @@ fn write_check_cases() {
     }
 
     // Elements that the check does not read.
-    let mut turned = vec!["cell check_pair_part".to_string(), "rect 8/0 0 0 200 200".to_string()];
+    let mut turned = vec![
+        "cell check_pair_part".to_string(),
+        "rect 8/0 0 0 200 200".to_string(),
+    ];
     turned.extend(closed.iter().cloned());
     turned.push("sref check_pair_part -1000 -1000 90".to_string());
-    write("rotated_instance.txt", &["An instance turned by 90 degrees at (-1, -1) um.".to_string()], &turned);
+    write(
+        "rotated_instance.txt",
+        &["An instance turned by 90 degrees at (-1, -1) um.".to_string()],
+        &turned,
+    );
     let mut path = closed.clone();
     path.push("path 8/0 200 -1000 -1000 -1000 1000".to_string());
-    write("path.txt", &["A Metal1 path from (-1, -1) um.".to_string()], &path);
+    write(
+        "path.txt",
+        &["A Metal1 path from (-1, -1) um.".to_string()],
+        &path,
+    );
     let mut polygon = closed.clone();
-    polygon.push("poly 8/0 -1000 -1000 -500 -1000 -500 -800 -800 -800 -800 -500 -1000 -500".to_string());
-    write("polygon.txt", &["An L-shaped Metal1 boundary from (-1, -1) um.".to_string()], &polygon);
+    polygon.push(
+        "poly 8/0 -1000 -1000 -500 -1000 -500 -800 -800 -800 -800 -500 -1000 -500".to_string(),
+    );
+    write(
+        "polygon.txt",
+        &["An L-shaped Metal1 boundary from (-1, -1) um.".to_string()],
+        &polygon,
+    );
 }

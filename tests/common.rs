@@ -3,12 +3,18 @@
 use std::path::PathBuf;
 
 pub fn case(name: &str) -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests").join("cases").join(name)
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+        .join("tests")
+        .join("cases")
+        .join(name)
 }
 
 /// A fresh, empty folder under the build tree for one test.
 pub fn scratch(name: &str) -> PathBuf {
-    let dir = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build").join("test").join(name);
+    let dir = PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+        .join("build")
+        .join("test")
+        .join(name);
     let _ = std::fs::remove_dir_all(&dir);
     std::fs::create_dir_all(&dir).unwrap();
     dir
@@ -20,7 +26,10 @@ pub fn scratch(name: &str) -> PathBuf {
 /// `path L/D WIDTH x y x y ...`, `sref CELL x y [ANGLE]` and `text L/D STRING x y`, in database
 /// units; `units NM` sets the database unit in nanometres, 1 unless given.
 pub fn gds_from_case(name: &str) -> PathBuf {
-    use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPath, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+    use gds21::{
+        GdsBoundary, GdsElement, GdsLibrary, GdsPath, GdsPoint, GdsStrans, GdsStruct, GdsStructRef,
+        GdsTextElem, GdsUnits,
+    };
     let text = std::fs::read_to_string(case(name)).unwrap();
     let mut library = GdsLibrary::new("case");
     library.units = GdsUnits::new(1e-3, 1e-9);
@@ -28,9 +37,15 @@ pub fn gds_from_case(name: &str) -> PathBuf {
         let (l, d) = field.split_once('/').unwrap();
         (l.parse().unwrap(), d.parse().unwrap())
     };
-    let numbers = |fields: &[&str]| -> Vec<i32> { fields.iter().map(|f| f.parse().unwrap()).collect() };
-    let points = |v: &[i32]| -> Vec<GdsPoint> { v.chunks(2).map(|p| GdsPoint::new(p[0], p[1])).collect() };
-    for line in text.lines().map(str::trim).filter(|l| !l.is_empty() && !l.starts_with('#')) {
+    let numbers =
+        |fields: &[&str]| -> Vec<i32> { fields.iter().map(|f| f.parse().unwrap()).collect() };
+    let points =
+        |v: &[i32]| -> Vec<GdsPoint> { v.chunks(2).map(|p| GdsPoint::new(p[0], p[1])).collect() };
+    for line in text
+        .lines()
+        .map(str::trim)
+        .filter(|l| !l.is_empty() && !l.starts_with('#'))
+    {
         let fields: Vec<&str> = line.split_whitespace().collect();
         let element = match fields[0] {
             "units" => {
@@ -45,25 +60,55 @@ pub fn gds_from_case(name: &str) -> PathBuf {
             "rect" => {
                 let (l, d) = layer(fields[1]);
                 let v = numbers(&fields[2..6]);
-                let xy = GdsPoint::vec(&[(v[0], v[1]), (v[2], v[1]), (v[2], v[3]), (v[0], v[3]), (v[0], v[1])]);
-                GdsElement::GdsBoundary(GdsBoundary { layer: l, datatype: d, xy, ..Default::default() })
+                let xy = GdsPoint::vec(&[
+                    (v[0], v[1]),
+                    (v[2], v[1]),
+                    (v[2], v[3]),
+                    (v[0], v[3]),
+                    (v[0], v[1]),
+                ]);
+                GdsElement::GdsBoundary(GdsBoundary {
+                    layer: l,
+                    datatype: d,
+                    xy,
+                    ..Default::default()
+                })
             }
             "poly" => {
                 let (l, d) = layer(fields[1]);
                 let mut xy = points(&numbers(&fields[2..]));
                 xy.push(xy[0].clone());
-                GdsElement::GdsBoundary(GdsBoundary { layer: l, datatype: d, xy, ..Default::default() })
+                GdsElement::GdsBoundary(GdsBoundary {
+                    layer: l,
+                    datatype: d,
+                    xy,
+                    ..Default::default()
+                })
             }
             "path" => {
                 let (l, d) = layer(fields[1]);
                 let width = fields[2].parse().unwrap();
                 let xy = points(&numbers(&fields[3..]));
-                GdsElement::GdsPath(GdsPath { layer: l, datatype: d, xy, width: Some(width), ..Default::default() })
+                GdsElement::GdsPath(GdsPath {
+                    layer: l,
+                    datatype: d,
+                    xy,
+                    width: Some(width),
+                    ..Default::default()
+                })
             }
             "sref" => {
                 let v = numbers(&fields[2..4]);
-                let strans = fields.get(4).map(|a| GdsStrans { angle: Some(a.parse().unwrap()), ..Default::default() });
-                GdsElement::GdsStructRef(GdsStructRef { name: fields[1].to_string(), xy: GdsPoint::new(v[0], v[1]), strans, ..Default::default() })
+                let strans = fields.get(4).map(|a| GdsStrans {
+                    angle: Some(a.parse().unwrap()),
+                    ..Default::default()
+                });
+                GdsElement::GdsStructRef(GdsStructRef {
+                    name: fields[1].to_string(),
+                    xy: GdsPoint::new(v[0], v[1]),
+                    strans,
+                    ..Default::default()
+                })
             }
             "text" => {
                 let (l, d) = layer(fields[1]);
@@ -88,5 +133,7 @@ pub fn gds_from_case(name: &str) -> PathBuf {
 }
 
 pub fn design(name: &str) -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("designs").join(name)
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+        .join("designs")
+        .join(name)
 }

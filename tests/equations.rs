@@ -4,8 +4,8 @@ use std::process::Command;
 
 use common::case;
 use wellmatch::equations::{
-    choose_finger_width, finger_gate_resistance, gate_share, ideal, loaded, m2_gate_resistance, report_json, s11_db, s11_json, Complex,
-    FingerWidth, Gate, Stage,
+    choose_finger_width, finger_gate_resistance, gate_share, ideal, loaded, m2_gate_resistance,
+    report_json, s11_db, s11_json, Complex, FingerWidth, Gate, Stage,
 };
 use wellmatch::kit::Kit;
 
@@ -26,12 +26,19 @@ fn error_of(name: &str) -> String {
 }
 
 fn run(file: &str) -> std::process::Output {
-    Command::new(env!("CARGO_BIN_EXE_wellmatch")).arg("equations").arg(case(file)).output().unwrap()
+    Command::new(env!("CARGO_BIN_EXE_wellmatch"))
+        .arg("equations")
+        .arg(case(file))
+        .output()
+        .unwrap()
 }
 
 fn width(budget: f64, double: bool) -> FingerWidth {
     let p = point("probe");
-    let gate = Gate { budget, ..p.gate.clone().unwrap() };
+    let gate = Gate {
+        budget,
+        ..p.gate.clone().unwrap()
+    };
     choose_finger_width(&kit(), &p, &gate, double).unwrap()
 }
 
@@ -53,7 +60,9 @@ fn the_gate_resistance_of_one_finger_matches_a_hand_calculation() {
 #[test]
 fn ef_rf_is_rs_over_rf_at_cancellation() {
     let p = point("ideal");
-    assert!((p.gm1 * p.rs - 1.0).abs() < 1e-12 && (p.gm2 / p.gm3 - (1.0 + p.rf / p.rs)).abs() < 1e-12);
+    assert!(
+        (p.gm1 * p.rs - 1.0).abs() < 1e-12 && (p.gm2 / p.gm3 - (1.0 + p.rf / p.rs)).abs() < 1e-12
+    );
     let rs_over_rf = 50.0 / 400.0;
     assert!((ideal(&p).ef_rf - rs_over_rf).abs() < 1e-12);
     assert!((loaded(&p).excess["rf"] - rs_over_rf).abs() < 1e-9);
@@ -83,7 +92,10 @@ fn the_loaded_input_follows_zin_with_the_y_impedance() {
     let z_y = 1.0 / (p.gds1 + p.gds4);
     let hand = (p.rf + z_y) / (1.0 + p.gm1 * z_y);
     let zin = loaded(&p).zin;
-    assert!((zin.re / hand - 1.0).abs() < 1e-12 && zin.im.abs() < 1e-9, "{zin:?} against {hand}");
+    assert!(
+        (zin.re / hand - 1.0).abs() < 1e-12 && zin.im.abs() < 1e-9,
+        "{zin:?} against {hand}"
+    );
 }
 
 // FINGER WIDTH
@@ -101,15 +113,31 @@ fn the_gate_share_matches_a_hand_calculation() {
         assert!((hand - share).abs() < 1e-7);
         let tool = m2_gate_resistance(&kit(), &gate, 3.0, double_sided);
         assert!((tool - rg2).abs() < 1e-12, "{tool} against {rg2}");
-        assert!((gate_share(&p, tool) - hand).abs() < 1e-12, "{} against {hand}", gate_share(&p, tool));
+        assert!(
+            (gate_share(&p, tool) - hand).abs() < 1e-12,
+            "{} against {hand}",
+            gate_share(&p, tool)
+        );
     }
 }
 
 #[test]
 fn the_finger_width_meets_a_budget_written_as_a_number() {
     // Single-sided shares by hand: 0.0205769 at 2.99 um, 0.0206897 at 3 um, 0.0208028 at 3.01 um.
-    assert_eq!(width(0.02069, false), FingerWidth { width_um: 3.0, at_search_limit: false });
-    assert_eq!(width(0.02068, false), FingerWidth { width_um: 2.99, at_search_limit: false });
+    assert_eq!(
+        width(0.02069, false),
+        FingerWidth {
+            width_um: 3.0,
+            at_search_limit: false
+        }
+    );
+    assert_eq!(
+        width(0.02068, false),
+        FingerWidth {
+            width_um: 2.99,
+            at_search_limit: false
+        }
+    );
     // The probe's budget: 0.0099599 at 1.89 um and 0.0100404 at 1.9 um.
     assert_eq!(width(0.01, false).width_um, 1.89);
 }
@@ -120,26 +148,57 @@ fn the_finger_width_sits_just_inside_its_budget() {
     let mut gate: Gate = p.gate.clone().unwrap();
     for double in [false, true] {
         gate.budget = gate_share(&p, m2_gate_resistance(&kit(), &gate, 3.0, double));
-        assert_eq!(choose_finger_width(&kit(), &p, &gate, double).unwrap().width_um, 3.0);
+        assert_eq!(
+            choose_finger_width(&kit(), &p, &gate, double)
+                .unwrap()
+                .width_um,
+            3.0
+        );
         gate.budget *= 1.0 - 1e-9;
-        assert_eq!(choose_finger_width(&kit(), &p, &gate, double).unwrap().width_um, 2.99);
+        assert_eq!(
+            choose_finger_width(&kit(), &p, &gate, double)
+                .unwrap()
+                .width_um,
+            2.99
+        );
     }
     gate.budget = 1e-6;
-    assert!(choose_finger_width(&kit(), &p, &gate, false).unwrap_err().to_string().contains("over the budget"));
+    assert!(choose_finger_width(&kit(), &p, &gate, false)
+        .unwrap_err()
+        .to_string()
+        .contains("over the budget"));
 }
 
 #[test]
 fn the_widest_finger_of_the_search_is_reported_as_its_limit() {
     // Double-sided shares by hand: 0.1713965 at 19.99 um and 0.1715555 at 20 um.
-    assert_eq!(width(0.1716, true), FingerWidth { width_um: 20.0, at_search_limit: true });
-    assert_eq!(width(0.1715, true), FingerWidth { width_um: 19.99, at_search_limit: false });
+    assert_eq!(
+        width(0.1716, true),
+        FingerWidth {
+            width_um: 20.0,
+            at_search_limit: true
+        }
+    );
+    assert_eq!(
+        width(0.1715, true),
+        FingerWidth {
+            width_um: 19.99,
+            at_search_limit: false
+        }
+    );
 
     let mut p = point("probe");
     p.gate.as_mut().unwrap().budget = 0.1716;
     let text = report_json(&kit(), "limit.toml", &[p]).unwrap();
     // Double-sided fingers of 2W give M2 the gate resistance of single-sided ones of W.
-    assert!(text.contains("\"widest_finger_um\": 1e1, \"at_search_limit\": false}"), "{text}");
-    assert!(text.contains("\"widest_finger_um\": 2e1, \"at_search_limit\": true}"), "{text}");
+    assert!(
+        text.contains("\"widest_finger_um\": 1e1, \"at_search_limit\": false}"),
+        "{text}"
+    );
+    assert!(
+        text.contains("\"widest_finger_um\": 2e1, \"at_search_limit\": true}"),
+        "{text}"
+    );
 }
 
 // BAD INPUT
@@ -147,13 +206,19 @@ fn the_widest_finger_of_the_search_is_reported_as_its_limit() {
 #[test]
 fn a_missing_parameter_fails() {
     let message = error_of("equations/missing.toml");
-    assert!(message.contains("missing.toml: no_gm2: parameter gm2 is missing"), "{message}");
+    assert!(
+        message.contains("missing.toml: no_gm2: parameter gm2 is missing"),
+        "{message}"
+    );
 }
 
 #[test]
 fn a_negative_resistance_fails() {
     let message = error_of("equations/negative.toml");
-    assert!(message.contains("negative.toml: negative_rf: rf = -400"), "{message}");
+    assert!(
+        message.contains("negative.toml: negative_rf: rf = -400"),
+        "{message}"
+    );
     assert!(message.contains("resistance"), "{message}");
 }
 
@@ -163,7 +228,10 @@ fn a_garbled_file_fails() {
     assert!(message.contains("garbled.toml"), "{message}");
     assert!(message.contains("line 16"), "{message}");
     let message = error_of("equations/no_such_points.toml");
-    assert!(message.contains("cannot read") && message.contains("no_such_points.toml"), "{message}");
+    assert!(
+        message.contains("cannot read") && message.contains("no_such_points.toml"),
+        "{message}"
+    );
 }
 
 #[test]
@@ -171,8 +239,15 @@ fn the_command_prints_json_or_fails() {
     let good = run("equations/points.toml");
     assert!(good.status.success());
     let text = String::from_utf8(good.stdout).unwrap();
-    assert!(text.starts_with("{\"points\": [") && text.contains("\"name\": \"loaded\""), "{text}");
-    assert_eq!(text.matches("\"s11_exact_match\": false").count(), points().len(), "{text}");
+    assert!(
+        text.starts_with("{\"points\": [") && text.contains("\"name\": \"loaded\""),
+        "{text}"
+    );
+    assert_eq!(
+        text.matches("\"s11_exact_match\": false").count(),
+        points().len(),
+        "{text}"
+    );
     let bad = run("equations/negative.toml");
     assert!(!bad.status.success());
     assert!(bad.stdout.is_empty());
@@ -185,8 +260,16 @@ fn a_zero_signal_path_stops_the_command() {
     let output = run("equations/path_gain_zero.toml");
     let message = String::from_utf8(output.stderr).unwrap();
     assert_eq!(output.status.code(), Some(1), "{message}");
-    assert!(output.stdout.is_empty(), "the good point before it is printed");
-    assert!(message.contains("path_gain_zero.toml: path_gain_zero: ideal.ef_m1 = inf is not a finite number"), "{message}");
+    assert!(
+        output.stdout.is_empty(),
+        "the good point before it is printed"
+    );
+    assert!(
+        message.contains(
+            "path_gain_zero.toml: path_gain_zero: ideal.ef_m1 = inf is not a finite number"
+        ),
+        "{message}"
+    );
 }
 
 #[test]
@@ -195,38 +278,64 @@ fn an_input_pole_at_infinity_stops_the_command() {
     let message = String::from_utf8(output.stderr).unwrap();
     assert_eq!(output.status.code(), Some(1), "{message}");
     assert!(output.stdout.is_empty());
-    assert!(message.contains("no_cx.toml: no_cx: ideal.input_pole_hz = inf"), "{message}");
+    assert!(
+        message.contains("no_cx.toml: no_cx: ideal.input_pole_hz = inf"),
+        "{message}"
+    );
 }
 
 #[test]
 fn the_library_names_the_point_and_the_quantity() {
     let stages = Stage::load_all(&case("equations/path_gain_zero.toml")).unwrap();
-    let message = report_json(&kit(), "zero.toml", &stages).unwrap_err().to_string();
-    assert_eq!(message, "zero.toml: path_gain_zero: ideal.ef_m1 = inf is not a finite number");
+    let message = report_json(&kit(), "zero.toml", &stages)
+        .unwrap_err()
+        .to_string();
+    assert_eq!(
+        message,
+        "zero.toml: path_gain_zero: ideal.ef_m1 = inf is not a finite number"
+    );
 
     let mut p = point("probe");
     p.cm = 0.0;
-    let message = report_json(&kit(), "mirror.toml", &[point("ideal"), p]).unwrap_err().to_string();
-    assert_eq!(message, "mirror.toml: probe: mirror_pole_hz = inf is not a finite number");
+    let message = report_json(&kit(), "mirror.toml", &[point("ideal"), p])
+        .unwrap_err()
+        .to_string();
+    assert_eq!(
+        message,
+        "mirror.toml: probe: mirror_pole_hz = inf is not a finite number"
+    );
 
     // A finite but huge C_X overflows the node equations.
     let mut p = point("probe");
     p.cx = 1e300;
-    let message = report_json(&kit(), "overflow.toml", &[p]).unwrap_err().to_string();
-    assert_eq!(message, "overflow.toml: probe: vy_over_vx = NaN is not a finite number");
+    let message = report_json(&kit(), "overflow.toml", &[p])
+        .unwrap_err()
+        .to_string();
+    assert_eq!(
+        message,
+        "overflow.toml: probe: vy_over_vx = NaN is not a finite number"
+    );
 }
 
 #[test]
 fn an_exact_match_is_reported_as_such() {
-    let p = Stage::load_all(&case("equations/exact_match.toml")).unwrap().remove(0);
+    let p = Stage::load_all(&case("equations/exact_match.toml"))
+        .unwrap()
+        .remove(0);
     let l = loaded(&p);
-    assert_eq!((l.zin_with_cx.re, l.zin_with_cx.im, l.gamma.abs()), (50.0, 0.0, 0.0));
+    assert_eq!(
+        (l.zin_with_cx.re, l.zin_with_cx.im, l.gamma.abs()),
+        (50.0, 0.0, 0.0)
+    );
     assert_eq!(l.s11_db, None);
 
     let output = run("equations/exact_match.toml");
     assert!(output.status.success());
     let text = String::from_utf8(output.stdout).unwrap();
-    assert!(text.contains("\"s11_db\": null, \"s11_exact_match\": true"), "{text}");
+    assert!(
+        text.contains("\"s11_db\": null, \"s11_exact_match\": true"),
+        "{text}"
+    );
     assert_eq!(text.matches("null").count(), 1, "{text}");
 }
 
@@ -240,9 +349,18 @@ fn only_an_exact_match_has_no_s11_in_db() {
     assert!((s11_db(Complex::new(0.1, 0.0)).unwrap() + 20.0).abs() < 1e-12);
     assert!(s11_db(Complex::new(f64::NAN, 0.0)).unwrap().is_nan());
 
-    assert_eq!(s11_json(None).unwrap(), "\"s11_db\": null, \"s11_exact_match\": true");
-    assert_eq!(s11_json(Some(-13.5)).unwrap(), "\"s11_db\": -1.35e1, \"s11_exact_match\": false");
+    assert_eq!(
+        s11_json(None).unwrap(),
+        "\"s11_db\": null, \"s11_exact_match\": true"
+    );
+    assert_eq!(
+        s11_json(Some(-13.5)).unwrap(),
+        "\"s11_db\": -1.35e1, \"s11_exact_match\": false"
+    );
     for value in [f64::NEG_INFINITY, f64::NAN] {
-        assert!(s11_json(Some(value)).unwrap_err().to_string().starts_with("s11_db = "));
+        assert!(s11_json(Some(value))
+            .unwrap_err()
+            .to_string()
+            .starts_with("s11_db = "));
     }
 }

@@ -3,8 +3,8 @@ mod common;
 use common::{case, design, scratch};
 use gds21::GdsLibrary;
 use wellmatch::cells::array::ArraySpec;
-use wellmatch::kit::Kit;
 use wellmatch::cells::finger::Finger;
+use wellmatch::kit::Kit;
 use wellmatch::layout::{cell_from_gds, draw_array, gds_library, placement, write_gds};
 
 #[test]
@@ -52,9 +52,21 @@ fn the_mirror_area_matches_a_hand_calculation() {
     let area = width * height;
 
     assert_eq!(drawn.placement.columns, 20);
-    assert!((drawn.boundary.width() as f64 / 1000.0 - width).abs() < 1e-9, "width {}", drawn.boundary.width());
-    assert!((drawn.boundary.height() as f64 / 1000.0 - height).abs() < 1e-9, "height {}", drawn.boundary.height());
-    assert!((drawn.area_um2() - area).abs() < 1e-6, "{} against {area}", drawn.area_um2());
+    assert!(
+        (drawn.boundary.width() as f64 / 1000.0 - width).abs() < 1e-9,
+        "width {}",
+        drawn.boundary.width()
+    );
+    assert!(
+        (drawn.boundary.height() as f64 / 1000.0 - height).abs() < 1e-9,
+        "height {}",
+        drawn.boundary.height()
+    );
+    assert!(
+        (drawn.area_um2() - area).abs() < 1e-6,
+        "{} against {area}",
+        drawn.area_um2()
+    );
 }
 
 #[test]
@@ -65,10 +77,18 @@ fn every_row_ends_in_dummies_and_the_drawn_centroids_meet() {
     assert_eq!(placement(&spec).unwrap().dummy_fingers(), drawn.dummies);
     let centre_x = (drawn.boundary.x0 + drawn.boundary.x1) as f64 / 2.0;
     for (device, spec_device) in spec.devices.iter().enumerate() {
-        let own: Vec<_> = drawn.fingers.iter().filter(|f| f.device == device).collect();
+        let own: Vec<_> = drawn
+            .fingers
+            .iter()
+            .filter(|f| f.device == device)
+            .collect();
         assert_eq!(own.len(), spec_device.fingers);
         let x = own.iter().map(|f| f.x as f64).sum::<f64>() / own.len() as f64;
-        assert!((x - centre_x).abs() < 1.0, "{} centroid {x} against {centre_x}", spec_device.name);
+        assert!(
+            (x - centre_x).abs() < 1.0,
+            "{} centroid {x} against {centre_x}",
+            spec_device.name
+        );
     }
     let ys: Vec<f64> = (0..spec.devices.len())
         .map(|d| {

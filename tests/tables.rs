@@ -8,8 +8,8 @@ use common::{case, scratch};
 use wellmatch::kit::Kit;
 use wellmatch::spice::{judge, read_columns, Simulator};
 use wellmatch::tables::{
-    corners_of, dc_deck, fit_noise, least_noise, noise_deck, noise_factor, parse_dc, parse_noise, run_all, Device, NoiseParameters,
-    Point, Sweep, Table, NMOS, PMOS, SEARCH_FLOOR_A_PER_M,
+    corners_of, dc_deck, fit_noise, least_noise, noise_deck, noise_factor, parse_dc, parse_noise,
+    run_all, Device, NoiseParameters, Point, Sweep, Table, NMOS, PMOS, SEARCH_FLOOR_A_PER_M,
 };
 
 fn kit() -> Kit {
@@ -44,7 +44,13 @@ fn table_point(device: &Device, vgs: f64, vds: f64, test: &str) -> Point {
     sweep.vgs = (vgs, vgs, 0.1);
     sweep.vds = (vds, vds, 0.1);
     let deck = dc_deck(device, "tt", 27.0, 0.13, &sweep, &kit());
-    let run = simulator().run(&scratch(&format!("{test}_table_{}", device.name)), "dc", &deck).unwrap();
+    let run = simulator()
+        .run(
+            &scratch(&format!("{test}_table_{}", device.name)),
+            "dc",
+            &deck,
+        )
+        .unwrap();
     let points = parse_dc(&run.output("table.txt").unwrap(), "dc", 27.0, 0.13, &sweep).unwrap();
     assert_eq!(points.len(), 1, "{}", device.name);
     assert!((points[0].vgs - vgs).abs() < 1e-9 && (points[0].vds - vds).abs() < 1e-9);
@@ -65,7 +71,14 @@ struct Reference {
     cgd: f64,
 }
 
-fn reference(device: &Device, width_um: f64, fingers: usize, vgs: f64, vds: f64, test: &str) -> Reference {
+fn reference(
+    device: &Device,
+    width_um: f64,
+    fingers: usize,
+    vgs: f64,
+    vds: f64,
+    test: &str,
+) -> Reference {
     let s = device.sign as f64;
     let deck = format!(
         "reference of {model}\n.lib cornerMOSlv.lib mos_tt\n.temp 27\nvg g 0 dc {vg} ac 1\nvd d 0 dc {vd} ac 0\n\
@@ -78,14 +91,31 @@ fn reference(device: &Device, width_um: f64, fingers: usize, vgs: f64, vds: f64,
         vg = s * vgs,
         vd = s * vds,
     );
-    let run = simulator().run(&scratch(&format!("{test}_reference_{}_{fingers}", device.name)), "reference", &deck).unwrap();
+    let run = simulator()
+        .run(
+            &scratch(&format!("{test}_reference_{}_{fingers}", device.name)),
+            "reference",
+            &deck,
+        )
+        .unwrap();
     let numbers = |marker: &str| -> Vec<f64> {
         let lines = run.marked(marker);
         assert_eq!(lines.len(), 1, "{marker}");
-        lines[0].split_whitespace().map(|v| v.parse().unwrap()).collect()
+        lines[0]
+            .split_whitespace()
+            .map(|v| v.parse().unwrap())
+            .collect()
     };
     let (op, gate, drain) = (numbers("OP"), numbers("GATE"), numbers("DRAIN"));
-    Reference { id: s * op[0], vdsat: op[1], vth: op[2].abs(), gm: gate[0], cgg: gate[1], gds: drain[0], cgd: drain[1] }
+    Reference {
+        id: s * op[0],
+        vdsat: op[1],
+        vth: op[2].abs(),
+        gm: gate[0],
+        cgg: gate[1],
+        gds: drain[0],
+        cgd: drain[1],
+    }
 }
 
 // RUNS ARE JUDGED BY THEIR LOGS
@@ -94,16 +124,25 @@ fn reference(device: &Device, width_um: f64, fingers: usize, vgs: f64, vds: f64,
 fn an_error_line_fails_a_run_that_exited_zero() {
     let log = "Circuit: probe\nError: RHS \"nosuchvector * 2\" invalid\nNote: Simulation executed";
     let err = judge(log, "probe", Some(0)).unwrap_err();
-    assert!(err.to_string().contains("probe: ngspice reported: Error: RHS"), "{err}");
+    assert!(
+        err.to_string()
+            .contains("probe: ngspice reported: Error: RHS"),
+        "{err}"
+    );
     assert!(judge("Circuit: probe\nNo. of Data Rows : 3", "probe", Some(0)).is_ok());
-    assert!(judge("Circuit: probe", "probe", Some(1)).unwrap_err().to_string().contains("exited with 1"));
+    assert!(judge("Circuit: probe", "probe", Some(1))
+        .unwrap_err()
+        .to_string()
+        .contains("exited with 1"));
     assert!(judge("Circuit: probe", "probe", None).is_err());
 }
 
 #[test]
 fn an_error_in_a_real_run_fails() {
     let deck = "bad vector\nvd d 0 1\nr1 d 0 1k\n.control\nop\nlet x = nosuchvector * 2\necho \"X $&x\"\n.endc\n.end\n";
-    let err = simulator().run(&scratch("run_error"), "bad", deck).unwrap_err();
+    let err = simulator()
+        .run(&scratch("run_error"), "bad", deck)
+        .unwrap_err();
     assert!(err.to_string().contains("bad: ngspice reported"), "{err}");
 }
 
@@ -119,7 +158,9 @@ fn a_missing_spiceinit_fails() {
 #[test]
 fn a_corner_section_that_does_not_exist_fails() {
     let deck = dc_deck(&NMOS, "nokit", 27.0, 0.13, &short_sweep(), &kit());
-    let err = simulator().run(&scratch("nokit_section"), "dc_nokit", &deck).unwrap_err();
+    let err = simulator()
+        .run(&scratch("nokit_section"), "dc_nokit", &deck)
+        .unwrap_err();
     assert!(err.to_string().contains("mos_nokit"), "{err}");
 }
 
@@ -128,7 +169,9 @@ fn an_empty_sweep_fails() {
     let mut sweep = short_sweep();
     sweep.vgs = (0.5, 0.4, 0.025);
     let deck = dc_deck(&NMOS, "tt", 27.0, 0.13, &sweep, &kit());
-    let err = simulator().run(&scratch("empty_sweep"), "dc_empty", &deck).unwrap_err();
+    let err = simulator()
+        .run(&scratch("empty_sweep"), "dc_empty", &deck)
+        .unwrap_err();
     assert!(err.to_string().contains("dc_empty"), "{err}");
 
     let header_only = "v-sweep v(d) a b c d e f g h i\n";
@@ -147,7 +190,13 @@ fn a_garbled_run_output_fails() {
 }
 
 fn parse_case(name: &str) -> wellmatch::Result<Vec<Point>> {
-    parse_dc(&std::fs::read_to_string(case(name)).unwrap(), "dc_case", 27.0, 0.13, &Sweep::full())
+    parse_dc(
+        &std::fs::read_to_string(case(name)).unwrap(),
+        "dc_case",
+        27.0,
+        0.13,
+        &Sweep::full(),
+    )
 }
 
 #[test]
@@ -161,13 +210,24 @@ fn a_dc_row_that_is_not_positive_fails_with_its_line() {
         ("dc_vdsat_zero", 4, "Vdsat"),
         ("dc_gm_negative", 4, "gm"),
     ] {
-        let err = parse_case(&format!("tables/{name}.txt")).unwrap_err().to_string();
-        assert!(err.contains(&format!("dc_case: table.txt:{line}: {quantity} = ")), "{name}: {err}");
+        let err = parse_case(&format!("tables/{name}.txt"))
+            .unwrap_err()
+            .to_string();
+        assert!(
+            err.contains(&format!("dc_case: table.txt:{line}: {quantity} = ")),
+            "{name}: {err}"
+        );
     }
 }
 
 fn noise_case(name: &str) -> wellmatch::Result<Vec<wellmatch::tables::NoisePoint>> {
-    parse_noise(&std::fs::read_to_string(case(name)).unwrap(), "noise_case", 27.0, 0.13, 120e-6)
+    parse_noise(
+        &std::fs::read_to_string(case(name)).unwrap(),
+        "noise_case",
+        27.0,
+        0.13,
+        120e-6,
+    )
 }
 
 #[test]
@@ -175,41 +235,81 @@ fn a_noise_log_is_read_with_its_biases() {
     let curve = noise_case("tables/noise_good.txt").unwrap();
     assert_eq!(curve.iter().map(|p| p.vgs).collect::<Vec<_>>(), [0.8, 0.95]);
     assert!((curve[0].id_per_w - 0.0120601 / 120e-6).abs() < 1e-9);
-    assert!(curve.iter().all(|p| p.params.fmin > 1.0 && p.params.residual < 1e-3));
+    assert!(curve
+        .iter()
+        .all(|p| p.params.fmin > 1.0 && p.params.residual < 1e-3));
 }
 
 #[test]
 fn a_noise_line_without_its_bias_fails_with_its_line() {
-    let err = noise_case("tables/noise_orphan.txt").unwrap_err().to_string();
-    assert!(err.contains("noise_case.log:67: a NOISE line at Vgs = 0.9 V follows no BIAS line"), "{err}");
+    let err = noise_case("tables/noise_orphan.txt")
+        .unwrap_err()
+        .to_string();
+    assert!(
+        err.contains("noise_case.log:67: a NOISE line at Vgs = 0.9 V follows no BIAS line"),
+        "{err}"
+    );
 
     // A NOISE line ahead of its BIAS line is an orphan too.
     let log = "NOISE 0.8 50 0 1.03166E-09\nBIAS 0.8 0.0120601\n";
-    let err = parse_noise(log, "early", 27.0, 0.13, 120e-6).unwrap_err().to_string();
+    let err = parse_noise(log, "early", 27.0, 0.13, 120e-6)
+        .unwrap_err()
+        .to_string();
     assert!(err.contains("early.log:1:"), "{err}");
     let log = "BIAS 0.8 0.0120601\nBIAS 0.8 0.0120601\n";
-    let err = parse_noise(log, "twice", 27.0, 0.13, 120e-6).unwrap_err().to_string();
+    let err = parse_noise(log, "twice", 27.0, 0.13, 120e-6)
+        .unwrap_err()
+        .to_string();
     assert!(err.contains("twice.log:2: a second BIAS line"), "{err}");
     let log = "BIAS 0.8 0.0120601\nNOISE 0.8 50 0 x\n";
-    let err = parse_noise(log, "garbled", 27.0, 0.13, 120e-6).unwrap_err().to_string();
-    assert!(err.contains("garbled.log:2: unreadable NOISE line"), "{err}");
-    let err = parse_noise("Circuit: nothing\n", "empty", 27.0, 0.13, 120e-6).unwrap_err().to_string();
-    assert!(err.contains("empty.log: the noise run gave no bias point"), "{err}");
+    let err = parse_noise(log, "garbled", 27.0, 0.13, 120e-6)
+        .unwrap_err()
+        .to_string();
+    assert!(
+        err.contains("garbled.log:2: unreadable NOISE line"),
+        "{err}"
+    );
+    let err = parse_noise("Circuit: nothing\n", "empty", 27.0, 0.13, 120e-6)
+        .unwrap_err()
+        .to_string();
+    assert!(
+        err.contains("empty.log: the noise run gave no bias point"),
+        "{err}"
+    );
 }
 
 #[test]
 fn a_noise_factor_below_one_fails_with_its_line() {
-    let err = noise_case("tables/noise_below_one.txt").unwrap_err().to_string();
-    assert!(err.contains("noise_case.log:61: NF from 50 + j0 ohm at Vgs = 0.95 V is impossible (F = 0.99999"), "{err}");
+    let err = noise_case("tables/noise_below_one.txt")
+        .unwrap_err()
+        .to_string();
+    assert!(
+        err.contains(
+            "noise_case.log:61: NF from 50 + j0 ohm at Vgs = 0.95 V is impossible (F = 0.99999"
+        ),
+        "{err}"
+    );
     let log = "BIAS 0.8 0\n";
-    let err = parse_noise(log, "no_current", 27.0, 0.13, 120e-6).unwrap_err().to_string();
+    let err = parse_noise(log, "no_current", 27.0, 0.13, 120e-6)
+        .unwrap_err()
+        .to_string();
     assert!(err.contains("no_current.log:1: the bias current"), "{err}");
 }
 
 #[test]
 fn a_fit_below_one_fails() {
-    let known = NoiseParameters { fmin: 0.999, rn: 12.0, gopt: 2e-3, bopt: -4e-3, residual: 0.0 };
-    let points: Vec<((f64, f64), f64)> = Sweep::full().sources.iter().map(|(r, x)| ((*r, *x), factor(&known, *r, *x))).collect();
+    let known = NoiseParameters {
+        fmin: 0.999,
+        rn: 12.0,
+        gopt: 2e-3,
+        bopt: -4e-3,
+        residual: 0.0,
+    };
+    let points: Vec<((f64, f64), f64)> = Sweep::full()
+        .sources
+        .iter()
+        .map(|(r, x)| ((*r, *x), factor(&known, *r, *x)))
+        .collect();
     assert!(points.iter().all(|(_, f)| *f > 1.0));
     let err = fit_noise(&points).unwrap_err();
     assert!(err.to_string().contains("below 1"), "{err}");
@@ -222,11 +322,19 @@ fn a_short_sweep_of_both_devices_runs() {
     let sweep = short_sweep();
     for device in [NMOS, PMOS] {
         let deck = dc_deck(&device, "tt", 27.0, 0.13, &sweep, &kit());
-        let run = simulator().run(&scratch(&format!("short_{}", device.name)), "dc", &deck).unwrap();
+        let run = simulator()
+            .run(&scratch(&format!("short_{}", device.name)), "dc", &deck)
+            .unwrap();
         let points = parse_dc(&run.output("table.txt").unwrap(), "dc", 27.0, 0.13, &sweep).unwrap();
         assert_eq!(points.len(), 6, "{}", device.name);
-        assert!(points.windows(2).all(|p| p[1].id_per_w > p[0].id_per_w), "{}", device.name);
-        assert!(points.iter().all(|p| p.vgs >= 0.5 && (p.vds - 0.6).abs() < 1e-9));
+        assert!(
+            points.windows(2).all(|p| p[1].id_per_w > p[0].id_per_w),
+            "{}",
+            device.name
+        );
+        assert!(points
+            .iter()
+            .all(|p| p.vgs >= 0.5 && (p.vds - 0.6).abs() < 1e-9));
     }
 }
 
@@ -236,18 +344,34 @@ fn the_sweep_starts_where_the_model_gives_a_positive_gm() {
     // and the model's gm turns negative at |Vgs| of 50 mV and below.
     let mut sweep = Sweep::full();
     sweep.vds = (1.3, 1.3, 0.05);
-    for (device, corner, l_um) in [(PMOS, "ss", 1.0), (PMOS, "ss", 0.75), (PMOS, "tt", 1.0), (NMOS, "ss", 0.13)] {
+    for (device, corner, l_um) in [
+        (PMOS, "ss", 1.0),
+        (PMOS, "ss", 0.75),
+        (PMOS, "tt", 1.0),
+        (NMOS, "ss", 0.13),
+    ] {
         let deck = dc_deck(&device, corner, -40.0, l_um, &sweep, &kit());
-        let run = simulator().run(&scratch(&format!("sweep_start_{}_{corner}_{l_um}", device.name)), "dc", &deck).unwrap();
-        let points = parse_dc(&run.output("table.txt").unwrap(), "dc", -40.0, l_um, &sweep).unwrap();
+        let run = simulator()
+            .run(
+                &scratch(&format!("sweep_start_{}_{corner}_{l_um}", device.name)),
+                "dc",
+                &deck,
+            )
+            .unwrap();
+        let points =
+            parse_dc(&run.output("table.txt").unwrap(), "dc", -40.0, l_um, &sweep).unwrap();
         assert_eq!(points[0].vgs, sweep.vgs.0);
     }
 
     // One step lower, the pmos at ss fails.
     sweep.vgs.0 -= sweep.vgs.2;
     let deck = dc_deck(&PMOS, "ss", -40.0, 1.0, &sweep, &kit());
-    let run = simulator().run(&scratch("sweep_start_one_step_lower"), "dc", &deck).unwrap();
-    let err = parse_dc(&run.output("table.txt").unwrap(), "dc", -40.0, 1.0, &sweep).unwrap_err().to_string();
+    let run = simulator()
+        .run(&scratch("sweep_start_one_step_lower"), "dc", &deck)
+        .unwrap();
+    let err = parse_dc(&run.output("table.txt").unwrap(), "dc", -40.0, 1.0, &sweep)
+        .unwrap_err()
+        .to_string();
     assert!(err.contains("dc: table.txt:2: gm = -"), "{err}");
 }
 
@@ -271,12 +395,27 @@ fn check_one_point(device: &Device) {
         ("Vdsat", point.vdsat, reference.vdsat),
     ];
     for (column, table, own) in columns {
-        assert!(relative(table, own) < 1e-4, "{} {column}: {table:e} from the table's deck, {own:e} from the reference", device.name);
+        assert!(
+            relative(table, own) < 1e-4,
+            "{} {column}: {table:e} from the table's deck, {own:e} from the reference",
+            device.name
+        );
     }
 
     // vdss is a saturation voltage: below Vgs - Vth and well away from the bias's Vds.
-    assert!(reference.vdsat > 0.05 && reference.vdsat < vgs - reference.vth, "{}: vdss {} V, Vth {} V", device.name, reference.vdsat, reference.vth);
-    assert!((reference.vdsat - vds).abs() > 0.1, "{}: vdss {} V too near Vds", device.name, reference.vdsat);
+    assert!(
+        reference.vdsat > 0.05 && reference.vdsat < vgs - reference.vth,
+        "{}: vdss {} V, Vth {} V",
+        device.name,
+        reference.vdsat,
+        reference.vth
+    );
+    assert!(
+        (reference.vdsat - vds).abs() > 0.1,
+        "{}: vdss {} V too near Vds",
+        device.name,
+        reference.vdsat
+    );
 }
 
 #[test]
@@ -292,7 +431,12 @@ fn the_pmos_deck_matches_an_op_and_ac_run_at_one_bias() {
 // FINGER COUNT OF THE CAPACITANCES
 
 fn one_point_table(point: Point) -> Table {
-    Table { path: PathBuf::from("one_point"), fingers: 4, finger_width_um: 3.0, points: vec![point] }
+    Table {
+        path: PathBuf::from("one_point"),
+        fingers: 4,
+        finger_width_um: 3.0,
+        points: vec![point],
+    }
 }
 
 #[test]
@@ -305,11 +449,24 @@ fn capacitances_at_another_finger_count_match_a_run_at_that_count() {
             let run = reference(&device, width_um, fingers, vgs, vds, "fingers");
             let (cgg, cgd) = table.capacitances_at(&device, &point, fingers).unwrap();
             let (cgg_run, cgd_run) = (run.cgg / (width_um * 1e-6), run.cgd / (width_um * 1e-6));
-            assert!(relative(cgg, cgg_run) < 1e-4, "{} at {fingers} fingers: Cgg/W {cgg:e} by the rule, {cgg_run:e} from the run", device.name);
-            assert!(relative(cgd, cgd_run) < 1e-4, "{} at {fingers} fingers: Cgd/W {cgd:e} by the rule, {cgd_run:e} from the run", device.name);
+            assert!(
+                relative(cgg, cgg_run) < 1e-4,
+                "{} at {fingers} fingers: Cgg/W {cgg:e} by the rule, {cgg_run:e} from the run",
+                device.name
+            );
+            assert!(
+                relative(cgd, cgd_run) < 1e-4,
+                "{} at {fingers} fingers: Cgd/W {cgd:e} by the rule, {cgd_run:e} from the run",
+                device.name
+            );
 
             // The correction is far larger than the tolerance, so a factor of 2 or a wrong sign fails.
-            assert!(relative(point.cgg_per_w, cgg_run) > 0.02 && relative(point.cgd_per_w, cgd_run) > 0.02, "{} at {fingers}", device.name);
+            assert!(
+                relative(point.cgg_per_w, cgg_run) > 0.02
+                    && relative(point.cgd_per_w, cgd_run) > 0.02,
+                "{} at {fingers}",
+                device.name
+            );
         }
     }
 }
@@ -318,7 +475,10 @@ fn capacitances_at_another_finger_count_match_a_run_at_that_count() {
 fn capacitances_at_the_tables_own_count_are_the_tables() {
     let point = small_table().at(27.0, 0.13, 0.8, 0.6).copied().unwrap();
     let table = one_point_table(point);
-    assert_eq!(table.capacitances_at(&NMOS, &point, 4).unwrap(), (point.cgg_per_w, point.cgd_per_w));
+    assert_eq!(
+        table.capacitances_at(&NMOS, &point, 4).unwrap(),
+        (point.cgg_per_w, point.cgd_per_w)
+    );
     let (fewer, _) = table.capacitances_at(&NMOS, &point, 2).unwrap();
     let (more, _) = table.capacitances_at(&NMOS, &point, 8).unwrap();
     assert!(fewer > point.cgg_per_w && more < point.cgg_per_w);
@@ -336,10 +496,21 @@ fn rfmode_reaches_the_noise_deck_and_raises_nfmin() {
     for rfmode in [0, 1] {
         let deck = noise_deck(&NMOS, "tt", 27.0, 0.13, &sweep, &kit(), rfmode);
         assert!(deck.contains(&format!("ng=40 rfmode={rfmode}\n")), "{deck}");
-        let run = simulator().run(&scratch(&format!("rfmode_{rfmode}")), "noise", &deck).unwrap();
-        nfmin.push(parse_noise(&run.log, "noise", 27.0, 0.13, sweep.noise_width_m()).unwrap()[0].params.nfmin_db());
+        let run = simulator()
+            .run(&scratch(&format!("rfmode_{rfmode}")), "noise", &deck)
+            .unwrap();
+        nfmin.push(
+            parse_noise(&run.log, "noise", 27.0, 0.13, sweep.noise_width_m()).unwrap()[0]
+                .params
+                .nfmin_db(),
+        );
     }
-    assert!(nfmin[1] > nfmin[0] + 0.1, "NFmin {} dB at rfmode=0, {} dB at rfmode=1", nfmin[0], nfmin[1]);
+    assert!(
+        nfmin[1] > nfmin[0] + 0.1,
+        "NFmin {} dB at rfmode=0, {} dB at rfmode=1",
+        nfmin[0],
+        nfmin[1]
+    );
 }
 
 #[test]
@@ -347,13 +518,37 @@ fn a_short_sweep_writes_every_file_with_its_columns() {
     let mut sweep = short_sweep();
     sweep.vgs = (0.7, 0.9, 0.1);
     let out = scratch("run_all");
-    let summary = run_all(&kit(), &simulator(), &["tt".to_string()], &[27.0], &sweep, &out, 2).unwrap();
+    let summary = run_all(
+        &kit(),
+        &simulator(),
+        &["tt".to_string()],
+        &[27.0],
+        &sweep,
+        &out,
+        2,
+    )
+    .unwrap();
     assert_eq!(summary.runs, 6);
-    let modes: Vec<(String, u8)> = summary.least.iter().map(|l| (l.device.clone(), l.rfmode)).collect();
-    assert_eq!(modes, [("nmos".to_string(), 0), ("pmos".to_string(), 0), ("nmos".to_string(), 1), ("pmos".to_string(), 1)]);
+    let modes: Vec<(String, u8)> = summary
+        .least
+        .iter()
+        .map(|l| (l.device.clone(), l.rfmode))
+        .collect();
+    assert_eq!(
+        modes,
+        [
+            ("nmos".to_string(), 0),
+            ("pmos".to_string(), 0),
+            ("nmos".to_string(), 1),
+            ("pmos".to_string(), 1)
+        ]
+    );
 
     let table = Table::load(&out.join("nmos_tt.csv")).unwrap();
-    assert_eq!((table.fingers, table.finger_width_um, table.points.len()), (4, 3.0, 3));
+    assert_eq!(
+        (table.fingers, table.finger_width_um, table.points.len()),
+        (4, 3.0, 3)
+    );
     let least = std::fs::read_to_string(out.join("least_noise.csv")).unwrap();
     let nfmin = std::fs::read_to_string(out.join("nfmin.csv")).unwrap();
     for (text, header, rows) in [
@@ -376,10 +571,24 @@ fn a_failed_run_is_kept_and_named() {
     let mut sweep = short_sweep();
     sweep.rfmode_corner = ("nokit", 27.0);
     let out = scratch("run_all_nokit");
-    let err = run_all(&kit(), &simulator(), &["nokit".to_string()], &[27.0], &sweep, &out, 2).err().expect("every run fails").to_string();
+    let err = run_all(
+        &kit(),
+        &simulator(),
+        &["nokit".to_string()],
+        &[27.0],
+        &sweep,
+        &out,
+        2,
+    )
+    .err()
+    .expect("every run fails")
+    .to_string();
     assert!(err.starts_with("6 of 6 runs failed"), "{err}");
     let kept = out.join("run").join("failed").join("dc_nmos_nokit_27_0p13");
-    assert!(err.contains(&format!("(the run is kept in {})", kept.display())), "{err}");
+    assert!(
+        err.contains(&format!("(the run is kept in {})", kept.display())),
+        "{err}"
+    );
     assert!(kept.join("dc_nmos_nokit_27_0p13.log").is_file());
 }
 
@@ -393,7 +602,11 @@ fn gm_over_id_matches_a_difference_of_two_currents() {
     let above = table.at(27.0, 0.13, 0.625, 0.6).unwrap();
     let gm_per_w = (above.id_per_w - below.id_per_w) / 0.05;
     let hand = gm_per_w / at.id_per_w;
-    assert!((hand / at.gm_id - 1.0).abs() < 0.02, "gm/ID {} from the table, {hand} by hand", at.gm_id);
+    assert!(
+        (hand / at.gm_id - 1.0).abs() < 0.02,
+        "gm/ID {} from the table, {hand} by hand",
+        at.gm_id
+    );
 }
 
 #[test]
@@ -403,7 +616,11 @@ fn gm_over_gds_matches_a_difference_of_two_currents() {
     let at = table.at(27.0, 0.13, 0.8, 0.6).unwrap();
     let above = table.at(27.0, 0.13, 0.8, 0.65).unwrap();
     let gds_per_w = (above.id_per_w - below.id_per_w) / 0.1;
-    assert!((gds_per_w / at.gds_per_w - 1.0).abs() < 0.03, "gds {} S/m from the table, {gds_per_w} by hand", at.gds_per_w);
+    assert!(
+        (gds_per_w / at.gds_per_w - 1.0).abs() < 0.03,
+        "gds {} S/m from the table, {gds_per_w} by hand",
+        at.gds_per_w
+    );
     let gm_per_w = at.gm_id * at.id_per_w;
     assert!((gm_per_w / gds_per_w / at.gm_gds - 1.0).abs() < 0.03);
 }
@@ -432,8 +649,16 @@ fn ft_matches_where_the_current_gain_falls_to_one() {
     // defined. The crossing itself lies higher, because the drain also takes current through
     // the gate-drain capacitance.
     let extrapolated = 1e9 * low;
-    assert!((extrapolated / point.ft - 1.0).abs() < 0.02, "fT {:.3e} Hz from the table, {extrapolated:.3e} Hz from the gain at 1 GHz", point.ft);
-    assert!((crossing / point.ft - 1.0).abs() < 0.15, "fT {:.3e} Hz from the table, {crossing:.3e} Hz where the gain is 1", point.ft);
+    assert!(
+        (extrapolated / point.ft - 1.0).abs() < 0.02,
+        "fT {:.3e} Hz from the table, {extrapolated:.3e} Hz from the gain at 1 GHz",
+        point.ft
+    );
+    assert!(
+        (crossing / point.ft - 1.0).abs() < 0.15,
+        "fT {:.3e} Hz from the table, {crossing:.3e} Hz where the gain is 1",
+        point.ft
+    );
     assert!(crossing > point.ft);
 }
 
@@ -441,9 +666,14 @@ fn ft_matches_where_the_current_gain_falls_to_one() {
 fn nfmin_at_the_least_noise_density_matches_a_direct_run_at_the_optimum_source() {
     let sweep = short_sweep();
     let deck = noise_deck(&NMOS, "tt", 27.0, 0.13, &sweep, &kit(), 0);
-    let run = simulator().run(&scratch("nfmin_fit"), "noise", &deck).unwrap();
+    let run = simulator()
+        .run(&scratch("nfmin_fit"), "noise", &deck)
+        .unwrap();
     let curve = parse_noise(&run.log, "noise", 27.0, 0.13, sweep.noise_width_m()).unwrap();
-    let points: Vec<(f64, f64, f64)> = curve.iter().map(|p| (p.id_per_w, p.params.nfmin_db(), p.vgs)).collect();
+    let points: Vec<(f64, f64, f64)> = curve
+        .iter()
+        .map(|p| (p.id_per_w, p.params.nfmin_db(), p.vgs))
+        .collect();
     let least = least_noise(&points, SEARCH_FLOOR_A_PER_M).unwrap();
     let fitted = curve.iter().find(|p| p.vgs == least.vgs).unwrap().params;
 
@@ -453,12 +683,18 @@ fn nfmin_at_the_least_noise_density_matches_a_direct_run_at_the_optimum_source()
     direct.noise_vgs = vec![least.vgs];
     direct.sources = vec![(r, x)];
     let deck = noise_deck(&NMOS, "tt", 27.0, 0.13, &direct, &kit(), 0);
-    let run = simulator().run(&scratch("nfmin_direct"), "direct", &deck).unwrap();
+    let run = simulator()
+        .run(&scratch("nfmin_direct"), "direct", &deck)
+        .unwrap();
     let line = &run.marked("NOISE")[0];
     let vn: f64 = line.split_whitespace().nth(3).unwrap().parse().unwrap();
     let f_direct = noise_factor(vn, r, 27.0);
     assert!(x > 0.0, "the optimum source is inductive");
-    assert!(((f_direct - 1.0) / (fitted.fmin - 1.0) - 1.0).abs() < 0.02, "Fmin {} fitted, {f_direct} at Zopt = {r} + j{x} ohm", fitted.fmin);
+    assert!(
+        ((f_direct - 1.0) / (fitted.fmin - 1.0) - 1.0).abs() < 0.02,
+        "Fmin {} fitted, {f_direct} at Zopt = {r} + j{x} ohm",
+        fitted.fmin
+    );
 }
 
 // NOISE FACTOR AND FIT
@@ -484,11 +720,25 @@ fn factor(p: &NoiseParameters, r: f64, x: f64) -> f64 {
 
 #[test]
 fn the_fit_recovers_known_noise_parameters() {
-    let known = NoiseParameters { fmin: 1.05, rn: 12.0, gopt: 2e-3, bopt: -4e-3, residual: 0.0 };
+    let known = NoiseParameters {
+        fmin: 1.05,
+        rn: 12.0,
+        gopt: 2e-3,
+        bopt: -4e-3,
+        residual: 0.0,
+    };
     let sources = Sweep::full().sources;
-    let points: Vec<((f64, f64), f64)> = sources.iter().map(|(r, x)| ((*r, *x), factor(&known, *r, *x))).collect();
+    let points: Vec<((f64, f64), f64)> = sources
+        .iter()
+        .map(|(r, x)| ((*r, *x), factor(&known, *r, *x)))
+        .collect();
     let fitted = fit_noise(&points).unwrap();
-    for (a, b) in [(fitted.fmin, known.fmin), (fitted.rn, known.rn), (fitted.gopt, known.gopt), (fitted.bopt, known.bopt)] {
+    for (a, b) in [
+        (fitted.fmin, known.fmin),
+        (fitted.rn, known.rn),
+        (fitted.gopt, known.gopt),
+        (fitted.bopt, known.bopt),
+    ] {
         assert!((a / b - 1.0).abs() < 1e-9, "{a} against {b}");
     }
     assert!(fitted.residual < 1e-12);
@@ -499,12 +749,20 @@ fn the_fit_recovers_known_noise_parameters() {
 
 #[test]
 fn the_least_is_found_with_unequal_values_in_both_orders() {
-    let rising_then_falling = [(20.0, 0.30, 0.5), (50.0, 0.10, 0.6), (100.0, 0.20, 0.7), (200.0, 0.40, 0.8)];
+    let rising_then_falling = [
+        (20.0, 0.30, 0.5),
+        (50.0, 0.10, 0.6),
+        (100.0, 0.20, 0.7),
+        (200.0, 0.40, 0.8),
+    ];
     let mut reversed = rising_then_falling;
     reversed.reverse();
     for curve in [&rising_then_falling[..], &reversed[..]] {
         let found = least_noise(curve, 10.0).unwrap();
-        assert_eq!((found.id_per_w, found.nfmin_db, found.at_edge), (50.0, 0.10, false));
+        assert_eq!(
+            (found.id_per_w, found.nfmin_db, found.at_edge),
+            (50.0, 0.10, false)
+        );
     }
     let least_last = [(20.0, 0.40, 0.5), (50.0, 0.30, 0.6), (100.0, 0.20, 0.7)];
     let least_first = [(20.0, 0.20, 0.5), (50.0, 0.30, 0.6), (100.0, 0.40, 0.7)];
@@ -515,7 +773,12 @@ fn the_least_is_found_with_unequal_values_in_both_orders() {
 
 #[test]
 fn points_below_the_floor_are_left_out() {
-    let curve = [(0.01, 0.01, 0.3), (20.0, 0.30, 0.5), (50.0, 0.10, 0.6), (100.0, 0.20, 0.7)];
+    let curve = [
+        (0.01, 0.01, 0.3),
+        (20.0, 0.30, 0.5),
+        (50.0, 0.10, 0.6),
+        (100.0, 0.20, 0.7),
+    ];
     assert_eq!(least_noise(&curve, 10.0).unwrap().id_per_w, 50.0);
     assert!(least_noise(&curve, 60.0).is_err());
 }
@@ -523,28 +786,63 @@ fn points_below_the_floor_are_left_out() {
 #[test]
 fn the_search_floor_is_10_a_per_m() {
     // The least lies between 10 and 20 A/m; a point just below the floor is lower still.
-    let curve = [(9.9, 0.05, 0.3), (10.0, 0.30, 0.4), (15.0, 0.10, 0.5), (25.0, 0.20, 0.6), (50.0, 0.40, 0.7)];
+    let curve = [
+        (9.9, 0.05, 0.3),
+        (10.0, 0.30, 0.4),
+        (15.0, 0.10, 0.5),
+        (25.0, 0.20, 0.6),
+        (50.0, 0.40, 0.7),
+    ];
     let found = least_noise(&curve, SEARCH_FLOOR_A_PER_M).unwrap();
     assert_eq!((found.id_per_w, found.at_edge), (15.0, false));
     let mut reversed = curve;
     reversed.reverse();
-    assert_eq!(least_noise(&reversed, SEARCH_FLOOR_A_PER_M).unwrap().id_per_w, 15.0);
+    assert_eq!(
+        least_noise(&reversed, SEARCH_FLOOR_A_PER_M)
+            .unwrap()
+            .id_per_w,
+        15.0
+    );
 }
 
 #[test]
 fn a_flat_curve_has_no_least() {
-    let flat = [(20.0, 0.200, 0.5), (50.0, 0.205, 0.6), (100.0, 0.201, 0.7), (200.0, 0.2095, 0.8)];
+    let flat = [
+        (20.0, 0.200, 0.5),
+        (50.0, 0.205, 0.6),
+        (100.0, 0.201, 0.7),
+        (200.0, 0.2095, 0.8),
+    ];
     let err = least_noise(&flat, 10.0).unwrap_err();
     assert!(err.to_string().contains("flat"), "{err}");
-    let just_not_flat = [(20.0, 0.200, 0.5), (50.0, 0.205, 0.6), (100.0, 0.201, 0.7), (200.0, 0.2105, 0.8)];
+    let just_not_flat = [
+        (20.0, 0.200, 0.5),
+        (50.0, 0.205, 0.6),
+        (100.0, 0.201, 0.7),
+        (200.0, 0.2105, 0.8),
+    ];
     assert_eq!(least_noise(&just_not_flat, 10.0).unwrap().id_per_w, 20.0);
 
     // Within 0.001 dB the lower density wins; just past it the lower NFmin does.
-    let tie = [(20.0, 0.30, 0.5), (50.0, 0.1009, 0.6), (100.0, 0.1000, 0.7), (200.0, 0.40, 0.8)];
+    let tie = [
+        (20.0, 0.30, 0.5),
+        (50.0, 0.1009, 0.6),
+        (100.0, 0.1000, 0.7),
+        (200.0, 0.40, 0.8),
+    ];
     assert_eq!(least_noise(&tie, 10.0).unwrap().id_per_w, 50.0);
-    let no_tie = [(20.0, 0.30, 0.5), (50.0, 0.1011, 0.6), (100.0, 0.1000, 0.7), (200.0, 0.40, 0.8)];
+    let no_tie = [
+        (20.0, 0.30, 0.5),
+        (50.0, 0.1011, 0.6),
+        (100.0, 0.1000, 0.7),
+        (200.0, 0.40, 0.8),
+    ];
     assert_eq!(least_noise(&no_tie, 10.0).unwrap().id_per_w, 100.0);
-    assert!(least_noise(&[(20.0, f64::NAN, 0.5), (30.0, 0.1, 0.6), (40.0, 0.2, 0.7)], 10.0).is_err());
+    assert!(least_noise(
+        &[(20.0, f64::NAN, 0.5), (30.0, 0.1, 0.6), (40.0, 0.2, 0.7)],
+        10.0
+    )
+    .is_err());
 }
 
 // LOADER AND CORNERS
@@ -561,7 +859,11 @@ fn the_loader_reads_the_small_table() {
 #[test]
 fn a_missing_table_fails() {
     let err = Table::load(Path::new("build/tables/nokit_tt.csv")).unwrap_err();
-    assert!(err.to_string().contains("cannot read table build/tables/nokit_tt.csv"), "{err}");
+    assert!(
+        err.to_string()
+            .contains("cannot read table build/tables/nokit_tt.csv"),
+        "{err}"
+    );
 }
 
 #[test]
@@ -574,16 +876,30 @@ fn a_garbled_table_fails_with_its_line() {
 
 #[test]
 fn a_table_that_does_not_state_its_fingers_fails() {
-    let err = Table::load(&case("tables/no_fingers.csv")).unwrap_err().to_string();
+    let err = Table::load(&case("tables/no_fingers.csv"))
+        .unwrap_err()
+        .to_string();
     assert!(err.contains("no_fingers.csv:2: the header is not a wellmatch table's, which states the finger count"), "{err}");
-    let err = Table::load(&case("tables/mixed_fingers.csv")).unwrap_err().to_string();
-    assert!(err.contains("mixed_fingers.csv:5: 40 fingers of 3 um, where the table began with 4 of 3 um"), "{err}");
+    let err = Table::load(&case("tables/mixed_fingers.csv"))
+        .unwrap_err()
+        .to_string();
+    assert!(
+        err.contains(
+            "mixed_fingers.csv:5: 40 fingers of 3 um, where the table began with 4 of 3 um"
+        ),
+        "{err}"
+    );
 }
 
 #[test]
 fn a_negative_density_fails_with_its_line() {
-    let err = Table::load(&case("tables/negative_density.csv")).unwrap_err().to_string();
-    assert!(err.contains("negative_density.csv:4: id_per_w_a_per_m = -29.14437 must be positive"), "{err}");
+    let err = Table::load(&case("tables/negative_density.csv"))
+        .unwrap_err()
+        .to_string();
+    assert!(
+        err.contains("negative_density.csv:4: id_per_w_a_per_m = -29.14437 must be positive"),
+        "{err}"
+    );
 }
 
 #[test]
@@ -598,13 +914,21 @@ fn every_value_that_cannot_be_zero_or_negative_fails_with_its_line() {
             let mut changed = row.clone();
             changed[index] = value;
             let path = folder.join(format!("{column}_{value}.csv"));
-            std::fs::write(&path, format!("{}\n{}\n{}\n", lines[0], lines[1], changed.join(","))).unwrap();
+            std::fs::write(
+                &path,
+                format!("{}\n{}\n{}\n", lines[0], lines[1], changed.join(",")),
+            )
+            .unwrap();
             let result = Table::load(&path);
             let may_be_zero = ["temp_c", "vgs_v", "vds_v"].contains(column);
             let whole = *column != "fingers" || value != "1e-300" && value != "0.5";
-            let fails = value == "-1" && *column != "temp_c" || value == "0" && !may_be_zero || !whole;
+            let fails =
+                value == "-1" && *column != "temp_c" || value == "0" && !may_be_zero || !whole;
             match result {
-                Err(err) if fails => assert!(err.to_string().contains(&format!("{}:3: ", path.display())), "{column} = {value}: {err}"),
+                Err(err) if fails => assert!(
+                    err.to_string().contains(&format!("{}:3: ", path.display())),
+                    "{column} = {value}: {err}"
+                ),
                 Ok(_) if !fails => {}
                 other => panic!("{column} = {value}: {:?}", other.map(|t| t.points.len())),
             }
@@ -614,7 +938,12 @@ fn every_value_that_cannot_be_zero_or_negative_fails_with_its_line() {
 
 #[test]
 fn the_locked_limits_name_three_corners_at_three_temperatures() {
-    let (corners, temps) = corners_of(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/lna.limits.toml").as_path()).unwrap();
+    let (corners, temps) = corners_of(
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("signoff/lna.limits.toml")
+            .as_path(),
+    )
+    .unwrap();
     assert_eq!(corners, ["tt", "ss", "ff"]);
     assert_eq!(temps, [-40.0, 27.0, 85.0]);
 }
@@ -627,11 +956,24 @@ fn write_small_table() {
     let kept: Vec<_> = full
         .points
         .iter()
-        .filter(|p| p.temp_c == 27.0 && p.l_um == 0.13 && [0.3, 0.55, 0.6, 0.65].iter().any(|v| (p.vds - v).abs() < 1e-6))
+        .filter(|p| {
+            p.temp_c == 27.0
+                && p.l_um == 0.13
+                && [0.3, 0.55, 0.6, 0.65]
+                    .iter()
+                    .any(|v| (p.vds - v).abs() < 1e-6)
+        })
         .copied()
         .collect();
     let title = "Generated by the ignored test write_small_table in tests/tables.rs from build/tables/nmos_tt.csv \
                  (sg13_lv_nmos, mos_tt, 27 C, L = 0.13 um, Vds = 0.3, 0.55, 0.6 and 0.65 V); do not edit";
     std::fs::create_dir_all(case("tables")).unwrap();
-    wellmatch::tables::write_csv(&case("tables/nmos_tt_small.csv"), title, full.fingers, full.finger_width_um, &kept).unwrap();
+    wellmatch::tables::write_csv(
+        &case("tables/nmos_tt_small.csv"),
+        title,
+        full.fingers,
+        full.finger_width_um,
+        &kept,
+    )
+    .unwrap();
 }

@@ -1,11 +1,21 @@
 use wellmatch::layout::tiler::{place, Placement, Slot};
 
 fn assert_common_centroid(placement: &Placement, pairs: &[usize]) {
-    let centre = ((placement.columns as f64 - 1.0) / 2.0, (placement.rows as f64 - 1.0) / 2.0);
+    let centre = (
+        (placement.columns as f64 - 1.0) / 2.0,
+        (placement.rows as f64 - 1.0) / 2.0,
+    );
     for (device, count) in pairs.iter().enumerate() {
-        assert_eq!(placement.count(Slot::Device(device)), *count, "device {device}");
+        assert_eq!(
+            placement.count(Slot::Device(device)),
+            *count,
+            "device {device}"
+        );
         let (x, y) = placement.centroid(device).unwrap();
-        assert!((x - centre.0).abs() < 1e-12 && (y - centre.1).abs() < 1e-12, "device {device} at ({x}, {y}), centre {centre:?}");
+        assert!(
+            (x - centre.0).abs() < 1e-12 && (y - centre.1).abs() < 1e-12,
+            "device {device} at ({x}, {y}), centre {centre:?}"
+        );
     }
 }
 
@@ -51,7 +61,10 @@ fn the_spare_slots_are_outermost() {
     let placement = check(&["A", "B"], &[4, 2], 4);
     assert_eq!(placement.columns, 2);
     assert_eq!(placement.count(Slot::Dummy), 2);
-    assert!(placement.slots[0].contains(&Slot::Dummy) && placement.slots[3].contains(&Slot::Dummy), "{placement:?}");
+    assert!(
+        placement.slots[0].contains(&Slot::Dummy) && placement.slots[3].contains(&Slot::Dummy),
+        "{placement:?}"
+    );
 
     let placement = check(&["A", "B"], &[4, 3], 1);
     assert_eq!(placement.columns, 7);

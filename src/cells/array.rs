@@ -63,11 +63,16 @@ impl ArraySpec {
 
         let kit = Kit::named(&file.kit).map_err(|err| fail(err.to_string()))?;
         if !is_name(&file.cell) {
-            return Err(fail(format!("cell name '{}' is not a plain identifier", file.cell)));
+            return Err(fail(format!(
+                "cell name '{}' is not a plain identifier",
+                file.cell
+            )));
         }
         let source = file.source.unwrap_or_else(|| "vss".to_string());
         if !is_name(&source) {
-            return Err(fail(format!("source net '{source}' is not a plain identifier")));
+            return Err(fail(format!(
+                "source net '{source}' is not a plain identifier"
+            )));
         }
         if file.rows == 0 {
             return Err(fail("rows must be at least 1".to_string()));
@@ -98,15 +103,24 @@ impl ArraySpec {
         let mut devices = Vec::new();
         for entry in file.device {
             if !is_name(&entry.name) || !names.insert(entry.name.clone()) {
-                return Err(fail(format!("device name '{}' is not a new plain identifier", entry.name)));
+                return Err(fail(format!(
+                    "device name '{}' is not a new plain identifier",
+                    entry.name
+                )));
             }
             for net in [&entry.gate, &entry.drain] {
                 if !is_name(net) {
-                    return Err(fail(format!("device {}: net '{net}' is not a plain identifier", entry.name)));
+                    return Err(fail(format!(
+                        "device {}: net '{net}' is not a plain identifier",
+                        entry.name
+                    )));
                 }
             }
             if entry.drain == source {
-                return Err(fail(format!("device {}: drain is the source net '{source}'", entry.name)));
+                return Err(fail(format!(
+                    "device {}: drain is the source net '{source}'",
+                    entry.name
+                )));
             }
             if entry.fingers <= 0 {
                 return Err(fail(format!(
@@ -128,7 +142,14 @@ impl ArraySpec {
             });
         }
 
-        Ok(ArraySpec { cell: file.cell, kit, finger_width, rows: file.rows, source, devices })
+        Ok(ArraySpec {
+            cell: file.cell,
+            kit,
+            finger_width,
+            rows: file.rows,
+            source,
+            devices,
+        })
     }
 
     /// Every net of the array in port order: gates and drains as they first appear, then the source.

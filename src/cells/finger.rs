@@ -38,7 +38,9 @@ impl Finger {
         let contact_pitch = cont + r.cont_space.value;
         let room = width - 2 * r.activ_encloses_cont.value - cont;
         if room < 0 {
-            return Err(Error::new(format!("a finger of {width} nm is too narrow for a contact")));
+            return Err(Error::new(format!(
+                "a finger of {width} nm is too narrow for a contact"
+            )));
         }
         let contacts = (room / contact_pitch) as usize + 1;
         let span = (contacts as i64 - 1) * contact_pitch + cont;
@@ -47,7 +49,8 @@ impl Finger {
         // The gate contact sits high enough that its Metal1 clears the strips' ends.
         let strip_top = r.metal1_endcap.value - r.activ_encloses_cont.value;
         let gate_metal_y0 = strip_top + r.metal1_space.value;
-        let gate_contact_y0 = (gate_metal_y0 + r.metal1_endcap.value).max(r.poly_cont_to_activ.value);
+        let gate_contact_y0 =
+            (gate_metal_y0 + r.metal1_endcap.value).max(r.poly_cont_to_activ.value);
         let pad_y0 = gate_contact_y0 - r.poly_encloses_cont.value;
         let pad_y1 = gate_contact_y0 + cont + r.poly_encloses_cont.value;
         Ok(Finger {
@@ -71,7 +74,10 @@ impl Finger {
     /// Lower and upper ends of a contact column's Metal1 strip, from the Activ bottom.
     pub fn strip_span(&self, kit: &Kit) -> (i64, i64) {
         let endcap = kit.rules.metal1_endcap.value;
-        (self.contact_margin - endcap, self.width - self.contact_margin + endcap)
+        (
+            self.contact_margin - endcap,
+            self.width - self.contact_margin + endcap,
+        )
     }
 
     /// The unit cell: one gate between two contact columns, origin at the left column's
@@ -83,31 +89,65 @@ impl Finger {
         let mut cell = Cell::new(name);
         let gate_x = self.pitch / 2;
 
-        cell.add(l.activ, Rect::new(-self.activ_overhang, 0, self.pitch + self.activ_overhang, self.width));
+        cell.add(
+            l.activ,
+            Rect::new(
+                -self.activ_overhang,
+                0,
+                self.pitch + self.activ_overhang,
+                self.width,
+            ),
+        );
 
         // SOURCE AND DRAIN COLUMNS
         let (strip_y0, strip_y1) = self.strip_span(kit);
         for column_x in [0, self.pitch] {
             for j in 0..self.contacts {
                 let y = self.contact_margin + j as i64 * contact_pitch;
-                cell.add(l.cont, Rect::new(column_x - cont / 2, y, column_x + cont / 2, y + cont));
+                cell.add(
+                    l.cont,
+                    Rect::new(column_x - cont / 2, y, column_x + cont / 2, y + cont),
+                );
             }
-            cell.add(l.metal1, Rect::new(column_x - self.strip_width / 2, strip_y0, column_x + self.strip_width / 2, strip_y1));
+            cell.add(
+                l.metal1,
+                Rect::new(
+                    column_x - self.strip_width / 2,
+                    strip_y0,
+                    column_x + self.strip_width / 2,
+                    strip_y1,
+                ),
+            );
         }
 
         // GATE WITH ITS CONTACT PAD
         let top = self.width;
         cell.add(
             l.gatpoly,
-            Rect::new(gate_x - self.length / 2, -self.poly_endcap, gate_x + self.length / 2, top + self.pad_y1),
+            Rect::new(
+                gate_x - self.length / 2,
+                -self.poly_endcap,
+                gate_x + self.length / 2,
+                top + self.pad_y1,
+            ),
         );
         cell.add(
             l.gatpoly,
-            Rect::new(gate_x - self.pad_width / 2, top + self.pad_y0, gate_x + self.pad_width / 2, top + self.pad_y1),
+            Rect::new(
+                gate_x - self.pad_width / 2,
+                top + self.pad_y0,
+                gate_x + self.pad_width / 2,
+                top + self.pad_y1,
+            ),
         );
         cell.add(
             l.cont,
-            Rect::new(gate_x - cont / 2, top + self.gate_contact_y0, gate_x + cont / 2, top + self.gate_contact_y0 + cont),
+            Rect::new(
+                gate_x - cont / 2,
+                top + self.gate_contact_y0,
+                gate_x + cont / 2,
+                top + self.gate_contact_y0 + cont,
+            ),
         );
         cell.add(
             l.metal1,

@@ -20,7 +20,11 @@ pub struct Limits {
 
 impl Default for Limits {
     fn default() -> Limits {
-        Limits { centroid_tolerance: 50, ring_contact_reach: 1000, tie_reach: 500 }
+        Limits {
+            centroid_tolerance: 50,
+            ring_contact_reach: 1000,
+            tie_reach: 500,
+        }
     }
 }
 
@@ -36,7 +40,15 @@ pub struct Miss {
 
 impl std::fmt::Display for Miss {
     fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
-        write!(f, "{}: {}: {} at ({:.3}, {:.3}) um", self.array, self.rule, self.detail, self.x as f64 / 1000.0, self.y as f64 / 1000.0)
+        write!(
+            f,
+            "{}: {}: {} at ({:.3}, {:.3}) um",
+            self.array,
+            self.rule,
+            self.detail,
+            self.x as f64 / 1000.0,
+            self.y as f64 / 1000.0
+        )
     }
 }
 
@@ -61,7 +73,10 @@ impl FoundFinger {
     }
 
     fn centre(&self) -> (i64, i64) {
-        ((self.gate.x0 + self.gate.x1) / 2, (self.gate.y0 + self.gate.y1) / 2)
+        (
+            (self.gate.x0 + self.gate.x1) / 2,
+            (self.gate.y0 + self.gate.y1) / 2,
+        )
     }
 }
 
@@ -100,13 +115,18 @@ pub fn check_file(kit: &Kit, path: &Path, cell: Option<&str>, limits: &Limits) -
     }
     let library = GdsLibrary::load(path)
         .map_err(|err| Error::new(format!("{}: cannot read the GDS ({err:?})", path.display())))?;
-    let scale = nm_per_unit(library.units.db_unit()).map_err(|err| Error::new(format!("{}: {err}", path.display())))?;
+    let scale = nm_per_unit(library.units.db_unit())
+        .map_err(|err| Error::new(format!("{}: {err}", path.display())))?;
     let top = match cell {
         Some(name) => name.to_string(),
-        None => top_cell(&library).map_err(|err| Error::new(format!("{}: {err}", path.display())))?,
+        None => {
+            top_cell(&library).map_err(|err| Error::new(format!("{}: {err}", path.display())))?
+        }
     };
-    let (shapes, labels) = flatten(&library, &top, scale).map_err(|err| Error::new(format!("{}: {err}", path.display())))?;
-    check_shapes(kit, &top, &shapes, &labels, limits).map_err(|err| Error::new(format!("{}: {err}", path.display())))
+    let (shapes, labels) = flatten(&library, &top, scale)
+        .map_err(|err| Error::new(format!("{}: {err}", path.display())))?;
+    check_shapes(kit, &top, &shapes, &labels, limits)
+        .map_err(|err| Error::new(format!("{}: {err}", path.display())))
 }
 
 /// The whole number of nanometres in a database unit given in metres, at most 1 mm so that
@@ -120,7 +140,9 @@ pub fn nm_per_unit(metres: f64) -> Result<i64> {
         )));
     }
     if whole > 1e6 {
-        return Err(Error::new(format!("the database unit of {metres:.3e} m is over 1 mm, which the check does not read")));
+        return Err(Error::new(format!(
+            "the database unit of {metres:.3e} m is over 1 mm, which the check does not read"
+        )));
     }
     Ok(whole as i64)
 }
@@ -137,17 +159,30 @@ fn top_cell(library: &GdsLibrary) -> Result<String> {
             _ => None,
         })
         .collect();
-    let tops: Vec<&str> = library.structs.iter().map(|s| s.name.as_str()).filter(|n| !placed.contains(n)).collect();
+    let tops: Vec<&str> = library
+        .structs
+        .iter()
+        .map(|s| s.name.as_str())
+        .filter(|n| !placed.contains(n))
+        .collect();
     match tops.as_slice() {
         [one] => Ok(one.to_string()),
         [] => Err(Error::new("the GDS has no cell")),
-        many => Err(Error::new(format!("the GDS has {} top cells ({}); name one", many.len(), many.join(", ")))),
+        many => Err(Error::new(format!(
+            "the GDS has {} top cells ({}); name one",
+            many.len(),
+            many.join(", ")
+        ))),
     }
 }
 
 /// Every rectangle and label of a cell with its instances, placed in the cell's coordinates
 /// and scaled from database units to nanometres.
-pub fn flatten(library: &GdsLibrary, name: &str, scale: i64) -> Result<(Vec<(Layer, Rect)>, Vec<Label>)> {
+pub fn flatten(
+    library: &GdsLibrary,
+    name: &str,
+    scale: i64,
+) -> Result<(Vec<(Layer, Rect)>, Vec<Label>)> {
     let mut shapes = Vec::new();
     let mut labels = Vec::new();
     flatten_into(library, name, (0, 0), scale, 0, &mut shapes, &mut labels)?;
@@ -164,7 +199,9 @@ fn flatten_into(
     labels: &mut Vec<Label>,
 ) -> Result<()> {
     if depth > 32 {
-        return Err(Error::new(format!("cell {name} is placed more than 32 levels deep")));
+        return Err(Error::new(format!(
+            "cell {name} is placed more than 32 levels deep"
+        )));
     }
     let Some(cell) = library.structs.iter().find(|s| s.name == name) else {
         return Err(Error::new(format!("the GDS has no cell {name}")));
@@ -177,14 +214,20 @@ fn flatten_into(
     for elem in &cell.elems {
         match elem {
             GdsElement::GdsBoundary(b) => {
-                let layer = Layer { number: b.layer, datatype: b.datatype };
+                let layer = Layer {
+                    number: b.layer,
+                    datatype: b.datatype,
+                };
                 let rect = rectangle(&b.xy.iter().map(place).collect::<Vec<_>>()).ok_or_else(|| {
                     Error::new(format!("cell {name}: the boundary on {}/{} {} is not a rectangle, which the check does not read", b.layer, b.datatype, at(&b.xy)))
                 })?;
                 shapes.push((layer, rect));
             }
             GdsElement::GdsBox(b) => {
-                let layer = Layer { number: b.layer, datatype: b.boxtype };
+                let layer = Layer {
+                    number: b.layer,
+                    datatype: b.boxtype,
+                };
                 let rect = rectangle(&b.xy.iter().map(place).collect::<Vec<_>>()).ok_or_else(|| {
                     Error::new(format!("cell {name}: the box on {}/{} {} is not a rectangle, which the check does not read", b.layer, b.boxtype, at(&b.xy)))
                 })?;
@@ -192,7 +235,15 @@ fn flatten_into(
             }
             GdsElement::GdsTextElem(t) => {
                 let (x, y) = place(&t.xy);
-                labels.push(Label { layer: Layer { number: t.layer, datatype: t.texttype }, text: t.string.clone(), x, y });
+                labels.push(Label {
+                    layer: Layer {
+                        number: t.layer,
+                        datatype: t.texttype,
+                    },
+                    text: t.string.clone(),
+                    x,
+                    y,
+                });
             }
             GdsElement::GdsStructRef(r) => {
                 if let Some(strans) = &r.strans {
@@ -206,7 +257,15 @@ fn flatten_into(
                         )));
                     }
                 }
-                flatten_into(library, &r.name, place(&r.xy), scale, depth + 1, shapes, labels)?;
+                flatten_into(
+                    library,
+                    &r.name,
+                    place(&r.xy),
+                    scale,
+                    depth + 1,
+                    shapes,
+                    labels,
+                )?;
             }
             GdsElement::GdsArrayRef(r) => {
                 return Err(Error::new(format!(
@@ -224,7 +283,10 @@ fn flatten_into(
                 )))
             }
             GdsElement::GdsNode(n) => {
-                return Err(Error::new(format!("cell {name}: a node on {}/{}, which the check does not read", n.layer, n.nodetype)))
+                return Err(Error::new(format!(
+                    "cell {name}: a node on {}/{}, which the check does not read",
+                    n.layer, n.nodetype
+                )))
             }
         }
     }
@@ -233,11 +295,24 @@ fn flatten_into(
 
 /// The rectangle of a closed, axis-aligned four-corner polygon.
 fn rectangle(points: &[(i64, i64)]) -> Option<Rect> {
-    let corners = if points.len() == 5 && points[0] == points[4] { &points[..4] } else if points.len() == 4 { points } else { return None };
+    let corners = if points.len() == 5 && points[0] == points[4] {
+        &points[..4]
+    } else if points.len() == 4 {
+        points
+    } else {
+        return None;
+    };
     let xs: Vec<i64> = corners.iter().map(|p| p.0).collect();
     let ys: Vec<i64> = corners.iter().map(|p| p.1).collect();
-    let rect = Rect::new(*xs.iter().min()?, *ys.iter().min()?, *xs.iter().max()?, *ys.iter().max()?);
-    let on_corner = corners.iter().all(|p| (p.0 == rect.x0 || p.0 == rect.x1) && (p.1 == rect.y0 || p.1 == rect.y1));
+    let rect = Rect::new(
+        *xs.iter().min()?,
+        *ys.iter().min()?,
+        *xs.iter().max()?,
+        *ys.iter().max()?,
+    );
+    let on_corner = corners
+        .iter()
+        .all(|p| (p.0 == rect.x0 || p.0 == rect.x1) && (p.1 == rect.y0 || p.1 == rect.y1));
     let edges_straight = (0..4).all(|i| {
         let (a, b) = (corners[i], corners[(i + 1) % 4]);
         a.0 == b.0 || a.1 == b.1
@@ -339,7 +414,9 @@ impl Grid {
                 list[*p] = Some(list[*p].map_or(r, |b| b.union(&r)));
             }
         }
-        list.into_iter().map(|r| r.expect("a piece has cells")).collect()
+        list.into_iter()
+            .map(|r| r.expect("a piece has cells"))
+            .collect()
     }
 
     /// Connected pieces of a mask: a piece number per cell (usize::MAX outside) and the count.
@@ -373,7 +450,9 @@ struct UnionFind {
 
 impl UnionFind {
     fn new(size: usize) -> UnionFind {
-        UnionFind { parent: (0..size).collect() }
+        UnionFind {
+            parent: (0..size).collect(),
+        }
     }
 
     fn find(&mut self, mut a: usize) -> usize {
@@ -414,9 +493,21 @@ const METAL1: usize = 3;
 const METAL2: usize = 4;
 const METAL3: usize = 5;
 
-pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[Label], limits: &Limits) -> Result<Report> {
+pub fn check_shapes(
+    kit: &Kit,
+    cell: &str,
+    shapes: &[(Layer, Rect)],
+    labels: &[Label],
+    limits: &Limits,
+) -> Result<Report> {
     let l = &kit.layers;
-    let on = |layer: Layer| -> Vec<Rect> { shapes.iter().filter(|(s, _)| *s == layer).map(|(_, r)| *r).collect() };
+    let on = |layer: Layer| -> Vec<Rect> {
+        shapes
+            .iter()
+            .filter(|(s, _)| *s == layer)
+            .map(|(_, r)| *r)
+            .collect()
+    };
     let contacts = on(l.cont);
     let reach = limits.ring_contact_reach;
     let mut grid_rects: Vec<Rect> = shapes.iter().map(|(_, r)| *r).collect();
@@ -432,7 +523,9 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
         let mut mask = grid.mask(&[on(drawn), on(drawn.filler())].concat());
         if slotted {
             let slits = grid.mask(&on(drawn.slit()));
-            mask.iter_mut().zip(slits).for_each(|(cell, slit)| *cell &= !slit);
+            mask.iter_mut()
+                .zip(slits)
+                .for_each(|(cell, slit)| *cell &= !slit);
         }
         mask
     };
@@ -447,7 +540,9 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
     let metal3 = conductor(l.metal3, true);
     let cells = grid.cells();
 
-    let ndiff: Vec<bool> = (0..cells).map(|c| activ[c] && !psd[c] && !poly[c]).collect();
+    let ndiff: Vec<bool> = (0..cells)
+        .map(|c| activ[c] && !psd[c] && !poly[c])
+        .collect();
     let ptap: Vec<bool> = (0..cells).map(|c| activ[c] && psd[c]).collect();
     let gate: Vec<bool> = (0..cells).map(|c| activ[c] && !psd[c] && poly[c]).collect();
     let nactiv: Vec<bool> = (0..cells).map(|c| activ[c] && !psd[c]).collect();
@@ -508,12 +603,22 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
         // A label on the right or top edge of its metal still lies on it.
         let found = [(0, 0), (-1, 0), (0, -1), (-1, -1)]
             .iter()
-            .find_map(|(dx, dy)| grid.cell_at(label.x + dx, label.y + dy).and_then(|c| node(layer, c)));
+            .find_map(|(dx, dy)| {
+                grid.cell_at(label.x + dx, label.y + dy)
+                    .and_then(|c| node(layer, c))
+            });
         let Some(n) = found else {
             let kind = if pin { "pin" } else { "text" };
             let drawn = if layer == METAL1 { l.metal1 } else { l.metal3 };
             label_misses.push((
-                format!("the {kind} label {} on {}/{} lies on no drawn metal of {}/{}", label.text, label.layer.number, label.layer.datatype, drawn.number, drawn.datatype),
+                format!(
+                    "the {kind} label {} on {}/{} lies on no drawn metal of {}/{}",
+                    label.text,
+                    label.layer.number,
+                    label.layer.datatype,
+                    drawn.number,
+                    drawn.datatype
+                ),
                 (label.x, label.y),
             ));
             continue;
@@ -523,13 +628,19 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
         if !nets_of_name.contains(&net) {
             nets_of_name.push(net);
             if nets_of_name.len() == 2 {
-                label_misses.push((format!("the label {} names two separate nets", label.text), (label.x, label.y)));
+                label_misses.push((
+                    format!("the label {} names two separate nets", label.text),
+                    (label.x, label.y),
+                ));
             }
         }
         let name = names.entry(net).or_insert_with(|| label.text.clone());
         if *name != label.text && !doubly_named.contains(&net) {
             doubly_named.push(net);
-            label_misses.push((format!("one net carries the labels {name} and {}", label.text), (label.x, label.y)));
+            label_misses.push((
+                format!("one net carries the labels {name} and {}", label.text),
+                (label.x, label.y),
+            ));
         }
         let kind = kinds.entry(net).or_default();
         if pin {
@@ -538,7 +649,12 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
             kind.1 = true;
         }
     }
-    let net_name = |n: usize| -> String { names.get(&root[n]).cloned().unwrap_or_else(|| format!("net{}", root[n])) };
+    let net_name = |n: usize| -> String {
+        names
+            .get(&root[n])
+            .cloned()
+            .unwrap_or_else(|| format!("net{}", root[n]))
+    };
 
     // FINGERS
     let (gate_piece, gate_count) = grid.pieces(&gate);
@@ -578,7 +694,11 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
             finger_nets.push((row, root[side], "side", centre(&rect)));
         }
         let side_nets = [net_name(side_nodes[0]), net_name(side_nodes[1])];
-        fingers_by_row[row].push(FoundFinger { gate: rect, gate_net: net_name(gate_node), side_nets });
+        fingers_by_row[row].push(FoundFinger {
+            gate: rect,
+            gate_net: net_name(gate_node),
+            side_nets,
+        });
     }
     let mut rows: Vec<(Rect, Vec<FoundFinger>, usize)> = Vec::new();
     for (index, mut fingers) in fingers_by_row.into_iter().enumerate() {
@@ -587,7 +707,13 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
         }
         let rect = row_bounds[index];
         let across = rect.width() >= rect.height();
-        fingers.sort_by_key(|f| if across { (f.gate.x0, f.gate.y0) } else { (f.gate.y0, f.gate.x0) });
+        fingers.sort_by_key(|f| {
+            if across {
+                (f.gate.x0, f.gate.y0)
+            } else {
+                (f.gate.y0, f.gate.x0)
+            }
+        });
         rows.push((rect, fingers, index));
     }
 
@@ -606,7 +732,11 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
     let mut report = Report::default();
     let mut areas: Vec<(String, Rect)> = Vec::new();
     for (ring, row_indices) in arrays {
-        let span = row_indices.iter().map(|i| rows[*i].0).reduce(|a, b| a.union(&b)).expect("an array has rows");
+        let span = row_indices
+            .iter()
+            .map(|i| rows[*i].0)
+            .reduce(|a, b| a.union(&b))
+            .expect("an array has rows");
         let area = ring.map(|p| ptap_bounds[p]).unwrap_or(span);
         let name = text_labels
             .iter()
@@ -615,36 +745,75 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
             .or_else(|| {
                 // With no ring, the tiler's name label lies just outside the rows.
                 let near = span.grown(2000);
-                text_labels.iter().find(|t| near.x0 <= t.x && t.x <= near.x1 && near.y0 <= t.y && t.y <= near.y1).map(|t| t.text.clone())
+                text_labels
+                    .iter()
+                    .find(|t| near.x0 <= t.x && t.x <= near.x1 && near.y0 <= t.y && t.y <= near.y1)
+                    .map(|t| t.text.clone())
             })
-            .unwrap_or_else(|| format!("{cell} array at ({:.3}, {:.3})", area.x0 as f64 / 1000.0, area.y0 as f64 / 1000.0));
+            .unwrap_or_else(|| {
+                format!(
+                    "{cell} array at ({:.3}, {:.3})",
+                    area.x0 as f64 / 1000.0,
+                    area.y0 as f64 / 1000.0
+                )
+            });
         areas.push((name.clone(), area));
-        let mut array = ArrayReport { name: name.clone(), rows: row_indices.len(), ..ArrayReport::default() };
+        let mut array = ArrayReport {
+            name: name.clone(),
+            rows: row_indices.len(),
+            ..ArrayReport::default()
+        };
         let mut miss = |rule: &'static str, detail: String, at: (i64, i64)| {
-            report.misses.push(Miss { array: name.clone(), rule, detail, x: at.0, y: at.1 });
+            report.misses.push(Miss {
+                array: name.clone(),
+                rule,
+                detail,
+                x: at.0,
+                y: at.1,
+            });
         };
         let own_pieces: Vec<usize> = row_indices.iter().map(|i| rows[*i].2).collect();
-        let row_cells: Vec<usize> = (0..cells).filter(|c| own_pieces.contains(&row_piece[*c])).collect();
+        let row_cells: Vec<usize> = (0..cells)
+            .filter(|c| own_pieces.contains(&row_piece[*c]))
+            .collect();
 
         // GUARD RING
         match ring {
-            None => miss("guard ring", "no guard ring of p+ tie encloses the rows".to_string(), centre(&span)),
+            None => miss(
+                "guard ring",
+                "no guard ring of p+ tie encloses the rows".to_string(),
+                centre(&span),
+            ),
             Some(p) => {
                 let band: Vec<bool> = (0..cells).map(|c| ptap_piece[c] == p).collect();
                 let metal_band: Vec<bool> = (0..cells).map(|c| band[c] && metal1[c]).collect();
                 for (what, mask) in [("Activ and pSD", &band), ("Metal1", &metal_band)] {
                     for gap in openings(&grid, mask, &ptap_bounds[p], &row_cells) {
-                        miss("guard ring", format!("{what} of the ring open"), centre(&gap));
+                        miss(
+                            "guard ring",
+                            format!("{what} of the ring open"),
+                            centre(&gap),
+                        );
                     }
                 }
-                let in_ring: Vec<bool> = (0..cells).map(|c| band[c] && cont[c] && metal1[c]).collect();
+                let in_ring: Vec<bool> = (0..cells)
+                    .map(|c| band[c] && cont[c] && metal1[c])
+                    .collect();
                 let (piece, count) = grid.pieces(&in_ring);
-                let ring_contacts: Vec<Rect> = grid.piece_bounds(&piece, count).iter().map(|r| r.grown(reach)).collect();
+                let ring_contacts: Vec<Rect> = grid
+                    .piece_bounds(&piece, count)
+                    .iter()
+                    .map(|r| r.grown(reach))
+                    .collect();
                 let covered = grid.mask(&ring_contacts);
                 let bare: Vec<bool> = (0..cells).map(|c| band[c] && !covered[c]).collect();
                 let (piece, count) = grid.pieces(&bare);
                 for r in grid.piece_bounds(&piece, count) {
-                    miss("guard ring", format!("no contact within {:.3} um", reach as f64 / 1000.0), centre(&r));
+                    miss(
+                        "guard ring",
+                        format!("no contact within {:.3} um", reach as f64 / 1000.0),
+                        centre(&r),
+                    );
                 }
             }
         }
@@ -662,7 +831,10 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
             if !ties.iter().any(|tie| beside(tie, row, limits.tie_reach)) {
                 miss(
                     "substrate ties",
-                    format!("no contacted p+ tie along the whole row within {:.3} um of its Activ", limits.tie_reach as f64 / 1000.0),
+                    format!(
+                        "no contacted p+ tie along the whole row within {:.3} um of its Activ",
+                        limits.tie_reach as f64 / 1000.0
+                    ),
                     centre(row),
                 );
             }
@@ -681,8 +853,15 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
                 Some((false, true)) => "no pin label",
                 _ => "no pin or text label",
             };
-            let name = names.get(net).map(|n| format!("net {n}")).unwrap_or_else(|| "the net".to_string());
-            miss("pin labels", format!("{name} of a finger's {terminal} has {lacking} on drawn Metal1 or Metal3"), *at);
+            let name = names
+                .get(net)
+                .map(|n| format!("net {n}"))
+                .unwrap_or_else(|| "the net".to_string());
+            miss(
+                "pin labels",
+                format!("{name} of a finger's {terminal} has {lacking} on drawn Metal1 or Metal3"),
+                *at,
+            );
         }
 
         // DUMMIES AT ROW ENDS
@@ -693,9 +872,22 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
             let ends = [("left", fingers.first()), ("right", fingers.last())];
             for (side, finger) in ends {
                 let finger = finger.expect("a row has fingers");
-                let side = if across { side } else if side == "left" { "bottom" } else { "top" };
+                let side = if across {
+                    side
+                } else if side == "left" {
+                    "bottom"
+                } else {
+                    "top"
+                };
                 if !finger.is_dummy() {
-                    miss("dummies", format!("row ends at its {side} in a finger of {}, not a dummy", finger.device()), finger.centre());
+                    miss(
+                        "dummies",
+                        format!(
+                            "row ends at its {side} in a finger of {}, not a dummy",
+                            finger.device()
+                        ),
+                        finger.centre(),
+                    );
                 }
             }
             array.dummies += fingers.iter().filter(|f| f.is_dummy()).count();
@@ -703,10 +895,21 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
         }
 
         // COMMON CENTROID
-        let finger_span = all.iter().map(|f| f.gate).reduce(|a, b| a.union(&b)).expect("an array has fingers");
-        let (cx, cy) = ((finger_span.x0 + finger_span.x1) as f64 / 2.0, (finger_span.y0 + finger_span.y1) as f64 / 2.0);
+        let finger_span = all
+            .iter()
+            .map(|f| f.gate)
+            .reduce(|a, b| a.union(&b))
+            .expect("an array has fingers");
+        let (cx, cy) = (
+            (finger_span.x0 + finger_span.x1) as f64 / 2.0,
+            (finger_span.y0 + finger_span.y1) as f64 / 2.0,
+        );
         array.centre = (cx, cy);
-        let placed: Vec<(String, i64, i64)> = all.iter().filter(|f| !f.is_dummy()).map(|f| (f.device(), f.centre().0, f.centre().1)).collect();
+        let placed: Vec<(String, i64, i64)> = all
+            .iter()
+            .filter(|f| !f.is_dummy())
+            .map(|f| (f.device(), f.centre().0, f.centre().1))
+            .collect();
         for centroid in centroids(&placed, (cx, cy)) {
             if off_centre(&centroid, limits.centroid_tolerance) {
                 miss(
@@ -727,7 +930,9 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
         report.arrays.push(array);
     }
     if report.arrays.is_empty() {
-        return Err(Error::new(format!("cell {cell} has no nmos finger to check")));
+        return Err(Error::new(format!(
+            "cell {cell} has no nmos finger to check"
+        )));
     }
 
     // LABELS OFF THEIR METAL OR NAMING ONE NET TWICE
@@ -737,7 +942,13 @@ pub fn check_shapes(kit: &Kit, cell: &str, shapes: &[(Layer, Rect)], labels: &[L
             .find(|(_, a)| a.x0 <= x && x <= a.x1 && a.y0 <= y && y <= a.y1)
             .map(|(name, _)| name.clone())
             .unwrap_or_else(|| cell.to_string());
-        report.misses.push(Miss { array, rule: "pin labels", detail, x, y });
+        report.misses.push(Miss {
+            array,
+            rule: "pin labels",
+            detail,
+            x,
+            y,
+        });
     }
     Ok(report)
 }
@@ -775,7 +986,14 @@ pub fn centroids(fingers: &[(String, i64, i64)], centre: (f64, f64)) -> Vec<Cent
         .map(|device| {
             let (count, sx, sy) = sums[&device];
             let (x, y) = (sx / count as f64, sy / count as f64);
-            Centroid { device, fingers: count, x, y, dx: x - centre.0, dy: y - centre.1 }
+            Centroid {
+                device,
+                fingers: count,
+                x,
+                y,
+                dx: x - centre.0,
+                dy: y - centre.1,
+            }
         })
         .collect()
 }
@@ -792,7 +1010,9 @@ fn openings(grid: &Grid, band: &[bool], outline: &Rect, rows: &[usize]) -> Vec<R
     let mut stack: Vec<usize> = (0..cells).filter(|c| !inside(*c) && !band[*c]).collect();
     if stack.is_empty() {
         // The outline fills the grid: start from its edge cells that are not band.
-        stack = (0..cells).filter(|c| grid.neighbours(*c).count() < 4 && !band[*c]).collect();
+        stack = (0..cells)
+            .filter(|c| grid.neighbours(*c).count() < 4 && !band[*c])
+            .collect();
     }
     for c in &stack {
         reached[*c] = true;
@@ -809,7 +1029,12 @@ fn openings(grid: &Grid, band: &[bool], outline: &Rect, rows: &[usize]) -> Vec<R
         return Vec::new();
     }
     let entry: Vec<bool> = (0..cells)
-        .map(|c| reached[c] && inside(c) && (grid.neighbours(c).count() < 4 || grid.neighbours(c).any(|n| reached[n] && !inside(n))))
+        .map(|c| {
+            reached[c]
+                && inside(c)
+                && (grid.neighbours(c).count() < 4
+                    || grid.neighbours(c).any(|n| reached[n] && !inside(n)))
+        })
         .collect();
     let (piece, count) = grid.pieces(&entry);
     grid.piece_bounds(&piece, count)

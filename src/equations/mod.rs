@@ -8,7 +8,6 @@ use crate::error::{Error, Result};
 use crate::kit::Kit;
 use crate::units::{BOLTZMANN, REFERENCE_KELVIN};
 
-
 // COMPLEX NUMBERS
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -57,7 +56,10 @@ impl Sub for Complex {
 impl Mul for Complex {
     type Output = Complex;
     fn mul(self, o: Complex) -> Complex {
-        Complex::new(self.re * o.re - self.im * o.im, self.re * o.im + self.im * o.re)
+        Complex::new(
+            self.re * o.re - self.im * o.im,
+            self.re * o.im + self.im * o.re,
+        )
     }
 }
 
@@ -137,31 +139,66 @@ struct StageFile {
 }
 
 const REQUIRED: &[&str] = &[
-    "name", "frequency_hz", "temperature_k", "nef", "rs", "rf", "gm1", "gds1", "gds4", "gm4", "cx", "cgd1", "cy", "gm2", "rg2", "gm3", "gm6",
-    "gm7", "cm", "gm5", "rl", "cl", "cout", "servo_gain", "servo_pole_hz",
+    "name",
+    "frequency_hz",
+    "temperature_k",
+    "nef",
+    "rs",
+    "rf",
+    "gm1",
+    "gds1",
+    "gds4",
+    "gm4",
+    "cx",
+    "cgd1",
+    "cy",
+    "gm2",
+    "rg2",
+    "gm3",
+    "gm6",
+    "gm7",
+    "cm",
+    "gm5",
+    "rl",
+    "cl",
+    "cout",
+    "servo_gain",
+    "servo_pole_hz",
 ];
 
 impl Stage {
     /// Reads every [[point]] of a parameter file; each message names the file and the point.
     pub fn load_all(path: &Path) -> Result<Vec<Stage>> {
-        let text = std::fs::read_to_string(path).map_err(|err| Error::new(format!("cannot read {}: {err}", path.display())))?;
+        let text = std::fs::read_to_string(path)
+            .map_err(|err| Error::new(format!("cannot read {}: {err}", path.display())))?;
         let origin = path.display().to_string();
-        let file: StageFile = toml::from_str(&text).map_err(|err| Error::new(format!("{origin}: {}", err.to_string().trim_end())))?;
+        let file: StageFile = toml::from_str(&text)
+            .map_err(|err| Error::new(format!("{origin}: {}", err.to_string().trim_end())))?;
         if file.point.is_empty() {
             return Err(Error::new(format!("{origin}: no [[point]] is given")));
         }
         let mut stages = Vec::new();
         for (index, value) in file.point.into_iter().enumerate() {
-            let label = value.get("name").and_then(|n| n.as_str()).map(str::to_string).unwrap_or_else(|| format!("point {}", index + 1));
+            let label = value
+                .get("name")
+                .and_then(|n| n.as_str())
+                .map(str::to_string)
+                .unwrap_or_else(|| format!("point {}", index + 1));
             if let Some(table) = value.as_table() {
                 for key in REQUIRED {
                     if !table.contains_key(*key) {
-                        return Err(Error::new(format!("{origin}: {label}: parameter {key} is missing")));
+                        return Err(Error::new(format!(
+                            "{origin}: {label}: parameter {key} is missing"
+                        )));
                     }
                 }
             }
-            let stage: Stage = value.try_into().map_err(|err: toml::de::Error| Error::new(format!("{origin}: {label}: {}", err.to_string().trim_end())))?;
-            stage.check().map_err(|err| Error::new(format!("{origin}: {label}: {err}")))?;
+            let stage: Stage = value.try_into().map_err(|err: toml::de::Error| {
+                Error::new(format!("{origin}: {label}: {}", err.to_string().trim_end()))
+            })?;
+            stage
+                .check()
+                .map_err(|err| Error::new(format!("{origin}: {label}: {err}")))?;
             stages.push(stage);
         }
         Ok(stages)
@@ -198,19 +235,33 @@ impl Stage {
         ];
         for (name, value) in positive.iter().chain(not_negative.iter()) {
             if !value.is_finite() {
-                return Err(Error::new(format!("{name} = {value} is not a finite number")));
+                return Err(Error::new(format!(
+                    "{name} = {value} is not a finite number"
+                )));
             }
         }
         for (name, value) in positive {
             if value <= 0.0 {
-                let what = if name.starts_with('r') { "resistance" } else { "value" };
-                return Err(Error::new(format!("{name} = {value}: a {what} here must be positive")));
+                let what = if name.starts_with('r') {
+                    "resistance"
+                } else {
+                    "value"
+                };
+                return Err(Error::new(format!(
+                    "{name} = {value}: a {what} here must be positive"
+                )));
             }
         }
         for (name, value) in not_negative {
             if value < 0.0 {
-                let what = if name.starts_with('r') { "resistance" } else { "value" };
-                return Err(Error::new(format!("{name} = {value}: a {what} cannot be negative")));
+                let what = if name.starts_with('r') {
+                    "resistance"
+                } else {
+                    "value"
+                };
+                return Err(Error::new(format!(
+                    "{name} = {value}: a {what} cannot be negative"
+                )));
             }
         }
         if let Some(gate) = &self.gate {
@@ -226,7 +277,10 @@ impl Stage {
                 }
             }
             if !(gate.extension_um.is_finite() && gate.extension_um >= 0.0) {
-                return Err(Error::new(format!("gate.extension_um = {} cannot be negative", gate.extension_um)));
+                return Err(Error::new(format!(
+                    "gate.extension_um = {} cannot be negative",
+                    gate.extension_um
+                )));
             }
             if gate.contacts == 0 {
                 return Err(Error::new("gate.contacts must be at least 1"));
@@ -267,7 +321,8 @@ fn out_impedance(p: &Stage) -> Complex {
     let vcm = (s * Complex::real(p.cl)).inv();
     let branch = (Complex::real(p.rl) + vcm).inv();
     let servo_pole = 2.0 * std::f64::consts::PI * p.servo_pole_hz;
-    let servo = Complex::real(p.gm5 * p.servo_gain) / (Complex::real(1.0) + s / Complex::real(servo_pole));
+    let servo =
+        Complex::real(p.gm5 * p.servo_gain) / (Complex::real(1.0) + s / Complex::real(servo_pole));
     (branch + s * Complex::real(p.cout) + servo).inv()
 }
 
@@ -400,7 +455,8 @@ pub fn ideal(p: &Stage) -> Ideal {
     let noise_factor = 1.0 + ef_m1 + ef_rf + ef_a;
     // Eq. 13.
     let input_pole_hz = 1.0 / (std::f64::consts::PI * p.rs * p.cx);
-    let noise_factor_at_f = noise_factor + p.nef * match_ratio * (p.frequency_hz / input_pole_hz).powi(2);
+    let noise_factor_at_f =
+        noise_factor + p.nef * match_ratio * (p.frequency_hz / input_pole_hz).powi(2);
     Ideal {
         cancellation_gain: 1.0 + ratio,
         vy_over_vx: 1.0 - p.gm1 * p.rf,
@@ -419,12 +475,18 @@ pub fn ideal(p: &Stage) -> Ideal {
 
 /// Gate resistance of one finger (Methodology for Simultaneous Noise and Impedance Matching
 /// in W-Band LNAs, eqs. 16 and 17), in ohm, for contacts at one end or at both.
-pub fn finger_gate_resistance(kit: &Kit, gate: &Gate, finger_width_um: f64, double_sided: bool) -> f64 {
+pub fn finger_gate_resistance(
+    kit: &Kit,
+    gate: &Gate,
+    finger_width_um: f64,
+    double_sided: bool,
+) -> f64 {
     let contact = kit.gate_contact_ohm.value;
     let sheet = kit.poly_sheet_ohm.value;
     let n = gate.contacts as f64;
     if double_sided {
-        contact / (2.0 * n) + sheet / (2.0 * gate.length_um) * (gate.extension_um + finger_width_um / 6.0)
+        contact / (2.0 * n)
+            + sheet / (2.0 * gate.length_um) * (gate.extension_um + finger_width_um / 6.0)
     } else {
         contact / n + sheet / gate.length_um * (gate.extension_um + finger_width_um / 3.0)
     }
@@ -432,7 +494,8 @@ pub fn finger_gate_resistance(kit: &Kit, gate: &Gate, finger_width_um: f64, doub
 
 /// Gate resistance of M2 for a finger width, all fingers in parallel.
 pub fn m2_gate_resistance(kit: &Kit, gate: &Gate, finger_width_um: f64, double_sided: bool) -> f64 {
-    finger_gate_resistance(kit, gate, finger_width_um, double_sided) * finger_width_um / gate.m2_width_um
+    finger_gate_resistance(kit, gate, finger_width_um, double_sided) * finger_width_um
+        / gate.m2_width_um
 }
 
 /// Excess noise factor of M2's gate resistance, Rg2 (1 + Rs/RF)^2 / Rs.
@@ -449,8 +512,18 @@ pub struct FingerWidth {
 
 /// The widest finger, on a 10 nm grid from 0.3 um to 20 um, whose share of M2's gate
 /// resistance stays within the budget.
-pub fn choose_finger_width(kit: &Kit, p: &Stage, gate: &Gate, double_sided: bool) -> Result<FingerWidth> {
-    let share = |w: u32| gate_share(p, m2_gate_resistance(kit, gate, w as f64 / 100.0, double_sided));
+pub fn choose_finger_width(
+    kit: &Kit,
+    p: &Stage,
+    gate: &Gate,
+    double_sided: bool,
+) -> Result<FingerWidth> {
+    let share = |w: u32| {
+        gate_share(
+            p,
+            m2_gate_resistance(kit, gate, w as f64 / 100.0, double_sided),
+        )
+    };
     let (least, most) = (30u32, 2000u32);
     if share(least) > gate.budget {
         return Err(Error::new(format!(
@@ -459,8 +532,14 @@ pub fn choose_finger_width(kit: &Kit, p: &Stage, gate: &Gate, double_sided: bool
             gate.budget
         )));
     }
-    let widest = (least..=most).rev().find(|w| share(*w) <= gate.budget).expect("the least width fits");
-    Ok(FingerWidth { width_um: widest as f64 / 100.0, at_search_limit: widest == most })
+    let widest = (least..=most)
+        .rev()
+        .find(|w| share(*w) <= gate.budget)
+        .expect("the least width fits");
+    Ok(FingerWidth {
+        width_um: widest as f64 / 100.0,
+        at_search_limit: widest == most,
+    })
 }
 
 // JSON
@@ -470,22 +549,39 @@ fn number(name: &str, value: f64) -> Result<String> {
     if value.is_finite() {
         Ok(format!("{value:e}"))
     } else {
-        Err(Error::new(format!("{name} = {value} is not a finite number")))
+        Err(Error::new(format!(
+            "{name} = {value} is not a finite number"
+        )))
     }
 }
 
 fn complex_json(name: &str, c: Complex) -> Result<String> {
-    Ok(format!("{{\"re\": {}, \"im\": {}}}", number(name, c.re)?, number(name, c.im)?))
+    Ok(format!(
+        "{{\"re\": {}, \"im\": {}}}",
+        number(name, c.re)?,
+        number(name, c.im)?
+    ))
 }
 
 fn fields_json(prefix: &str, values: &[(&str, f64)]) -> Result<Vec<String>> {
-    values.iter().map(|(key, value)| Ok(format!("\"{key}\": {}", number(&format!("{prefix}.{key}"), *value)?))).collect()
+    values
+        .iter()
+        .map(|(key, value)| {
+            Ok(format!(
+                "\"{key}\": {}",
+                number(&format!("{prefix}.{key}"), *value)?
+            ))
+        })
+        .collect()
 }
 
 /// S11 in dB, or null with s11_exact_match at an exact match, where the level is minus infinity.
 pub fn s11_json(s11_db: Option<f64>) -> Result<String> {
     match s11_db {
-        Some(db) => Ok(format!("\"s11_db\": {}, \"s11_exact_match\": false", number("s11_db", db)?)),
+        Some(db) => Ok(format!(
+            "\"s11_db\": {}, \"s11_exact_match\": false",
+            number("s11_db", db)?
+        )),
         None => Ok("\"s11_db\": null, \"s11_exact_match\": true".to_string()),
     }
 }
@@ -508,28 +604,61 @@ fn point_json(kit: &Kit, p: &Stage) -> Result<String> {
     ];
     let mut fields = vec![
         format!("\"name\": {:?}", p.name),
-        format!("\"frequency_hz\": {}", number("frequency_hz", p.frequency_hz)?),
-        format!("\"vy_over_vx\": {}", complex_json("vy_over_vx", l.vy_over_vx)?),
-        format!("\"vny_over_vnx\": {}", complex_json("vny_over_vnx", l.vny_over_vnx)?),
-        format!("\"cancellation_gain\": {}", complex_json("cancellation_gain", l.cancellation_gain)?),
+        format!(
+            "\"frequency_hz\": {}",
+            number("frequency_hz", p.frequency_hz)?
+        ),
+        format!(
+            "\"vy_over_vx\": {}",
+            complex_json("vy_over_vx", l.vy_over_vx)?
+        ),
+        format!(
+            "\"vny_over_vnx\": {}",
+            complex_json("vny_over_vnx", l.vny_over_vnx)?
+        ),
+        format!(
+            "\"cancellation_gain\": {}",
+            complex_json("cancellation_gain", l.cancellation_gain)?
+        ),
         format!("\"zin\": {}", complex_json("zin", l.zin)?),
-        format!("\"zin_with_cx\": {}", complex_json("zin_with_cx", l.zin_with_cx)?),
+        format!(
+            "\"zin_with_cx\": {}",
+            complex_json("zin_with_cx", l.zin_with_cx)?
+        ),
         s11_json(l.s11_db)?,
         format!("\"gain\": {}", complex_json("gain", l.gain)?),
         format!("\"gain_db\": {}", number("gain_db", l.gain_db)?),
-        format!("\"mirror_pole_hz\": {}", number("mirror_pole_hz", l.mirror_pole_hz)?),
-        format!("\"excess\": {{{}}}", fields_json("excess", &excess)?.join(", ")),
-        format!("\"noise_factor\": {}", number("noise_factor", l.noise_factor)?),
+        format!(
+            "\"mirror_pole_hz\": {}",
+            number("mirror_pole_hz", l.mirror_pole_hz)?
+        ),
+        format!(
+            "\"excess\": {{{}}}",
+            fields_json("excess", &excess)?.join(", ")
+        ),
+        format!(
+            "\"noise_factor\": {}",
+            number("noise_factor", l.noise_factor)?
+        ),
         format!("\"nf_db\": {}", number("nf_db", l.nf_db)?),
-        format!("\"ideal\": {{{}}}", fields_json("ideal", &ideal_values)?.join(", ")),
+        format!(
+            "\"ideal\": {{{}}}",
+            fields_json("ideal", &ideal_values)?.join(", ")
+        ),
     ];
     if let Some(gate) = &p.gate {
         let mut parts = Vec::new();
         for (style, double) in [("single", false), ("double", true)] {
             let finger = finger_gate_resistance(kit, gate, gate.finger_width_um, double);
             let rg2 = m2_gate_resistance(kit, gate, gate.finger_width_um, double);
-            let choice = choose_finger_width(kit, p, gate, double).map_err(|err| Error::new(format!("{style}-sided: {err}")))?;
-            let values = [("finger_ohm", finger), ("m2_ohm", rg2), ("share", gate_share(p, rg2)), ("widest_finger_um", choice.width_um)];
+            let choice = choose_finger_width(kit, p, gate, double)
+                .map_err(|err| Error::new(format!("{style}-sided: {err}")))?;
+            let values = [
+                ("finger_ohm", finger),
+                ("m2_ohm", rg2),
+                ("share", gate_share(p, rg2)),
+                ("widest_finger_um", choice.width_um),
+            ];
             let mut object = fields_json(&format!("gate.{style}"), &values)?;
             object.push(format!("\"at_search_limit\": {}", choice.at_search_limit));
             parts.push(format!("\"{style}\": {{{}}}", object.join(", ")));
@@ -541,7 +670,11 @@ fn point_json(kit: &Kit, p: &Stage) -> Result<String> {
 
 /// Every quantity of every point as JSON, or the first quantity that is not a finite number.
 pub fn report_json(kit: &Kit, origin: &str, stages: &[Stage]) -> Result<String> {
-    let points: Result<Vec<String>> =
-        stages.iter().map(|p| point_json(kit, p).map_err(|err| Error::new(format!("{origin}: {}: {err}", p.name)))).collect();
+    let points: Result<Vec<String>> = stages
+        .iter()
+        .map(|p| {
+            point_json(kit, p).map_err(|err| Error::new(format!("{origin}: {}: {err}", p.name)))
+        })
+        .collect();
     Ok(format!("{{\"points\": [\n{}\n]}}\n", points?.join(",\n")))
 }

@@ -18,7 +18,11 @@ pub struct Rule {
 }
 
 const fn rule(value: i64, name: &'static str, section: &'static str) -> Rule {
-    Rule { value, name, section }
+    Rule {
+        value,
+        name,
+        section,
+    }
 }
 
 const fn layer(number: i16, datatype: i16) -> Layer {
@@ -212,8 +216,16 @@ impl Kit {
             layers: SG13G2_LAYERS,
             rules: SG13G2_RULES,
             // SG13G2 Process Specification, sections 2.7 (Rsil) and 2.14, typical values
-            poly_sheet_ohm: Value { value: 7.0, name: "RSNRSIL", section: "2.7" },
-            gate_contact_ohm: Value { value: 15.0, name: "RCM1NPLY", section: "2.14" },
+            poly_sheet_ohm: Value {
+                value: 7.0,
+                name: "RSNRSIL",
+                section: "2.7",
+            },
+            gate_contact_ohm: Value {
+                value: 15.0,
+                name: "RCM1NPLY",
+                section: "2.14",
+            },
         })
     }
 

@@ -80,8 +80,14 @@ pub fn placement(spec: &ArraySpec) -> Result<Placement> {
 
     // Row pitch for the centroid metric; exact heights follow from the tracks.
     let pitch_y_estimate = finger.width + plan.tie_height + plan.tie_gap + 2000;
-    tiler::place(&names, &pairs, spec.rows, 2 * finger.pitch, pitch_y_estimate)
-        .map_err(|err| Error::new(format!("{}: {}", spec.cell, err.message())))
+    tiler::place(
+        &names,
+        &pairs,
+        spec.rows,
+        2 * finger.pitch,
+        pitch_y_estimate,
+    )
+    .map_err(|err| Error::new(format!("{}: {}", spec.cell, err.message())))
 }
 
 /// Draws a matched nmos array: common-centroid rows of finger pairs with a dummy finger at
@@ -144,20 +150,45 @@ pub fn draw_array(spec: &ArraySpec) -> Result<ArrayLayout> {
     let mut y_base = plan.tie_inset;
 
     // Every row gets the same number of gate tracks, so rows sit at one pitch.
-    let track_rows = placement.slots.iter().map(|row| gate_nets(row).len()).max().unwrap_or(1);
+    let track_rows = placement
+        .slots
+        .iter()
+        .map(|row| gate_nets(row).len())
+        .max()
+        .unwrap_or(1);
 
     for (row_index, row) in placement.slots.iter().enumerate() {
         let y_activ = y_base + plan.tie_height + plan.tie_gap;
 
         // SUBSTRATE TIE ROW
-        let tie = Rect::new(xi0 + plan.tie_inset, y_base, xi1 - plan.tie_inset, y_base + plan.tie_height);
+        let tie = Rect::new(
+            xi0 + plan.tie_inset,
+            y_base,
+            xi1 - plan.tie_inset,
+            y_base + plan.tie_height,
+        );
         top.add(l.activ, tie);
-        let psd_bottom = if row_index == 0 { 0 } else { tie.y0 - r.psd_encloses_pactiv.value };
-        top.add(l.psd, Rect::new(xi0, psd_bottom, xi1, tie.y1 + r.psd_encloses_pactiv.value));
+        let psd_bottom = if row_index == 0 {
+            0
+        } else {
+            tie.y0 - r.psd_encloses_pactiv.value
+        };
+        top.add(
+            l.psd,
+            Rect::new(xi0, psd_bottom, xi1, tie.y1 + r.psd_encloses_pactiv.value),
+        );
         for x in contact_positions(kit, tie.x0, tie.x1, r.activ_encloses_cont.value) {
             top.add(l.cont, Rect::centred(x, (tie.y0 + tie.y1) / 2, cont, cont));
         }
-        top.add(l.metal1, Rect::new(xi0 - plan.ring_width / 2, tie.y0, xi1 + plan.ring_width / 2, tie.y1));
+        top.add(
+            l.metal1,
+            Rect::new(
+                xi0 - plan.ring_width / 2,
+                tie.y0,
+                xi1 + plan.ring_width / 2,
+                tie.y1,
+            ),
+        );
 
         // FINGERS
         let gate_net = |g: usize| -> String {
@@ -179,9 +210,17 @@ pub fn draw_array(spec: &ArraySpec) -> Result<ArrayLayout> {
         };
         for g in 0..gates {
             top.place(&unit_name, column_x(g), y_activ);
-            let owner = if g == 0 || g == gates - 1 { Slot::Dummy } else { row[(g - 1) / 2] };
+            let owner = if g == 0 || g == gates - 1 {
+                Slot::Dummy
+            } else {
+                row[(g - 1) / 2]
+            };
             match owner {
-                Slot::Device(d) => fingers.push(FingerPlace { device: d, x: gate_x(g), y: y_activ + finger.width / 2 }),
+                Slot::Device(d) => fingers.push(FingerPlace {
+                    device: d,
+                    x: gate_x(g),
+                    y: y_activ + finger.width / 2,
+                }),
                 Slot::Dummy => dummies += 1,
             }
         }
@@ -192,7 +231,12 @@ pub fn draw_array(spec: &ArraySpec) -> Result<ArrayLayout> {
                 let x = column_x(k);
                 top.add(
                     l.metal1,
-                    Rect::new(x - finger.strip_width / 2, tie.y0 + plan.tie_height / 2, x + finger.strip_width / 2, y_activ + strip_y1),
+                    Rect::new(
+                        x - finger.strip_width / 2,
+                        tie.y0 + plan.tie_height / 2,
+                        x + finger.strip_width / 2,
+                        y_activ + strip_y1,
+                    ),
                 );
             }
         }
@@ -225,7 +269,14 @@ pub fn draw_array(spec: &ArraySpec) -> Result<ArrayLayout> {
             tracks.push((net.clone(), y0, y1));
             for k in 0..=gates {
                 if &column_net(k) == net {
-                    for y in via_positions(kit, y0, y1, via, r.via1_space.value, r.metal_endcap_via.value) {
+                    for y in via_positions(
+                        kit,
+                        y0,
+                        y1,
+                        via,
+                        r.via1_space.value,
+                        r.metal_endcap_via.value,
+                    ) {
                         top.add(l.via1, Rect::centred(column_x(k), y, via, via));
                     }
                 }
@@ -243,7 +294,10 @@ pub fn draw_array(spec: &ArraySpec) -> Result<ArrayLayout> {
                 // The dummies' gate track lands on the guard ring at both sides.
                 let ring_x = [xi0 - plan.ring_width / 2, xi1 + plan.ring_width / 2];
                 let reach = via / 2 + r.metal_endcap_via.value;
-                top.add(l.metal2, Rect::new(ring_x[0] - reach, y0, ring_x[1] + reach, y1));
+                top.add(
+                    l.metal2,
+                    Rect::new(ring_x[0] - reach, y0, ring_x[1] + reach, y1),
+                );
                 for x in ring_x {
                     top.add(l.via1, Rect::centred(x, centre, via, via));
                 }
@@ -257,13 +311,19 @@ pub fn draw_array(spec: &ArraySpec) -> Result<ArrayLayout> {
                     let stub_top = centre + via / 2 + r.metal1_endcap_via1.value;
                     top.add(
                         l.metal1,
-                        Rect::new(x - finger.strip_width / 2, y_activ + finger.width + finger.gate_metal_y0, x + finger.strip_width / 2, stub_top),
+                        Rect::new(
+                            x - finger.strip_width / 2,
+                            y_activ + finger.width + finger.gate_metal_y0,
+                            x + finger.strip_width / 2,
+                            stub_top,
+                        ),
                     );
                     top.add(l.via1, Rect::centred(x, centre, via, via));
                 }
             }
         }
-        let row_top = first + track_rows as i64 * (plan.gate_track_width + plan.track_space) - plan.track_space;
+        let row_top = first + track_rows as i64 * (plan.gate_track_width + plan.track_space)
+            - plan.track_space;
         y_base = row_top + plan.row_gap;
     }
 
@@ -296,7 +356,12 @@ pub fn draw_array(spec: &ArraySpec) -> Result<ArrayLayout> {
             }
         }
     }
-    let boundary = Rect::new(xi0 - w - enclose, yi0 - w - enclose, xi1 + w + enclose, yi1 + w + enclose);
+    let boundary = Rect::new(
+        xi0 - w - enclose,
+        yi0 - w - enclose,
+        xi1 + w + enclose,
+        yi1 + w + enclose,
+    );
     top.add(l.boundary, boundary);
 
     // STRAPS TO THE PINS
@@ -308,23 +373,43 @@ pub fn draw_array(spec: &ArraySpec) -> Result<ArrayLayout> {
         let x = kit.snap_down(middle + offset);
         let own: Vec<&(String, i64, i64)> = tracks.iter().filter(|(n, _, _)| n == *net).collect();
         let Some(lowest) = own.iter().map(|(_, y0, _)| *y0).min() else {
-            return Err(Error::new(format!("{}: net {net} has no track to strap", spec.cell)));
+            return Err(Error::new(format!(
+                "{}: net {net} has no track to strap",
+                spec.cell
+            )));
         };
-        let strap = Rect::new(x - plan.strap_width / 2, lowest, x + plan.strap_width / 2, boundary.y1);
+        let strap = Rect::new(
+            x - plan.strap_width / 2,
+            lowest,
+            x + plan.strap_width / 2,
+            boundary.y1,
+        );
         top.add(l.metal3, strap);
         top.add(l.metal3_pin, strap);
         let label_y = yi1 + w / 2;
         top.label(l.metal3_pin, net, x, label_y);
         top.label(l.metal3_text, net, x, label_y);
         for (_, y0, y1) in own {
-            for y in via_positions(kit, *y0, *y1, via, r.via_space.value, r.metal_endcap_via.value) {
+            for y in via_positions(
+                kit,
+                *y0,
+                *y1,
+                via,
+                r.via_space.value,
+                r.metal_endcap_via.value,
+            ) {
                 top.add(l.via2, Rect::centred(x, y, via, via));
             }
         }
     }
 
     // ARRAY NAME FOR THE LAYOUT CHECK
-    top.label(l.text, &spec.cell, xi0 + plan.tie_inset, yi0 + plan.tie_inset / 2);
+    top.label(
+        l.text,
+        &spec.cell,
+        xi0 + plan.tie_inset,
+        yi0 + plan.tie_inset / 2,
+    );
 
     // SOURCE PIN ON THE RING
     for side in sides {
@@ -353,7 +438,16 @@ pub fn draw_array(spec: &ArraySpec) -> Result<ArrayLayout> {
     let boundary = boundary.moved(dx, dy);
     let inside = Rect::new(xi0, yi0, xi1, yi1).moved(dx, dy);
 
-    Ok(ArrayLayout { unit, top, placement, finger, boundary, inside, fingers, dummies })
+    Ok(ArrayLayout {
+        unit,
+        top,
+        placement,
+        finger,
+        boundary,
+        inside,
+        fingers,
+        dummies,
+    })
 }
 
 /// Centres of contacts along [a, b], at the contact pitch and centred, keeping `margin` at both ends.
@@ -373,7 +467,11 @@ fn contact_positions(kit: &Kit, a: i64, b: i64, margin: i64) -> Vec<i64> {
 /// Centres of vias stacked across a horizontal track from y0 to y1.
 fn via_positions(kit: &Kit, y0: i64, y1: i64, via: i64, space: i64, endcap: i64) -> Vec<i64> {
     let room = y1 - y0 - 2 * endcap - via;
-    let count = if room < 0 { 1 } else { room / (via + space) + 1 };
+    let count = if room < 0 {
+        1
+    } else {
+        room / (via + space) + 1
+    };
     let span = (count - 1) * (via + space);
     let first = kit.snap_down((y0 + y1) / 2 - span / 2);
     (0..count).map(|i| first + i * (via + space)).collect()

@@ -1,6 +1,8 @@
 use std::path::Path;
 
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+use gds21::{
+    GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits,
+};
 
 use crate::error::{Error, Result};
 use crate::geometry::{Cell, Rect};
@@ -50,7 +52,10 @@ fn fixed_dates() -> gds21::GdsDateTimes {
     let date = chrono::NaiveDate::from_ymd_opt(2026, 1, 1)
         .and_then(|d| d.and_hms_opt(0, 0, 0))
         .expect("a valid date");
-    gds21::GdsDateTimes { modified: date, accessed: date }
+    gds21::GdsDateTimes {
+        modified: date,
+        accessed: date,
+    }
 }
 
 /// A GDS library of the given cells, 1 nm database unit.
@@ -63,7 +68,8 @@ pub fn gds_library(name: &str, cells: &[&Cell]) -> GdsLibrary {
 }
 
 pub fn write_gds(path: &Path, lib: &GdsLibrary) -> Result<()> {
-    lib.save(path).map_err(|err| Error::new(format!("cannot write {}: {err:?}", path.display())))
+    lib.save(path)
+        .map_err(|err| Error::new(format!("cannot write {}: {err:?}", path.display())))
 }
 
 /// Reads the rectangles and labels of one struct back from a GDS library.
@@ -77,17 +83,40 @@ pub fn cell_from_gds(lib: &GdsLibrary, name: &str) -> Result<Cell> {
             GdsElement::GdsBoundary(b) => {
                 let xs: Vec<i64> = b.xy.iter().map(|p| p.x as i64).collect();
                 let ys: Vec<i64> = b.xy.iter().map(|p| p.y as i64).collect();
-                let rect = Rect::new(*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap());
+                let rect = Rect::new(
+                    *xs.iter().min().unwrap(),
+                    *ys.iter().min().unwrap(),
+                    *xs.iter().max().unwrap(),
+                    *ys.iter().max().unwrap(),
+                );
                 if b.xy.len() != 5 || rect.area() == 0 {
-                    return Err(Error::new(format!("cell {name}: a boundary is not a rectangle")));
+                    return Err(Error::new(format!(
+                        "cell {name}: a boundary is not a rectangle"
+                    )));
                 }
-                cell.add(crate::kit::Layer { number: b.layer, datatype: b.datatype }, rect);
+                cell.add(
+                    crate::kit::Layer {
+                        number: b.layer,
+                        datatype: b.datatype,
+                    },
+                    rect,
+                );
             }
             GdsElement::GdsStructRef(s) => cell.place(&s.name, s.xy.x as i64, s.xy.y as i64),
-            GdsElement::GdsTextElem(t) => {
-                cell.label(crate::kit::Layer { number: t.layer, datatype: t.texttype }, &t.string, t.xy.x as i64, t.xy.y as i64)
+            GdsElement::GdsTextElem(t) => cell.label(
+                crate::kit::Layer {
+                    number: t.layer,
+                    datatype: t.texttype,
+                },
+                &t.string,
+                t.xy.x as i64,
+                t.xy.y as i64,
+            ),
+            _ => {
+                return Err(Error::new(format!(
+                    "cell {name}: an element of a kind wellmatch does not write"
+                )))
             }
-            _ => return Err(Error::new(format!("cell {name}: an element of a kind wellmatch does not write"))),
         }
     }
     Ok(cell)

@@ -49,7 +49,13 @@ impl Placement {
 /// centre are dealt first, to the device furthest behind its share, which interdigitates the
 /// devices; dummy pairs fill the outermost slots. `pitch_x` and `pitch_y` are the slot pitches
 /// used to measure distance from the centre.
-pub fn place(names: &[&str], pairs: &[usize], rows: usize, pitch_x: i64, pitch_y: i64) -> Result<Placement> {
+pub fn place(
+    names: &[&str],
+    pairs: &[usize],
+    rows: usize,
+    pitch_x: i64,
+    pitch_y: i64,
+) -> Result<Placement> {
     if rows == 0 {
         return Err(Error::new("an array needs at least one row"));
     }
@@ -57,7 +63,10 @@ pub fn place(names: &[&str], pairs: &[usize], rows: usize, pitch_x: i64, pitch_y
         return Err(Error::new("an array needs at least one device"));
     }
     if let Some(i) = pairs.iter().position(|p| *p == 0) {
-        return Err(Error::new(format!("device {} has no finger pair", names[i])));
+        return Err(Error::new(format!(
+            "device {} has no finger pair",
+            names[i]
+        )));
     }
     let odd: Vec<usize> = (0..pairs.len()).filter(|i| pairs[*i] % 2 == 1).collect();
     if odd.len() > 1 {
@@ -85,7 +94,9 @@ pub fn place(names: &[&str], pairs: &[usize], rows: usize, pitch_x: i64, pitch_y
         }
         columns += 1;
         if columns > total + 2 {
-            return Err(Error::new("no common-centroid grid exists for these counts"));
+            return Err(Error::new(
+                "no common-centroid grid exists for these counts",
+            ));
         }
     };
 
@@ -121,7 +132,9 @@ pub fn place(names: &[&str], pairs: &[usize], rows: usize, pitch_x: i64, pitch_y
         let device = (0..pairs.len())
             .filter(|d| dealt[*d] < needed[*d])
             .max_by(|a, b| {
-                let behind = |d: usize| needed[d] as f64 * (step + 1) as f64 / dealt_total as f64 - dealt[d] as f64;
+                let behind = |d: usize| {
+                    needed[d] as f64 * (step + 1) as f64 / dealt_total as f64 - dealt[d] as f64
+                };
                 behind(*a)
                     .partial_cmp(&behind(*b))
                     .unwrap()
@@ -136,5 +149,9 @@ pub fn place(names: &[&str], pairs: &[usize], rows: usize, pitch_x: i64, pitch_y
         grid[mirror_row][mirror_column] = Slot::Device(device);
     }
 
-    Ok(Placement { rows, columns, slots: grid })
+    Ok(Placement {
+        rows,
+        columns,
+        slots: grid,
+    })
 }

@@ -16,8 +16,15 @@ pub fn array_spice(spec: &ArraySpec, placement: &Placement, origin: &str) -> Str
     let dummies = placement.dummy_fingers();
     let length = micrometres(kit.nmos_min_length);
     let mut text = String::new();
-    text.push_str(&format!("* {}: matched nmos array, written by wellmatch netlist from {origin}\n", spec.cell));
-    text.push_str(&format!(".subckt {} {}\n", spec.cell, spec.ports().join(" ")));
+    text.push_str(&format!(
+        "* {}: matched nmos array, written by wellmatch netlist from {origin}\n",
+        spec.cell
+    ));
+    text.push_str(&format!(
+        ".subckt {} {}\n",
+        spec.cell,
+        spec.ports().join(" ")
+    ));
     for device in &spec.devices {
         text.push_str(&format!(
             "X{} {} {} {} {} {} w={} l={} ng={}\n",

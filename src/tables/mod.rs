@@ -9,9 +9,8 @@ use serde::Deserialize;
 
 use crate::error::{Error, Result};
 use crate::kit::Kit;
-use crate::units::{BOLTZMANN, REFERENCE_KELVIN};
 use crate::spice::{read_columns, Simulator};
-
+use crate::units::{BOLTZMANN, REFERENCE_KELVIN};
 
 /// A device the tables cover.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -29,10 +28,22 @@ pub struct Device {
     pub fringe_dwq_um: f64,
 }
 
-pub const NMOS: Device =
-    Device { name: "nmos", model: "sg13_lv_nmos", inner: "n.x1.nsg13_lv_nmos", sign: 1, fringe_f: 2e-16, fringe_dwq_um: -0.01 };
-pub const PMOS: Device =
-    Device { name: "pmos", model: "sg13_lv_pmos", inner: "n.x1.nsg13_lv_pmos", sign: -1, fringe_f: 1e-16, fringe_dwq_um: 0.015 };
+pub const NMOS: Device = Device {
+    name: "nmos",
+    model: "sg13_lv_nmos",
+    inner: "n.x1.nsg13_lv_nmos",
+    sign: 1,
+    fringe_f: 2e-16,
+    fringe_dwq_um: -0.01,
+};
+pub const PMOS: Device = Device {
+    name: "pmos",
+    model: "sg13_lv_pmos",
+    inner: "n.x1.nsg13_lv_pmos",
+    sign: -1,
+    fringe_f: 1e-16,
+    fringe_dwq_um: 0.015,
+};
 
 impl Device {
     /// Fringe capacitance of one gate edge per metre of gate width, at a finger count and width.
@@ -41,7 +52,9 @@ impl Device {
     /// ng, so the device's fringe stays fixed as the fingers grow and its share per width falls
     /// as 1/ng.
     pub fn fringe_per_w(&self, fingers: usize, finger_width_um: f64) -> f64 {
-        self.fringe_f / 1e-6 * (finger_width_um + self.fringe_dwq_um) / finger_width_um / fingers as f64
+        self.fringe_f / 1e-6 * (finger_width_um + self.fringe_dwq_um)
+            / finger_width_um
+            / fingers as f64
     }
 }
 
@@ -77,7 +90,14 @@ impl Sweep {
             noise_fingers: 40,
             rfmode_corner: ("tt", 27.0),
             frequency: 1e9,
-            sources: vec![(50.0, 0.0), (200.0, 0.0), (100.0, 300.0), (400.0, 300.0), (200.0, 800.0), (600.0, 900.0)],
+            sources: vec![
+                (50.0, 0.0),
+                (200.0, 0.0),
+                (100.0, 300.0),
+                (400.0, 300.0),
+                (200.0, 800.0),
+                (600.0, 900.0),
+            ],
         }
     }
 
@@ -125,16 +145,40 @@ fn header(device: &Device, corner: &str, temp_c: f64, kit: &Kit) -> String {
 }
 
 /// DC sweep of one device at one length: Vgs inside Vds, with the operating-point values.
-pub fn dc_deck(device: &Device, corner: &str, temp_c: f64, l_um: f64, sweep: &Sweep, kit: &Kit) -> String {
+pub fn dc_deck(
+    device: &Device,
+    corner: &str,
+    temp_c: f64,
+    l_um: f64,
+    sweep: &Sweep,
+    kit: &Kit,
+) -> String {
     let mut deck = header(device, corner, temp_c, kit);
     let w = sweep.finger_width_um * sweep.fingers as f64;
     let _ = writeln!(deck, "vg g 0 0\nvd d 0 0");
-    let _ = writeln!(deck, "x1 d g 0 0 {} w={w}u l={l_um}u ng={}", device.model, sweep.fingers);
-    let names = ["ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cgd", "vdss", "lp_cgbov"];
-    let vectors: Vec<String> = names.iter().map(|n| format!("@{}[{n}]", device.inner)).collect();
-    let _ = writeln!(deck, ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=8");
+    let _ = writeln!(
+        deck,
+        "x1 d g 0 0 {} w={w}u l={l_um}u ng={}",
+        device.model, sweep.fingers
+    );
+    let names = [
+        "ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cgd", "vdss", "lp_cgbov",
+    ];
+    let vectors: Vec<String> = names
+        .iter()
+        .map(|n| format!("@{}[{n}]", device.inner))
+        .collect();
+    let _ = writeln!(
+        deck,
+        ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=8"
+    );
     let _ = writeln!(deck, "save v(d) {}", vectors.join(" "));
-    let _ = writeln!(deck, "dc vg {} vd {}", range_line(device.sign, sweep.vgs), range_line(device.sign, sweep.vds));
+    let _ = writeln!(
+        deck,
+        "dc vg {} vd {}",
+        range_line(device.sign, sweep.vgs),
+        range_line(device.sign, sweep.vds)
+    );
     let _ = writeln!(deck, "wrdata table.txt v(d) {}", vectors.join(" "));
     let _ = writeln!(deck, ".endc\n.end");
     deck
@@ -142,14 +186,28 @@ pub fn dc_deck(device: &Device, corner: &str, temp_c: f64, l_um: f64, sweep: &Sw
 
 /// Reads the DC sweep into points; voltages as magnitudes. Every value that cannot be zero or
 /// negative must be positive as the model gives it, or the run fails at the row's line.
-pub fn parse_dc(text: &str, name: &str, temp_c: f64, l_um: f64, sweep: &Sweep) -> Result<Vec<Point>> {
+pub fn parse_dc(
+    text: &str,
+    name: &str,
+    temp_c: f64,
+    l_um: f64,
+    sweep: &Sweep,
+) -> Result<Vec<Point>> {
     let file = format!("{name}: table.txt");
     let (header, rows) = read_columns(text, &file)?;
     if header.len() != 11 {
-        return Err(Error::new(format!("{file}: expected 11 columns, found {}", header.len())));
+        return Err(Error::new(format!(
+            "{file}: expected 11 columns, found {}",
+            header.len()
+        )));
     }
     let width_m = sweep.width_m();
-    let lines = text.lines().enumerate().filter(|(_, l)| !l.trim().is_empty()).map(|(n, _)| n + 1).skip(1);
+    let lines = text
+        .lines()
+        .enumerate()
+        .filter(|(_, l)| !l.trim().is_empty())
+        .map(|(n, _)| n + 1)
+        .skip(1);
     let mut points = Vec::with_capacity(rows.len());
     for (row, line) in rows.iter().zip(lines) {
         let (vgs, vds) = (row[0].abs(), row[1].abs());
@@ -158,7 +216,14 @@ pub fn parse_dc(text: &str, name: &str, temp_c: f64, l_um: f64, sweep: &Sweep) -
         let cgg = row[5] + row[6] + row[7] + sweep.fingers as f64 * row[10];
         let cgd = row[8] + row[7];
         let vdsat = row[9];
-        for (quantity, value) in [("ID", id), ("gm", gm), ("gds", gds), ("Cgg", cgg), ("Cgd", cgd), ("Vdsat", vdsat)] {
+        for (quantity, value) in [
+            ("ID", id),
+            ("gm", gm),
+            ("gds", gds),
+            ("Cgg", cgg),
+            ("Cgd", cgd),
+            ("Vdsat", vdsat),
+        ] {
             if value <= 0.0 {
                 return Err(Error::new(format!("{file}:{line}: {quantity} = {value:e} at |Vgs| = {vgs} V, |Vds| = {vds} V is not positive")));
             }
@@ -187,22 +252,41 @@ fn round_to(value: f64, step: f64) -> f64 {
 
 /// Noise runs of one device at one length: at each gate voltage the bias current, then the
 /// input-referred noise at 1 GHz from each source impedance.
-pub fn noise_deck(device: &Device, corner: &str, temp_c: f64, l_um: f64, sweep: &Sweep, kit: &Kit, rfmode: u8) -> String {
+pub fn noise_deck(
+    device: &Device,
+    corner: &str,
+    temp_c: f64,
+    l_um: f64,
+    sweep: &Sweep,
+    kit: &Kit,
+    rfmode: u8,
+) -> String {
     let mut deck = header(device, corner, temp_c, kit);
     let s = device.sign as f64;
     let w = sweep.finger_width_um * sweep.noise_fingers as f64;
     let _ = writeln!(deck, "vs in 0 dc 0 ac 1\nrs in a 50\nls a g 1e-15");
-    let _ = writeln!(deck, "x1 d g 0 0 {} w={w}u l={l_um}u ng={} rfmode={rfmode}", device.model, sweep.noise_fingers);
+    let _ = writeln!(
+        deck,
+        "x1 d g 0 0 {} w={w}u l={l_um}u ng={} rfmode={rfmode}",
+        device.model, sweep.noise_fingers
+    );
     let _ = writeln!(deck, "vd d 0 dc {}\nh1 out 0 vd 1", s * sweep.noise_vds);
     let _ = writeln!(deck, ".control");
     let f = sweep.frequency;
     for vgs in &sweep.noise_vgs {
         let _ = writeln!(deck, "alter vs dc = {}", s * vgs);
-        let _ = writeln!(deck, "op\nlet id = @{}[ids]\necho \"BIAS {vgs} $&id\"\ndestroy all", device.inner);
+        let _ = writeln!(
+            deck,
+            "op\nlet id = @{}[ids]\necho \"BIAS {vgs} $&id\"\ndestroy all",
+            device.inner
+        );
         for (r, x) in &sweep.sources {
             let henry = (x / (2.0 * std::f64::consts::PI * f)).max(1e-15);
             let _ = writeln!(deck, "alter rs = {r}\nalter ls = {henry:e}");
-            let _ = writeln!(deck, "noise v(out) vs lin 1 {f:e} {f:e}\nsetplot noise1\nlet sn = inoise_spectrum");
+            let _ = writeln!(
+                deck,
+                "noise v(out) vs lin 1 {f:e} {f:e}\nsetplot noise1\nlet sn = inoise_spectrum"
+            );
             let _ = writeln!(deck, "echo \"NOISE {vgs} {r} {x} $&sn\"\ndestroy all");
         }
     }
@@ -254,7 +338,10 @@ impl NoiseParameters {
 /// c = -2 Rn Bopt, d = Rn (Gopt^2 + Bopt^2) and a = Fmin - 2 Rn Gopt.
 pub fn fit_noise(points: &[((f64, f64), f64)]) -> Result<NoiseParameters> {
     if points.len() < 4 {
-        return Err(Error::new(format!("a noise-parameter fit needs four source impedances, not {}", points.len())));
+        return Err(Error::new(format!(
+            "a noise-parameter fit needs four source impedances, not {}",
+            points.len()
+        )));
     }
     let mut normal = [[0.0f64; 5]; 4];
     for ((r, x), f) in points {
@@ -269,22 +356,35 @@ pub fn fit_noise(points: &[((f64, f64), f64)]) -> Result<NoiseParameters> {
             normal[i][4] += row[i] * rhs;
         }
     }
-    let solution = solve4(normal).ok_or_else(|| Error::new("the source impedances do not fix the noise parameters"))?;
+    let solution = solve4(normal)
+        .ok_or_else(|| Error::new("the source impedances do not fix the noise parameters"))?;
     let [a, b, c, d] = solution;
     if b <= 0.0 {
-        return Err(Error::new(format!("the fit gave a noise resistance of {b:.3e} ohm")));
+        return Err(Error::new(format!(
+            "the fit gave a noise resistance of {b:.3e} ohm"
+        )));
     }
     let bopt = -c / (2.0 * b);
     let g2 = d / b - bopt * bopt;
     if g2 <= 0.0 {
-        return Err(Error::new("the fit gave no real optimum source conductance"));
+        return Err(Error::new(
+            "the fit gave no real optimum source conductance",
+        ));
     }
     let gopt = g2.sqrt();
     let fmin = a + 2.0 * b * gopt;
     if fmin < 1.0 {
-        return Err(Error::new(format!("the fit gave Fmin = {fmin:.6}, below 1")));
+        return Err(Error::new(format!(
+            "the fit gave Fmin = {fmin:.6}, below 1"
+        )));
     }
-    let mut params = NoiseParameters { fmin, rn: b, gopt, bopt, residual: 0.0 };
+    let mut params = NoiseParameters {
+        fmin,
+        rn: b,
+        gopt,
+        bopt,
+        residual: 0.0,
+    };
     params.residual = points
         .iter()
         .map(|((r, x), f)| {
@@ -297,7 +397,8 @@ pub fn fit_noise(points: &[((f64, f64), f64)]) -> Result<NoiseParameters> {
 
 fn solve4(mut m: [[f64; 5]; 4]) -> Option<[f64; 4]> {
     for col in 0..4 {
-        let pivot = (col..4).max_by(|a, b| m[*a][col].abs().partial_cmp(&m[*b][col].abs()).unwrap())?;
+        let pivot =
+            (col..4).max_by(|a, b| m[*a][col].abs().partial_cmp(&m[*b][col].abs()).unwrap())?;
         if m[pivot][col].abs() < 1e-300 {
             return None;
         }
@@ -311,7 +412,12 @@ fn solve4(mut m: [[f64; 5]; 4]) -> Option<[f64; 4]> {
             }
         }
     }
-    let x = [m[0][4] / m[0][0], m[1][4] / m[1][1], m[2][4] / m[2][2], m[3][4] / m[3][3]];
+    let x = [
+        m[0][4] / m[0][0],
+        m[1][4] / m[1][1],
+        m[2][4] / m[2][2],
+        m[3][4] / m[3][3],
+    ];
     x.iter().all(|v| v.is_finite()).then_some(x)
 }
 
@@ -327,7 +433,13 @@ pub struct NoisePoint {
 
 /// Reads the log of a noise run: every bias with its current, then its fitted noise parameters.
 /// A NOISE line must follow the BIAS line of its gate voltage, and errors name the log's line.
-pub fn parse_noise(log: &str, name: &str, temp_c: f64, l_um: f64, width_m: f64) -> Result<Vec<NoisePoint>> {
+pub fn parse_noise(
+    log: &str,
+    name: &str,
+    temp_c: f64,
+    l_um: f64,
+    width_m: f64,
+) -> Result<Vec<NoisePoint>> {
     let file = format!("{name}.log");
     let mut biases: Vec<(usize, f64, f64)> = Vec::new();
     let mut samples: Vec<(f64, (f64, f64), f64)> = Vec::new();
@@ -345,7 +457,9 @@ pub fn parse_noise(log: &str, name: &str, temp_c: f64, l_um: f64, width_m: f64) 
             .collect::<std::result::Result<_, _>>()
             .map_err(|_| at(format!("unreadable {marker} line '{text}'")))?;
         if fields.len() != count || fields.iter().any(|v| !v.is_finite()) {
-            return Err(at(format!("a {marker} line needs {count} finite numbers: '{text}'")));
+            return Err(at(format!(
+                "a {marker} line needs {count} finite numbers: '{text}'"
+            )));
         }
         let vgs = fields[0];
         let known = biases.iter().any(|b| (b.1 - vgs).abs() < 1e-9);
@@ -354,13 +468,18 @@ pub fn parse_noise(log: &str, name: &str, temp_c: f64, l_um: f64, width_m: f64) 
                 return Err(at(format!("a second BIAS line at Vgs = {vgs} V")));
             }
             if fields[1] <= 0.0 {
-                return Err(at(format!("the bias current {:e} A at Vgs = {vgs} V is not positive", fields[1])));
+                return Err(at(format!(
+                    "the bias current {:e} A at Vgs = {vgs} V is not positive",
+                    fields[1]
+                )));
             }
             biases.push((n + 1, vgs, fields[1]));
             continue;
         }
         if !known {
-            return Err(at(format!("a NOISE line at Vgs = {vgs} V follows no BIAS line of that Vgs")));
+            return Err(at(format!(
+                "a NOISE line at Vgs = {vgs} V follows no BIAS line of that Vgs"
+            )));
         }
         let (r, x, vn) = (fields[1], fields[2], fields[3]);
         let f = noise_factor(vn, r, temp_c);
@@ -370,13 +489,26 @@ pub fn parse_noise(log: &str, name: &str, temp_c: f64, l_um: f64, width_m: f64) 
         samples.push((vgs, (r, x), f));
     }
     if biases.is_empty() {
-        return Err(Error::new(format!("{file}: the noise run gave no bias point")));
+        return Err(Error::new(format!(
+            "{file}: the noise run gave no bias point"
+        )));
     }
     let mut out = Vec::new();
     for (line, vgs, id) in biases {
-        let points: Vec<((f64, f64), f64)> = samples.iter().filter(|s| (s.0 - vgs).abs() < 1e-9).map(|s| (s.1, s.2)).collect();
-        let params = fit_noise(&points).map_err(|err| Error::new(format!("{file}:{line}: at Vgs = {vgs} V: {err}")))?;
-        out.push(NoisePoint { temp_c, l_um, vgs, id_per_w: id / width_m, params });
+        let points: Vec<((f64, f64), f64)> = samples
+            .iter()
+            .filter(|s| (s.0 - vgs).abs() < 1e-9)
+            .map(|s| (s.1, s.2))
+            .collect();
+        let params = fit_noise(&points)
+            .map_err(|err| Error::new(format!("{file}:{line}: at Vgs = {vgs} V: {err}")))?;
+        out.push(NoisePoint {
+            temp_c,
+            l_um,
+            vgs,
+            id_per_w: id / width_m,
+            params,
+        });
     }
     Ok(out)
 }
@@ -405,12 +537,20 @@ pub const SEARCH_FLOOR_A_PER_M: f64 = 10.0;
 /// order. Of points within 0.001 dB of the least, the lowest density is taken, because it
 /// costs the least current.
 pub fn least_noise(curve: &[(f64, f64, f64)], floor: f64) -> Result<LeastNoise> {
-    if curve.iter().any(|(d, n, _)| !d.is_finite() || !n.is_finite()) {
-        return Err(Error::new("a least-noise search was given a value that is not finite"));
+    if curve
+        .iter()
+        .any(|(d, n, _)| !d.is_finite() || !n.is_finite())
+    {
+        return Err(Error::new(
+            "a least-noise search was given a value that is not finite",
+        ));
     }
     let kept: Vec<(f64, f64, f64)> = curve.iter().copied().filter(|p| p.0 >= floor).collect();
     if kept.len() < 3 {
-        return Err(Error::new(format!("a least-noise search needs three points at or above {floor} A/m, not {}", kept.len())));
+        return Err(Error::new(format!(
+            "a least-noise search needs three points at or above {floor} A/m, not {}",
+            kept.len()
+        )));
     }
     let mut sorted = kept;
     sorted.sort_by(|a, b| a.0.partial_cmp(&b.0).unwrap());
@@ -421,9 +561,17 @@ pub fn least_noise(curve: &[(f64, f64, f64)], floor: f64) -> Result<LeastNoise> 
             "NFmin is flat within {FLAT_DB} dB over the sweep ({lowest:.4} to {highest:.4} dB), so no density is the least"
         )));
     }
-    let index = sorted.iter().position(|p| p.1 <= lowest + 0.001).expect("the least is in the curve");
+    let index = sorted
+        .iter()
+        .position(|p| p.1 <= lowest + 0.001)
+        .expect("the least is in the curve");
     let (id_per_w, nfmin_db, vgs) = sorted[index];
-    Ok(LeastNoise { id_per_w, nfmin_db, vgs, at_edge: index == 0 || index == sorted.len() - 1 })
+    Ok(LeastNoise {
+        id_per_w,
+        nfmin_db,
+        vgs,
+        at_edge: index == 0 || index == sorted.len() - 1,
+    })
 }
 
 // CORNERS OF THE LOCKED LIMITS
@@ -454,29 +602,49 @@ struct LimitsAt {
 
 /// Process corners and temperatures named by a limits file, each once and in order.
 pub fn corners_of(path: &Path) -> Result<(Vec<String>, Vec<f64>)> {
-    let text = std::fs::read_to_string(path).map_err(|err| Error::new(format!("cannot read {}: {err}", path.display())))?;
-    let limits: LimitsFile = toml::from_str(&text).map_err(|err| Error::new(format!("{}: {}", path.display(), err.to_string().trim_end())))?;
+    let text = std::fs::read_to_string(path)
+        .map_err(|err| Error::new(format!("cannot read {}: {err}", path.display())))?;
+    let limits: LimitsFile = toml::from_str(&text).map_err(|err| {
+        Error::new(format!(
+            "{}: {}",
+            path.display(),
+            err.to_string().trim_end()
+        ))
+    })?;
     let mut processes: Vec<String> = Vec::new();
     for corner in &limits.corner {
         if !processes.contains(&corner.process) {
             processes.push(corner.process.clone());
         }
     }
-    let mut temps: BTreeSet<i64> = limits.corner.iter().map(|c| c.temp.round() as i64).collect();
+    let mut temps: BTreeSet<i64> = limits
+        .corner
+        .iter()
+        .map(|c| c.temp.round() as i64)
+        .collect();
     for spec in &limits.spec {
         if let Some(list) = spec.at.as_ref().and_then(|a| a.temp.as_ref()) {
             temps.extend(list.iter().map(|t| t.round() as i64));
         }
     }
     if processes.is_empty() || temps.is_empty() {
-        return Err(Error::new(format!("{}: no corner is named", path.display())));
+        return Err(Error::new(format!(
+            "{}: no corner is named",
+            path.display()
+        )));
     }
     Ok((processes, temps.into_iter().map(|t| t as f64).collect()))
 }
 
 // CSV
 
-pub fn write_csv(path: &Path, title: &str, fingers: usize, finger_width_um: f64, points: &[Point]) -> Result<()> {
+pub fn write_csv(
+    path: &Path,
+    title: &str,
+    fingers: usize,
+    finger_width_um: f64,
+    points: &[Point],
+) -> Result<()> {
     let mut text = format!("# {title}\n{CSV_HEADER}\n");
     for p in points {
         let _ = writeln!(
@@ -485,7 +653,8 @@ pub fn write_csv(path: &Path, title: &str, fingers: usize, finger_width_um: f64,
             p.temp_c, p.l_um, p.vgs, p.vds, p.id_per_w, p.gm_id, p.gm_gds, p.ft, p.cgg_per_w, p.cgd_per_w, p.gds_per_w, p.vdsat
         );
     }
-    std::fs::write(path, text).map_err(|err| Error::new(format!("cannot write {}: {err}", path.display())))
+    std::fs::write(path, text)
+        .map_err(|err| Error::new(format!("cannot write {}: {err}", path.display())))
 }
 
 /// A table as the sizing reads it, swept at one finger count and finger width.
@@ -514,9 +683,13 @@ const POSITIVE: [(usize, &str); 11] = [
 
 impl Table {
     pub fn load(path: &Path) -> Result<Table> {
-        let text = std::fs::read_to_string(path).map_err(|err| Error::new(format!("cannot read table {}: {err}", path.display())))?;
+        let text = std::fs::read_to_string(path)
+            .map_err(|err| Error::new(format!("cannot read table {}: {err}", path.display())))?;
         let origin = path.display().to_string();
-        let mut lines = text.lines().enumerate().filter(|(_, l)| !l.starts_with('#') && !l.trim().is_empty());
+        let mut lines = text
+            .lines()
+            .enumerate()
+            .filter(|(_, l)| !l.starts_with('#') && !l.trim().is_empty());
         match lines.next() {
             Some((_, line)) if line.trim() == CSV_HEADER => {}
             Some((n, _)) => {
@@ -537,13 +710,19 @@ impl Table {
                 .collect::<std::result::Result<_, _>>()
                 .map_err(|_| at("not a row of numbers".to_string()))?;
             if v.len() != 14 || v.iter().any(|x| !x.is_finite()) {
-                return Err(at(format!("a row needs 14 finite values, found {}", v.len())));
+                return Err(at(format!(
+                    "a row needs 14 finite values, found {}",
+                    v.len()
+                )));
             }
             if let Some((index, column)) = POSITIVE.iter().find(|(i, _)| v[*i] <= 0.0) {
                 return Err(at(format!("{column} = {} must be positive", v[*index])));
             }
             if v[4] < 0.0 || v[5] < 0.0 {
-                return Err(at(format!("the voltages are magnitudes, not {} and {} V", v[4], v[5])));
+                return Err(at(format!(
+                    "the voltages are magnitudes, not {} and {} V",
+                    v[4], v[5]
+                )));
             }
             if v[2].fract() != 0.0 {
                 return Err(at(format!("a finger count of {} is not whole", v[2])));
@@ -551,7 +730,10 @@ impl Table {
             match geometry {
                 None => geometry = Some((v[2], v[3])),
                 Some(first) if first != (v[2], v[3]) => {
-                    return Err(at(format!("{} fingers of {} um, where the table began with {} of {} um", v[2], v[3], first.0, first.1)))
+                    return Err(at(format!(
+                        "{} fingers of {} um, where the table began with {} of {} um",
+                        v[2], v[3], first.0, first.1
+                    )))
                 }
                 Some(_) => {}
             }
@@ -573,24 +755,41 @@ impl Table {
         let Some((fingers, finger_width_um)) = geometry else {
             return Err(Error::new(format!("{origin}: the table has no rows")));
         };
-        Ok(Table { path: path.to_path_buf(), fingers: fingers as usize, finger_width_um, points })
+        Ok(Table {
+            path: path.to_path_buf(),
+            fingers: fingers as usize,
+            finger_width_um,
+            points,
+        })
     }
 
     /// The point at a grid bias, within 1 mV.
     pub fn at(&self, temp_c: f64, l_um: f64, vgs: f64, vds: f64) -> Option<&Point> {
         self.points.iter().find(|p| {
-            (p.temp_c - temp_c).abs() < 1e-6 && (p.l_um - l_um).abs() < 1e-6 && (p.vgs - vgs).abs() < 1e-3 && (p.vds - vds).abs() < 1e-3
+            (p.temp_c - temp_c).abs() < 1e-6
+                && (p.l_um - l_um).abs() < 1e-6
+                && (p.vgs - vgs).abs() < 1e-3
+                && (p.vds - vds).abs() < 1e-3
         })
     }
 
     /// Cgg/W and Cgd/W of a point at another finger count of the table's finger width. Only
     /// the fringe term of the overlap capacitances depends on the count: Cgg takes it on both
     /// gate edges and Cgd on the drain edge.
-    pub fn capacitances_at(&self, device: &Device, point: &Point, fingers: usize) -> Result<(f64, f64)> {
+    pub fn capacitances_at(
+        &self,
+        device: &Device,
+        point: &Point,
+        fingers: usize,
+    ) -> Result<(f64, f64)> {
         if fingers == 0 {
-            return Err(Error::new(format!("{}: capacitances at zero fingers", self.path.display())));
+            return Err(Error::new(format!(
+                "{}: capacitances at zero fingers",
+                self.path.display()
+            )));
         }
-        let change = device.fringe_per_w(fingers, self.finger_width_um) - device.fringe_per_w(self.fingers, self.finger_width_um);
+        let change = device.fringe_per_w(fingers, self.finger_width_um)
+            - device.fringe_per_w(self.fingers, self.finger_width_um);
         Ok((point.cgg_per_w + 2.0 * change, point.cgd_per_w + change))
     }
 }
@@ -615,7 +814,13 @@ impl Job {
             (true, 0) => "noise",
             (true, _) => "noise_rfmode1",
         };
-        format!("{kind}_{}_{}_{}_{}", self.device.name, self.corner, self.temp_c as i64, format!("{:.2}", self.l_um).replace('.', "p"))
+        format!(
+            "{kind}_{}_{}_{}_{}",
+            self.device.name,
+            self.corner,
+            self.temp_c as i64,
+            format!("{:.2}", self.l_um).replace('.', "p")
+        )
     }
 }
 
@@ -644,7 +849,15 @@ pub struct Summary {
 
 /// Sweeps both devices at every process corner and temperature, `workers` ngspice runs at a
 /// time, each in a run folder of its own, and repeats the noise runs of one corner at rfmode=1.
-pub fn run_all(kit: &Kit, sim: &Simulator, corners: &[String], temps: &[f64], sweep: &Sweep, out: &Path, workers: usize) -> Result<Summary> {
+pub fn run_all(
+    kit: &Kit,
+    sim: &Simulator,
+    corners: &[String],
+    temps: &[f64],
+    sweep: &Sweep,
+    out: &Path,
+    workers: usize,
+) -> Result<Summary> {
     let started = Instant::now();
     let mut jobs = Vec::new();
     for device in [NMOS, PMOS] {
@@ -652,7 +865,14 @@ pub fn run_all(kit: &Kit, sim: &Simulator, corners: &[String], temps: &[f64], sw
             for temp_c in temps {
                 for l_um in &sweep.lengths_um {
                     for noise in [false, true] {
-                        jobs.push(Job { device, corner: corner.clone(), temp_c: *temp_c, l_um: *l_um, noise, rfmode: 0 });
+                        jobs.push(Job {
+                            device,
+                            corner: corner.clone(),
+                            temp_c: *temp_c,
+                            l_um: *l_um,
+                            noise,
+                            rfmode: 0,
+                        });
                     }
                 }
             }
@@ -661,7 +881,14 @@ pub fn run_all(kit: &Kit, sim: &Simulator, corners: &[String], temps: &[f64], sw
     let (rf_corner, rf_temp) = sweep.rfmode_corner;
     for device in [NMOS, PMOS] {
         for l_um in &sweep.lengths_um {
-            jobs.push(Job { device, corner: rf_corner.to_string(), temp_c: rf_temp, l_um: *l_um, noise: true, rfmode: 1 });
+            jobs.push(Job {
+                device,
+                corner: rf_corner.to_string(),
+                temp_c: rf_temp,
+                l_um: *l_um,
+                noise: true,
+                rfmode: 1,
+            });
         }
     }
     let total = jobs.len();
@@ -680,30 +907,51 @@ pub fn run_all(kit: &Kit, sim: &Simulator, corners: &[String], temps: &[f64], sw
             let folder = out.join("run").join(format!("worker-{worker}"));
             let failed = &failed;
             scope.spawn(move || loop {
-                let Some((index, job)) = queue.lock().unwrap().pop() else { break };
+                let Some((index, job)) = queue.lock().unwrap().pop() else {
+                    break;
+                };
                 let name = job.name();
                 let begun = Instant::now();
                 let outcome = if job.noise {
-                    let deck = noise_deck(&job.device, &job.corner, job.temp_c, job.l_um, sweep, kit, job.rfmode);
-                    sim.run(&folder, &name, &deck)
-                        .and_then(|run| parse_noise(&run.log, &name, job.temp_c, job.l_um, sweep.noise_width_m()).map(Outcome::Noise))
+                    let deck = noise_deck(
+                        &job.device,
+                        &job.corner,
+                        job.temp_c,
+                        job.l_um,
+                        sweep,
+                        kit,
+                        job.rfmode,
+                    );
+                    sim.run(&folder, &name, &deck).and_then(|run| {
+                        parse_noise(&run.log, &name, job.temp_c, job.l_um, sweep.noise_width_m())
+                            .map(Outcome::Noise)
+                    })
                 } else {
                     let deck = dc_deck(&job.device, &job.corner, job.temp_c, job.l_um, sweep, kit);
                     sim.run(&folder, &name, &deck)
                         .and_then(|run| run.output("table.txt"))
-                        .and_then(|text| parse_dc(&text, &name, job.temp_c, job.l_um, sweep).map(Outcome::Dc))
+                        .and_then(|text| {
+                            parse_dc(&text, &name, job.temp_c, job.l_um, sweep).map(Outcome::Dc)
+                        })
                 };
                 // The next run clears the worker's folder, so a failed run's files are kept.
                 let outcome = outcome.map_err(|err| keep_failed(&folder, &failed.join(&name), err));
                 let count = done.fetch_add(1, Ordering::SeqCst) + 1;
                 let state = if outcome.is_ok() { "done" } else { "FAILED" };
-                eprintln!("[{count}/{total}] {name} {state} in {:.1} s", begun.elapsed().as_secs_f64());
+                eprintln!(
+                    "[{count}/{total}] {name} {state} in {:.1} s",
+                    begun.elapsed().as_secs_f64()
+                );
                 results.lock().unwrap().push((index, job, outcome));
             });
         }
     });
 
-    let mut results = Arc::try_unwrap(results).ok().expect("the workers are done").into_inner().unwrap();
+    let mut results = Arc::try_unwrap(results)
+        .ok()
+        .expect("the workers are done")
+        .into_inner()
+        .unwrap();
     results.sort_by_key(|(index, _, _)| *index);
     let mut failures = Vec::new();
     let mut dc: Vec<(Job, Vec<Point>)> = Vec::new();
@@ -716,7 +964,11 @@ pub fn run_all(kit: &Kit, sim: &Simulator, corners: &[String], temps: &[f64], sw
         }
     }
     if !failures.is_empty() {
-        return Err(Error::new(format!("{} of {total} runs failed:\n{}", failures.len(), failures.join("\n"))));
+        return Err(Error::new(format!(
+            "{} of {total} runs failed:\n{}",
+            failures.len(),
+            failures.join("\n")
+        )));
     }
 
     let mut tables = Vec::new();
@@ -743,8 +995,11 @@ pub fn run_all(kit: &Kit, sim: &Simulator, corners: &[String], temps: &[f64], sw
 
     let mut least = Vec::new();
     let mut least_csv = String::from("# wellmatch tables: density of least NFmin at 1 GHz, per device, corner, temperature, L and rfmode\n");
-    least_csv.push_str("device,corner,temp_c,l_um,rfmode,id_per_w_a_per_m,nfmin_db,vgs_v,at_edge\n");
-    let mut nfmin_csv = String::from("# wellmatch tables: noise parameters at 1 GHz fitted to NF at six source impedances\n");
+    least_csv
+        .push_str("device,corner,temp_c,l_um,rfmode,id_per_w_a_per_m,nfmin_db,vgs_v,at_edge\n");
+    let mut nfmin_csv = String::from(
+        "# wellmatch tables: noise parameters at 1 GHz fitted to NF at six source impedances\n",
+    );
     nfmin_csv.push_str("device,corner,temp_c,l_um,rfmode,vgs_v,vds_v,id_per_w_a_per_m,nfmin_db,rn_ohm,gopt_s,bopt_s,fit_residual\n");
     for (job, curve) in &noise {
         let (device, corner, rfmode) = (job.device.name, &job.corner, job.rfmode);
@@ -755,21 +1010,38 @@ pub fn run_all(kit: &Kit, sim: &Simulator, corners: &[String], temps: &[f64], sw
                 p.temp_c, p.l_um, p.vgs, sweep.noise_vds, p.id_per_w, p.params.nfmin_db(), p.params.rn, p.params.gopt, p.params.bopt, p.params.residual
             );
         }
-        let points: Vec<(f64, f64, f64)> = curve.iter().map(|p| (p.id_per_w, p.params.nfmin_db(), p.vgs)).collect();
-        let found = least_noise(&points, SEARCH_FLOOR_A_PER_M).map_err(|err| Error::new(format!("{}: {err}", job.name())))?;
+        let points: Vec<(f64, f64, f64)> = curve
+            .iter()
+            .map(|p| (p.id_per_w, p.params.nfmin_db(), p.vgs))
+            .collect();
+        let found = least_noise(&points, SEARCH_FLOOR_A_PER_M)
+            .map_err(|err| Error::new(format!("{}: {err}", job.name())))?;
         let _ = writeln!(
             least_csv,
             "{device},{corner},{},{},{rfmode},{:.6e},{:.4},{:.3},{}",
             job.temp_c, job.l_um, found.id_per_w, found.nfmin_db, found.vgs, found.at_edge
         );
-        least.push(Least { device: device.to_string(), corner: corner.clone(), temp_c: job.temp_c, l_um: job.l_um, rfmode, found });
+        least.push(Least {
+            device: device.to_string(),
+            corner: corner.clone(),
+            temp_c: job.temp_c,
+            l_um: job.l_um,
+            rfmode,
+            found,
+        });
     }
     for (name, text) in [("nfmin.csv", &nfmin_csv), ("least_noise.csv", &least_csv)] {
         let path = out.join(name);
-        std::fs::write(&path, text).map_err(|err| Error::new(format!("cannot write {}: {err}", path.display())))?;
+        std::fs::write(&path, text)
+            .map_err(|err| Error::new(format!("cannot write {}: {err}", path.display())))?;
         tables.push(path);
     }
-    Ok(Summary { tables, least, runs: total, seconds: started.elapsed().as_secs_f64() })
+    Ok(Summary {
+        tables,
+        least,
+        runs: total,
+        seconds: started.elapsed().as_secs_f64(),
+    })
 }
 
 /// Moves the files of a failed run to a folder of their own and names it in the error.
@@ -777,11 +1049,18 @@ fn keep_failed(folder: &Path, kept: &Path, err: Error) -> Error {
     let _ = std::fs::remove_dir_all(kept);
     let moved = std::fs::create_dir_all(kept).is_ok()
         && std::fs::read_dir(folder)
-            .map(|entries| entries.flatten().all(|e| std::fs::rename(e.path(), kept.join(e.file_name())).is_ok()))
+            .map(|entries| {
+                entries
+                    .flatten()
+                    .all(|e| std::fs::rename(e.path(), kept.join(e.file_name())).is_ok())
+            })
             .unwrap_or(false);
     if moved {
         Error::new(format!("{err} (the run is kept in {})", kept.display()))
     } else {
-        Error::new(format!("{err} (the run's files could not be kept in {})", kept.display()))
+        Error::new(format!(
+            "{err} (the run's files could not be kept in {})",
+            kept.display()
+        ))
     }
 }
