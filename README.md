@@ -1,8 +1,77 @@
 # wellmatch
 
-wellmatch sizes, netlists and draws wide-band noise-cancelling LNAs on IHP SG13G2. It is one Rust crate with a library and a command-line program. It draws its own devices (unit fingers, common-centroid arrays with dummies, substrate ties and guard rings), writes GDS with gds21 and LEF with lef21, writes the schematic SPICE apart from the layout, and leaves the judgement to `signoff`.
+wellmatch sizes, netlists and draws wide-band noise-cancelling LNAs on IHP SG13G2, and leaves the judgement to `signoff`. It is one Rust crate with a library and a command-line program. It draws its own devices (unit fingers, common-centroid arrays with dummies, substrate ties and guard rings), writes GDS with gds21 and LEF with lef21, and writes the schematic SPICE apart from the layout.
 
-The first block is `lna`, a 0.1 to 2 GHz LNA for a 50 ohm source at 1.2 V. Today only its first cell is built: `lna_mirror`, the matched nmos array of M1, M2 and M3. Everything else of the specification is listed in `signoff/pending`.
+## The LNA
+
+The first block is `lna`, a 0.1 to 2 GHz LNA for a 50 ohm source at 1.2 V. It keeps the noise-cancelling principle of Wide-band CMOS low-noise amplifier exploiting thermal noise canceling (Sections III and V). A shunt-feedback stage (M1 with RF) sets the 50 ohm input at node X (`in`). An auxiliary common-source device (M2) senses X, and the matching device's drain Y drives a second path (M3 into the unity mirror M6 and M7). The two currents are combined at `out`, where the noise of M1 cancels while the signals add:
+
+    i_out = gm3 vY - gm2 vX,    out = (RL + Z_vcm) i_out,    cancellation at gm2/gm3 = 1 + RF/Rs
+
+| Device | Type | Role |
+|---|---|---|
+| M1 | nmos, L = 0.13 um | matching device, gate at X, drain at Y, not cascoded |
+| RF | rppd | feedback resistor from Y to X, with no DC current |
+| M4 | pmos, long L | current-source load of M1 at Y |
+| M2 | nmos | auxiliary common-source device, gate at X, a mirror of M1 |
+| M2C | nmos | cascode of M2, biased from `ibias` |
+| M3 | nmos | Y-path device, gate at Y, its drain into M6 |
+| M6, M7 | pmos | unity mirror that copies M3's current into `out` |
+| M5 | pmos, long L, degenerated | current injector that supplies I2 - I3, mirrored from a pmos diode that the servo sets |
+| servo | transistors and kit capacitors | holds the DC level of `out` (sensed at `vcm`) at `vref` |
+| RL | rppd | load from `out` to `vcm` |
+| CL | nmos capacitor | decouples `vcm` to `vss` |
+| bias | mirrors from `ibias` | the cascode bias, `vref` and every pmos gate line, each decoupled to the rail its node refers to |
+
+Every device in the signal path is an nmos with its source at `vss`, and every pmos is a current source or a mirror whose gate is referred to `vdd`, which gives the supply rejection. The reasons for each choice are in `doc/design_review.rst`.
+
+| Port | Direction | Description |
+|---|---|---|
+| `in` | input | RF input at the pad node, biased inside at about 0.6 V, so the source is AC coupled off chip |
+| `out` | output | single-ended output at about 0.6 V, for a load of 250 fF |
+| `ibias` | input | 100 uA reference current drawn from the pin |
+| `vdd` | supply | 1.2 V, 1.08 to 1.32 V |
+| `vss` | supply | ground and substrate |
+
+## Specification
+
+The limits are locked in `signoff/lna.limits.toml`. Every binding row holds at each of five corners, and at each corner over 1.08, 1.2 and 1.32 V and -40, 27 and 85 C, which is 45 points. The Monte Carlo row holds over 40 fixed-seed mismatch samples at the typical corner.
+
+| Corner | Transistors | Resistors and capacitors |
+|---|---|---|
+| tt | tt | typical |
+| ss | ss | typical |
+| ff | ff | typical |
+| ss_fast_passives | ss | bcs |
+| ff_slow_passives | ff | wcs |
+
+| Row | Figure | Limit | Condition |
+|---|---|---|---|
+| s11 | `ac.s11_db` | at most -10 dB | worst from 0.1 to 2 GHz |
+| gain | `ac.gain_db` | at least 12 dB | least from 0.1 to 2 GHz, `in` to `out` |
+| nf | `noise.nf_db` | at most 3.5 dB | worst from 0.2 to 2 GHz, source at 290 K |
+| nf_mismatch | `noise.nf_db` | at most 3.5 dB | 40 mismatch samples at tt |
+| supply_current | `op.idd_ma` | at most 14 mA | current from `vdd` |
+| psrr_10m | `psrr.psrr_10m_db` | at least 20 dB | gain from `in` over gain from `vdd`, at 10 MHz |
+| psrr_500m | `psrr.psrr_500m_db` | at least 20 dB | the same at 500 MHz |
+| iip3 (stretch) | `ip3.iip3_dbm` | at least -5 dBm | two tones near 1 GHz |
+| m1_noise_cut (stretch) | `cancel.m1_cut_db` | at least 10 dB | M1's output noise against the stage without its auxiliary path |
+| core_area (stretch) | `lna.area_um2` | at most 30000 um2 | bounding box of the core |
+
+Every NF is referred to a source at 290 K. The kit's default MOS card (rfmode=0) has no gate resistance, and its excess short-channel noise is off, so a simulated NF is a floor rather than a bound.
+
+## Status
+
+| Part | Built | Signed off | Open |
+|---|---|---|---|
+| device tables | `wellmatch tables`, every corner and temperature | not a sign-off item | |
+| design equations | `wellmatch equations`, compared with lcapy | not a sign-off item | |
+| `lna_mirror` (M1, M2, M3) | schematic, layout, LEF, `wellmatch check-layout` | DRC, LVS, extraction, LEF and the guard-ring fault pass in `signoff run signoff/lna.toml` (2026-12-23) | its wires are not sized for its currents and its gates are fed from one end (`wellmatch:array-currents`), and the kit's KLayout LVS is not run (`wellmatch:klvs`) |
+| sizing of the LNA | no | | `wellmatch:sizing` |
+| the LNA's netlist, benches and layout | no | | every `lna:spec` row, `wellmatch:netlist`, `wellmatch:layout` |
+| the buffer | no | | `wellmatch:buffer` |
+
+The whole `lna` is not signed off. `signoff run` ends with `SIGNOFF OPEN`, and `signoff/pending` lists every open item with its reason. Only a last line of `SIGNOFF PASS` is a sign-off.
 
 ## Use
 
@@ -10,10 +79,8 @@ On a fresh machine of the project's kind, from the repository's root:
 
 | Command | Does |
 |---|---|
-| `make` | builds the tool, the device tables, and every netlist and layout under `build/` |
-| `make test` | runs every test (cargo's and the lcapy derivation), the layout check on every array that `make` builds, and `signoff run` for every configuration |
-
-Both set up what they need themselves: they set PDK=ihp-sg13g2 (the machine's default kit is another), take PDK_ROOT from the environment or `/opt/pdk`, and fall back to the machine's Rust toolchain (RUSTUP_HOME=/root/.rustup, a CARGO_HOME under `build/`) when `cargo --version` fails, as it does with an empty HOME. `.ci/run` does the same with a CARGO_HOME of its own, installs what it uses from Debian, prints `signoff/pending` and calls `make test`.
+| `make` | builds the tool, then the device tables (266 ngspice runs) before any layout, then every netlist and layout under `build/` |
+| `make test` | runs what `make` builds, every test (cargo's and the lcapy derivation), the layout check on every array, and `signoff run` for every configuration |
 
 ## Tools the project needs
 
@@ -24,7 +91,7 @@ Both set up what they need themselves: they set PDK=ihp-sg13g2 (the machine's de
 | Magic, netgen, KLayout, ngspice 45 | run by `signoff` |
 | IHP SG13G2 0.3.0 | the kit, under `$PDK_ROOT/ihp-sg13g2` |
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and is not a sign-off.
+Both commands set up what they need themselves. They set PDK=ihp-sg13g2 (the machine's default kit is another), take PDK_ROOT from the environment or `/opt/pdk`, and fall back to the machine's Rust toolchain (RUSTUP_HOME=/root/.rustup, a CARGO_HOME under `build/`) when `cargo --version` fails, as it does with an empty HOME. `.ci/run` does the same with a CARGO_HOME of its own, installs what it uses from Debian, checks the format with `cargo fmt --check` and the lints with clippy, prints `signoff/pending` and calls `make test`.
 
 ## Commands
 
