@@ -3,9 +3,10 @@ mod common;
 use std::process::Command;
 
 use common::case;
+use serde_json::{json, Value};
 use wellmatch::equations::{
     choose_finger_width, finger_gate_resistance, gate_share, ideal, loaded, m2_gate_resistance,
-    report_json, s11_db, s11_json, Complex, FingerWidth, Gate, Stage,
+    report_json, s11_db, s11_fields, Complex64, FingerWidth, Gate, Stage,
 };
 use wellmatch::kit::Kit;
 
@@ -31,6 +32,11 @@ fn run(file: &str) -> std::process::Output {
         .arg(case(file))
         .output()
         .unwrap()
+}
+
+fn printed(text: &str) -> Vec<Value> {
+    let report: Value = serde_json::from_str(text).unwrap();
+    report["points"].as_array().unwrap().clone()
 }
 
 fn width(budget: f64, double: bool) -> FingerWidth {
@@ -190,13 +196,22 @@ fn the_widest_finger_of_the_search_is_reported_as_its_limit() {
     let mut p = point("probe");
     p.gate.as_mut().unwrap().budget = 0.1716;
     let text = report_json(&kit(), "limit.toml", &[p]).unwrap();
+    let gate = &printed(&text)[0]["gate"];
     // Double-sided fingers of 2W give M2 the gate resistance of single-sided ones of W.
-    assert!(
-        text.contains("\"widest_finger_um\": 1e1, \"at_search_limit\": false}"),
+    assert_eq!(
+        (
+            &gate["single"]["widest_finger_um"],
+            &gate["single"]["at_search_limit"]
+        ),
+        (&json!(10.0), &json!(false)),
         "{text}"
     );
-    assert!(
-        text.contains("\"widest_finger_um\": 2e1, \"at_search_limit\": true}"),
+    assert_eq!(
+        (
+            &gate["double"]["widest_finger_um"],
+            &gate["double"]["at_search_limit"]
+        ),
+        (&json!(20.0), &json!(true)),
         "{text}"
     );
 }
@@ -239,18 +254,42 @@ fn the_command_prints_json_or_fails() {
     let good = run("equations/points.toml");
     assert!(good.status.success());
     let text = String::from_utf8(good.stdout).unwrap();
+    let names: Vec<String> = points().into_iter().map(|p| p.name).collect();
+    let printed = printed(&text);
+    let printed_names: Vec<&str> = printed
+        .iter()
+        .map(|point| point["name"].as_str().unwrap())
+        .collect();
+    assert_eq!(printed_names, names, "{text}");
     assert!(
-        text.starts_with("{\"points\": [") && text.contains("\"name\": \"loaded\""),
-        "{text}"
-    );
-    assert_eq!(
-        text.matches("\"s11_exact_match\": false").count(),
-        points().len(),
+        printed
+            .iter()
+            .all(|point| point["s11_exact_match"] == json!(false) && point["s11_db"].is_f64()),
         "{text}"
     );
     let bad = run("equations/negative.toml");
     assert!(!bad.status.success());
     assert!(bad.stdout.is_empty());
+}
+
+#[test]
+fn the_printed_keys_keep_their_order() {
+    let text = report_json(&kit(), "order.toml", &[point("probe")]).unwrap();
+    // Every key of the probe point in the printed order
+    let keys = "points name frequency_hz vy_over_vx re im vny_over_vnx cancellation_gain zin
+        zin_with_cx s11_db s11_exact_match gain gain_db mirror_pole_hz excess m1 m2 m3 m4 m5 m6
+        m7 rf rg2 rl noise_factor nf_db ideal cancellation_gain vy_over_vx zin gain ef_m1 ef_rf
+        ef_a noise_factor input_pole_hz noise_factor_at_f gate single finger_ohm m2_ohm share
+        widest_finger_um at_search_limit double finger_ohm m2_ohm share widest_finger_um
+        at_search_limit";
+    let mut rest = text.as_str();
+    for key in keys.split_whitespace() {
+        let quoted = format!("\"{key}\":");
+        let at = rest
+            .find(&quoted)
+            .unwrap_or_else(|| panic!("{key} is missing or out of order in {text}"));
+        rest = &rest[at + quoted.len()..];
+    }
 }
 
 // RESULTS THAT ARE NOT FINITE
@@ -324,7 +363,7 @@ fn an_exact_match_is_reported_as_such() {
         .remove(0);
     let l = loaded(&p);
     assert_eq!(
-        (l.zin_with_cx.re, l.zin_with_cx.im, l.gamma.abs()),
+        (l.zin_with_cx.re, l.zin_with_cx.im, l.gamma.norm()),
         (50.0, 0.0, 0.0)
     );
     assert_eq!(l.s11_db, None);
@@ -332,8 +371,10 @@ fn an_exact_match_is_reported_as_such() {
     let output = run("equations/exact_match.toml");
     assert!(output.status.success());
     let text = String::from_utf8(output.stdout).unwrap();
-    assert!(
-        text.contains("\"s11_db\": null, \"s11_exact_match\": true"),
+    let point = &printed(&text)[0];
+    assert_eq!(
+        (&point["s11_db"], &point["s11_exact_match"]),
+        (&Value::Null, &json!(true)),
         "{text}"
     );
     assert_eq!(text.matches("null").count(), 1, "{text}");
@@ -341,24 +382,22 @@ fn an_exact_match_is_reported_as_such() {
 
 #[test]
 fn only_an_exact_match_has_no_s11_in_db() {
-    assert_eq!(s11_db(Complex::new(0.0, 0.0)), None);
-    assert_eq!(s11_db(Complex::new(-0.0, 0.0)), None);
+    assert_eq!(s11_db(Complex64::new(0.0, 0.0)), None);
+    assert_eq!(s11_db(Complex64::new(-0.0, 0.0)), None);
     // |gamma| = 0.5 with a real part of zero, 20 log10 0.5 = -6.0206 dB.
-    let reactive = s11_db(Complex::new(0.0, 0.5)).unwrap();
+    let reactive = s11_db(Complex64::new(0.0, 0.5)).unwrap();
     assert!((reactive + 6.0206).abs() < 1e-4, "{reactive}");
-    assert!((s11_db(Complex::new(0.1, 0.0)).unwrap() + 20.0).abs() < 1e-12);
-    assert!(s11_db(Complex::new(f64::NAN, 0.0)).unwrap().is_nan());
+    assert!((s11_db(Complex64::new(0.1, 0.0)).unwrap() + 20.0).abs() < 1e-12);
+    assert!(s11_db(Complex64::new(f64::NAN, 0.0)).unwrap().is_nan());
 
+    let json_of = |s11_db| serde_json::to_string(&s11_fields(s11_db).unwrap()).unwrap();
+    assert_eq!(json_of(None), r#"{"s11_db":null,"s11_exact_match":true}"#);
     assert_eq!(
-        s11_json(None).unwrap(),
-        "\"s11_db\": null, \"s11_exact_match\": true"
-    );
-    assert_eq!(
-        s11_json(Some(-13.5)).unwrap(),
-        "\"s11_db\": -1.35e1, \"s11_exact_match\": false"
+        json_of(Some(-13.5)),
+        r#"{"s11_db":-13.5,"s11_exact_match":false}"#
     );
     for value in [f64::NEG_INFINITY, f64::NAN] {
-        assert!(s11_json(Some(value))
+        assert!(s11_fields(Some(value))
             .unwrap_err()
             .to_string()
             .starts_with("s11_db = "));

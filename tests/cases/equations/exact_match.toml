@@ -1,7 +1,8 @@
 # The probe point with gm1 and Cx chosen so that Zin with Cx is exactly 50 ohm in the tool's
 # floating-point arithmetic, and gamma is exactly zero: an exact match with finite inputs.
 # The two values were found by a search over neighbouring floats of gm1 and Cx and hold only
-# while the tool's order of operations for Zin stays as it is.
+# while the tool's order of operations for Zin, the LU solve of the node equations included,
+# stays as it is.
 [[point]]
 name = "exact_match"
 frequency_hz = 1.0e9
@@ -9,11 +10,11 @@ temperature_k = 300.15
 nef = 1.0
 rs = 50.0
 rf = 400.0
-gm1 = 0.03219572714032688
+gm1 = 0.032195727140326875
 gds1 = 1.2e-3
 gds4 = 0.4e-3
 gm4 = 2.0e-3
-cx = 3.103064320927776e-13
+cx = 3.1030643209277737e-13
 cgd1 = 60e-15
 cy = 120e-15
 gm2 = 0.07
