@@ -1,6 +1,7 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use clap::{Args, Parser, Subcommand};
 use lef21::LefPinDirection;
 use wellmatch::cells::array::ArraySpec;
 use wellmatch::check::{self, Limits};
@@ -10,61 +11,134 @@ use wellmatch::layout::{self, ArrayLayout};
 use wellmatch::netlist;
 use wellmatch::{Error, Result};
 
-const USAGE: &str = "\
-usage: wellmatch COMMAND --array FILE [--out DIR]
-       wellmatch check-layout GDS [CELL] [--centroid-tolerance-um X] [--kit NAME]
-       wellmatch tables [--workers N] [--out DIR] [--limits FILE]
-       wellmatch equations FILE
+// COMMAND LINE
 
-commands:
-  netlist       write the array's schematic to DIR/spice/CELL.spice
-  layout        write the array's layout to DIR/gds/CELL.gds and its abstract to DIR/lef/CELL.lef
-  area          print the array's bounding box in um and um2
-  check-layout  check every nmos array of a cell in a GDS file: closed guard ring, dummies at
-                every row end, substrate ties and common-centroid balance (0.05 um by default)
-  tables        sweep sg13_lv_nmos and sg13_lv_pmos at every process corner and temperature of
-                the limits file (signoff/lna.limits.toml) into DIR/tables, with NFmin at 1 GHz
-                and the density of least noise (the noise runs of tt, 27 C also at rfmode=1)
-  equations     evaluate the stage's design equations for the [[point]]s of a parameter file
-                and print them as JSON
+#[derive(Parser)]
+#[command(
+    name = "wellmatch",
+    about = "Size, netlist and draw wide-band noise-cancelling LNAs on IHP SG13G2",
+    arg_required_else_help = true
+)]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
 
-DIR defaults to build. Nothing is written when the input has an error.";
+#[derive(Subcommand)]
+enum Command {
+    /// Write the array's schematic to DIR/spice/CELL.spice
+    #[command(long_about = "\
+Write the schematic of the array in FILE to DIR/spice/CELL.spice, where CELL is the cell that
+FILE names. Nothing is written when the input has an error.")]
+    Netlist(ArrayOptions),
 
-struct Options {
-    command: String,
+    /// Write the array's layout to DIR/gds/CELL.gds and its abstract to DIR/lef/CELL.lef
+    #[command(long_about = "\
+Write the layout of the array in FILE to DIR/gds/CELL.gds and its abstract to DIR/lef/CELL.lef,
+where CELL is the cell that FILE names. Nothing is written when the input has an error.")]
+    Layout(ArrayOptions),
+
+    /// Print the array's bounding box in um and um2
+    #[command(long_about = "\
+Print the bounding box of the array in FILE in um and um2, with its slot columns, rows and
+dummy fingers. Nothing is written, so --out has no effect.")]
+    Area(ArrayOptions),
+
+    /// Check every nmos array of a cell in a GDS file
+    #[command(long_about = "\
+Check every nmos array of CELL in a GDS file: closed guard ring, dummies at every row end,
+substrate ties and common-centroid balance. Prints one line per miss and exits 1, or a one-line
+summary and exits 0. Exits 2 when the check cannot run.")]
+    CheckLayout(CheckOptions),
+
+    /// Sweep sg13_lv_nmos and sg13_lv_pmos into DIR/tables
+    #[command(long_about = "\
+Sweep sg13_lv_nmos and sg13_lv_pmos at every process corner and temperature of the limits
+file into DIR/tables, with NFmin at 1 GHz and the density of least noise (the noise runs of
+tt, 27 C also at rfmode=1), and print the least NFmin of each device, corner and temperature.")]
+    Tables(TableOptions),
+
+    /// Print the stage's design equations for a parameter file as JSON
+    #[command(long_about = "\
+Evaluate the stage's design equations for the [[point]]s of a parameter file and print them
+as JSON on standard output.")]
+    Equations {
+        /// Parameter file of [[point]]s
+        file: String,
+    },
+}
+
+#[derive(Args)]
+struct ArrayOptions {
+    /// The array's design file (TOML)
+    #[arg(long, value_name = "FILE")]
     array: PathBuf,
+
+    /// Folder to write under
+    #[arg(long, value_name = "DIR", default_value = "build")]
     out: PathBuf,
 }
 
-fn parse(args: &[String]) -> Result<Options> {
-    let mut command = None;
-    let mut array = None;
-    let mut out = PathBuf::from("build");
-    let mut iter = args.iter();
-    while let Some(arg) = iter.next() {
-        match arg.as_str() {
-            "--array" => array = iter.next().map(PathBuf::from),
-            "--out" => match iter.next() {
-                Some(dir) => out = PathBuf::from(dir),
-                None => return Err(Error::new("--out needs a folder")),
-            },
-            "-h" | "--help" | "help" => return Err(Error::new(USAGE)),
-            text if command.is_none() && !text.starts_with('-') => command = Some(text.to_string()),
-            text => return Err(Error::new(format!("unexpected argument '{text}'\n{USAGE}"))),
-        }
-    }
-    let Some(command) = command else {
-        return Err(Error::new(USAGE));
-    };
-    let Some(array) = array else {
-        return Err(Error::new(format!("{command} needs --array FILE\n{USAGE}")));
-    };
-    Ok(Options {
-        command,
-        array,
-        out,
-    })
+#[derive(Args)]
+struct CheckOptions {
+    /// GDS file to read
+    gds: PathBuf,
+
+    /// Cell to check (by default the file's only top cell)
+    cell: Option<String>,
+
+    /// Largest distance in um of a device's centroid from the array's centre, in x and in y
+    #[arg(
+        long,
+        value_name = "X",
+        allow_negative_numbers = true,
+        value_parser = tolerance_um,
+        default_value_t = Limits::default().centroid_tolerance as f64 / 1000.0
+    )]
+    centroid_tolerance_um: f64,
+
+    /// Kit the file is drawn in
+    #[arg(long, value_name = "NAME", default_value = "ihp-sg13g2")]
+    kit: String,
 }
+
+#[derive(Args)]
+struct TableOptions {
+    /// Number of ngspice runs at a time
+    #[arg(
+        long,
+        value_name = "N",
+        allow_negative_numbers = true,
+        value_parser = positive_count,
+        default_value_t = 2
+    )]
+    workers: usize,
+
+    /// Folder to write under
+    #[arg(long, value_name = "DIR", default_value = "build")]
+    out: PathBuf,
+
+    /// Limits file that gives the corners and temperatures
+    #[arg(long, value_name = "FILE", default_value = "signoff/lna.limits.toml")]
+    limits: PathBuf,
+}
+
+fn positive_count(text: &str) -> std::result::Result<usize, String> {
+    text.parse()
+        .ok()
+        .filter(|n: &usize| *n > 0)
+        .ok_or_else(|| "not a positive count".to_string())
+}
+
+fn tolerance_um(text: &str) -> std::result::Result<f64, String> {
+    let value: f64 = text.parse().map_err(|_| "not a number".to_string())?;
+    if !(value >= 0.0 && value.is_finite()) {
+        return Err("must be a finite number, not negative".to_string());
+    }
+    Ok(value)
+}
+
+// HELPERS
 
 fn pins_of(spec: &ArraySpec) -> Vec<(String, LefPinDirection, bool)> {
     spec.ports()
@@ -128,93 +202,61 @@ fn layout_views(
     Ok((library, abstract_view))
 }
 
-fn run(options: &Options) -> Result<()> {
+// COMMANDS
+
+fn write_netlist(options: &ArrayOptions) -> Result<()> {
     let spec = ArraySpec::load(&options.array)?;
-    if options.command == "netlist" {
-        let placement = layout::placement(&spec)?;
-        let text = netlist::array_spice(&spec, &placement, &options.array.display().to_string());
-        let path = options
-            .out
-            .join("spice")
-            .join(format!("{}.spice", spec.cell));
-        write_file(&path, &text)?;
-        eprintln!("wrote {}", path.display());
-        return Ok(());
-    }
-    let drawn = layout::draw_array(&spec)?;
-    match options.command.as_str() {
-        "layout" => {
-            let (library, abstract_view) = layout_views(&spec, &drawn)?;
-            let gds = options.out.join("gds").join(format!("{}.gds", spec.cell));
-            let lef = options.out.join("lef").join(format!("{}.lef", spec.cell));
-            make_dir(gds.parent().unwrap())?;
-            make_dir(lef.parent().unwrap())?;
-            layout::write_gds(&gds, &library)?;
-            lef::write_lef(&lef, &abstract_view)?;
-            eprintln!("wrote {} and {}", gds.display(), lef.display());
-        }
-        "area" => {
-            let b = drawn.boundary;
-            println!(
-                "{}: {:.3} um by {:.3} um, {:.3} um2, {} slot columns in {} rows, {} dummy fingers",
-                spec.cell,
-                b.width() as f64 / 1000.0,
-                b.height() as f64 / 1000.0,
-                drawn.area_um2(),
-                drawn.placement.columns,
-                drawn.placement.rows,
-                drawn.dummies
-            );
-        }
-        other => return Err(Error::new(format!("unknown command '{other}'\n{USAGE}"))),
-    }
+    let placement = layout::placement(&spec)?;
+    let text = netlist::array_spice(&spec, &placement, &options.array.display().to_string());
+    let path = options
+        .out
+        .join("spice")
+        .join(format!("{}.spice", spec.cell));
+    write_file(&path, &text)?;
+    eprintln!("wrote {}", path.display());
     Ok(())
 }
 
-fn check_layout(args: &[String]) -> Result<bool> {
-    let mut positional = Vec::new();
-    let mut limits = Limits::default();
-    let mut kit_name = "ihp-sg13g2".to_string();
-    let mut iter = args.iter();
-    while let Some(arg) = iter.next() {
-        match arg.as_str() {
-            "--centroid-tolerance-um" => {
-                let text = iter
-                    .next()
-                    .ok_or_else(|| Error::new("--centroid-tolerance-um needs a value"))?;
-                let value: f64 = text.parse().map_err(|_| {
-                    Error::new(format!("--centroid-tolerance-um {text} is not a number"))
-                })?;
-                if !(value >= 0.0 && value.is_finite()) {
-                    return Err(Error::new(format!(
-                        "--centroid-tolerance-um {text} must not be negative"
-                    )));
-                }
-                limits.centroid_tolerance = (value * 1000.0).round() as i64;
-            }
-            "--kit" => {
-                kit_name = iter
-                    .next()
-                    .ok_or_else(|| Error::new("--kit needs a name"))?
-                    .clone()
-            }
-            text if text.starts_with('-') => {
-                return Err(Error::new(format!("unexpected argument '{text}'\n{USAGE}")))
-            }
-            text => positional.push(text.to_string()),
-        }
-    }
-    let (path, cell) = match positional.as_slice() {
-        [path] => (PathBuf::from(path), None),
-        [path, cell] => (PathBuf::from(path), Some(cell.as_str())),
-        _ => {
-            return Err(Error::new(format!(
-                "check-layout needs a GDS file and at most one cell\n{USAGE}"
-            )))
-        }
+fn write_layout(options: &ArrayOptions) -> Result<()> {
+    let spec = ArraySpec::load(&options.array)?;
+    let drawn = layout::draw_array(&spec)?;
+    let (library, abstract_view) = layout_views(&spec, &drawn)?;
+    let gds = options.out.join("gds").join(format!("{}.gds", spec.cell));
+    let lef = options.out.join("lef").join(format!("{}.lef", spec.cell));
+    make_dir(gds.parent().unwrap())?;
+    make_dir(lef.parent().unwrap())?;
+    layout::write_gds(&gds, &library)?;
+    lef::write_lef(&lef, &abstract_view)?;
+    eprintln!("wrote {} and {}", gds.display(), lef.display());
+    Ok(())
+}
+
+fn print_area(options: &ArrayOptions) -> Result<()> {
+    let spec = ArraySpec::load(&options.array)?;
+    let drawn = layout::draw_array(&spec)?;
+    let b = drawn.boundary;
+    println!(
+        "{}: {:.3} um by {:.3} um, {:.3} um2, {} slot columns in {} rows, {} dummy fingers",
+        spec.cell,
+        b.width() as f64 / 1000.0,
+        b.height() as f64 / 1000.0,
+        drawn.area_um2(),
+        drawn.placement.columns,
+        drawn.placement.rows,
+        drawn.dummies
+    );
+    Ok(())
+}
+
+fn check_layout(options: &CheckOptions) -> Result<bool> {
+    let limits = Limits {
+        centroid_tolerance: (options.centroid_tolerance_um * 1000.0).round() as i64,
+        ..Limits::default()
     };
-    let kit = Kit::named(&kit_name)?;
-    let report = check::check_file(&kit, &path, cell, &limits)?;
+    let path = &options.gds;
+    let cell = options.cell.as_deref();
+    let kit = Kit::named(&options.kit)?;
+    let report = check::check_file(&kit, path, cell, &limits)?;
     for miss in &report.misses {
         println!("{miss}");
     }
@@ -250,35 +292,12 @@ fn check_layout(args: &[String]) -> Result<bool> {
     Ok(true)
 }
 
-fn tables(args: &[String]) -> Result<()> {
-    let mut workers = 2usize;
-    let mut out = PathBuf::from("build");
-    let mut limits = PathBuf::from("signoff/lna.limits.toml");
-    let mut iter = args.iter();
-    while let Some(arg) = iter.next() {
-        let mut value = |flag: &str| {
-            iter.next()
-                .cloned()
-                .ok_or_else(|| Error::new(format!("{flag} needs a value")))
-        };
-        match arg.as_str() {
-            "--workers" => {
-                let text = value("--workers")?;
-                workers = text
-                    .parse()
-                    .ok()
-                    .filter(|n: &usize| *n > 0)
-                    .ok_or_else(|| {
-                        Error::new(format!("--workers {text} is not a positive count"))
-                    })?;
-            }
-            "--out" => out = PathBuf::from(value("--out")?),
-            "--limits" => limits = PathBuf::from(value("--limits")?),
-            text => return Err(Error::new(format!("unexpected argument '{text}'\n{USAGE}"))),
-        }
-    }
+fn tables(options: &TableOptions) -> Result<()> {
+    let workers = options.workers;
+    let out = &options.out;
+    let limits = &options.limits;
     let kit = Kit::named("ihp-sg13g2")?;
-    let (corners, temps) = wellmatch::tables::corners_of(&limits)?;
+    let (corners, temps) = wellmatch::tables::corners_of(limits)?;
     let sim = wellmatch::spice::Simulator::new(&kit, std::time::Duration::from_secs(600))?;
     let folder = out.join("tables");
     make_dir(&folder)?;
@@ -330,12 +349,7 @@ fn tables(args: &[String]) -> Result<()> {
     Ok(())
 }
 
-fn equations(args: &[String]) -> Result<()> {
-    let [file] = args else {
-        return Err(Error::new(format!(
-            "equations needs one parameter file\n{USAGE}"
-        )));
-    };
+fn equations(file: &str) -> Result<()> {
     let kit = Kit::named("ihp-sg13g2")?;
     let stages = wellmatch::equations::Stage::load_all(Path::new(file))?;
     print!(
@@ -346,14 +360,31 @@ fn equations(args: &[String]) -> Result<()> {
 }
 
 fn main() -> ExitCode {
-    let args: Vec<String> = std::env::args().skip(1).collect();
+    // Usage errors keep the codes of the layout check, 2, and of every other command, 1.
+    let cli = match Cli::try_parse() {
+        Ok(cli) => cli,
+        Err(err) => {
+            let _ = err.print();
+            if err.exit_code() == 0 {
+                return ExitCode::SUCCESS;
+            }
+            let checking = std::env::args_os()
+                .nth(1)
+                .is_some_and(|a| a == "check-layout");
+            return ExitCode::from(if checking { 2 } else { 1 });
+        }
+    };
+
     let done = |_| ExitCode::SUCCESS;
     // A layout check that cannot run exits 2, apart from the 1 of a miss.
-    let (result, error_code) = match args.first().map(String::as_str) {
-        Some("equations") => (equations(&args[1..]).map(done), 1),
-        Some("tables") => (tables(&args[1..]).map(done), 1),
-        Some("check-layout") => (
-            check_layout(&args[1..]).map(|pass| {
+    let (result, error_code) = match &cli.command {
+        Command::Netlist(options) => (write_netlist(options).map(done), 1),
+        Command::Layout(options) => (write_layout(options).map(done), 1),
+        Command::Area(options) => (print_area(options).map(done), 1),
+        Command::Equations { file } => (equations(file).map(done), 1),
+        Command::Tables(options) => (tables(options).map(done), 1),
+        Command::CheckLayout(options) => (
+            check_layout(options).map(|pass| {
                 if pass {
                     ExitCode::SUCCESS
                 } else {
@@ -362,7 +393,6 @@ fn main() -> ExitCode {
             }),
             2,
         ),
-        _ => (parse(&args).and_then(|options| run(&options)).map(done), 1),
     };
     result.unwrap_or_else(|err| {
         eprintln!("wellmatch: {err}");
