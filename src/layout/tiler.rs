@@ -76,7 +76,7 @@ pub fn place(
         )));
     }
 
-    if let (Some(&device), true) = (odd.first(), rows % 2 == 0) {
+    if let (Some(&device), true) = (odd.first(), rows.is_multiple_of(2)) {
         return Err(Error::new(format!(
             "device {} has an odd number of finger pairs, which {rows} rows cannot balance in y",
             names[device]
