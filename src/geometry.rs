@@ -116,4 +116,19 @@ impl Cell {
             y,
         });
     }
+
+    /// Moves every shape, label and instance by (dx, dy).
+    pub fn translate(&mut self, dx: i64, dy: i64) {
+        for (_, rect) in self.shapes.iter_mut() {
+            *rect = rect.moved(dx, dy);
+        }
+        for label in self.labels.iter_mut() {
+            label.x += dx;
+            label.y += dy;
+        }
+        for instance in self.instances.iter_mut() {
+            instance.x += dx;
+            instance.y += dy;
+        }
+    }
 }

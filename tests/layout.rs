@@ -4,8 +4,11 @@ use common::{case, design, scratch};
 use gds21::GdsLibrary;
 use wellmatch::cells::array::ArraySpec;
 use wellmatch::cells::finger::Finger;
-use wellmatch::kit::Kit;
-use wellmatch::layout::{cell_from_gds, draw_array, gds_library, placement, write_gds};
+use wellmatch::geometry::Rect;
+use wellmatch::kit::{Kit, Layer};
+use wellmatch::layout::{
+    cell_from_gds, draw_array, gds_library, placement, write_gds, Canvas, Tie,
+};
 
 #[test]
 fn the_unit_finger_survives_a_gds_round_trip() {
@@ -104,4 +107,63 @@ fn two_devices_draw() {
     let spec = ArraySpec::load(&case("two_devices.toml")).unwrap();
     let drawn = draw_array(&spec).unwrap();
     assert_eq!(drawn.fingers.len(), 28);
+}
+
+fn on(canvas: &Canvas, layer: Layer) -> Vec<Rect> {
+    let shapes = canvas.top.shapes.iter();
+    shapes
+        .filter(|(l, _)| *l == layer)
+        .map(|(_, r)| *r)
+        .collect()
+}
+
+// Only Activ, Cont, Metal1 and NWell, and every Activ inside an NWell by NW.e
+fn assert_n_plus_in_nwell(kit: &Kit, canvas: &Canvas) {
+    let l = &kit.layers;
+    let enclose = kit.rules.nwell_encloses_tie.value;
+    let mut used: Vec<Layer> = canvas.top.shapes.iter().map(|(l, _)| *l).collect();
+    used.sort();
+    used.dedup();
+    let mut expected = vec![l.activ, l.cont, l.metal1, l.nwell];
+    expected.sort();
+    assert_eq!(used, expected);
+
+    let wells = on(canvas, l.nwell);
+    for a in on(canvas, l.activ) {
+        assert!(
+            wells.iter().any(|w| w.x0 <= a.x0 - enclose
+                && w.y0 <= a.y0 - enclose
+                && a.x1 + enclose <= w.x1
+                && a.y1 + enclose <= w.y1),
+            "{a:?} in {wells:?}"
+        );
+    }
+}
+
+#[test]
+fn an_n_plus_ring_and_tie_row_sit_in_nwell_without_psd() {
+    let kit = Kit::named("ihp-sg13g2").unwrap();
+    let l = &kit.layers;
+
+    // TIE ROW ALONE
+    let mut canvas = Canvas::new(&kit, "tie", 6000);
+    canvas.tie_row(Tie::N, 300, true);
+    assert_eq!(on(&canvas, l.activ).len(), 1);
+    assert_n_plus_in_nwell(&kit, &canvas);
+
+    // TIE ROW IN ITS RING
+    let outer = canvas.guard_ring(Tie::N, 2000);
+    let activ = on(&canvas, l.activ);
+    assert_eq!(activ.len(), 5);
+    assert_n_plus_in_nwell(&kit, &canvas);
+    let ring = activ[1..].iter().fold(activ[1], |u, a| u.union(a));
+    assert_eq!(outer, ring.grown(kit.rules.nwell_encloses_tie.value));
+    assert!(on(&canvas, l.nwell).contains(&outer));
+
+    // P+ FOR CONTRAST
+    let mut canvas = Canvas::new(&kit, "tie", 6000);
+    canvas.tie_row(Tie::P, 300, true);
+    canvas.guard_ring(Tie::P, 2000);
+    assert!(on(&canvas, l.nwell).is_empty());
+    assert_eq!(on(&canvas, l.psd).len(), 5);
 }

@@ -51,6 +51,7 @@ pub struct Layers {
     pub gatpoly: Layer,
     pub cont: Layer,
     pub psd: Layer,
+    pub nwell: Layer,
     pub metal1: Layer,
     pub metal1_pin: Layer,
     pub metal1_text: Layer,
@@ -68,6 +69,7 @@ pub struct Layers {
 #[derive(Clone, Debug)]
 pub struct Rules {
     pub grid: Rule,
+    pub nwell_encloses_tie: Rule,
     pub activ_width: Rule,
     pub activ_space: Rule,
     pub gate_length: Rule,
@@ -135,6 +137,7 @@ const SG13G2_LAYERS: Layers = Layers {
     gatpoly: layer(5, 0),
     cont: layer(6, 0),
     psd: layer(14, 0),
+    nwell: layer(31, 0),
     metal1: layer(8, 0),
     metal1_pin: layer(8, 2),
     metal1_text: layer(8, 25),
@@ -151,6 +154,7 @@ const SG13G2_LAYERS: Layers = Layers {
 // SG13G2 RULES, SG13G2 Layout Rules
 const SG13G2_RULES: Rules = Rules {
     grid: rule(5, "grid", "3.1"),
+    nwell_encloses_tie: rule(240, "NW.e", "5.1"),
     activ_width: rule(150, "Act.a", "5.5"),
     activ_space: rule(210, "Act.b", "5.5"),
     gate_length: rule(130, "Gat.a1", "5.8"),

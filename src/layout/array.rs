@@ -44,6 +44,15 @@ impl Plan {
     }
 }
 
+/// The doping of a tie row and a guard ring.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Tie {
+    /// p+ Activ under pSD in the p-substrate, around nmos
+    P,
+    /// n+ Activ (no pSD) inside NWell, around pmos
+    N,
+}
+
 /// Where a device's fingers were drawn: gate centres in x and Activ centres in y, in nm.
 #[derive(Clone, Debug, PartialEq)]
 pub struct FingerPlace {
@@ -90,364 +99,481 @@ pub fn placement(spec: &ArraySpec) -> Result<Placement> {
     .map_err(|err| Error::new(format!("{}: {}", spec.cell, err.message())))
 }
 
+/// A cell drawn inside a guard ring, the ring's interior running right from x = 0 and up
+/// from y = 0.
+pub struct Canvas<'a> {
+    kit: &'a Kit,
+    plan: Plan,
+    right: i64,
+    pub top: Cell,
+}
+
+impl<'a> Canvas<'a> {
+    /// An empty cell whose ring's interior is `width` across.
+    pub fn new(kit: &'a Kit, name: &str, width: i64) -> Canvas<'a> {
+        Canvas {
+            kit,
+            plan: Plan::new(kit),
+            right: width,
+            top: Cell::new(name),
+        }
+    }
+
+    /// Draws a tie row across the interior with its bottom at `y`, its Metal1 running on into
+    /// the ring's sides. The pSD of a `first` p+ row reaches down to the ring's.
+    pub fn tie_row(&mut self, tie: Tie, y: i64, first: bool) {
+        let kit = self.kit;
+        let (l, r) = (&kit.layers, &kit.rules);
+        let plan = &self.plan;
+        let cont = r.cont_size.value;
+        let activ = Rect::new(
+            plan.tie_inset,
+            y,
+            self.right - plan.tie_inset,
+            y + plan.tie_height,
+        );
+        self.top.add(l.activ, activ);
+        match tie {
+            Tie::P => {
+                let enclose = r.psd_encloses_pactiv.value;
+                let bottom = if first { 0 } else { activ.y0 - enclose };
+                self.top
+                    .add(l.psd, Rect::new(0, bottom, self.right, activ.y1 + enclose));
+            }
+            Tie::N => self
+                .top
+                .add(l.nwell, activ.grown(r.nwell_encloses_tie.value)),
+        }
+        for x in contact_positions(kit, activ.x0, activ.x1, r.activ_encloses_cont.value) {
+            self.top.add(
+                l.cont,
+                Rect::centred(x, (activ.y0 + activ.y1) / 2, cont, cont),
+            );
+        }
+        self.top.add(
+            l.metal1,
+            Rect::new(
+                -plan.ring_width / 2,
+                activ.y0,
+                self.right + plan.ring_width / 2,
+                activ.y1,
+            ),
+        );
+    }
+
+    /// Draws a closed guard ring around the interior up to `height`, and returns the outer
+    /// edge of its pSD or NWell.
+    pub fn guard_ring(&mut self, tie: Tie, height: i64) -> Rect {
+        let kit = self.kit;
+        let (l, r) = (&kit.layers, &kit.rules);
+        let cont = r.cont_size.value;
+        let w = self.plan.ring_width;
+        let sides = self.ring_sides(height);
+        for (i, side) in sides.iter().enumerate() {
+            self.top.add(l.activ, *side);
+            self.top.add(l.metal1, *side);
+            if tie == Tie::P {
+                self.top.add(l.psd, side.grown(r.psd_encloses_pactiv.value));
+            }
+            let centre_x = (side.x0 + side.x1) / 2;
+            let centre_y = (side.y0 + side.y1) / 2;
+            if i < 2 {
+                for x in contact_positions(kit, side.x0, side.x1, r.activ_encloses_cont.value) {
+                    self.top.add(l.cont, Rect::centred(x, centre_y, cont, cont));
+                }
+            } else {
+                // Clear of the contacts in the top and bottom sides.
+                let margin = (r.cont_space.value - (w - cont) / 2).max(r.activ_encloses_cont.value);
+                for y in contact_positions(kit, side.y0, side.y1, margin) {
+                    self.top.add(l.cont, Rect::centred(centre_x, y, cont, cont));
+                }
+            }
+        }
+
+        let outer = sides[0].union(&sides[1]);
+        match tie {
+            Tie::P => outer.grown(r.psd_encloses_pactiv.value),
+            Tie::N => {
+                let well = outer.grown(r.nwell_encloses_tie.value);
+                self.top.add(l.nwell, well);
+                well
+            }
+        }
+    }
+
+    /// Bottom, top, left and right side of the guard ring around the interior up to `height`.
+    fn ring_sides(&self, height: i64) -> [Rect; 4] {
+        let (right, w) = (self.right, self.plan.ring_width);
+        [
+            Rect::new(-w, -w, right + w, 0),
+            Rect::new(-w, height, right + w, height + w),
+            Rect::new(-w, 0, 0, height),
+            Rect::new(right, 0, right + w, height),
+        ]
+    }
+}
+
+/// One row of the array: its slots, the bottom of its tie and the bottom of its Activ.
+struct Row<'a> {
+    index: usize,
+    slots: &'a [Slot],
+    tie_y: i64,
+    activ_y: i64,
+}
+
+/// What the sections of a matched array share while it is drawn.
+struct Drawing<'a> {
+    spec: &'a ArraySpec,
+    canvas: Canvas<'a>,
+    finger: Finger,
+    unit: Cell,
+    gates: usize,
+    activ_x0: i64,
+    activ_x1: i64,
+    tracks: Vec<(String, i64, i64)>, // each net's Metal2 tracks, for the straps
+    fingers: Vec<FingerPlace>,
+    dummies: usize,
+}
+
 /// Draws a matched nmos array: common-centroid rows of finger pairs with a dummy finger at
 /// each row end, a substrate tie row under every row, a closed p+ guard ring, Metal2 tracks
 /// per net and Metal3 straps to the pins.
 pub fn draw_array(spec: &ArraySpec) -> Result<ArrayLayout> {
     let kit = &spec.kit;
-    let l = &kit.layers;
-    let r = &kit.rules;
     let plan = Plan::new(kit);
     let finger = Finger::new(kit, spec.finger_width)?;
-    let cont = r.cont_size.value;
-    let via = r.via1_size.value;
-    let source = spec.source.as_str();
-
-    let gate_nets = |row: &[Slot]| -> Vec<String> {
-        let mut nets = vec![source.to_string()];
-        for slot in row {
-            if let Slot::Device(d) = slot {
-                if !nets.contains(&spec.devices[*d].gate) {
-                    nets.push(spec.devices[*d].gate.clone());
-                }
-            }
-        }
-        nets
-    };
-    let drain_nets = |row: &[Slot]| -> Vec<String> {
-        let mut nets: Vec<String> = Vec::new();
-        for slot in row {
-            if let Slot::Device(d) = slot {
-                if !nets.contains(&spec.devices[*d].drain) {
-                    nets.push(spec.devices[*d].drain.clone());
-                }
-            }
-        }
-        nets
-    };
-
     let placement = placement(spec)?;
 
     let gates = 2 * placement.columns + 2;
     let activ_width = 2 * finger.activ_overhang + gates as i64 * finger.pitch;
-
-    // Interior of the ring, lower left at the origin.
-    let xi0 = 0;
-    let x_activ = xi0 + plan.ring_gap_x;
-    let xi1 = x_activ + activ_width + plan.ring_gap_x;
-    let column_x = |k: usize| x_activ + finger.activ_overhang + k as i64 * finger.pitch;
-    let gate_x = |g: usize| column_x(g) + finger.pitch / 2;
-
-    let unit_name = format!("{}_finger", spec.cell);
-    let unit = finger.cell(kit, &unit_name);
-    let mut top = Cell::new(&spec.cell);
-    let mut fingers = Vec::new();
-    let mut dummies = 0;
-    let (_, strip_y1) = finger.strip_span(kit);
-
-    // Tracks of each net, for the straps: (net, y0, y1).
-    let mut tracks: Vec<(String, i64, i64)> = Vec::new();
-    let mut y_base = plan.tie_inset;
+    let unit = finger.cell(kit, &format!("{}_finger", spec.cell));
+    let mut drawing = Drawing {
+        spec,
+        canvas: Canvas::new(kit, &spec.cell, activ_width + 2 * plan.ring_gap_x),
+        finger,
+        unit,
+        gates,
+        activ_x0: plan.ring_gap_x,
+        activ_x1: plan.ring_gap_x + activ_width,
+        tracks: Vec::new(),
+        fingers: Vec::new(),
+        dummies: 0,
+    };
 
     // Every row gets the same number of gate tracks, so rows sit at one pitch.
     let track_rows = placement
         .slots
         .iter()
-        .map(|row| gate_nets(row).len())
+        .map(|slots| drawing.gate_nets(slots).len())
         .max()
         .unwrap_or(1);
 
-    for (row_index, row) in placement.slots.iter().enumerate() {
-        let y_activ = y_base + plan.tie_height + plan.tie_gap;
+    let mut y = plan.tie_inset;
+    for (index, slots) in placement.slots.iter().enumerate() {
+        let row = Row {
+            index,
+            slots,
+            tie_y: y,
+            activ_y: y + plan.tie_height + plan.tie_gap,
+        };
+        drawing.canvas.tie_row(Tie::P, row.tie_y, index == 0);
+        drawing.place_fingers(&row);
+        drawing.sources(&row);
+        drawing.drain_tracks(&row)?;
+        drawing.gate_tracks(&row);
+        let row_top = drawing.first_gate_track(&row)
+            + track_rows as i64 * (plan.gate_track_width + plan.track_space)
+            - plan.track_space;
+        y = row_top + plan.row_gap;
+    }
 
-        // SUBSTRATE TIE ROW
-        let tie = Rect::new(
-            xi0 + plan.tie_inset,
-            y_base,
-            xi1 - plan.tie_inset,
-            y_base + plan.tie_height,
-        );
-        top.add(l.activ, tie);
-        let psd_bottom = if row_index == 0 {
-            0
+    let boundary = drawing.canvas.guard_ring(Tie::P, y);
+    drawing.canvas.top.add(kit.layers.boundary, boundary);
+    drawing.straps(boundary, y)?;
+    drawing.labels_and_pins(y);
+    Ok(drawing.moved_to_origin(placement, boundary, y))
+}
+
+impl Drawing<'_> {
+    fn column_x(&self, k: usize) -> i64 {
+        self.activ_x0 + self.finger.activ_overhang + k as i64 * self.finger.pitch
+    }
+
+    fn gate_x(&self, g: usize) -> i64 {
+        self.column_x(g) + self.finger.pitch / 2
+    }
+
+    fn first_gate_track(&self, row: &Row) -> i64 {
+        row.activ_y + self.finger.width + self.canvas.plan.gate_track_offset
+    }
+
+    /// The slot that gate `g` of a row belongs to; the outermost gates are dummies.
+    fn owner(&self, row: &Row, g: usize) -> Slot {
+        if g == 0 || g == self.gates - 1 {
+            Slot::Dummy
         } else {
-            tie.y0 - r.psd_encloses_pactiv.value
-        };
-        top.add(
-            l.psd,
-            Rect::new(xi0, psd_bottom, xi1, tie.y1 + r.psd_encloses_pactiv.value),
-        );
-        for x in contact_positions(kit, tie.x0, tie.x1, r.activ_encloses_cont.value) {
-            top.add(l.cont, Rect::centred(x, (tie.y0 + tie.y1) / 2, cont, cont));
+            row.slots[(g - 1) / 2]
         }
-        top.add(
-            l.metal1,
-            Rect::new(
-                xi0 - plan.ring_width / 2,
-                tie.y0,
-                xi1 + plan.ring_width / 2,
-                tie.y1,
-            ),
-        );
+    }
 
-        // FINGERS
-        let gate_net = |g: usize| -> String {
-            if g == 0 || g == gates - 1 {
-                return source.to_string();
+    fn gate_net(&self, row: &Row, g: usize) -> String {
+        match self.owner(row, g) {
+            Slot::Device(d) => self.spec.devices[d].gate.clone(),
+            Slot::Dummy => self.spec.source.clone(),
+        }
+    }
+
+    /// The net of contact column `k`: a device's drain between its two gates, else the source.
+    fn column_net(&self, row: &Row, k: usize) -> String {
+        if k >= 2 && k.is_multiple_of(2) && k <= self.gates - 2 {
+            if let Slot::Device(d) = row.slots[(k - 2) / 2] {
+                return self.spec.devices[d].drain.clone();
             }
-            match row[(g - 1) / 2] {
-                Slot::Device(d) => spec.devices[d].gate.clone(),
-                Slot::Dummy => source.to_string(),
-            }
-        };
-        let column_net = |k: usize| -> String {
-            if k >= 2 && k % 2 == 0 && k <= 2 * placement.columns {
-                if let Slot::Device(d) = row[(k - 2) / 2] {
-                    return spec.devices[d].drain.clone();
+        }
+        self.spec.source.clone()
+    }
+
+    fn gate_nets(&self, slots: &[Slot]) -> Vec<String> {
+        let mut nets = vec![self.spec.source.clone()];
+        for slot in slots {
+            if let Slot::Device(d) = slot {
+                if !nets.contains(&self.spec.devices[*d].gate) {
+                    nets.push(self.spec.devices[*d].gate.clone());
                 }
             }
-            source.to_string()
-        };
-        for g in 0..gates {
-            top.place(&unit_name, column_x(g), y_activ);
-            let owner = if g == 0 || g == gates - 1 {
-                Slot::Dummy
-            } else {
-                row[(g - 1) / 2]
-            };
-            match owner {
-                Slot::Device(d) => fingers.push(FingerPlace {
-                    device: d,
-                    x: gate_x(g),
-                    y: y_activ + finger.width / 2,
-                }),
-                Slot::Dummy => dummies += 1,
+        }
+        nets
+    }
+
+    fn drain_nets(&self, slots: &[Slot]) -> Vec<String> {
+        let mut nets: Vec<String> = Vec::new();
+        for slot in slots {
+            if let Slot::Device(d) = slot {
+                if !nets.contains(&self.spec.devices[*d].drain) {
+                    nets.push(self.spec.devices[*d].drain.clone());
+                }
             }
         }
+        nets
+    }
 
-        // SOURCES DOWN TO THE TIE ROW
-        for k in 0..=gates {
-            if column_net(k) == source {
-                let x = column_x(k);
-                top.add(
+    // FINGERS
+    fn place_fingers(&mut self, row: &Row) {
+        for g in 0..self.gates {
+            let x = self.column_x(g);
+            self.canvas.top.place(&self.unit.name, x, row.activ_y);
+            match self.owner(row, g) {
+                Slot::Device(device) => self.fingers.push(FingerPlace {
+                    device,
+                    x: self.gate_x(g),
+                    y: row.activ_y + self.finger.width / 2,
+                }),
+                Slot::Dummy => self.dummies += 1,
+            }
+        }
+    }
+
+    // SOURCES DOWN TO THE TIE ROW
+    fn sources(&mut self, row: &Row) {
+        let l = &self.canvas.kit.layers;
+        let (_, strip_y1) = self.finger.strip_span(self.canvas.kit);
+        let half = self.finger.strip_width / 2;
+        for k in 0..=self.gates {
+            if self.column_net(row, k) == self.spec.source {
+                let x = self.column_x(k);
+                self.canvas.top.add(
                     l.metal1,
                     Rect::new(
-                        x - finger.strip_width / 2,
-                        tie.y0 + plan.tie_height / 2,
-                        x + finger.strip_width / 2,
-                        y_activ + strip_y1,
+                        x - half,
+                        row.tie_y + self.canvas.plan.tie_height / 2,
+                        x + half,
+                        row.activ_y + strip_y1,
                     ),
                 );
             }
         }
+    }
 
-        // DRAIN TRACKS OVER THE FINGERS
-        let drains = drain_nets(row);
-        let span_y0 = y_activ + finger.contact_margin;
-        let span = finger.width - 2 * finger.contact_margin;
+    // DRAIN TRACKS OVER THE FINGERS
+    fn drain_tracks(&mut self, row: &Row) -> Result<()> {
+        let kit = self.canvas.kit;
+        let (l, r) = (&kit.layers, &kit.rules);
+        let via = r.via1_size.value;
+        let drains = self.drain_nets(row.slots);
+        let span_y0 = row.activ_y + self.finger.contact_margin;
+        let span = self.finger.width - 2 * self.finger.contact_margin;
         let count = drains.len() as i64;
-        let track_width = if count == 0 {
+        let (space, min_width) = (
+            self.canvas.plan.track_space,
+            self.canvas.plan.track_min_width,
+        );
+        let width = if count == 0 {
             0
         } else {
-            kit.snap_down((span - (count - 1) * plan.track_space) / count)
+            kit.snap_down((span - (count - 1) * space) / count)
         };
-        if count > 0 && track_width < plan.track_min_width {
+        if count > 0 && width < min_width {
             return Err(Error::new(format!(
                 "{}: a finger of {} um leaves {} nm for each of {} drain tracks in row {}; {} nm are needed",
-                spec.cell,
-                spec.finger_width as f64 / 1000.0,
-                track_width,
+                self.spec.cell,
+                self.spec.finger_width as f64 / 1000.0,
+                width,
                 count,
-                row_index,
-                plan.track_min_width
+                row.index,
+                min_width
             )));
         }
+
         for (i, net) in drains.iter().enumerate() {
-            let y0 = span_y0 + i as i64 * (track_width + plan.track_space);
-            let y1 = y0 + track_width;
-            top.add(l.metal2, Rect::new(x_activ, y0, x_activ + activ_width, y1));
-            tracks.push((net.clone(), y0, y1));
-            for k in 0..=gates {
-                if &column_net(k) == net {
-                    for y in via_positions(
-                        kit,
-                        y0,
-                        y1,
-                        via,
-                        r.via1_space.value,
-                        r.metal_endcap_via.value,
-                    ) {
-                        top.add(l.via1, Rect::centred(column_x(k), y, via, via));
-                    }
+            let y0 = span_y0 + i as i64 * (width + space);
+            let y1 = y0 + width;
+            self.canvas
+                .top
+                .add(l.metal2, Rect::new(self.activ_x0, y0, self.activ_x1, y1));
+            self.tracks.push((net.clone(), y0, y1));
+            for k in 0..=self.gates {
+                if &self.column_net(row, k) != net {
+                    continue;
+                }
+                let x = self.column_x(k);
+                let endcap = r.metal_endcap_via.value;
+                for y in via_positions(kit, y0, y1, via, r.via1_space.value, endcap) {
+                    self.canvas.top.add(l.via1, Rect::centred(x, y, via, via));
                 }
             }
         }
+        Ok(())
+    }
 
-        // GATE TRACKS ABOVE THE FINGERS
-        let gate_tracks = gate_nets(row);
-        let first = y_activ + finger.width + plan.gate_track_offset;
-        for (i, net) in gate_tracks.iter().enumerate() {
+    // GATE TRACKS ABOVE THE FINGERS
+    fn gate_tracks(&mut self, row: &Row) {
+        let kit = self.canvas.kit;
+        let (l, r) = (&kit.layers, &kit.rules);
+        let via = r.via1_size.value;
+        let plan = &self.canvas.plan;
+        let first = self.first_gate_track(row);
+        for (i, net) in self.gate_nets(row.slots).iter().enumerate() {
             let y0 = first + i as i64 * (plan.gate_track_width + plan.track_space);
             let y1 = y0 + plan.gate_track_width;
             let centre = (y0 + y1) / 2;
-            if net == source {
+            if *net == self.spec.source {
                 // The dummies' gate track lands on the guard ring at both sides.
-                let ring_x = [xi0 - plan.ring_width / 2, xi1 + plan.ring_width / 2];
+                let ring_x = [
+                    -plan.ring_width / 2,
+                    self.canvas.right + plan.ring_width / 2,
+                ];
                 let reach = via / 2 + r.metal_endcap_via.value;
-                top.add(
+                self.canvas.top.add(
                     l.metal2,
                     Rect::new(ring_x[0] - reach, y0, ring_x[1] + reach, y1),
                 );
                 for x in ring_x {
-                    top.add(l.via1, Rect::centred(x, centre, via, via));
+                    self.canvas
+                        .top
+                        .add(l.via1, Rect::centred(x, centre, via, via));
                 }
             } else {
-                top.add(l.metal2, Rect::new(x_activ, y0, x_activ + activ_width, y1));
-                tracks.push((net.clone(), y0, y1));
+                self.canvas
+                    .top
+                    .add(l.metal2, Rect::new(self.activ_x0, y0, self.activ_x1, y1));
+                self.tracks.push((net.clone(), y0, y1));
             }
-            for g in 0..gates {
-                if &gate_net(g) == net {
-                    let x = gate_x(g);
-                    let stub_top = centre + via / 2 + r.metal1_endcap_via1.value;
-                    top.add(
-                        l.metal1,
-                        Rect::new(
-                            x - finger.strip_width / 2,
-                            y_activ + finger.width + finger.gate_metal_y0,
-                            x + finger.strip_width / 2,
-                            stub_top,
-                        ),
-                    );
-                    top.add(l.via1, Rect::centred(x, centre, via, via));
+            for g in 0..self.gates {
+                if &self.gate_net(row, g) != net {
+                    continue;
+                }
+                let x = self.gate_x(g);
+                let half = self.finger.strip_width / 2;
+                let stub_y0 = row.activ_y + self.finger.width + self.finger.gate_metal_y0;
+                let stub_y1 = centre + via / 2 + r.metal1_endcap_via1.value;
+                self.canvas
+                    .top
+                    .add(l.metal1, Rect::new(x - half, stub_y0, x + half, stub_y1));
+                self.canvas
+                    .top
+                    .add(l.via1, Rect::centred(x, centre, via, via));
+            }
+        }
+    }
+
+    // STRAPS TO THE PINS
+    fn straps(&mut self, boundary: Rect, height: i64) -> Result<()> {
+        let kit = self.canvas.kit;
+        let (l, r) = (&kit.layers, &kit.rules);
+        let via = r.via1_size.value;
+        let plan = &self.canvas.plan;
+        let ports = self.spec.ports();
+        let strapped: Vec<&String> = ports.iter().filter(|p| **p != self.spec.source).collect();
+        let middle = self.canvas.right / 2;
+        for (i, net) in strapped.iter().enumerate() {
+            let offset = (2 * i as i64 - (strapped.len() as i64 - 1)) * plan.strap_pitch / 2;
+            let x = kit.snap_down(middle + offset);
+            let own: Vec<&(String, i64, i64)> =
+                self.tracks.iter().filter(|(n, _, _)| n == *net).collect();
+            let Some(lowest) = own.iter().map(|(_, y0, _)| *y0).min() else {
+                return Err(Error::new(format!(
+                    "{}: net {net} has no track to strap",
+                    self.spec.cell
+                )));
+            };
+            let half = plan.strap_width / 2;
+            let strap = Rect::new(x - half, lowest, x + half, boundary.y1);
+            self.canvas.top.add(l.metal3, strap);
+            self.canvas.top.add(l.metal3_pin, strap);
+            let label_y = height + plan.ring_width / 2;
+            self.canvas.top.label(l.metal3_pin, net, x, label_y);
+            self.canvas.top.label(l.metal3_text, net, x, label_y);
+            for (_, y0, y1) in own {
+                let endcap = r.metal_endcap_via.value;
+                for y in via_positions(kit, *y0, *y1, via, r.via_space.value, endcap) {
+                    self.canvas.top.add(l.via2, Rect::centred(x, y, via, via));
                 }
             }
         }
-        let row_top = first + track_rows as i64 * (plan.gate_track_width + plan.track_space)
-            - plan.track_space;
-        y_base = row_top + plan.row_gap;
+        Ok(())
     }
 
-    // GUARD RING
-    let yi0 = 0;
-    let yi1 = y_base;
-    let w = plan.ring_width;
-    let sides = [
-        Rect::new(xi0 - w, yi0 - w, xi1 + w, yi0),
-        Rect::new(xi0 - w, yi1, xi1 + w, yi1 + w),
-        Rect::new(xi0 - w, yi0, xi0, yi1),
-        Rect::new(xi1, yi0, xi1 + w, yi1),
-    ];
-    let enclose = r.psd_encloses_pactiv.value;
-    for (i, side) in sides.iter().enumerate() {
-        top.add(l.activ, *side);
-        top.add(l.metal1, *side);
-        top.add(l.psd, side.grown(enclose));
-        let centre_x = (side.x0 + side.x1) / 2;
-        let centre_y = (side.y0 + side.y1) / 2;
-        if i < 2 {
-            for x in contact_positions(kit, side.x0, side.x1, r.activ_encloses_cont.value) {
-                top.add(l.cont, Rect::centred(x, centre_y, cont, cont));
-            }
-        } else {
-            // Clear of the contacts in the top and bottom sides.
-            let margin = (r.cont_space.value - (w - cont) / 2).max(r.activ_encloses_cont.value);
-            for y in contact_positions(kit, side.y0, side.y1, margin) {
-                top.add(l.cont, Rect::centred(centre_x, y, cont, cont));
-            }
+    fn labels_and_pins(&mut self, height: i64) {
+        let l = &self.canvas.kit.layers;
+        let plan = &self.canvas.plan;
+
+        // ARRAY NAME FOR THE LAYOUT CHECK
+        self.canvas
+            .top
+            .label(l.text, &self.spec.cell, plan.tie_inset, plan.tie_inset / 2);
+
+        // SOURCE PIN ON THE RING
+        for side in self.canvas.ring_sides(height) {
+            self.canvas.top.add(l.metal1_pin, side);
+        }
+        let (x, y) = (self.canvas.right / 2, height + plan.ring_width / 2);
+        self.canvas.top.label(l.metal1_pin, &self.spec.source, x, y);
+        self.canvas
+            .top
+            .label(l.metal1_text, &self.spec.source, x, y);
+    }
+
+    // LOWER LEFT OF THE BOUNDARY AT THE ORIGIN
+    fn moved_to_origin(self, placement: Placement, boundary: Rect, height: i64) -> ArrayLayout {
+        let (dx, dy) = (-boundary.x0, -boundary.y0);
+        let mut top = self.canvas.top;
+        top.translate(dx, dy);
+        let mut fingers = self.fingers;
+        for place in fingers.iter_mut() {
+            place.x += dx;
+            place.y += dy;
+        }
+        ArrayLayout {
+            unit: self.unit,
+            top,
+            placement,
+            finger: self.finger,
+            boundary: boundary.moved(dx, dy),
+            inside: Rect::new(0, 0, self.canvas.right, height).moved(dx, dy),
+            fingers,
+            dummies: self.dummies,
         }
     }
-    let boundary = Rect::new(
-        xi0 - w - enclose,
-        yi0 - w - enclose,
-        xi1 + w + enclose,
-        yi1 + w + enclose,
-    );
-    top.add(l.boundary, boundary);
-
-    // STRAPS TO THE PINS
-    let ports = spec.ports();
-    let strapped: Vec<&String> = ports.iter().filter(|p| p.as_str() != source).collect();
-    let middle = (xi0 + xi1) / 2;
-    for (i, net) in strapped.iter().enumerate() {
-        let offset = (2 * i as i64 - (strapped.len() as i64 - 1)) * plan.strap_pitch / 2;
-        let x = kit.snap_down(middle + offset);
-        let own: Vec<&(String, i64, i64)> = tracks.iter().filter(|(n, _, _)| n == *net).collect();
-        let Some(lowest) = own.iter().map(|(_, y0, _)| *y0).min() else {
-            return Err(Error::new(format!(
-                "{}: net {net} has no track to strap",
-                spec.cell
-            )));
-        };
-        let strap = Rect::new(
-            x - plan.strap_width / 2,
-            lowest,
-            x + plan.strap_width / 2,
-            boundary.y1,
-        );
-        top.add(l.metal3, strap);
-        top.add(l.metal3_pin, strap);
-        let label_y = yi1 + w / 2;
-        top.label(l.metal3_pin, net, x, label_y);
-        top.label(l.metal3_text, net, x, label_y);
-        for (_, y0, y1) in own {
-            for y in via_positions(
-                kit,
-                *y0,
-                *y1,
-                via,
-                r.via_space.value,
-                r.metal_endcap_via.value,
-            ) {
-                top.add(l.via2, Rect::centred(x, y, via, via));
-            }
-        }
-    }
-
-    // ARRAY NAME FOR THE LAYOUT CHECK
-    top.label(
-        l.text,
-        &spec.cell,
-        xi0 + plan.tie_inset,
-        yi0 + plan.tie_inset / 2,
-    );
-
-    // SOURCE PIN ON THE RING
-    for side in sides {
-        top.add(l.metal1_pin, side);
-    }
-    top.label(l.metal1_pin, source, middle, yi1 + w / 2);
-    top.label(l.metal1_text, source, middle, yi1 + w / 2);
-
-    // Lower left of the boundary at the origin.
-    let (dx, dy) = (-boundary.x0, -boundary.y0);
-    for (_, rect) in top.shapes.iter_mut() {
-        *rect = rect.moved(dx, dy);
-    }
-    for label in top.labels.iter_mut() {
-        label.x += dx;
-        label.y += dy;
-    }
-    for instance in top.instances.iter_mut() {
-        instance.x += dx;
-        instance.y += dy;
-    }
-    for place in fingers.iter_mut() {
-        place.x += dx;
-        place.y += dy;
-    }
-    let boundary = boundary.moved(dx, dy);
-    let inside = Rect::new(xi0, yi0, xi1, yi1).moved(dx, dy);
-
-    Ok(ArrayLayout {
-        unit,
-        top,
-        placement,
-        finger,
-        boundary,
-        inside,
-        fingers,
-        dummies,
-    })
 }
 
 /// Centres of contacts along [a, b], at the contact pitch and centred, keeping `margin` at both ends.
