@@ -745,6 +745,46 @@ fn the_fit_recovers_known_noise_parameters() {
     assert!(fit_noise(&points[..3]).is_err());
 }
 
+#[test]
+fn a_fit_the_sources_do_not_fix_fails() {
+    let known = NoiseParameters {
+        fmin: 1.05,
+        rn: 12.0,
+        gopt: 2e-3,
+        bopt: -4e-3,
+        residual: 0.0,
+    };
+    let fitted = |sources: &[(f64, f64)]| {
+        let points: Vec<((f64, f64), f64)> = sources
+            .iter()
+            .map(|(r, x)| ((*r, *x), factor(&known, *r, *x)))
+            .collect();
+        fit_noise(&points).map_err(|err| err.to_string())
+    };
+    let resistive = [(50.0, 0.0), (100.0, 0.0), (200.0, 0.0), (400.0, 0.0)];
+    let repeated = [(100.0, 300.0); 6];
+    for sources in [&resistive[..], &repeated[..]] {
+        let err = fitted(sources).unwrap_err();
+        assert!(err.contains("do not fix the noise parameters"), "{err}");
+    }
+    let mut one_reactive = resistive;
+    one_reactive[3].1 = 300.0;
+    assert!(fitted(&one_reactive).is_ok());
+
+    let mut shorted = Sweep::full().sources;
+    shorted[0] = (0.0, 0.0);
+    let err = fitted(&shorted).unwrap_err();
+    assert!(err.contains("finite noise factors"), "{err}");
+    let mut points: Vec<((f64, f64), f64)> = Sweep::full()
+        .sources
+        .iter()
+        .map(|(r, x)| ((*r, *x), factor(&known, *r, *x)))
+        .collect();
+    points[2].1 = f64::NAN;
+    let err = fit_noise(&points).unwrap_err();
+    assert!(err.to_string().contains("finite noise factors"), "{err}");
+}
+
 // LEAST-NOISE SEARCH
 
 #[test]

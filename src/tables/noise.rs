@@ -1,3 +1,5 @@
+use nalgebra::{DMatrix, DVector};
+
 use super::noise_factor;
 use crate::error::{Error, Result};
 
@@ -39,22 +41,40 @@ pub fn fit_noise(points: &[((f64, f64), f64)]) -> Result<NoiseParameters> {
             points.len()
         )));
     }
-    let mut normal = [[0.0f64; 5]; 4];
+    let mut rows = Vec::with_capacity(4 * points.len());
+    let mut products = Vec::with_capacity(points.len());
     for ((r, x), f) in points {
         let m = r * r + x * x;
         let (gs, bs) = (r / m, -x / m);
-        let row = [gs, gs * gs + bs * bs, bs, 1.0];
-        let rhs = f * gs;
-        for i in 0..4 {
-            for j in 0..4 {
-                normal[i][j] += row[i] * row[j];
-            }
-            normal[i][4] += row[i] * rhs;
-        }
+        rows.extend([gs, gs * gs + bs * bs, bs, 1.0]);
+        products.push(f * gs);
     }
-    let solution = solve4(normal)
-        .ok_or_else(|| Error::new("the source impedances do not fix the noise parameters"))?;
-    let [a, b, c, d] = solution;
+    if rows.iter().chain(&products).any(|v| !v.is_finite()) {
+        return Err(Error::new(
+            "a noise-parameter fit needs finite noise factors at source impedances that are not zero",
+        ));
+    }
+
+    // The columns are scaled to unit length first, because their sizes span five decades and
+    // the SVD of the unscaled system loses nearly four digits.
+    let mut system = DMatrix::from_row_slice(points.len(), 4, &rows);
+    let norms: Vec<f64> = system.column_iter().map(|column| column.norm()).collect();
+    let unfixed = || Error::new("the source impedances do not fix the noise parameters");
+    if norms.contains(&0.0) {
+        return Err(unfixed());
+    }
+    for (mut column, norm) in system.column_iter_mut().zip(&norms) {
+        column /= *norm;
+    }
+    let svd = system.svd(true, true);
+    let tolerance = svd.singular_values.max() * points.len() as f64 * f64::EPSILON;
+    if svd.rank(tolerance) < 4 {
+        return Err(unfixed());
+    }
+    let scaled = svd
+        .solve(&DVector::from_vec(products), tolerance)
+        .map_err(Error::new)?;
+    let [a, b, c, d] = [0, 1, 2, 3].map(|j| scaled[j] / norms[j]);
     if b <= 0.0 {
         return Err(Error::new(format!(
             "the fit gave a noise resistance of {b:.3e} ohm"
@@ -89,32 +109,6 @@ pub fn fit_noise(points: &[((f64, f64), f64)]) -> Result<NoiseParameters> {
         })
         .fold(0.0, f64::max);
     Ok(params)
-}
-
-fn solve4(mut m: [[f64; 5]; 4]) -> Option<[f64; 4]> {
-    for col in 0..4 {
-        let pivot =
-            (col..4).max_by(|a, b| m[*a][col].abs().partial_cmp(&m[*b][col].abs()).unwrap())?;
-        if m[pivot][col].abs() < 1e-300 {
-            return None;
-        }
-        m.swap(col, pivot);
-        for row in 0..4 {
-            if row != col {
-                let factor = m[row][col] / m[col][col];
-                for k in col..5 {
-                    m[row][k] -= factor * m[col][k];
-                }
-            }
-        }
-    }
-    let x = [
-        m[0][4] / m[0][0],
-        m[1][4] / m[1][1],
-        m[2][4] / m[2][2],
-        m[3][4] / m[3][3],
-    ];
-    x.iter().all(|v| v.is_finite()).then_some(x)
 }
 
 /// NFmin at one bias.
