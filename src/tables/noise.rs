@@ -66,7 +66,9 @@ pub fn fit_noise(points: &[((f64, f64), f64)]) -> Result<NoiseParameters> {
     for (mut column, norm) in system.column_iter_mut().zip(&norms) {
         column /= *norm;
     }
-    let svd = system.svd(true, true);
+    let svd = system
+        .try_svd(true, true, f64::EPSILON, 1000)
+        .ok_or_else(|| Error::new("the SVD of the noise-parameter fit did not converge"))?;
     let tolerance = svd.singular_values.max() * points.len() as f64 * f64::EPSILON;
     if svd.rank(tolerance) < 4 {
         return Err(unfixed());
