@@ -1,9 +1,9 @@
-use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::{Arc, Mutex};
 use std::time::Instant;
 
+use super::table::write_titled;
 use super::{
     dc_deck, least_noise, noise_deck, parse_dc, parse_noise, write_csv, Device, LeastNoise,
     NoisePoint, Point, Sweep, NMOS, PMOS, SEARCH_FLOOR_A_PER_M,
@@ -210,21 +210,26 @@ pub fn run_all(
     }
 
     let mut least = Vec::new();
-    let mut least_csv = String::from("# wellmatch tables: density of least NFmin at 1 GHz, per device, corner, temperature, L and rfmode\n");
-    least_csv
-        .push_str("device,corner,temp_c,l_um,rfmode,id_per_w_a_per_m,nfmin_db,vgs_v,at_edge\n");
-    let mut nfmin_csv = String::from(
-        "# wellmatch tables: noise parameters at 1 GHz fitted to NF at six source impedances\n",
-    );
-    nfmin_csv.push_str("device,corner,temp_c,l_um,rfmode,vgs_v,vds_v,id_per_w_a_per_m,nfmin_db,rn_ohm,gopt_s,bopt_s,fit_residual\n");
+    let mut nfmin_records = Vec::new();
+    let mut least_records = Vec::new();
     for (job, curve) in &noise {
         let (device, corner, rfmode) = (job.device.name, &job.corner, job.rfmode);
         for p in curve {
-            let _ = writeln!(
-                nfmin_csv,
-                "{device},{corner},{},{},{rfmode},{:.3},{},{:.6e},{:.4},{:.4e},{:.4e},{:.4e},{:.2e}",
-                p.temp_c, p.l_um, p.vgs, sweep.noise_vds, p.id_per_w, p.params.nfmin_db(), p.params.rn, p.params.gopt, p.params.bopt, p.params.residual
-            );
+            nfmin_records.push(vec![
+                device.to_string(),
+                corner.clone(),
+                p.temp_c.to_string(),
+                p.l_um.to_string(),
+                rfmode.to_string(),
+                format!("{:.3}", p.vgs),
+                sweep.noise_vds.to_string(),
+                format!("{:.6e}", p.id_per_w),
+                format!("{:.4}", p.params.nfmin_db()),
+                format!("{:.4e}", p.params.rn),
+                format!("{:.4e}", p.params.gopt),
+                format!("{:.4e}", p.params.bopt),
+                format!("{:.2e}", p.params.residual),
+            ]);
         }
         let points: Vec<(f64, f64, f64)> = curve
             .iter()
@@ -232,11 +237,17 @@ pub fn run_all(
             .collect();
         let found = least_noise(&points, SEARCH_FLOOR_A_PER_M)
             .map_err(|err| Error::new(format!("{}: {err}", job.name())))?;
-        let _ = writeln!(
-            least_csv,
-            "{device},{corner},{},{},{rfmode},{:.6e},{:.4},{:.3},{}",
-            job.temp_c, job.l_um, found.id_per_w, found.nfmin_db, found.vgs, found.at_edge
-        );
+        least_records.push(vec![
+            device.to_string(),
+            corner.clone(),
+            job.temp_c.to_string(),
+            job.l_um.to_string(),
+            rfmode.to_string(),
+            format!("{:.6e}", found.id_per_w),
+            format!("{:.4}", found.nfmin_db),
+            format!("{:.3}", found.vgs),
+            found.at_edge.to_string(),
+        ]);
         least.push(Least {
             device: device.to_string(),
             corner: corner.clone(),
@@ -246,12 +257,22 @@ pub fn run_all(
             found,
         });
     }
-    for (name, text) in [("nfmin.csv", &nfmin_csv), ("least_noise.csv", &least_csv)] {
-        let path = out.join(name);
-        std::fs::write(&path, text)
-            .map_err(|err| Error::new(format!("cannot write {}: {err}", path.display())))?;
-        tables.push(path);
-    }
+    let path = out.join("nfmin.csv");
+    write_titled(
+        &path,
+        "wellmatch tables: noise parameters at 1 GHz fitted to NF at six source impedances",
+        "device,corner,temp_c,l_um,rfmode,vgs_v,vds_v,id_per_w_a_per_m,nfmin_db,rn_ohm,gopt_s,bopt_s,fit_residual",
+        nfmin_records,
+    )?;
+    tables.push(path);
+    let path = out.join("least_noise.csv");
+    write_titled(
+        &path,
+        "wellmatch tables: density of least NFmin at 1 GHz, per device, corner, temperature, L and rfmode",
+        "device,corner,temp_c,l_um,rfmode,id_per_w_a_per_m,nfmin_db,vgs_v,at_edge",
+        least_records,
+    )?;
+    tables.push(path);
     Ok(Summary {
         tables,
         least,

@@ -1,5 +1,8 @@
-use std::fmt::Write as _;
+use std::fs::File;
+use std::io::Write as _;
 use std::path::{Path, PathBuf};
+
+use csv::{ReaderBuilder, StringRecord, Trim};
 
 use super::{Device, Point};
 use crate::error::{Error, Result};
@@ -13,16 +16,66 @@ pub fn write_csv(
     finger_width_um: f64,
     points: &[Point],
 ) -> Result<()> {
-    let mut text = format!("# {title}\n{CSV_HEADER}\n");
-    for p in points {
-        let _ = writeln!(
-            text,
-            "{},{},{fingers},{finger_width_um},{:.6},{:.6},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e}",
-            p.temp_c, p.l_um, p.vgs, p.vds, p.id_per_w, p.gm_id, p.gm_gds, p.ft, p.cgg_per_w, p.cgd_per_w, p.gds_per_w, p.vdsat
+    let records = points.iter().map(|p| {
+        let mut record = vec![
+            p.temp_c.to_string(),
+            p.l_um.to_string(),
+            fingers.to_string(),
+            finger_width_um.to_string(),
+            format!("{:.6}", p.vgs),
+            format!("{:.6}", p.vds),
+        ];
+        record.extend(
+            [
+                p.id_per_w,
+                p.gm_id,
+                p.gm_gds,
+                p.ft,
+                p.cgg_per_w,
+                p.cgd_per_w,
+                p.gds_per_w,
+                p.vdsat,
+            ]
+            .map(|value| format!("{value:.6e}")),
         );
+        record
+    });
+    write_titled(path, title, CSV_HEADER, records)
+}
+
+/// Writes a CSV file of records under a title line and a header of comma-separated names.
+pub(super) fn write_titled(
+    path: &Path,
+    title: &str,
+    header: &str,
+    records: impl IntoIterator<Item = Vec<String>>,
+) -> Result<()> {
+    let failed = |err: String| Error::new(format!("cannot write {}: {err}", path.display()));
+    let mut file = File::create(path).map_err(|err| failed(err.to_string()))?;
+    writeln!(file, "# {title}").map_err(|err| failed(err.to_string()))?;
+    let mut writer = csv::Writer::from_writer(file);
+    writer
+        .write_record(header.split(','))
+        .map_err(|err| failed(err.to_string()))?;
+    for record in records {
+        writer
+            .write_record(&record)
+            .map_err(|err| failed(err.to_string()))?;
     }
-    std::fs::write(path, text)
-        .map_err(|err| Error::new(format!("cannot write {}: {err}", path.display())))
+    writer.flush().map_err(|err| failed(err.to_string()))
+}
+
+/// The line a record begins on. The csv crate gives a record the position where the last one
+/// ended, ahead of the comment and blank lines it skipped, so those are counted here.
+fn line_of(text: &str, record: &StringRecord) -> u64 {
+    let position = record
+        .position()
+        .expect("the reader gives every record its position");
+    let skipped = text[position.byte() as usize..]
+        .lines()
+        .take_while(|line| line.is_empty() || line.starts_with('#'))
+        .count();
+    position.line() + skipped as u64
 }
 
 /// A table as the sizing reads it, swept at one finger count and finger width.
@@ -54,27 +107,35 @@ impl Table {
         let text = std::fs::read_to_string(path)
             .map_err(|err| Error::new(format!("cannot read table {}: {err}", path.display())))?;
         let origin = path.display().to_string();
-        let mut lines = text
-            .lines()
-            .enumerate()
-            .filter(|(_, l)| !l.starts_with('#') && !l.trim().is_empty());
-        match lines.next() {
-            Some((_, line)) if line.trim() == CSV_HEADER => {}
-            Some((n, _)) => {
+        let unreadable = |err: csv::Error| Error::new(format!("{origin}: {err}"));
+        let mut reader = ReaderBuilder::new()
+            .has_headers(false)
+            .comment(Some(b'#'))
+            .flexible(true)
+            .trim(Trim::All)
+            .from_reader(text.as_bytes());
+        let mut records = reader
+            .records()
+            .filter(|record| !matches!(record, Ok(r) if r.len() == 1 && r[0].is_empty()));
+        match records.next().transpose().map_err(unreadable)? {
+            Some(header) if header.iter().eq(CSV_HEADER.split(',')) => {}
+            Some(header) => {
                 return Err(Error::new(format!(
                     "{origin}:{}: the header is not a wellmatch table's, which states the finger count and finger width ({CSV_HEADER})",
-                    n + 1
+                    line_of(&text, &header)
                 )))
             }
             None => return Err(Error::new(format!("{origin}: the table is empty"))),
         }
         let mut points = Vec::new();
         let mut geometry: Option<(f64, f64)> = None;
-        for (n, line) in lines {
-            let at = |what: String| Error::new(format!("{origin}:{}: {what}", n + 1));
-            let v: Vec<f64> = line
-                .split(',')
-                .map(|f| f.trim().parse::<f64>())
+        for record in records {
+            let record = record.map_err(unreadable)?;
+            let line = line_of(&text, &record);
+            let at = |what: String| Error::new(format!("{origin}:{line}: {what}"));
+            let v: Vec<f64> = record
+                .iter()
+                .map(str::parse::<f64>)
                 .collect::<std::result::Result<_, _>>()
                 .map_err(|_| at("not a row of numbers".to_string()))?;
             if v.len() != 14 || v.iter().any(|x| !x.is_finite()) {
