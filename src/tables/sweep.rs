@@ -1,7 +1,9 @@
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::{Arc, Mutex};
+use std::sync::Mutex;
 use std::time::Instant;
+
+use indicatif::{ProgressBar, ProgressStyle};
 
 use super::table::write_titled;
 use super::{
@@ -110,18 +112,20 @@ pub fn run_all(
     let total = jobs.len();
     let failed = out.join("run").join("failed");
     let _ = std::fs::remove_dir_all(&failed);
-    let queue = Arc::new(Mutex::new(jobs.into_iter().enumerate().collect::<Vec<_>>()));
-    let done = Arc::new(AtomicUsize::new(0));
-    let results: Arc<Mutex<Vec<(usize, Job, Result<Outcome>)>>> = Arc::new(Mutex::new(Vec::new()));
+    let queue = Mutex::new(jobs.into_iter().enumerate().collect::<Vec<_>>());
+    let done = AtomicUsize::new(0);
+    let results = Mutex::new(Vec::new());
     let workers = workers.max(1);
+    let progress = ProgressBar::new(total as u64).with_style(
+        ProgressStyle::with_template("{bar:40} {pos}/{len} runs in {elapsed}, {eta} to go")
+            .expect("the template is valid"),
+    );
 
     std::thread::scope(|scope| {
         for worker in 0..workers {
-            let queue = Arc::clone(&queue);
-            let done = Arc::clone(&done);
-            let results = Arc::clone(&results);
             let folder = out.join("run").join(format!("worker-{worker}"));
-            let failed = &failed;
+            let (queue, done, results, failed, progress) =
+                (&queue, &done, &results, &failed, &progress);
             scope.spawn(move || loop {
                 let Some((index, job)) = queue.lock().unwrap().pop() else {
                     break;
@@ -154,20 +158,20 @@ pub fn run_all(
                 let outcome = outcome.map_err(|err| keep_failed(&folder, &failed.join(&name), err));
                 let count = done.fetch_add(1, Ordering::SeqCst) + 1;
                 let state = if outcome.is_ok() { "done" } else { "FAILED" };
-                eprintln!(
-                    "[{count}/{total}] {name} {state} in {:.1} s",
-                    begun.elapsed().as_secs_f64()
-                );
+                progress.suspend(|| {
+                    eprintln!(
+                        "[{count}/{total}] {name} {state} in {:.1} s",
+                        begun.elapsed().as_secs_f64()
+                    )
+                });
+                progress.inc(1);
                 results.lock().unwrap().push((index, job, outcome));
             });
         }
     });
 
-    let mut results = Arc::try_unwrap(results)
-        .ok()
-        .expect("the workers are done")
-        .into_inner()
-        .unwrap();
+    progress.finish_and_clear();
+    let mut results = results.into_inner().unwrap();
     results.sort_by_key(|(index, _, _)| *index);
     let mut failures = Vec::new();
     let mut dc: Vec<(Job, Vec<Point>)> = Vec::new();
