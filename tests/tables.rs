@@ -945,6 +945,19 @@ fn the_small_table_is_written_back_byte_for_byte() {
 }
 
 #[test]
+fn a_table_that_cannot_be_written_fails() {
+    let table = small_table();
+    let path = scratch("unwritable_table").join("no_such_folder/nmos_tt.csv");
+    let err = write_csv(&path, "nowhere", 4, 3.0, &table.points)
+        .unwrap_err()
+        .to_string();
+    assert!(
+        err.contains(&format!("cannot write {}", path.display())),
+        "{err}"
+    );
+}
+
+#[test]
 fn a_table_that_does_not_state_its_fingers_fails() {
     let err = Table::load(&case("tables/no_fingers.csv"))
         .unwrap_err()

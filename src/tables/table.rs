@@ -1,3 +1,4 @@
+use std::fmt::Display;
 use std::fs::File;
 use std::io::Write as _;
 use std::path::{Path, PathBuf};
@@ -50,19 +51,17 @@ pub(super) fn write_titled(
     header: &str,
     records: impl IntoIterator<Item = Vec<String>>,
 ) -> Result<()> {
-    let failed = |err: String| Error::new(format!("cannot write {}: {err}", path.display()));
-    let mut file = File::create(path).map_err(|err| failed(err.to_string()))?;
-    writeln!(file, "# {title}").map_err(|err| failed(err.to_string()))?;
+    let failed = |err: &dyn Display| Error::new(format!("cannot write {}: {err}", path.display()));
+    let mut file = File::create(path).map_err(|err| failed(&err))?;
+    writeln!(file, "# {title}").map_err(|err| failed(&err))?;
     let mut writer = csv::Writer::from_writer(file);
     writer
         .write_record(header.split(','))
-        .map_err(|err| failed(err.to_string()))?;
+        .map_err(|err| failed(&err))?;
     for record in records {
-        writer
-            .write_record(&record)
-            .map_err(|err| failed(err.to_string()))?;
+        writer.write_record(&record).map_err(|err| failed(&err))?;
     }
-    writer.flush().map_err(|err| failed(err.to_string()))
+    writer.flush().map_err(|err| failed(&err))
 }
 
 /// The line a record begins on. The csv crate gives a record the position where the last one
