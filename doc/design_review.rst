@@ -11,7 +11,9 @@ findings 1 to 15 were short schematic runs on IHP SG13G2 models with ideal
 references, so their figures describe a plan and not a sized design. Findings
 12 to 15 concern only what the current-mirror adder introduced. Finding 16
 comes from a second reading of the plan, in which nothing was simulated, and
-its figures are arithmetic. The source of findings 1 to 15 is Design review
+its figures are arithmetic. Findings 17 to 22 come from the third probe and
+the two searches of the changed plan, with ideal references and, apart from
+finding 20, ideal resistors. The source of findings 1 to 22 is Design review
 of the first plan, and the changed plan is in wellmatch architecture (The LNA,
 Operating point and budgets).
 
@@ -242,3 +244,71 @@ Findings
        lcapy test compares the noise factor at 233 to 358 K. The ``noise``
        bench is not built yet. Pending as ``wellmatch:nf-reference-290k``
        and ``lna:spec:nf``.
+   * - 17
+     - M1C could not keep its headroom at ff, 85 C. Y sits at 0.525 V, and
+       M1 and M1C each need Vds - Vdsat of 50 mV under that one Vgs, so D1
+       would have to sit between 0.261 and 0.253 V at every supply. M1C ran
+       30 to 35 mV inside triode, and the search that chose it had not
+       checked M1 or M1C.
+     - high
+     - The cascoded M1 is dropped. The plain M1 reached 3.02 dB against
+       3.00 dB on the same search.
+     - The sizing's headroom table at all 45 points, which names every
+       device. Not built yet. Pending as ``wellmatch:sizing``.
+   * - 18
+     - ``vref`` from MR (a replica of M1) moved ``out`` the wrong way. X
+       spans 0.525 to 0.702 V over the corners, high at ss and low at ff,
+       while M5 needs ``out`` at or below 0.531 V at ss, 85 C and M2C needs
+       it near 0.61 V or above at ff, 85 C. Held at X's level, M5 was 74 mV
+       in triode at ss, -40 C and at ss, 85 C, 1.08 V, and M2C 36 mV at ff,
+       85 C.
+     - high
+     - ``vref`` is a level from ``ibias`` that does not follow Vgs, chosen
+       with the cascode bias so that every device keeps its headroom. The
+       sizing prints the window of ``out`` at all 45 points.
+     - The ``op`` bench's headroom figures at all 45 points and over the
+       Monte Carlo samples. Not built yet. Pending as ``wellmatch:sizing``,
+       ``lna:spec:supply_current`` and ``wellmatch:monte-carlo``.
+   * - 19
+     - M5's gate could not be lifted to 0.3 V. With the searched M5 it sat
+       at 0.11 to 0.22 V at 1.08 V. Without degeneration it reached 0.38 V
+       but NF was 3.69 dB. Three times the width gave 0.23 V and 12.0 dB of
+       gain, and five times the width with 15 ohm gave 0.40 V but 9.7 dB of
+       gain.
+     - high
+     - M5 mirrors a pmos diode at ``vdd`` whose current the servo sets
+       through an nmos sink. The loop's dominant pole moves to the servo's
+       output.
+     - The ``loop`` bench (phase margin, and settling from both states) and
+       the ``op`` bench at all 45 points. Not built yet. Pending as
+       ``wellmatch:servo-loop`` and ``lna:spec:supply_current``.
+   * - 20
+     - The search ran with ideal resistors at the 27 transistor points. With
+       rppd at its corners, NF was 3.23 dB at ss_fast_passives, 85 C,
+       1.08 V, and M5 was 19 mV in triode at ff_slow_passives, 85 C, 1.08 V.
+     - high
+     - Both passive corners are in the search and the headroom table, and
+       the schematic NF budget is 3.2 dB at all 45 points.
+     - The ``noise`` and ``op`` benches at all 45 points. Not built yet.
+       Pending as ``lna:spec:nf``, ``lna:spec:supply_current`` and
+       ``wellmatch:sizing``.
+   * - 21
+     - The supply current was over-allocated. The searched signal path drew
+       13.49 mA at ff, 85 C, 1.32 V, which left 0.51 mA for the ``ibias``
+       diode, the references, the servo and M5's diode. That diode alone, at
+       a ratio below 1:36, takes the total past 14 mA.
+     - medium
+     - Everything outside the signal path stays under 0.4 mA at that point,
+       or current comes out of M1 and M2.
+     - The ``op`` bench's ``idd_ma`` at all 45 points. Not built yet.
+       Pending as ``lna:spec:supply_current``.
+   * - 22
+     - The benches table still defined NF as 10 log10(total/share), which
+       prints 2.77 dB where the 290 K figure is 3.23 dB, and the two
+       documents gave different schematic targets.
+     - low
+     - One formula and one target (3.2 dB) in both documents.
+     - The test ``the_source_share_is_referred_to_290_kelvin`` in
+       ``tests/tables.rs`` turns 3.50 dB at 358 K into 4.03 dB. The
+       ``noise`` bench is not built yet. Pending as ``lna:spec:nf`` and
+       ``wellmatch:nf-reference-290k``.
