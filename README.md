@@ -104,13 +104,13 @@ Both commands set up what they need themselves. They set PDK=ihp-sg13g2 (the mac
 | `wellmatch equations FILE` | the design equations of the stage for every `[[point]]` of a parameter file, as JSON on standard output |
 | `wellmatch check-layout GDS [CELL]` | the tiler's own layout check, read from the GDS; one line per miss and exit 1, or a one-line summary and exit 0 |
 
-A missing or garbled input, a finger count of zero or an odd one, and a kit that is not on the machine each stop the command with a message that names the file, and nothing is written.
+A missing or garbled input, a finger count of zero or an odd one, and a kit that is not on the machine each stop the command with a message that names the file, and nothing is written. Every command has its own `--help`, and `wellmatch --help` lists them. A usage error, such as an unknown flag or a missing argument, exits 1, or 2 for `check-layout`.
 
 ## Device tables
 
 `wellmatch tables` sweeps sg13_lv_nmos and sg13_lv_pmos at every process corner and temperature of the locked LNA limits, over Vgs, Vds and L at 4 fingers of 3 um, and finds NFmin at 1 GHz (at 40 fingers of 3 um) and the density of least noise. The noise runs use the kit's default rfmode=0, and are repeated at rfmode=1 at tt and 27 C. Every row of a table states its finger count and finger width, and `Table::capacitances_at` gives Cgg and Cgd at another finger count by the rule of the model card's fringe term. `doc/tables.md` describes the sweep, the rule and the results.
 
-Every ngspice run has a folder of its own per worker and one thread, and is judged by its log as well as its exit code. A garbled or impossible value stops the run with an error that names the file and line. Such values are a current, gm, gds, capacitance or Vdsat that is not positive, a noise factor below 1, and a noise line without its bias. The files of a failed run are kept in `DIR/tables/run/failed/NAME`.
+Every ngspice run has a folder of its own per worker and one thread, and is judged by its log as well as its exit code. A progress bar (indicatif) shows the runs on standard error when that is a terminal, and a line per finished run is printed otherwise. A garbled or impossible value stops the run with an error that names the file and line. Such values are a current, gm, gds, capacitance or Vdsat that is not positive, a noise factor below 1, and a noise line without its bias. The files of a failed run are kept in `DIR/tables/run/failed/NAME`.
 
 In `tests/tables.rs`, `the_nmos_deck_matches_an_op_and_ac_run_at_one_bias` and its pmos twin compare every column of one table point with an `op` run and two 1 MHz `ac` runs of a deck written in the test. `capacitances_at_another_finger_count_match_a_run_at_that_count` compares the finger-count rule with runs at 40 fingers and at 1 finger.
 
@@ -118,7 +118,7 @@ In `tests/tables.rs`, `the_nmos_deck_matches_an_op_and_ac_run_at_one_bias` and i
 
 `wellmatch equations` evaluates the stage at the small-signal parameters of each point of a file such as `tests/cases/equations/points.toml`. It gives the paper's ideal forms (the cancellation gain A = 1 + RF/Rs, the gain, and the excess noise factors of the matching device, the feedback resistor and the auxiliary device with the input pole) and the loaded stage solved exactly: gds1 and gds4 and the capacitance at Y, Cgd1 between X and Y, about twice Cgd2 in the capacitance at X, the M6 and M7 mirror with its pole, RL with CL at `vcm`, the load capacitance and the servo through M5. The loaded stage's cancellation gain is the gm2/gm3 at which M1's noise vanishes at `out`, so it carries the mirror's gain and pole. Every noise source of the loaded stage has its own excess noise factor, with the source's share referred to 290 K. The gate resistance per finger follows Methodology for Simultaneous Noise and Impedance Matching in W-Band LNAs (eqs. 16 and 17) with the sheet and contact resistances of the kit, and the finger width is the widest on a 10 nm grid from 0.3 um to 20 um whose share of M2's gate resistance stays within the point's budget. A width of 20 um is the limit of the search rather than of the budget, and is printed with `"at_search_limit": true`.
 
-Every printed number is finite. A quantity that is not (the input pole when C_X is zero, the mirror pole when its capacitance is zero, or the ideal excess noise factors when the ideal signal path has no gain) stops the command with exit 1 and a message that names the file, the point and the quantity, and nothing is printed. The one exception is an exact match, where |gamma| is zero. S11 is then printed as `"s11_db": null` with `"s11_exact_match": true`, which is otherwise false. `tests/cases/equations/exact_match.toml` reaches an exact match with finite inputs.
+The JSON is written with serde_json, pretty-printed, with its keys in a fixed order and its numbers in serde_json's shortest form that reads back to the same value. The node equations of the loaded stage are solved with nalgebra's LU decomposition. Every printed number is finite. A quantity that is not (the input pole when C_X is zero, the mirror pole when its capacitance is zero, or the ideal excess noise factors when the ideal signal path has no gain) stops the command with exit 1 and a message that names the file, the point and the quantity, and nothing is printed. The one exception is an exact match, where |gamma| is zero. S11 is then printed as `"s11_db": null` with `"s11_exact_match": true`, which is otherwise false. `tests/cases/equations/exact_match.toml` reaches an exact match with finite inputs.
 
 `tests/test_derivation.py` derives the printed figures with lcapy from the stage's circuit, at the six points of `points.toml` and the one of `exact_match.toml`, and requires agreement to a relative error of 1e-6. One point is loaded far enough that the unloaded forms are off by more than 10%. The ideal forms are derived from the circuit for which they are exact: Y unloaded, no capacitance, a unity mirror without a pole, no servo and no M5, `vcm` shorted, only M1, RF and M2 noisy, and the source at the devices' temperature.
 
@@ -169,7 +169,8 @@ Sources and bulk are on `vss`. Fingers are paired on a shared drain, so every co
 
 | Path | Holds |
 |---|---|
-| `src/` | the crate: `kit`, `array`, `tiler`, `layout`, `lef`, `netlist`, `check`, `spice`, `tables`, `equations` |
+| `src/` | the crate, one folder per stage: `kit`, `cells` (the array's description and the unit finger), `layout` (placement, drawing, GDS and LEF), `netlist`, `check`, `tables`, `equations`; `spice` runs ngspice for every stage |
+| `designs/` | the design inputs (today the mirror array's file) |
 | `tests/` | the tests, with inputs we write in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/design_review.rst` | the project's review table |

@@ -39,7 +39,7 @@ A run stops with an error when its output is garbled or impossible, and the erro
 
 - In the DC output (`table.txt` of the run), every row must have positive ID, gm, gds, Cgg, Cgd and Vdsat as the model gives them, without taking magnitudes. The error gives the line of `table.txt` and the bias.
 - In the noise run's log, every NOISE line must follow the BIAS line of its gate voltage, every bias current must be positive, and no noise factor may lie below 1. A fitted Fmin below 1 also stops the run. The error gives the line of the log (`NAME.log:LINE`).
-- The table loader requires positive L, finger count, finger width, ID/W, gm/ID, gm/gds, fT, Cgg, Cgd, gds and Vdsat, a whole finger count, and Vgs and Vds that are not negative. Its errors give the file and line.
+- The table loader requires positive L, finger count, finger width, ID/W, gm/ID, gm/gds, fT, Cgg, Cgd, gds and Vdsat, a whole finger count, and Vgs and Vds that are not negative. Its errors give the file and line, and comment and blank lines may stand anywhere in a table. The tables are written and read with the csv crate.
 
 Cgd and Vdsat are required to be positive because the model gives them so over the whole sweep. The intrinsic Cgd of the pmos is slightly negative at some biases, but the drain overlap always outweighs it (the least Cgd/W of any table is 0.30 fF/um), and vdss lies between 0.079 and 0.87 V.
 
@@ -78,7 +78,7 @@ The noise runs use a wider device, W = 120 um in 40 fingers of 3 um, at Vds = 0.
 
 NF = 10 log10(1 + (total/share - 1) T/290).
 
-A linear least-squares fit of F = Fmin + Rn/Gs |Ys - Yopt|^2 to the six noise factors then gives Fmin, Rn, Gopt and Bopt. The file of noise parameters keeps the largest relative error of each fit. The test `nfmin_at_the_least_noise_density_matches_a_direct_run_at_the_optimum_source` runs one more noise analysis from the fitted optimum source impedance and requires F - 1 to agree with Fmin - 1 within 2%.
+A linear least-squares fit of F = Fmin + Rn/Gs |Ys - Yopt|^2 to the six noise factors then gives Fmin, Rn, Gopt and Bopt. The fit solves the system by an SVD (nalgebra), with its columns scaled to unit length, and fails when the source impedances leave the system short of full rank. The file of noise parameters keeps the largest relative error of each fit. The test `nfmin_at_the_least_noise_density_matches_a_direct_run_at_the_optimum_source` runs one more noise analysis from the fitted optimum source impedance and requires F - 1 to agree with Fmin - 1 within 2%.
 
 ### rfmode
 
