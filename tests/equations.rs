@@ -53,12 +53,13 @@ fn width(budget: f64, double: bool) -> FingerWidth {
 #[test]
 fn the_gate_resistance_of_one_finger_matches_a_hand_calculation() {
     let gate = point("probe").gate.unwrap();
-    // 15 ohm per contact and 7 ohm per square; 3 um finger, 0.29 um to the contact, 0.13 um long.
-    let single = 15.0 / 1.0 + 7.0 / 0.13 * (0.29 + 3.0 / 3.0);
-    let double = 15.0 / 2.0 + 7.0 / (2.0 * 0.13) * (0.29 + 3.0 / 6.0);
+    // 15 ohm per contact, 9 ohm per Via1 and 7 ohm per square; 3 um finger, 0.29 um to the
+    // contact, 0.13 um long.
+    let single = (15.0 + 9.0) / 1.0 + 7.0 / 0.13 * (0.29 + 3.0 / 3.0);
+    let double = (15.0 + 9.0) / 2.0 + 7.0 / (2.0 * 0.13) * (0.29 + 3.0 / 6.0);
     assert!((finger_gate_resistance(&kit(), &gate, 3.0, false) - single).abs() < 1e-9);
     assert!((finger_gate_resistance(&kit(), &gate, 3.0, true) - double).abs() < 1e-9);
-    assert!((single - 84.4615).abs() < 1e-3 && (double - 28.7692).abs() < 1e-3);
+    assert!((single - 93.4615).abs() < 1e-3 && (double - 33.2692).abs() < 1e-3);
     // 310 um in fingers of 3 um in parallel.
     assert!((m2_gate_resistance(&kit(), &gate, 3.0, false) - single * 3.0 / 310.0).abs() < 1e-9);
 }
@@ -111,10 +112,10 @@ fn the_gate_share_matches_a_hand_calculation() {
     let p = point("probe");
     let gate = p.gate.clone().unwrap();
     // 3 um fingers, 310 um in parallel, times (1 + 50/400)^2 / 50 ohm.
-    let single: f64 = (15.0 / 1.0 + 7.0 / 0.13 * (0.29 + 3.0 / 3.0)) * 3.0 / 310.0;
-    let double: f64 = (15.0 / 2.0 + 7.0 / (2.0 * 0.13) * (0.29 + 3.0 / 6.0)) * 3.0 / 310.0;
-    assert!((single - 0.817370).abs() < 1e-6 && (double - 0.278412).abs() < 1e-6);
-    for (rg2, double_sided, share) in [(single, false, 0.0206897), (double, true, 0.0070473)] {
+    let single: f64 = (24.0 / 1.0 + 7.0 / 0.13 * (0.29 + 3.0 / 3.0)) * 3.0 / 310.0;
+    let double: f64 = (24.0 / 2.0 + 7.0 / (2.0 * 0.13) * (0.29 + 3.0 / 6.0)) * 3.0 / 310.0;
+    assert!((single - 0.904467).abs() < 1e-6 && (double - 0.321960).abs() < 1e-6);
+    for (rg2, double_sided, share) in [(single, false, 0.0228943), (double, true, 0.0081496)] {
         let hand = rg2 * (1.0 + 50.0 / 400.0_f64).powi(2) / 50.0;
         assert!((hand - share).abs() < 1e-7);
         let tool = m2_gate_resistance(&kit(), &gate, 3.0, double_sided);
@@ -129,23 +130,25 @@ fn the_gate_share_matches_a_hand_calculation() {
 
 #[test]
 fn the_finger_width_meets_a_budget_written_as_a_number() {
-    // Single-sided shares by hand: 0.0205769 at 2.99 um, 0.0206897 at 3 um, 0.0208028 at 3.01 um.
+    // Single-sided shares by hand: 0.0227742 at 2.99 um, 0.0228943 at 3 um, 0.0230147 at 3.01 um.
     assert_eq!(
-        width(0.02069, false),
+        width(0.02290, false),
         FingerWidth {
             width_um: 3.0,
             at_search_limit: false
         }
     );
     assert_eq!(
-        width(0.02068, false),
+        width(0.02288, false),
         FingerWidth {
             width_um: 2.99,
             at_search_limit: false
         }
     );
-    // The probe's budget: 0.0099599 at 1.89 um and 0.0100404 at 1.9 um.
-    assert_eq!(width(0.01, false).width_um, 1.89);
+    // The probe's budget: 0.0099824 at 1.73 um and 0.0100656 at 1.74 um single-sided, and
+    // 0.0099824 at 3.46 um and 0.0100239 at 3.47 um with contacts at both ends.
+    assert_eq!(width(0.01, false).width_um, 1.73);
+    assert_eq!(width(0.01, true).width_um, 3.46);
 }
 
 #[test]
@@ -177,16 +180,16 @@ fn the_finger_width_sits_just_inside_its_budget() {
 
 #[test]
 fn the_widest_finger_of_the_search_is_reported_as_its_limit() {
-    // Double-sided shares by hand: 0.1713965 at 19.99 um and 0.1715555 at 20 um.
+    // Double-sided shares by hand: 0.1787416 at 19.99 um and 0.1789043 at 20 um.
     assert_eq!(
-        width(0.1716, true),
+        width(0.1790, true),
         FingerWidth {
             width_um: 20.0,
             at_search_limit: true
         }
     );
     assert_eq!(
-        width(0.1715, true),
+        width(0.1788, true),
         FingerWidth {
             width_um: 19.99,
             at_search_limit: false
@@ -194,7 +197,7 @@ fn the_widest_finger_of_the_search_is_reported_as_its_limit() {
     );
 
     let mut p = point("probe");
-    p.gate.as_mut().unwrap().budget = 0.1716;
+    p.gate.as_mut().unwrap().budget = 0.1790;
     let text = report_json(&kit(), "limit.toml", &[p]).unwrap();
     let gate = &printed(&text)[0]["gate"];
     // Double-sided fingers of 2W give M2 the gate resistance of single-sided ones of W.

@@ -6,7 +6,12 @@ fn root() -> PathBuf {
 
 fn table_row<'a>(readme: &'a str, first: &str) -> Option<Vec<&'a str>> {
     readme.lines().find_map(|line| {
-        let cells: Vec<&str> = line.trim().trim_matches('|').split('|').map(str::trim).collect();
+        let cells: Vec<&str> = line
+            .trim()
+            .trim_matches('|')
+            .split('|')
+            .map(str::trim)
+            .collect();
         (cells.first() == Some(&first)).then_some(cells)
     })
 }
@@ -24,9 +29,17 @@ fn the_readme_specification_table_is_the_locked_limits() {
     for spec in specs {
         let name = spec["name"].as_str().unwrap();
         let stretch = spec.get("stretch").and_then(|s| s.as_bool()) == Some(true);
-        let first = if stretch { format!("{name} (stretch)") } else { name.to_string() };
+        let first = if stretch {
+            format!("{name} (stretch)")
+        } else {
+            name.to_string()
+        };
         let cells = table_row(&readme, &first).unwrap_or_else(|| panic!("no README row {first}"));
-        assert_eq!(cells[1], format!("`{}`", spec["figure"].as_str().unwrap()), "{name}");
+        assert_eq!(
+            cells[1],
+            format!("`{}`", spec["figure"].as_str().unwrap()),
+            "{name}"
+        );
 
         let unit = spec["unit"].as_str().unwrap();
         let (word, value) = match (spec.get("max"), spec.get("min")) {
@@ -34,7 +47,10 @@ fn the_readme_specification_table_is_the_locked_limits() {
             (None, Some(min)) => ("at least", min),
             _ => panic!("{name} has neither one max nor one min"),
         };
-        let value = value.as_float().or(value.as_integer().map(|v| v as f64)).unwrap();
+        let value = value
+            .as_float()
+            .or(value.as_integer().map(|v| v as f64))
+            .unwrap();
         assert_eq!(cells[2], format!("{word} {value} {unit}"), "{name}");
     }
 

@@ -3,14 +3,15 @@ use crate::error::{Error, Result};
 use crate::kit::Kit;
 
 /// Gate resistance of one finger (Methodology for Simultaneous Noise and Impedance Matching
-/// in W-Band LNAs, eqs. 16 and 17), in ohm, for contacts at one end or at both.
+/// in W-Band LNAs, eqs. 16 and 17), in ohm, for contacts at one end or at both. Each gate
+/// contact has its own Via1 up to the gate track, in series with it.
 pub fn finger_gate_resistance(
     kit: &Kit,
     gate: &Gate,
     finger_width_um: f64,
     double_sided: bool,
 ) -> f64 {
-    let contact = kit.gate_contact_ohm.value;
+    let contact = kit.gate_contact_ohm.value + kit.via1_ohm.value;
     let sheet = kit.poly_sheet_ohm.value;
     let n = gate.contacts as f64;
     if double_sided {

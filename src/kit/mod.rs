@@ -119,6 +119,8 @@ pub struct Kit {
     pub poly_sheet_ohm: Value,
     /// Metal1 to silicide on n+ GatPoly, ohm per contact.
     pub gate_contact_ohm: Value,
+    /// Metal2 to Metal1, ohm per via.
+    pub via1_ohm: Value,
 }
 
 /// An electrical value of the kit with the document section that gives it.
@@ -224,6 +226,11 @@ impl Kit {
             gate_contact_ohm: Value {
                 value: 15.0,
                 name: "RCM1NPLY",
+                section: "2.14",
+            },
+            via1_ohm: Value {
+                value: 9.0,
+                name: "RVIA1",
                 section: "2.14",
             },
         })
