@@ -20,6 +20,8 @@ fn the_mirror_case_loads() {
     assert_eq!(spec.ports(), ["in", "y", "c", "d3", "vss"]);
     let fingers: Vec<usize> = spec.devices.iter().map(|d| d.fingers).collect();
     assert_eq!(fingers, [40, 104, 12]);
+    let currents: Vec<f64> = spec.devices.iter().map(|d| d.drain_current_ma).collect();
+    assert_eq!(currents, [3.0, 8.0, 0.9]);
 }
 
 #[test]
@@ -27,6 +29,25 @@ fn zero_fingers_fail_and_name_the_file() {
     let message = error_of("zero_fingers.toml");
     assert!(message.contains("zero_fingers.toml"), "{message}");
     assert!(message.contains("M2 has 0 fingers"), "{message}");
+}
+
+#[test]
+fn a_device_without_drain_current_fails_and_names_the_file() {
+    let message = error_of("zero_current.toml");
+    assert!(message.contains("zero_current.toml"), "{message}");
+    assert!(message.contains("M1 has drain_current_ma = 0"), "{message}");
+
+    let text = std::fs::read_to_string(case("zero_current.toml")).unwrap();
+    let least = text.replace("drain_current_ma = 0", "drain_current_ma = 1e-9");
+    assert!(ArraySpec::parse(&least, "least.toml").is_ok());
+    let missing = text.replace("drain_current_ma = 0\n", "");
+    let message = ArraySpec::parse(&missing, "missing.toml")
+        .unwrap_err()
+        .to_string();
+    assert!(
+        message.contains("missing field `drain_current_ma`"),
+        "{message}"
+    );
 }
 
 #[test]
@@ -81,7 +102,7 @@ fn the_command_writes_nothing_on_an_error() {
 fn finger_widths_just_past_their_limits_fail() {
     let text = |width: &str| {
         format!(
-            "kit = \"ihp-sg13g2\"\ncell = \"w\"\nfinger_width_um = {width}\nrows = 1\n\n[[device]]\nname = \"M1\"\ngate = \"g\"\ndrain = \"d\"\nfingers = 2\n"
+            "kit = \"ihp-sg13g2\"\ncell = \"w\"\nfinger_width_um = {width}\nrows = 1\n\n[[device]]\nname = \"M1\"\ngate = \"g\"\ndrain = \"d\"\nfingers = 2\ndrain_current_ma = 0.1\n"
         )
     };
     for good in ["0.3", "20.0", "3.01"] {

@@ -7,12 +7,13 @@ use crate::error::{Error, Result};
 use crate::kit::Kit;
 
 /// One device of a matched array, all of whose fingers share the array's source and bulk.
-#[derive(Clone, Debug, PartialEq, Eq)]
+#[derive(Clone, Debug, PartialEq)]
 pub struct Device {
     pub name: String,
     pub gate: String,
     pub drain: String,
     pub fingers: usize,
+    pub drain_current_ma: f64,
 }
 
 /// A matched nmos array as the tiler draws it.
@@ -44,6 +45,7 @@ struct DeviceFile {
     gate: String,
     drain: String,
     fingers: i64,
+    drain_current_ma: f64,
 }
 
 const MAX_FINGER_WIDTH: i64 = 20_000;
@@ -134,11 +136,18 @@ impl ArraySpec {
                     entry.name, entry.fingers
                 )));
             }
+            if !(entry.drain_current_ma.is_finite() && entry.drain_current_ma > 0.0) {
+                return Err(fail(format!(
+                    "device {} has drain_current_ma = {}; it must be a positive number of mA",
+                    entry.name, entry.drain_current_ma
+                )));
+            }
             devices.push(Device {
                 name: entry.name,
                 gate: entry.gate,
                 drain: entry.drain,
                 fingers: entry.fingers as usize,
+                drain_current_ma: entry.drain_current_ma,
             });
         }
 

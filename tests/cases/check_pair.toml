@@ -9,9 +9,11 @@ name = "MA"
 gate = "ga"
 drain = "a"
 fingers = 4
+drain_current_ma = 0.1
 
 [[device]]
 name = "MB"
 gate = "gb"
 drain = "b"
 fingers = 8
+drain_current_ma = 0.1

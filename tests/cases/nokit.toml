@@ -9,3 +9,4 @@ name = "M1"
 gate = "in"
 drain = "y"
 fingers = 4
+drain_current_ma = 0.1

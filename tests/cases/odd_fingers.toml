@@ -9,3 +9,4 @@ name = "M1"
 gate = "in"
 drain = "y"
 fingers = 5
+drain_current_ma = 0.1

@@ -9,9 +9,11 @@ name = "MA"
 gate = "g"
 drain = "a"
 fingers = 8
+drain_current_ma = 0.1
 
 [[device]]
 name = "MB"
 gate = "g"
 drain = "b"
 fingers = 20
+drain_current_ma = 0.1

@@ -9,9 +9,11 @@ name = "M1"
 gate = "in"
 drain = "y"
 fingers = 4
+drain_current_ma = 0.1
 
 [[device]]
 name = "M2"
 gate = "in"
 drain = "c"
 fingers = 0
+drain_current_ma = 0.1
