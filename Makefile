@@ -27,7 +27,7 @@ NETLISTS := $(ARRAYS:%=$(BUILD)/spice/%.spice)
 LAYOUTS := $(ARRAYS:%=$(BUILD)/gds/%.gds)
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all test unit derivation check signoff clean
+.PHONY: all test unit derivation check signoff klvs clean
 
 all: $(TABLES) $(NETLISTS) $(LAYOUTS)
 
@@ -44,7 +44,7 @@ $(BUILD)/spice/%.spice: designs/%.toml $(TOOL)
 $(BUILD)/gds/%.gds: designs/%.toml $(TOOL)
 	$(TOOL) layout --array $< --out $(BUILD)
 
-test: unit derivation check signoff
+test: unit derivation check signoff klvs
 
 unit: all
 	$(CARGO) test --release --locked
@@ -69,6 +69,13 @@ signoff: all
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run -v $$config || exit 1; \
+	done
+
+# The kit's own LVS deck on each array, on a copy of the schematic in the deck's form.
+klvs: $(NETLISTS) $(LAYOUTS)
+	@for array in $(ARRAYS); do \
+	  python3 klvs/klvs.py $(BUILD)/gds/$$array.gds $(BUILD)/spice/$$array.spice $$array \
+	    $(BUILD)/klvs/$$array || exit 1; \
 	done
 
 clean:
