@@ -79,4 +79,4 @@ klvs: $(NETLISTS) $(LAYOUTS)
 	done
 
 clean:
-	rm -rf $(BUILD)/tables $(BUILD)/spice $(BUILD)/gds $(BUILD)/lef $(BUILD)/signoff $(BUILD)/test
+	rm -rf $(BUILD)/tables $(BUILD)/spice $(BUILD)/gds $(BUILD)/lef $(BUILD)/signoff $(BUILD)/klvs $(BUILD)/test

@@ -312,3 +312,34 @@ Findings
        ``tests/tables.rs`` turns 3.50 dB at 358 K into 4.03 dB. The
        ``noise`` bench is not built yet. Pending as ``lna:spec:nf`` and
        ``wellmatch:nf-reference-290k``.
+
+Findings of the review of lna_mirror at 8fbe53e
+-----------------------------------------------
+
+The mirror array built from main at 8fbe53e was rendered, extracted with
+``signoff run --only drc,lvs,pex`` and run through the kit's KLayout LVS, and
+its currents and resistances were worked by hand from the kit's documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - A1
+     - The kit's KLayout LVS reported "Netlists don't match" on
+       ``lna_mirror`` with an empty cross-reference. It read our X lines of
+       kit transistors as calls of undefined subcircuits, and it purges every
+       layout device with all terminals on one net, so the dummies never
+       appear on the layout side.
+     - medium
+     - ``make klvs`` gives the deck a copy of the schematic with the kit's
+       MOS devices as M lines and without the dummies. The schematic itself
+       keeps the X form that ngspice and netgen read.
+     - ``make klvs`` in ``make test`` (2026-12-23: lna_mirror matches with 3
+       devices, 1 dropped as dummies), and the kit-deck tests in
+       ``tests/netlist.rs`` (the mirror as built, a device removed, M3 one
+       finger narrower, a truncated GDS, a missing schematic or kit).

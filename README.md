@@ -66,7 +66,7 @@ Every NF is referred to a source at 290 K. The kit's default MOS card (rfmode=0)
 |---|---|---|---|
 | device tables | `wellmatch tables`, every corner and temperature | not a sign-off item | |
 | design equations | `wellmatch equations`, compared with lcapy | not a sign-off item | |
-| `lna_mirror` (M1, M2, M3) | schematic, layout, LEF, `wellmatch check-layout` | DRC, LVS, extraction, LEF and the guard-ring fault pass in `signoff run signoff/lna.toml` (2026-12-23) | its wires are not sized for its currents and its gates are fed from one end (`wellmatch:array-currents`), and the kit's KLayout LVS is not run (`wellmatch:klvs`) |
+| `lna_mirror` (M1, M2, M3) | schematic, layout, LEF, `wellmatch check-layout` | DRC, LVS, extraction, LEF and the guard-ring fault pass in `signoff run signoff/lna.toml`, and the kit's KLayout LVS matches in `make klvs` (2026-12-23) | its wires are not sized for its currents and its gates are fed from one end (`wellmatch:array-currents`) |
 | sizing of the LNA | no | | `wellmatch:sizing` |
 | the LNA's netlist, benches and layout | no | | every `lna:spec` row, `wellmatch:netlist`, `wellmatch:layout` |
 | the buffer | no | | `wellmatch:buffer` |
@@ -80,7 +80,7 @@ On a fresh machine of the project's kind, from the repository's root:
 | Command | Does |
 |---|---|
 | `make` | builds the tool, then the device tables (266 ngspice runs) before any layout, then every netlist and layout under `build/` |
-| `make test` | runs what `make` builds, every test (cargo's and the lcapy derivation), the layout check on every array, and `signoff run` for every configuration |
+| `make test` | runs what `make` builds, every test (cargo's and the lcapy derivation), the layout check on every array, `signoff run` for every configuration, and the kit's KLayout LVS on every array (`make klvs`) |
 
 ## Tools the project needs
 
@@ -116,7 +116,7 @@ In `tests/tables.rs`, `the_nmos_deck_matches_an_op_and_ac_run_at_one_bias` and i
 
 ## Design equations
 
-`wellmatch equations` evaluates the stage at the small-signal parameters of each point of a file such as `tests/cases/equations/points.toml`. It gives the paper's ideal forms (the cancellation gain A = 1 + RF/Rs, the gain, and the excess noise factors of the matching device, the feedback resistor and the auxiliary device with the input pole) and the loaded stage solved exactly: gds1 and gds4 and the capacitance at Y, Cgd1 between X and Y, about twice Cgd2 in the capacitance at X, the M6 and M7 mirror with its pole, RL with CL at `vcm`, the load capacitance and the servo through M5. The loaded stage's cancellation gain is the gm2/gm3 at which M1's noise vanishes at `out`, so it carries the mirror's gain and pole. Every noise source of the loaded stage has its own excess noise factor, with the source's share referred to 290 K. The gate resistance per finger follows Methodology for Simultaneous Noise and Impedance Matching in W-Band LNAs (eqs. 16 and 17) with the sheet and contact resistances of the kit, and the finger width is the widest on a 10 nm grid from 0.3 um to 20 um whose share of M2's gate resistance stays within the point's budget. A width of 20 um is the limit of the search rather than of the budget, and is printed with `"at_search_limit": true`.
+`wellmatch equations` evaluates the stage at the small-signal parameters of each point of a file such as `tests/cases/equations/points.toml`. It gives the paper's ideal forms (the cancellation gain A = 1 + RF/Rs, the gain, and the excess noise factors of the matching device, the feedback resistor and the auxiliary device with the input pole) and the loaded stage solved exactly: gds1 and gds4 and the capacitance at Y, Cgd1 between X and Y, about twice Cgd2 in the capacitance at X, the M6 and M7 mirror with its pole, RL with CL at `vcm`, the load capacitance and the servo through M5. The loaded stage's cancellation gain is the gm2/gm3 at which M1's noise vanishes at `out`, so it carries the mirror's gain and pole. Every noise source of the loaded stage has its own excess noise factor, with the source's share referred to 290 K. The gate resistance per finger follows Methodology for Simultaneous Noise and Impedance Matching in W-Band LNAs (eqs. 16 and 17) with the sheet and contact resistances of the kit and one Via1 (9 ohm, SG13G2 Process Specification, section 2.14) in series with each gate contact, and the finger width is the widest on a 10 nm grid from 0.3 um to 20 um whose share of M2's gate resistance stays within the point's budget. A width of 20 um is the limit of the search rather than of the budget, and is printed with `"at_search_limit": true`.
 
 The JSON is written with serde_json, pretty-printed, with its keys in a fixed order and its numbers in serde_json's shortest form that reads back to the same value. The node equations of the loaded stage are solved with nalgebra's LU decomposition. Every printed number is finite. A quantity that is not (the input pole when C_X is zero, the mirror pole when its capacitance is zero, or the ideal excess noise factors when the ideal signal path has no gain) stops the command with exit 1 and a message that names the file, the point and the quantity, and nothing is printed. The one exception is an exact match, where |gamma| is zero. S11 is then printed as `"s11_db": null` with `"s11_exact_match": true`, which is otherwise false. `tests/cases/equations/exact_match.toml` reaches an exact match with finite inputs.
 
@@ -155,7 +155,7 @@ The test cases are kept as text in `tests/cases/check/`, written from `tests/cas
 
 ## The mirror array
 
-`designs/lna_mirror.toml` gives the finger counts and finger width until the sizing exists. The counts keep the ratio of the schematic probe in the architecture (M1 120 um, M2 310 um, M3 36 um) at a finger width of 3 um.
+`designs/lna_mirror.toml` gives the finger counts, the finger width and each device's drain current until the sizing exists. A drain current that is not a positive number of mA is refused. The counts keep the ratio of the schematic probe in the architecture (M1 120 um, M2 310 um, M3 36 um) at a finger width of 3 um.
 
 | Device | Gate | Drain | Fingers | Width |
 |---|---|---|---|---|
@@ -165,6 +165,10 @@ The test cases are kept as text in `tests/cases/check/`, written from `tests/cas
 
 Sources and bulk are on `vss`. Fingers are paired on a shared drain, so every count is even. The pairs are placed in four rows so that each slot and its point reflection through the array centre hold the same device, which puts every device's centroid at the centre in x and in y. A dummy finger ends every row, spare slots become dummy pairs at the outside, and all dummies have every terminal on `vss`. Each row has a p+ tie row under it, and a closed p+ guard ring surrounds the array. Drains run on Metal2 tracks over the fingers, gates on Metal2 tracks above them, and Metal3 straps carry every net but `vss` to its pin at the top edge. `vss` is pinned on the guard ring's Metal1.
 
+## The kit's LVS
+
+`make klvs` runs the kit's own KLayout LVS deck in deep mode on every array, with the built GDS and a copy of the schematic in the deck's form under `build/klvs/CELL/`. The deck reads only M lines as transistors, while ngspice needs the kit's MOS devices as X lines, so `klvs/klvs.py` writes the copy with those lines as M lines, as in the kit's CDL views. The deck removes every layout device whose terminals are all on one net, so the copy drops such devices (the dummies) as well. The deck compares the length and total width of each device, but neither the finger count nor the dummies, which netgen in `signoff` does compare. `run_lvs.py` exits 0 even when the netlists differ, so the step passes only when the deck's log says that the netlists match. A missing log or report, a crash and a run over 600 s fail. The tests in `tests/netlist.rs` run it on the mirror array as built, with a device removed, with M3 one finger narrower, on a truncated GDS, and with a missing schematic or kit.
+
 ## Layout of the repository
 
 | Path | Holds |
@@ -172,6 +176,7 @@ Sources and bulk are on `vss`. Fingers are paired on a shared drain, so every co
 | `src/` | the crate, one folder per stage: `kit`, `cells` (the array's description and the unit finger), `layout` (placement, drawing, GDS and LEF), `netlist`, `check`, `tables`, `equations`; `spice` runs ngspice for every stage |
 | `designs/` | the design inputs (today the mirror array's file) |
 | `tests/` | the tests, with inputs we write in `tests/cases/` |
+| `klvs/` | the step that runs the kit's KLayout LVS deck |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/design_review.rst` | the project's review table |
 | `doc/tables.md` | the device tables, with plots written by `doc/plot_tables.py` |
