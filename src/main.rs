@@ -182,22 +182,16 @@ fn layout_views(
     let pins = pins_of(spec);
     let pin_specs: Vec<PinSpec> = pins
         .iter()
-        .map(|(net, direction, ground)| {
-            let (pin_layer, layer_name) = if *ground {
-                (layers.metal1_pin, "Metal1")
-            } else {
-                (layers.metal3_pin, "Metal3")
-            };
-            PinSpec {
-                name: net,
-                direction: direction.clone(),
-                ground: *ground,
-                pin_layer,
-                layer_name,
-            }
+        .map(|(net, direction, ground)| PinSpec {
+            name: net,
+            direction: direction.clone(),
+            ground: *ground,
+            pin_layer: layers.metal3_pin,
+            layer_name: "Metal3",
         })
         .collect();
-    let obstructions = [("Metal1", drawn.inside), ("Metal2", drawn.boundary)];
+    let mut obstructions = vec![("Metal1", drawn.boundary), ("Metal2", drawn.boundary)];
+    obstructions.extend(drawn.strap_covers.iter().map(|r| ("Metal3", *r)));
     let abstract_view = lef::abstract_of(&drawn.top, &drawn.boundary, &pin_specs, &obstructions)?;
     Ok((library, abstract_view))
 }

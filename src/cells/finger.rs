@@ -3,6 +3,9 @@ use crate::geometry::{Cell, Rect};
 use crate::kit::Kit;
 
 /// Dimensions of the nmos unit finger, all derived from the kit's rules.
+///
+/// The gate is contacted at both ends, outside the Activ. Distances "beyond" are measured
+/// outwards from the Activ edge at that end.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Finger {
     pub width: i64,
@@ -16,14 +19,13 @@ pub struct Finger {
     /// Contacts in each column, and the gap from the Activ edge to the first one.
     pub contacts: usize,
     pub contact_margin: i64,
-    pub poly_endcap: i64,
-    /// Gate contact and its poly pad and Metal1 cover, above the Activ top.
-    pub gate_contact_y0: i64,
-    pub pad_y0: i64,
-    pub pad_y1: i64,
+    /// Gate contact beyond the Activ edge, and the poly that holds it.
+    pub gate_contact_gap: i64,
+    pub pad_reach: i64,
     pub pad_width: i64,
-    pub gate_metal_y0: i64,
-    pub gate_metal_y1: i64,
+    /// Metal1 over a gate contact that lands a Via1, from and to these distances beyond.
+    pub gate_metal_inner: i64,
+    pub gate_metal_outer: i64,
 }
 
 impl Finger {
@@ -35,24 +37,27 @@ impl Finger {
         let activ_overhang = cont / 2 + r.activ_encloses_cont.value;
         let strip_width = r.via1_size.value + 2 * r.metal1_encloses_via1.value;
 
+        // GATE ENDS
+        let gate_contact_gap = r.poly_cont_to_activ.value;
+        let contact_centre = gate_contact_gap + cont / 2;
+        let landing = r.via1_size.value + 2 * r.metal1_encloses_via1.value;
+        let gate_metal_inner = contact_centre - landing / 2;
+        let gate_metal_outer = gate_metal_inner + landing;
+        let pad_reach = gate_contact_gap + cont + r.poly_encloses_cont.value;
+
+        // The strips end far enough inside the Activ to clear the Metal1 at the gate ends.
+        let least_margin = (r.metal1_space.value + r.metal1_endcap.value - gate_metal_inner)
+            .max(r.activ_encloses_cont.value);
         let contact_pitch = cont + r.cont_space.value;
-        let room = width - 2 * r.activ_encloses_cont.value - cont;
+        let room = width - 2 * least_margin - cont;
         if room < 0 {
             return Err(Error::new(format!(
-                "a finger of {width} nm is too narrow for a contact"
+                "a finger of {width} nm is too narrow for a contact {least_margin} nm inside its ends"
             )));
         }
         let contacts = (room / contact_pitch) as usize + 1;
         let span = (contacts as i64 - 1) * contact_pitch + cont;
         let contact_margin = kit.snap_down((width - span) / 2);
-
-        // The gate contact sits high enough that its Metal1 clears the strips' ends.
-        let strip_top = r.metal1_endcap.value - r.activ_encloses_cont.value;
-        let gate_metal_y0 = strip_top + r.metal1_space.value;
-        let gate_contact_y0 =
-            (gate_metal_y0 + r.metal1_endcap.value).max(r.poly_cont_to_activ.value);
-        let pad_y0 = gate_contact_y0 - r.poly_encloses_cont.value;
-        let pad_y1 = gate_contact_y0 + cont + r.poly_encloses_cont.value;
         Ok(Finger {
             width,
             length,
@@ -61,13 +66,11 @@ impl Finger {
             strip_width,
             contacts,
             contact_margin,
-            poly_endcap: r.poly_endcap.value,
-            gate_contact_y0,
-            pad_y0,
-            pad_y1,
+            gate_contact_gap,
+            pad_reach,
             pad_width: cont + 2 * r.poly_encloses_cont.value,
-            gate_metal_y0,
-            gate_metal_y1: gate_contact_y0 + cont + r.metal1_endcap.value,
+            gate_metal_inner,
+            gate_metal_outer,
         })
     }
 
@@ -80,12 +83,26 @@ impl Finger {
         )
     }
 
+    /// Lowest and highest centre of a Via1 on a strip, from the Activ bottom.
+    pub fn strip_via_span(&self, kit: &Kit) -> (i64, i64) {
+        let (y0, y1) = self.strip_span(kit);
+        let reach = kit.rules.via1_size.value / 2 + kit.rules.metal1_endcap_via1.value;
+        (y0 + reach, y1 - reach)
+    }
+
+    /// Centre of the gate contact below the Activ and of the one above it, from the Activ bottom.
+    pub fn gate_contact_centres(&self, kit: &Kit) -> (i64, i64) {
+        let offset = self.gate_contact_gap + kit.rules.cont_size.value / 2;
+        (-offset, self.width + offset)
+    }
+
     /// The unit cell: one gate between two contact columns, origin at the left column's
     /// centre and the Activ bottom.
     pub fn cell(&self, kit: &Kit, name: &str) -> Cell {
         let l = &kit.layers;
-        let cont = kit.rules.cont_size.value;
-        let contact_pitch = cont + kit.rules.cont_space.value;
+        let r = &kit.rules;
+        let cont = r.cont_size.value;
+        let contact_pitch = cont + r.cont_space.value;
         let mut cell = Cell::new(name);
         let gate_x = self.pitch / 2;
 
@@ -120,44 +137,30 @@ impl Finger {
             );
         }
 
-        // GATE WITH ITS CONTACT PAD
-        let top = self.width;
+        // GATE WITH A CONTACT PAD AT EACH END
         cell.add(
             l.gatpoly,
             Rect::new(
                 gate_x - self.length / 2,
-                -self.poly_endcap,
+                -self.pad_reach,
                 gate_x + self.length / 2,
-                top + self.pad_y1,
+                self.width + self.pad_reach,
             ),
         );
-        cell.add(
-            l.gatpoly,
-            Rect::new(
-                gate_x - self.pad_width / 2,
-                top + self.pad_y0,
-                gate_x + self.pad_width / 2,
-                top + self.pad_y1,
-            ),
-        );
-        cell.add(
-            l.cont,
-            Rect::new(
-                gate_x - cont / 2,
-                top + self.gate_contact_y0,
-                gate_x + cont / 2,
-                top + self.gate_contact_y0 + cont,
-            ),
-        );
-        cell.add(
-            l.metal1,
-            Rect::new(
-                gate_x - self.strip_width / 2,
-                top + self.gate_metal_y0,
-                gate_x + self.strip_width / 2,
-                top + self.gate_metal_y1,
-            ),
-        );
+        let (low, high) = self.gate_contact_centres(kit);
+        let pad = self.pad_reach - self.gate_contact_gap + r.poly_encloses_cont.value;
+        let endcap = r.metal1_endcap.value;
+        for centre in [low, high] {
+            cell.add(
+                l.gatpoly,
+                Rect::centred(gate_x, centre, self.pad_width, pad),
+            );
+            cell.add(l.cont, Rect::centred(gate_x, centre, cont, cont));
+            cell.add(
+                l.metal1,
+                Rect::centred(gate_x, centre, cont + 2 * endcap, cont),
+            );
+        }
         cell
     }
 }

@@ -90,21 +90,25 @@ pub struct Rules {
     pub psd_to_nfet_gate: Rule,
     pub metal1_width: Rule,
     pub metal1_space: Rule,
+    pub metal1_wide: Rule,
     pub metal1_wide_space: Rule,
     pub metal1_endcap: Rule,
     pub metal1_area: Rule,
     pub via1_size: Rule,
     pub via1_space: Rule,
+    pub via1_array_space: Rule,
     pub metal1_encloses_via1: Rule,
     pub metal1_endcap_via1: Rule,
     pub metal_width: Rule,
     pub metal_space: Rule,
+    pub metal_wide: Rule,
     pub metal_wide_space: Rule,
     pub metal_encloses_via: Rule,
     pub metal_endcap_via: Rule,
     pub metal_area: Rule,
     pub via_size: Rule,
     pub via_space: Rule,
+    pub via_array_space: Rule,
     pub tie_distance: Rule,
 }
 
@@ -123,6 +127,37 @@ pub struct Kit {
     pub gate_contact_ohm: Value,
     /// Metal2 to Metal1, ohm per via.
     pub via1_ohm: Value,
+    /// Metal1 and Metal2 to Metal5, ohm per square.
+    pub metal1_sheet_ohm: Value,
+    pub metal_sheet_ohm: Value,
+    /// Metal3 to Metal2 (and each via up to Metal5), ohm per via.
+    pub via_ohm: Value,
+    /// Largest currents, in mA: Metal1, Metal2 to Metal5, and per contact and per via.
+    pub metal1_current: CurrentLimit,
+    pub metal_current: CurrentLimit,
+    pub cont_current: Value,
+    pub via_current: Value,
+}
+
+/// The largest current of a metal line: a fixed current up to a width, a density above it.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct CurrentLimit {
+    pub narrow_ma: f64,
+    pub narrow_width: i64,
+    pub ma_per_um: f64,
+    pub name: &'static str,
+    pub section: &'static str,
+}
+
+impl CurrentLimit {
+    /// The largest current in mA of a line `width` nm wide.
+    pub fn max_ma(&self, width: i64) -> f64 {
+        if width <= self.narrow_width {
+            self.narrow_ma
+        } else {
+            self.ma_per_um * width as f64 / 1000.0
+        }
+    }
 }
 
 /// An electrical value of the kit with the document section that gives it.
@@ -177,21 +212,26 @@ const SG13G2_RULES: Rules = Rules {
     psd_to_nfet_gate: rule(300, "pSD.j", "5.10"),
     metal1_width: rule(160, "M1.a", "5.16"),
     metal1_space: rule(180, "M1.b", "5.16"),
+    // M1.e and Mn.e apply beside a line wider than this
+    metal1_wide: rule(300, "M1.e", "5.16"),
     metal1_wide_space: rule(220, "M1.e", "5.16"),
     metal1_endcap: rule(50, "M1.c1", "5.16"),
     metal1_area: rule(90_000, "M1.d", "5.16"),
     via1_size: rule(190, "V1.a", "5.19"),
     via1_space: rule(220, "V1.b", "5.19"),
+    via1_array_space: rule(290, "V1.b1", "5.19"),
     metal1_encloses_via1: rule(10, "V1.c", "5.19"),
     metal1_endcap_via1: rule(50, "V1.c1", "5.19"),
     metal_width: rule(200, "Mn.a", "5.17"),
     metal_space: rule(210, "Mn.b", "5.17"),
+    metal_wide: rule(390, "Mn.e", "5.17"),
     metal_wide_space: rule(240, "Mn.e", "5.17"),
     metal_encloses_via: rule(5, "Mn.c", "5.17"),
     metal_endcap_via: rule(50, "Mn.c1", "5.17"),
     metal_area: rule(144_000, "Mn.d", "5.17"),
     via_size: rule(190, "Vn.a", "5.20"),
     via_space: rule(220, "Vn.b", "5.20"),
+    via_array_space: rule(290, "Vn.b1", "5.20"),
     tie_distance: rule(20_000, "LU.b", "7.2.2"),
 };
 
@@ -237,6 +277,47 @@ impl Kit {
                 name: "RVIA1",
                 section: "2.14",
             },
+            // SG13G2 Process Specification, sections 2.13 and 2.14, typical values
+            metal1_sheet_ohm: Value {
+                value: 0.110,
+                name: "RSMET1",
+                section: "2.13",
+            },
+            metal_sheet_ohm: Value {
+                value: 0.088,
+                name: "RSMET2",
+                section: "2.13",
+            },
+            via_ohm: Value {
+                value: 9.0,
+                name: "RVIA2",
+                section: "2.14",
+            },
+            // SG13G2 Process Specification, section 2.15 (11 years at 105 C)
+            metal1_current: CurrentLimit {
+                narrow_ma: 0.36,
+                narrow_width: 360,
+                ma_per_um: 1.0,
+                name: "IMAXM1",
+                section: "2.15",
+            },
+            metal_current: CurrentLimit {
+                narrow_ma: 0.6,
+                narrow_width: 300,
+                ma_per_um: 2.0,
+                name: "IMAXM2",
+                section: "2.15",
+            },
+            cont_current: Value {
+                value: 0.3,
+                name: "JMAXCNT",
+                section: "2.15",
+            },
+            via_current: Value {
+                value: 0.4,
+                name: "JMAXVIA1",
+                section: "2.15",
+            },
         })
     }
 
@@ -249,6 +330,11 @@ impl Kit {
     pub fn snap_down(&self, value: i64) -> i64 {
         let grid = self.rules.grid.value;
         value.div_euclid(grid) * grid
+    }
+
+    /// Rounds a length up to the drawing grid.
+    pub fn snap_up(&self, value: i64) -> i64 {
+        -self.snap_down(-value)
     }
 }
 

@@ -2,7 +2,7 @@
 kit = "ihp-sg13g2"
 cell = "check_pair"
 finger_width_um = 1.5
-rows = 2
+rows = 3
 
 [[device]]
 name = "MA"
