@@ -16,10 +16,10 @@ fn error_of(name: &str) -> String {
 #[test]
 fn the_mirror_case_loads() {
     let spec = ArraySpec::load(&design("lna_mirror.toml")).unwrap();
-    assert_eq!(spec.finger_width, 3000);
+    assert_eq!(spec.finger_width, 3460);
     assert_eq!(spec.ports(), ["in", "y", "c", "d3", "vss"]);
     let fingers: Vec<usize> = spec.devices.iter().map(|d| d.fingers).collect();
-    assert_eq!(fingers, [40, 104, 12]);
+    assert_eq!(fingers, [34, 90, 10]);
     let currents: Vec<f64> = spec.devices.iter().map(|d| d.drain_current_ma).collect();
     assert_eq!(currents, [3.0, 8.0, 0.9]);
 }

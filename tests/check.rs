@@ -32,7 +32,7 @@ fn a_closed_ring_passes() {
     assert_eq!(array.name, "check_pair");
     assert_eq!(
         (array.rows, array.dummies, array.ties, array.centroids.len()),
-        (2, 4, 2, 2)
+        (3, 12, 3, 2)
     );
 }
 
@@ -395,8 +395,9 @@ fn upper_row_lacks_its_tie(report: &Report) {
         "{}",
         report.misses[0]
     );
+    // Rows of the pair sit 2.96 um apart, the upper one's Activ from 7.39 to 8.89 um.
     assert!(
-        report.misses[0].y > 5000,
+        report.misses[0].y > 7390,
         "the upper row is named: {}",
         report.misses[0]
     );
@@ -406,14 +407,14 @@ fn upper_row_lacks_its_tie(report: &Report) {
 fn a_tie_without_contacts_fails() {
     let report = check_case("check/uncontacted_tie.txt");
     upper_row_lacks_its_tie(&report);
-    assert_eq!(report.arrays[0].ties, 1);
+    assert_eq!(report.arrays[0].ties, 2);
 }
 
 #[test]
 fn a_tie_without_psd_fails() {
     let report = check_case("check/tie_psd_stripped.txt");
     upper_row_lacks_its_tie(&report);
-    assert_eq!(report.arrays[0].ties, 1);
+    assert_eq!(report.arrays[0].ties, 2);
 }
 
 #[test]
@@ -425,15 +426,15 @@ fn a_tie_without_metal1_on_its_contacts_fails() {
         .filter(|m| m.rule == "substrate ties")
         .collect();
     assert_eq!(ties.len(), 1, "{:?}", report.misses);
-    assert!(ties[0].y > 5000, "the upper row is named: {}", ties[0]);
-    assert_eq!(report.arrays[0].ties, 1);
+    assert!(ties[0].y > 7390, "the upper row is named: {}", ties[0]);
+    assert_eq!(report.arrays[0].ties, 2);
 }
 
 #[test]
 fn a_tie_just_along_the_whole_row_passes_and_just_short_fails() {
-    let along = check_case("check/tie_trimmed_200nm.txt");
+    let along = check_case("check/tie_0nm_short_of_the_row.txt");
     assert!(along.misses.is_empty(), "{:?}", along.misses);
-    upper_row_lacks_its_tie(&check_case("check/tie_trimmed_205nm.txt"));
+    upper_row_lacks_its_tie(&check_case("check/tie_5nm_short_of_the_row.txt"));
 }
 
 #[test]
@@ -551,7 +552,7 @@ fn the_mirror_passes_the_check() {
             report.arrays[0].dummies,
             report.arrays[0].ties
         ),
-        (4, 12, 4)
+        (7, 36, 7)
     );
 }
 
@@ -559,32 +560,22 @@ fn the_mirror_passes_the_check() {
 fn the_mirror_centroid_of_m3_matches_a_hand_calculation() {
     let (_, drawn, report) = mirror("check_mirror_centroid");
 
-    // M3's six pairs sit in slots of the placement. A slot s holds gates 2s+1 and 2s+2 of
-    // its row, whose centres are 0.43 + 0.5 + 0.15 + 0.255 + 0.51 g um from the left edge.
-    let left = 0.43 + 0.5 + 0.15 + 0.255;
-    let mut sum = 0.0;
-    let mut count = 0;
-    for row in &drawn.placement.slots {
-        for (slot, content) in row.iter().enumerate() {
-            if *content == wellmatch::layout::tiler::Slot::Device(2) {
-                for gate in [2 * slot + 1, 2 * slot + 2] {
-                    sum += left + 0.51 * gate as f64;
-                    count += 1;
-                }
-            }
-        }
-    }
-    let hand_x = sum / count as f64;
-    let gates = 2 * drawn.placement.columns + 2;
-    let hand_centre = left + 0.51 * (gates - 1) as f64 / 2.0;
+    // M3's five pairs fill the centre row, 5 slots centred on rows of 11, so its gates are
+    // gates 2 to 11 of a row shifted by 6 finger pitches. Gate g of a full row sits
+    // 0.43 + 3.0 + 0.15 + 0.255 + 0.51 g um from the left edge (ring, in strap, Activ beyond
+    // the first column), and a full row has 26 gates.
+    let left = 0.43 + 3.0 + 0.15 + 0.255;
+    assert_eq!(drawn.placement.slots[3].len(), 5);
+    let gates: Vec<f64> = (2..12).map(|g| left + 0.51 * (g + 6) as f64).collect();
+    let hand_x = gates.iter().sum::<f64>() / gates.len() as f64;
+    let hand_centre = left + 0.51 * 25.0 / 2.0;
 
     let m3 = report.arrays[0]
         .centroids
         .iter()
         .find(|c| c.device == "g=y d/s=d3/vss")
         .expect("M3 is found");
-    assert_eq!(count, 12);
-    assert_eq!(m3.fingers, 12);
+    assert_eq!(m3.fingers, 10);
     assert!(
         (m3.x / 1000.0 - hand_x).abs() < 1e-6,
         "{} against {hand_x}",
@@ -592,13 +583,16 @@ fn the_mirror_centroid_of_m3_matches_a_hand_calculation() {
     );
     assert!((report.arrays[0].centre.0 / 1000.0 - hand_centre).abs() < 1e-6);
     assert!((hand_x - hand_centre).abs() < 1e-6);
+    // In y M3's row is the centre row.
+    assert!((m3.y - report.arrays[0].centre.1).abs() < 1e-6, "{m3:?}");
 }
 
 #[test]
 fn the_mirror_with_its_y_labels_moved_fails() {
     let (_, _, report) = mirror_edited("check_mirror_y_moved", |drawn| {
+        // Off the 1.575 um strap of y, into the gap before the strap of c.
         for label in drawn.top.labels.iter_mut().filter(|t| t.text == "y") {
-            label.x += 750;
+            label.x += 1000;
         }
     });
     assert!(
@@ -659,18 +653,18 @@ fn the_mirror_without_the_ring_left_side_drawn_metal1_fails() {
 fn the_mirror_with_one_tie_stripped_of_psd_fails() {
     let kit = kit();
     let (_, _, report) = mirror_edited("check_mirror_tie_psd", |drawn| {
-        // The pSD of the tie rows above the first, each 0.36 um high.
+        // The pSD of the six tie rows above the first, each 0.36 um high.
         let mut ties: Vec<usize> = (0..drawn.top.shapes.len())
             .filter(|i| {
                 drawn.top.shapes[*i].0 == kit.layers.psd && drawn.top.shapes[*i].1.height() == 360
             })
             .collect();
-        assert_eq!(ties.len(), 3);
+        assert_eq!(ties.len(), 6);
         ties.sort_by_key(|i| drawn.top.shapes[*i].1.y0);
         drawn.top.shapes.remove(ties[1]);
     });
     assert_eq!(rules(&report), ["substrate ties"], "{:?}", report.misses);
-    assert_eq!(report.arrays[0].ties, 3);
+    assert_eq!(report.arrays[0].ties, 6);
 }
 
 // COMMAND
@@ -997,51 +991,66 @@ fn write_check_cases() {
         &lines,
     );
 
-    // The end fingers of the bottom row.
+    // The two dummy fingers at each end of the bottom row.
     let bottom = drawn.top.instances.iter().map(|i| i.y).min().unwrap();
-    let row: Vec<(usize, i64)> = drawn
+    let mut row: Vec<(i64, usize)> = drawn
         .top
         .instances
         .iter()
         .enumerate()
         .filter(|(_, i)| i.y == bottom)
-        .map(|(k, i)| (k, i.x))
+        .map(|(k, i)| (i.x, k))
         .collect();
-    let leftmost = row.iter().min_by_key(|(_, x)| *x).unwrap().0;
-    let rightmost = row.iter().max_by_key(|(_, x)| *x).unwrap().0;
+    row.sort();
+    let left: Vec<usize> = row[..2].iter().map(|(_, k)| *k).collect();
+    let right: Vec<usize> = row[row.len() - 2..].iter().map(|(_, k)| *k).collect();
     write(
         "no_left_dummy.txt",
-        &["The bottom row's left dummy finger removed.".to_string()],
-        &flat(&drawn, &[leftmost], &[]),
+        &["The bottom row's two left dummy fingers removed.".to_string()],
+        &flat(&drawn, &left, &[]),
     );
     write(
         "no_right_dummy.txt",
-        &["The bottom row's right dummy finger removed.".to_string()],
-        &flat(&drawn, &[rightmost], &[]),
+        &["The bottom row's two right dummy fingers removed.".to_string()],
+        &flat(&drawn, &right, &[]),
     );
 
-    // The ring's drawn Metal1 cut or its left side deleted, with its pin shapes left whole.
+    // The ring's drawn Metal1 cut or its left side deleted, under a Metal1 pin shape (8/2)
+    // over the whole side that stays whole: pin shapes connect nothing.
     let layers = &spec.kit.layers;
     let closed = flat(&drawn, &[], &[]);
+    let inside = drawn.inside;
+    let ring = 400;
+    let bottom_pin = rect_line(
+        &layers.metal1_pin,
+        &Rect::new(
+            inside.x0 - ring,
+            inside.y0 - ring,
+            inside.x1 + ring,
+            inside.y0,
+        ),
+    );
+    let mut slot = cut(&closed, x_cut, &["8/0"], 430);
+    slot.push(bottom_pin.clone());
     write(
         "ring_metal1_slot.txt",
         &[
             format!("cut at x = {x_cut}"),
-            "A slot of one 5 nm grid step through the drawn Metal1 (8/0) of the ring's bottom side alone; the pin shape (8/2) stays whole.".to_string(),
+            "A slot of one 5 nm grid step through the drawn Metal1 (8/0) of the ring's bottom side alone, under a pin shape (8/2) over the whole side.".to_string(),
         ],
-        &cut(&closed, x_cut, &["8/0"], 430),
+        &slot,
     );
     let mut slit = closed.clone();
     slit.push(format!("rect 8/24 {} 0 {} 430", x_cut, x_cut + 5));
+    slit.push(bottom_pin);
     write(
         "ring_metal1_slit.txt",
         &[
             format!("cut at x = {x_cut}"),
-            "A Metal1 slit (8/24) of one 5 nm grid step across the ring's bottom side; the drawn Metal1 and its pin shape stay whole.".to_string(),
+            "A Metal1 slit (8/24) of one 5 nm grid step across the ring's bottom side, under a pin shape (8/2) over the whole side; the drawn Metal1 stays whole.".to_string(),
         ],
         &slit,
     );
-    let inside = drawn.inside;
     let left_side = drawn
         .top
         .shapes
@@ -1051,13 +1060,15 @@ fn write_check_cases() {
         })
         .map(|(_, r)| *r)
         .unwrap();
+    let mut deleted = without(&closed, &[rect_line(&layers.metal1, &left_side)]);
+    deleted.push(rect_line(&layers.metal1_pin, &left_side));
     write(
         "ring_left_metal1_deleted.txt",
         &[
-            "The drawn Metal1 (8/0) of the ring's left side deleted; the pin shape (8/2) stays."
+            "The drawn Metal1 (8/0) of the ring's left side deleted, and a pin shape (8/2) drawn in its place."
                 .to_string(),
         ],
-        &without(&closed, &[rect_line(&layers.metal1, &left_side)]),
+        &deleted,
     );
 
     // The same layouts in other database units.
@@ -1111,7 +1122,28 @@ fn write_check_cases() {
         .iter()
         .find(|t| t.text == "a" && t.layer == layers.metal3_pin)
         .unwrap();
-    let move_by = 750;
+    let strap = drawn
+        .top
+        .shapes
+        .iter()
+        .find(|(l, r)| {
+            *l == layers.metal3
+                && r.x0 <= label_of_a.x
+                && label_of_a.x <= r.x1
+                && r.y0 <= label_of_a.y
+                && label_of_a.y <= r.y1
+        })
+        .map(|(_, r)| *r)
+        .unwrap();
+    let next = drawn
+        .top
+        .shapes
+        .iter()
+        .filter(|(l, r)| *l == layers.metal3 && r.x0 > strap.x1 && r.y0 <= label_of_a.y)
+        .map(|(_, r)| r.x0)
+        .min()
+        .unwrap();
+    let move_by = ((strap.x1 + next) / 2 - label_of_a.x) / 5 * 5;
     let moved: Vec<String> = closed
         .iter()
         .map(|l| {
@@ -1130,22 +1162,9 @@ fn write_check_cases() {
         .collect();
     write(
         "label_a_moved.txt",
-        &[format!("The pin and text labels of a moved {move_by} nm to the right, between two Metal3 straps.")],
+        &[format!("The pin and text labels of a moved {move_by} nm to the right, between its Metal3 strap and the next.")],
         &moved,
     );
-    let strap = drawn
-        .top
-        .shapes
-        .iter()
-        .find(|(l, r)| {
-            *l == layers.metal3
-                && r.x0 <= label_of_a.x
-                && label_of_a.x <= r.x1
-                && r.y0 <= label_of_a.y
-                && label_of_a.y <= r.y1
-        })
-        .map(|(_, r)| *r)
-        .unwrap();
     for (name, x, note) in [
         ("label_a_on_edge.txt", strap.x1, "on the right edge of"),
         (
@@ -1210,7 +1229,7 @@ fn write_check_cases() {
         .map(|(_, r)| *r)
         .collect();
     tie_rows.sort();
-    let tie = tie_rows[1];
+    let tie = *tie_rows.last().unwrap();
     let tie_contacts: Vec<String> = drawn
         .top
         .shapes
@@ -1237,7 +1256,9 @@ fn write_check_cases() {
         .top
         .shapes
         .iter()
-        .find(|(l, r)| *l == layers.metal1 && r.y0 == tie.y0 && r.y1 == tie.y1)
+        .find(|(l, r)| {
+            *l == layers.metal1 && r.width() > tie.width() && tie.y0 < r.y0 && r.y1 < tie.y1
+        })
         .map(|(_, r)| *r)
         .unwrap();
     write(
@@ -1257,14 +1278,14 @@ fn write_check_cases() {
         .top
         .shapes
         .iter()
-        .filter(|(l, r)| *l == layers.metal1 && r.y0 == (tie.y0 + tie.y1) / 2)
+        .filter(|(l, r)| *l == layers.metal1 && r.y0 == tie_metal.y0 && *r != tie_metal)
         .map(|(l, r)| rect_line(l, r))
         .collect();
-    let strips = bare.len();
+    let combs = bare.len();
     bare.push(rect_line(&layers.metal1, &tie_metal));
     write(
         "tie_metal1_deleted.txt",
-        &[format!("The Metal1 of the tie row under the upper row deleted, with the {strips} source strips that land on it; its contacts stay.")],
+        &[format!("The Metal1 of the tie row under the upper row deleted, with the {combs} Metal1 blocks of the dummies that land on it; its contacts stay, and those dummies, tied to vss only through it, float.")],
         &without(&closed, &bare),
     );
     let row_y0 = drawn
@@ -1319,7 +1340,7 @@ fn write_check_cases() {
         let mut lines = without(&closed, &[rect_line(&layers.activ, &tie)]);
         lines.push(rect_line(&layers.activ, &trimmed));
         write(
-            &format!("tie_trimmed_{}nm.txt", tie.x1 - trimmed.x1),
+            &format!("tie_{short}nm_short_of_the_row.txt"),
             &[format!("The Activ of the tie row under the upper row trimmed at its right end to {short} nm short of the row's Activ.")],
             &lines,
         );

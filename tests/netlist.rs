@@ -13,24 +13,25 @@ fn the_mirror_schematic_takes_its_dummies_from_the_placement() {
     let spec = ArraySpec::load(&design("lna_mirror.toml")).unwrap();
     let text = array_spice(&spec, &placement(&spec).unwrap(), "designs/lna_mirror.toml");
 
-    // 78 pairs in 4 rows of 20 slots leave 2 spare slots, and every row has a dummy at each end.
+    // 62 pairs of M1 and M2 in six rows of 11 slots leave 4 spare slots, M3's 5 pairs fill
+    // the centre row, and every one of the 7 rows has two dummies at each end.
     let lines: Vec<&str> = text.lines().collect();
     assert_eq!(lines[1], ".subckt lna_mirror in y c d3 vss");
     assert_eq!(
         lines[2],
-        "XM1 y in vss vss sg13_lv_nmos w=120u l=0.13u ng=40"
+        "XM1 y in vss vss sg13_lv_nmos w=117.64u l=0.13u ng=34"
     );
     assert_eq!(
         lines[3],
-        "XM2 c in vss vss sg13_lv_nmos w=312u l=0.13u ng=104"
+        "XM2 c in vss vss sg13_lv_nmos w=311.4u l=0.13u ng=90"
     );
     assert_eq!(
         lines[4],
-        "XM3 d3 y vss vss sg13_lv_nmos w=36u l=0.13u ng=12"
+        "XM3 d3 y vss vss sg13_lv_nmos w=34.6u l=0.13u ng=10"
     );
     assert_eq!(
         lines[5],
-        "XDUMMY vss vss vss vss sg13_lv_nmos w=36u l=0.13u ng=12"
+        "XDUMMY vss vss vss vss sg13_lv_nmos w=124.56u l=0.13u ng=36"
     );
     assert_eq!(lines[6], ".ends lna_mirror");
 }
@@ -96,7 +97,7 @@ fn the_kit_deck_matches_the_mirror_without_its_dummies() {
     let copy = std::fs::read_to_string(run.join("lna_mirror.cdl")).unwrap();
     let devices: Vec<&str> = copy.lines().filter(|l| l.starts_with('M')).collect();
     assert_eq!(devices.len(), 3, "{copy}");
-    assert!(devices[1].starts_with("MM2 c in vss vss sg13_lv_nmos w=312u"));
+    assert!(devices[1].starts_with("MM2 c in vss vss sg13_lv_nmos w=311.4u"));
     assert!(
         copy.contains("* XDUMMY dropped: every terminal on vss"),
         "{copy}"
@@ -123,8 +124,8 @@ fn the_kit_deck_fails_with_one_finger_less_in_a_width() {
     let (gds, schematic, dir) = mirror_views("klvs_narrow");
     let narrow = edited(&schematic, "m3_narrow.spice", |l| {
         Some(l.replace(
-            "XM3 d3 y vss vss sg13_lv_nmos w=36u l=0.13u ng=12",
-            "XM3 d3 y vss vss sg13_lv_nmos w=33u l=0.13u ng=11",
+            "XM3 d3 y vss vss sg13_lv_nmos w=34.6u l=0.13u ng=10",
+            "XM3 d3 y vss vss sg13_lv_nmos w=31.14u l=0.13u ng=9",
         ))
     });
     assert_ne!(

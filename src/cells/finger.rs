@@ -57,6 +57,12 @@ impl Finger {
         }
         let contacts = (room / contact_pitch) as usize + 1;
         let span = (contacts as i64 - 1) * contact_pitch + cont;
+        // A Via1 lands on a strip only with its endcaps inside the strip's ends.
+        if span + 2 * r.metal1_endcap.value < r.via1_size.value + 2 * r.metal1_endcap_via1.value {
+            return Err(Error::new(format!(
+                "a finger of {width} nm holds one contact, and its strip is too short to land a Via1"
+            )));
+        }
         let contact_margin = kit.snap_down((width - span) / 2);
         Ok(Finger {
             width,

@@ -1325,7 +1325,8 @@ pub fn width_for(kit: &Kit, limit: &CurrentLimit, current_ma: f64) -> i64 {
     if needed <= limit.narrow_ma {
         return least;
     }
-    let width = kit.snap_up((needed / limit.ma_per_um * 1000.0).ceil() as i64);
+    // A nanometre's tolerance keeps a product such as 3.15 mA / 2 mA/um at 1575 nm.
+    let width = kit.snap_up((needed / limit.ma_per_um * 1000.0 - 1e-6).ceil() as i64);
     width.max(least)
 }
 
