@@ -653,10 +653,10 @@ fn the_mirror_without_the_ring_left_side_drawn_metal1_fails() {
 fn the_mirror_with_one_tie_stripped_of_psd_fails() {
     let kit = kit();
     let (_, _, report) = mirror_edited("check_mirror_tie_psd", |drawn| {
-        // The pSD of the six tie rows above the first, each 0.36 um high.
+        // The pSD of the six tie rows above the first, each 0.455 + 2 * 0.03 um high.
         let mut ties: Vec<usize> = (0..drawn.top.shapes.len())
             .filter(|i| {
-                drawn.top.shapes[*i].0 == kit.layers.psd && drawn.top.shapes[*i].1.height() == 360
+                drawn.top.shapes[*i].0 == kit.layers.psd && drawn.top.shapes[*i].1.height() == 515
             })
             .collect();
         assert_eq!(ties.len(), 6);
@@ -974,8 +974,8 @@ fn write_check_cases() {
         );
     }
 
-    // Every tie row's Activ removed, which leaves the ring as the only p+ tie.
-    let tie_height = 300;
+    // Every tie row's Activ (0.455 um high) removed, which leaves the ring as the only p+ tie.
+    let tie_height = 455;
     let lines: Vec<String> = flat(&drawn, &[], &[])
         .into_iter()
         .filter(|l| {

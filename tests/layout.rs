@@ -66,7 +66,7 @@ fn the_mirror_area_matches_a_hand_calculation() {
     let activ = 0.15 * 2.0 + (2.0 * 11.0 + 4.0) * 0.51;
     // Across: ring and pSD 0.43 at each side, the in strap of 3.0 at the left and the Activ
     // right after it, then the straps at 0.24 spacing, each 1.05 times its current at 2 mA/um:
-    // vss 11.9 mA, y 3 mA, c 8 mA, and d3 as wide as three Via2s for 0.9 mA on its 0.475 um
+    // y 3 mA, vss 11.9 mA, c 8 mA, and d3 as wide as three Via2s for 0.9 mA on its 0.475 um
     // track (0.05 + 3 * 0.19 + 2 * 0.22 + 0.05).
     let width_for = |ma: f64| (ma * 1.05 / 2.0 * 200.0 - 1e-9).ceil() / 200.0;
     let d3 = 0.05 + 3.0 * 0.19 + 2.0 * 0.22 + 0.05;
@@ -89,10 +89,13 @@ fn the_mirror_area_matches_a_hand_calculation() {
     // gate track 0.3 wide, 0.12 under its Activ.
     let gap = 0.12 + raise + 0.3 + 0.21 + 0.2 + 0.21 + 0.3 + 0.12;
     let pitch = 3.46 + gap;
-    // Under row 0: the tie 0.3 up from the ring, 0.3 high and 0.44 under the Activ. Over row
-    // 6: its gate track's top and 0.24 to the ring's Metal2 where the vss strap joins it.
+    // Under row 0: the tie 0.3 up from the ring, reaching to 0.44 under the Activ, with its
+    // contacts at its bottom (0.16 and 0.07 of Activ on each side) under Metal1 kept 0.34 from
+    // the gate bus, which ends 0.325 under the Activ. Over row 6: its gate track's top and 0.24
+    // to the ring's Metal2 where the vss strap joins it.
+    let tie = 0.325 + 0.34 + 0.16 + 0.07;
     let top = 0.12 + raise + 0.3 + 0.24;
-    let height = 2.0 * 0.43 + 0.3 + 0.3 + 0.44 + 6.0 * pitch + 3.46 + top;
+    let height = 2.0 * 0.43 + 0.3 + tie + 6.0 * pitch + 3.46 + top;
     let area = width * height;
 
     assert!(
@@ -353,7 +356,7 @@ fn an_n_plus_ring_and_tie_row_sit_in_nwell_without_psd() {
 
     // TIE ROW ALONE
     let mut canvas = Canvas::new(&kit, "tie", 6000);
-    canvas.tie_row(Tie::N, 300, true);
+    canvas.tie_row(Tie::N, 300, 600, true);
     assert_eq!(on(&canvas, l.activ).len(), 1);
     assert_n_plus_in_nwell(&kit, &canvas);
 
@@ -368,7 +371,7 @@ fn an_n_plus_ring_and_tie_row_sit_in_nwell_without_psd() {
 
     // P+ FOR CONTRAST
     let mut canvas = Canvas::new(&kit, "tie", 6000);
-    canvas.tie_row(Tie::P, 300, true);
+    canvas.tie_row(Tie::P, 300, 600, true);
     canvas.guard_ring(Tie::P, 2000);
     assert!(on(&canvas, l.nwell).is_empty());
     assert_eq!(on(&canvas, l.psd).len(), 5);

@@ -14,6 +14,7 @@ struct Plan {
     ring_width: i64,
     ring_gap_x: i64,
     tie_height: i64,
+    tie_clear: i64,
     tie_inset: i64,
     gate_track_width: i64,
     strap_least: i64,
@@ -30,6 +31,9 @@ impl Plan {
             // pSD of the ring keeps pSD.d from the n+ fingers, with margin
             ring_gap_x: 500,
             tie_height: r.cont_size.value + 2 * r.activ_encloses_cont.value,
+            // The tie's Metal1 keeps this far from the gate bus under a row, which halves
+            // their coupling against the least space; the tie's Activ still reaches the row.
+            tie_clear: 340,
             tie_inset: 300,
             gate_track_width: 300,
             strap_least: 1000,
@@ -131,19 +135,15 @@ impl<'a> Canvas<'a> {
         }
     }
 
-    /// Draws a tie row across the interior with its bottom at `y`, its Metal1 over the contacts
-    /// running on into the ring's sides. The pSD of a `first` p+ row reaches down to the ring's.
-    pub fn tie_row(&mut self, tie: Tie, y: i64, first: bool) {
+    /// Draws a tie row across the interior, its Activ from `y` up to `top` and its contacts at
+    /// the bottom, under Metal1 that runs on into the ring's sides. The pSD of a `first` p+ row
+    /// reaches down to the ring's.
+    pub fn tie_row(&mut self, tie: Tie, y: i64, top: i64, first: bool) {
         let kit = self.kit;
         let (l, r) = (&kit.layers, &kit.rules);
         let plan = &self.plan;
         let cont = r.cont_size.value;
-        let activ = Rect::new(
-            plan.tie_inset,
-            y,
-            self.right - plan.tie_inset,
-            y + plan.tie_height,
-        );
+        let activ = Rect::new(plan.tie_inset, y, self.right - plan.tie_inset, top);
         self.top.add(l.activ, activ);
         match tie {
             Tie::P => {
@@ -156,7 +156,7 @@ impl<'a> Canvas<'a> {
                 .top
                 .add(l.nwell, activ.grown(r.nwell_encloses_tie.value)),
         }
-        let centre_y = (activ.y0 + activ.y1) / 2;
+        let centre_y = activ.y0 + plan.tie_height / 2;
         for x in contact_positions(kit, activ.x0, activ.x1, r.activ_encloses_cont.value) {
             self.top.add(l.cont, Rect::centred(x, centre_y, cont, cont));
         }
@@ -283,7 +283,8 @@ struct Ends {
     bus_above: (i64, i64),
     track_below: (i64, i64),
     track_above: (i64, i64),
-    tie_gap: i64, // from the tie's Activ top to the row's Activ
+    tie_gap: i64,   // from the tie's Activ top to the row's Activ
+    tie_depth: i64, // from the tie's Activ bottom to the row's Activ
 }
 
 /// Draws a matched nmos array: each row one gate net, common-centroid finger pairs with two
@@ -332,8 +333,14 @@ impl<'a> Drawing<'a> {
             .filter(|n| is_gate(n) && !is_drain(n))
             .cloned()
             .collect();
-        let mut right_nets = vec![spec.source.clone()];
-        right_nets.extend(ports.iter().filter(|n| is_drain(n) && is_gate(n)).cloned());
+        // A drain that is also a gate comes first, so that its tracks, at the gain node, are the
+        // shortest; the source follows, then the other drains.
+        let mut right_nets: Vec<String> = ports
+            .iter()
+            .filter(|n| is_drain(n) && is_gate(n))
+            .cloned()
+            .collect();
+        right_nets.push(spec.source.clone());
         right_nets.extend(ports.iter().filter(|n| is_drain(n) && !is_gate(n)).cloned());
 
         let mut rows = Vec::new();
@@ -385,6 +392,7 @@ impl<'a> Drawing<'a> {
                 track_below: (0, 0),
                 track_above: (0, 0),
                 tie_gap: 0,
+                tie_depth: 0,
             },
             height: 0,
             fed,
@@ -477,7 +485,7 @@ impl<'a> Drawing<'a> {
                 y0: 0,
                 current_ma: current,
             }];
-            for net in &self.right_nets[1..] {
+            for net in self.right_nets.iter().filter(|n| **n != self.spec.source) {
                 let present = (0..=row.gates).any(|k| self.column_net(row, k) == net);
                 if !present {
                     continue;
@@ -551,12 +559,16 @@ impl<'a> Drawing<'a> {
             w + finger.gate_metal_outer + raise,
         );
         let track_above = (base_above + raise, base_above + raise + gate_track);
+        let tie_height = self.plan.tie_height;
         let tie_gap = (finger.pad_reach + r.poly_to_activ.value)
             .max(finger.gate_metal_outer + r.metal1_space.value - r.activ_encloses_cont.value);
+        let tie_depth = (tie_gap + tie_height).max(
+            finger.gate_metal_outer + self.plan.tie_clear + tie_height
+                - r.activ_encloses_cont.value,
+        );
 
         // ROW PITCH: the tie clears the poly and Metal1 of the row below, and the gate tracks of
         // different nets that face each other across the gap keep a shield between them
-        let tie_height = self.plan.tie_height;
         let shielded = self
             .rows
             .windows(2)
@@ -566,15 +578,12 @@ impl<'a> Drawing<'a> {
         } else {
             metal_space(kit, gate_track, gate_track)
         };
-        let gap = (finger.pad_reach + r.poly_to_activ.value + tie_gap + tie_height)
-            .max(
-                bus_above.1 - w + r.metal1_space.value + tie_gap + tie_height
-                    - r.activ_encloses_cont.value,
-            )
+        let gap = (finger.pad_reach + r.poly_to_activ.value + tie_depth)
+            .max(bus_above.1 - w + r.metal1_space.value + tie_depth - r.activ_encloses_cont.value)
             .max(track_above.1 - w + between - track_below.0);
         let pitch = w + gap;
 
-        let first = self.plan.tie_inset + tie_height + tie_gap;
+        let first = self.plan.tie_inset + tie_depth;
         for (index, row) in self.rows.iter_mut().enumerate() {
             row.y = first + index as i64 * pitch;
         }
@@ -591,6 +600,7 @@ impl<'a> Drawing<'a> {
             track_below,
             track_above,
             tie_gap,
+            tie_depth,
         };
     }
 
@@ -862,8 +872,8 @@ impl<'a> Drawing<'a> {
         let mut canvas = Canvas::new(kit, &self.spec.cell, self.right_edge());
         let rows = std::mem::take(&mut self.rows);
         for (index, row) in rows.iter().enumerate() {
-            let tie_y = row.y - self.ends.tie_gap - self.plan.tie_height;
-            canvas.tie_row(Tie::P, tie_y, index == 0);
+            let tie_y = row.y - self.ends.tie_depth;
+            canvas.tie_row(Tie::P, tie_y, row.y - self.ends.tie_gap, index == 0);
             self.place_fingers(&mut canvas, row);
             self.combs(&mut canvas, row);
             self.gate_ends(&mut canvas, row);
@@ -912,8 +922,7 @@ impl<'a> Drawing<'a> {
         let half = finger.strip_width / 2;
         let reach = r.cont_size.value / 2 + r.metal1_endcap.value;
         let (strip_y0, strip_y1) = finger.strip_span(kit);
-        let tie_metal =
-            row.y - self.ends.tie_gap - self.plan.tie_height + r.activ_encloses_cont.value;
+        let tie_metal = row.y - self.ends.tie_depth + r.activ_encloses_cont.value;
         let runs = if row.lead >= row.gates {
             vec![(0, row.gates)]
         } else {
