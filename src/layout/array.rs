@@ -276,6 +276,7 @@ impl Strap {
 }
 
 /// Heights of the parts at a row's gate ends, from its Activ bottom, shared by every row.
+#[derive(Default)]
 struct Ends {
     via_below: i64, // centre of the Via1s on the gate bus under the Activ
     via_above: i64, // and above it, raised by `raise`
@@ -384,16 +385,7 @@ impl<'a> Drawing<'a> {
             finger,
             unit,
             rows,
-            ends: Ends {
-                via_below: 0,
-                via_above: 0,
-                bus_below: (0, 0),
-                bus_above: (0, 0),
-                track_below: (0, 0),
-                track_above: (0, 0),
-                tie_gap: 0,
-                tie_depth: 0,
-            },
+            ends: Ends::default(),
             height: 0,
             fed,
             right_nets,
@@ -923,12 +915,7 @@ impl<'a> Drawing<'a> {
         let reach = r.cont_size.value / 2 + r.metal1_endcap.value;
         let (strip_y0, strip_y1) = finger.strip_span(kit);
         let tie_metal = row.y - self.ends.tie_depth + r.activ_encloses_cont.value;
-        let runs = if row.lead >= row.gates {
-            vec![(0, row.gates)]
-        } else {
-            vec![(0, row.lead), (row.gates - row.trail, row.gates)]
-        };
-        for (first, end) in runs {
+        for (first, end) in [(0, row.lead), (row.gates - row.trail, row.gates)] {
             let columns = if first == 0 {
                 0..end
             } else {
@@ -966,33 +953,26 @@ impl<'a> Drawing<'a> {
         }
     }
 
-    /// The x span of a row's device gates' Metal1, and of its gate tracks.
-    fn gate_span(&self, row: &Row) -> Option<(i64, i64)> {
-        if row.lead >= row.gates {
-            return None;
-        }
+    /// The x span of the Metal1 buses over a row's device gates.
+    fn gate_span(&self, row: &Row) -> (i64, i64) {
         let r = &self.kit.rules;
         let reach = r.via1_size.value / 2 + r.metal1_endcap_via1.value;
-        Some((
+        (
             self.gate_x(row, row.lead) - reach,
             self.gate_x(row, row.gates - row.trail - 1) + reach,
-        ))
+        )
     }
 
-    fn gate_track_span(&self, row: &Row) -> Option<(i64, i64)> {
-        if row.lead >= row.gates {
-            return None;
-        }
+    /// The x span of a row's gate tracks: from a left strap to the last gate, or from the first
+    /// gate to a right strap.
+    fn gate_track_span(&self, row: &Row) -> (i64, i64) {
         let r = &self.kit.rules;
         let reach = r.via1_size.value / 2 + r.metal_endcap_via.value;
         let first = self.gate_x(row, row.lead) - reach;
         let last = self.gate_x(row, row.gates - row.trail - 1) + reach;
-        if let Some(strap) = self.left.iter().find(|s| s.net == row.gate) {
-            Some((strap.x0, last))
-        } else if let Some(strap) = self.right.iter().find(|s| s.net == row.gate) {
-            Some((first, strap.x1()))
-        } else {
-            Some((first, last))
+        match self.left.iter().find(|s| s.net == row.gate) {
+            Some(strap) => (strap.x0, last),
+            None => (first, self.strap_of(&row.gate).x1()),
         }
     }
 
@@ -1001,10 +981,8 @@ impl<'a> Drawing<'a> {
         let kit = self.kit;
         let (l, r) = (&kit.layers, &kit.rules);
         let via = r.via1_size.value;
-        let (Some((x0, x1)), Some((t0, t1))) = (self.gate_span(row), self.gate_track_span(row))
-        else {
-            return;
-        };
+        let (x0, x1) = self.gate_span(row);
+        let (t0, t1) = self.gate_track_span(row);
         let ends = [
             (
                 self.ends.bus_below,
@@ -1049,7 +1027,7 @@ impl<'a> Drawing<'a> {
         }
     }
 
-    /// The x span of a track over a row's fingers: from its first via to its strap.
+    /// The right strap of a drain, of the source or of a gate that is also a drain.
     fn strap_of(&self, net: &str) -> &Strap {
         self.right
             .iter()
@@ -1068,21 +1046,23 @@ impl<'a> Drawing<'a> {
         let source = self.spec.source.clone();
         let vss_end = self.strap_of(&source).x1();
 
-        // Where each track runs in x, before the shields take the span of their neighbours.
+        // Each track runs from its first contact column to its strap, and a shield where its
+        // neighbours face each other and on to the source strap.
         let mut spans: Vec<(i64, i64)> = Vec::new();
         for track in &row.tracks {
-            let columns: Vec<usize> = (0..=row.gates)
-                .filter(|k| !self.in_comb(row, *k) && self.column_net(row, *k) == track.net)
-                .collect();
-            spans.push(match (track.role, columns.first()) {
-                (Role::Shield, _) | (_, None) => (i64::MAX, vss_end),
-                (_, Some(first)) => (
-                    self.column_x(row, *first) - reach,
-                    self.strap_of(&track.net).x1(),
-                ),
-            });
+            if track.role == Role::Shield {
+                spans.push((0, 0));
+                continue;
+            }
+            let first = (0..=row.gates)
+                .find(|k| !self.in_comb(row, *k) && self.column_net(row, *k) == track.net)
+                .expect("a track has a contact column of its net");
+            spans.push((
+                self.column_x(row, first) - reach,
+                self.strap_of(&track.net).x1(),
+            ));
         }
-        let gate_span = self.gate_track_span(row).unwrap_or((i64::MAX, vss_end));
+        let gate_span = self.gate_track_span(row);
         for i in 0..row.tracks.len() {
             if row.tracks[i].role != Role::Shield {
                 continue;
@@ -1153,12 +1133,10 @@ impl<'a> Drawing<'a> {
             if pair[0].gate == pair[1].gate {
                 continue;
             }
-            let (Some(a), Some(b)) = (
+            let (a, b) = (
                 self.gate_track_span(&pair[0]),
                 self.gate_track_span(&pair[1]),
-            ) else {
-                continue;
-            };
+            );
             let y0 = pair[0].y + self.ends.track_above.1 + r.metal_space.value;
             let rect = Rect::new(
                 a.0.max(b.0),
