@@ -1,6 +1,6 @@
 # The mirror array
 
-`lna_mirror` is the matched nmos array of the LNA's M1, M2 and M3, drawn by the tiler from `designs/lna_mirror.toml`. Sources and bulk are on `vss`. This note describes the drawing, the sizing of its wires from the drain currents, the feed of the `in` gates and the extracted coupling, with the runs that gave each figure.
+`lna_mirror` is the matched nmos array of the LNA's M1, M2 and M3, drawn by the tiler from `designs/lna_mirror.toml`. Sources and bulk are on `vss`. This note describes the drawing, the sizing of its wires from the drain currents, the feed of the `in` gates and the extracted coupling, with the runs that gave each figure. The layout described here was made on 2026-12-23 by `make` at commit 0a48c67, which runs `target/release/wellmatch layout --array designs/lna_mirror.toml --out build`.
 
 | Device | Gate | Drain | Fingers | Width | Drain current |
 |---|---|---|---|---|---|
