@@ -61,7 +61,7 @@ derivation: $(TOOL) $(VENV_READY)
 
 check: all
 	@for array in $(ARRAYS); do \
-	  $(TOOL) check-layout $(BUILD)/gds/$$array.gds $$array || exit 1; \
+	  $(TOOL) check-layout $(BUILD)/gds/$$array.gds $$array --array designs/$$array.toml || exit 1; \
 	done
 
 # SIGNOFF OPEN exits 0; any other failure stops the target.

@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use clap::{Args, Parser, Subcommand};
 use lef21::LefPinDirection;
 use wellmatch::cells::array::ArraySpec;
-use wellmatch::check::{self, Limits};
+use wellmatch::check::{self, ArrayFile, Limits, Report};
 use wellmatch::kit::Kit;
 use wellmatch::layout::lef::{self, PinSpec};
 use wellmatch::layout::{self, ArrayLayout};
@@ -47,8 +47,10 @@ dummy fingers. Nothing is written, so --out has no effect.")]
     /// Check every nmos array of a cell in a GDS file
     #[command(long_about = "\
 Check every nmos array of CELL in a GDS file: closed guard ring, dummies at every row end,
-substrate ties and common-centroid balance. Prints one line per miss and exits 1, or a one-line
-summary and exits 0. Exits 2 when the check cannot run.")]
+substrate ties, pin labels, common-centroid balance and the current density of every wire,
+contact array and via array, at the drain currents of the array files. Prints one line per miss
+and exits 1, or a one-line summary and exits 0. Exits 2 when the check cannot run, which includes
+an array without its array file.")]
     CheckLayout(CheckOptions),
 
     /// Sweep sg13_lv_nmos and sg13_lv_pmos into DIR/tables
@@ -100,6 +102,10 @@ struct CheckOptions {
     /// Kit the file is drawn in
     #[arg(long, value_name = "NAME", default_value = "ihp-sg13g2")]
     kit: String,
+
+    /// Array file (TOML) of one array in the GDS, matched by its cell name; one per array
+    #[arg(long = "array", value_name = "FILE")]
+    arrays: Vec<PathBuf>,
 }
 
 #[derive(Args)]
@@ -256,40 +262,81 @@ fn check_layout(options: &CheckOptions) -> Result<bool> {
     let path = &options.gds;
     let cell = options.cell.as_deref();
     let kit = Kit::named(&options.kit)?;
-    let report = check::check_file(&kit, path, cell, &limits)?;
+    let files = options
+        .arrays
+        .iter()
+        .map(|p| ArrayFile::load(p))
+        .collect::<Result<Vec<_>>>()?;
+    let report = check::check_file(&kit, path, cell, &limits, &files)?;
     for miss in &report.misses {
         println!("{miss}");
     }
     if !report.misses.is_empty() {
         eprintln!(
-            "wellmatch: check-layout {}: {} misses",
+            "wellmatch: check-layout {}: {} misses; {}",
             path.display(),
-            report.misses.len()
+            report.misses.len(),
+            largest_current(&report)
         );
         return Ok(false);
     }
+    let um = |nm: f64| nm / 1000.0;
+    let um2 = |nm2: f64| nm2 / 1e6;
     let arrays: Vec<String> = report
         .arrays
         .iter()
         .map(|a| {
+            let devices: Vec<String> = a
+                .centroids
+                .iter()
+                .map(|c| {
+                    format!(
+                        "{} off by ({:.3}, {:.3}) um with second moments (dx2, dy2, dxdy) = ({:.3}, {:.3}, {:.3}) um2",
+                        c.device,
+                        um(c.dx),
+                        um(c.dy),
+                        um2(c.mean_dx2),
+                        um2(c.mean_dy2),
+                        um2(c.mean_dxdy)
+                    )
+                })
+                .collect();
             format!(
-                "{} ({} rows, {} dummies, {} tie rows, ring closed, {} devices within {:.3} um of the centre)",
+                "{} ({} rows, {} dummies, {} tie rows, ring closed, {} devices within {:.3} um of the centre: {})",
                 a.name,
                 a.rows,
                 a.dummies,
                 a.ties,
                 a.centroids.len(),
-                limits.centroid_tolerance as f64 / 1000.0
+                limits.centroid_tolerance as f64 / 1000.0,
+                devices.join(", ")
             )
         })
         .collect();
     println!(
-        "check-layout {}: {} array(s) pass: {}",
+        "check-layout {}: {} array(s) pass: {}; {}",
         path.display(),
         report.arrays.len(),
-        arrays.join("; ")
+        arrays.join("; "),
+        largest_current(&report)
     );
     Ok(true)
+}
+
+fn largest_current(report: &Report) -> String {
+    match report.largest_load() {
+        _ if !report.currents_checked => {
+            "current density not checked, since the pin labels miss".to_string()
+        }
+        Some(load) => format!(
+            "largest current {:.3} of its limit, in the {} at ({:.3}, {:.3}) um",
+            load.ratio(),
+            load,
+            (load.rect.x0 + load.rect.x1) as f64 / 2000.0,
+            (load.rect.y0 + load.rect.y1) as f64 / 2000.0
+        ),
+        None => "no current found".to_string(),
+    }
 }
 
 fn tables(options: &TableOptions) -> Result<()> {

@@ -233,17 +233,22 @@ impl Grid {
     pub(super) fn mask(&self, rects: &[Rect]) -> Vec<bool> {
         let mut mask = vec![false; self.cells()];
         for r in rects {
-            let i0 = self.xs.partition_point(|x| *x < r.x0);
-            let i1 = self.xs.partition_point(|x| *x < r.x1);
-            let j0 = self.ys.partition_point(|y| *y < r.y0);
-            let j1 = self.ys.partition_point(|y| *y < r.y1);
-            for j in j0..j1 {
-                for i in i0..i1 {
-                    mask[j * self.width() + i] = true;
-                }
+            for cell in self.cells_in(r) {
+                mask[cell] = true;
             }
         }
         mask
+    }
+
+    /// The cells inside a rectangle whose edges are grid lines.
+    pub(super) fn cells_in(&self, r: &Rect) -> Vec<usize> {
+        let i0 = self.xs.partition_point(|x| *x < r.x0);
+        let i1 = self.xs.partition_point(|x| *x < r.x1);
+        let j0 = self.ys.partition_point(|y| *y < r.y0);
+        let j1 = self.ys.partition_point(|y| *y < r.y1);
+        (j0..j1)
+            .flat_map(|j| (i0..i1).map(move |i| self.index(i, j)))
+            .collect()
     }
 
     /// The cell that holds a point, if any.

@@ -1,11 +1,13 @@
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use gds21::GdsLibrary;
 
+use crate::cells::array::ArraySpec;
 use crate::error::{Error, Result};
 use crate::geometry::{Label, Rect};
 use crate::kit::{Kit, Layer, Layers};
 
+mod currents;
 mod masks;
 mod nets;
 mod rows;
@@ -65,6 +67,7 @@ pub struct FoundFinger {
     pub gate: Rect,
     pub gate_net: String,
     pub side_nets: [String; 2],
+    sides: [usize; 2], // diffusion nodes of the nets
 }
 
 impl FoundFinger {
@@ -87,7 +90,8 @@ impl FoundFinger {
     }
 }
 
-/// Centroid of a device within an array.
+/// Centroid of a device within an array, with its second moments about the array centre:
+/// the mean of dx^2, dy^2 and dx dy over its fingers, in nm^2.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Centroid {
     pub device: String,
@@ -96,6 +100,79 @@ pub struct Centroid {
     pub y: f64,
     pub dx: f64,
     pub dy: f64,
+    pub mean_dx2: f64,
+    pub mean_dy2: f64,
+    pub mean_dxdy: f64,
+}
+
+/// An array file given to the check, which gives the drain current of every device.
+#[derive(Clone, Debug)]
+pub struct ArrayFile {
+    pub path: PathBuf,
+    pub spec: ArraySpec,
+}
+
+impl ArrayFile {
+    pub fn load(path: &Path) -> Result<ArrayFile> {
+        Ok(ArrayFile {
+            path: path.to_path_buf(),
+            spec: ArraySpec::load(path)?,
+        })
+    }
+}
+
+/// A wire, with its width in nm, or an array of cuts that join the same two pieces.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Conductor {
+    Wire { width: i64 },
+    Cuts { count: usize },
+}
+
+/// The current charged to one conductor, every finger's beyond it from the pin, and its limit.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Load {
+    pub array: String,
+    pub net: String,
+    pub layer: &'static str,
+    pub conductor: Conductor,
+    pub rect: Rect,  // the wire, or the bounding box of the cuts
+    pub charge: f64, // mA
+    pub limit: f64,  // mA
+}
+
+impl Load {
+    pub fn ratio(&self) -> f64 {
+        self.charge / self.limit
+    }
+
+    pub fn exceeds(&self) -> bool {
+        self.charge > self.limit * (1.0 + 1e-9)
+    }
+}
+
+impl std::fmt::Display for Load {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        match self.conductor {
+            Conductor::Wire { width } => write!(
+                f,
+                "{} wire of net {}: {:.3} mA in {:.3} um, limit {:.3} mA",
+                self.layer,
+                self.net,
+                self.charge,
+                width as f64 / 1000.0,
+                self.limit
+            ),
+            Conductor::Cuts { count } => write!(
+                f,
+                "{} array of {count} cut{} on net {}: {:.3} mA, limit {:.3} mA",
+                self.layer,
+                if count == 1 { "" } else { "s" },
+                self.net,
+                self.charge,
+                self.limit
+            ),
+        }
+    }
 }
 
 /// What the check found for one array.
@@ -113,6 +190,20 @@ pub struct ArrayReport {
 pub struct Report {
     pub arrays: Vec<ArrayReport>,
     pub misses: Vec<Miss>,
+    /// Whether the current rule ran; it does not when the pin labels miss, since devices are
+    /// matched to their array files by net names.
+    pub currents_checked: bool,
+    /// Every wire and cut array that carries current.
+    pub loads: Vec<Load>,
+}
+
+impl Report {
+    /// The conductor with the largest ratio of charge to limit.
+    pub fn largest_load(&self) -> Option<&Load> {
+        self.loads
+            .iter()
+            .max_by(|a, b| a.ratio().total_cmp(&b.ratio()))
+    }
 }
 
 #[derive(Clone, Copy)]
@@ -140,8 +231,14 @@ impl Tie {
     }
 }
 
-/// Reads a GDS file and checks every nmos array of one cell.
-pub fn check_file(kit: &Kit, path: &Path, cell: Option<&str>, limits: &Limits) -> Result<Report> {
+/// Reads a GDS file and checks every nmos array of one cell, each against its array file.
+pub fn check_file(
+    kit: &Kit,
+    path: &Path,
+    cell: Option<&str>,
+    limits: &Limits,
+    files: &[ArrayFile],
+) -> Result<Report> {
     if !path.is_file() {
         return Err(Error::new(format!("{}: no such GDS file", path.display())));
     }
@@ -156,7 +253,7 @@ pub fn check_file(kit: &Kit, path: &Path, cell: Option<&str>, limits: &Limits) -
     };
     let (shapes, labels) = flatten(&library, &top, scale)
         .map_err(|err| Error::new(format!("{}: {err}", path.display())))?;
-    check_shapes(kit, &top, &shapes, &labels, limits)
+    check_shapes(kit, &top, &shapes, &labels, limits, files)
         .map_err(|err| Error::new(format!("{}: {err}", path.display())))
 }
 
@@ -166,6 +263,7 @@ pub fn check_shapes(
     shapes: &[(Layer, Rect)],
     labels: &[Label],
     limits: &Limits,
+    files: &[ArrayFile],
 ) -> Result<Report> {
     let tie = Tie::P;
     let masks = masks::Masks::new(kit, cell, shapes, limits.ring_contact_reach, tie)?;
@@ -173,6 +271,12 @@ pub fn check_shapes(
     let rows = rows::Rows::new(&masks, &nets)?;
     let taps = rows::Taps::new(&masks);
     let arrays = rows::arrays(kit, cell, &rows, &taps, labels);
+    if arrays.is_empty() {
+        return Err(Error::new(format!(
+            "cell {cell} has no nmos finger to check"
+        )));
+    }
+    let files = currents::files_of(cell, &arrays, files)?;
 
     let mut report = Report::default();
     for array in &arrays {
@@ -212,14 +316,18 @@ pub fn check_shapes(
             centroids,
         });
     }
-    if report.arrays.is_empty() {
-        return Err(Error::new(format!(
-            "cell {cell} has no nmos finger to check"
-        )));
-    }
     report
         .misses
         .extend(rules::label_faults(cell, &arrays, &nets));
+
+    if !report.misses.iter().any(|m| m.rule == rules::PIN_LABELS) {
+        let feeds = currents::feeds(&arrays, &rows, &files)?;
+        let graph = currents::Graph::new(kit, &masks, &nets, shapes, labels);
+        let (loads, misses) = graph.loads(kit, cell, &nets, &arrays, &feeds);
+        report.currents_checked = true;
+        report.loads = loads;
+        report.misses.extend(misses);
+    }
     Ok(report)
 }
 

@@ -8,9 +8,9 @@ use crate::kit::Kit;
 pub(super) const DIFFUSION: usize = 0;
 const TAP: usize = 1;
 pub(super) const POLY: usize = 2;
-const METAL1: usize = 3;
-const METAL2: usize = 4;
-const METAL3: usize = 5;
+pub(super) const METAL1: usize = 3;
+pub(super) const METAL2: usize = 4;
+pub(super) const METAL3: usize = 5;
 
 /// The nets of a cell: a node per connected piece of each conducting layer, joined through
 /// contacts and vias, with the names and kinds of the labels on them.
@@ -165,18 +165,18 @@ impl Nets {
     }
 }
 
-struct UnionFind {
+pub(super) struct UnionFind {
     parent: Vec<usize>,
 }
 
 impl UnionFind {
-    fn new(size: usize) -> UnionFind {
+    pub(super) fn new(size: usize) -> UnionFind {
         UnionFind {
             parent: (0..size).collect(),
         }
     }
 
-    fn find(&mut self, mut a: usize) -> usize {
+    pub(super) fn find(&mut self, mut a: usize) -> usize {
         while self.parent[a] != a {
             self.parent[a] = self.parent[self.parent[a]];
             a = self.parent[a];
@@ -184,7 +184,7 @@ impl UnionFind {
         a
     }
 
-    fn join(&mut self, a: usize, b: usize) {
+    pub(super) fn join(&mut self, a: usize, b: usize) {
         let (ra, rb) = (self.find(a), self.find(b));
         if ra != rb {
             self.parent[ra.max(rb)] = ra.min(rb);

@@ -75,6 +75,7 @@ impl Rows {
                 gate: rect,
                 gate_net: nets.name(gate_node),
                 side_nets: [nets.name(sides[0]), nets.name(sides[1])],
+                sides: [sides[0], sides[1]],
             });
         }
 

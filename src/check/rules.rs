@@ -6,6 +6,8 @@ use super::rows::{Array, Row, Rows, Taps};
 use super::{centre, Centroid, FoundFinger, Miss, Tie};
 use crate::geometry::Rect;
 
+pub(super) const PIN_LABELS: &str = "pin labels";
+
 fn miss(array: &Array, rule: &'static str, detail: String, at: (i64, i64)) -> Miss {
     Miss {
         array: array.name.clone(),
@@ -178,7 +180,7 @@ pub(super) fn pin_labels(array: &Array, rows: &Rows, nets: &Nets) -> Vec<Miss> {
             .unwrap_or_else(|| "the net".to_string());
         misses.push(miss(
             array,
-            "pin labels",
+            PIN_LABELS,
             format!(
                 "{name} of a finger's {} has {lacking} on drawn Metal1 or Metal3",
                 finger.terminal
@@ -201,7 +203,7 @@ pub(super) fn label_faults(cell: &str, arrays: &[Array], nets: &Nets) -> Vec<Mis
                 .unwrap_or_else(|| cell.to_string());
             Miss {
                 array,
-                rule: "pin labels",
+                rule: PIN_LABELS,
                 detail: detail.clone(),
                 x: *x,
                 y: *y,
@@ -292,31 +294,39 @@ pub fn off_centre(centroid: &Centroid, tolerance: i64) -> bool {
     centroid.dx.abs().max(centroid.dy.abs()) > tolerance as f64
 }
 
-/// Centroid of each device's fingers, and its offset from the centre, in the order first seen.
+/// Centroid of each device's fingers, its offset from the centre and its second moments about
+/// the centre, in the order first seen.
 pub fn centroids(fingers: &[(String, i64, i64)], centre: (f64, f64)) -> Vec<Centroid> {
     let mut order: Vec<String> = Vec::new();
-    let mut sums: HashMap<String, (usize, f64, f64)> = HashMap::new();
+    let mut sums: HashMap<String, [f64; 6]> = HashMap::new(); // count, x, y, dx^2, dy^2, dx dy
     for (device, x, y) in fingers {
         if !sums.contains_key(device) {
             order.push(device.clone());
         }
-        let entry = sums.entry(device.clone()).or_insert((0, 0.0, 0.0));
-        entry.0 += 1;
-        entry.1 += *x as f64;
-        entry.2 += *y as f64;
+        let (dx, dy) = (*x as f64 - centre.0, *y as f64 - centre.1);
+        let sum = sums.entry(device.clone()).or_insert([0.0; 6]);
+        for (total, value) in
+            sum.iter_mut()
+                .zip([1.0, *x as f64, *y as f64, dx * dx, dy * dy, dx * dy])
+        {
+            *total += value;
+        }
     }
     order
         .into_iter()
         .map(|device| {
-            let (count, sx, sy) = sums[&device];
-            let (x, y) = (sx / count as f64, sy / count as f64);
+            let [count, sx, sy, sxx, syy, sxy] = sums[&device];
+            let (x, y) = (sx / count, sy / count);
             Centroid {
                 device,
-                fingers: count,
+                fingers: count as usize,
                 x,
                 y,
                 dx: x - centre.0,
                 dy: y - centre.1,
+                mean_dx2: sxx / count,
+                mean_dy2: syy / count,
+                mean_dxdy: sxy / count,
             }
         })
         .collect()

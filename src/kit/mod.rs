@@ -258,3 +258,84 @@ fn pdk_root() -> Result<PathBuf> {
         _ => Err(Error::new("PDK_ROOT is not set, so no kit can be found")),
     }
 }
+
+// MAXIMUM CURRENT DENSITIES, SG13G2 Process Specification section 2.15 (11 years at 105 C)
+
+/// The current limit of a metal: a fixed current for widths from `least_width` up to `knee`,
+/// and a current per um of width above the knee. Widths are in nm.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct WireLimit {
+    pub least_width: i64,
+    pub knee: i64,
+    pub current: Value, // mA
+    pub density: Value, // mA per um
+}
+
+impl WireLimit {
+    /// The largest current in mA of a wire `width` nm wide. Below the least width the process
+    /// gives no figure, so the density is taken there too, which is lower.
+    pub fn at(&self, width: i64) -> f64 {
+        if (self.least_width..=self.knee).contains(&width) {
+            self.current.value
+        } else {
+            self.density.value * width as f64 / 1000.0
+        }
+    }
+}
+
+/// The kit's current limits of metal lines and of each contact or via.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct CurrentLimits {
+    pub metal1: WireLimit,
+    pub metal2: WireLimit,
+    pub metal3: WireLimit,
+    pub metal4: WireLimit,
+    pub metal5: WireLimit,
+    pub cont: Value,
+    pub via1: Value,
+    pub via2: Value,
+    pub via3: Value,
+    pub via4: Value,
+}
+
+const fn current(value: f64, name: &'static str) -> Value {
+    Value {
+        value,
+        name,
+        section: "2.15",
+    }
+}
+
+const fn thin_metal(fixed: &'static str, per_um: &'static str) -> WireLimit {
+    WireLimit {
+        least_width: 200,
+        knee: 300,
+        current: current(0.6, fixed),
+        density: current(2.0, per_um),
+    }
+}
+
+const SG13G2_CURRENTS: CurrentLimits = CurrentLimits {
+    metal1: WireLimit {
+        least_width: 160,
+        knee: 360,
+        current: current(0.36, "IMAXM1"),
+        density: current(1.0, "JMAXM1"),
+    },
+    metal2: thin_metal("IMAXM2", "JMAXM2"),
+    metal3: thin_metal("IMAXM3", "JMAXM3"),
+    metal4: thin_metal("IMAXM4", "JMAXM4"),
+    metal5: thin_metal("IMAXM5", "JMAXM5"),
+    cont: current(0.3, "JMAXCNT"),
+    via1: current(0.4, "JMAXVIA1"),
+    via2: current(0.4, "JMAXVIA2"),
+    via3: current(0.4, "JMAXVIA3"),
+    via4: current(0.4, "JMAXVIA4"),
+};
+
+impl Kit {
+    /// The maximum currents of metal lines, contacts and vias.
+    pub fn current_limits(&self) -> CurrentLimits {
+        SG13G2_CURRENTS
+    }
+}
