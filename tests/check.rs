@@ -847,6 +847,8 @@ struct Row {
     drain_strip: i64,
     drain_contacts: usize,
     source_by_poly: bool, // the right source strip reaches the bar through GatPoly only
+    strap_fill: bool,     // the strap drawn as Metal3 fill
+    metal2_slit: bool,    // a Metal2 slit 10 nm wide along the middle of the Metal2 wire
 }
 
 const ROW: Row = Row {
@@ -856,6 +858,8 @@ const ROW: Row = Row {
     drain_strip: 1200,
     drain_contacts: 5,
     source_by_poly: false,
+    strap_fill: false,
+    metal2_slit: false,
 };
 
 impl Row {
@@ -903,11 +907,19 @@ impl Row {
         }
         let via2_top = 3990 + 410 * (self.via2 as i64 - 1);
         cell.add(l.metal2, around(self.metal2, 200, via2_top + 100));
+        if self.metal2_slit {
+            cell.add(l.metal2.slit(), around(10, 200, via2_top + 100));
+        }
         for k in 0..self.via2 as i64 {
             cell.add(l.via2, Rect::new(905, 3800 + 410 * k, 1095, 3990 + 410 * k));
         }
         let strap_top = (via2_top + 100).max(5700);
-        cell.add(l.metal3, around(self.strap, 3700, strap_top));
+        let strap = if self.strap_fill {
+            l.metal3.filler()
+        } else {
+            l.metal3
+        };
+        cell.add(strap, around(self.strap, 3700, strap_top));
 
         // LABELS
         for (pin, text, net, x, y) in [
@@ -999,6 +1011,48 @@ fn the_hand_drawn_row_is_charged_as_a_hand_calculation() {
     assert!(report.loads.iter().all(|l| l.array == "current_row"));
     let largest = report.largest_load().unwrap();
     assert_eq!((largest.layer, largest.net.as_str()), ("Metal3", "a"));
+}
+
+#[test]
+fn fill_conducts_and_a_slit_splits_a_wire() {
+    let filled = check_row(
+        "check_row_strap_fill",
+        &Row {
+            strap_fill: true,
+            ..ROW
+        },
+        0.5,
+    );
+    assert!(current_misses(&filled).is_empty(), "{:?}", filled.misses);
+    let strap: Vec<&Load> = filled
+        .loads
+        .iter()
+        .filter(|l| l.layer == "Metal3")
+        .collect();
+    assert_eq!(strap.len(), 1);
+    assert!((strap[0].charge - 0.5).abs() < 1e-9, "{}", strap[0]);
+
+    // The slit leaves two wires of 0.295 um, two parallel paths that each carry all of MA
+    // through the Via1 and Via2 that straddle the slit.
+    let slit = check_row(
+        "check_row_metal2_slit",
+        &Row {
+            metal2_slit: true,
+            ..ROW
+        },
+        0.5,
+    );
+    assert!(current_misses(&slit).is_empty(), "{:?}", slit.misses);
+    let metal2: Vec<String> = slit
+        .loads
+        .iter()
+        .filter(|l| l.layer == "Metal2")
+        .map(|l| l.to_string())
+        .collect();
+    assert_eq!(
+        metal2,
+        ["Metal2 wire of net a: 0.500 mA in 0.295 um, limit 0.600 mA"; 2]
+    );
 }
 
 #[test]
