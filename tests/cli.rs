@@ -2,7 +2,7 @@ mod common;
 
 use std::process::{Command, Output};
 
-use common::{design, gds_from_case};
+use common::{case, design, gds_from_case};
 
 fn run(args: &[&str]) -> Output {
     Command::new(env!("CARGO_BIN_EXE_wellmatch"))
@@ -184,7 +184,12 @@ fn the_tolerance_given_is_the_one_checked() {
         (&[gds, "--centroid-tolerance-um", "0.2"], "within 0.200 um"),
         (&["--centroid-tolerance-um", "0", gds], "within 0.000 um"),
     ] {
-        let output = run(&[&["check-layout"][..], args].concat());
+        let pair = case("check_pair.toml");
+        let output = run(&[
+            &["check-layout", "--array", pair.to_str().unwrap()][..],
+            args,
+        ]
+        .concat());
         assert_eq!(
             output.status.code(),
             Some(0),
