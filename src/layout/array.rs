@@ -880,10 +880,11 @@ impl<'a> Drawing<'a> {
         self.ring_joins(&mut canvas);
 
         // ARRAY NAME FOR THE LAYOUT CHECK
-        let inset = self.plan.tie_inset;
+        // Placed on the first row, so that the array keeps its name when the ring is gone.
+        let first = &self.rows[0];
         canvas
             .top
-            .label(kit.layers.text, &self.spec.cell, inset, inset / 2);
+            .label(kit.layers.text, &self.spec.cell, first.x, first.y);
 
         let feeds = (0..self.left.len()).map(|i| self.feed(i)).collect();
         Ok(self.moved_to_origin(canvas, placement, boundary, feeds, covers))
