@@ -343,3 +343,72 @@ its currents and resistances were worked by hand from the kit's documents.
        devices, 1 dropped as dummies), and the kit-deck tests in
        ``tests/netlist.rs`` (the mirror as built, a device removed, M3 one
        finger narrower, a truncated GDS, a missing schematic or kit).
+   * - A2
+     - The array could not carry its drain currents (M1 3.0 mA, M2 8.0 mA,
+       M3 0.9 mA). Each ``c`` track reached its strap through one Via2 at
+       2.0 mA, the ``c`` Metal3 strap carried 8 mA in 0.4 um, each row's
+       source current returned through a 0.3 um Metal1 tie strip, and the
+       only ``vss`` pin was the 0.4 um Metal1 ring. Limits of SG13G2 Process
+       Specification, section 2.15.
+     - high
+     - The array file gives each device's drain current. The tiler sizes
+       every track, strap and via array from those currents with 5% to
+       spare, with a Metal2 ``vss`` bus in every row and a ``vss`` strap
+       on Metal3 as its pin. ``wellmatch check-layout`` charges every
+       piece of a net with the current of the fingers beyond it and reports
+       any wire, contact array or via array over its limit.
+     - ``make check`` (2026-12-23: the largest load is the ``y`` strap at
+       0.952 of its limit, 3.0 mA in 1.575 um), the current-density tests
+       of ``tests/check.rs`` (each limit just passed, one via short, unequal
+       currents in both orders, the mirror's ``c`` strap by hand), and
+       ``the_mirror_straps_carry_their_currents_with_the_margin`` in
+       ``tests/layout.rs``.
+   * - A3
+     - Each gate had one contact at the top, about 94 ohm per finger, and
+       the feed of ``in`` added 3 to 4.6 ohm in series with the gates. A
+       3 um single-sided finger spent 0.021 of the gate-resistance budget
+       against 0.01. Via1 was missing from the per-finger formula.
+     - high
+     - Gates contacted at both ends at the width the equations choose
+       (3.46 um), Via1 (9 ohm) in the per-finger formula, and an ``in``
+       strap of Metal3 fed into each row through 63 Via2s, the narrowest
+       whose feed stays under the per-finger share.
+     - ``doc/mirror_array.md`` works the feed by hand from the drawing at
+       0a48c67: 0.254 ohm against a share of 0.270 ohm. The tests
+       ``the_in_feed_matches_a_hand_calculation_and_stays_under_the_finger_share``
+       and
+       ``the_mirror_finger_width_is_the_equations_choice_with_gates_contacted_at_both_ends``
+       in ``tests/layout.rs``.
+   * - A4
+     - Extraction gave 18.4 fF from ``in`` to ``y``, about 15 fF of it from
+       M3's gate track beside ``in`` in every row. With vY/vX of -4 to -7
+       it counts 5 to 8 times at X and moves S11 at 2 GHz by about 1 dB on
+       the probe point.
+     - high
+     - One gate net per row, M3 alone in the centre row, ``vss`` shields
+       between the ``y`` and ``c`` drain tracks and between gate tracks of
+       different nets, and the dummy gates tied locally in Metal1.
+     - ``signoff run signoff/lna.toml`` extraction at 0a48c67, summed in
+       ``doc/mirror_array.md``: ``in`` to ``y`` 18.37 to 2.92 fF, ``in``
+       to ``vss`` 38.68 to 78.30 fF, ``y`` to ``vss`` 22.78 to 65.45 fF.
+       The added capacitance to ``vss`` at X and Y is not yet weighed in
+       the loaded equations. It will be when the sizing reads the
+       extracted array.
+   * - A5
+     - The point reflection zeroed first moments, but M3's second moments
+       differed from M1's and M2's, the xy terms had opposite signs, runs
+       of up to 18 M2 fingers made the interdigitation coarse, and each
+       row end had a single dummy.
+     - low
+     - Two dummy fingers at each row end, runs of at most 4 M2 pairs and
+       2 M1 pairs, and check-layout prints each device's second moments as
+       information. Still open: M3 alone in the centre row has no spread
+       in y (dy2 0 against 114 and 109 um2 for M2 and M1), so a quadratic
+       gradient in y moves M3 against M2 and the cancellation gain with
+       it. That is the price of keeping ``y`` away from ``in`` (A4). The xy
+       terms of M2 and M1 still differ in sign (-0.46 and 1.22 um2, small
+       beside their dx2 of 10.5 and 6.7 um2).
+     - ``make check`` (2026-12-23) prints the moments. The tests
+       ``runs_of_one_device_stay_short`` and
+       ``the_dummy_fingers_are_two_at_each_row_end_and_two_per_spare_slot``
+       in ``tests/tiler.rs``.

@@ -66,7 +66,7 @@ Every NF is referred to a source at 290 K. The kit's default MOS card (rfmode=0)
 |---|---|---|---|
 | device tables | `wellmatch tables`, every corner and temperature | not a sign-off item | |
 | design equations | `wellmatch equations`, compared with lcapy | not a sign-off item | |
-| `lna_mirror` (M1, M2, M3) | schematic, layout, LEF, `wellmatch check-layout` | DRC, LVS, extraction, LEF and the guard-ring fault pass in `signoff run signoff/lna.toml`, and the kit's KLayout LVS matches in `make klvs` (2026-12-23) | its wires are not sized for its currents and its gates are fed from one end (`wellmatch:array-currents`) |
+| `lna_mirror` (M1, M2, M3) | schematic, layout, LEF, `wellmatch check-layout` with the current density of every wire and via at the file's drain currents | DRC, LVS, extraction, LEF and the guard-ring fault pass in `signoff run signoff/lna.toml`, and the kit's KLayout LVS matches in `make klvs` (2026-12-23) | the drain currents are placeholders until the sizing gives them (`wellmatch:sizing`) |
 | sizing of the LNA | no | | `wellmatch:sizing` |
 | the LNA's netlist, benches and layout | no | | every `lna:spec` row, `wellmatch:netlist`, `wellmatch:layout` |
 | the buffer | no | | `wellmatch:buffer` |
@@ -102,7 +102,7 @@ Both commands set up what they need themselves. They set PDK=ihp-sg13g2 (the mac
 | `wellmatch area --array FILE` | the array's bounding box |
 | `wellmatch tables [--workers N] [--out DIR]` | `DIR/tables/{nmos,pmos}_{tt,ss,ff}.csv`, `nfmin.csv` and `least_noise.csv`, with the least-noise densities printed |
 | `wellmatch equations FILE` | the design equations of the stage for every `[[point]]` of a parameter file, as JSON on standard output |
-| `wellmatch check-layout GDS [CELL]` | the tiler's own layout check, read from the GDS; one line per miss and exit 1, or a one-line summary and exit 0 |
+| `wellmatch check-layout GDS [CELL] --array FILE ...` | the tiler's own layout check, read from the GDS with the array file of every array in it; one line per miss and exit 1, or a one-line summary and exit 0 |
 
 A missing or garbled input, a finger count of zero or an odd one, and a kit that is not on the machine each stop the command with a message that names the file, and nothing is written. Every command has its own `--help`, and `wellmatch --help` lists them. A usage error, such as an unknown flag or a missing argument, exits 1, or 2 for `check-layout`.
 
@@ -148,22 +148,29 @@ signoff's DRC and LVS do not judge what the tiler promises, so `wellmatch check-
 | pin labels | every net that reaches a finger's gate or either side carries a pin label (8/2 or 30/2) and a text label (8/25 or 30/25), every such label lies on drawn metal of its own layer (its edge included), no net carries two different labels, and no label names two separate nets |
 | dummies | the finger at each end of every row has its gate and both sides on one net |
 | common centroid | each device's finger centroid lies within 0.05 um of the centre of the array's fingers, in x and in y (`--centroid-tolerance-um` sets another) |
+| current density | every drawn wire of Metal1 to Metal3, every contact array and every Via1 and Via2 array carries no more than its limit in SG13G2 Process Specification, section 2.15 |
+
+The current-density rule needs each device's drain current, so every array of the cell must have its array file, given with `--array` and matched by the cell name in it. A missing file, an array without a file, and a device whose gate, drain or finger count differs from its file stop the check with exit 2. Each finger draws its device's drain current divided by the finger count, into its drain side and out of its source side. Each net is taken as a graph of its pieces (a drawn rectangle of metal, a finger's side, an array of cuts joining two pieces), and every piece is charged with the current of every finger reached through pieces farther from the net's pins than it is. A strap or pin thus carries the whole net's current, a row's track its row's share, and a via array what passes through it, which is never less than the current in the drawing. A wire's limit is taken at its narrower side, Metal1 0.36 mA up to 0.36 um and 1 mA/um above, Metal2 and Metal3 0.6 mA up to 0.3 um and 2 mA/um above, and a cut array's limit is its count times 0.3 mA for a contact or 0.4 mA for a Via1 or Via2. A side that reaches no pin of its net is a miss. The rule is not checked when the pin labels miss, and the check says so on standard error.
+
+The summary line of a passing check gives each device's centroid with its second moments about the array's centre (the means of dx^2, dy^2 and dx dy over its fingers), as information, and the piece with the largest share of its limit.
 
 A device is the set of fingers with the same gate net and the same pair of side nets. A miss names the array (the TEXT label that the tiler writes inside the ring), the rule and the place in um. A label that lies outside every array is reported under the cell's name. The check stops with exit 2 on a GDS that cannot be read, on a database unit that is not a whole number of nanometres or is over 1 mm, and on a gate that does not have two diffusion sides. It also stops with exit 2 on a non-rectangular shape, a path, a node, an array instance or a turned, mirrored or scaled instance, with a message naming the cell, the element and its place.
 
-The test cases are kept as text in `tests/cases/check/`, written from `tests/cases/check_pair.toml` by the ignored test `write_check_cases`, and turned into GDS when the tests run, since the project commits no GDS. Three edits are also made on the mirror array's own drawing in `tests/check.rs`: the drawn Metal1 of the ring's left side deleted, the pSD of one tie row deleted, and the labels of `y` moved off their strap.
+The test cases are kept as text in `tests/cases/check/`, written from `tests/cases/check_pair.toml` by the ignored test `write_check_cases`, and turned into GDS when the tests run, since the project commits no GDS. Three edits are also made on the mirror array's own drawing in `tests/check.rs`: the drawn Metal1 of the ring's left side deleted, the pSD of one tie row deleted, and the labels of `y` moved off their strap. The current-density cases are a hand-drawn row built in `tests/check.rs`, each piece just past one limit (a Metal3 strap and a contact array 5% over and 5% under, a via array one via short, Metal1 below 0.36 um just over 0.36 mA, Metal2 at 0.3 um where a wider wire passes), the pair at unequal currents given in both device orders, and the mirror array's `c` strap and tracks against a hand calculation.
 
 ## The mirror array
 
-`designs/lna_mirror.toml` gives the finger counts, the finger width and each device's drain current until the sizing exists. A drain current that is not a positive number of mA is refused. The counts keep the ratio of the schematic probe in the architecture (M1 120 um, M2 310 um, M3 36 um) at a finger width of 3 um.
+`designs/lna_mirror.toml` gives the finger counts, the finger width and each device's drain current until the sizing exists. A drain current that is not a positive number of mA is refused. The counts keep the widths of the schematic probe in the architecture (M1 120 um, M2 310 um, M3 36 um) with M2 / M3 = 9, at the finger width that the design equations choose with the gates contacted at both ends.
 
-| Device | Gate | Drain | Fingers | Width |
-|---|---|---|---|---|
-| M1 | `in` | `y` | 40 | 120 um |
-| M2 | `in` | `c` | 104 | 312 um |
-| M3 | `y` | `d3` | 12 | 36 um |
+| Device | Gate | Drain | Fingers | Width | Drain current |
+|---|---|---|---|---|---|
+| M1 | `in` | `y` | 34 | 117.64 um | 3.0 mA |
+| M2 | `in` | `c` | 90 | 311.4 um | 8.0 mA |
+| M3 | `y` | `d3` | 10 | 34.6 um | 0.9 mA |
 
-Sources and bulk are on `vss`. Fingers are paired on a shared drain, so every count is even. The pairs are placed in four rows so that each slot and its point reflection through the array centre hold the same device, which puts every device's centroid at the centre in x and in y. A dummy finger ends every row, spare slots become dummy pairs at the outside, and all dummies have every terminal on `vss`. Each row has a p+ tie row under it, and a closed p+ guard ring surrounds the array. Drains run on Metal2 tracks over the fingers, gates on Metal2 tracks above them, and Metal3 straps carry every net but `vss` to its pin at the top edge. `vss` is pinned on the guard ring's Metal1.
+Sources and bulk are on `vss`. Fingers are paired on a shared drain, so every count is even. Every row carries one gate net, and M3 takes the centre row of seven alone, so no `y` gate track runs beside an `in` one. Each slot and its point reflection through the array centre hold the same device, which puts every device's centroid at the centre in x and in y. Every row ends in two dummy fingers at each side, spare slots become dummy pairs at the outside, and all dummies have every terminal on `vss`, their gates tied in Metal1 to the tie row under them. Each row has a p+ tie row under it, and a closed p+ guard ring surrounds the array.
+
+Each gate is contacted at both ends. Each row carries a Metal2 `vss` source bus, its drain tracks with `vss` shields between them, and a gate track at each end of its fingers. Every net has one Metal3 strap, which carries its pin: `in` at the left, fed into each row by a Via2 array, and `y`, `vss`, `c` and `d3` at the right, pinned at the top edge. The guard ring's Metal1 is joined to the `vss` strap. Every track, strap and via array is sized from the drain currents with at least 5% to spare below the limits of SG13G2 Process Specification, section 2.15, and the `in` strap is the narrowest whose feed resistance from the pin to the gates stays under the gate resistance of one finger divided by the finger count. The drawing, the currents of every strap and track, the feed worked by hand (0.254 ohm against 0.270 ohm) and the extracted coupling before and after the repair are in `doc/mirror_array.md`, with the runs that gave them.
 
 ## The kit's LVS
 
@@ -179,4 +186,5 @@ Sources and bulk are on `vss`. Fingers are paired on a shared drain, so every co
 | `klvs/` | the step that runs the kit's KLayout LVS deck |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/design_review.rst` | the project's review table |
+| `doc/mirror_array.md` | the mirror array's drawing, currents, gate feed and extracted coupling |
 | `doc/tables.md` | the device tables, with plots written by `doc/plot_tables.py` |
