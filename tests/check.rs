@@ -536,8 +536,7 @@ fn centroids_do_not_depend_on_the_order_of_fingers() {
 
 // THE MIRROR ARRAY
 
-/// The mirror's array file with its drain currents scaled, so that tests of the other rules
-/// can keep the current rule, which the mirror misses today, quiet.
+/// The mirror's array file with its drain currents scaled.
 fn mirror_file(scale: f64) -> ArrayFile {
     let mut file = ArrayFile::load(&design("lna_mirror.toml")).unwrap();
     for device in file.spec.devices.iter_mut() {
@@ -715,22 +714,24 @@ fn the_mirror_with_one_tie_stripped_of_psd_fails() {
 
 #[test]
 fn second_moments_on_check_pair_match_a_hand_calculation() {
-    // In closed.txt the Via1 on the a and b tracks mark the drain columns. Row 0, whose fingers
-    // sit at y = 2.180 um, has MA's at x = 2.100 um and MB's at 3.120 and 4.140 um; row 1, at
-    // y = 6.880 um, has MA's at 4.140 um and MB's at 2.100 and 3.120 um. A drain column's two
-    // fingers sit 0.255 um to either side of it. The fingers with the dummies span 1.335 to
-    // 4.905 um, so the centre is (3.120, 4.530) um. shift_45nm.txt moves every MA finger
-    // 45 nm to the right, which leaves the centre where it is.
+    // In closed.txt the gates with a Via1 at either end are the device fingers, four a row at
+    // x = 4.095, 4.605, 5.115 and 5.625 um, 0.255 um to either side of the drain columns whose
+    // Via1 sit on the a and b tracks at x = 4.350 and 5.370 um. The rows' gates span y = 1.255
+    // to 3.495, 4.215 to 6.455 and 7.175 to 9.415 um (centres 2.375, 5.335 and 8.295 um); MA
+    // holds the centre row and MB the rows below and above it. With the dummies the gates span
+    // x = 3.010 to 6.710 um, so the centre is (4.860, 5.335) um. shift_45nm.txt moves every MA
+    // finger 45 nm to the right, which leaves the centre where it is.
     let columns = [
-        ("g=ga d/s=a/vss", [(2.18, vec![2.10]), (6.88, vec![4.14])]),
+        ("g=ga d/s=a/vss", vec![(5.335, [4.35, 5.37])]),
         (
             "g=gb d/s=b/vss",
-            [(2.18, vec![3.12, 4.14]), (6.88, vec![2.10, 3.12])],
+            vec![(2.375, [4.35, 5.37]), (8.295, [4.35, 5.37])],
         ),
     ];
-    let centre = (3.12, 4.53);
+    let centre = (4.86, 5.335);
     for (name, shift) in [("check/closed.txt", 0.0), ("check/shift_45nm.txt", 0.045)] {
         let report = check_case(name);
+        assert_eq!(report.arrays[0].centre, (4860.0, 5335.0), "{name}");
         for (device, rows) in &columns {
             let mut fingers = Vec::new();
             for (y, drains) in rows {
@@ -767,12 +768,136 @@ fn second_moments_on_check_pair_match_a_hand_calculation() {
             }
         }
     }
-    // The values by hand for closed.txt: MA (1.105425, 5.5225, 2.397), MB (0.585225, 5.5225, -1.1985).
-    let closed = check_case("check/closed.txt");
-    let ma = &closed.arrays[0].centroids[0];
-    assert_eq!(ma.device, "g=ga d/s=a/vss");
-    assert!((ma.mean_dx2 - 1_105_425.0).abs() < 1e-3, "{ma:?}");
-    assert!((ma.mean_dxdy - 2_397_000.0).abs() < 1e-3, "{ma:?}");
+
+    // The values by hand. Every row holds fingers at dx = -0.765, -0.255, 0.255 and 0.765 um,
+    // so dx2 = (0.765^2 + 0.255^2) / 2 = 0.325125 um2 for both devices. MA's row is the centre
+    // row (dy2 = 0) and MB's rows sit at dy = -2.96 and 2.96 um (dy2 = 8.7616 um2). Each row is
+    // symmetric in x, so dxdy = 0 for both; the mirror test below gives dxdy of either sign.
+    // Moved 45 nm, MA's fingers sit at dx = -0.720, -0.210, 0.300 and 0.810 um, so
+    // dx2 = (0.5184 + 0.0441 + 0.09 + 0.6561) / 4 = 0.32715 um2.
+    let moments = |name: &str, device: &str| -> [f64; 3] {
+        let report = check_case(name);
+        let found = report.arrays[0]
+            .centroids
+            .iter()
+            .find(|c| c.device == device)
+            .unwrap()
+            .clone();
+        [found.mean_dx2, found.mean_dy2, found.mean_dxdy]
+    };
+    for (name, device, want) in [
+        ("check/closed.txt", "g=ga d/s=a/vss", [325_125.0, 0.0, 0.0]),
+        (
+            "check/closed.txt",
+            "g=gb d/s=b/vss",
+            [325_125.0, 8_761_600.0, 0.0],
+        ),
+        (
+            "check/shift_45nm.txt",
+            "g=ga d/s=a/vss",
+            [327_150.0, 0.0, 0.0],
+        ),
+    ] {
+        let got = moments(name, device);
+        assert!(
+            got.iter().zip(want).all(|(g, w)| (g - w).abs() < 1e-3),
+            "{name} {device}: {got:?} against {want:?}"
+        );
+    }
+}
+
+#[test]
+fn second_moments_of_the_mirror_match_a_hand_calculation() {
+    let (_, drawn, report) = mirror("check_mirror_moments");
+
+    // The rows of the placement, bottom to top (A for M1, B for M2, C for M3, a dot for a
+    // dummy pair). A pair in slot s of an 11-slot row has its drain column 1.02 (s - 5) um
+    // from the centre in x (the centre slot holds the array centre, 10.210 um), and its two
+    // fingers 0.255 um to either side; the 5 slots of M3's row are centred on the same x. Row r
+    // sits 5.07 (r - 3) um from the centre in y.
+    let rows = [
+        ".BABBABABB.",
+        "BBBABBBABBB",
+        "BABBBBABBAB",
+        "CCCCC",
+        "BABBAABBBAB",
+        "BBBABABABBB",
+        ".BBABBBBAB.",
+    ];
+    let placed: Vec<String> = drawn
+        .placement
+        .slots
+        .iter()
+        .map(|row| {
+            row.iter()
+                .map(|s| match s {
+                    Slot::Device(d) => ['A', 'B', 'C'][*d],
+                    Slot::Dummy => '.',
+                })
+                .collect()
+        })
+        .collect();
+    assert_eq!(placed, rows);
+
+    // M1: its 17 pairs sit at (s - 5, r - 3) = (-3, -3), (0, -3), (2, -3), (-2, -2), (2, -2),
+    // (-4, -1), (1, -1), (4, -1), (-4, 1), (-1, 1), (0, 1), (4, 1), (-2, 2), (0, 2), (2, 2),
+    // (-2, 3) and (3, 3). The sums over pairs are 108 for (s - 5)^2, 72 for (r - 3)^2 and 4 for
+    // (s - 5)(r - 3), so dx2 = 0.255^2 + 1.02^2 108/17 = 6.674625 um2,
+    // dy2 = 5.07^2 72/17 = 108.8678 um2 and dxdy = 1.02 5.07 4/17 = 1.2168 um2.
+    // M2: the six outer rows' 62 device slots sum to 560 in (s - 5)^2 and to 0 in
+    // (s - 5)(r - 3), so M2's 45 pairs take 452 and -4; with 6, 9, 8, 7, 8 and 7 pairs in rows
+    // 0, 1, 2, 4, 5 and 6, (r - 3)^2 sums to 200. So dx2 = 0.255^2 + 1.02^2 452/45 = 10.515265,
+    // dy2 = 5.07^2 200/45 = 114.244 and dxdy = 1.02 5.07 (-4)/45 = -0.45968 um2.
+    // M3: slots at -2 to 2 in its own row, dx2 = 0.255^2 + 1.02^2 10/5 = 2.145825 um2.
+    let mut hand: Vec<(&str, [f64; 3])> = Vec::new();
+    for (letter, device) in [
+        ('A', "g=in d/s=vss/y"),
+        ('B', "g=in d/s=c/vss"),
+        ('C', "g=y d/s=d3/vss"),
+    ] {
+        let mut fingers = Vec::new();
+        for (r, row) in rows.iter().enumerate() {
+            let middle = (row.len() as f64 - 1.0) / 2.0;
+            for (s, slot) in row.chars().enumerate() {
+                if slot == letter {
+                    let x = 1.02 * (s as f64 - middle);
+                    let y = 5.07 * (r as f64 - 3.0);
+                    fingers.push((x - 0.255, y));
+                    fingers.push((x + 0.255, y));
+                }
+            }
+        }
+        let count = fingers.len() as f64;
+        let mean = |f: &dyn Fn(f64, f64) -> f64| {
+            fingers.iter().map(|(x, y)| f(*x, *y)).sum::<f64>() / count
+        };
+        hand.push((
+            device,
+            [
+                mean(&|dx, _| dx * dx),
+                mean(&|_, dy| dy * dy),
+                mean(&|dx, dy| dx * dy),
+            ],
+        ));
+    }
+    assert!((hand[0].1[2] - 1.2168).abs() < 1e-9, "{hand:?}");
+    assert!((hand[1].1[2] + 0.45968).abs() < 1e-9, "{hand:?}");
+
+    assert_eq!(report.arrays[0].centre, (10_210.0, 18_565.0));
+    for (device, want) in &hand {
+        let found = report.arrays[0]
+            .centroids
+            .iter()
+            .find(|c| c.device == *device)
+            .expect("the device is found");
+        let um2 = [found.mean_dx2, found.mean_dy2, found.mean_dxdy].map(|v| v / 1e6);
+        for (got, want) in um2.iter().zip(want) {
+            assert!(
+                (got - want).abs() < 1e-6,
+                "{device}: {um2:?} against {want:?}"
+            );
+        }
+    }
 }
 
 // CURRENT DENSITY
@@ -826,8 +951,8 @@ fn wire_and_cut_limits_follow_the_process_specification() {
 
 /// A one-row array drawn by hand for the current rule, sizes in nm. Device MA has two fingers
 /// 2 um wide on either side of one drain column at x = 1 um. The drain runs up a Metal1 strip,
-/// a Via1 array of 4, a Metal2 wire and a Via2 array to the Metal3 strap of pin a; the two
-/// source columns run up Metal1 strips 0.6 um wide into a Metal1 bar 1.2 um wide with pin vss.
+/// a Via1 array, a Metal2 wire and a Via2 array to the Metal3 strap of pin a; the two source
+/// columns run up Metal1 strips 0.6 um wide into a Metal1 bar 1.2 um wide with pin vss.
 /// Every conductor but the one a test narrows holds at least 0.8 mA, or 0.6 mA for a source
 /// strip, which carries half. The cell hand_drawn holds the row, named current_row by its
 /// TEXT label. It has no guard ring, ties or dummies, so its tests look at the current rule
@@ -835,6 +960,7 @@ fn wire_and_cut_limits_follow_the_process_specification() {
 #[derive(Clone, Copy)]
 struct Row {
     strap: i64,
+    via1: usize,
     via2: usize,
     metal2: i64,
     drain_strip: i64,
@@ -846,6 +972,7 @@ struct Row {
 
 const ROW: Row = Row {
     strap: 400,
+    via1: 4,
     via2: 3,
     metal2: 600,
     drain_strip: 1200,
@@ -895,7 +1022,7 @@ impl Row {
 
         // DRAIN UP TO THE STRAP
         cell.add(l.metal1, around(self.drain_strip, 100, 1900));
-        for k in 0..4 {
+        for k in 0..self.via1 as i64 {
             cell.add(l.via1, Rect::new(905, 300 + 410 * k, 1095, 490 + 410 * k));
         }
         let via2_top = 3990 + 410 * (self.via2 as i64 - 1);
@@ -1081,6 +1208,19 @@ fn a_via_array_one_via_short_fails() {
 }
 
 #[test]
+fn a_via1_array_one_via_short_fails() {
+    // JMAXVIA1: 0.4 mA a via, on the drain strip's way up to Metal2.
+    let current = 1.05 * 0.4;
+    let two = check_row("check_row_two_via1", &Row { via1: 2, ..ROW }, current);
+    assert!(current_misses(&two).is_empty(), "{:?}", two.misses);
+    let one = check_row("check_row_one_via1", &Row { via1: 1, ..ROW }, current);
+    assert_eq!(
+        current_misses(&one),
+        ["Via1 array of 1 cut on net a: 0.420 mA, limit 0.400 mA"]
+    );
+}
+
+#[test]
 fn metal1_below_0_36_um_fails_just_over_0_36_ma() {
     // IMAXM1: 0.36 mA from 0.16 to 0.36 um, which the drain strip carries all of.
     let row = Row {
@@ -1161,20 +1301,14 @@ fn pair_file_at(name: &str, ma: f64, mb: f64) -> ArrayFile {
 #[test]
 fn unequal_currents_in_both_device_orders_charge_each_net_with_its_own() {
     let (ma, mb) = (0.2, 0.05);
-    // The ring's sides are 0.4 um wide and over 6 um long.
-    let ring = |loads: &[Load]| -> Vec<f64> {
-        loads
-            .iter()
-            .filter(|l| {
-                let (short, long) = (
-                    l.rect.width().min(l.rect.height()),
-                    l.rect.width().max(l.rect.height()),
-                );
-                l.net == "vss" && l.layer == "Metal1" && short == 400 && long > 6000
-            })
-            .map(|l| l.charge)
-            .collect()
-    };
+    // The rows' gates span these heights in closed.txt: MB's lower half, all of MA, MB's upper
+    // half. Each row has four fingers and carries its current through its own drain track and
+    // vss bus (Metal2), each with one Via2 to its strap.
+    let rows = [
+        (1255, 3495, "b", mb / 2.0),
+        (4215, 6455, "a", ma),
+        (7175, 9415, "b", mb / 2.0),
+    ];
     for layout in ["check/closed.txt", "check/closed_reversed.txt"] {
         for file in ["check_pair.toml", "check_pair_reversed.toml"] {
             let report = check_case_with(layout, &[pair_file_at(file, ma, mb)]).unwrap();
@@ -1183,43 +1317,61 @@ fn unequal_currents_in_both_device_orders_charge_each_net_with_its_own() {
                 "{layout} {file}: {:?}",
                 report.misses
             );
-            let charge = |layer: &str, net: &str| -> Vec<f64> {
-                report
+            // A net's charges on one layer within y0 to y1, from left to right.
+            let charge = |layer: &str, net: &str, y0: i64, y1: i64| -> Vec<f64> {
+                let mut list: Vec<(i64, f64)> = report
                     .loads
                     .iter()
                     .filter(|l| l.layer == layer && l.net == net)
-                    .map(|l| l.charge)
-                    .collect()
+                    .filter(|l| y0 <= l.rect.y0 && l.rect.y1 <= y1)
+                    .map(|l| (l.rect.x0, l.charge))
+                    .collect();
+                list.sort_by_key(|(x, _)| *x);
+                list.into_iter().map(|(_, c)| c).collect()
             };
             let near = |got: Vec<f64>, want: &[f64]| {
                 got.len() == want.len() && got.iter().zip(want).all(|(g, w)| (g - w).abs() < 1e-9)
             };
-            // Each strap holds its net's pin and carries its whole device.
-            assert!(near(charge("Metal3", "a"), &[ma]), "{layout} {file}");
-            assert!(near(charge("Metal3", "b"), &[mb]), "{layout} {file}");
-            // A drain column's contacts carry its two fingers: MA has 4, MB 8.
-            assert!(near(charge("Cont", "a"), &[ma / 2.0; 2]), "{layout} {file}");
-            assert!(near(charge("Cont", "b"), &[mb / 4.0; 4]), "{layout} {file}");
-            // The ring's four sides: its bottom carries nothing, its top holds the pin, and its
-            // left and right sides, two parallel paths to the tie rows, each carry everything.
-            assert!(
-                near(ring(&report.loads), &[ma + mb; 3]),
-                "{layout} {file}: {:?}",
-                ring(&report.loads)
-            );
-            // Each tie row carries its row's sources: one pair of MA and two of MB a row.
-            let ties: Vec<f64> = report
-                .loads
-                .iter()
-                .filter(|l| {
-                    l.net == "vss"
-                        && l.layer == "Metal1"
-                        && l.rect.height() == 300
-                        && l.rect.width() > 5000
-                })
-                .map(|l| l.charge)
-                .collect();
-            assert!(near(ties, &[(ma + mb) / 2.0; 2]), "{layout} {file}");
+
+            // Each strap holds its net's pin and carries its whole net: 0.2 mA on a, 0.05 mA on
+            // b and 0.25 mA on vss.
+            for (net, want) in [("a", ma), ("b", mb), ("vss", ma + mb)] {
+                let got = charge("Metal3", net, 0, i64::MAX);
+                assert!(near(got.clone(), &[want]), "{layout} {file} {net}: {got:?}");
+            }
+
+            // A row's finger carries a quarter of the row: 0.05 mA in MA's row, 0.00625 mA in
+            // MB's. Its drain track, the Via2 under the strap and the vss bus carry the row; a
+            // drain column (Via1, Metal1 strip, contacts) carries its two fingers; of the three
+            // source columns the outer two carry one finger, the middle one two.
+            for (y0, y1, drain, row) in rows {
+                let finger = row / 4.0;
+                for (layer, net, want) in [
+                    ("Metal2", drain, vec![row]),
+                    ("Via2", drain, vec![row]),
+                    ("Via1", drain, vec![2.0 * finger; 2]),
+                    ("Metal1", drain, vec![2.0 * finger; 2]),
+                    ("Cont", drain, vec![2.0 * finger; 2]),
+                    ("Metal2", "vss", vec![row]),
+                    ("Via2", "vss", vec![row]),
+                    ("Via1", "vss", vec![finger, 2.0 * finger, finger]),
+                    ("Metal1", "vss", vec![finger, 2.0 * finger, finger]),
+                    ("Cont", "vss", vec![finger, 2.0 * finger, finger]),
+                ] {
+                    let got = charge(layer, net, y0, y1);
+                    assert!(
+                        near(got.clone(), &want),
+                        "{layout} {file} row at {y0}: {layer} {net}: {got:?} against {want:?}"
+                    );
+                }
+                let other = if drain == "a" { "b" } else { "a" };
+                assert!(charge("Metal2", other, y0, y1).is_empty());
+            }
+
+            // Nothing else carries current: the ring and the tie rows lie farther from the vss
+            // pin than the source columns, and the dummies draw nothing. 3 straps and 19 loads a
+            // row (5 Metal1 strips, 5 contact columns, 5 Via1, 2 tracks, 2 Via2).
+            assert_eq!(report.loads.len(), 3 + 3 * 19, "{layout} {file}");
         }
     }
 }
@@ -1228,9 +1380,11 @@ fn unequal_currents_in_both_device_orders_charge_each_net_with_its_own() {
 fn the_mirror_c_strap_and_tracks_match_a_hand_calculation() {
     let (spec, drawn, report) = mirror("check_mirror_currents");
 
-    // M2 draws 8.0 mA through 104 fingers. The c strap holds the pin of c, so it carries all
-    // of it. A c track over a row carries that row's M2 fingers, two a slot of M2 in the
-    // placement, at 8.0/104 mA each.
+    // M2 draws 8.0 mA through 90 fingers, 0.08889 mA a finger. The c strap holds the pin of c,
+    // so it carries all of it, against 2 mA/um over its 4.2 um, 8.4 mA. The c track over a row
+    // carries that row's M2 fingers, two a pair: rows 0 to 6 hold 6, 9, 8, 0, 7, 8 and 7 pairs
+    // of M2 (row 3 is M3's alone), so the tracks carry 1.067, 1.600, 1.422, none, 1.244, 1.422
+    // and 1.244 mA, and so does the Via2 array that joins each track to the strap.
     let m2 = &spec.devices[1];
     assert_eq!(
         (
@@ -1239,8 +1393,10 @@ fn the_mirror_c_strap_and_tracks_match_a_hand_calculation() {
             m2.fingers,
             m2.drain_current_ma
         ),
-        ("M2", "c", 104, 8.0)
+        ("M2", "c", 90, 8.0)
     );
+    let pairs = [6, 9, 8, 0, 7, 8, 7];
+    assert_eq!(pairs.iter().sum::<usize>(), 45);
     let kit = kit();
     let pin = drawn
         .top
@@ -1259,33 +1415,80 @@ fn the_mirror_c_strap_and_tracks_match_a_hand_calculation() {
         })
         .collect();
     assert_eq!(strap.len(), 1);
-    assert!((strap[0].charge - 8.0).abs() < 1e-9, "{}", strap[0]);
+    assert!(
+        (strap[0].charge - 8.0).abs() < 1e-9 && (strap[0].limit - 8.4).abs() < 1e-9,
+        "{}",
+        strap[0]
+    );
 
     let mut rows_y: Vec<i64> = drawn.fingers.iter().map(|f| f.y).collect();
     rows_y.sort_unstable();
     rows_y.dedup();
-    assert_eq!(rows_y.len(), drawn.placement.rows);
-    let mut tracks = vec![0; rows_y.len()];
-    let mut total = 0;
-    for track in report.loads.iter().filter(|l| on(l, "Metal2")) {
-        let y = (track.rect.y0 + track.rect.y1) / 2;
-        let row = (0..rows_y.len())
+    assert_eq!(rows_y.len(), pairs.len());
+    let row_of = |load: &Load| {
+        let y = (load.rect.y0 + load.rect.y1) / 2;
+        (0..rows_y.len())
             .min_by_key(|r| (rows_y[*r] - y).abs())
-            .unwrap();
-        let slots = &drawn.placement.slots[row];
-        let fingers = 2 * slots.iter().filter(|s| **s == Slot::Device(1)).count();
-        let hand = fingers as f64 * 8.0 / 104.0;
-        assert!(
-            (track.charge - hand).abs() < 1e-9,
-            "row {row}: {track} against {hand}"
-        );
-        if tracks[row] == 0 {
-            total += fingers;
+            .unwrap()
+    };
+    for layer in ["Metal2", "Via2"] {
+        let mut found = vec![0; pairs.len()];
+        for load in report.loads.iter().filter(|l| on(l, layer)) {
+            let row = row_of(load);
+            let hand = 2.0 * pairs[row] as f64 * 8.0 / 90.0;
+            assert!(
+                (load.charge - hand).abs() < 1e-9,
+                "{layer} of row {row}: {load} against {hand}"
+            );
+            found[row] += 1;
         }
-        tracks[row] += 1;
+        assert_eq!(found, [1, 1, 1, 0, 1, 1, 1], "{layer}");
     }
-    assert!(tracks.iter().all(|t| *t > 0), "{tracks:?}");
-    assert_eq!(total, 104);
+}
+
+#[test]
+fn the_mirror_c_strap_at_its_limit_passes_and_one_grid_step_narrower_fails() {
+    // JMAXM3: 2 mA/um, so M2's 8.0 mA just fits 4.0 um; 3.995 um holds 7.99 mA. The strap is
+    // narrowed from its right edge, which keeps the pin and most of each Via2 array on it.
+    let kit = kit();
+    let narrowed = |folder: &str, width: i64| {
+        let (_, _, report) = mirror_edited(folder, &mirror_file(1.0), |drawn| {
+            let pin = drawn
+                .top
+                .labels
+                .iter()
+                .find(|t| t.text == "c" && t.layer == kit.layers.metal3_pin)
+                .map(|t| (t.x, t.y))
+                .unwrap();
+            let straps: Vec<&mut Rect> = drawn
+                .top
+                .shapes
+                .iter_mut()
+                .filter(|(l, r)| {
+                    *l == kit.layers.metal3
+                        && r.x0 <= pin.0
+                        && pin.0 <= r.x1
+                        && r.y0 <= pin.1
+                        && pin.1 <= r.y1
+                })
+                .map(|(_, r)| r)
+                .collect();
+            assert_eq!(straps.len(), 1);
+            for strap in straps {
+                assert_eq!(strap.width(), 4200);
+                strap.x1 = strap.x0 + width;
+            }
+        });
+        report
+    };
+    let at = narrowed("check_mirror_c_strap_4000nm", 4000);
+    assert!(at.misses.is_empty(), "{:?}", at.misses);
+    let past = narrowed("check_mirror_c_strap_3995nm", 3995);
+    assert_eq!(
+        current_misses(&past),
+        ["Metal3 wire of net c: 8.000 mA in 3.995 um, limit 7.990 mA"]
+    );
+    assert_eq!(rules(&past), ["current density"], "{:?}", past.misses);
 }
 
 #[test]
@@ -1434,12 +1637,17 @@ fn the_command_exits_by_outcome() {
     assert_eq!(out.lines().count(), 1, "{out}");
     assert!(out.contains("1 array(s) pass"), "{out}");
     assert!(
-        out.contains("g=ga d/s=a/vss off by (0.000, 0.000) um with second moments (dx2, dy2, dxdy) = (1.105, 5.522, 2.397) um2"),
+        out.contains("g=ga d/s=a/vss off by (0.000, 0.000) um with second moments (dx2, dy2, dxdy) = (0.325, 0.000, 0.000) um2"),
         "{out}"
     );
-    // The ring's Metal1, 0.4 um wide, carries both devices' 0.1 mA against its 0.4 mA.
     assert!(
-        out.contains("largest current 0.500 of its limit, in the Metal1 wire of net vss"),
+        out.contains("g=gb d/s=b/vss off by (0.000, 0.000) um with second moments (dx2, dy2, dxdy) = (0.325, 8.762, 0.000) um2"),
+        "{out}"
+    );
+    // The vss strap, 0.29 um wide, carries both devices' 0.1 mA against its 0.6 mA; the a and
+    // b straps and the vss bus of MA's row carry 0.1 mA, a sixth of their limit.
+    assert!(
+        out.contains("largest current 0.333 of its limit, in the Metal3 wire of net vss: 0.200 mA in 0.290 um, limit 0.600 mA"),
         "{out}"
     );
 
@@ -1447,7 +1655,7 @@ fn the_command_exits_by_outcome() {
     assert_eq!(missed.status.code(), Some(1));
     let err = String::from_utf8_lossy(&missed.stderr);
     assert!(
-        err.contains("misses; largest current 0.500 of its limit"),
+        err.contains("misses; largest current 0.333 of its limit"),
         "{err}"
     );
     let out = String::from_utf8_lossy(&missed.stdout);
