@@ -68,7 +68,7 @@ Each wire and via is sized from the SG13G2 Process Specification, section 2.15 (
 | 5 | 3, 8, 0 | 1.952 mA, 1.025 um | 0.529 mA, 0.2 um | 1.422 mA, 0.75 um | |
 | 6 | 2, 7, 0 | 1.597 mA, 0.84 um | 0.353 mA, 0.2 um | 1.244 mA, 0.655 um | |
 
-Where a track meets its strap, the Via2 array fills the crossing: 45 Via2s on a `vss` bus, 20 on a `c` track, 4 on a `y` track and 3 on the `d3` track, against at most 6, 5, 2 and 3 needed. A contact column carries two fingers, at most 0.178 mA, so one of its ten contacts, its 0.21 um Metal1 strip and one of its Via1s would carry it. The tiler refuses to draw an array in which a column would exceed its strip, contacts or Via1s.
+Where a track meets its strap, the Via2 array fills the crossing. A `vss` bus has 45 Via2s in rows 1, 2, 4 and 5, 30 in rows 0 and 6 and 15 in M3's row, a `c` track 20 (10 in row 0), a `y` track 4 and the `d3` track 3, against at most 6, 5, 2 and 3 needed with 5% to spare. Each `vss` shield has 15. These counts were read from the GDS built at the merge of the tiler and the current rule (`make`, 2026-12-23) with a KLayout script that was not kept. A contact column carries two fingers, at most 0.178 mA, so one of its ten contacts, its 0.21 um Metal1 strip and one of its Via1s would carry it. The tiler refuses to draw an array in which a column would exceed its strip, contacts or Via1s.
 
 ## The feed of `in`
 
