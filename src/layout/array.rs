@@ -683,32 +683,14 @@ impl<'a> Drawing<'a> {
     /// Places the left straps, the rows and the right straps in x.
     fn place_x(&mut self, columns: usize) {
         let kit = self.kit;
-        let mut x = 0;
-        let mut previous = 0;
-        for strap in self.left.iter_mut() {
-            if previous > 0 {
-                x += metal_space(kit, previous, strap.width);
-            }
-            strap.x0 = x;
-            x += strap.width;
-            previous = strap.width;
-        }
+        let x = stack_straps(kit, &mut self.left, 0);
         self.activ_x0 = x.max(self.plan.ring_gap_x);
         let pitch = self.finger.pitch;
         for row in self.rows.iter_mut() {
             let shift = (columns - row.slots.len()) as i64 * pitch;
             row.x = self.activ_x0 + self.finger.activ_overhang + shift;
         }
-        let mut x = self.activ_x0 + self.activ_width;
-        let mut previous = 0;
-        for strap in self.right.iter_mut() {
-            if previous > 0 {
-                x += metal_space(kit, previous, strap.width);
-            }
-            strap.x0 = x;
-            x += strap.width;
-            previous = strap.width;
-        }
+        stack_straps(kit, &mut self.right, self.activ_x0 + self.activ_width);
     }
 
     fn right_edge(&self) -> i64 {
@@ -1304,6 +1286,20 @@ fn metal_space(kit: &Kit, a: i64, b: i64) -> i64 {
     } else {
         r.metal_space.value
     }
+}
+
+/// Places straps side by side from x at the least space between them, and gives the right edge.
+fn stack_straps(kit: &Kit, straps: &mut [Strap], mut x: i64) -> i64 {
+    let mut previous = 0;
+    for strap in straps.iter_mut() {
+        if previous > 0 {
+            x += metal_space(kit, previous, strap.width);
+        }
+        strap.x0 = x;
+        x += strap.width;
+        previous = strap.width;
+    }
+    x
 }
 
 /// The narrowest line, at least the layer's minimum, that carries `current_ma` with the margin.
