@@ -29,7 +29,11 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 .PHONY: all test unit derivation check signoff klvs clean
 
-all: $(TABLES) $(NETLISTS) $(LAYOUTS)
+# The LNA's schematic comes from the hand-chosen sizing until wellmatch size writes its own.
+LNA_SIZING := tests/cases/sizing/hand.toml
+LNA := $(BUILD)/spice/lna.spice
+
+all: $(TABLES) $(NETLISTS) $(LAYOUTS) $(LNA)
 
 $(TOOL): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -40,6 +44,9 @@ $(TABLES): signoff/lna.limits.toml $(TOOL)
 
 $(BUILD)/spice/%.spice: designs/%.toml $(TOOL)
 	$(TOOL) netlist --array $< --out $(BUILD)
+
+$(LNA): $(LNA_SIZING) $(TOOL)
+	$(TOOL) netlist --sizing $< --out $(BUILD)
 
 $(BUILD)/gds/%.gds: designs/%.toml $(TOOL)
 	$(TOOL) layout --array $< --out $(BUILD)

@@ -9,6 +9,7 @@ use wellmatch::kit::Kit;
 use wellmatch::layout::lef::{self, PinSpec};
 use wellmatch::layout::{self, ArrayLayout};
 use wellmatch::netlist;
+use wellmatch::sizing::Sizing;
 use wellmatch::{Error, Result};
 
 // COMMAND LINE
@@ -26,11 +27,12 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Write the array's schematic to DIR/spice/CELL.spice
+    /// Write the array's schematic to DIR/spice/CELL.spice, or the LNA's to DIR/spice/lna.spice
     #[command(long_about = "\
 Write the schematic of the array in FILE to DIR/spice/CELL.spice, where CELL is the cell that
-FILE names. Nothing is written when the input has an error.")]
-    Netlist(ArrayOptions),
+FILE names, or with --sizing the schematic of the whole LNA to DIR/spice/lna.spice. Nothing is
+written when the input has an error.")]
+    Netlist(NetlistOptions),
 
     /// Write the array's layout to DIR/gds/CELL.gds and its abstract to DIR/lef/CELL.lef
     #[command(long_about = "\
@@ -75,6 +77,26 @@ struct ArrayOptions {
     /// The array's design file (TOML)
     #[arg(long, value_name = "FILE")]
     array: PathBuf,
+
+    /// Folder to write under
+    #[arg(long, value_name = "DIR", default_value = "build")]
+    out: PathBuf,
+}
+
+#[derive(Args)]
+struct NetlistOptions {
+    /// The array's design file (TOML)
+    #[arg(
+        long,
+        value_name = "FILE",
+        required_unless_present = "sizing",
+        conflicts_with = "sizing"
+    )]
+    array: Option<PathBuf>,
+
+    /// The LNA's sizing file (TOML)
+    #[arg(long, value_name = "FILE")]
+    sizing: Option<PathBuf>,
 
     /// Folder to write under
     #[arg(long, value_name = "DIR", default_value = "build")]
@@ -204,14 +226,23 @@ fn layout_views(
 
 // COMMANDS
 
-fn write_netlist(options: &ArrayOptions) -> Result<()> {
-    let spec = ArraySpec::load(&options.array)?;
-    let placement = layout::placement(&spec)?;
-    let text = netlist::array_spice(&spec, &placement, &options.array.display().to_string());
-    let path = options
-        .out
-        .join("spice")
-        .join(format!("{}.spice", spec.cell));
+fn write_netlist(options: &NetlistOptions) -> Result<()> {
+    let (text, cell) = match (&options.array, &options.sizing) {
+        (Some(file), _) => {
+            let spec = ArraySpec::load(file)?;
+            let placement = layout::placement(&spec)?;
+            let text = netlist::array_spice(&spec, &placement, &file.display().to_string());
+            (text, spec.cell)
+        }
+        (None, Some(file)) => {
+            let kit = Kit::named("ihp-sg13g2")?;
+            let sizing = Sizing::load(file)?;
+            let text = netlist::lna::lna_spice(&sizing, &kit, &file.display().to_string())?;
+            (text, "lna".to_string())
+        }
+        (None, None) => return Err(Error::new("netlist needs --array or --sizing")),
+    };
+    let path = options.out.join("spice").join(format!("{cell}.spice"));
     write_file(&path, &text)?;
     eprintln!("wrote {}", path.display());
     Ok(())

@@ -116,7 +116,11 @@ pub struct Rules {
 pub struct Kit {
     pub name: &'static str,
     pub nmos_model: &'static str,
+    pub pmos_model: &'static str,
     pub nmos_min_length: i64,
+    pub rppd: Rppd,
+    /// The MIM capacitor between Metal4 and TopMetal1.
+    pub cmim_model: &'static str,
     /// The corner library of the 1.2 V devices; its sections are mos_tt, mos_ss, mos_ff and others.
     pub mos_library: &'static str,
     pub layers: Layers,
@@ -235,6 +239,79 @@ const SG13G2_RULES: Rules = Rules {
     tie_distance: rule(20_000, "LU.b", "7.2.2"),
 };
 
+/// The unsalicided p+ poly resistor, whose body is `sheet_ohm` per square of its effective
+/// width and whose two contacted ends add `end_ohm_um` divided by the drawn width each.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Rppd {
+    pub model: &'static str,
+    pub sheet_ohm: Value,
+    /// Effective width over drawn width, once in the process and once more in the model card.
+    pub width_delta_um: Value,
+    pub model_width_delta_um: Value,
+    pub end_ohm_um: Value,
+    pub least_width: Rule, // nm
+}
+
+impl Rppd {
+    /// The typical resistance of a straight resistor without bends.
+    pub fn ohm(&self, length_um: f64, width_um: f64) -> f64 {
+        self.sheet_ohm.value * length_um / self.effective_width_um(width_um)
+            + 2.0 * self.end_ohm_um.value / width_um
+    }
+
+    /// The body length of a straight resistor of `ohm` at `width_um`, in nm.
+    pub fn length_nm(&self, ohm: f64, width_um: f64) -> Result<i64> {
+        let least_um = self.least_width.value as f64 / 1000.0;
+        if !(width_um >= least_um && width_um.is_finite()) {
+            return Err(Error::new(format!(
+                "an rppd width of {width_um} um is below the least of {least_um} um ({})",
+                self.least_width.name
+            )));
+        }
+        let body = ohm - 2.0 * self.end_ohm_um.value / width_um;
+        if !(body > 0.0 && ohm.is_finite()) {
+            return Err(Error::new(format!(
+                "{ohm} ohm cannot be an rppd {width_um} um wide, whose ends alone give {:.1} ohm",
+                2.0 * self.end_ohm_um.value / width_um
+            )));
+        }
+        let length_um = body * self.effective_width_um(width_um) / self.sheet_ohm.value;
+        Ok((length_um * 1000.0).round() as i64)
+    }
+
+    fn effective_width_um(&self, width_um: f64) -> f64 {
+        width_um + self.width_delta_um.value + self.model_width_delta_um.value
+    }
+}
+
+// RPPD, SG13G2 Process Specification section 2.8 (typical values) and SG13G2 Layout Rules
+// section 6.3. The kit's rppd model card widens the body by its own xw on top of the process
+// delta, so both are kept.
+const SG13G2_RPPD: Rppd = Rppd {
+    model: "rppd",
+    sheet_ohm: Value {
+        value: 260.0,
+        name: "RSRPPD",
+        section: "2.8",
+    },
+    width_delta_um: Value {
+        value: 0.006,
+        name: "DWRPPD",
+        section: "2.8",
+    },
+    model_width_delta_um: Value {
+        value: 0.006,
+        name: "xw of res_rppd",
+        section: "rppd model card",
+    },
+    end_ohm_um: Value {
+        value: 35.0,
+        name: "RCRPPD",
+        section: "2.8",
+    },
+    least_width: rule(500, "Rppd.a", "6.3"),
+};
+
 const KNOWN: &[&str] = &["ihp-sg13g2"];
 
 impl Kit {
@@ -257,7 +334,10 @@ impl Kit {
         Ok(Kit {
             name: "ihp-sg13g2",
             nmos_model: "sg13_lv_nmos",
+            pmos_model: "sg13_lv_pmos",
             nmos_min_length: 130,
+            rppd: SG13G2_RPPD,
+            cmim_model: "cap_cmim",
             mos_library: "cornerMOSlv.lib",
             layers: SG13G2_LAYERS,
             rules: SG13G2_RULES,

@@ -1,3 +1,5 @@
+pub mod lna;
+
 use crate::cells::array::ArraySpec;
 use crate::layout::tiler::Placement;
 
