@@ -154,18 +154,18 @@ finger_width_um = 4
 [[device]]
 name = "MSA"
 kind = "nmos"
-w_um = 4
-l_um = 2
+w_um = 2
+l_um = 4
 fingers = 1
-finger_width_um = 4
+finger_width_um = 2
 
 [[device]]
 name = "MSB"
 kind = "nmos"
-w_um = 4
-l_um = 2
+w_um = 2
+l_um = 4
 fingers = 1
-finger_width_um = 4
+finger_width_um = 2
 
 [[device]]
 name = "MSLA"
