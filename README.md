@@ -68,7 +68,8 @@ Every NF is referred to a source at 290 K. The kit's default MOS card (rfmode=0)
 | design equations | `wellmatch equations`, compared with lcapy | not a sign-off item | |
 | `lna_mirror` (M1, M2, M3) | schematic, layout, LEF, `wellmatch check-layout` with the current density of every wire and via at the file's drain currents | DRC, LVS, extraction, LEF and the guard-ring fault pass in `signoff run signoff/lna.toml`, and the kit's KLayout LVS matches in `make klvs` (2026-12-23) | the drain currents are placeholders until the sizing gives them (`wellmatch:sizing`) |
 | sizing of the LNA | no | | `wellmatch:sizing` |
-| the LNA's netlist, benches and layout | no | | every `lna:spec` row, `wellmatch:netlist`, `wellmatch:layout` |
+| the LNA's schematic and `op` bench | `wellmatch netlist --sizing` from the hand-chosen `tests/cases/sizing/hand.toml`, `benches/op.sp` | the `op` bench runs on the schematic at all 45 points in `signoff run signoff/lna.toml`: supply current and the DC error of `out` are met, and headroom misses 50 mV at 6 points (37.8 mV on M2C at ff, 85 C, 1.32 V) (2026-12-23) | `lna:spec:headroom/schematic`, `wellmatch:netlist` (from the sizing) |
+| the LNA's other benches and layout | no | | every other `lna:spec` row, `wellmatch:layout` |
 | the buffer | no | | `wellmatch:buffer` |
 
 The whole `lna` is not signed off. `signoff run` ends with `SIGNOFF OPEN`, and `signoff/pending` lists every open item with its reason. Only a last line of `SIGNOFF PASS` is a sign-off.
@@ -98,6 +99,7 @@ Both commands set up what they need themselves. They set PDK=ihp-sg13g2 (the mac
 | Command | Output |
 |---|---|
 | `wellmatch netlist --array FILE [--out DIR]` | `DIR/spice/CELL.spice`, the schematic of the array |
+| `wellmatch netlist --sizing FILE [--out DIR]` | `DIR/spice/lna.spice`, the schematic of the whole LNA from a sizing file |
 | `wellmatch layout --array FILE [--out DIR]` | `DIR/gds/CELL.gds` and `DIR/lef/CELL.lef` |
 | `wellmatch area --array FILE` | the array's bounding box |
 | `wellmatch tables [--workers N] [--out DIR]` | `DIR/tables/{nmos,pmos}_{tt,ss,ff}.csv`, `nfmin.csv` and `least_noise.csv`, with the least-noise densities printed |
@@ -172,6 +174,12 @@ Sources and bulk are on `vss`. Fingers are paired on a shared drain, so every co
 
 Each gate is contacted at both ends. Each row carries a Metal2 `vss` source bus, its drain tracks with `vss` shields between them, and a gate track at each end of its fingers. Every net has one Metal3 strap, which carries its pin: `in` at the left, fed into each row by a Via2 array, and `y`, `vss`, `c` and `d3` at the right, pinned at the top edge. The guard ring's Metal1 is joined to the `vss` strap. Every track, strap and via array is sized from the drain currents with at least 5% to spare below the limits of SG13G2 Process Specification, section 2.15, and the `in` strap is the narrowest whose feed resistance from the pin to the gates stays under the gate resistance of one finger divided by the finger count. The drawing, the currents of every strap and track, the feed worked by hand (0.254 ohm against 0.270 ohm) and the extracted coupling before and after the repair are in `doc/mirror_array.md`, with the runs that gave them.
 
+## The LNA's schematic
+
+`wellmatch netlist --sizing FILE` writes `.subckt lna in out ibias vdd vss` from a sizing file. Every device is a kit device (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, and MOS capacitors), named after the architecture's devices (XM1, XRF, XM2C and so on), with no `m=`. An rppd's length is worked from its resistance and width with the sheet resistance, width delta and end resistance of SG13G2 Process Specification, section 2.8. Until `wellmatch size` writes the sizing, `make` netlists the hand-chosen design in `tests/cases/sizing/hand.toml`. Besides the signal path, it holds the `ibias` diode and its pmos mirrors, the cascode bias and `vref` from `ibias`, the servo (a differential pair into an integrating MIM capacitor, sinking the current of the pmos diode that M5 mirrors) and the decoupling of every bias line.
+
+`benches/op.sp` is the `op` bench. It feeds `ibias` from an ideal 100 uA source and prints `idd_ma`, the branch currents, `out_error_mv` (`out` less `vref`) and `headroom_mv`, the least of the PSP model's Vds - Vdsat over every transistor, and echoes the device that sets it. signoff judges two rows of our own on it at every point: `headroom` (at least 50 mV) and `out_dc` (within 30 mV of `vref`). The 30 mV window is a judgement that keeps M2C and M5 inside the range for which `vref` was set. No run derived it. In `signoff run signoff/lna.toml` (2026-12-23), the hand-chosen schematic draws 11.32 to 13.75 mA, holds `out` within -2.2 to +9.4 mV of `vref`, and leaves 37.8 mV of headroom on M2C at ff, 85 C, 1.32 V. Headroom is under 50 mV at 6 of the 45 points, all at 85 C.
+
 ## The kit's LVS
 
 `make klvs` runs the kit's own KLayout LVS deck in deep mode on every array, with the built GDS and a copy of the schematic in the deck's form under `build/klvs/CELL/`. The deck reads only M lines as transistors, while ngspice needs the kit's MOS devices as X lines, so `klvs/klvs.py` writes the copy with those lines as M lines, as in the kit's CDL views. The deck removes every layout device whose terminals are all on one net, so the copy drops such devices (the dummies) as well. The deck compares the length and total width of each device, but neither the finger count nor the dummies, which netgen in `signoff` does compare. `run_lvs.py` exits 0 even when the netlists differ, so the step passes only when the deck's log says that the netlists match. A missing log or report, a crash and a run over 600 s fail. The tests in `tests/netlist.rs` run it on the mirror array as built, with a device removed, with M3 one finger narrower, on a truncated GDS, and with a missing schematic or kit.
@@ -182,6 +190,7 @@ Each gate is contacted at both ends. Each row carries a Metal2 `vss` source bus,
 |---|---|
 | `src/` | the crate, one folder per stage: `kit`, `cells` (the array's description and the unit finger), `layout` (placement, drawing, GDS and LEF), `netlist`, `check`, `tables`, `equations`; `spice` runs ngspice for every stage |
 | `designs/` | the design inputs (today the mirror array's file) |
+| `benches/` | the ngspice benches that signoff runs |
 | `tests/` | the tests, with inputs we write in `tests/cases/` |
 | `klvs/` | the step that runs the kit's KLayout LVS deck |
 | `signoff/` | the configuration, the locked limits and the pending list |
