@@ -60,6 +60,15 @@ file into DIR/tables, with NFmin at 1 GHz and the density of least noise (the no
 tt, 27 C also at rfmode=1), and print the least NFmin of each device, corner and temperature.")]
     Tables(TableOptions),
 
+    /// Size the LNA of a design file into DIR/lna/sizing.toml
+    #[command(long_about = "\
+Size every device of the LNA in FILE from the device tables and the loaded design equations at
+every corner, supply and temperature of the limits file that FILE names, and write the devices,
+the predicted figures and the headroom table to DIR/lna/sizing.toml. A design with less than
+50 mV of Vds - Vdsat on a transistor, or more supply current than the limit, at any point is
+refused with exit 1, and nothing is written.")]
+    Size(SizeOptions),
+
     /// Print the stage's design equations for a parameter file as JSON
     #[command(long_about = "\
 Evaluate the stage's design equations for the [[point]]s of a parameter file and print them
@@ -79,6 +88,24 @@ struct ArrayOptions {
     /// Folder to write under
     #[arg(long, value_name = "DIR", default_value = "build")]
     out: PathBuf,
+}
+
+#[derive(Args)]
+struct SizeOptions {
+    /// The LNA's design file (TOML)
+    file: PathBuf,
+
+    /// Folder of the device tables
+    #[arg(long, value_name = "DIR", default_value = "build/tables")]
+    tables: PathBuf,
+
+    /// Folder to write under
+    #[arg(long, value_name = "DIR", default_value = "build")]
+    out: PathBuf,
+
+    /// Kit to size in
+    #[arg(long, value_name = "NAME", default_value = "ihp-sg13g2")]
+    kit: String,
 }
 
 #[derive(Args)]
@@ -390,6 +417,27 @@ fn tables(options: &TableOptions) -> Result<()> {
     Ok(())
 }
 
+fn size(options: &SizeOptions, kit: &Kit) -> Result<bool> {
+    let outcome = wellmatch::sizing::size(&options.file, &options.tables, kit)?;
+    let e = &outcome.evaluation;
+    let m = &e.margins;
+    eprintln!(
+        "size: {} designs evaluated; least margin {:.3} dB (NF {:.3}, S11 {:.3}, gain {:.3}, current {:.3}), least headroom {:.1} mV",
+        outcome.evaluations, m.least(), m.nf_db, m.s11_db, m.gain_db, m.current, e.least_headroom_mv
+    );
+    if let Some(reason) = &outcome.refusal {
+        eprintln!(
+            "wellmatch: size {}: refused: {reason}; nothing is written",
+            options.file.display()
+        );
+        return Ok(false);
+    }
+    let path = options.out.join("lna").join("sizing.toml");
+    write_file(&path, &outcome.sizing.to_toml()?)?;
+    eprintln!("wrote {}", path.display());
+    Ok(true)
+}
+
 fn equations(file: &str) -> Result<()> {
     let kit = Kit::named("ihp-sg13g2")?;
     let stages = wellmatch::equations::Stage::load_all(Path::new(file))?;
@@ -424,6 +472,20 @@ fn main() -> ExitCode {
         Command::Area(options) => (print_area(options).map(done), 1),
         Command::Equations { file } => (equations(file).map(done), 1),
         Command::Tables(options) => (tables(options).map(done), 1),
+        // A kit that is not on the machine exits 2, as the layout check does.
+        Command::Size(options) => match Kit::named(&options.kit) {
+            Err(err) => (Err(err), 2),
+            Ok(kit) => (
+                size(options, &kit).map(|written| {
+                    if written {
+                        ExitCode::SUCCESS
+                    } else {
+                        ExitCode::FAILURE
+                    }
+                }),
+                1,
+            ),
+        },
         Command::CheckLayout(options) => (
             check_layout(options).map(|pass| {
                 if pass {

@@ -1,8 +1,22 @@
+mod bias;
+mod design;
+mod op;
+mod rules;
+mod search;
+
 use std::path::Path;
 
 use serde::{Deserialize, Serialize};
 
 use crate::error::{Error, Result};
+use crate::kit::Kit;
+use crate::tables::{points_of, row_limit, CornerPoint, RowLimit};
+
+pub use bias::{Bias, Grid, Tables};
+pub use design::Design;
+pub use op::{stage as stage_of, figures, fingers_for, frequencies, rppd_factor, solve, Figures, Params, Size, Sizes, Solved};
+pub use rules::{greatest, least, refusal, HEADROOM_MV};
+pub use search::{Context, Evaluation, Limits, Margins};
 
 /// What `wellmatch size` writes to `build/lna/sizing.toml`, and what the netlister reads.
 #[derive(Clone, Debug, Default, Serialize, Deserialize, PartialEq)]
@@ -52,6 +66,8 @@ pub struct Device {
     pub value_pf: Option<f64>,
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub drain_current_ma: Option<f64>, // at tt, 1.2 V, 27 C
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub density_a_per_m: Option<f64>, // ID/W at tt, 1.2 V, 27 C
 }
 
 #[derive(Clone, Copy, Debug, Default, Serialize, Deserialize, PartialEq, Eq)]
@@ -78,6 +94,12 @@ pub struct Prediction {
     pub s11_db: f64,       // worst over the band
     pub cancellation: f64, // gm2/gm3 at which M1's noise vanishes at out
     pub supply_ma: f64,
+    #[serde(default)]
+    pub gm2_over_gm3: f64, // as sized, against the cancellation gain
+    #[serde(default)]
+    pub x_v: f64, // the DC level of in, X and Y
+    #[serde(default)]
+    pub m5_gate_v: f64,
 }
 
 /// One transistor's drain current and Vds - Vdsat at one point.
@@ -90,6 +112,14 @@ pub struct Headroom {
     pub temp: f64,
     pub current_ma: f64,
     pub margin_mv: f64, // Vds - Vdsat
+    #[serde(default)]
+    pub vgs_v: f64, // magnitudes
+    #[serde(default)]
+    pub vds_v: f64,
+    #[serde(default)]
+    pub vdsat_v: f64,
+    #[serde(default)]
+    pub gm_ms: f64,
 }
 
 impl Sizing {
@@ -101,5 +131,201 @@ impl Sizing {
 
     pub fn device(&self, name: &str) -> Option<&Device> {
         self.devices.iter().find(|d| d.name == name)
+    }
+}
+
+// SIZING RUN
+
+/// The result of `wellmatch size`: the sizing, or the reason it is refused, with the count of
+/// designs the search evaluated.
+pub struct Outcome {
+    pub sizing: Sizing,
+    pub evaluation: Evaluation,
+    pub refusal: Option<String>,
+    pub evaluations: usize,
+}
+
+fn limit_of(path: &Path, name: &str, max: bool) -> Result<f64> {
+    match (row_limit(path, name)?, max) {
+        (RowLimit::Max(v), true) | (RowLimit::Min(v), false) => Ok(v),
+        _ => Err(Error::new(format!(
+            "{}: row {name} has its limit on the other side",
+            path.display()
+        ))),
+    }
+}
+
+/// The points, the locked limits and the tables of a design file.
+pub fn inputs(design_path: &Path, design: &Design, tables_dir: &Path) -> Result<(Vec<CornerPoint>, Limits, Tables)> {
+    let limits_path = design.limits_path(design_path);
+    let points = points_of(&limits_path)?;
+    let limits = Limits {
+        nf_max_db: limit_of(&limits_path, "nf", true)?,
+        s11_max_db: limit_of(&limits_path, "s11", true)?,
+        gain_min_db: limit_of(&limits_path, "gain", false)?,
+        current_max_ma: limit_of(&limits_path, "supply_current", true)?,
+    };
+    let mut processes: Vec<String> = Vec::new();
+    let mut temps: Vec<f64> = Vec::new();
+    for p in &points {
+        if !processes.contains(&p.process) {
+            processes.push(p.process.clone());
+        }
+        if !temps.contains(&p.temp) {
+            temps.push(p.temp);
+        }
+    }
+    let t = &design.topology;
+    let lengths = [
+        ("nmos", t.nmos_l_um),
+        ("pmos", t.m4.l_um),
+        ("pmos", t.m6.l_um),
+        ("pmos", t.m5.l_um),
+    ];
+    let tables = Tables::load(tables_dir, &processes, &temps, &lengths)?;
+    Ok((points, limits, tables))
+}
+
+/// Sizes the LNA of a design file from the tables in a folder.
+pub fn size(design_path: &Path, tables_dir: &Path, kit: &Kit) -> Result<Outcome> {
+    let design = Design::load(design_path)?;
+    let (points, limits, tables) = inputs(design_path, &design, tables_dir)?;
+    let context = Context::new(&design, kit, &tables, &points, limits);
+    let (evaluation, evaluations) = context.search()?;
+    let sizing = sizing_of(&design, &design_path.display().to_string(), &evaluation)?;
+    let refusal = refusal(&sizing.headroom, &sizing.points, limits.current_max_ma);
+    Ok(Outcome {
+        sizing,
+        evaluation,
+        refusal,
+        evaluations,
+    })
+}
+
+fn transistor(name: &str, kind: Kind, size: &Size, typical: Option<&op::Transistor>) -> Device {
+    Device {
+        name: name.to_string(),
+        kind,
+        w_um: Some(size.w_um),
+        l_um: Some(size.l_um),
+        fingers: Some(size.fingers),
+        finger_width_um: Some(size.finger_width_um),
+        drain_current_ma: typical.map(|t| t.current_a * 1e3),
+        density_a_per_m: typical.map(|t| t.bias.density),
+        ..Device::default()
+    }
+}
+
+/// An rppd bar of the design's width for a resistance at res_typ, with its two ends.
+fn resistor(design: &Design, name: &str, ohm: f64) -> Device {
+    let r = &design.topology.rppd;
+    let body = ohm - 2.0 * r.end_ohm_um / r.width_um;
+    Device {
+        name: name.to_string(),
+        kind: Kind::Rppd,
+        length_um: Some(body * (r.width_um + 0.006) / r.sheet_ohm),
+        width_um: Some(r.width_um),
+        ohm: Some(ohm),
+        ..Device::default()
+    }
+}
+
+fn is_typical(p: &CornerPoint) -> bool {
+    p.corner == "tt" && p.vdd == 1.2 && p.temp == 27.0
+}
+
+/// The file `wellmatch size` writes for an evaluated design.
+pub fn sizing_of(design: &Design, origin: &str, e: &Evaluation) -> Result<Sizing> {
+    let typical = e.solved.iter().find(|s| is_typical(&s.point));
+    let at = |name: &str| typical.map(|s| s.device(name));
+    let z = &e.sizes;
+    let p = &e.params;
+    let mut devices = vec![
+        transistor("M1", Kind::Nmos, &z.m1, at("M1")),
+        resistor(design, "RF", p.rf_ohm),
+        transistor("M4", Kind::Pmos, &z.m4, at("M4")),
+        transistor("M4D", Kind::Pmos, &z.m4_diode, None),
+        transistor("M2", Kind::Nmos, &z.m2, at("M2")),
+        transistor("M2C", Kind::Nmos, &z.m2c, at("M2C")),
+        transistor("M3", Kind::Nmos, &z.m3, at("M3")),
+        transistor("M6", Kind::Pmos, &z.m6, at("M6")),
+        transistor("M7", Kind::Pmos, &z.m7, at("M7")),
+        transistor("M5", Kind::Pmos, &z.m5, at("M5")),
+        resistor(design, "R5", design.topology.m5.r5_ohm),
+        resistor(design, "RL", p.rl_ohm),
+        Device {
+            name: "CL".to_string(),
+            kind: Kind::NmosCap,
+            value_pf: Some(design.topology.cl_pf),
+            ..Device::default()
+        },
+    ];
+    for fixed in &design.fixed {
+        if devices.iter().any(|d| d.name == fixed.name) {
+            return Err(Error::new(format!(
+                "{origin}: device {} is set by the sizing and cannot be given",
+                fixed.name
+            )));
+        }
+        devices.push(fixed.clone());
+    }
+    let mut points = Vec::new();
+    let mut headroom = Vec::new();
+    for (s, f) in e.solved.iter().zip(&e.figures) {
+        let q = &s.point;
+        points.push(Prediction {
+            corner: q.corner.clone(),
+            vdd: q.vdd,
+            temp: q.temp,
+            gain_db: f.gain_db,
+            nf_db: f.nf_db,
+            s11_db: f.s11_db,
+            cancellation: f.cancellation,
+            supply_ma: s.supply_ma,
+            gm2_over_gm3: f.gm2_over_gm3,
+            x_v: s.x_v,
+            m5_gate_v: s.m5_gate_v,
+        });
+        for t in &s.transistors {
+            headroom.push(Headroom {
+                device: t.name.to_string(),
+                corner: q.corner.clone(),
+                vdd: q.vdd,
+                temp: q.temp,
+                current_ma: t.current_a * 1e3,
+                margin_mv: t.margin_v * 1e3,
+                vgs_v: t.bias.vgs,
+                vds_v: t.bias.vds,
+                vdsat_v: t.bias.vdsat,
+                gm_ms: t.gm() * 1e3,
+            });
+        }
+    }
+    let low = e
+        .solved
+        .iter()
+        .map(|s| s.out_window_v[0])
+        .fold(f64::NEG_INFINITY, f64::max);
+    let high = e
+        .solved
+        .iter()
+        .map(|s| s.out_window_v[1])
+        .fold(f64::INFINITY, f64::min);
+    Ok(Sizing {
+        design: origin.to_string(),
+        levels: Levels {
+            vref_v: design.topology.out_v,
+            cascode_v: p.cascode_v,
+            out_window_v: [low, high],
+        },
+        devices,
+        points,
+        headroom,
+    })
+}
+
+impl Sizing {
+    pub fn to_toml(&self) -> Result<String> {
+        toml::to_string(self).map_err(|err| Error::new(format!("cannot write the sizing: {err}")))
     }
 }

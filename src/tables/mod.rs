@@ -5,7 +5,7 @@ mod noise;
 mod sweep;
 mod table;
 
-pub use corners::corners_of;
+pub use corners::{corners_of, points_of, row_limit, CornerPoint, RowLimit};
 pub use decks::{dc_deck, noise_deck, noise_factor, parse_dc};
 pub use least::{least_noise, LeastNoise, FLAT_DB, SEARCH_FLOOR_A_PER_M};
 pub use noise::{fit_noise, parse_noise, NoiseParameters, NoisePoint};

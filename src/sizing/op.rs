@@ -1,0 +1,413 @@
+use super::bias::{Bias, Grid, Tables};
+use super::design::Design;
+use crate::equations::{loaded, m2_gate_resistance, Gate, Stage};
+use crate::error::{Error, Result};
+use crate::kit::Kit;
+use crate::tables::{CornerPoint, Device as TableDevice, NMOS, PMOS};
+
+/// The values the search moves, with the cascode bias chosen for them.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Params {
+    pub w1_um: f64,
+    pub i1_ma: f64,
+    pub rf_ohm: f64,
+    pub w2_um: f64,
+    pub rl_ohm: f64,
+    pub cascode_v: f64,
+}
+
+/// A transistor's drawn size.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Size {
+    pub w_um: f64,
+    pub l_um: f64,
+    pub fingers: u32,
+    pub finger_width_um: f64,
+}
+
+/// An even finger count of a finger width nearest a width, at least two fingers.
+pub fn fingers_for(w_um: f64, l_um: f64, finger_width_um: f64) -> Size {
+    let pairs = (w_um / finger_width_um / 2.0).round().max(1.0);
+    let fingers = 2 * pairs as u32;
+    Size {
+        w_um: fingers as f64 * finger_width_um,
+        l_um,
+        fingers,
+        finger_width_um,
+    }
+}
+
+/// Every transistor of the stage, drawn.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Sizes {
+    pub m1: Size,
+    pub m2: Size,
+    pub m2c: Size,
+    pub m3: Size,
+    pub m4: Size,
+    pub m4_diode: Size, // carries ibias and sets M4's gate line
+    pub m5: Size,
+    pub m6: Size,
+    pub m7: Size,
+}
+
+impl Sizes {
+    pub fn of(design: &Design, p: &Params) -> Sizes {
+        let t = &design.topology;
+        let (l, fw) = (t.nmos_l_um, t.finger_width_um);
+        let m1 = fingers_for(p.w1_um, l, fw);
+        let m2 = fingers_for(p.w2_um, l, fw);
+        let m2c = fingers_for(p.w2_um * t.m2c_ratio, l, fw);
+        let m3 = fingers_for(p.w2_um / (1.0 + p.rf_ohm / design.source.rs_ohm), l, fw);
+        let i1 = p.i1_ma * 1e-3;
+        let m4_um = i1 / t.m4.density_a_per_m * 1e6;
+        let m4 = fingers_for(m4_um, t.m4.l_um, t.m4.finger_width_um);
+        let ibias = design.source.ibias_ua * 1e-6;
+        // Two fingers of whatever width keeps the mirror ratio exact.
+        let diode_um = m4.w_um * ibias / i1;
+        let m4_diode = Size {
+            w_um: diode_um,
+            l_um: t.m4.l_um,
+            fingers: 2,
+            finger_width_um: diode_um / 2.0,
+        };
+        let i3 = i1 * m3.w_um / m1.w_um;
+        let m6_um = i3 / t.m6.density_a_per_m * 1e6;
+        let m6 = fingers_for(m6_um, t.m6.l_um, t.m6.finger_width_um);
+        let m5 = fingers_for(t.m5.w_um, t.m5.l_um, t.m5.finger_width_um);
+        Sizes {
+            m1,
+            m2,
+            m2c,
+            m3,
+            m4,
+            m4_diode,
+            m5,
+            m6,
+            m7: m6,
+        }
+    }
+}
+
+/// One transistor at one point.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Transistor {
+    pub name: &'static str,
+    pub size: Size,
+    pub current_a: f64,
+    pub bias: Bias,
+    pub margin_v: f64, // Vds - Vdsat
+}
+
+impl Transistor {
+    pub fn gm(&self) -> f64 {
+        self.bias.gm_id * self.current_a
+    }
+
+    fn w_m(&self) -> f64 {
+        self.size.w_um * 1e-6
+    }
+}
+
+/// The stage solved at one point: its transistors, node levels and resistors.
+#[derive(Clone, Debug)]
+pub struct Solved {
+    pub point: CornerPoint,
+    pub transistors: Vec<Transistor>, // M1, M2, M2C, M3, M4, M5, M6, M7
+    pub x_v: f64,
+    pub rf_ohm: f64,
+    pub rl_ohm: f64,
+    pub r5_ohm: f64,
+    pub m5_gate_v: f64,
+    pub supply_ma: f64,
+    pub out_window_v: [f64; 2], // where every device of the out branches keeps its headroom
+}
+
+impl Solved {
+    pub fn device(&self, name: &str) -> &Transistor {
+        self.transistors
+            .iter()
+            .find(|t| t.name == name)
+            .expect("every transistor is solved")
+    }
+}
+
+/// rppd at the point's resistor corner and temperature.
+pub fn rppd_factor(design: &Design, point: &CornerPoint) -> Result<f64> {
+    let r = &design.topology.rppd;
+    let corner = match point.res.as_str() {
+        "typ" => 1.0,
+        "bcs" => r.factor_bcs,
+        "wcs" => r.factor_wcs,
+        other => {
+            return Err(Error::new(format!(
+                "{}: resistor corner {other} is not typ, bcs or wcs",
+                point.corner
+            )))
+        }
+    };
+    let dt = point.temp - 27.0;
+    Ok(corner * (1.0 + r.tc1 * dt + r.tc2 * dt * dt))
+}
+
+/// The Vgs of a device at a current, with Vds given as a function of Vgs (a diode, or a
+/// drain tied to the gate's node), by fixed-point steps.
+fn diode_vgs(grid: &Grid, density: f64, vds_of: impl Fn(f64) -> f64) -> Result<f64> {
+    let mut vgs = 0.6;
+    for _ in 0..12 {
+        vgs = grid.vgs_for(density, vds_of(vgs))?;
+    }
+    Ok(vgs)
+}
+
+const HEADROOM_V: f64 = 0.05;
+
+/// Every transistor's bias at one point from the tables, from the supply down each branch:
+/// M1 with M4 (X = Y = Vgs1), M2 under M2C from the cascode bias, M3 into the M6 diode, M7
+/// and M5 from vdd to out.
+pub fn solve(
+    design: &Design,
+    tables: &Tables,
+    sizes: &Sizes,
+    params: &Params,
+    point: &CornerPoint,
+) -> Result<Solved> {
+    let t = &design.topology;
+    let (process, temp, vdd, out) = (&point.process, point.temp, point.vdd, t.out_v);
+    let nmos = tables.grid(NMOS.name, process, temp, t.nmos_l_um)?;
+    let pmos4 = tables.grid(PMOS.name, process, temp, t.m4.l_um)?;
+    let pmos6 = tables.grid(PMOS.name, process, temp, t.m6.l_um)?;
+    let pmos5 = tables.grid(PMOS.name, process, temp, t.m5.l_um)?;
+    let w = |s: &Size| s.w_um * 1e-6;
+    let factor = rppd_factor(design, point)?;
+
+    // M4 FROM ITS DIODE, M1
+    let ibias = design.source.ibias_ua * 1e-6;
+    let vsg_b = diode_vgs(pmos4, ibias / w(&sizes.m4_diode), |v| v)?;
+    let mut x = 0.6;
+    let mut i1 = params.i1_ma * 1e-3;
+    for _ in 0..12 {
+        i1 = w(&sizes.m4) * pmos4.at(vsg_b, vdd - x).density;
+        x = diode_vgs(nmos, i1 / w(&sizes.m1), |v| v)?;
+    }
+    let b1 = nmos.at(x, x);
+    let b4 = pmos4.at(vsg_b, vdd - x);
+
+    // M2 UNDER M2C
+    let mut vds2 = 0.3;
+    let mut i2 = 0.0;
+    let mut vgs2c = 0.0;
+    for _ in 0..12 {
+        i2 = w(&sizes.m2) * nmos.at(x, vds2).density;
+        vgs2c = nmos.vgs_for(i2 / w(&sizes.m2c), out - vds2)?;
+        vds2 = (params.cascode_v - vgs2c).max(0.0);
+    }
+    let b2 = nmos.at(x, vds2);
+    let b2c = nmos.at(vgs2c, out - vds2);
+
+    // M3 INTO THE M6 DIODE, M7
+    let mut vsg6 = 0.6;
+    let mut i3 = 0.0;
+    for _ in 0..12 {
+        i3 = w(&sizes.m3) * nmos.at(x, vdd - vsg6).density;
+        vsg6 = pmos6.vgs_for(i3 / w(&sizes.m6), vsg6)?;
+    }
+    let b3 = nmos.at(x, vdd - vsg6);
+    let b6 = pmos6.at(vsg6, vsg6);
+    let b7 = pmos6.at(vsg6, vdd - out);
+    let i7 = w(&sizes.m7) * b7.density;
+
+    // M5 SUPPLIES WHAT M7 DOES NOT
+    let i5 = i2 - i7;
+    if i5 <= 0.0 {
+        return Err(Error::new(format!(
+            "{}, {} V, {} C: M7 carries {:.3} mA, more than M2's {:.3} mA, so M5 has no current",
+            point.corner,
+            vdd,
+            temp,
+            i7 * 1e3,
+            i2 * 1e3
+        )));
+    }
+    let r5 = t.m5.r5_ohm * factor;
+    let source5 = vdd - i5 * r5;
+    let vsg5 = pmos5.vgs_for(i5 / w(&sizes.m5), source5 - out)?;
+    let b5 = pmos5.at(vsg5, source5 - out);
+
+    let transistor = |name, size: Size, current_a, bias: Bias| Transistor {
+        name,
+        size,
+        current_a,
+        bias,
+        margin_v: bias.vds - bias.vdsat,
+    };
+    let transistors = vec![
+        transistor("M1", sizes.m1, i1, b1),
+        transistor("M2", sizes.m2, i2, b2),
+        transistor("M2C", sizes.m2c, i2, b2c),
+        transistor("M3", sizes.m3, i3, b3),
+        transistor("M4", sizes.m4, i1, b4),
+        transistor("M5", sizes.m5, i5, b5),
+        transistor("M6", sizes.m6, i3, b6),
+        transistor("M7", sizes.m7, i7, b7),
+    ];
+    let supply = i1 + i3 + i2 + t.bias_ma * 1e-3;
+    let low = vds2 + b2c.vdsat + HEADROOM_V;
+    let high = (source5 - b5.vdsat).min(vdd - b7.vdsat) - HEADROOM_V;
+    Ok(Solved {
+        point: point.clone(),
+        transistors,
+        x_v: x,
+        rf_ohm: params.rf_ohm * factor,
+        rl_ohm: params.rl_ohm * factor,
+        r5_ohm: r5,
+        m5_gate_v: source5 - vsg5,
+        supply_ma: supply * 1e3,
+        out_window_v: [low, high],
+    })
+}
+
+/// Cgs and Cgd of a transistor at its own finger count and width, by the model card's
+/// fringe rule from the table's geometry.
+fn capacitances(device: &TableDevice, tables: &Tables, t: &Transistor) -> (f64, f64) {
+    let change = device.fringe_per_w(t.size.fingers as usize, t.size.finger_width_um)
+        - device.fringe_per_w(tables.fingers, tables.finger_width_um);
+    let cgg = (t.bias.cgg_per_w + 2.0 * change) * t.w_m();
+    let cgd = (t.bias.cgd_per_w + change) * t.w_m();
+    (cgg - cgd, cgd)
+}
+
+/// The small-signal stage of a solved point at one frequency.
+pub fn stage(
+    design: &Design,
+    kit: &Kit,
+    tables: &Tables,
+    solved: &Solved,
+    frequency_hz: f64,
+) -> Stage {
+    let t = &design.topology;
+    let m = |name| solved.device(name);
+    let (cgs1, cgd1) = capacitances(&NMOS, tables, m("M1"));
+    let (cgs2, cgd2) = capacitances(&NMOS, tables, m("M2"));
+    let (_, cgd2c) = capacitances(&NMOS, tables, m("M2C"));
+    let (cgs3, cgd3) = capacitances(&NMOS, tables, m("M3"));
+    let (_, cgd4) = capacitances(&PMOS, tables, m("M4"));
+    let (_, cgd5) = capacitances(&PMOS, tables, m("M5"));
+    let (cgs6, cgd6) = capacitances(&PMOS, tables, m("M6"));
+    let (cgs7, cgd7) = capacitances(&PMOS, tables, m("M7"));
+    let gate = Gate {
+        finger_width_um: t.finger_width_um,
+        length_um: t.nmos_l_um,
+        extension_um: t.gate_extension_um,
+        contacts: t.gate_contacts,
+        m2_width_um: m("M2").size.w_um,
+        budget: 1.0,
+    };
+    let rg2 = m2_gate_resistance(kit, &gate, t.finger_width_um, t.double_sided_gates);
+
+    // M5's noise current under its degeneration, as a channel noise of gm5
+    let gm5 = m("M5").gm();
+    let r5 = solved.r5_ohm;
+    let gm5_noise = (gm5 + gm5 * gm5 * r5 / t.nef) / (1.0 + gm5 * r5).powi(2);
+
+    Stage {
+        name: format!(
+            "{}, {} V, {} C",
+            solved.point.corner, solved.point.vdd, solved.point.temp
+        ),
+        frequency_hz,
+        temperature_k: solved.point.temp + 273.15,
+        nef: t.nef,
+        rs: design.source.rs_ohm,
+        rf: solved.rf_ohm,
+        gm1: m("M1").gm(),
+        gds1: m("M1").bias.gds_per_w * m("M1").w_m(),
+        gds4: m("M4").bias.gds_per_w * m("M4").w_m(),
+        gm4: m("M4").gm(),
+        cx: design.source.pad_ff * 1e-15 + cgs1 + cgs2 + 2.0 * cgd2,
+        cgd1,
+        cy: cgs3 + cgd3 + cgd4,
+        gm2: m("M2").gm(),
+        rg2,
+        gm3: m("M3").gm(),
+        gm6: m("M6").gm(),
+        gm7: m("M7").gm(),
+        cm: cgs6 + cgd6 + cgs7 + cgd7 + cgd3,
+        gm5: gm5_noise,
+        rl: solved.rl_ohm,
+        cl: t.cl_pf * 1e-12,
+        cout: design.source.load_ff * 1e-15 + cgd7 + cgd5 + cgd2c,
+        servo_gain: t.servo_gain,
+        servo_pole_hz: t.servo_pole_hz,
+        gate: None,
+    }
+}
+
+/// The predicted figures of a solved point over the band.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Figures {
+    pub gain_db: f64, // least over the band
+    pub nf_db: f64,   // worst over the NF band
+    pub s11_db: f64,  // worst over the band
+    pub cancellation: f64,
+    pub gm2_over_gm3: f64,
+}
+
+/// The band's lower edge, then the NF band on a log grid.
+pub fn frequencies(design: &Design) -> Vec<f64> {
+    let s = &design.source;
+    let n = design.topology.frequencies;
+    let (low, high) = (s.nf_band_ghz[0] * 1e9, s.nf_band_ghz[1] * 1e9);
+    let mut list = Vec::new();
+    if s.band_ghz[0] < s.nf_band_ghz[0] {
+        list.push(s.band_ghz[0] * 1e9);
+    }
+    list.extend((0..n).map(|k| low * (high / low).powf(k as f64 / (n - 1) as f64)));
+    if s.band_ghz[1] > s.nf_band_ghz[1] {
+        list.push(s.band_ghz[1] * 1e9);
+    }
+    list
+}
+
+pub fn figures(
+    design: &Design,
+    kit: &Kit,
+    tables: &Tables,
+    solved: &Solved,
+    frequencies: &[f64],
+) -> Result<Figures> {
+    let nf_band = design.source.nf_band_ghz;
+    let mut gain_db = f64::INFINITY;
+    let mut nf_db = f64::NEG_INFINITY;
+    let mut s11_db = f64::NEG_INFINITY;
+    let mut cancellation = f64::NAN;
+    let mut ratio = f64::NAN;
+    for (k, f) in frequencies.iter().enumerate() {
+        let p = stage(design, kit, tables, solved, *f);
+        let l = loaded(&p);
+        if k == 0 {
+            cancellation = l.cancellation_gain.norm();
+            ratio = p.gm2 / p.gm3;
+        }
+        gain_db = gain_db.min(l.gain_db);
+        // An exact match is counted as -200 dB.
+        s11_db = s11_db.max(l.s11_db.unwrap_or(-200.0));
+        if *f >= nf_band[0] * 1e9 * (1.0 - 1e-9) {
+            nf_db = nf_db.max(l.nf_db);
+        }
+    }
+    let values = [gain_db, nf_db, s11_db, cancellation, ratio];
+    if values.iter().any(|v| !v.is_finite()) {
+        return Err(Error::new(format!(
+            "{}, {} V, {} C: the equations give a figure that is not finite",
+            solved.point.corner, solved.point.vdd, solved.point.temp
+        )));
+    }
+    Ok(Figures {
+        gain_db,
+        nf_db,
+        s11_db,
+        cancellation,
+        gm2_over_gm3: ratio,
+    })
+}
