@@ -425,6 +425,11 @@ fn size(options: &SizeOptions, kit: &Kit) -> Result<bool> {
         "size: {} designs evaluated; least margin {:.3} dB (NF {:.3}, S11 {:.3}, gain {:.3}, current {:.3}), least headroom {:.1} mV",
         outcome.evaluations, m.least(), m.nf_db, m.s11_db, m.gain_db, m.current, e.least_headroom_mv
     );
+    let p = &e.params;
+    eprintln!(
+        "size: W1 {:.1} um, I1 {:.3} mA, RF {:.1} ohm, W2 {:.1} um, RL {:.1} ohm, cascode {:.3} V",
+        p.w1_um, p.i1_ma, p.rf_ohm, p.w2_um, p.rl_ohm, p.cascode_v
+    );
     if let Some(reason) = &outcome.refusal {
         eprintln!(
             "wellmatch: size {}: refused: {reason}; nothing is written",

@@ -36,6 +36,7 @@ fn the_help_lists_every_command() {
             "check-layout",
             "tables",
             "equations",
+            "size",
         ] {
             assert!(text.contains(&format!("  {command} ")), "{flag}: {text}");
         }

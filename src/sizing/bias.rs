@@ -1,4 +1,3 @@
-use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::error::{Error, Result};
@@ -23,7 +22,8 @@ pub struct Grid {
     pub origin: String,
     vgs: Vec<f64>,
     vds: Vec<f64>,
-    rows: Vec<Point>, // Vgs major
+    rows: Vec<Point>,      // Vgs major
+    log_density: Vec<f64>, // ln(ID/W) of each row
 }
 
 fn axis(values: impl Iterator<Item = f64>) -> Vec<f64> {
@@ -88,11 +88,13 @@ impl Grid {
                 })
             })
             .collect::<Result<Vec<_>>>()?;
+        let log_density = rows.iter().map(|p| p.id_per_w.ln()).collect();
         Ok(Grid {
             origin,
             vgs,
             vds,
             rows,
+            log_density,
         })
     }
 
@@ -100,12 +102,12 @@ impl Grid {
         &self.rows[i * self.vds.len() + j]
     }
 
-    /// The density at a grid Vgs and any Vds, interpolated in Vds.
-    fn density_on(&self, i: usize, vds: f64) -> f64 {
-        let (j, u) = bracket(&self.vds, vds);
-        let low = self.row(i, j).id_per_w.ln();
-        let high = self.row(i, j + 1).id_per_w.ln();
-        (low + u * (high - low)).exp()
+    /// ln(ID/W) at a grid Vgs and any Vds, interpolated in Vds.
+    fn log_density_on(&self, i: usize, j: usize, u: f64) -> f64 {
+        let n = self.vds.len();
+        let low = self.log_density[i * n + j];
+        let high = self.log_density[i * n + j + 1];
+        low + u * (high - low)
     }
 
     /// The values at a bias, bilinear in Vgs and Vds, and in the logarithm of the density.
@@ -123,7 +125,9 @@ impl Grid {
         Bias {
             vgs,
             vds,
-            density: blend(&|p| p.id_per_w.ln()).exp(),
+            density: ((1.0 - t) * self.log_density_on(i, j, u)
+                + t * self.log_density_on(i + 1, j, u))
+            .exp(),
             gm_id: blend(&|p| p.gm_id),
             gds_per_w: blend(&|p| p.gds_per_w),
             cgg_per_w: blend(&|p| p.cgg_per_w),
@@ -135,27 +139,33 @@ impl Grid {
     /// The Vgs at which the device carries a density at a Vds, or an error when the grid
     /// does not reach it.
     pub fn vgs_for(&self, density: f64, vds: f64) -> Result<f64> {
+        let (j, u) = bracket(&self.vds, vds);
         let last = self.vgs.len() - 1;
-        let least = self.density_on(0, vds);
-        let most = self.density_on(last, vds);
-        if !(density >= least && density <= most) {
+        let target = density.ln();
+        let least = self.log_density_on(0, j, u);
+        let most = self.log_density_on(last, j, u);
+        if !(target >= least && target <= most) {
             return Err(Error::new(format!(
-                "{}: a density of {density:.4e} A/m at Vds = {vds:.3} V is outside the table ({least:.3e} to {most:.3e} A/m)",
-                self.origin
+                "{}: a density of {density:.4e} A/m at Vds = {vds:.3} V is outside the table ({:.3e} to {:.3e} A/m)",
+                self.origin,
+                least.exp(),
+                most.exp()
             )));
         }
-        let mut i = 0;
-        while i < last - 1 && self.density_on(i + 1, vds) < density {
-            i += 1;
+        // The density rises with Vgs, so the interval is found by halving.
+        let (mut low, mut high) = (0, last);
+        while high - low > 1 {
+            let middle = (low + high) / 2;
+            if self.log_density_on(middle, j, u) < target {
+                low = middle;
+            } else {
+                high = middle;
+            }
         }
-        let low = self.density_on(i, vds).ln();
-        let high = self.density_on(i + 1, vds).ln();
-        let t = if high > low {
-            (density.ln() - low) / (high - low)
-        } else {
-            0.0
-        };
-        Ok(self.vgs[i] + t * (self.vgs[i + 1] - self.vgs[i]))
+        let a = self.log_density_on(low, j, u);
+        let b = self.log_density_on(high, j, u);
+        let t = if b > a { (target - a) / (b - a) } else { 0.0 };
+        Ok(self.vgs[low] + t * (self.vgs[high] - self.vgs[low]))
     }
 }
 
@@ -163,12 +173,14 @@ impl Grid {
 #[derive(Clone, Debug)]
 pub struct Tables {
     pub folder: PathBuf,
-    grids: BTreeMap<(String, String, i64, i64), Grid>, // device, process, mK, nm
+    grids: Vec<(Key, Grid)>,
     pub fingers: usize,
     pub finger_width_um: f64,
 }
 
-fn key(device: &str, process: &str, temp_c: f64, l_um: f64) -> (String, String, i64, i64) {
+type Key = (String, String, i64, i64); // device, process, mK, nm
+
+fn key(device: &str, process: &str, temp_c: f64, l_um: f64) -> Key {
     (
         device.to_string(),
         process.to_string(),
@@ -186,7 +198,7 @@ impl Tables {
         temps: &[f64],
         lengths: &[(&str, f64)],
     ) -> Result<Tables> {
-        let mut grids = BTreeMap::new();
+        let mut grids: Vec<(Key, Grid)> = Vec::new();
         let mut geometry = None;
         for process in processes {
             for device in [tables::NMOS.name, tables::PMOS.name] {
@@ -205,8 +217,9 @@ impl Tables {
                     }
                     for temp in temps {
                         let k = key(device, process, *temp, *l_um);
-                        if !grids.contains_key(&k) {
-                            grids.insert(k, Grid::new(&table, *temp, *l_um)?);
+                        if !grids.iter().any(|(have, _)| *have == k) {
+                            let grid = Grid::new(&table, *temp, *l_um)?;
+                            grids.push((k, grid));
                         }
                     }
                 }
@@ -223,8 +236,14 @@ impl Tables {
     }
 
     pub fn grid(&self, device: &str, process: &str, temp_c: f64, l_um: f64) -> Result<&Grid> {
+        let (mk, nm) = (
+            (temp_c * 1000.0).round() as i64,
+            (l_um * 1000.0).round() as i64,
+        );
         self.grids
-            .get(&key(device, process, temp_c, l_um))
+            .iter()
+            .find(|((d, p, t, l), _)| d == device && p == process && *t == mk && *l == nm)
+            .map(|(_, grid)| grid)
             .ok_or_else(|| {
                 Error::new(format!(
                     "no {device} table at {process}, {temp_c} C, L = {l_um} um in {}",

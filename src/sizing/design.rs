@@ -34,10 +34,10 @@ pub struct Source {
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Topology {
-    pub out_v: f64,  // DC level of out, which the servo holds at vref
-    pub nef: f64,    // excess noise factor of every channel, 4kT NEF gm
+    pub out_v: f64,         // DC level of out, which the servo holds at vref
+    pub nef: f64,           // excess noise factor of every channel, 4kT NEF gm
     pub frequencies: usize, // log-spaced over the NF band, with the band's lower edge
-    pub nmos_l_um: f64, // M1, M2, M2C and M3
+    pub nmos_l_um: f64,     // M1, M2, M2C and M3
     pub finger_width_um: f64,
     pub gate_extension_um: f64,
     pub gate_contacts: u32,
@@ -83,13 +83,13 @@ pub struct Injector {
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Rppd {
-    pub sheet_ohm: f64,   // rsh_rppd at res_typ
-    pub end_ohm_um: f64,  // rzspec, each end, over the width
-    pub width_um: f64,    // RF, RL and R5
-    pub factor_bcs: f64,  // rsh at res_bcs over res_typ
-    pub factor_wcs: f64,  // rsh at res_wcs over res_typ
-    pub tc1: f64,         // per K from 27 C
-    pub tc2: f64,         // per K^2
+    pub sheet_ohm: f64,  // rsh_rppd at res_typ
+    pub end_ohm_um: f64, // rzspec, each end, over the width
+    pub width_um: f64,   // RF, RL and R5
+    pub factor_bcs: f64, // rsh at res_bcs over res_typ
+    pub factor_wcs: f64, // rsh at res_wcs over res_typ
+    pub tc1: f64,        // per K from 27 C
+    pub tc2: f64,        // per K^2
 }
 
 /// Margins that the search keeps inside the locked limits.
@@ -209,7 +209,9 @@ impl Design {
             }
         }
         if s.nf_band_ghz[0] < s.band_ghz[0] || s.nf_band_ghz[1] > s.band_ghz[1] {
-            return Err(Error::new("source.nf_band_ghz must lie inside source.band_ghz"));
+            return Err(Error::new(
+                "source.nf_band_ghz must lie inside source.band_ghz",
+            ));
         }
         if t.frequencies < 2 {
             return Err(Error::new("topology.frequencies must be at least 2"));

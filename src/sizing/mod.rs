@@ -14,7 +14,10 @@ use crate::tables::{points_of, row_limit, CornerPoint, RowLimit};
 
 pub use bias::{Bias, Grid, Tables};
 pub use design::Design;
-pub use op::{stage as stage_of, figures, fingers_for, frequencies, rppd_factor, solve, Figures, Params, Size, Sizes, Solved};
+pub use op::{
+    figures, fingers_for, frequencies, front, rppd_factor, solve, solve_from, stage as stage_of,
+    Figures, Front, Params, Size, Sizes, Solved,
+};
 pub use rules::{greatest, least, refusal, HEADROOM_MV};
 pub use search::{Context, Evaluation, Limits, Margins};
 
@@ -156,7 +159,11 @@ fn limit_of(path: &Path, name: &str, max: bool) -> Result<f64> {
 }
 
 /// The points, the locked limits and the tables of a design file.
-pub fn inputs(design_path: &Path, design: &Design, tables_dir: &Path) -> Result<(Vec<CornerPoint>, Limits, Tables)> {
+pub fn inputs(
+    design_path: &Path,
+    design: &Design,
+    tables_dir: &Path,
+) -> Result<(Vec<CornerPoint>, Limits, Tables)> {
     let limits_path = design.limits_path(design_path);
     let points = points_of(&limits_path)?;
     let limits = Limits {

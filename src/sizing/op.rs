@@ -154,17 +154,116 @@ pub fn rppd_factor(design: &Design, point: &CornerPoint) -> Result<f64> {
 /// drain tied to the gate's node), by fixed-point steps.
 fn diode_vgs(grid: &Grid, density: f64, vds_of: impl Fn(f64) -> f64) -> Result<f64> {
     let mut vgs = 0.6;
-    for _ in 0..12 {
+    for _ in 0..10 {
         vgs = grid.vgs_for(density, vds_of(vgs))?;
     }
     Ok(vgs)
 }
 
+/// The branches that do not depend on the cascode bias, solved at one point.
+#[derive(Clone, Debug)]
+pub struct Front {
+    pub point: CornerPoint,
+    factor: f64,
+    x: f64,
+    i1: f64,
+    b1: Bias,
+    b4: Bias,
+    i3: f64,
+    b3: Bias,
+    b6: Bias,
+    b7: Bias,
+    i7: f64,
+}
+
+/// M1 with M4 (X = Y = Vgs1), and M3 into the M6 diode with M7, from the tables at one point.
+pub fn front(
+    design: &Design,
+    tables: &Tables,
+    sizes: &Sizes,
+    params: &Params,
+    point: &CornerPoint,
+) -> Result<Front> {
+    let t = &design.topology;
+    let (process, temp, vdd, out) = (&point.process, point.temp, point.vdd, t.out_v);
+    let nmos = tables.grid(NMOS.name, process, temp, t.nmos_l_um)?;
+    let pmos4 = tables.grid(PMOS.name, process, temp, t.m4.l_um)?;
+    let pmos6 = tables.grid(PMOS.name, process, temp, t.m6.l_um)?;
+    let w = |s: &Size| s.w_um * 1e-6;
+
+    // M4 FROM ITS DIODE, M1
+    let ibias = design.source.ibias_ua * 1e-6;
+    let vsg_b = diode_vgs(pmos4, ibias / w(&sizes.m4_diode), |v| v)?;
+    let mut x = 0.6;
+    let mut i1 = params.i1_ma * 1e-3;
+    for _ in 0..10 {
+        i1 = w(&sizes.m4) * pmos4.at(vsg_b, vdd - x).density;
+        x = nmos.vgs_for(i1 / w(&sizes.m1), x)?;
+    }
+
+    // M3 INTO THE M6 DIODE, M7
+    let mut vsg6 = 0.6;
+    let mut i3 = 0.0;
+    for _ in 0..10 {
+        i3 = w(&sizes.m3) * nmos.at(x, vdd - vsg6).density;
+        vsg6 = pmos6.vgs_for(i3 / w(&sizes.m6), vsg6)?;
+    }
+    let b7 = pmos6.at(vsg6, vdd - out);
+    Ok(Front {
+        point: point.clone(),
+        factor: rppd_factor(design, point)?,
+        x,
+        i1,
+        b1: nmos.at(x, x),
+        b4: pmos4.at(vsg_b, vdd - x),
+        i3,
+        b3: nmos.at(x, vdd - vsg6),
+        b6: pmos6.at(vsg6, vsg6),
+        b7,
+        i7: w(&sizes.m7) * b7.density,
+    })
+}
+
+/// M2 under M2C from the cascode bias: its current, and the biases of both.
+fn m2_branch(
+    design: &Design,
+    tables: &Tables,
+    sizes: &Sizes,
+    front: &Front,
+    cascode_v: f64,
+) -> Result<(f64, Bias, Bias)> {
+    let t = &design.topology;
+    let p = &front.point;
+    let nmos = tables.grid(NMOS.name, &p.process, p.temp, t.nmos_l_um)?;
+    let (w2, w2c) = (sizes.m2.w_um * 1e-6, sizes.m2c.w_um * 1e-6);
+    let mut vds2 = 0.3;
+    let mut i2 = 0.0;
+    let mut vgs2c = 0.0;
+    for _ in 0..10 {
+        i2 = w2 * nmos.at(front.x, vds2).density;
+        vgs2c = nmos.vgs_for(i2 / w2c, t.out_v - vds2)?;
+        vds2 = (cascode_v - vgs2c).max(0.0);
+    }
+    Ok((i2, nmos.at(front.x, vds2), nmos.at(vgs2c, t.out_v - vds2)))
+}
+
+/// The least Vds - Vdsat of M2 and M2C at one cascode bias.
+pub fn m2_headroom(
+    design: &Design,
+    tables: &Tables,
+    sizes: &Sizes,
+    front: &Front,
+    cascode_v: f64,
+) -> Result<f64> {
+    let (_, b2, b2c) = m2_branch(design, tables, sizes, front, cascode_v)?;
+    Ok((b2.vds - b2.vdsat).min(b2c.vds - b2c.vdsat))
+}
+
 const HEADROOM_V: f64 = 0.05;
 
 /// Every transistor's bias at one point from the tables, from the supply down each branch:
-/// M1 with M4 (X = Y = Vgs1), M2 under M2C from the cascode bias, M3 into the M6 diode, M7
-/// and M5 from vdd to out.
+/// M1 with M4, M2 under M2C from the cascode bias, M3 into the M6 diode, M7 and M5 from vdd
+/// to out.
 pub fn solve(
     design: &Design,
     tables: &Tables,
@@ -172,66 +271,38 @@ pub fn solve(
     params: &Params,
     point: &CornerPoint,
 ) -> Result<Solved> {
+    let f = front(design, tables, sizes, params, point)?;
+    solve_from(design, tables, sizes, params, &f)
+}
+
+pub fn solve_from(
+    design: &Design,
+    tables: &Tables,
+    sizes: &Sizes,
+    params: &Params,
+    f: &Front,
+) -> Result<Solved> {
     let t = &design.topology;
-    let (process, temp, vdd, out) = (&point.process, point.temp, point.vdd, t.out_v);
-    let nmos = tables.grid(NMOS.name, process, temp, t.nmos_l_um)?;
-    let pmos4 = tables.grid(PMOS.name, process, temp, t.m4.l_um)?;
-    let pmos6 = tables.grid(PMOS.name, process, temp, t.m6.l_um)?;
-    let pmos5 = tables.grid(PMOS.name, process, temp, t.m5.l_um)?;
-    let w = |s: &Size| s.w_um * 1e-6;
-    let factor = rppd_factor(design, point)?;
-
-    // M4 FROM ITS DIODE, M1
-    let ibias = design.source.ibias_ua * 1e-6;
-    let vsg_b = diode_vgs(pmos4, ibias / w(&sizes.m4_diode), |v| v)?;
-    let mut x = 0.6;
-    let mut i1 = params.i1_ma * 1e-3;
-    for _ in 0..12 {
-        i1 = w(&sizes.m4) * pmos4.at(vsg_b, vdd - x).density;
-        x = diode_vgs(nmos, i1 / w(&sizes.m1), |v| v)?;
-    }
-    let b1 = nmos.at(x, x);
-    let b4 = pmos4.at(vsg_b, vdd - x);
-
-    // M2 UNDER M2C
-    let mut vds2 = 0.3;
-    let mut i2 = 0.0;
-    let mut vgs2c = 0.0;
-    for _ in 0..12 {
-        i2 = w(&sizes.m2) * nmos.at(x, vds2).density;
-        vgs2c = nmos.vgs_for(i2 / w(&sizes.m2c), out - vds2)?;
-        vds2 = (params.cascode_v - vgs2c).max(0.0);
-    }
-    let b2 = nmos.at(x, vds2);
-    let b2c = nmos.at(vgs2c, out - vds2);
-
-    // M3 INTO THE M6 DIODE, M7
-    let mut vsg6 = 0.6;
-    let mut i3 = 0.0;
-    for _ in 0..12 {
-        i3 = w(&sizes.m3) * nmos.at(x, vdd - vsg6).density;
-        vsg6 = pmos6.vgs_for(i3 / w(&sizes.m6), vsg6)?;
-    }
-    let b3 = nmos.at(x, vdd - vsg6);
-    let b6 = pmos6.at(vsg6, vsg6);
-    let b7 = pmos6.at(vsg6, vdd - out);
-    let i7 = w(&sizes.m7) * b7.density;
+    let point = &f.point;
+    let (temp, vdd, out) = (point.temp, point.vdd, t.out_v);
+    let pmos5 = tables.grid(PMOS.name, &point.process, temp, t.m5.l_um)?;
+    let (i2, b2, b2c) = m2_branch(design, tables, sizes, f, params.cascode_v)?;
 
     // M5 SUPPLIES WHAT M7 DOES NOT
-    let i5 = i2 - i7;
+    let i5 = i2 - f.i7;
     if i5 <= 0.0 {
         return Err(Error::new(format!(
             "{}, {} V, {} C: M7 carries {:.3} mA, more than M2's {:.3} mA, so M5 has no current",
             point.corner,
             vdd,
             temp,
-            i7 * 1e3,
+            f.i7 * 1e3,
             i2 * 1e3
         )));
     }
-    let r5 = t.m5.r5_ohm * factor;
+    let r5 = t.m5.r5_ohm * f.factor;
     let source5 = vdd - i5 * r5;
-    let vsg5 = pmos5.vgs_for(i5 / w(&sizes.m5), source5 - out)?;
+    let vsg5 = pmos5.vgs_for(i5 / (sizes.m5.w_um * 1e-6), source5 - out)?;
     let b5 = pmos5.at(vsg5, source5 - out);
 
     let transistor = |name, size: Size, current_a, bias: Bias| Transistor {
@@ -242,24 +313,24 @@ pub fn solve(
         margin_v: bias.vds - bias.vdsat,
     };
     let transistors = vec![
-        transistor("M1", sizes.m1, i1, b1),
+        transistor("M1", sizes.m1, f.i1, f.b1),
         transistor("M2", sizes.m2, i2, b2),
         transistor("M2C", sizes.m2c, i2, b2c),
-        transistor("M3", sizes.m3, i3, b3),
-        transistor("M4", sizes.m4, i1, b4),
+        transistor("M3", sizes.m3, f.i3, f.b3),
+        transistor("M4", sizes.m4, f.i1, f.b4),
         transistor("M5", sizes.m5, i5, b5),
-        transistor("M6", sizes.m6, i3, b6),
-        transistor("M7", sizes.m7, i7, b7),
+        transistor("M6", sizes.m6, f.i3, f.b6),
+        transistor("M7", sizes.m7, f.i7, f.b7),
     ];
-    let supply = i1 + i3 + i2 + t.bias_ma * 1e-3;
-    let low = vds2 + b2c.vdsat + HEADROOM_V;
-    let high = (source5 - b5.vdsat).min(vdd - b7.vdsat) - HEADROOM_V;
+    let supply = f.i1 + f.i3 + i2 + t.bias_ma * 1e-3;
+    let low = b2.vds + b2c.vdsat + HEADROOM_V;
+    let high = (source5 - b5.vdsat).min(vdd - f.b7.vdsat) - HEADROOM_V;
     Ok(Solved {
         point: point.clone(),
         transistors,
-        x_v: x,
-        rf_ohm: params.rf_ohm * factor,
-        rl_ohm: params.rl_ohm * factor,
+        x_v: f.x,
+        rf_ohm: params.rf_ohm * f.factor,
+        rl_ohm: params.rl_ohm * f.factor,
         r5_ohm: r5,
         m5_gate_v: source5 - vsg5,
         supply_ma: supply * 1e3,

@@ -39,7 +39,7 @@ pub fn refusal(
     let mut reasons = Vec::new();
     match least(headroom, |h| h.margin_mv) {
         None => reasons.push("the headroom table is empty".to_string()),
-        Some(h) if !(h.margin_mv >= HEADROOM_MV) => reasons.push(format!(
+        Some(h) if h.margin_mv.is_nan() || h.margin_mv < HEADROOM_MV => reasons.push(format!(
             "{} at {} keeps {:.1} mV of Vds - Vdsat, under {HEADROOM_MV} mV",
             h.device,
             at(&h.corner, h.vdd, h.temp),
@@ -49,7 +49,7 @@ pub fn refusal(
     }
     match greatest(points, |p| p.supply_ma) {
         None => reasons.push("no point is predicted".to_string()),
-        Some(p) if !(p.supply_ma <= current_limit_ma) => reasons.push(format!(
+        Some(p) if p.supply_ma.is_nan() || p.supply_ma > current_limit_ma => reasons.push(format!(
             "the supply current at {} is {:.3} mA, over {current_limit_ma} mA",
             at(&p.corner, p.vdd, p.temp),
             p.supply_ma

@@ -1,6 +1,8 @@
 use super::bias::Tables;
 use super::design::Design;
-use super::op::{figures, frequencies, solve, Figures, Params, Sizes, Solved};
+use super::op::{
+    figures, frequencies, front, m2_headroom, solve_from, Figures, Front, Params, Sizes, Solved,
+};
 use super::rules::{greatest, least, HEADROOM_MV};
 use crate::error::{Error, Result};
 use crate::kit::Kit;
@@ -78,31 +80,29 @@ impl<'a> Context<'a> {
         }
     }
 
-    fn solve_all(&self, sizes: &Sizes, params: &Params) -> Result<Vec<Solved>> {
+    fn fronts(&self, sizes: &Sizes, params: &Params) -> Result<Vec<Front>> {
         self.points
             .iter()
-            .map(|point| solve(self.design, self.tables, sizes, params, point))
+            .map(|point| front(self.design, self.tables, sizes, params, point))
             .collect()
     }
 
     /// The least headroom of M2 and M2C over the points at one cascode bias.
-    fn cascode_headroom(&self, sizes: &Sizes, params: &Params) -> f64 {
-        match self.solve_all(sizes, params) {
-            Ok(solved) => solved
-                .iter()
-                .flat_map(|s| [s.device("M2").margin_v, s.device("M2C").margin_v])
-                .fold(f64::INFINITY, f64::min),
-            Err(_) => f64::NEG_INFINITY,
-        }
+    fn cascode_headroom(&self, sizes: &Sizes, fronts: &[Front], cascode_v: f64) -> f64 {
+        fronts
+            .iter()
+            .map(|f| m2_headroom(self.design, self.tables, sizes, f, cascode_v))
+            .try_fold(f64::INFINITY, |least, m| m.map(|m| least.min(m)))
+            .unwrap_or(f64::NEG_INFINITY)
     }
 
     /// The cascode bias that keeps the most headroom on M2 and M2C together, by a golden
     /// section over the design's range with a fixed count of steps. M2's headroom rises with
     /// the bias and M2C's falls, so their least has one peak.
-    pub fn choose_cascode(&self, sizes: &Sizes, params: &Params) -> f64 {
+    pub fn choose_cascode(&self, sizes: &Sizes, fronts: &[Front]) -> f64 {
         let ratio = (5f64.sqrt() - 1.0) / 2.0;
         let [mut low, mut high] = self.design.search.cascode_v;
-        let at = |v: f64| self.cascode_headroom(sizes, &Params { cascode_v: v, ..*params });
+        let at = |v: f64| self.cascode_headroom(sizes, fronts, v);
         let mut a = high - ratio * (high - low);
         let mut b = low + ratio * (high - low);
         let (mut fa, mut fb) = (at(a), at(b));
@@ -137,12 +137,23 @@ impl<'a> Context<'a> {
             cascode_v: 0.0,
         };
         let sizes = Sizes::of(self.design, &params);
-        params.cascode_v = self.choose_cascode(&sizes, &params);
-        self.evaluate_at(params, sizes)
+        let fronts = self.fronts(&sizes, &params)?;
+        params.cascode_v = self.choose_cascode(&sizes, &fronts);
+        self.evaluate_from(params, sizes, &fronts)
     }
 
-    pub fn evaluate_at(&self, params: Params, sizes: Sizes) -> Result<Evaluation> {
-        let solved = self.solve_all(&sizes, &params)?;
+    /// The design at given values and cascode bias.
+    pub fn evaluate_at(&self, params: Params) -> Result<Evaluation> {
+        let sizes = Sizes::of(self.design, &params);
+        let fronts = self.fronts(&sizes, &params)?;
+        self.evaluate_from(params, sizes, &fronts)
+    }
+
+    fn evaluate_from(&self, params: Params, sizes: Sizes, fronts: &[Front]) -> Result<Evaluation> {
+        let solved = fronts
+            .iter()
+            .map(|f| solve_from(self.design, self.tables, &sizes, &params, f))
+            .collect::<Result<Vec<_>>>()?;
         let figures = solved
             .iter()
             .map(|s| figures(self.design, self.kit, self.tables, s, &self.frequencies))
@@ -156,9 +167,8 @@ impl<'a> Context<'a> {
         let worst = |key: fn(&Figures) -> f64| {
             key(greatest(&figures, key).expect("every design has points"))
         };
-        let fewest = |key: fn(&Figures) -> f64| {
-            key(least(&figures, key).expect("every design has points"))
-        };
+        let fewest =
+            |key: fn(&Figures) -> f64| key(least(&figures, key).expect("every design has points"));
         let most_current = greatest(&solved, |s| s.supply_ma)
             .expect("every design has points")
             .supply_ma;
@@ -243,7 +253,9 @@ impl<'a> Context<'a> {
             windows = windows.map(|w| w * s.shrink);
         }
         let evaluation = self.evaluate(best).map_err(|err| {
-            Error::new(format!("no design in the search ranges can be solved: {err}"))
+            Error::new(format!(
+                "no design in the search ranges can be solved: {err}"
+            ))
         })?;
         Ok((evaluation, count))
     }

@@ -1,0 +1,375 @@
+mod common;
+
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+use common::{case, design, scratch};
+use wellmatch::sizing::{
+    greatest, least, refusal, solve, Design, Headroom, Params, Prediction, Sizes, Sizing, Tables,
+};
+use wellmatch::tables::{points_of, write_csv, CornerPoint, Table};
+
+fn run(args: &[&str]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_wellmatch"))
+        .args(args)
+        .env("PDK", "ihp-sg13g2")
+        .output()
+        .unwrap()
+}
+
+fn stderr(output: &Output) -> String {
+    String::from_utf8_lossy(&output.stderr).into_owned()
+}
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn headroom(device: &str, margin_mv: f64) -> Headroom {
+    Headroom {
+        device: device.to_string(),
+        corner: "ss".to_string(),
+        vdd: 1.08,
+        temp: 85.0,
+        current_ma: 1.0,
+        margin_mv,
+        ..Headroom::default()
+    }
+}
+
+fn prediction(corner: &str, supply_ma: f64) -> Prediction {
+    Prediction {
+        corner: corner.to_string(),
+        vdd: 1.32,
+        temp: 85.0,
+        supply_ma,
+        ..Prediction::default()
+    }
+}
+
+// REFUSAL RULES
+
+#[test]
+fn a_headroom_of_49_mv_is_refused_and_51_mv_accepted() {
+    let points = [prediction("tt", 12.0)];
+    let reason = refusal(&[headroom("M5", 49.0)], &points, 14.0).expect("49 mV is refused");
+    assert!(
+        reason.contains("M5") && reason.contains("49.0 mV"),
+        "{reason}"
+    );
+    assert!(reason.contains("ss, 1.08 V, 85 C"), "{reason}");
+    assert_eq!(refusal(&[headroom("M5", 51.0)], &points, 14.0), None);
+}
+
+#[test]
+fn a_current_of_14_01_ma_is_refused_and_13_99_ma_accepted() {
+    let rows = [headroom("M1", 200.0)];
+    let reason = refusal(&rows, &[prediction("ff", 14.01)], 14.0).expect("14.01 mA is refused");
+    assert!(
+        reason.contains("14.010 mA") && reason.contains("ff, 1.32 V, 85 C"),
+        "{reason}"
+    );
+    assert_eq!(refusal(&rows, &[prediction("ff", 13.99)], 14.0), None);
+}
+
+#[test]
+fn the_worst_point_is_found_in_either_order() {
+    let low = headroom("M2", 40.0);
+    let high = headroom("M2C", 45.0);
+    for rows in [[low.clone(), high.clone()], [high.clone(), low.clone()]] {
+        assert_eq!(least(&rows, |h| h.margin_mv).unwrap().device, "M2");
+        assert_eq!(greatest(&rows, |h| h.margin_mv).unwrap().device, "M2C");
+        let reason = refusal(&rows, &[prediction("tt", 1.0)], 14.0).unwrap();
+        assert!(reason.starts_with("M2 at"), "{reason}");
+    }
+    let small = prediction("ss", 14.2);
+    let large = prediction("ff", 14.5);
+    for points in [
+        [small.clone(), large.clone()],
+        [large.clone(), small.clone()],
+    ] {
+        let reason = refusal(&[headroom("M1", 100.0)], &points, 14.0).unwrap();
+        assert!(
+            reason.contains("ff, 1.32 V") && reason.contains("14.500"),
+            "{reason}"
+        );
+    }
+}
+
+#[test]
+fn a_headroom_that_is_not_a_number_is_refused() {
+    let rows = [headroom("M1", 80.0), headroom("M7", f64::NAN)];
+    let reason = refusal(&rows, &[prediction("tt", 1.0)], 14.0).unwrap();
+    assert!(reason.starts_with("M7"), "{reason}");
+}
+
+// POINTS
+
+#[test]
+fn the_points_are_every_corner_at_every_supply_and_temperature() {
+    let points = points_of(&root().join("signoff/lna.limits.toml")).unwrap();
+    assert_eq!(points.len(), 45);
+    let slow = points
+        .iter()
+        .find(|p| p.corner == "ss_fast_passives" && p.vdd == 1.08 && p.temp == 85.0)
+        .unwrap();
+    assert_eq!((slow.process.as_str(), slow.res.as_str()), ("ss", "bcs"));
+}
+
+// INPUTS
+
+#[test]
+fn a_missing_design_file_stops_with_its_name() {
+    let out = scratch("sizing_missing_design");
+    let output = run(&["size", "designs/none.toml", "--out", out.to_str().unwrap()]);
+    assert_eq!(output.status.code(), Some(1));
+    assert!(
+        stderr(&output).contains("designs/none.toml"),
+        "{}",
+        stderr(&output)
+    );
+    assert!(!out.join("lna").exists());
+}
+
+#[test]
+fn a_garbled_design_file_stops_with_its_name_and_line() {
+    let out = scratch("sizing_garbled_design");
+    let file = case("sizing/garbled.toml");
+    let output = run(&[
+        "size",
+        file.to_str().unwrap(),
+        "--out",
+        out.to_str().unwrap(),
+    ]);
+    assert_eq!(output.status.code(), Some(1));
+    let text = stderr(&output);
+    assert!(
+        text.contains("garbled.toml") && text.contains("line 6"),
+        "{text}"
+    );
+    assert!(!out.join("lna").exists());
+}
+
+#[test]
+fn an_unknown_field_in_the_design_file_is_refused() {
+    let folder = scratch("sizing_unknown_field");
+    let text = std::fs::read_to_string(design("lna.toml"))
+        .unwrap()
+        .replace("[source]\n", "[source]\nrs = 50.0\n");
+    let file = folder.join("lna.toml");
+    std::fs::write(&file, text).unwrap();
+    let err = Design::load(&file).unwrap_err();
+    assert!(err.message().contains("unknown field `rs`"), "{err}");
+}
+
+#[test]
+fn missing_tables_stop_with_the_file_named() {
+    let out = scratch("sizing_missing_tables");
+    let empty = out.join("tables");
+    std::fs::create_dir_all(&empty).unwrap();
+    let file = design("lna.toml");
+    let output = run(&[
+        "size",
+        file.to_str().unwrap(),
+        "--tables",
+        empty.to_str().unwrap(),
+        "--out",
+        out.to_str().unwrap(),
+    ]);
+    assert_eq!(output.status.code(), Some(1));
+    assert!(
+        stderr(&output).contains("nmos_tt.csv is missing"),
+        "{}",
+        stderr(&output)
+    );
+    assert!(!out.join("lna").exists());
+}
+
+#[test]
+fn a_kit_not_on_the_machine_stops_the_sizing_with_2() {
+    let out = scratch("sizing_nokit");
+    let file = design("lna.toml");
+    let output = run(&[
+        "size",
+        file.to_str().unwrap(),
+        "--kit",
+        "nokit",
+        "--out",
+        out.to_str().unwrap(),
+    ]);
+    assert_eq!(output.status.code(), Some(2));
+    assert!(stderr(&output).contains("kit 'nokit' is not known"));
+    assert!(!out.join("lna").exists());
+}
+
+// HAND CALCULATION
+
+/// ln(ID/W) and gm/ID at a bias, from the table's rows by bilinear interpolation.
+fn by_hand(path: &Path, vgs: f64, vds: f64) -> (f64, f64) {
+    let table = Table::load(path).unwrap();
+    let rows: Vec<_> = table
+        .points
+        .iter()
+        .filter(|p| p.temp_c == 27.0 && (p.l_um - 0.13).abs() < 1e-9)
+        .collect();
+    let step = |x: f64, h: f64| ((x / h).floor() * h, (x / h).floor() * h + h);
+    let (g0, g1) = step(vgs + 1e-9, 0.025);
+    let (d0, d1) = step(vds + 1e-9, 0.05);
+    let at = |g: f64, d: f64| {
+        rows.iter()
+            .find(|p| (p.vgs - g).abs() < 1e-4 && (p.vds - d).abs() < 1e-4)
+            .unwrap_or_else(|| panic!("no row at {g}, {d}"))
+    };
+    let (t, u) = ((vgs - g0) / 0.025, (vds - d0) / 0.05);
+    let mix = |f: &dyn Fn(f64, f64) -> f64| {
+        (1.0 - t) * ((1.0 - u) * f(g0, d0) + u * f(g0, d1))
+            + t * ((1.0 - u) * f(g1, d0) + u * f(g1, d1))
+    };
+    (
+        mix(&|g, d| at(g, d).id_per_w.ln()),
+        mix(&|g, d| at(g, d).gm_id),
+    )
+}
+
+#[test]
+fn m2_width_from_its_gm_matches_a_hand_calculation_from_the_table() {
+    let folder = case("sizing/tables");
+    let design = Design::load(&design("lna.toml")).unwrap();
+    let t = &design.topology;
+    let lengths = [
+        ("nmos", t.nmos_l_um),
+        ("pmos", t.m4.l_um),
+        ("pmos", t.m6.l_um),
+        ("pmos", t.m5.l_um),
+    ];
+    let tables = Tables::load(&folder, &["tt".to_string()], &[27.0], &lengths).unwrap();
+    let params = Params {
+        w1_um: 120.0,
+        i1_ma: 3.0,
+        rf_ohm: 346.0,
+        w2_um: 433.0,
+        rl_ohm: 203.0,
+        cascode_v: 0.85,
+    };
+    let point = CornerPoint {
+        corner: "tt".to_string(),
+        process: "tt".to_string(),
+        res: "typ".to_string(),
+        vdd: 1.2,
+        temp: 27.0,
+    };
+    let sizes = Sizes::of(&design, &params);
+    let solved = solve(&design, &tables, &sizes, &params, &point).unwrap();
+    let m2 = solved.device("M2");
+
+    // The target gm over gm/ID at M2's bias gives its current, and the density its width.
+    let (log_density, gm_id) = by_hand(&folder.join("nmos_tt.csv"), m2.bias.vgs, m2.bias.vds);
+    let width_um = m2.gm() / gm_id / log_density.exp() * 1e6;
+    assert!(
+        (width_um / m2.size.w_um - 1.0).abs() < 0.01,
+        "by hand {width_um} um, sized {} um",
+        m2.size.w_um
+    );
+    // M2 shares M1's gate, and M3 is M2 over 1 + RF/Rs to within half a finger pair.
+    assert_eq!(m2.bias.vgs, solved.device("M1").bias.vgs);
+    let m3 = solved.device("M3").size.w_um;
+    assert!((m3 - 433.0 / (1.0 + 346.0 / 50.0)).abs() <= 3.46, "{m3}");
+}
+
+// THE COMMITTED DESIGN
+
+#[test]
+fn the_design_is_sized_and_read_back() {
+    let tables = root().join("build/tables");
+    let out = scratch("sizing_design");
+    let file = design("lna.toml");
+    let output = run(&[
+        "size",
+        file.to_str().unwrap(),
+        "--tables",
+        tables.to_str().unwrap(),
+        "--out",
+        out.to_str().unwrap(),
+    ]);
+    assert_eq!(output.status.code(), Some(0), "{}", stderr(&output));
+    let sizing = Sizing::load(&out.join("lna/sizing.toml")).unwrap();
+    assert_eq!(sizing.points.len(), 45);
+    assert_eq!(sizing.headroom.len(), 45 * 8);
+    assert!(sizing.headroom.iter().all(|h| h.margin_mv >= 50.0));
+    assert!(sizing.points.iter().all(|p| p.supply_ma <= 14.0));
+    for name in [
+        "M1", "RF", "M2", "M2C", "M3", "M4", "M5", "M6", "M7", "RL", "CL",
+    ] {
+        assert!(sizing.device(name).is_some(), "{name}");
+    }
+}
+
+#[test]
+fn a_design_without_headroom_is_refused_and_nothing_written() {
+    let tables = root().join("build/tables");
+    let out = scratch("sizing_refused");
+    let limits = root().join("signoff/lna.limits.toml");
+    let text = std::fs::read_to_string(design("lna.toml"))
+        .unwrap()
+        .replace("out_v = 0.6\n", "out_v = 0.45\n")
+        .replace(
+            "limits = \"../signoff/lna.limits.toml\"",
+            &format!("limits = \"{}\"", limits.display()),
+        );
+    let file = out.join("low_out.toml");
+    std::fs::write(&file, text).unwrap();
+    let output = run(&[
+        "size",
+        file.to_str().unwrap(),
+        "--tables",
+        tables.to_str().unwrap(),
+        "--out",
+        out.to_str().unwrap(),
+    ]);
+    assert_eq!(output.status.code(), Some(1));
+    let text = stderr(&output);
+    assert!(
+        text.contains("refused") && text.contains("mV of Vds - Vdsat"),
+        "{text}"
+    );
+    assert!(!out.join("lna").exists());
+}
+
+/// Rewrites tests/cases/sizing/tables from a full run in build/tables; run by hand.
+#[test]
+#[ignore]
+fn write_small_sizing_tables() {
+    let folder = case("sizing/tables");
+    std::fs::create_dir_all(&folder).unwrap();
+    let keep = [
+        ("nmos", vec![0.13], (0.4, 0.8)),
+        ("pmos", vec![0.25, 0.35, 0.5], (0.4, 0.9)),
+    ];
+    for (device, lengths, (least_vgs, most_vgs)) in keep {
+        let full = Table::load(&root().join(format!("build/tables/{device}_tt.csv"))).unwrap();
+        let kept: Vec<_> = full
+            .points
+            .iter()
+            .filter(|p| {
+                p.temp_c == 27.0
+                    && lengths.iter().any(|l| (p.l_um - l).abs() < 1e-9)
+                    && p.vgs > least_vgs - 1e-6
+                    && p.vgs < most_vgs + 1e-6
+                    && p.vds < 0.8 + 1e-6
+            })
+            .copied()
+            .collect();
+        let title = format!(
+            "Generated by the ignored test write_small_sizing_tables in tests/sizing.rs from build/tables/{device}_tt.csv \
+             (27 C, L = {lengths:?} um, Vgs {least_vgs} to {most_vgs} V, Vds up to 0.8 V); do not edit"
+        );
+        write_csv(
+            &folder.join(format!("{device}_tt.csv")),
+            &title,
+            full.fingers,
+            full.finger_width_um,
+            &kept,
+        )
+        .unwrap();
+    }
+}
