@@ -23,13 +23,14 @@ PYTEST := $(VENV)/bin/pytest
 VENV_READY := $(VENV)/installed
 
 TABLES := $(BUILD)/tables/least_noise.csv
+SIZING := $(BUILD)/lna/sizing.toml
 NETLISTS := $(ARRAYS:%=$(BUILD)/spice/%.spice)
 LAYOUTS := $(ARRAYS:%=$(BUILD)/gds/%.gds)
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 .PHONY: all test unit derivation check signoff klvs clean
 
-all: $(TABLES) $(NETLISTS) $(LAYOUTS)
+all: $(TABLES) $(SIZING) $(NETLISTS) $(LAYOUTS)
 
 $(TOOL): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -37,6 +38,9 @@ $(TOOL): $(SOURCES)
 
 $(TABLES): signoff/lna.limits.toml $(TOOL)
 	$(TOOL) tables --workers $(WORKERS) --out $(BUILD)
+
+$(SIZING): designs/lna.toml signoff/lna.limits.toml $(TABLES) $(TOOL)
+	$(TOOL) size designs/lna.toml --tables $(BUILD)/tables --out $(BUILD)
 
 $(BUILD)/spice/%.spice: designs/%.toml $(TOOL)
 	$(TOOL) netlist --array $< --out $(BUILD)
@@ -79,4 +83,4 @@ klvs: $(NETLISTS) $(LAYOUTS)
 	done
 
 clean:
-	rm -rf $(BUILD)/tables $(BUILD)/spice $(BUILD)/gds $(BUILD)/lef $(BUILD)/signoff $(BUILD)/klvs $(BUILD)/test
+	rm -rf $(BUILD)/tables $(BUILD)/lna $(BUILD)/spice $(BUILD)/gds $(BUILD)/lef $(BUILD)/signoff $(BUILD)/klvs $(BUILD)/test

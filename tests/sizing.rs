@@ -311,7 +311,7 @@ fn a_design_without_headroom_is_refused_and_nothing_written() {
     let limits = root().join("signoff/lna.limits.toml");
     let text = std::fs::read_to_string(design("lna.toml"))
         .unwrap()
-        .replace("out_v = 0.6\n", "out_v = 0.45\n")
+        .replace("out_v = 0.65\n", "out_v = 0.45\n")
         .replace(
             "limits = \"../signoff/lna.limits.toml\"",
             &format!("limits = \"{}\"", limits.display()),

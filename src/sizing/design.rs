@@ -78,6 +78,7 @@ pub struct Injector {
     pub l_um: f64,
     pub finger_width_um: f64,
     pub r5_ohm: f64,
+    pub r5_width_um: f64, // R5 is wider than RF and RL, so that its ends leave it a body
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -160,6 +161,7 @@ impl Design {
             ("topology.m5.l_um", t.m5.l_um),
             ("topology.m5.finger_width_um", t.m5.finger_width_um),
             ("topology.m5.r5_ohm", t.m5.r5_ohm),
+            ("topology.m5.r5_width_um", t.m5.r5_width_um),
             ("topology.rppd.sheet_ohm", t.rppd.sheet_ohm),
             ("topology.rppd.width_um", t.rppd.width_um),
             ("topology.rppd.factor_bcs", t.rppd.factor_bcs),

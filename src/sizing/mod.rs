@@ -223,18 +223,24 @@ fn transistor(name: &str, kind: Kind, size: &Size, typical: Option<&op::Transist
     }
 }
 
-/// An rppd bar of the design's width for a resistance at res_typ, with its two ends.
-fn resistor(design: &Design, name: &str, ohm: f64) -> Device {
+/// An rppd bar of a width for a resistance at res_typ, with its two ends; the card widens
+/// the bar by 6 nm.
+fn resistor(design: &Design, name: &str, ohm: f64, width_um: f64) -> Result<Device> {
     let r = &design.topology.rppd;
-    let body = ohm - 2.0 * r.end_ohm_um / r.width_um;
-    Device {
+    let body = ohm - 2.0 * r.end_ohm_um / width_um;
+    if body <= 0.0 {
+        return Err(Error::new(format!(
+            "{name} of {ohm:.1} ohm is less than the two ends of an rppd bar {width_um} um wide"
+        )));
+    }
+    Ok(Device {
         name: name.to_string(),
         kind: Kind::Rppd,
-        length_um: Some(body * (r.width_um + 0.006) / r.sheet_ohm),
-        width_um: Some(r.width_um),
+        length_um: Some(body * (width_um + 0.006) / r.sheet_ohm),
+        width_um: Some(width_um),
         ohm: Some(ohm),
         ..Device::default()
-    }
+    })
 }
 
 fn is_typical(p: &CornerPoint) -> bool {
@@ -249,7 +255,7 @@ pub fn sizing_of(design: &Design, origin: &str, e: &Evaluation) -> Result<Sizing
     let p = &e.params;
     let mut devices = vec![
         transistor("M1", Kind::Nmos, &z.m1, at("M1")),
-        resistor(design, "RF", p.rf_ohm),
+        resistor(design, "RF", p.rf_ohm, design.topology.rppd.width_um)?,
         transistor("M4", Kind::Pmos, &z.m4, at("M4")),
         transistor("M4D", Kind::Pmos, &z.m4_diode, None),
         transistor("M2", Kind::Nmos, &z.m2, at("M2")),
@@ -258,8 +264,13 @@ pub fn sizing_of(design: &Design, origin: &str, e: &Evaluation) -> Result<Sizing
         transistor("M6", Kind::Pmos, &z.m6, at("M6")),
         transistor("M7", Kind::Pmos, &z.m7, at("M7")),
         transistor("M5", Kind::Pmos, &z.m5, at("M5")),
-        resistor(design, "R5", design.topology.m5.r5_ohm),
-        resistor(design, "RL", p.rl_ohm),
+        resistor(
+            design,
+            "R5",
+            design.topology.m5.r5_ohm,
+            design.topology.m5.r5_width_um,
+        )?,
+        resistor(design, "RL", p.rl_ohm, design.topology.rppd.width_um)?,
         Device {
             name: "CL".to_string(),
             kind: Kind::NmosCap,

@@ -67,7 +67,7 @@ Every NF is referred to a source at 290 K. The kit's default MOS card (rfmode=0)
 | device tables | `wellmatch tables`, every corner and temperature | not a sign-off item | |
 | design equations | `wellmatch equations`, compared with lcapy | not a sign-off item | |
 | `lna_mirror` (M1, M2, M3) | schematic, layout, LEF, `wellmatch check-layout` with the current density of every wire and via at the file's drain currents | DRC, LVS, extraction, LEF and the guard-ring fault pass in `signoff run signoff/lna.toml`, and the kit's KLayout LVS matches in `make klvs` (2026-12-23) | the drain currents are placeholders until the sizing gives them (`wellmatch:sizing`) |
-| sizing of the LNA | no | | `wellmatch:sizing` |
+| sizing of the LNA | `wellmatch size designs/lna.toml` on the equations and tables (`doc/sizing.md`); the predicted worst NF misses its budget | not a sign-off item | `wellmatch:sizing` |
 | the LNA's netlist, benches and layout | no | | every `lna:spec` row, `wellmatch:netlist`, `wellmatch:layout` |
 | the buffer | no | | `wellmatch:buffer` |
 
@@ -79,7 +79,7 @@ On a fresh machine of the project's kind, from the repository's root:
 
 | Command | Does |
 |---|---|
-| `make` | builds the tool, then the device tables (266 ngspice runs) before any layout, then every netlist and layout under `build/` |
+| `make` | builds the tool, then the device tables (266 ngspice runs) before any layout, the LNA's sizing (`build/lna/sizing.toml`), then every netlist and layout under `build/` |
 | `make test` | runs what `make` builds, every test (cargo's and the lcapy derivation), the layout check on every array, `signoff run` for every configuration, and the kit's KLayout LVS on every array (`make klvs`) |
 
 ## Tools the project needs
@@ -101,6 +101,7 @@ Both commands set up what they need themselves. They set PDK=ihp-sg13g2 (the mac
 | `wellmatch layout --array FILE [--out DIR]` | `DIR/gds/CELL.gds` and `DIR/lef/CELL.lef` |
 | `wellmatch area --array FILE` | the array's bounding box |
 | `wellmatch tables [--workers N] [--out DIR]` | `DIR/tables/{nmos,pmos}_{tt,ss,ff}.csv`, `nfmin.csv` and `least_noise.csv`, with the least-noise densities printed |
+| `wellmatch size FILE [--tables DIR] [--out DIR] [--kit NAME]` | `DIR/lna/sizing.toml`, every device of the LNA with its predicted figures and headroom at the 45 points; a design under 50 mV of Vds - Vdsat or over 14 mA at any point is refused with exit 1, and a kit not on the machine exits 2 |
 | `wellmatch equations FILE` | the design equations of the stage for every `[[point]]` of a parameter file, as JSON on standard output |
 | `wellmatch check-layout GDS [CELL] --array FILE ...` | the tiler's own layout check, read from the GDS with the array file of every array in it; one line per miss and exit 1, or a one-line summary and exit 0 |
 
@@ -181,10 +182,11 @@ Each gate is contacted at both ends. Each row carries a Metal2 `vss` source bus,
 | Path | Holds |
 |---|---|
 | `src/` | the crate, one folder per stage: `kit`, `cells` (the array's description and the unit finger), `layout` (placement, drawing, GDS and LEF), `netlist`, `check`, `tables`, `equations`; `spice` runs ngspice for every stage |
-| `designs/` | the design inputs (today the mirror array's file) |
+| `designs/` | the design inputs (the LNA's design file and the mirror array's file) |
 | `tests/` | the tests, with inputs we write in `tests/cases/` |
 | `klvs/` | the step that runs the kit's KLayout LVS deck |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/design_review.rst` | the project's review table |
 | `doc/mirror_array.md` | the mirror array's drawing, currents, gate feed and extracted coupling |
 | `doc/tables.md` | the device tables, with plots written by `doc/plot_tables.py` |
+| `doc/sizing.md` | the LNA's sizing: objective, method, chosen design, predicted worst figures and headroom |
