@@ -57,7 +57,7 @@ impl Margins {
     }
 }
 
-/// Headroom below the rule ranks a design under every design that keeps it.
+/// A design under the refusal rules ranks under every design that keeps them.
 const UNDER_RULE: f64 = -100.0;
 /// A design the tables cannot solve ranks under all others.
 const UNSOLVED: f64 = -1e9;
@@ -178,10 +178,14 @@ impl<'a> Context<'a> {
             gain_db: fewest(|f| f.gain_db) - l.gain_min_db - m.gain_db,
             current: (l.current_max_ma - m.current_ma - most_current) / m.current_ma_per_db,
         };
-        let score = if least_headroom_mv >= HEADROOM_MV {
+        // The refusal rules are constraints: a design that breaks either ranks under all
+        // that keep both, by how far it breaks them.
+        let over_current = (most_current - l.current_max_ma).max(0.0);
+        let under_headroom = (HEADROOM_MV - least_headroom_mv).max(0.0);
+        let score = if over_current == 0.0 && under_headroom == 0.0 {
             margins.least()
         } else {
-            UNDER_RULE + (least_headroom_mv - HEADROOM_MV) / 1000.0
+            UNDER_RULE - under_headroom / 1000.0 - over_current
         };
         Ok(Evaluation {
             params,
