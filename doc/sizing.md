@@ -1,0 +1,117 @@
+# Sizing of the LNA
+
+`wellmatch size designs/lna.toml` turns the design file, the device tables and the loaded design equations into every device of the LNA, and writes `build/lna/sizing.toml`. The file holds each device, the bias levels, the predicted figures at every point and the headroom table, in the schema that the netlister reads. The sizing is done on the equations only. No figure below comes from a simulation.
+
+## Inputs
+
+The design file states what a designer chooses. The corners, supplies, temperatures and row limits are read from the locked limits file that it names, which gives 5 corners at 1.08, 1.2 and 1.32 V and -40, 27 and 85 C (45 points).
+
+| Group | Holds |
+|---|---|
+| `[source]` | source 50 ohm, pad 50 fF, load 250 fF, band 0.1 to 2 GHz, NF band 0.2 to 2 GHz, `ibias` 100 uA |
+| `[topology]` | the level of `out` (held by the servo at `vref`), the channel-noise factor, the nmos length and finger width, M2C's width over M2's, M4, M6 with M7, and M5 with R5, the rppd data, CL, the servo's gain and pole, and the current of the bias branches |
+| `[margins]` | the budgets inside the locked limits, and how many mA of current count as 1 dB in the objective |
+| `[search]` | the ranges of W1, I1, RF, W2, RL and the cascode bias, and the counts of the search |
+| `[[device]]` | devices the equations do not set, copied to the sizing as given |
+
+A missing file, a TOML error (with its line) and an unknown field each stop the command with the file named, and nothing is written.
+
+## Bias at every point
+
+Every transistor is biased from the tables of its process corner and temperature. For a device at a current, the Vgs of its density ID/W is found at its Vds, interpolated in the logarithm of the density, and gm/ID, gds, Cgg, Cgd and Vdsat are read there. The node voltages follow the stage's branches from the supply:
+
+- M4's gate line comes from a pmos diode (M4D) that carries `ibias`, and M4's current follows from its own Vsd, so I1 moves with the supply. M1 sets X = Y = Vgs1 at that current, with Vds1 = Vgs1.
+- M2 shares M1's gate. Its Vds is the cascode bias less M2C's Vgs, and M2C's drain sits at `out`.
+- M3 shares Y's level and drives the M6 diode. M7 copies M6 at its own Vsd = vdd - `out`.
+- M5 supplies M2's current less M7's, with R5 between its source and `vdd`.
+- The supply current is I1 + I2 + I3 plus the bias branches that the design file states (0.35 mA).
+
+rppd is taken at its resistor corner (0.9 at bcs, 1.1 at wcs, from the sheet resistances of the kit's corner library) and at the card's tc1 and tc2 from 27 C, for RF, RL and R5.
+
+The headroom table gives each transistor's drain current and Vds - Vdsat at every point. A design with less than 50 mV on any transistor at any point, or more than the locked 14 mA at any point, is refused with exit 1, and the message names the device or the point and the figure.
+
+## Predicted figures
+
+The small-signal stage of each point is built from the biases (gm, gds1, gds4, the capacitances at X, Y, the mirror line and `out`, M2's gate resistance, M5's noise under its degeneration) and solved by the loaded equations at the band's lower edge and at 10 log-spaced frequencies over the NF band. Gain is the least over the band, S11 the worst over the band and NF the worst over the NF band. NF is referred to a source at 290 K, NF = 10 log10(1 + (total/share - 1) T/290). The cancellation gain is the loaded equations' gm2/gm3 at which M1's noise vanishes at `out`, at 0.1 GHz, and `gm2_over_gm3` is the ratio as sized.
+
+The kit's default MOS card (rfmode=0) has no gate resistance, and its excess short-channel noise is off. The design file therefore sets every channel's noise factor to the long-channel 2/3. This value is not fitted to the tables, and with 1.0 the same search ends at a worst NF of about 4.2 dB.
+
+## Objective and search
+
+The objective is the least margin over the binding rows at their worst points against the schematic budgets of the architecture:
+
+| Row | Budget | Margin |
+|---|---|---|
+| NF | 3.2 dB (limit 3.5 dB less 0.3 dB) | budget less the worst NF |
+| S11 | -11.5 dB (limit -10 dB less 1.5 dB) | budget less the worst S11 |
+| gain | 13.5 dB (limit 12 dB plus 1.5 dB) | the least gain less the budget |
+| supply current | 13.6 mA (limit 14 mA less 0.4 mA) | budget less the largest current, at 1 mA per dB |
+
+Headroom and the 14 mA limit are constraints. A design that breaks either ranks under every design that keeps both.
+
+The search runs over W1, I1, RF, W2 and RL. M3 is M2 over 1 + RF/Rs, M2C is as wide as M2, M4 is sized for its density at I1, and M6 and M7 for theirs at M3's nominal current. Every nmos width is an even count of 3.46 um fingers, so the prediction is of the devices as drawn. For each design, the cascode bias is the one that keeps the most headroom on M2 and M2C together, by a golden section with 20 steps over 0.5 to 1.1 V. The search first tries a grid of 4 values of each parameter (1,024 designs), then makes 6 coordinate passes of 7 values each in windows that halve every pass (210 designs). Ties keep the earlier design, and nothing depends on time, so the result depends only on the design file and the tables. The run takes about 2.5 s.
+
+## Chosen design
+
+Made by `wellmatch size designs/lna.toml` at commit 8276953, with the tables copied from the main worktree's `build/tables` (not swept again here).
+
+| Device | Size | Current at tt, 1.2 V, 27 C |
+|---|---|---|
+| M1 | 52 x 3.46 um = 179.92 um, L 0.13 um | 3.06 mA |
+| RF | 254.3 ohm (rppd 2 um by 1.69 um) | |
+| M4 | 102 x 5 um = 510 um, L 0.5 um | 3.06 mA |
+| M4D | 2 x 8.34 um, L 0.5 um | 0.1 mA |
+| M2, M2C | 158 x 3.46 um = 546.68 um, L 0.13 um | 7.58 mA |
+| M3 | 26 x 3.46 um = 89.96 um, L 0.13 um | 1.52 mA |
+| M6, M7 | 50 x 3 um = 150 um, L 0.25 um | 1.52 mA, 1.50 mA |
+| M5 | 200 x 5 um = 1000 um, L 0.35 um | 6.08 mA |
+| R5 | 10 ohm (rppd 20 um by 0.5 um) | |
+| RL | 400 ohm (rppd 2 um by 2.82 um) | |
+| CL | 40 pF nmos capacitor | |
+
+The levels are `vref` = `out` = 0.65 V and a cascode bias of 0.874 V. `out` may lie from 0.625 to 0.693 V with every transistor of its branches at 50 mV or more at every point. X sits at 0.573 V at tt, 1.2 V, 27 C. RL ends at the top of its search range (400 ohm), where a wider range gained 0.02 dB in an earlier run of the same search.
+
+## Predicted worst figures
+
+| Figure | Worst | Point | Locked limit | Budget |
+|---|---|---|---|---|
+| NF | 3.60 dB | ss_fast_passives, 1.08 V, 85 C | 3.5 dB | 3.2 dB |
+| S11 | -11.11 dB | ff_slow_passives, 1.08 V, 85 C | -10 dB | -11.5 dB |
+| gain | 17.45 dB | ss_fast_passives, 1.08 V, 85 C | 12 dB | 13.5 dB |
+| supply current | 13.98 mA | ff, 1.32 V, 85 C | 14 mA | 13.6 mA |
+
+The least current is 11.28 mA (ss, 1.08 V, -40 C). At tt, 1.2 V, 27 C the predictions are NF 2.86 dB, S11 -13.3 dB, gain 19.1 dB and 12.5 mA. The cancellation gain runs from 5.26 to 6.74 over the points while gm2/gm3 as sized runs from 5.04 to 5.68. NF, S11 and the current bind together at about 0.4 dB short of their budgets. The predicted worst NF is over the locked limit, so this design does not meet the NF row on the equations.
+
+## Headroom
+
+The least Vds - Vdsat of each transistor over the 45 points:
+
+| Device | Least | Point | Vds | Vdsat |
+|---|---|---|---|---|
+| M2C | 74.8 mV | ff, 1.08 V, 85 C | 0.274 V | 0.199 V |
+| M2 | 75.2 mV | ss, 1.32 V, -40 C | 0.229 V | 0.154 V |
+| M5 | 92.8 mV | ff_slow_passives, 1.08 V, 85 C | 0.352 V | 0.259 V |
+| M7 | 164.8 mV | ff, 1.08 V, 85 C | 0.430 V | 0.265 V |
+| M4 | 208.7 mV | ss, 1.08 V, 85 C | 0.484 V | 0.275 V |
+| M3 | 247.5 mV | ss, 1.08 V, 85 C | 0.430 V | 0.183 V |
+| M1 | 293.3 mV | ff, 1.08 V, 85 C | 0.489 V | 0.196 V |
+| M6 | 300.5 mV | ff, 1.08 V, 85 C | 0.566 V | 0.266 V |
+
+The passive corners share the figures of their process corner where the resistors do not enter (M2 and M2C). M5's gate sits at 0.376 V or more (ss, 1.08 V, -40 C).
+
+## Set by the design file
+
+The equations do not set these, and they come from the design file for now:
+
+- M4's length and density, M6's and M7's length and density, and M5's width, length and R5.
+- The level of `out` (0.65 V), CL (40 pF), the servo's gain (50) and pole (20 kHz) as seen through M5, and the current of the bias branches (0.35 mA).
+- The decoupling capacitors CD4 (10 pF), CD5 (20 pF), CVREF (10 pF) and CCAS (10 pF), copied as given. Their names are ours and may differ from the netlist's.
+- The servo, the `vref` and cascode references and the diode that M5 mirrors are not sized.
+
+## Limits of the prediction
+
+- Junction capacitances are not in the tables and are left out of C_X, C_Y, the mirror line and `out`. M5's gate capacitance across R5 is left out, so M5's noise is its low-frequency value.
+- The noise factor 2/3 is an assumption and must be checked against ngspice .noise runs once the netlist and benches exist.
+- rppd is drawn with the card's end resistance (35 ohm um at each end) but has not been simulated.
+- The search is a grid and coordinate passes, not a global search, and RL ends at its upper bound.
+- The M2 and M2C mirror error comes only from the Vds difference in the tables. Mismatch and the servo's DC error are not modelled.
