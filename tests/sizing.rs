@@ -279,7 +279,7 @@ fn m2_width_from_its_gm_matches_a_hand_calculation_from_the_table() {
 // THE COMMITTED DESIGN
 
 #[test]
-fn the_design_is_sized_and_read_back() {
+fn the_design_is_sized_the_same_twice_and_read_back() {
     let tables = root().join("build/tables");
     let out = scratch("sizing_design");
     let file = design("lna.toml");
@@ -292,6 +292,19 @@ fn the_design_is_sized_and_read_back() {
         out.to_str().unwrap(),
     ]);
     assert_eq!(output.status.code(), Some(0), "{}", stderr(&output));
+    let text = std::fs::read_to_string(out.join("lna/sizing.toml")).unwrap();
+    let again = scratch("sizing_design_again");
+    let output = run(&[
+        "size",
+        file.to_str().unwrap(),
+        "--tables",
+        tables.to_str().unwrap(),
+        "--out",
+        again.to_str().unwrap(),
+    ]);
+    assert_eq!(output.status.code(), Some(0), "{}", stderr(&output));
+    let second = std::fs::read_to_string(again.join("lna/sizing.toml")).unwrap();
+    assert!(text == second, "two runs of the search differ");
     let sizing = Sizing::load(&out.join("lna/sizing.toml")).unwrap();
     assert_eq!(sizing.points.len(), 45);
     assert_eq!(sizing.headroom.len(), 45 * 8);

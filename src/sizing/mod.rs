@@ -4,6 +4,7 @@ mod op;
 mod rules;
 mod search;
 
+use std::collections::BTreeMap;
 use std::path::Path;
 
 use serde::{Deserialize, Serialize};
@@ -103,6 +104,10 @@ pub struct Prediction {
     pub x_v: f64, // the DC level of in, X and Y
     #[serde(default)]
     pub m5_gate_v: f64,
+    #[serde(default)]
+    pub nf_frequency_hz: f64, // where NF is worst
+    #[serde(default)]
+    pub nf_excess: BTreeMap<String, f64>, // each source's excess noise factor there
 }
 
 /// One transistor's drain current and Vds - Vdsat at one point.
@@ -303,6 +308,12 @@ pub fn sizing_of(design: &Design, origin: &str, e: &Evaluation) -> Result<Sizing
             gm2_over_gm3: f.gm2_over_gm3,
             x_v: s.x_v,
             m5_gate_v: s.m5_gate_v,
+            nf_frequency_hz: f.nf_frequency_hz,
+            nf_excess: f
+                .nf_excess
+                .iter()
+                .map(|(k, v)| (k.to_string(), *v))
+                .collect(),
         });
         for t in &s.transistors {
             headroom.push(Headroom {

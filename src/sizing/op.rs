@@ -1,3 +1,5 @@
+use std::collections::BTreeMap;
+
 use super::bias::{Bias, Grid, Tables};
 use super::design::Design;
 use crate::equations::{loaded, m2_gate_resistance, Gate, Stage};
@@ -422,6 +424,8 @@ pub struct Figures {
     pub s11_db: f64,  // worst over the band
     pub cancellation: f64,
     pub gm2_over_gm3: f64,
+    pub nf_frequency_hz: f64,                   // where NF is worst
+    pub nf_excess: BTreeMap<&'static str, f64>, // each source's excess noise factor there
 }
 
 /// The band's lower edge, then the NF band on a log grid.
@@ -453,6 +457,8 @@ pub fn figures(
     let mut s11_db = f64::NEG_INFINITY;
     let mut cancellation = f64::NAN;
     let mut ratio = f64::NAN;
+    let mut nf_frequency_hz = f64::NAN;
+    let mut nf_excess = BTreeMap::new();
     for (k, f) in frequencies.iter().enumerate() {
         let p = stage(design, kit, tables, solved, *f);
         let l = loaded(&p);
@@ -463,8 +469,10 @@ pub fn figures(
         gain_db = gain_db.min(l.gain_db);
         // An exact match is counted as -200 dB.
         s11_db = s11_db.max(l.s11_db.unwrap_or(-200.0));
-        if *f >= nf_band[0] * 1e9 * (1.0 - 1e-9) {
-            nf_db = nf_db.max(l.nf_db);
+        if *f >= nf_band[0] * 1e9 * (1.0 - 1e-9) && (l.nf_db.is_nan() || l.nf_db > nf_db) {
+            nf_db = l.nf_db;
+            nf_frequency_hz = *f;
+            nf_excess = l.excess;
         }
     }
     let values = [gain_db, nf_db, s11_db, cancellation, ratio];
@@ -480,5 +488,7 @@ pub fn figures(
         s11_db,
         cancellation,
         gm2_over_gm3: ratio,
+        nf_frequency_hz,
+        nf_excess,
     })
 }

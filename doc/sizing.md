@@ -53,7 +53,7 @@ The search runs over W1, I1, RF, W2 and RL. M3 is M2 over 1 + RF/Rs, M2C is as w
 
 ## Chosen design
 
-Made by `wellmatch size designs/lna.toml` at commit 8276953, with the tables copied from the main worktree's `build/tables` (not swept again here).
+Made by `wellmatch size designs/lna.toml` at commit 8276953 (the noise table below by the same command one commit later, which only adds the excess noise factors to the file), with the tables copied from the main worktree's `build/tables` (not swept again here).
 
 | Device | Size | Current at tt, 1.2 V, 27 C |
 |---|---|---|
@@ -69,7 +69,7 @@ Made by `wellmatch size designs/lna.toml` at commit 8276953, with the tables cop
 | RL | 400 ohm (rppd 2 um by 2.82 um) | |
 | CL | 40 pF nmos capacitor | |
 
-The levels are `vref` = `out` = 0.65 V and a cascode bias of 0.874 V. `out` may lie from 0.625 to 0.693 V with every transistor of its branches at 50 mV or more at every point. X sits at 0.573 V at tt, 1.2 V, 27 C. RL ends at the top of its search range (400 ohm), where a wider range gained 0.02 dB in an earlier run of the same search.
+The levels are `vref` = `out` = 0.65 V and a cascode bias of 0.874 V. `out` may lie from 0.625 to 0.693 V with every transistor of its branches at 50 mV or more at every point. X sits at 0.573 V at tt, 1.2 V, 27 C. RL ends at the top of its search range (400 ohm). The same search with RL allowed up to 800 ohm moved the least margin by 0.008 dB.
 
 ## Predicted worst figures
 
@@ -81,6 +81,23 @@ The levels are `vref` = `out` = 0.65 V and a cascode bias of 0.874 V. `out` may 
 | supply current | 13.98 mA | ff, 1.32 V, 85 C | 14 mA | 13.6 mA |
 
 The least current is 11.28 mA (ss, 1.08 V, -40 C). At tt, 1.2 V, 27 C the predictions are NF 2.86 dB, S11 -13.3 dB, gain 19.1 dB and 12.5 mA. The cancellation gain runs from 5.26 to 6.74 over the points while gm2/gm3 as sized runs from 5.04 to 5.68. NF, S11 and the current bind together at about 0.4 dB short of their budgets. The predicted worst NF is over the locked limit, so this design does not meet the NF row on the equations.
+
+At the worst NF point the noise is worst at 2 GHz, where the excess noise factors (against the source at 290 K, F = 2.29) are:
+
+| Source | Excess noise factor |
+|---|---|
+| M2 | 0.570 |
+| M5 with R5 | 0.245 |
+| RF | 0.202 |
+| M7 | 0.063 |
+| M1 | 0.054 |
+| M3 | 0.050 |
+| M4 | 0.033 |
+| M6 | 0.032 |
+| RL | 0.029 |
+| M2's gate resistance | 0.015 |
+
+M2 and the injector lead. The design file's choices of the injector barely move this. Four other choices of `out`, R5 and M5's width (0.60 to 0.65 V, 10 to 20 ohm, 1000 to 1500 um), each searched in full on a copy of the design file, moved the least margin by at most 0.035 dB.
 
 ## Headroom
 
