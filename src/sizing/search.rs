@@ -142,13 +142,6 @@ impl<'a> Context<'a> {
         self.evaluate_from(params, sizes, &fronts)
     }
 
-    /// The design at given values and cascode bias.
-    pub fn evaluate_at(&self, params: Params) -> Result<Evaluation> {
-        let sizes = Sizes::of(self.design, &params);
-        let fronts = self.fronts(&sizes, &params)?;
-        self.evaluate_from(params, sizes, &fronts)
-    }
-
     fn evaluate_from(&self, params: Params, sizes: Sizes, fronts: &[Front]) -> Result<Evaluation> {
         let solved = fronts
             .iter()
