@@ -23,6 +23,7 @@ PYTEST := $(VENV)/bin/pytest
 VENV_READY := $(VENV)/installed
 
 TABLES := $(BUILD)/tables/least_noise.csv
+SIZING := $(BUILD)/lna/sizing.toml
 NETLISTS := $(ARRAYS:%=$(BUILD)/spice/%.spice)
 LAYOUTS := $(ARRAYS:%=$(BUILD)/gds/%.gds)
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
@@ -33,7 +34,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 LNA_SIZING := tests/cases/sizing/hand.toml
 LNA := $(BUILD)/spice/lna.spice
 
-all: $(TABLES) $(NETLISTS) $(LAYOUTS) $(LNA)
+all: $(TABLES) $(SIZING) $(NETLISTS) $(LAYOUTS) $(LNA)
 
 $(TOOL): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -41,6 +42,9 @@ $(TOOL): $(SOURCES)
 
 $(TABLES): signoff/lna.limits.toml $(TOOL)
 	$(TOOL) tables --workers $(WORKERS) --out $(BUILD)
+
+$(SIZING): designs/lna.toml signoff/lna.limits.toml $(TABLES) $(TOOL)
+	$(TOOL) size designs/lna.toml --tables $(BUILD)/tables --out $(BUILD)
 
 $(BUILD)/spice/%.spice: designs/%.toml $(TOOL)
 	$(TOOL) netlist --array $< --out $(BUILD)
@@ -86,4 +90,4 @@ klvs: $(NETLISTS) $(LAYOUTS)
 	done
 
 clean:
-	rm -rf $(BUILD)/tables $(BUILD)/spice $(BUILD)/gds $(BUILD)/lef $(BUILD)/signoff $(BUILD)/klvs $(BUILD)/test
+	rm -rf $(BUILD)/tables $(BUILD)/lna $(BUILD)/spice $(BUILD)/gds $(BUILD)/lef $(BUILD)/signoff $(BUILD)/klvs $(BUILD)/test
