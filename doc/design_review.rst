@@ -23,14 +23,16 @@ non-quasi-static effect, and has its excess short-channel noise off. The
 device tables (Device tables, rfmode) show NFmin 0.35 to 3.3 dB higher at
 rfmode=1, which adds the gate resistance, so these figures are optimistic.
 
-Only the first cell exists today. ``lna_mirror`` is the nmos array of M1, M2
-and M3, drawn by the wellmatch tiler, run through the DRC, LVS, PEX and LEF
-checks of signoff and through the tiler's own layout check. The device tables
-and the design equations with their lcapy derivation exist as well.
-``.ci/run`` sets RUSTUP_HOME and CARGO_HOME and stops with a clear message if
-``cargo --version`` fails. There are no benches, sizing or buffer yet. Where
-the covering test does not exist, the table names the pending signoff row
-that holds it.
+The first cell is ``lna_mirror``, the nmos array of M1, M2 and M3, drawn by
+the wellmatch tiler, run through the DRC, LVS, PEX and LEF checks of signoff
+and through the tiler's own layout check. The device tables and the design
+equations with their lcapy derivation exist as well. So does ``wellmatch
+size``, which sizes the signal path on the equations, and a transistor-level
+schematic of the whole LNA from a hand-chosen sizing, run by the ``op`` bench
+at all 45 points. ``.ci/run`` sets RUSTUP_HOME and CARGO_HOME and stops with
+a clear message if ``cargo --version`` fails. There is no other bench, no
+layout of the whole LNA and no buffer yet. Where the covering test does not
+exist, the table names the pending signoff row that holds it.
 
 Findings
 --------
