@@ -5,7 +5,7 @@ design = "hand"
 
 [levels]
 vref_v = 0.52
-cascode_v = 0.80
+cascode_v = 0.84
 out_window_v = [0.45, 0.59]
 
 [[device]]
@@ -98,7 +98,7 @@ finger_width_um = 6
 name = "R5"
 kind = "rppd"
 width_um = 20
-ohm = 22
+ohm = 20
 
 [[device]]
 name = "M5D"
@@ -112,7 +112,7 @@ finger_width_um = 6
 name = "R5D"
 kind = "rppd"
 width_um = 1
-ohm = 1500
+ohm = 1364
 
 [[device]]
 name = "MT"
@@ -243,33 +243,33 @@ finger_width_um = 2
 [[device]]
 name = "MND"
 kind = "nmos"
-w_um = 2
-l_um = 1
-fingers = 1
+w_um = 8
+l_um = 4
+fingers = 4
 finger_width_um = 2
 
 [[device]]
 name = "MNC"
 kind = "nmos"
-w_um = 2
-l_um = 1
-fingers = 1
+w_um = 8
+l_um = 4
+fingers = 4
 finger_width_um = 2
 
 [[device]]
 name = "MPC"
 kind = "pmos"
-w_um = 20
-l_um = 1
-fingers = 4
+w_um = 40
+l_um = 2
+fingers = 8
 finger_width_um = 5
 
 [[device]]
 name = "MC"
 kind = "pmos"
-w_um = 20
-l_um = 1
-fingers = 4
+w_um = 40
+l_um = 2
+fingers = 8
 finger_width_um = 5
 
 [[device]]
@@ -292,7 +292,7 @@ finger_width_um = 10
 name = "RC"
 kind = "rppd"
 width_um = 0.5
-ohm = 28000
+ohm = 27500
 
 [[device]]
 name = "MCR"
