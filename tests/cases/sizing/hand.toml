@@ -4,8 +4,8 @@
 design = "hand"
 
 [levels]
-vref_v = 0.52
-cascode_v = 0.84
+vref_v = 0.53
+cascode_v = 0.85
 out_window_v = [0.45, 0.59]
 
 [[device]]
@@ -98,7 +98,7 @@ finger_width_um = 6
 name = "R5"
 kind = "rppd"
 width_um = 20
-ohm = 20
+ohm = 19
 
 [[device]]
 name = "M5D"
@@ -112,7 +112,7 @@ finger_width_um = 6
 name = "R5D"
 kind = "rppd"
 width_um = 1
-ohm = 1364
+ohm = 1295
 
 [[device]]
 name = "MT"
@@ -222,7 +222,7 @@ finger_width_um = 4
 name = "RR"
 kind = "rppd"
 width_um = 0.5
-ohm = 25500
+ohm = 26000
 
 [[device]]
 name = "CR"
@@ -292,7 +292,7 @@ finger_width_um = 10
 name = "RC"
 kind = "rppd"
 width_um = 0.5
-ohm = 27500
+ohm = 28200
 
 [[device]]
 name = "MCR"
