@@ -55,9 +55,12 @@ Findings
      - The follower is removed. M3 feeds a unity pmos mirror (M6, M7) into
        ``out``, and the DC level of ``out`` is tied to that of X (see 12
        and 13).
-     - The sizing headroom table at all 45 points (Vds - Vdsat of 50 mV or
-       more for each device) and the ``op`` bench after extraction. Not built
-       yet. Pending as ``wellmatch:sizing`` and ``lna:spec:supply_current``.
+     - The ``op`` bench on the hand-chosen schematic at all 45 points in
+       ``signoff run signoff/lna.toml`` at b30439d: every transistor keeps at least 56.8 mV of
+       Vds - Vdsat (row ``headroom``), with ``out`` at 0.53 V. The sizing's
+       own headroom table (``wellmatch size``) leaves 74.8 mV on its design.
+       The ``op`` bench after extraction is not built. Pending as
+       ``lna:spec:headroom`` and ``lna:spec:supply_current``.
    * - 2
      - I3 is the small difference I2 - I5 of two large currents. Under its
        cascode M2 sees 0.15 to 0.3 V against 0.6 V at M1, so I2 is only 65
@@ -67,11 +70,12 @@ Findings
      - I5 was first mirrored from a replica of M2 at the drain voltage of M2.
        Since finding 12 the servo sets M5 instead. The device tables gain a
        Vds axis.
-     - Sizing prints each branch current at all 45 points and refuses a
-       design whose ``out`` leaves its window. The Monte Carlo run prints the
-       spread of ``out`` and of the cancellation gain. The tables with their
-       Vds axis exist (``wellmatch tables``). The sizing and the Monte Carlo
-       run are not built yet. Pending as ``wellmatch:sizing`` and
+     - The ``op`` bench prints each branch current at all 45 points
+       (``signoff run signoff/lna.toml`` at b30439d), and ``wellmatch size`` writes each
+       device's current at every point in its headroom table. The tables with
+       their Vds axis exist (``wellmatch tables``). The sizing does not yet
+       refuse a design whose ``out`` leaves its window, and the Monte Carlo
+       run is not built. Pending as ``wellmatch:sizing`` and
        ``wellmatch:monte-carlo``.
    * - 3
      - Y is loaded. At L = 0.13 um, ro1 and ro4 leave about 450 ohm at Y.
@@ -186,11 +190,12 @@ Findings
      - high
      - A slow servo sets the gate of M5 to hold the DC level of ``out``, and
        M5 has resistor degeneration.
-     - The ``loop`` bench (phase margin, and settling from both initial
-       states), the ``op`` bench at all 45 points and the headroom table
-       over the Monte Carlo samples. Not built yet. Pending as
-       ``wellmatch:servo-loop``, ``wellmatch:sizing`` and
-       ``wellmatch:monte-carlo``.
+     - The ``op`` bench at all 45 points (``signoff run signoff/lna.toml`` at b30439d): the
+       servo holds ``out`` within -2.4 to +9.58 mV of ``vref`` (row
+       ``out_dc``) with M5 in saturation. The ``loop`` bench (phase margin,
+       and settling from both initial states) and the headroom table over
+       the Monte Carlo samples are not built. Pending as
+       ``wellmatch:servo-loop`` and ``wellmatch:monte-carlo``.
    * - 13
      - The DC error at ``out`` had one sign only (-0.05 to -0.42 mA through
        RL) with a mismatch sigma of 0.2 mA, and the ``vcm`` diode could only
@@ -200,9 +205,11 @@ Findings
      - The servo removes the DC error. ``vcm`` is a decoupled node without a
        DC feed, and ``vref`` (a diode replica of M1) only gives the servo its
        target.
-     - The Monte Carlo run with the spread of ``out`` and of each headroom
-       figure, and the ``nf_mismatch`` row. Not built yet. Pending as
-       ``wellmatch:monte-carlo`` and ``lna:spec:nf_mismatch``.
+     - The ``op`` bench's ``out_dc`` row at all 45 points (``signoff run signoff/lna.toml`` at b30439d,
+       -2.4 to +9.58 mV, both signs). The Monte Carlo run with the spread
+       of ``out`` and of each headroom figure, and the ``nf_mismatch`` row,
+       are not built. Pending as ``wellmatch:monte-carlo`` and
+       ``lna:spec:nf_mismatch``.
    * - 14
      - With the ``vcm`` capacitor returned to ``vdd``, ``out`` follows the
        supply above the pole of the reference, and PSRR at 500 MHz was 16.3
@@ -255,8 +262,9 @@ Findings
      - high
      - The cascoded M1 is dropped. The plain M1 reached 3.02 dB against
        3.00 dB on the same search.
-     - The sizing's headroom table at all 45 points, which names every
-       device. Not built yet. Pending as ``wellmatch:sizing``.
+     - The ``op`` bench's ``headroom`` row at all 45 points, which names the
+       device that sets it (``signoff run signoff/lna.toml`` at b30439d, 56.8 mV at worst on
+       M2C), and the headroom table of ``wellmatch size``.
    * - 18
      - ``vref`` from MR (a replica of M1) moved ``out`` the wrong way. X
        spans 0.525 to 0.702 V over the corners, high at ss and low at ff,
@@ -268,9 +276,12 @@ Findings
      - ``vref`` is a level from ``ibias`` that does not follow Vgs, chosen
        with the cascode bias so that every device keeps its headroom. The
        sizing prints the window of ``out`` at all 45 points.
-     - The ``op`` bench's headroom figures at all 45 points and over the
-       Monte Carlo samples. Not built yet. Pending as ``wellmatch:sizing``,
-       ``lna:spec:supply_current`` and ``wellmatch:monte-carlo``.
+     - The ``op`` bench's headroom figures at all 45 points (``signoff run signoff/lna.toml`` at b30439d,
+       with ``vref`` at 0.53 V from ``ibias`` through an rppd). The
+       margins at both ends of the window are thin: M2 and M2C at
+       ss_fast_passives, 85 C, and M5 at ff_slow_passives, 85 C, 1.08 V,
+       sit within 7 mV of 50 mV, because ``vref`` moves with rppd. The
+       Monte Carlo samples are not run. Pending as ``wellmatch:monte-carlo``.
    * - 19
      - M5's gate could not be lifted to 0.3 V. With the searched M5 it sat
        at 0.11 to 0.22 V at 1.08 V. Without degeneration it reached 0.38 V
@@ -281,9 +292,11 @@ Findings
      - M5 mirrors a pmos diode at ``vdd`` whose current the servo sets
        through an nmos sink. The loop's dominant pole moves to the servo's
        output.
-     - The ``loop`` bench (phase margin, and settling from both states) and
-       the ``op`` bench at all 45 points. Not built yet. Pending as
-       ``wellmatch:servo-loop`` and ``lna:spec:supply_current``.
+     - The ``op`` bench at all 45 points (``signoff run signoff/lna.toml`` at b30439d):
+       M5 mirrors the diode M5D at 1:50, its gate tapped below the drain by
+       an nmos diode so that the sink keeps its headroom, and every device
+       keeps 50 mV. The ``loop`` bench (phase margin, and settling from both
+       states) is not built. Pending as ``wellmatch:servo-loop``.
    * - 20
      - The search ran with ideal resistors at the 27 transistor points. With
        rppd at its corners, NF was 3.23 dB at ss_fast_passives, 85 C,
@@ -291,8 +304,11 @@ Findings
      - high
      - Both passive corners are in the search and the headroom table, and
        the schematic NF budget is 3.2 dB at all 45 points.
-     - The ``noise`` and ``op`` benches at all 45 points. Not built yet.
-       Pending as ``lna:spec:nf``, ``lna:spec:supply_current`` and
+     - The ``op`` bench at all 45 points, passive corners included, with
+       rppd in the schematic (``signoff run signoff/lna.toml`` at b30439d). ``wellmatch size``
+       searches at both passive corners and predicts NF 3.60 dB at
+       ss_fast_passives, 85 C, 1.08 V, over the 3.2 dB budget. The ``noise``
+       bench is not built. Pending as ``lna:spec:nf`` and
        ``wellmatch:sizing``.
    * - 21
      - The supply current was over-allocated. The searched signal path drew
@@ -302,8 +318,9 @@ Findings
      - medium
      - Everything outside the signal path stays under 0.4 mA at that point,
        or current comes out of M1 and M2.
-     - The ``op`` bench's ``idd_ma`` at all 45 points. Not built yet.
-       Pending as ``lna:spec:supply_current``.
+     - The ``op`` bench's ``idd_ma`` at all 45 points (``signoff run signoff/lna.toml`` at b30439d):
+       13.67 mA at worst (ff_slow_passives, 85 C, 1.32 V). Pending as
+       ``lna:spec:supply_current`` until the layout is extracted.
    * - 22
      - The benches table still defined NF as 10 log10(total/share), which
        prints 2.77 dB where the 290 K figure is 3.23 dB, and the two

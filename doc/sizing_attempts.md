@@ -36,7 +36,7 @@ In a1 the long MC could not source its current at 1.08 V, and the long MBN no lo
 
 ## The kept design
 
-On the kept design (c2), `signoff sim -j 4 signoff/lna.toml op --schematic` gives at all 45 points a least headroom of 56.8 mV (M2C at ss_fast_passives, 85 C, 1.32 V), a largest supply current of 13.67 mA (ff_slow_passives, 85 C, 1.32 V) and `out` within -2.4 to 9.5 mV of `vref`.
+On the kept design (c2), `signoff sim -j 4 signoff/lna.toml op --schematic` gives at all 45 points a least headroom of 56.8 mV (M2C at ss_fast_passives, 85 C, 1.32 V), a largest supply current of 13.67 mA (ff_slow_passives, 85 C, 1.32 V) and `out` within -2.4 to 9.58 mV of `vref`.
 
 The margin is still small at both ends of the window. M2 and M2C share it at ss_fast_passives, 85 C, where `vref` and so `out` sit 10% low with the fast passives. M5 bounds it at ff_slow_passives, 85 C, 1.08 V, where they sit 10% high (b2, b3 and c3 show how little room is left there). A `vref` that follows rppd less would widen the window at both ends, and so would a cascode bias from a replica of M2 and M2C. Neither was tried.
 
