@@ -79,6 +79,7 @@ pub struct Injector {
     pub finger_width_um: f64,
     pub r5_ohm: f64,
     pub r5_width_um: f64, // R5 is wider than RF and RL, so that its ends leave it a body
+    pub diode_ratio: f64, // M5's fingers over those of its diode M5D
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -86,7 +87,8 @@ pub struct Injector {
 pub struct Rppd {
     pub sheet_ohm: f64,  // rsh_rppd at res_typ
     pub end_ohm_um: f64, // rzspec, each end, over the width
-    pub width_um: f64,   // RF, RL and R5
+    pub width_um: f64,   // RF, RL and R5D
+    pub bias_width_um: f64, // RR and RC
     pub factor_bcs: f64, // rsh at res_bcs over res_typ
     pub factor_wcs: f64, // rsh at res_wcs over res_typ
     pub tc1: f64,        // per K from 27 C
@@ -162,8 +164,10 @@ impl Design {
             ("topology.m5.finger_width_um", t.m5.finger_width_um),
             ("topology.m5.r5_ohm", t.m5.r5_ohm),
             ("topology.m5.r5_width_um", t.m5.r5_width_um),
+            ("topology.m5.diode_ratio", t.m5.diode_ratio),
             ("topology.rppd.sheet_ohm", t.rppd.sheet_ohm),
             ("topology.rppd.width_um", t.rppd.width_um),
+            ("topology.rppd.bias_width_um", t.rppd.bias_width_um),
             ("topology.rppd.factor_bcs", t.rppd.factor_bcs),
             ("topology.rppd.factor_wcs", t.rppd.factor_wcs),
             ("topology.cl_pf", t.cl_pf),

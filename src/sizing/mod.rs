@@ -11,7 +11,7 @@ use serde::{Deserialize, Serialize};
 
 use crate::error::{Error, Result};
 use crate::kit::Kit;
-use crate::tables::{points_of, row_limit, CornerPoint, RowLimit};
+use crate::tables::{points_of, row_limit, CornerPoint, RowLimit, NMOS};
 
 pub use bias::{Bias, Grid, Tables};
 pub use design::Design;
@@ -204,7 +204,13 @@ pub fn size(design_path: &Path, tables_dir: &Path, kit: &Kit) -> Result<Outcome>
     let (points, limits, tables) = inputs(design_path, &design, tables_dir)?;
     let context = Context::new(&design, kit, &tables, &points, limits);
     let (evaluation, evaluations) = context.search()?;
-    let sizing = sizing_of(&design, &design_path.display().to_string(), &evaluation)?;
+    let sizing = sizing_of(
+        &design,
+        kit,
+        &tables,
+        &design_path.display().to_string(),
+        &evaluation,
+    )?;
     let refusal = refusal(&sizing.headroom, &sizing.points, limits.current_max_ma);
     Ok(Outcome {
         sizing,
@@ -228,20 +234,16 @@ fn transistor(name: &str, kind: Kind, size: &Size, typical: Option<&op::Transist
     }
 }
 
-/// An rppd bar of a width for a resistance at res_typ, with its two ends; the card widens
-/// the bar by 6 nm.
-fn resistor(design: &Design, name: &str, ohm: f64, width_um: f64) -> Result<Device> {
-    let r = &design.topology.rppd;
-    let body = ohm - 2.0 * r.end_ohm_um / width_um;
-    if body <= 0.0 {
-        return Err(Error::new(format!(
-            "{name} of {ohm:.1} ohm is less than the two ends of an rppd bar {width_um} um wide"
-        )));
-    }
+/// An rppd bar of a width for a resistance at res_typ, its length from the kit's rppd data.
+fn resistor(kit: &Kit, name: &str, ohm: f64, width_um: f64) -> Result<Device> {
+    let length = kit
+        .rppd
+        .length_nm(ohm, width_um)
+        .map_err(|e| Error::new(format!("{name}: {}", e.message())))?;
     Ok(Device {
         name: name.to_string(),
         kind: Kind::Rppd,
-        length_um: Some(body * (width_um + 0.006) / r.sheet_ohm),
+        length_um: Some(length as f64 / 1000.0),
         width_um: Some(width_um),
         ohm: Some(ohm),
         ..Device::default()
@@ -252,37 +254,114 @@ fn is_typical(p: &CornerPoint) -> bool {
     p.corner == "tt" && p.vdd == 1.2 && p.temp == 27.0
 }
 
+/// W/L of a transistor the design file gives.
+fn aspect(device: &Device) -> Result<f64> {
+    let width = device
+        .w_um
+        .or_else(|| Some(device.fingers? as f64 * device.finger_width_um?));
+    match (width, device.l_um) {
+        (Some(w), Some(l)) if w > 0.0 && l > 0.0 => Ok(w / l),
+        _ => Err(Error::new(format!(
+            "{} has no width and length to mirror by",
+            device.name
+        ))),
+    }
+}
+
 /// The file `wellmatch size` writes for an evaluated design.
-pub fn sizing_of(design: &Design, origin: &str, e: &Evaluation) -> Result<Sizing> {
-    let typical = e.solved.iter().find(|s| is_typical(&s.point));
-    let at = |name: &str| typical.map(|s| s.device(name));
+pub fn sizing_of(
+    design: &Design,
+    kit: &Kit,
+    tables: &Tables,
+    origin: &str,
+    e: &Evaluation,
+) -> Result<Sizing> {
+    let typical = e
+        .solved
+        .iter()
+        .find(|s| is_typical(&s.point))
+        .ok_or_else(|| Error::new(format!("{origin}: no point at tt, 1.2 V, 27 C")))?;
+    let at = |name: &str| Some(typical.device(name));
+    let given = |name: &str| {
+        design
+            .fixed
+            .iter()
+            .find(|d| d.name == name)
+            .ok_or_else(|| Error::new(format!("{origin}: the design file gives no device {name}")))
+    };
+    let t = &design.topology;
     let z = &e.sizes;
     let p = &e.params;
+    let levels = Levels {
+        vref_v: t.out_v,
+        cascode_v: p.cascode_v,
+        out_window_v: [
+            e.solved
+                .iter()
+                .map(|s| s.out_window_v[0])
+                .fold(f64::NEG_INFINITY, f64::max),
+            e.solved
+                .iter()
+                .map(|s| s.out_window_v[1])
+                .fold(f64::INFINITY, f64::min),
+        ],
+    };
+
+    // M5'S DIODE
+    let ratio = (z.m5.fingers as f64 / t.m5.diode_ratio).round().max(1.0) as u32;
+    let m5_diode = Size {
+        w_um: ratio as f64 * z.m5.finger_width_um,
+        fingers: ratio,
+        ..z.m5
+    };
+    let r5d_ohm = t.m5.r5_ohm * z.m5.fingers as f64 / ratio as f64;
+
+    // REFERENCES FROM THE IBIAS DIODE
+    let ibias = design.source.ibias_ua * 1e-6;
+    let diode = z.m4_diode.w_um / z.m4_diode.l_um;
+    let vref_a = ibias * aspect(given("MR")?)? / diode;
+    let cascode_a = ibias * aspect(given("MBN")?)? / diode * aspect(given("MNC")?)?
+        / aspect(given("MND")?)?
+        * aspect(given("MC")?)?
+        / aspect(given("MPC")?)?;
+    let mcr = given("MCR")?;
+    let mcr_l = mcr
+        .l_um
+        .ok_or_else(|| Error::new(format!("{origin}: MCR has no l_um")))?;
+    let nmos = tables.grid(NMOS.name, &typical.point.process, 27.0, mcr_l)?;
+    let vcr = op::diode_vgs(nmos, cascode_a / (aspect(mcr)? * mcr_l * 1e-6), |v| v)?;
+    if vcr >= levels.cascode_v {
+        return Err(Error::new(format!(
+            "{origin}: MCR's Vgs of {vcr:.3} V at {:.1} uA is above the cascode bias of {:.3} V",
+            cascode_a * 1e6,
+            levels.cascode_v
+        )));
+    }
+
     let mut devices = vec![
-        transistor("M1", Kind::Nmos, &z.m1, at("M1")),
-        resistor(design, "RF", p.rf_ohm, design.topology.rppd.width_um)?,
+        transistor("MB", Kind::Pmos, &z.m4_diode, None),
         transistor("M4", Kind::Pmos, &z.m4, at("M4")),
-        transistor("M4D", Kind::Pmos, &z.m4_diode, None),
+        transistor("M1", Kind::Nmos, &z.m1, at("M1")),
+        resistor(kit, "RF", p.rf_ohm, t.rppd.width_um)?,
         transistor("M2", Kind::Nmos, &z.m2, at("M2")),
         transistor("M2C", Kind::Nmos, &z.m2c, at("M2C")),
         transistor("M3", Kind::Nmos, &z.m3, at("M3")),
         transistor("M6", Kind::Pmos, &z.m6, at("M6")),
         transistor("M7", Kind::Pmos, &z.m7, at("M7")),
         transistor("M5", Kind::Pmos, &z.m5, at("M5")),
+        resistor(kit, "R5", t.m5.r5_ohm, t.m5.r5_width_um)?,
+        transistor("M5D", Kind::Pmos, &m5_diode, None),
+        resistor(kit, "R5D", r5d_ohm, t.rppd.width_um)?,
+        resistor(kit, "RL", p.rl_ohm, t.rppd.width_um)?,
+        resistor(kit, "RR", levels.vref_v / vref_a, t.rppd.bias_width_um)?,
         resistor(
-            design,
-            "R5",
-            design.topology.m5.r5_ohm,
-            design.topology.m5.r5_width_um,
+            kit,
+            "RC",
+            (levels.cascode_v - vcr) / cascode_a,
+            t.rppd.bias_width_um,
         )?,
-        resistor(design, "RL", p.rl_ohm, design.topology.rppd.width_um)?,
-        Device {
-            name: "CL".to_string(),
-            kind: Kind::NmosCap,
-            value_pf: Some(design.topology.cl_pf),
-            ..Device::default()
-        },
     ];
+    // CL is drawn as the design file gives it, at the value the equations take.
     for fixed in &design.fixed {
         if devices.iter().any(|d| d.name == fixed.name) {
             return Err(Error::new(format!(
@@ -290,7 +369,11 @@ pub fn sizing_of(design: &Design, origin: &str, e: &Evaluation) -> Result<Sizing
                 fixed.name
             )));
         }
-        devices.push(fixed.clone());
+        let mut device = fixed.clone();
+        if device.name == "CL" {
+            device.value_pf = Some(t.cl_pf);
+        }
+        devices.push(device);
     }
     let mut points = Vec::new();
     let mut headroom = Vec::new();
@@ -330,23 +413,9 @@ pub fn sizing_of(design: &Design, origin: &str, e: &Evaluation) -> Result<Sizing
             });
         }
     }
-    let low = e
-        .solved
-        .iter()
-        .map(|s| s.out_window_v[0])
-        .fold(f64::NEG_INFINITY, f64::max);
-    let high = e
-        .solved
-        .iter()
-        .map(|s| s.out_window_v[1])
-        .fold(f64::INFINITY, f64::min);
     Ok(Sizing {
         design: origin.to_string(),
-        levels: Levels {
-            vref_v: design.topology.out_v,
-            cascode_v: p.cascode_v,
-            out_window_v: [low, high],
-        },
+        levels,
         devices,
         points,
         headroom,

@@ -65,13 +65,13 @@ impl Sizes {
         let m4_um = i1 / t.m4.density_a_per_m * 1e6;
         let m4 = fingers_for(m4_um, t.m4.l_um, t.m4.finger_width_um);
         let ibias = design.source.ibias_ua * 1e-6;
-        // Two fingers of whatever width keeps the mirror ratio exact.
-        let diode_um = m4.w_um * ibias / i1;
+        // Two fingers of whatever width, to the nanometre, keeps the mirror ratio.
+        let finger_um = (m4.w_um * ibias / i1 / 2.0 * 1000.0).round() / 1000.0;
         let m4_diode = Size {
-            w_um: diode_um,
+            w_um: 2.0 * finger_um,
             l_um: t.m4.l_um,
             fingers: 2,
-            finger_width_um: diode_um / 2.0,
+            finger_width_um: finger_um,
         };
         let i3 = i1 * m3.w_um / m1.w_um;
         let m6_um = i3 / t.m6.density_a_per_m * 1e6;
@@ -154,7 +154,7 @@ pub fn rppd_factor(design: &Design, point: &CornerPoint) -> Result<f64> {
 
 /// The Vgs of a device at a current, with Vds given as a function of Vgs (a diode, or a
 /// drain tied to the gate's node), by fixed-point steps.
-fn diode_vgs(grid: &Grid, density: f64, vds_of: impl Fn(f64) -> f64) -> Result<f64> {
+pub(super) fn diode_vgs(grid: &Grid, density: f64, vds_of: impl Fn(f64) -> f64) -> Result<f64> {
     let mut vgs = 0.6;
     for _ in 0..10 {
         vgs = grid.vgs_for(density, vds_of(vgs))?;
