@@ -30,7 +30,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 .PHONY: all test unit derivation check signoff klvs clean
 
-# The LNA's schematic comes from the hand-chosen sizing until wellmatch size writes its own.
+# The LNA's schematic comes from the hand-chosen sizing until the sized one passes the op bench.
 LNA_SIZING := tests/cases/sizing/hand.toml
 LNA := $(BUILD)/spice/lna.spice
 

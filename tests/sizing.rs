@@ -4,8 +4,11 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 use common::{case, design, scratch};
+use wellmatch::kit::Kit;
+use wellmatch::netlist::lna::{lna_spice, transistors};
 use wellmatch::sizing::{
-    greatest, least, refusal, solve, Design, Headroom, Params, Prediction, Sizes, Sizing, Tables,
+    greatest, least, refusal, solve, Design, Device, Headroom, Params, Prediction, Sizes, Sizing,
+    Tables,
 };
 use wellmatch::tables::{points_of, write_csv, CornerPoint, Table};
 
@@ -346,6 +349,100 @@ fn a_design_without_headroom_is_refused_and_nothing_written() {
         "{text}"
     );
     assert!(!out.join("lna").exists());
+}
+
+// THE NETLISTER READS THE SIZING
+
+fn size_into(file: &Path, out: &Path) -> Output {
+    let tables = root().join("build/tables");
+    run(&[
+        "size",
+        file.to_str().unwrap(),
+        "--tables",
+        tables.to_str().unwrap(),
+        "--out",
+        out.to_str().unwrap(),
+    ])
+}
+
+/// The design file with its limits path made absolute and a replacement applied.
+fn edited_design(out: &Path, from: &str, to: &str) -> PathBuf {
+    let limits = root().join("signoff/lna.limits.toml");
+    let text = std::fs::read_to_string(design("lna.toml")).unwrap();
+    assert!(text.contains(from), "{from}");
+    let text = text.replace(from, to).replace(
+        "limits = \"../signoff/lna.limits.toml\"",
+        &format!("limits = \"{}\"", limits.display()),
+    );
+    let file = out.join("edited.toml");
+    std::fs::write(&file, text).unwrap();
+    file
+}
+
+fn ratio(device: &Device) -> f64 {
+    device.w_um.unwrap() / device.l_um.unwrap()
+}
+
+#[test]
+fn the_written_sizing_is_netlisted_whole() {
+    let out = scratch("sizing_netlisted");
+    let output = size_into(&design("lna.toml"), &out);
+    assert_eq!(output.status.code(), Some(0), "{}", stderr(&output));
+    let sizing = Sizing::load(&out.join("lna/sizing.toml")).unwrap();
+    let kit = Kit::named("ihp-sg13g2").unwrap();
+    let text = lna_spice(&sizing, &kit, "sizing.toml").expect("the netlister accepts the sizing");
+    for name in transistors() {
+        assert!(text.contains(&format!("\nX{name} ")), "{name}");
+    }
+
+    // References from the ibias diode
+    let device = |name: &str| sizing.device(name).unwrap();
+    let ibias = 100e-6;
+    let vref_a = ibias * ratio(device("MR")) / ratio(device("MB"));
+    let rr = device("RR").ohm.unwrap();
+    assert!((rr * vref_a - sizing.levels.vref_v).abs() < 1e-9, "RR {rr}");
+    let cascode_a = ibias * ratio(device("MBN")) / ratio(device("MB")) * ratio(device("MNC"))
+        / ratio(device("MND"))
+        * ratio(device("MC"))
+        / ratio(device("MPC"));
+    let vcr = sizing.levels.cascode_v - device("RC").ohm.unwrap() * cascode_a;
+    assert!(vcr > 0.3 && vcr < 0.7, "MCR's Vgs {vcr}");
+    let m4 = device("M4").w_um.unwrap() / device("MB").w_um.unwrap();
+    let i1 = device("M4").drain_current_ma.unwrap() / 0.1;
+    assert!(
+        (m4 / i1 - 1.0).abs() < 0.05,
+        "M4 over MB {m4}, I1 over ibias {i1}"
+    );
+    let m5 = device("M5").fingers.unwrap() as f64 / device("M5D").fingers.unwrap() as f64;
+    let r5 = device("R5D").ohm.unwrap() / device("R5").ohm.unwrap();
+    assert!((m5 - r5).abs() < 1e-9, "M5 over M5D {m5}, R5D over R5 {r5}");
+}
+
+#[test]
+fn a_design_without_a_reference_device_is_refused() {
+    let out = scratch("sizing_no_mr");
+    let file = edited_design(&out, "name = \"MR\"", "name = \"MRX\"");
+    let output = size_into(&file, &out);
+    assert_ne!(output.status.code(), Some(0));
+    assert!(
+        stderr(&output).contains("no device MR"),
+        "{}",
+        stderr(&output)
+    );
+    assert!(!out.join("lna").exists());
+}
+
+#[test]
+fn a_design_that_gives_a_sized_device_is_refused() {
+    let out = scratch("sizing_given_rr");
+    let file = edited_design(&out, "name = \"CR\"", "name = \"RR\"");
+    let output = size_into(&file, &out);
+    assert_ne!(output.status.code(), Some(0));
+    assert!(
+        stderr(&output).contains("RR is set by the sizing"),
+        "{}",
+        stderr(&output)
+    );
 }
 
 /// Rewrites tests/cases/sizing/tables from a full run in build/tables; run by hand.

@@ -85,14 +85,14 @@ pub struct Injector {
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Rppd {
-    pub sheet_ohm: f64,  // rsh_rppd at res_typ
-    pub end_ohm_um: f64, // rzspec, each end, over the width
-    pub width_um: f64,   // RF, RL and R5D
+    pub sheet_ohm: f64,     // rsh_rppd at res_typ
+    pub end_ohm_um: f64,    // rzspec, each end, over the width
+    pub width_um: f64,      // RF, RL and R5D
     pub bias_width_um: f64, // RR and RC
-    pub factor_bcs: f64, // rsh at res_bcs over res_typ
-    pub factor_wcs: f64, // rsh at res_wcs over res_typ
-    pub tc1: f64,        // per K from 27 C
-    pub tc2: f64,        // per K^2
+    pub factor_bcs: f64,    // rsh at res_bcs over res_typ
+    pub factor_wcs: f64,    // rsh at res_wcs over res_typ
+    pub tc1: f64,           // per K from 27 C
+    pub tc2: f64,           // per K^2
 }
 
 /// Margins that the search keeps inside the locked limits.

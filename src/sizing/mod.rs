@@ -282,13 +282,12 @@ pub fn sizing_of(
         .find(|s| is_typical(&s.point))
         .ok_or_else(|| Error::new(format!("{origin}: no point at tt, 1.2 V, 27 C")))?;
     let at = |name: &str| Some(typical.device(name));
-    let given = |name: &str| {
-        design
-            .fixed
-            .iter()
-            .find(|d| d.name == name)
-            .ok_or_else(|| Error::new(format!("{origin}: the design file gives no device {name}")))
-    };
+    let given =
+        |name: &str| {
+            design.fixed.iter().find(|d| d.name == name).ok_or_else(|| {
+                Error::new(format!("{origin}: the design file gives no device {name}"))
+            })
+        };
     let t = &design.topology;
     let z = &e.sizes;
     let p = &e.params;

@@ -177,7 +177,7 @@ Each gate is contacted at both ends. Each row carries a Metal2 `vss` source bus,
 
 ## The LNA's schematic
 
-`wellmatch netlist --sizing FILE` writes `.subckt lna in out ibias vdd vss` from a sizing file. Every device is a kit device (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, and MOS capacitors), named after the architecture's devices (XM1, XRF, XM2C and so on), with no `m=`. An rppd's length is worked from its resistance and width with the sheet resistance, width delta and end resistance of SG13G2 Process Specification, section 2.8. Until `wellmatch size` writes the sizing, `make` netlists the hand-chosen design in `tests/cases/sizing/hand.toml`. Besides the signal path, it holds the `ibias` diode and its pmos mirrors, the cascode bias and `vref` from `ibias`, the servo (a differential pair into an integrating MIM capacitor, sinking the current of the pmos diode that M5 mirrors) and the decoupling of every bias line.
+`wellmatch netlist --sizing FILE` writes `.subckt lna in out ibias vdd vss` from a sizing file. Every device is a kit device (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, and MOS capacitors), named after the architecture's devices (XM1, XRF, XM2C and so on), with no `m=`. An rppd's length is worked from its resistance and width with the sheet resistance, width delta and end resistance of SG13G2 Process Specification, section 2.8. The file that `wellmatch size` writes holds every device and is netlisted whole, but its schematic misses headroom and the supply current on the `op` bench (Sizing of the LNA, section Operating point of the sized schematic), so `make` still netlists the hand-chosen design in `tests/cases/sizing/hand.toml`. Besides the signal path, it holds the `ibias` diode and its pmos mirrors, the cascode bias and `vref` from `ibias`, the servo (a differential pair into an integrating MIM capacitor, sinking the current of the pmos diode that M5 mirrors) and the decoupling of every bias line.
 
 `benches/op.sp` is the `op` bench. It feeds `ibias` from an ideal 100 uA source and prints `idd_ma`, the branch currents, `out_error_mv` (`out` less `vref`) and `headroom_mv`, the least of the PSP model's Vds - Vdsat over every transistor, and echoes the device that sets it. signoff judges two rows of our own on it at every point: `headroom` (at least 50 mV) and `out_dc` (within 30 mV of `vref`). The 30 mV window is a judgement that keeps M2C and M5 inside the range for which `vref` was set. No run derived it. In `signoff run signoff/lna.toml` (2026-12-23), the hand-chosen schematic draws 11.32 to 13.75 mA, holds `out` within -2.2 to +9.4 mV of `vref`, and leaves 37.8 mV of headroom on M2C at ff, 85 C, 1.32 V. Headroom is under 50 mV at 6 of the 45 points, all at 85 C.
 

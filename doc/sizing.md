@@ -9,10 +9,10 @@ The design file states what a designer chooses. The corners, supplies, temperatu
 | Group | Holds |
 |---|---|
 | `[source]` | source 50 ohm, pad 50 fF, load 250 fF, band 0.1 to 2 GHz, NF band 0.2 to 2 GHz, `ibias` 100 uA |
-| `[topology]` | the level of `out` (held by the servo at `vref`), the channel-noise factor, the nmos length and finger width, M2C's width over M2's, M4, M6 with M7, and M5 with R5, the rppd data, CL, the servo's gain and pole, and the current of the bias branches |
+| `[topology]` | the level of `out` (held by the servo at `vref`), the channel-noise factor, the nmos length and finger width, M2C's width over M2's, M4, M6 with M7, M5 with R5 and its diode ratio, the rppd data and widths, CL, the servo's gain and pole, and the current of the bias branches |
 | `[margins]` | the budgets inside the locked limits, and how many mA of current count as 1 dB in the objective |
 | `[search]` | the ranges of W1, I1, RF, W2, RL and the cascode bias, and the counts of the search |
-| `[[device]]` | devices the equations do not set, copied to the sizing as given |
+| `[[device]]` | devices the equations do not set, under the netlist's names, copied to the sizing as given |
 
 A missing file, a TOML error (with its line) and an unknown field each stop the command with the file named, and nothing is written.
 
@@ -20,7 +20,7 @@ A missing file, a TOML error (with its line) and an unknown field each stop the 
 
 Every transistor is biased from the tables of its process corner and temperature. For a device at a current, the Vgs of its density ID/W is found at its Vds, interpolated in the logarithm of the density, and gm/ID, gds, Cgg, Cgd and Vdsat are read there. The node voltages follow the stage's branches from the supply:
 
-- M4's gate line comes from a pmos diode (M4D) that carries `ibias`, and M4's current follows from its own Vsd, so I1 moves with the supply. M1 sets X = Y = Vgs1 at that current, with Vds1 = Vgs1.
+- M4's gate line comes from the pmos diode MB that carries `ibias`, and M4's current follows from its own Vsd, so I1 moves with the supply. M1 sets X = Y = Vgs1 at that current, with Vds1 = Vgs1.
 - M2 shares M1's gate. Its Vds is the cascode bias less M2C's Vgs, and M2C's drain sits at `out`.
 - M3 shares Y's level and drives the M6 diode. M7 copies M6 at its own Vsd = vdd - `out`.
 - M5 supplies M2's current less M7's, with R5 between its source and `vdd`.
@@ -60,7 +60,7 @@ Made by `wellmatch size designs/lna.toml` at commit 8276953 (the noise table bel
 | M1 | 52 x 3.46 um = 179.92 um, L 0.13 um | 3.06 mA |
 | RF | 254.3 ohm (rppd 2 um by 1.69 um) | |
 | M4 | 102 x 5 um = 510 um, L 0.5 um | 3.06 mA |
-| M4D | 2 x 8.34 um, L 0.5 um | 0.1 mA |
+| MB | 2 x 8.336 um, L 0.5 um | 0.1 mA |
 | M2, M2C | 158 x 3.46 um = 546.68 um, L 0.13 um | 7.58 mA |
 | M3 | 26 x 3.46 um = 89.96 um, L 0.13 um | 1.52 mA |
 | M6, M7 | 50 x 3 um = 150 um, L 0.25 um | 1.52 mA, 1.50 mA |
@@ -116,18 +116,61 @@ The least Vds - Vdsat of each transistor over the 45 points:
 
 The passive corners share the figures of their process corner where the resistors do not enter (M2 and M2C). M5's gate sits at 0.376 V or more (ss, 1.08 V, -40 C).
 
+## Devices that follow from the choice
+
+The sizing writes every device of the netlist, so `wellmatch netlist --sizing build/lna/sizing.toml` takes the file as it is. The devices below are not moved by the search, but follow from what it chose:
+
+| Device | Rule | Value |
+|---|---|---|
+| MB | the `ibias` diode, at W/L of M4's over I1/`ibias`, in two fingers rounded to 1 nm | 2 x 8.336 um, L 0.5 um |
+| M5D | M5's fingers over the diode ratio of 50, rounded, at M5's finger width and length | 4 x 5 um, L 0.35 um |
+| R5D | R5 times M5's fingers over M5D's, so that M5D copies M5 with its degeneration | 500 ohm |
+| RR | `vref` over MR's current, which is `ibias` times MR's W/L over MB's | 27.09 kohm (24.0 uA) |
+| RC | the cascode bias less MCR's Vgs, over the current of MC | 29.94 kohm (12.0 uA) |
+| CL | drawn as the design file gives it, at the value the equations take | 270 um x 10 um, 40 pF |
+
+MC's current is `ibias` times the W/L ratios of MBN over MB, MNC over MND and MC over MPC. MCR's Vgs is read as a diode from the nmos table at tt and 27 C at that current (0.515 V). A cascode bias at or under MCR's Vgs stops the sizing with the figures named.
+
+Every rppd's length (RF, R5, R5D, RL, RR and RC) is found from its resistance and width with the kit's rppd data (sheet resistance, the process and model-card width deltas, and the end resistance), which is the rule the netlister checks each length against. RF, RL and R5D are 2 um wide, R5 20 um, and RR and RC 0.5 um.
+
 ## Set by the design file
 
-The equations do not set these, and they come from the design file for now:
+The equations do not set these, and they come from the design file:
 
-- M4's length and density, M6's and M7's length and density, and M5's width, length and R5.
+- M4's length and density, M6's and M7's length and density, M5's width and length, R5 and M5's diode ratio.
 - The level of `out` (0.65 V), CL (40 pF), the servo's gain (50) and pole (20 kHz) as seen through M5, and the current of the bias branches (0.35 mA).
-- The decoupling capacitors CD4 (10 pF), CD5 (20 pF), CVREF (10 pF) and CCAS (10 pF), copied as given. Their names are ours and may differ from the netlist's.
-- The servo, the `vref` and cascode references and the diode that M5 mirrors are not sized.
+- The servo (MS, MSA, MSB, MSLA, MSLB, RST and CS), M5's diode load (MT, RT and CT), the reference mirrors (MR, MBN, MND, MNC, MPC, MC and MCR), CL's drawn size and the decoupling (CB, C5, CR, CPC, CNB and CC). These are copied from the hand-chosen design that the op bench was first run on, and are not sized for the levels chosen here.
+
+A design file that gives a device the sizing sets, or that lacks a device the references need, stops the sizing with the device named.
+
+## Operating point of the sized schematic
+
+Run at commit ac1f2ab, with the tables copied from the main worktree's `build/tables`:
+
+    wellmatch size designs/lna.toml --tables build/tables --out build
+    wellmatch netlist --sizing build/lna/sizing.toml --out build
+    signoff sim signoff/lna.toml op --schematic -j 3 --out build/sim_op
+
+| Row | Limit | Result | Worst point | Points outside |
+|---|---|---|---|---|
+| headroom | at least 50 mV | -45.0 mV (MSB) | ff_slow_passives, 1.32 V, 85 C | 33 of 45 |
+| supply current | at most 14 mA | 14.45 mA | ff_slow_passives, 1.32 V, 85 C | 5 of 45 |
+| out_dc | within 30 mV | -5.9 to +13.8 mV | ss, 1.08 V, 85 C and ff_slow_passives, 1.32 V, 85 C | none |
+
+At every point the least headroom is on a device that the search does not size, and on none of M1 to M7 or M2C:
+
+- MSA or MSB, the servo's pair, at the ff and ff_slow_passives corners (down to -45.0 mV).
+- MC, the cascode bias source, at 1.08 V (down to -14.5 mV at ss, 1.08 V, 85 C).
+- M5D, M5's diode (sized here from M5, but loaded by MT and the servo), at 1.32 V (down to 27.8 mV at ss_fast_passives, 1.32 V, 85 C).
+
+The hand-chosen design held `vref` at 0.52 V and the cascode at 0.80 V, where this sizing chose 0.65 V and 0.874 V, so these devices now run nearer their edges. That cause has not been checked device by device. The supply current runs 0.47 mA above the predicted 13.98 mA at ff_slow_passives, 1.32 V, 85 C, mostly because M2 carries 9.09 mA where the tables give 8.69 mA. The bias branches take about 0.3 mA of the 0.35 mA the design file allows.
+
+Because the bench misses headroom and current, `make` still netlists the LNA from the hand-chosen sizing.
 
 ## Limits of the prediction
 
 - Junction capacitances are not in the tables and are left out of C_X, C_Y, the mirror line and `out`. M5's gate capacitance across R5 is left out, so M5's noise is its low-frequency value.
+- CL's drawn area is not checked against the 40 pF that the equations take, because the kit data holds no gate capacitance per area.
 - The noise factor 2/3 is an assumption and must be checked against ngspice .noise runs once the netlist and benches exist.
 - rppd is drawn with the card's end resistance (35 ohm um at each end) but has not been simulated.
 - The search is a grid and coordinate passes, not a global search, and RL ends at its upper bound.
