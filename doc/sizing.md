@@ -60,7 +60,7 @@ Made by `wellmatch size designs/lna.toml` at commit 8276953 (the noise table bel
 | M1 | 52 x 3.46 um = 179.92 um, L 0.13 um | 3.06 mA |
 | RF | 254.3 ohm (rppd 2 um by 1.69 um) | |
 | M4 | 102 x 5 um = 510 um, L 0.5 um | 3.06 mA |
-| MB | 2 x 8.336 um, L 0.5 um | 0.1 mA |
+| MB | 2 x 8.336 um, L 0.5 um (at commit ac1f2ab) | 0.1 mA |
 | M2, M2C | 158 x 3.46 um = 546.68 um, L 0.13 um | 7.58 mA |
 | M3 | 26 x 3.46 um = 89.96 um, L 0.13 um | 1.52 mA |
 | M6, M7 | 50 x 3 um = 150 um, L 0.25 um | 1.52 mA, 1.50 mA |
@@ -118,7 +118,7 @@ The passive corners share the figures of their process corner where the resistor
 
 ## Devices that follow from the choice
 
-The sizing writes every device of the netlist, so `wellmatch netlist --sizing build/lna/sizing.toml` takes the file as it is. The devices below are not moved by the search, but follow from what it chose:
+The sizing writes every device of the netlist, so `wellmatch netlist --sizing build/lna/sizing.toml` takes the file as it is. The devices below are not moved by the search, but follow from what it chose (values from the run at commit ac1f2ab given under Operating point of the sized schematic):
 
 | Device | Rule | Value |
 |---|---|---|
