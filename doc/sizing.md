@@ -167,6 +167,63 @@ The hand-chosen design held `vref` at 0.52 V and the cascode at 0.80 V, where th
 
 Because the bench misses headroom and current, `make` still netlists the LNA from the hand-chosen sizing.
 
+## Sizing model against ngspice, device by device
+
+To find where the sizing's operating point departs from the schematic, the sized design was run at commit 6b7789f with the tables copied from the main worktree's `build/tables`:
+
+    wellmatch size designs/lna.toml --tables build/tables --out build
+    wellmatch netlist --sizing build/lna/sizing.toml --out build
+
+Each of three points was then simulated by its own op deck (`build/compare/*/run.sp`, not kept in the tree), which includes the kit's corner libraries as the op bench's decks do, drives the LNA as `benches/op.sp` does, and prints each device's `ids`, `vgs`, `vds` and `vdss`, one ngspice run at a time per point. Each cell gives the sizing's figure, then ngspice's. Vds - Vdsat is `vds - vdss` for ngspice.
+
+tt, 1.2 V, 27 C
+
+| Device | I (mA) | Vgs (V) | Vds (V) | Vdsat (V) | Vds - Vdsat (mV) |
+|---|---|---|---|---|---|
+| M1 | 3.06 / 3.11 | 0.573 / 0.571 | 0.573 / 0.571 | 0.176 / 0.176 | 396.5 / 394.7 |
+| M2 | 7.58 / 7.93 | 0.573 / 0.571 | 0.304 / 0.334 | 0.176 / 0.176 | 128.6 / 157.4 |
+| M2C | 7.58 / 7.93 | 0.570 / 0.609 | 0.346 / 0.328 | 0.174 / 0.177 | 171.1 / 151.4 |
+| M3 | 1.52 / 1.55 | 0.573 / 0.571 | 0.566 / 0.564 | 0.176 / 0.176 | 389.4 / 387.1 |
+| M4 | 3.06 / 3.11 | 0.630 / 0.636 | 0.627 / 0.629 | 0.245 / 0.249 | 381.9 / 380.1 |
+| M5 | 6.08 / 6.42 | 0.600 / 0.622 | 0.489 / 0.474 | 0.223 / 0.230 | 266.4 / 244.2 |
+| M6 | 1.52 / 1.55 | 0.634 / 0.636 | 0.634 / 0.636 | 0.240 / 0.242 | 393.9 / 394.7 |
+| M7 | 1.50 / 1.52 | 0.634 / 0.636 | 0.550 / 0.538 | 0.240 / 0.241 | 309.8 / 296.7 |
+
+ss, 1.32 V, -40 C
+
+| Device | I (mA) | Vgs (V) | Vds (V) | Vdsat (V) | Vds - Vdsat (mV) |
+|---|---|---|---|---|---|
+| M1 | 3.05 / 3.10 | 0.657 / 0.655 | 0.657 / 0.655 | 0.155 / 0.155 | 501.6 / 499.4 |
+| M2 | 6.93 / 7.75 | 0.657 / 0.655 | 0.229 / 0.336 | 0.154 / 0.155 | 75.2 / 181.3 |
+| M2C | 6.93 / 7.75 | 0.645 / 0.690 | 0.421 / 0.326 | 0.148 / 0.156 | 272.5 / 169.6 |
+| M3 | 1.51 / 1.53 | 0.657 / 0.655 | 0.630 / 0.628 | 0.155 / 0.155 | 474.9 / 473.0 |
+| M4 | 3.05 / 3.10 | 0.680 / 0.684 | 0.663 / 0.665 | 0.212 / 0.215 | 451.1 / 450.2 |
+| M5 | 5.43 / 6.23 | 0.642 / 0.671 | 0.616 / 0.595 | 0.184 / 0.195 | 432.5 / 399.9 |
+| M6 | 1.51 / 1.53 | 0.690 / 0.692 | 0.690 / 0.692 | 0.208 / 0.209 | 482.2 / 482.8 |
+| M7 | 1.50 / 1.52 | 0.690 / 0.692 | 0.670 / 0.658 | 0.208 / 0.209 | 462.0 / 449.4 |
+
+ff_slow_passives, 1.32 V, 85 C
+
+| Device | I (mA) | Vgs (V) | Vds (V) | Vdsat (V) | Vds - Vdsat (mV) |
+|---|---|---|---|---|---|
+| M1 | 3.13 / 3.19 | 0.491 / 0.490 | 0.491 / 0.490 | 0.197 / 0.197 | 294.4 / 293.0 |
+| M2 | 8.69 / 9.09 | 0.491 / 0.490 | 0.374 / 0.405 | 0.196 / 0.197 | 178.0 / 207.9 |
+| M2C | 8.69 / 9.09 | 0.500 / 0.540 | 0.276 / 0.352 | 0.200 / 0.199 | 75.7 / 152.7 |
+| M3 | 1.82 / 1.85 | 0.491 / 0.490 | 0.732 / 0.729 | 0.197 / 0.197 | 534.8 / 532.2 |
+| M4 | 3.13 / 3.19 | 0.565 / 0.572 | 0.829 / 0.830 | 0.270 / 0.273 | 559.5 / 557.1 |
+| M5 | 6.84 / 7.25 | 0.542 / 0.572 | 0.594 / 0.487 | 0.253 / 0.263 | 340.6 / 224.7 |
+| M6 | 1.82 / 1.85 | 0.588 / 0.591 | 0.588 / 0.591 | 0.279 / 0.280 | 309.3 / 310.2 |
+| M7 | 1.84 / 1.84 | 0.588 / 0.591 | 0.670 / 0.564 | 0.279 / 0.280 | 390.6 / 283.4 |
+
+The sizing's Vdsat and ngspice's `vdss` agree to 11 mV or better, because the tables were swept from the same `vdss`. The departures come from elsewhere:
+
+- The cascode bias is held at 0.874 V at every point by the sizing, but the schematic makes it from MCR's Vgs plus MC's current in RC. It is 0.942 V at tt, 1.2 V, 27 C, 1.026 V at ss, 1.32 V, -40 C and 0.945 V at ff_slow_passives, 1.32 V, 85 C. MCR's Vgs follows process and temperature as M2C's does (0.535, 0.624 and 0.454 V), so M2's Vds stays near 0.33 to 0.40 V in ngspice while the sizing lets it fall to 0.229 V at ss, 1.32 V, -40 C. This is why the sizing finds no design with `out` at 0.53 V that keeps M2 above 50 mV, while the hand-chosen schematic keeps it. At tt, 1.2 V, 27 C the level is also 68 mV above the sizing's, because MC carries 13.6 uA against the 12.0 uA of the W/L ratios, and MCR's Vgs is 0.535 V against the table's 0.515 V.
+- `vref`, and with it `out`, is held at 0.65 V by the sizing, but RR is an rppd, so `vref` follows RR's corner and temperature (0.660, 0.659 and 0.742 V at the three points). At ff_slow_passives, 1.32 V, 85 C this moves M7's and M5's Vds by about 0.1 V.
+- M2C's source sits at M2's drain with its body at `vss`. The tables are swept with the source on the body, so the sizing leaves out M2C's body effect, and M2C's Vgs is 39 to 45 mV higher in ngspice than the sizing's.
+- At the same bias an nmos of 3.46 um fingers carries 3.3 % more current per width than the tables' 4 fingers of 3 um (18.06 against 17.48 A/m at tt, 27 C and Vgs = Vds = 0.575 V, by a one-device deck, with 4 and 52 fingers alike). Looked up in the tables at ngspice's own Vgs and Vds, M1 and M2 carry 3.2 to 4.5 % more in ngspice at the three points.
+
+M2's 9.09 mA against 8.69 mA at ff_slow_passives, 1.32 V, 85 C is the sum of the last cause (3.3 %) and M2's Vds, which is 31 mV higher under the higher cascode bias. The narrow-finger error also raises M1's and M3's currents by about 2 % (M1's is set by M4, whose table error is smaller).
+
 ## Limits of the prediction
 
 - Junction capacitances are not in the tables and are left out of C_X, C_Y, the mirror line and `out`. M5's gate capacitance across R5 is left out, so M5's noise is its low-frequency value.
