@@ -279,6 +279,142 @@ fn m2_width_from_its_gm_matches_a_hand_calculation_from_the_table() {
     assert!((m3 - 433.0 / (1.0 + 346.0 / 50.0)).abs() <= 3.46, "{m3}");
 }
 
+// LEVELS THAT THE SCHEMATIC MAKES AT EACH POINT
+
+fn point(process: &str, res: &str, vdd: f64, temp: f64) -> CornerPoint {
+    CornerPoint {
+        corner: process.to_string(),
+        process: process.to_string(),
+        res: res.to_string(),
+        vdd,
+        temp,
+    }
+}
+
+fn hand_params() -> Params {
+    Params {
+        w1_um: 154.0,
+        i1_ma: 2.9,
+        rf_ohm: 254.0,
+        w2_um: 400.0,
+        rl_ohm: 400.0,
+        cascode_v: 0.9,
+    }
+}
+
+/// The tables of the design file's lengths at the processes and temperatures given.
+fn tables_at(folder: &Path, design: &Design, processes: &[&str], temps: &[f64]) -> Tables {
+    let t = &design.topology;
+    let lengths = [
+        ("nmos", t.nmos_l_um),
+        ("pmos", t.m4.l_um),
+        ("pmos", t.m6.l_um),
+        ("pmos", t.m5.l_um),
+    ];
+    let processes: Vec<String> = processes.iter().map(|p| p.to_string()).collect();
+    Tables::load(folder, &processes, temps, &lengths).unwrap()
+}
+
+#[test]
+fn vref_and_the_cascode_bias_follow_rr_and_rc_at_the_resistor_corner() {
+    let design = Design::load(&design("lna.toml")).unwrap();
+    let tables = tables_at(&case("sizing/tables"), &design, &["tt"], &[27.0]);
+    let params = hand_params();
+    let sizes = Sizes::of(&design, &params);
+    let typ = solve(
+        &design,
+        &tables,
+        &sizes,
+        &params,
+        &point("tt", "typ", 1.2, 27.0),
+    )
+    .unwrap();
+    let wcs = solve(
+        &design,
+        &tables,
+        &sizes,
+        &params,
+        &point("tt", "wcs", 1.2, 27.0),
+    )
+    .unwrap();
+    let (out, factor) = (design.topology.out_v, design.topology.rppd.factor_wcs);
+
+    // out sits at vref, which is ibias mirrored into RR
+    let stack = |s: &wellmatch::sizing::Solved| s.device("M2").bias.vds + s.device("M2C").bias.vds;
+    assert!((stack(&typ) - out).abs() < 1e-9, "{}", stack(&typ));
+    assert!((stack(&wcs) - out * factor).abs() < 1e-9, "{}", stack(&wcs));
+    assert!((wcs.device("M7").bias.vds - (1.2 - out * factor)).abs() < 1e-9);
+
+    // The cascode bias is MCR's Vgs plus MC's current in RC, so only its drop in RC scales.
+    let cascode =
+        |s: &wellmatch::sizing::Solved| s.device("M2").bias.vds + s.device("M2C").bias.vgs;
+    assert!(
+        (cascode(&typ) - params.cascode_v).abs() < 1e-6,
+        "{}",
+        cascode(&typ)
+    );
+    let drop = params.cascode_v - (cascode(&wcs) - params.cascode_v) / (factor - 1.0);
+    assert!(drop > 0.4 && drop < 0.6, "MCR's Vgs by the scaling {drop}");
+    assert!(cascode(&wcs) > params.cascode_v + 0.02, "{}", cascode(&wcs));
+}
+
+#[test]
+fn the_cascode_bias_follows_mcr_over_process_and_temperature() {
+    let design = Design::load(&design("lna.toml")).unwrap();
+    let tables = tables_at(
+        &root().join("build/tables"),
+        &design,
+        &["tt", "ss"],
+        &[27.0, -40.0],
+    );
+    let params = hand_params();
+    let sizes = Sizes::of(&design, &params);
+    let tt = solve(
+        &design,
+        &tables,
+        &sizes,
+        &params,
+        &point("tt", "typ", 1.2, 27.0),
+    )
+    .unwrap();
+    let ss = solve(
+        &design,
+        &tables,
+        &sizes,
+        &params,
+        &point("ss", "typ", 1.32, -40.0),
+    )
+    .unwrap();
+    let cascode =
+        |s: &wellmatch::sizing::Solved| s.device("M2").bias.vds + s.device("M2C").bias.vgs;
+
+    // ngspice gives 0.942 V and 1.026 V for the sized design of the comparison
+    let rise = cascode(&ss) - cascode(&tt);
+    assert!(rise > 0.05 && rise < 0.15, "{rise}");
+    let fall = tt.device("M2").bias.vds - ss.device("M2").bias.vds;
+    assert!(fall.abs() < 0.04, "M2's Vds moves by {fall}");
+}
+
+#[test]
+fn a_design_without_mcr_or_mc_cannot_be_solved() {
+    let params = hand_params();
+    for name in ["MCR", "MC"] {
+        let mut design = Design::load(&design("lna.toml")).unwrap();
+        design.fixed.retain(|d| d.name != name);
+        let tables = tables_at(&case("sizing/tables"), &design, &["tt"], &[27.0]);
+        let sizes = Sizes::of(&design, &params);
+        let error = solve(
+            &design,
+            &tables,
+            &sizes,
+            &params,
+            &point("tt", "typ", 1.2, 27.0),
+        )
+        .expect_err("no cascode reference");
+        assert!(error.message().contains(name), "{}", error.message());
+    }
+}
+
 // THE COMMITTED DESIGN
 
 #[test]

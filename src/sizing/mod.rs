@@ -188,12 +188,20 @@ pub fn inputs(
         }
     }
     let t = &design.topology;
-    let lengths = [
+    let mut lengths = vec![
         ("nmos", t.nmos_l_um),
         ("pmos", t.m4.l_um),
         ("pmos", t.m6.l_um),
         ("pmos", t.m5.l_um),
     ];
+    if let Some(l_um) = design
+        .fixed
+        .iter()
+        .find(|d| d.name == "MCR")
+        .and_then(|d| d.l_um)
+    {
+        lengths.push(("nmos", l_um));
+    }
     let tables = Tables::load(tables_dir, &processes, &temps, &lengths)?;
     Ok((points, limits, tables))
 }
@@ -319,16 +327,10 @@ pub fn sizing_of(
     let ibias = design.source.ibias_ua * 1e-6;
     let diode = z.m4_diode.w_um / z.m4_diode.l_um;
     let vref_a = ibias * aspect(given("MR")?)? / diode;
-    let cascode_a = ibias * aspect(given("MBN")?)? / diode * aspect(given("MNC")?)?
-        / aspect(given("MND")?)?
-        * aspect(given("MC")?)?
-        / aspect(given("MPC")?)?;
-    let mcr = given("MCR")?;
-    let mcr_l = mcr
-        .l_um
-        .ok_or_else(|| Error::new(format!("{origin}: MCR has no l_um")))?;
+    let (cascode_a, mcr_density, mcr_l) = op::cascode_reference(design, z)
+        .map_err(|e| Error::new(format!("{origin}: {}", e.message())))?;
     let nmos = tables.grid(NMOS.name, &typical.point.process, 27.0, mcr_l)?;
-    let vcr = op::diode_vgs(nmos, cascode_a / (aspect(mcr)? * mcr_l * 1e-6), |v| v)?;
+    let vcr = op::diode_vgs(nmos, mcr_density, |v| v)?;
     if vcr >= levels.cascode_v {
         return Err(Error::new(format!(
             "{origin}: MCR's Vgs of {vcr:.3} V at {:.1} uA is above the cascode bias of {:.3} V",

@@ -1,5 +1,6 @@
 use std::collections::BTreeMap;
 
+use super::aspect;
 use super::bias::{Bias, Grid, Tables};
 use super::design::Design;
 use crate::equations::{loaded, m2_gate_resistance, Gate, Stage};
@@ -176,6 +177,38 @@ pub struct Front {
     b6: Bias,
     b7: Bias,
     i7: f64,
+    out_v: f64, // vref across RR at the point's resistor corner and temperature
+    vcr: f64,
+    vcr_typical: f64,
+}
+
+impl Front {
+    /// The cascode bias at this point, for a bias of cascode_v at tt, 1.2 V, 27 C: MCR's Vgs
+    /// here plus MC's current in RC, which moves with the rppd.
+    pub fn cascode_at(&self, cascode_v: f64) -> f64 {
+        self.vcr + (cascode_v - self.vcr_typical) * self.factor
+    }
+}
+
+/// MC's current, and the density and length of MCR that it flows in as a diode. The current
+/// is ibias times the W/L ratios of MBN over MB, MNC over MND and MC over MPC.
+pub fn cascode_reference(design: &Design, sizes: &Sizes) -> Result<(f64, f64, f64)> {
+    let given = |name: &str| {
+        design
+            .fixed
+            .iter()
+            .find(|d| d.name == name)
+            .ok_or_else(|| Error::new(format!("the design file gives no device {name}")))
+    };
+    let ibias = design.source.ibias_ua * 1e-6;
+    let diode = sizes.m4_diode.w_um / sizes.m4_diode.l_um;
+    let current = ibias * aspect(given("MBN")?)? / diode * aspect(given("MNC")?)?
+        / aspect(given("MND")?)?
+        * aspect(given("MC")?)?
+        / aspect(given("MPC")?)?;
+    let mcr = given("MCR")?;
+    let l_um = mcr.l_um.ok_or_else(|| Error::new("MCR has no l_um"))?;
+    Ok((current, current / (aspect(mcr)? * l_um * 1e-6), l_um))
 }
 
 /// M1 with M4 (X = Y = Vgs1), and M3 into the M6 diode with M7, from the tables at one point.
@@ -187,7 +220,8 @@ pub fn front(
     point: &CornerPoint,
 ) -> Result<Front> {
     let t = &design.topology;
-    let (process, temp, vdd, out) = (&point.process, point.temp, point.vdd, t.out_v);
+    let factor = rppd_factor(design, point)?;
+    let (process, temp, vdd, out) = (&point.process, point.temp, point.vdd, t.out_v * factor);
     let nmos = tables.grid(NMOS.name, process, temp, t.nmos_l_um)?;
     let pmos4 = tables.grid(PMOS.name, process, temp, t.m4.l_um)?;
     let pmos6 = tables.grid(PMOS.name, process, temp, t.m6.l_um)?;
@@ -211,9 +245,19 @@ pub fn front(
         vsg6 = pmos6.vgs_for(i3 / w(&sizes.m6), vsg6)?;
     }
     let b7 = pmos6.at(vsg6, vdd - out);
+
+    // MCR HERE AND AT TT, 27 C
+    let (_, density, mcr_l) = cascode_reference(design, sizes)?;
+    let vcr = diode_vgs(
+        tables.grid(NMOS.name, process, temp, mcr_l)?,
+        density,
+        |v| v,
+    )?;
+    let typical = tables.grid(NMOS.name, "tt", 27.0, mcr_l)?;
+    let vcr_typical = diode_vgs(typical, density, |v| v)?;
     Ok(Front {
         point: point.clone(),
-        factor: rppd_factor(design, point)?,
+        factor,
         x,
         i1,
         b1: nmos.at(x, x),
@@ -223,6 +267,9 @@ pub fn front(
         b6: pmos6.at(vsg6, vsg6),
         b7,
         i7: w(&sizes.m7) * b7.density,
+        out_v: out,
+        vcr,
+        vcr_typical,
     })
 }
 
@@ -241,12 +288,13 @@ fn m2_branch(
     let mut vds2 = 0.3;
     let mut i2 = 0.0;
     let mut vgs2c = 0.0;
+    let (out, cascode) = (front.out_v, front.cascode_at(cascode_v));
     for _ in 0..10 {
         i2 = w2 * nmos.at(front.x, vds2).density;
-        vgs2c = nmos.vgs_for(i2 / w2c, t.out_v - vds2)?;
-        vds2 = (cascode_v - vgs2c).max(0.0);
+        vgs2c = nmos.vgs_for(i2 / w2c, out - vds2)?;
+        vds2 = (cascode - vgs2c).max(0.0);
     }
-    Ok((i2, nmos.at(front.x, vds2), nmos.at(vgs2c, t.out_v - vds2)))
+    Ok((i2, nmos.at(front.x, vds2), nmos.at(vgs2c, out - vds2)))
 }
 
 /// The least Vds - Vdsat of M2 and M2C at one cascode bias.
@@ -286,7 +334,7 @@ pub fn solve_from(
 ) -> Result<Solved> {
     let t = &design.topology;
     let point = &f.point;
-    let (temp, vdd, out) = (point.temp, point.vdd, t.out_v);
+    let (temp, vdd, out) = (point.temp, point.vdd, f.out_v);
     let pmos5 = tables.grid(PMOS.name, &point.process, temp, t.m5.l_um)?;
     let (i2, b2, b2c) = m2_branch(design, tables, sizes, f, params.cascode_v)?;
 
@@ -325,8 +373,9 @@ pub fn solve_from(
         transistor("M7", sizes.m7, f.i7, f.b7),
     ];
     let supply = f.i1 + f.i3 + i2 + t.bias_ma * 1e-3;
-    let low = b2.vds + b2c.vdsat + HEADROOM_V;
-    let high = (source5 - b5.vdsat).min(vdd - f.b7.vdsat) - HEADROOM_V;
+    // The window is given as vref at tt, 27 C, which RR scales at this point.
+    let low = (b2.vds + b2c.vdsat + HEADROOM_V) / f.factor;
+    let high = ((source5 - b5.vdsat).min(vdd - f.b7.vdsat) - HEADROOM_V) / f.factor;
     Ok(Solved {
         point: point.clone(),
         transistors,
