@@ -1,6 +1,6 @@
 # Sizing of the LNA
 
-`wellmatch size designs/lna.toml` turns the design file, the device tables and the loaded design equations into every device of the LNA, and writes `build/lna/sizing.toml`. The file holds each device, the bias levels, the predicted figures at every point and the headroom table, in the schema that the netlister reads. The sizing is done on the equations only. No figure below comes from a simulation.
+`wellmatch size designs/lna.toml` turns the design file, the device tables and the loaded design equations into every device of the LNA, and writes `build/lna/sizing.toml`. The file holds each device, the bias levels, the predicted figures at every point and the headroom table, in the schema that the netlister reads. The sizing is done on the equations only. No figure below comes from a simulation, apart from the two sections that name their ngspice runs.
 
 ## Inputs
 
@@ -22,11 +22,13 @@ Every transistor is biased from the tables of its process corner and temperature
 
 - M4's gate line comes from the pmos diode MB that carries `ibias`, and M4's current follows from its own Vsd, so I1 moves with the supply. M1 sets X = Y = Vgs1 at that current, with Vds1 = Vgs1.
 - M2 shares M1's gate. Its Vds is the cascode bias less M2C's Vgs, and M2C's drain sits at `out`.
+- `out` sits at `vref`, which is ibias mirrored into RR, so it is the design file's level times RR's factor at the point.
+- The cascode bias is MCR's Vgs plus MC's current in RC. The search chooses its level at tt, 1.2 V, 27 C, and at every other point MCR's Vgs is read from the point's table and the drop in RC is scaled by RC's factor. MC's current is held at its value from the W/L ratios.
 - M3 shares Y's level and drives the M6 diode. M7 copies M6 at its own Vsd = vdd - `out`.
 - M5 supplies M2's current less M7's, with R5 between its source and `vdd`.
 - The supply current is I1 + I2 + I3 plus the bias branches that the design file states (0.35 mA).
 
-rppd is taken at its resistor corner (0.9 at bcs, 1.1 at wcs, from the sheet resistances of the kit's corner library) and at the card's tc1 and tc2 from 27 C, for RF, RL and R5.
+rppd is taken at its resistor corner (0.9 at bcs, 1.1 at wcs, from the sheet resistances of the kit's corner library) and at the card's tc1 and tc2 from 27 C, for RF, RL, R5, RR and RC.
 
 The headroom table gives each transistor's drain current and Vds - Vdsat at every point. A design with less than 50 mV on any transistor at any point, or more than the locked 14 mA at any point, is refused with exit 1, and the message names the device or the point and the figure.
 
@@ -49,87 +51,87 @@ The objective is the least margin over the binding rows at their worst points ag
 
 Headroom and the 14 mA limit are constraints. A design that breaks either ranks under every design that keeps both.
 
-The search runs over W1, I1, RF, W2 and RL. M3 is M2 over 1 + RF/Rs, M2C is as wide as M2, M4 is sized for its density at I1, and M6 and M7 for theirs at M3's nominal current. Every nmos width is an even count of 3.46 um fingers, so the prediction is of the devices as drawn. For each design, the cascode bias is the one that keeps the most headroom on M2 and M2C together, by a golden section with 20 steps over 0.5 to 1.1 V. The search first tries a grid of 4 values of each parameter (1,024 designs), then makes 6 coordinate passes of 7 values each in windows that halve every pass (210 designs). Ties keep the earlier design, and nothing depends on time, so the result depends only on the design file and the tables. The run takes about 2.5 s.
+The search runs over W1, I1, RF, W2 and RL. M3 is M2 over 1 + RF/Rs, M2C is as wide as M2, M4 is sized for its density at I1, and M6 and M7 for theirs at M3's nominal current. Every nmos width is an even count of 3.46 um fingers, so the prediction is of the devices as drawn. For each design, the cascode bias (its level at tt, 1.2 V, 27 C) is the one that keeps the most headroom on M2 and M2C together, by a golden section with 20 steps over 0.5 to 1.1 V. The search first tries a grid of 4 values of each parameter (1,024 designs), then makes 6 coordinate passes of 7 values each in windows that halve every pass (210 designs). Ties keep the earlier design, and nothing depends on time, so the result depends only on the design file and the tables. The run takes about 2.5 s.
 
 ## Chosen design
 
-Made by `wellmatch size designs/lna.toml` at commit 8276953 (the noise table below by the same command one commit later, which only adds the excess noise factors to the file), with the tables copied from the main worktree's `build/tables` (not swept again here).
+Made by `wellmatch size designs/lna.toml --tables build/tables --out build` at commit 9f8c7ca, with the tables copied from the main worktree's `build/tables` (not swept again here). This is the first run with `vref` and the cascode bias following RR, MCR and RC at every point.
 
 | Device | Size | Current at tt, 1.2 V, 27 C |
 |---|---|---|
-| M1 | 52 x 3.46 um = 179.92 um, L 0.13 um | 3.06 mA |
-| RF | 254.3 ohm (rppd 2 um by 1.69 um) | |
-| M4 | 102 x 5 um = 510 um, L 0.5 um | 3.06 mA |
-| MB | 2 x 8.336 um, L 0.5 um (at commit ac1f2ab) | 0.1 mA |
-| M2, M2C | 158 x 3.46 um = 546.68 um, L 0.13 um | 7.58 mA |
-| M3 | 26 x 3.46 um = 89.96 um, L 0.13 um | 1.52 mA |
-| M6, M7 | 50 x 3 um = 150 um, L 0.25 um | 1.52 mA, 1.50 mA |
-| M5 | 200 x 5 um = 1000 um, L 0.35 um | 6.08 mA |
+| M1 | 44 x 3.46 um = 152.24 um, L 0.13 um | 2.89 mA |
+| RF | 253.5 ohm (rppd 2 um by 1.691 um) | |
+| M4 | 96 x 5 um = 480 um, L 0.5 um | 2.89 mA |
+| MB | 2 x 8.293 um, L 0.5 um | 0.1 mA |
+| M2, M2C | 116 x 3.46 um = 401.36 um, L 0.13 um | 6.39 mA |
+| M3 | 20 x 3.46 um = 69.2 um, L 0.13 um | 1.30 mA |
+| M6, M7 | 44 x 3 um = 132 um, L 0.25 um | 1.30 mA, 1.28 mA |
+| M5 | 200 x 5 um = 1000 um, L 0.35 um | 5.10 mA |
 | R5 | 10 ohm (rppd 20 um by 0.5 um) | |
-| RL | 400 ohm (rppd 2 um by 2.82 um) | |
+| RL | 400 ohm (rppd 2 um by 2.825 um) | |
 | CL | 40 pF nmos capacitor | |
 
-The levels are `vref` = `out` = 0.65 V and a cascode bias of 0.874 V. `out` may lie from 0.625 to 0.693 V with every transistor of its branches at 50 mV or more at every point. X sits at 0.573 V at tt, 1.2 V, 27 C. RL ends at the top of its search range (400 ohm). The same search with RL allowed up to 800 ohm moved the least margin by 0.008 dB.
+The levels at tt, 1.2 V, 27 C are `vref` = `out` = 0.65 V and a cascode bias of 0.918 V. `vref` may lie from 0.587 to 0.650 V there with every transistor of the `out` branches at 50 mV or more at every point, so 0.65 V is at the top of its window. RL ends at the top of its search range (400 ohm).
 
 ## Predicted worst figures
 
 | Figure | Worst | Point | Locked limit | Budget |
 |---|---|---|---|---|
-| NF | 3.60 dB | ss_fast_passives, 1.08 V, 85 C | 3.5 dB | 3.2 dB |
-| S11 | -11.11 dB | ff_slow_passives, 1.08 V, 85 C | -10 dB | -11.5 dB |
-| gain | 17.45 dB | ss_fast_passives, 1.08 V, 85 C | 12 dB | 13.5 dB |
-| supply current | 13.98 mA | ff, 1.32 V, 85 C | 14 mA | 13.6 mA |
+| NF | 4.04 dB | ss_fast_passives, 1.08 V, 85 C | 3.5 dB | 3.2 dB |
+| S11 | -13.11 dB | ff_slow_passives, 1.08 V, 85 C | -10 dB | -11.5 dB |
+| gain | 16.30 dB | ff_slow_passives, 1.08 V, 85 C | 12 dB | 13.5 dB |
+| supply current | 11.94 mA | ff_slow_passives, 1.32 V, 85 C | 14 mA | 13.6 mA |
 
-The least current is 11.28 mA (ss, 1.08 V, -40 C). At tt, 1.2 V, 27 C the predictions are NF 2.86 dB, S11 -13.3 dB, gain 19.1 dB and 12.5 mA. The cancellation gain runs from 5.26 to 6.74 over the points while gm2/gm3 as sized runs from 5.04 to 5.68. NF, S11 and the current bind together at about 0.4 dB short of their budgets. The predicted worst NF is over the locked limit, so this design does not meet the NF row on the equations.
+The least current is 10.10 mA (ss_fast_passives, 1.08 V, -40 C). At tt, 1.2 V, 27 C the predictions are NF 3.20 dB, S11 -16.2 dB, gain 18.0 dB and 10.9 mA. The cancellation gain runs from 5.34 to 6.65 over the points while gm2/gm3 as sized runs from 4.89 to 5.60. The predicted worst NF is 0.54 dB over the locked limit, so this design does not meet the NF row on the equations. It is worse than the design chosen before the fix (3.60 dB), because `out` now rises with RR to 0.723 V at ff_slow_passives, 85 C, and M5's headroom at 1.08 V there binds (50.1 mV) and holds M2 narrower.
 
-At the worst NF point the noise is worst at 2 GHz, where the excess noise factors (against the source at 290 K, F = 2.29) are:
+At the worst NF point the noise is worst at 2 GHz, where the excess noise factors are:
 
 | Source | Excess noise factor |
 |---|---|
-| M2 | 0.570 |
-| M5 with R5 | 0.245 |
-| RF | 0.202 |
-| M7 | 0.063 |
-| M1 | 0.054 |
-| M3 | 0.050 |
-| M4 | 0.033 |
-| M6 | 0.032 |
-| RL | 0.029 |
-| M2's gate resistance | 0.015 |
+| M2 | 0.657 |
+| M5 with R5 | 0.326 |
+| RF | 0.197 |
+| M7 | 0.081 |
+| M1 | 0.069 |
+| M3 | 0.061 |
+| M4 | 0.043 |
+| RL | 0.042 |
+| M6 | 0.042 |
+| M2's gate resistance | 0.019 |
 
-M2 and the injector lead. The design file's choices of the injector barely move this. Four other choices of `out`, R5 and M5's width (0.60 to 0.65 V, 10 to 20 ohm, 1000 to 1500 um), each searched in full on a copy of the design file, moved the least margin by at most 0.035 dB.
+The same search on a copy of the design file with `out_v = 0.53` (the hand-chosen design's level) ends at a least margin of -0.611 dB against -0.844 dB here, with M2 and M2C at 50.6 and 50.3 mV. Before the fix it found no design with M2 above 32.7 mV at that level.
 
 ## Headroom
 
-The least Vds - Vdsat of each transistor over the 45 points:
+The least Vds - Vdsat of each transistor over the 45 points (same run):
 
 | Device | Least | Point | Vds | Vdsat |
 |---|---|---|---|---|
-| M2C | 74.8 mV | ff, 1.08 V, 85 C | 0.274 V | 0.199 V |
-| M2 | 75.2 mV | ss, 1.32 V, -40 C | 0.229 V | 0.154 V |
-| M5 | 92.8 mV | ff_slow_passives, 1.08 V, 85 C | 0.352 V | 0.259 V |
-| M7 | 164.8 mV | ff, 1.08 V, 85 C | 0.430 V | 0.265 V |
-| M4 | 208.7 mV | ss, 1.08 V, 85 C | 0.484 V | 0.275 V |
-| M3 | 247.5 mV | ss, 1.08 V, 85 C | 0.430 V | 0.183 V |
-| M1 | 293.3 mV | ff, 1.08 V, 85 C | 0.489 V | 0.196 V |
-| M6 | 300.5 mV | ff, 1.08 V, 85 C | 0.566 V | 0.266 V |
+| M5 | 50.1 mV | ff_slow_passives, 1.08 V, 85 C | 0.294 V | 0.244 V |
+| M7 | 94.5 mV | ff_slow_passives, 1.08 V, 85 C | 0.357 V | 0.263 V |
+| M2 | 106.7 mV | ss_fast_passives, 1.32 V, 85 C | 0.295 V | 0.188 V |
+| M2C | 107.0 mV | ss_fast_passives, 1.08 V, 85 C | 0.294 V | 0.187 V |
+| M4 | 198.0 mV | ss, 1.08 V, 85 C | 0.473 V | 0.275 V |
+| M3 | 246.1 mV | ss, 1.08 V, 85 C | 0.433 V | 0.187 V |
+| M6 | 298.8 mV | ff, 1.08 V, 85 C | 0.562 V | 0.263 V |
+| M1 | 299.2 mV | ff, 1.08 V, 85 C | 0.499 V | 0.200 V |
 
-The passive corners share the figures of their process corner where the resistors do not enter (M2 and M2C). M5's gate sits at 0.376 V or more (ss, 1.08 V, -40 C).
+M5's gate sits at 0.391 V or more (ss, 1.08 V, -40 C).
 
 ## Devices that follow from the choice
 
-The sizing writes every device of the netlist, so `wellmatch netlist --sizing build/lna/sizing.toml` takes the file as it is. The devices below are not moved by the search, but follow from what it chose (values from the run at commit ac1f2ab given under Operating point of the sized schematic):
+The sizing writes every device of the netlist, so `wellmatch netlist --sizing build/lna/sizing.toml` takes the file as it is. The devices below are not moved by the search, but follow from what it chose (values from the run at commit 9f8c7ca):
 
 | Device | Rule | Value |
 |---|---|---|
-| MB | the `ibias` diode, at W/L of M4's over I1/`ibias`, in two fingers rounded to 1 nm | 2 x 8.336 um, L 0.5 um |
+| MB | the `ibias` diode, at W/L of M4's over I1/`ibias`, in two fingers rounded to 1 nm | 2 x 8.293 um, L 0.5 um |
 | M5D | M5's fingers over the diode ratio of 50, rounded, at M5's finger width and length | 4 x 5 um, L 0.35 um |
 | R5D | R5 times M5's fingers over M5D's, so that M5D copies M5 with its degeneration | 500 ohm |
-| RR | `vref` over MR's current, which is `ibias` times MR's W/L over MB's | 27.09 kohm (24.0 uA) |
-| RC | the cascode bias less MCR's Vgs, over the current of MC | 29.94 kohm (12.0 uA) |
+| RR | `vref` over MR's current, which is `ibias` times MR's W/L over MB's | 26.95 kohm (24.1 uA) |
+| RC | the cascode bias less MCR's Vgs, over the current of MC | 33.41 kohm (12.1 uA) |
 | CL | drawn as the design file gives it, at the value the equations take | 270 um x 10 um, 40 pF |
 
-MC's current is `ibias` times the W/L ratios of MBN over MB, MNC over MND and MC over MPC. MCR's Vgs is read as a diode from the nmos table at tt and 27 C at that current (0.515 V). A cascode bias at or under MCR's Vgs stops the sizing with the figures named.
+MC's current is `ibias` times the W/L ratios of MBN over MB, MNC over MND and MC over MPC. MCR's Vgs is read as a diode from the nmos table at tt and 27 C at that current. A cascode bias at or under MCR's Vgs stops the sizing with the figures named, and a design file without MBN, MND, MNC, MPC, MC or MCR cannot be solved.
 
 Every rppd's length (RF, R5, R5D, RL, RR and RC) is found from its resistance and width with the kit's rppd data (sheet resistance, the process and model-card width deltas, and the end resistance), which is the rule the netlister checks each length against. RF, RL and R5D are 2 um wide, R5 20 um, and RR and RC 0.5 um.
 
@@ -138,14 +140,14 @@ Every rppd's length (RF, R5, R5D, RL, RR and RC) is found from its resistance an
 The equations do not set these, and they come from the design file:
 
 - M4's length and density, M6's and M7's length and density, M5's width and length, R5 and M5's diode ratio.
-- The level of `out` (0.65 V), CL (40 pF), the servo's gain (50) and pole (20 kHz) as seen through M5, and the current of the bias branches (0.35 mA).
+- The level of `vref` at tt, 27 C (0.65 V), CL (40 pF), the servo's gain (50) and pole (20 kHz) as seen through M5, and the current of the bias branches (0.35 mA).
 - The servo (MS, MSA, MSB, MSLA, MSLB, RST and CS), M5's diode load (MT, RT and CT), the reference mirrors (MR, MBN, MND, MNC, MPC, MC and MCR), CL's drawn size and the decoupling (CB, C5, CR, CPC, CNB and CC). These are copied from the hand-chosen design that the op bench was first run on, and are not sized for the levels chosen here.
 
 A design file that gives a device the sizing sets, or that lacks a device the references need, stops the sizing with the device named.
 
 ## Operating point of the sized schematic
 
-Run at commit ac1f2ab, with the tables copied from the main worktree's `build/tables`:
+This is the design chosen before `vref` and the cascode bias followed RR, MCR and RC (W1 176.7 um, I1 3.06 mA, W2 550 um, cascode 0.874 V). The design of commit 9f8c7ca has not been run through the op bench. Run at commit ac1f2ab, with the tables copied from the main worktree's `build/tables`:
 
     wellmatch size designs/lna.toml --tables build/tables --out build
     wellmatch netlist --sizing build/lna/sizing.toml --out build
@@ -224,8 +226,60 @@ The sizing's Vdsat and ngspice's `vdss` agree to 11 mV or better, because the ta
 
 M2's 9.09 mA against 8.69 mA at ff_slow_passives, 1.32 V, 85 C is the sum of the last cause (3.3 %) and M2's Vds, which is 31 mV higher under the higher cascode bias. The narrow-finger error also raises M1's and M3's currents by about 2 % (M1's is set by M4, whose table error is smaller).
 
+The first two causes are plain faults of the sizing's model and were fixed at commit 9f8c7ca (see Bias at every point), with tests that fail on the model before it. The search then chose the design given under Chosen design. That design was netlisted by the same commands and run through the same three decks (ngspice's figures second):
+
+tt, 1.2 V, 27 C
+
+| Device | I (mA) | Vgs (V) | Vds (V) | Vdsat (V) | Vds - Vdsat (mV) |
+|---|---|---|---|---|---|
+| M1 | 2.89 / 2.94 | 0.583 / 0.581 | 0.583 / 0.581 | 0.181 / 0.181 | 401.6 / 399.8 |
+| M2 | 6.39 / 6.66 | 0.583 / 0.581 | 0.334 / 0.360 | 0.181 / 0.181 | 153.5 / 179.1 |
+| M2C | 6.39 / 6.66 | 0.584 / 0.625 | 0.316 / 0.303 | 0.181 / 0.184 | 134.8 / 119.3 |
+| M3 | 1.30 / 1.33 | 0.583 / 0.581 | 0.569 / 0.567 | 0.181 / 0.181 | 388.4 / 386.2 |
+| M4 | 2.89 / 2.94 | 0.631 / 0.637 | 0.617 / 0.619 | 0.246 / 0.249 | 371.5 / 369.9 |
+| M5 | 5.10 / 5.36 | 0.579 / 0.597 | 0.499 / 0.483 | 0.210 / 0.216 | 288.9 / 267.9 |
+| M6 | 1.30 / 1.33 | 0.631 / 0.633 | 0.631 / 0.633 | 0.238 / 0.239 | 392.5 / 393.3 |
+| M7 | 1.28 / 1.30 | 0.631 / 0.633 | 0.550 / 0.537 | 0.238 / 0.239 | 312.1 / 297.9 |
+
+ss, 1.32 V, -40 C
+
+| Device | I (mA) | Vgs (V) | Vds (V) | Vdsat (V) | Vds - Vdsat (mV) |
+|---|---|---|---|---|---|
+| M1 | 2.89 / 2.93 | 0.666 / 0.664 | 0.666 / 0.664 | 0.160 / 0.160 | 505.7 / 503.4 |
+| M2 | 6.25 / 6.51 | 0.666 / 0.664 | 0.335 / 0.364 | 0.159 / 0.160 | 175.3 / 204.3 |
+| M2C | 6.25 / 6.51 | 0.667 / 0.705 | 0.309 / 0.298 | 0.160 / 0.163 | 148.7 / 135.0 |
+| M3 | 1.29 / 1.31 | 0.666 / 0.664 | 0.633 / 0.631 | 0.160 / 0.160 | 472.9 / 471.1 |
+| M4 | 2.89 / 2.93 | 0.680 / 0.685 | 0.654 / 0.656 | 0.213 / 0.216 | 441.5 / 440.7 |
+| M5 | 4.96 / 5.20 | 0.633 / 0.649 | 0.627 / 0.605 | 0.178 / 0.182 | 449.3 / 422.4 |
+| M6 | 1.29 / 1.31 | 0.687 / 0.689 | 0.687 / 0.689 | 0.206 / 0.207 | 481.1 / 481.7 |
+| M7 | 1.29 / 1.30 | 0.687 / 0.689 | 0.676 / 0.658 | 0.206 / 0.207 | 470.2 / 450.7 |
+
+ff_slow_passives, 1.32 V, 85 C
+
+| Device | I (mA) | Vgs (V) | Vds (V) | Vdsat (V) | Vds - Vdsat (mV) |
+|---|---|---|---|---|---|
+| M1 | 2.96 / 3.01 | 0.501 / 0.500 | 0.501 / 0.500 | 0.201 / 0.201 | 300.2 / 298.9 |
+| M2 | 7.09 / 7.60 | 0.501 / 0.500 | 0.373 / 0.438 | 0.201 / 0.201 | 172.2 / 236.3 |
+| M2C | 7.09 / 7.60 | 0.503 / 0.559 | 0.350 / 0.330 | 0.202 / 0.206 | 148.5 / 124.4 |
+| M3 | 1.54 / 1.57 | 0.501 / 0.500 | 0.737 / 0.734 | 0.201 / 0.202 | 535.6 / 532.8 |
+| M4 | 2.96 / 3.01 | 0.566 / 0.572 | 0.819 / 0.820 | 0.270 / 0.274 | 548.8 / 546.2 |
+| M5 | 5.54 / 6.04 | 0.515 / 0.543 | 0.535 / 0.489 | 0.237 / 0.247 | 298.0 / 241.7 |
+| M6 | 1.54 / 1.57 | 0.583 / 0.586 | 0.583 / 0.586 | 0.276 / 0.277 | 307.3 / 308.2 |
+| M7 | 1.55 / 1.56 | 0.583 / 0.586 | 0.597 / 0.552 | 0.276 / 0.277 | 321.0 / 275.2 |
+
+M2's Vds now agrees within 26 to 65 mV, where it was off by up to 107 mV. What remains:
+
+- The drawn-finger error of 3.3 % is still in every nmos current, and it is the larger part of M2's 4 to 7 % excess.
+- M2C's missing body effect still makes its Vgs 38 to 56 mV low, so M2C's margin is 14 to 24 mV high in the sizing. M2's margin is 26 to 64 mV low in the sizing, because the cascode bias is 67 to 120 mV higher in ngspice than in the model (0.985 V against 0.918 V at tt, 1.2 V, 27 C, and 0.996 V against 0.876 V at ff_slow_passives, 1.32 V, 85 C).
+- That offset of the cascode bias is there at tt, 27 C itself. MC carries 13.5 uA against the 12.1 uA of the W/L ratios (the mirrors from MB run at unequal Vds), and MCR, one finger of 1.5 um, has a Vgs of 0.535 V against the table's 0.515 V.
+- `vref` is 0.742 V in ngspice at ff_slow_passives, 1.32 V, 85 C against the model's 0.723 V, because MR carries 24.9 uA against 24.1 uA, and the servo holds `out` a further 25 mV above `vref` there. M7's and M5's margins are therefore 46 and 56 mV lower in ngspice than in the sizing at that point.
+
+None of these lower a margin below 50 mV at the three points, but the last one works against M5, which is the device that binds in the sizing. The remaining causes need tables at the drawn finger widths and with a source-to-body voltage, or the reference mirrors solved from the tables, and were not changed here.
+
 ## Limits of the prediction
 
+- The tables are of nmos and pmos with 3 um fingers and the source on the body. The drawn 3.46 um nmos fingers carry 3.3 % more current than the tables give, and M2C's body effect is left out.
+- MC's and MR's currents are taken from the W/L ratios, without the Vds of the mirrors.
 - Junction capacitances are not in the tables and are left out of C_X, C_Y, the mirror line and `out`. M5's gate capacitance across R5 is left out, so M5's noise is its low-frequency value.
 - CL's drawn area is not checked against the 40 pF that the equations take, because the kit data holds no gate capacitance per area.
 - The noise factor 2/3 is an assumption and must be checked against ngspice .noise runs once the netlist and benches exist.
