@@ -306,8 +306,9 @@ Findings
        the schematic NF budget is 3.2 dB at all 45 points.
      - The ``op`` bench at all 45 points, passive corners included, with
        rppd in the schematic (``signoff run signoff/lna.toml`` at b30439d). ``wellmatch size``
-       searches at both passive corners and predicts NF 3.60 dB at
-       ss_fast_passives, 85 C, 1.08 V, over the 3.2 dB budget. The ``noise``
+       searches at both passive corners and predicts NF 4.04 dB at
+       ss_fast_passives, 85 C, 1.08 V (at 9f8c7ca, where ``vref`` and the
+       cascode bias follow RR, MCR and RC), over the 3.2 dB budget. The ``noise``
        bench is not built. Pending as ``lna:spec:nf`` and
        ``wellmatch:sizing``.
    * - 21
