@@ -51,6 +51,7 @@ pub struct Topology {
     pub servo_gain: f64,
     pub servo_pole_hz: f64,
     pub bias_ma: f64, // the ibias diode, the references, the servo and M5's diode
+    pub cascode_mirror_gain: f64, // MC's current over ibias times the W/L ratios of its chain
 }
 
 /// M4 runs at a fixed density and is mirrored from a diode that carries ibias.
@@ -172,6 +173,7 @@ impl Design {
             ("topology.rppd.factor_wcs", t.rppd.factor_wcs),
             ("topology.cl_pf", t.cl_pf),
             ("topology.servo_pole_hz", t.servo_pole_hz),
+            ("topology.cascode_mirror_gain", t.cascode_mirror_gain),
             ("margins.current_ma_per_db", self.margins.current_ma_per_db),
             ("search.shrink", self.search.shrink),
         ];

@@ -191,7 +191,8 @@ impl Front {
 }
 
 /// MC's current, and the density and length of MCR that it flows in as a diode. The current
-/// is ibias times the W/L ratios of MBN over MB, MNC over MND and MC over MPC.
+/// is ibias times the W/L ratios of MBN over MB, MNC over MND and MC over MPC, times the
+/// design file's mirror gain.
 pub fn cascode_reference(design: &Design, sizes: &Sizes) -> Result<(f64, f64, f64)> {
     let given = |name: &str| {
         design
@@ -205,7 +206,8 @@ pub fn cascode_reference(design: &Design, sizes: &Sizes) -> Result<(f64, f64, f6
     let current = ibias * aspect(given("MBN")?)? / diode * aspect(given("MNC")?)?
         / aspect(given("MND")?)?
         * aspect(given("MC")?)?
-        / aspect(given("MPC")?)?;
+        / aspect(given("MPC")?)?
+        * design.topology.cascode_mirror_gain;
     let mcr = given("MCR")?;
     let l_um = mcr.l_um.ok_or_else(|| Error::new("MCR has no l_um"))?;
     Ok((current, current / (aspect(mcr)? * l_um * 1e-6), l_um))
