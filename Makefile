@@ -30,8 +30,8 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 .PHONY: all test unit derivation check signoff klvs clean
 
-# The LNA's schematic comes from the hand-chosen sizing until the sized one passes the op bench.
-LNA_SIZING := tests/cases/sizing/hand.toml
+# The LNA's schematic comes from the sizing, which passes the op bench at every point.
+LNA_SIZING := $(SIZING)
 LNA := $(BUILD)/spice/lna.spice
 
 all: $(TABLES) $(SIZING) $(NETLISTS) $(LAYOUTS) $(LNA)

@@ -354,7 +354,7 @@ fn vref_and_the_cascode_bias_follow_rr_and_rc_at_the_resistor_corner() {
         cascode(&typ)
     );
     let drop = params.cascode_v - (cascode(&wcs) - params.cascode_v) / (factor - 1.0);
-    assert!(drop > 0.4 && drop < 0.6, "MCR's Vgs by the scaling {drop}");
+    assert!(drop > 0.4 && drop < 0.75, "MCR's Vgs by the scaling {drop}");
     assert!(cascode(&wcs) > params.cascode_v + 0.02, "{}", cascode(&wcs));
 }
 
@@ -415,6 +415,74 @@ fn a_design_without_mcr_or_mc_cannot_be_solved() {
     }
 }
 
+/// MCR's Vgs at tt, 27 C, from how far the cascode bias moves at the wcs resistor corner.
+fn mcr_vgs(design: &Design, tables: &Tables) -> f64 {
+    let params = hand_params();
+    let sizes = Sizes::of(design, &params);
+    let wcs = solve(
+        design,
+        tables,
+        &sizes,
+        &params,
+        &point("tt", "wcs", 1.2, 27.0),
+    )
+    .unwrap();
+    let factor = design.topology.rppd.factor_wcs;
+    let cascode = wcs.device("M2").bias.vds + wcs.device("M2C").bias.vgs;
+    params.cascode_v - (cascode - params.cascode_v) / (factor - 1.0)
+}
+
+#[test]
+fn the_mirror_gain_raises_the_current_in_mcr() {
+    let mut design = Design::load(&design("lna.toml")).unwrap();
+    let tables = tables_at(&case("sizing/tables"), &design, &["tt"], &[27.0]);
+    design.topology.cascode_mirror_gain = 1.0;
+    let unit = mcr_vgs(&design, &tables);
+    design.topology.cascode_mirror_gain = 2.0;
+    let double = mcr_vgs(&design, &tables);
+    assert!(double > unit + 0.01, "MCR's Vgs {unit} at 1, {double} at 2");
+    design.topology.cascode_mirror_gain = 0.5;
+    let half = mcr_vgs(&design, &tables);
+    assert!(half < unit - 0.01, "MCR's Vgs {unit} at 1, {half} at 0.5");
+}
+
+#[test]
+fn a_mirror_gain_of_zero_is_refused_and_a_small_one_accepted() {
+    let out = scratch("sizing_mirror_gain");
+    for (gain, accepted) in [("0.0", false), ("-1.16", false), ("0.001", true)] {
+        let file = edited_design(
+            &out,
+            "cascode_mirror_gain = 1.16\n",
+            &format!("cascode_mirror_gain = {gain}\n"),
+        );
+        match Design::load(&file) {
+            Ok(_) => assert!(accepted, "{gain} was accepted"),
+            Err(error) => {
+                assert!(!accepted, "{gain}: {}", error.message());
+                assert!(
+                    error.message().contains("cascode_mirror_gain"),
+                    "{}",
+                    error.message()
+                );
+            }
+        }
+    }
+}
+
+#[test]
+fn a_design_without_the_mirror_gain_is_refused() {
+    let out = scratch("sizing_no_mirror_gain");
+    let file = edited_design(&out, "cascode_mirror_gain = 1.16\n", "");
+    let output = size_into(&file, &out);
+    assert_ne!(output.status.code(), Some(0));
+    assert!(
+        stderr(&output).contains("cascode_mirror_gain"),
+        "{}",
+        stderr(&output)
+    );
+    assert!(!out.join("lna").exists());
+}
+
 // THE COMMITTED DESIGN
 
 #[test]
@@ -463,7 +531,7 @@ fn a_design_without_headroom_is_refused_and_nothing_written() {
     let limits = root().join("signoff/lna.limits.toml");
     let text = std::fs::read_to_string(design("lna.toml"))
         .unwrap()
-        .replace("out_v = 0.65\n", "out_v = 0.45\n")
+        .replace("out_v = 0.58\n", "out_v = 0.45\n")
         .replace(
             "limits = \"../signoff/lna.limits.toml\"",
             &format!("limits = \"{}\"", limits.display()),
@@ -537,10 +605,15 @@ fn the_written_sizing_is_netlisted_whole() {
     let vref_a = ibias * ratio(device("MR")) / ratio(device("MB"));
     let rr = device("RR").ohm.unwrap();
     assert!((rr * vref_a - sizing.levels.vref_v).abs() < 1e-9, "RR {rr}");
+    let gain = Design::load(&design("lna.toml"))
+        .unwrap()
+        .topology
+        .cascode_mirror_gain;
     let cascode_a = ibias * ratio(device("MBN")) / ratio(device("MB")) * ratio(device("MNC"))
         / ratio(device("MND"))
         * ratio(device("MC"))
-        / ratio(device("MPC"));
+        / ratio(device("MPC"))
+        * gain;
     let vcr = sizing.levels.cascode_v - device("RC").ohm.unwrap() * cascode_a;
     assert!(vcr > 0.3 && vcr < 0.7, "MCR's Vgs {vcr}");
     let m4 = device("M4").w_um.unwrap() / device("MB").w_um.unwrap();
