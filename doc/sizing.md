@@ -23,7 +23,7 @@ Every transistor is biased from the tables of its process corner and temperature
 - M4's gate line comes from the pmos diode MB that carries `ibias`, and M4's current follows from its own Vsd, so I1 moves with the supply. M1 sets X = Y = Vgs1 at that current, with Vds1 = Vgs1.
 - M2 shares M1's gate. Its Vds is the cascode bias less M2C's Vgs, and M2C's drain sits at `out`.
 - `out` sits at `vref`, which is ibias mirrored into RR, so it is the design file's level times RR's factor at the point.
-- The cascode bias is MCR's Vgs plus MC's current in RC. The search chooses its level at tt, 1.2 V, 27 C, and at every other point MCR's Vgs is read from the point's table and the drop in RC is scaled by RC's factor. MC's current is held at its value from the W/L ratios.
+- The cascode bias is MCR's Vgs plus MC's current in RC. The search chooses its level at tt, 1.2 V, 27 C, and at every other point MCR's Vgs is read from the point's table and the drop in RC is scaled by RC's factor. MC's current is held at its value from the W/L ratios times the design file's mirror gain.
 - M3 shares Y's level and drives the M6 diode. M7 copies M6 at its own Vsd = vdd - `out`.
 - M5 supplies M2's current less M7's, with R5 between its source and `vdd`.
 - The supply current is I1 + I2 + I3 plus the bias branches that the design file states (0.35 mA).
@@ -51,87 +51,85 @@ The objective is the least margin over the binding rows at their worst points ag
 
 Headroom and the 14 mA limit are constraints. A design that breaks either ranks under every design that keeps both.
 
-The search runs over W1, I1, RF, W2 and RL. M3 is M2 over 1 + RF/Rs, M2C is as wide as M2, M4 is sized for its density at I1, and M6 and M7 for theirs at M3's nominal current. Every nmos width is an even count of 3.46 um fingers, so the prediction is of the devices as drawn. For each design, the cascode bias (its level at tt, 1.2 V, 27 C) is the one that keeps the most headroom on M2 and M2C together, by a golden section with 20 steps over 0.5 to 1.1 V. The search first tries a grid of 4 values of each parameter (1,024 designs), then makes 6 coordinate passes of 7 values each in windows that halve every pass (210 designs). Ties keep the earlier design, and nothing depends on time, so the result depends only on the design file and the tables. The run takes about 2.5 s.
+The search runs over W1, I1, RF, W2 and RL. M3 is M2 over 1 + RF/Rs, M2C is as wide as M2, M4 is sized for its density at I1, and M6 and M7 for theirs at M3's nominal current. Every nmos width is an even count of 3.46 um fingers, so the prediction is of the devices as drawn. For each design, the cascode bias (its level at tt, 1.2 V, 27 C) is the one that keeps the most headroom on M2 and M2C together, by a golden section with 20 steps over 0.5 to 0.845 V. The range ends at 0.845 V so that MC keeps its margin at 1.08 V, which the sizing does not model (see the attempts note, Headroom of the sized LNA). W2 is searched up to 450 um, because wider designs drew more than 14 mA in ngspice. The search first tries a grid of 4 values of each parameter (1,024 designs), then makes 6 coordinate passes of 7 values each in windows that halve every pass (210 designs). Ties keep the earlier design, and nothing depends on time, so the result depends only on the design file and the tables. The run takes about 2.5 s.
 
 ## Chosen design
 
-Made by `wellmatch size designs/lna.toml --tables build/tables --out build` at commit 9f8c7ca, with the tables copied from the main worktree's `build/tables` (not swept again here). This is the first run with `vref` and the cascode bias following RR, MCR and RC at every point.
+Made by `wellmatch size designs/lna.toml --tables build/tables --out build` at commit f729a22 (the sizing code of commit 91b6cc4), with the tables copied from the main worktree's `build/tables` (not swept again here). The search reports a least margin of -0.410 dB (NF -0.410, S11 -0.408, gain 3.710, current 0.728) and a least predicted headroom of 50.3 mV.
 
 | Device | Size | Current at tt, 1.2 V, 27 C |
 |---|---|---|
-| M1 | 44 x 3.46 um = 152.24 um, L 0.13 um | 2.89 mA |
-| RF | 253.5 ohm (rppd 2 um by 1.691 um) | |
-| M4 | 96 x 5 um = 480 um, L 0.5 um | 2.89 mA |
-| MB | 2 x 8.293 um, L 0.5 um | 0.1 mA |
-| M2, M2C | 116 x 3.46 um = 401.36 um, L 0.13 um | 6.39 mA |
-| M3 | 20 x 3.46 um = 69.2 um, L 0.13 um | 1.30 mA |
-| M6, M7 | 44 x 3 um = 132 um, L 0.25 um | 1.30 mA, 1.28 mA |
-| M5 | 200 x 5 um = 1000 um, L 0.35 um | 5.10 mA |
+| M1 | 44 x 3.46 um = 152.24 um, L 0.13 um | 3.10 mA |
+| RF | 303.0 ohm (rppd 2 um by 2.074 um) | |
+| M4 | 104 x 5 um = 520 um, L 0.5 um | 3.10 mA |
+| MB | 2 x 8.381 um, L 0.5 um | 0.1 mA |
+| M2, M2C | 130 x 3.46 um = 449.8 um, L 0.13 um | 7.18 mA |
+| M3 | 18 x 3.46 um = 62.28 um, L 0.13 um | 1.25 mA |
+| M6, M7 | 42 x 3 um = 126 um, L 0.25 um | 1.25 mA, 1.25 mA |
+| M5 | 200 x 5 um = 1000 um, L 0.35 um | 5.93 mA |
 | R5 | 10 ohm (rppd 20 um by 0.5 um) | |
 | RL | 400 ohm (rppd 2 um by 2.825 um) | |
 | CL | 40 pF nmos capacitor | |
 
-The levels at tt, 1.2 V, 27 C are `vref` = `out` = 0.65 V and a cascode bias of 0.918 V. `vref` may lie from 0.587 to 0.650 V there with every transistor of the `out` branches at 50 mV or more at every point, so 0.65 V is at the top of its window. RL ends at the top of its search range (400 ohm).
+The levels at tt, 1.2 V, 27 C are `vref` = `out` = 0.58 V and a cascode bias of 0.845 V, at the top of its search range. `vref` may lie from 0.530 to 0.634 V there with every transistor of the `out` branches at 50 mV or more at every point. RL and W2 end at the top of their search ranges (400 ohm and 450 um).
 
 ## Predicted worst figures
 
 | Figure | Worst | Point | Locked limit | Budget |
 |---|---|---|---|---|
-| NF | 4.04 dB | ss_fast_passives, 1.08 V, 85 C | 3.5 dB | 3.2 dB |
-| S11 | -13.11 dB | ff_slow_passives, 1.08 V, 85 C | -10 dB | -11.5 dB |
-| gain | 16.30 dB | ff_slow_passives, 1.08 V, 85 C | 12 dB | 13.5 dB |
-| supply current | 11.94 mA | ff_slow_passives, 1.32 V, 85 C | 14 mA | 13.6 mA |
+| NF | 3.61 dB | ss_fast_passives, 1.08 V, 85 C | 3.5 dB | 3.2 dB |
+| S11 | -11.09 dB | ff_slow_passives, 1.08 V, 85 C | -10 dB | -11.5 dB |
+| gain | 17.21 dB | ss_fast_passives, 1.08 V, 85 C | 12 dB | 13.5 dB |
+| supply current | 12.87 mA | ff_slow_passives, 1.32 V, 85 C | 14 mA | 13.6 mA |
 
-The least current is 10.10 mA (ss_fast_passives, 1.08 V, -40 C). At tt, 1.2 V, 27 C the predictions are NF 3.20 dB, S11 -16.2 dB, gain 18.0 dB and 10.9 mA. The cancellation gain runs from 5.34 to 6.65 over the points while gm2/gm3 as sized runs from 4.89 to 5.60. The predicted worst NF is 0.54 dB over the locked limit, so this design does not meet the NF row on the equations. It is worse than the design chosen before the fix (3.60 dB), because `out` now rises with RR to 0.723 V at ff_slow_passives, 85 C, and M5's headroom at 1.08 V there binds (50.1 mV) and holds M2 narrower.
+The least current is 11.08 mA (ss_fast_passives, 1.08 V, -40 C). At tt, 1.2 V, 27 C the predictions are NF 2.85 dB, S11 -13.7 dB, gain 18.6 dB and 11.9 mA. The cancellation gain runs from 6.28 to 7.85 over the points while gm2/gm3 as sized runs from 5.80 to 6.67. The predicted worst NF is 0.11 dB over the locked limit, so this design does not meet the NF row on the equations.
 
 At the worst NF point the noise is worst at 2 GHz, where the excess noise factors are:
 
 | Source | Excess noise factor |
 |---|---|
-| M2 | 0.657 |
-| M5 with R5 | 0.326 |
-| RF | 0.197 |
-| M7 | 0.081 |
-| M1 | 0.069 |
-| M3 | 0.061 |
-| M4 | 0.043 |
-| RL | 0.042 |
-| M6 | 0.042 |
-| M2's gate resistance | 0.019 |
-
-The same search on a copy of the design file with `out_v = 0.53` (the hand-chosen design's level) ends at a least margin of -0.611 dB against -0.844 dB here, with M2 and M2C at 50.6 and 50.3 mV. Before the fix it found no design with M2 above 32.7 mV at that level.
+| M2 | 0.573 |
+| M5 with R5 | 0.274 |
+| RF | 0.169 |
+| M7 | 0.061 |
+| M1 | 0.055 |
+| M3 | 0.046 |
+| M4 | 0.036 |
+| RL | 0.033 |
+| M6 | 0.032 |
+| M2's gate resistance | 0.017 |
 
 ## Headroom
 
-The least Vds - Vdsat of each transistor over the 45 points (same run):
+The least Vds - Vdsat of each transistor that the sizing models, over the 45 points (same run):
 
 | Device | Least | Point | Vds | Vdsat |
 |---|---|---|---|---|
-| M5 | 50.1 mV | ff_slow_passives, 1.08 V, 85 C | 0.294 V | 0.244 V |
-| M7 | 94.5 mV | ff_slow_passives, 1.08 V, 85 C | 0.357 V | 0.263 V |
-| M2 | 106.7 mV | ss_fast_passives, 1.32 V, 85 C | 0.295 V | 0.188 V |
-| M2C | 107.0 mV | ss_fast_passives, 1.08 V, 85 C | 0.294 V | 0.187 V |
-| M4 | 198.0 mV | ss, 1.08 V, 85 C | 0.473 V | 0.275 V |
-| M3 | 246.1 mV | ss, 1.08 V, 85 C | 0.433 V | 0.187 V |
-| M6 | 298.8 mV | ff, 1.08 V, 85 C | 0.562 V | 0.263 V |
-| M1 | 299.2 mV | ff, 1.08 V, 85 C | 0.499 V | 0.200 V |
+| M2 | 50.3 mV | ss_fast_passives, 1.32 V, 85 C | 0.242 V | 0.191 V |
+| M2C | 95.7 mV | ss_fast_passives, 1.08 V, 85 C | 0.284 V | 0.188 V |
+| M5 | 110.4 mV | ff_slow_passives, 1.08 V, 85 C | 0.363 V | 0.252 V |
+| M7 | 171.7 mV | ff_slow_passives, 1.08 V, 85 C | 0.435 V | 0.263 V |
+| M4 | 192.3 mV | ss, 1.08 V, 85 C | 0.467 V | 0.274 V |
+| M3 | 242.0 mV | ss, 1.08 V, 85 C | 0.432 V | 0.190 V |
+| M6 | 299.1 mV | ff, 1.08 V, 85 C | 0.563 V | 0.264 V |
+| M1 | 302.8 mV | ff, 1.08 V, 85 C | 0.506 V | 0.203 V |
 
-M5's gate sits at 0.391 V or more (ss, 1.08 V, -40 C).
+M5's gate sits at 0.370 V or more (ss, 1.08 V, -40 C).
 
 ## Devices that follow from the choice
 
-The sizing writes every device of the netlist, so `wellmatch netlist --sizing build/lna/sizing.toml` takes the file as it is. The devices below are not moved by the search, but follow from what it chose (values from the run at commit 9f8c7ca):
+The sizing writes every device of the netlist, so `wellmatch netlist --sizing build/lna/sizing.toml` takes the file as it is. The devices below are not moved by the search, but follow from what it chose (values from the run at commit f729a22):
 
 | Device | Rule | Value |
 |---|---|---|
-| MB | the `ibias` diode, at W/L of M4's over I1/`ibias`, in two fingers rounded to 1 nm | 2 x 8.293 um, L 0.5 um |
+| MB | the `ibias` diode, at W/L of M4's over I1/`ibias`, in two fingers rounded to 1 nm | 2 x 8.381 um, L 0.5 um |
 | M5D | M5's fingers over the diode ratio of 50, rounded, at M5's finger width and length | 4 x 5 um, L 0.35 um |
 | R5D | R5 times M5's fingers over M5D's, so that M5D copies M5 with its degeneration | 500 ohm |
-| RR | `vref` over MR's current, which is `ibias` times MR's W/L over MB's | 26.95 kohm (24.1 uA) |
-| RC | the cascode bias less MCR's Vgs, over the current of MC | 33.41 kohm (12.1 uA) |
+| RR | `vref` over MR's current, which is `ibias` times MR's W/L over MB's | 24.30 kohm (23.9 uA) |
+| RC | the cascode bias less MCR's Vgs, over the current of MC | 16.36 kohm (13.8 uA) |
 | CL | drawn as the design file gives it, at the value the equations take | 270 um x 10 um, 40 pF |
 
-MC's current is `ibias` times the W/L ratios of MBN over MB, MNC over MND and MC over MPC. MCR's Vgs is read as a diode from the nmos table at tt and 27 C at that current. A cascode bias at or under MCR's Vgs stops the sizing with the figures named, and a design file without MBN, MND, MNC, MPC, MC or MCR cannot be solved.
+MC's current is `ibias` times the W/L ratios of MBN over MB, MNC over MND and MC over MPC, times the design file's `cascode_mirror_gain` (1.16). The gain stands for the larger Vds of MBN and MNC than of their diodes, which the ratios leave out. It was fitted to the op bench at tt, 27 C, 1.2 V (14.0 uA in MC against 12.06 uA from the ratios) and holds only for the mirrors it was fitted on. A design file without it, or with a gain that is not positive, stops the sizing. MCR's Vgs is read as a diode from the nmos table at tt and 27 C at that current. A cascode bias at or under MCR's Vgs stops the sizing with the figures named, and a design file without MBN, MND, MNC, MPC, MC or MCR cannot be solved.
 
 Every rppd's length (RF, R5, R5D, RL, RR and RC) is found from its resistance and width with the kit's rppd data (sheet resistance, the process and model-card width deltas, and the end resistance), which is the rule the netlister checks each length against. RF, RL and R5D are 2 um wide, R5 20 um, and RR and RC 0.5 um.
 
@@ -140,34 +138,28 @@ Every rppd's length (RF, R5, R5D, RL, RR and RC) is found from its resistance an
 The equations do not set these, and they come from the design file:
 
 - M4's length and density, M6's and M7's length and density, M5's width and length, R5 and M5's diode ratio.
-- The level of `vref` at tt, 27 C (0.65 V), CL (40 pF), the servo's gain (50) and pole (20 kHz) as seen through M5, and the current of the bias branches (0.35 mA).
-- The servo (MS, MSA, MSB, MSLA, MSLB, RST and CS), M5's diode load (MT, RT and CT), the reference mirrors (MR, MBN, MND, MNC, MPC, MC and MCR), CL's drawn size and the decoupling (CB, C5, CR, CPC, CNB and CC). These are copied from the hand-chosen design that the op bench was first run on, and are not sized for the levels chosen here.
+- The level of `vref` at tt, 27 C (0.58 V), the cascode mirror gain (1.16), CL (40 pF), the servo's gain (50) and pole (20 kHz) as seen through M5, and the current of the bias branches (0.35 mA).
+- The servo (MS, MSA, MSB, MSLA, MSLB, RST and CS), M5's diode load (MT, RT and CT), the reference mirrors (MR, MBN, MND, MNC, MPC, MC and MCR), CL's drawn size and the decoupling (CB, C5, CR, CPC, CNB and CC). They started as copies of the hand-chosen design and were redrawn by hand for the levels chosen here, against the op bench (MT 40/1 um, MS 4/1 um, MSLA and MSLB 8/2 um, MND and MNC 8/4 um, MPC and MC 320/2 um, MCR 0.5/0.13 um). The sizing does not check their headroom.
 
 A design file that gives a device the sizing sets, or that lacks a device the references need, stops the sizing with the device named.
 
 ## Operating point of the sized schematic
 
-This is the design chosen before `vref` and the cascode bias followed RR, MCR and RC (W1 176.7 um, I1 3.06 mA, W2 550 um, cascode 0.874 V). The design of commit 9f8c7ca has not been run through the op bench. Run at commit ac1f2ab, with the tables copied from the main worktree's `build/tables`:
+The design of commit f729a22 was run through the op bench at all 45 points, with the tables copied from the main worktree's `build/tables`:
 
     wellmatch size designs/lna.toml --tables build/tables --out build
     wellmatch netlist --sizing build/lna/sizing.toml --out build
-    signoff sim signoff/lna.toml op --schematic -j 3 --out build/sim_op
+    signoff sim -j 3 signoff/lna.toml op --schematic
 
 | Row | Limit | Result | Worst point | Points outside |
 |---|---|---|---|---|
-| headroom | at least 50 mV | -45.0 mV (MSB) | ff_slow_passives, 1.32 V, 85 C | 33 of 45 |
-| supply current | at most 14 mA | 14.45 mA | ff_slow_passives, 1.32 V, 85 C | 5 of 45 |
-| out_dc | within 30 mV | -5.9 to +13.8 mV | ss, 1.08 V, 85 C and ff_slow_passives, 1.32 V, 85 C | none |
+| headroom | at least 50 mV | 50.97 mV (MC) | ss, 1.08 V, 85 C | none |
+| supply current | at most 14 mA | 13.21 mA | ff_slow_passives, 1.32 V, 85 C | none |
+| out_dc | within 30 mV | -6.34 to +7.00 mV | ss, 1.08 V, 85 C and ff, 1.32 V, 85 C | none |
 
-At every point the least headroom is on a device that the search does not size, and on none of M1 to M7 or M2C:
+The next least margins are M2 (52.3 mV at ss_fast_passives, 1.08 V, 85 C) and M5D (58.5 mV at ff, 1.32 V, 85 C). The supply current runs 0.34 mA above the predicted 12.87 mA at ff_slow_passives, 1.32 V, 85 C. Because the bench passes, `make` netlists the LNA from `build/lna/sizing.toml`. The attempts that led here are in the attempts note (Headroom of the sized LNA).
 
-- MSA or MSB, the servo's pair, at the ff and ff_slow_passives corners (down to -45.0 mV).
-- MC, the cascode bias source, at 1.08 V (down to -14.5 mV at ss, 1.08 V, 85 C).
-- M5D, M5's diode (sized here from M5, but loaded by MT and the servo), at 1.32 V (down to 27.8 mV at ss_fast_passives, 1.32 V, 85 C).
-
-The hand-chosen design held `vref` at 0.52 V and the cascode at 0.80 V, where this sizing chose 0.65 V and 0.874 V, so these devices now run nearer their edges. That cause has not been checked device by device. The supply current runs 0.47 mA above the predicted 13.98 mA at ff_slow_passives, 1.32 V, 85 C, mostly because M2 carries 9.09 mA where the tables give 8.69 mA. The bias branches take about 0.3 mA of the 0.35 mA the design file allows.
-
-Because the bench misses headroom and current, `make` still netlists the LNA from the hand-chosen sizing.
+The design before this one (commit ac1f2ab, W2 550 um, `vref` 0.65 V, cascode 0.874 V) missed the bench at 33 of 45 points, on MSA and MSB, MC and M5D, and drew 14.45 mA. The servo pair, MC and M5D's load were then still the hand-chosen ones, drawn for a `vref` of 0.53 V and a cascode bias of 0.85 V.
 
 ## Sizing model against ngspice, device by device
 
@@ -226,7 +218,7 @@ The sizing's Vdsat and ngspice's `vdss` agree to 11 mV or better, because the ta
 
 M2's 9.09 mA against 8.69 mA at ff_slow_passives, 1.32 V, 85 C is the sum of the last cause (3.3 %) and M2's Vds, which is 31 mV higher under the higher cascode bias. The narrow-finger error also raises M1's and M3's currents by about 2 % (M1's is set by M4, whose table error is smaller).
 
-The first two causes are plain faults of the sizing's model and were fixed at commit 9f8c7ca (see Bias at every point), with tests that fail on the model before it. The search then chose the design given under Chosen design. That design was netlisted by the same commands and run through the same three decks (ngspice's figures second):
+The first two causes are plain faults of the sizing's model and were fixed at commit 9f8c7ca (see Bias at every point), with tests that fail on the model before it. The search then chose the design of that commit (W1 153.3 um, I1 2.89 mA, W2 400 um, `vref` 0.65 V, cascode 0.918 V). That design was netlisted by the same commands and run through the same three decks (ngspice's figures second):
 
 tt, 1.2 V, 27 C
 
@@ -274,12 +266,13 @@ M2's Vds now agrees within 26 to 65 mV, where it was off by up to 107 mV. What r
 - That offset of the cascode bias is there at tt, 27 C itself. MC carries 13.5 uA against the 12.1 uA of the W/L ratios (the mirrors from MB run at unequal Vds), and MCR, one finger of 1.5 um, has a Vgs of 0.535 V against the table's 0.515 V.
 - `vref` is 0.742 V in ngspice at ff_slow_passives, 1.32 V, 85 C against the model's 0.723 V, because MR carries 24.9 uA against 24.1 uA, and the servo holds `out` a further 25 mV above `vref` there. M7's and M5's margins are therefore 46 and 56 mV lower in ngspice than in the sizing at that point.
 
-None of these lower a margin below 50 mV at the three points, but the last one works against M5, which is the device that binds in the sizing. The remaining causes need tables at the drawn finger widths and with a source-to-body voltage, or the reference mirrors solved from the tables, and were not changed here.
+None of these lower a margin below 50 mV at the three points, but the last one works against M5, which is the device that binds in the sizing. The remaining causes need tables at the drawn finger widths and with a source-to-body voltage, or the reference mirrors solved from the tables. Of these, only MC's current offset has since been taken up, by the fitted mirror gain of commit 91b6cc4 (see Devices that follow from the choice).
 
 ## Limits of the prediction
 
 - The tables are of nmos and pmos with 3 um fingers and the source on the body. The drawn 3.46 um nmos fingers carry 3.3 % more current than the tables give, and M2C's body effect is left out.
-- MC's and MR's currents are taken from the W/L ratios, without the Vds of the mirrors.
+- MR's current is taken from the W/L ratio, and MC's from the W/L ratios times a fitted gain, without the Vds of the mirrors at each point.
+- MC, MT, M5D, MS and the servo pair are not in the headroom table, and the cascode range that keeps MC's margin is a choice in the design file.
 - Junction capacitances are not in the tables and are left out of C_X, C_Y, the mirror line and `out`. M5's gate capacitance across R5 is left out, so M5's noise is its low-frequency value.
 - CL's drawn area is not checked against the 40 pF that the equations take, because the kit data holds no gate capacitance per area.
 - The noise factor 2/3 is an assumption and must be checked against ngspice .noise runs once the netlist and benches exist.

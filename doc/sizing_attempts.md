@@ -41,3 +41,55 @@ On the kept design (c2), `signoff sim -j 4 signoff/lna.toml op --schematic` give
 The margin is still small at both ends of the window. M2 and M2C share it at ss_fast_passives, 85 C, where `vref` and so `out` sit 10% low with the fast passives. M5 bounds it at ff_slow_passives, 85 C, 1.08 V, where they sit 10% high (b2, b3 and c3 show how little room is left there). A `vref` that follows rppd less would widen the window at both ends, and so would a cascode bias from a replica of M2 and M2C. Neither was tried.
 
 Note that lowering R5 weakens the degeneration of M5. M5 and R5 took 9% of the output noise at the worst corner of the last probe in the architecture (Operating point and budgets). No noise bench exists yet, so the cost of the lower R5 has not been measured.
+
+# Headroom of the sized LNA
+
+The sizing's own design (from `wellmatch size designs/lna.toml`) first missed the op bench at 43 of 45 points, with M5D, MC and MSB at the least margin. Those devices were copied from the hand-chosen design, which ran `vref` at 0.53 V and the cascode bias at 0.85 V, and they did not fit the levels the sizing chose. The sized design now passes the op bench at all 45 points on the schematic.
+
+## What was changed
+
+- `out_v` was set to 0.58 V. At 0.65 V the servo pair MSB had no room, and at 0.53 V M2C lost its margin once the cascode bias came down.
+- The cascode reference current carries a mirror gain from the design file (`cascode_mirror_gain` = 1.16). MBN and MNC run at a larger Vds than their diodes, so MC carried 14.0 uA where the W/L ratios give 12.06 uA (op bench, tt, 27 C, 1.2 V, attempt a6), and RC came out 16% too large. The gain is a fitted number and must be measured again if the mirrors change.
+- The search's cascode range ends at 0.845 V. MC (320 um by 2 um at about 14 uA) needs about 0.16 V of Vsd at 1.08 V, and the cascode bias at ss runs about 50 mV above its level at tt.
+- The search's M2 range ends at 450 um, because the wider designs that the search preferred drew more than 14 mA in ngspice (14.3 to 14.7 mA) while the sizing predicted 13.95 mA or less.
+- MPC and MC were drawn at 320 um by 2 um, so MC's Vdsat is lower at 1.08 V.
+- MCR was narrowed to 0.5 um by 0.13 um, so more of the cascode bias is its Vgs and less is the drop in RC, and the bias follows the rppd corner less.
+- MT was widened to 40 um by 1 um, which lowers its Vgs and so gives M5D more Vds. MS was narrowed to 4 um by 1 um, which raises the servo output and gives MSB more Vds. MSLA and MSLB were widened to 8 um by 2 um, which gives MSA more Vds.
+- MND and MNC were drawn at 8 um by 4 um and MPC and MC at 2 um length, as in the hand-chosen design.
+
+## Attempts
+
+Attempts a1 to a11 ran `wellmatch size designs/lna.toml --tables build/tables --out build`, `wellmatch netlist --sizing build/lna/sizing.toml --out build` and `signoff sim -j 3 signoff/lna.toml op --schematic`. Attempts x1 to x10 edited the netlist of the attempt named in their row by hand (not through the sizing) and ran the same bench, to find which devices the sizing must move. Each attempt keeps the changes of the one before, unless its row says otherwise. The device is the one the bench names at the worst point. The start row is from the earlier run at commit 4b11e96 and was not run again.
+
+| Attempt | Change | Least headroom | Device and point | Points under 50 mV | Largest supply current | out_dc range | Commit |
+|---|---|---|---|---|---|---|---|
+| start | none | -92.5 mV | ff_slow_passives, 85 C, 1.32 V | 43 | 12.49 mA | -4.5 to 25.3 mV | 4b11e96 |
+| a1 | `out_v` 0.53 V | -6.0 mV | MC, ss, 85 C, 1.08 V | 38 | 12.29 mA | -1.7 to 10.7 mV | 4b11e96 with the design edit |
+| a2 | MND and MNC 8/4 um, MPC and MC 40/2 um | -12.7 mV | MC, ss, 85 C, 1.08 V | 38 | 12.21 mA | -1.8 to 10.8 mV | 7411219 |
+| a3 | MT 64/1 um, MS 4/1 um, MPC and MC 80/2 um, `m2c_ratio` 1.25 | 24.7 mV | MC, ss, 27 C, 1.08 V | 10 | 14.60 mA | -8.4 to 4.7 mV | 7411219 with the design edits |
+| a4 | `m2c_ratio` 1.0, MT 32/1 um | 0.4 mV | MC, ss, 85 C, 1.08 V | 30 | 12.23 mA | -6.7 to 5.6 mV | as a3 |
+| x1 | a4's netlist, RC 56.3 to 49.2 um long, MPC and MC 160/2 um | 34.8 mV | M5D, ff, 85 C, 1.32 V | 11 | 11.98 mA | -6.4 to 5.8 mV | as a3 |
+| x2 | MT 48/1 um | 38.4 mV | M2, ss_fast_passives, 85 C, 1.08 V | 5 | 11.98 mA | -6.5 to 5.8 mV | as a3 |
+| a5 | design file as x2, MCR 1/1 um (the search moved to W1 200 um, I1 2.50 mA) | 23.9 mV | M2C, ff, 85 C, 1.32 V | 23 | 8.86 mA | -3.5 to 8.7 mV | as a3 |
+| a6 | MCR back to 1.5/0.13 um | 6.9 mV | MC, ss, 27 C, 1.08 V | 34 | 12.25 mA | -6.8 to 5.5 mV | as a3 |
+| x3 | a6's netlist, RC 45.8 um | 23.3 mV | M2, ss_fast_passives, 85 C, 1.08 V | 8 | 11.84 mA | -6.3 to 6.0 mV | as a3 |
+| x4 | MPC and MC 320/2 um, RC 48 um | 35.6 mV | M2, ss_fast_passives, 85 C, 1.08 V | 3 | 11.94 mA | -6.4 to 5.8 mV | as a3 |
+| x5 | RC 51 um (53 um gave 27.8 mV at MC) | 39.8 mV | MC, ss, 27 C, 1.08 V | 4 | 12.06 mA | -6.6 to 5.7 mV | as a3 |
+| x6 | MCR 1/0.5 um, RC 39 um | -26.4 mV | M2, ss_fast_passives, -40 C, 1.08 V | 44 | 11.48 mA | -5.6 to 6.6 mV | as a3 |
+| x7 | MCR 0.5/0.13 um, RC 43.5 um | -19.7 mV | MC, ss, 85 C, 1.08 V | 43 | 12.31 mA | -7.1 to 5.5 mV | as a3 |
+| x8 | RC 33.5 um (35 um gave 27.5 mV) | 36.9 mV | MC, ss, 85 C, 1.08 V | 6 | 11.92 mA | -6.6 to 5.8 mV | as a3 |
+| x9 | RR for `vref` 0.58 V, RC 32 um | 46.6 mV | MC, ss, 85 C, 1.08 V | 3 | 11.89 mA | -8.0 to 5.5 mV | as a3 |
+| x10 | MSLA and MSLB 8/2 um, RC 31 um | 53.0 mV | MC, ss, 85 C, 1.08 V | 0 | 11.85 mA | -5.0 to 8.3 mV | as a3 |
+| a7 | design file as x10, `out_v` 0.58 V (the search moved to W2 550 um, RC 42.0 um) | -8.8 mV | MC, ss, 85 C, 1.08 V | 12 | 14.69 mA | -7.2 to 6.3 mV | as a3 |
+| a8 | `cascode_mirror_gain` 1.16 (RC 33.6 um) | 39.2 mV | MC, ss, 85 C, 1.08 V | 4 | 14.32 mA | -6.7 to 6.7 mV | 91b6cc4 |
+| a9 | M2 range to 450 um, MT 40/1 um (the search moved to I1 3.75 mA, cascode 0.894 V) | 8.2 mV | MC, ss, 85 C, 1.08 V | 6 | 14.25 mA | -7.2 to 6.2 mV | 91b6cc4 with the design edits |
+| a10 | cascode range to 0.87 V | 28.6 mV | MC, ss, 85 C, 1.08 V | 3 | 13.75 mA | -6.1 to 7.1 mV | as a9 |
+| a11 (kept) | cascode range to 0.845 V | 51.0 mV | MC, ss, 85 C, 1.08 V | 0 | 13.21 mA | -6.3 to 7.0 mV | f729a22 |
+
+In a3 the wider M2C let the search pick a wider M2, which drew 14.6 mA. In x6 the longer MCR had a lower Vgs than the short one (0.50 V against 0.54 V at tt, 27 C, 1.2 V), so the cascode bias fell where it was meant to rise. In a5 the longer MCR moved the search to a design of 8.9 mA with its worst headroom on M2C. The sizing's cascode bias ran 75 mV above its own figure in a6 (0.938 V against 0.863 V at tt, 27 C, 1.2 V), which led to the mirror gain.
+
+## The kept design
+
+On the kept design (a11), at commit bbea8f2, `make unit derivation check klvs` passed and `signoff run -v -j 3 signoff/lna.toml` ended SIGNOFF OPEN. Its op figures at all 45 points are a least headroom of 50.97 mV (MC at ss, 85 C, 1.08 V), a largest supply current of 13.21 mA (ff_slow_passives, 85 C, 1.32 V) and `out` within -6.34 to 7.00 mV of `vref`.
+
+The margin is less than 1 mV above the row at MC, and M2 (52.3 mV at ss_fast_passives, 85 C, 1.08 V) and M5D (58.5 mV at ff, 85 C, 1.32 V) are close behind. MC and M2 share the 1.08 V supply between them at the ss corners, so the cascode range in the design file is a hand choice against this bench and not a rule the sizing derives. The sizing has no model of MC, MT, M5D or the servo pair, and its supply current runs 0.3 to 0.7 mA under ngspice for the wider designs.
