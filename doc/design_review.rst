@@ -28,8 +28,8 @@ the wellmatch tiler, run through the DRC, LVS, PEX and LEF checks of signoff
 and through the tiler's own layout check. The device tables and the design
 equations with their lcapy derivation exist as well. So does ``wellmatch
 size``, which sizes the signal path on the equations, and a transistor-level
-schematic of the whole LNA from a hand-chosen sizing, run by the ``op`` bench
-at all 45 points. ``.ci/run`` sets RUSTUP_HOME and CARGO_HOME and stops with
+schematic of the whole LNA netlisted from that sizing, run by the ``op``
+bench at all 45 points. ``.ci/run`` sets RUSTUP_HOME and CARGO_HOME and stops with
 a clear message if ``cargo --version`` fails. There is no other bench, no
 layout of the whole LNA and no buffer yet. Where the covering test does not
 exist, the table names the pending signoff row that holds it.
@@ -55,10 +55,11 @@ Findings
      - The follower is removed. M3 feeds a unity pmos mirror (M6, M7) into
        ``out``, and the DC level of ``out`` is tied to that of X (see 12
        and 13).
-     - The ``op`` bench on the hand-chosen schematic at all 45 points in
-       ``signoff run signoff/lna.toml`` at b30439d: every transistor keeps at least 56.8 mV of
-       Vds - Vdsat (row ``headroom``), with ``out`` at 0.53 V. The sizing's
-       own headroom table (``wellmatch size``) leaves 74.8 mV on its design.
+     - The ``op`` bench on the sized schematic at all 45 points in
+       ``signoff run signoff/lna.toml`` in ``make test`` at 84db9bd: every transistor keeps at least 50.97 mV of
+       Vds - Vdsat (row ``headroom``, MC at ss, 85 C, 1.08 V), with ``out``
+       set to 0.58 V at tt. The sizing's own headroom table covers the
+       signal path only.
        The ``op`` bench after extraction is not built. Pending as
        ``lna:spec:headroom`` and ``lna:spec:supply_current``.
    * - 2
@@ -71,7 +72,7 @@ Findings
        Since finding 12 the servo sets M5 instead. The device tables gain a
        Vds axis.
      - The ``op`` bench prints each branch current at all 45 points
-       (``signoff run signoff/lna.toml`` at b30439d), and ``wellmatch size`` writes each
+       (``signoff run signoff/lna.toml`` in ``make test`` at 84db9bd), and ``wellmatch size`` writes each
        device's current at every point in its headroom table. The tables with
        their Vds axis exist (``wellmatch tables``). The sizing does not yet
        refuse a design whose ``out`` leaves its window, and the Monte Carlo
@@ -190,8 +191,8 @@ Findings
      - high
      - A slow servo sets the gate of M5 to hold the DC level of ``out``, and
        M5 has resistor degeneration.
-     - The ``op`` bench at all 45 points (``signoff run signoff/lna.toml`` at b30439d): the
-       servo holds ``out`` within -2.4 to +9.58 mV of ``vref`` (row
+     - The ``op`` bench at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at 84db9bd): the
+       servo holds ``out`` within -6.3 to +7.0 mV of ``vref`` (row
        ``out_dc``) with M5 in saturation. The ``loop`` bench (phase margin,
        and settling from both initial states) and the headroom table over
        the Monte Carlo samples are not built. Pending as
@@ -205,8 +206,8 @@ Findings
      - The servo removes the DC error. ``vcm`` is a decoupled node without a
        DC feed, and ``vref`` (a diode replica of M1) only gives the servo its
        target.
-     - The ``op`` bench's ``out_dc`` row at all 45 points (``signoff run signoff/lna.toml`` at b30439d,
-       -2.4 to +9.58 mV, both signs). The Monte Carlo run with the spread
+     - The ``op`` bench's ``out_dc`` row at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at 84db9bd,
+       -6.3 to +7.0 mV, both signs). The Monte Carlo run with the spread
        of ``out`` and of each headroom figure, and the ``nf_mismatch`` row,
        are not built. Pending as ``wellmatch:monte-carlo`` and
        ``lna:spec:nf_mismatch``.
@@ -263,8 +264,8 @@ Findings
      - The cascoded M1 is dropped. The plain M1 reached 3.02 dB against
        3.00 dB on the same search.
      - The ``op`` bench's ``headroom`` row at all 45 points, which names the
-       device that sets it (``signoff run signoff/lna.toml`` at b30439d, 56.8 mV at worst on
-       M2C), and the headroom table of ``wellmatch size``.
+       device that sets it (``signoff run signoff/lna.toml`` in ``make test`` at 84db9bd, 50.97 mV at worst on
+       MC), and the headroom table of ``wellmatch size``.
    * - 18
      - ``vref`` from MR (a replica of M1) moved ``out`` the wrong way. X
        spans 0.525 to 0.702 V over the corners, high at ss and low at ff,
@@ -276,11 +277,11 @@ Findings
      - ``vref`` is a level from ``ibias`` that does not follow Vgs, chosen
        with the cascode bias so that every device keeps its headroom. The
        sizing prints the window of ``out`` at all 45 points.
-     - The ``op`` bench's headroom figures at all 45 points (``signoff run signoff/lna.toml`` at b30439d,
-       with ``vref`` at 0.53 V from ``ibias`` through an rppd). The
-       margins at both ends of the window are thin: M2 and M2C at
-       ss_fast_passives, 85 C, and M5 at ff_slow_passives, 85 C, 1.08 V,
-       sit within 7 mV of 50 mV, because ``vref`` moves with rppd. The
+     - The ``op`` bench's headroom figures at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at 84db9bd,
+       with ``vref`` from ``ibias`` through an rppd). The margins are
+       thin: MC keeps 50.97 mV at ss, 85 C, 1.08 V and M2 52.3 mV at
+       ss_fast_passives, 85 C, 1.08 V, because ``vref`` and the cascode
+       level move with rppd. The
        Monte Carlo samples are not run. Pending as ``wellmatch:monte-carlo``.
    * - 19
      - M5's gate could not be lifted to 0.3 V. With the searched M5 it sat
@@ -292,7 +293,7 @@ Findings
      - M5 mirrors a pmos diode at ``vdd`` whose current the servo sets
        through an nmos sink. The loop's dominant pole moves to the servo's
        output.
-     - The ``op`` bench at all 45 points (``signoff run signoff/lna.toml`` at b30439d):
+     - The ``op`` bench at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at 84db9bd):
        M5 mirrors the diode M5D at 1:50, its gate tapped below the drain by
        an nmos diode so that the sink keeps its headroom, and every device
        keeps 50 mV. The ``loop`` bench (phase margin, and settling from both
@@ -305,10 +306,10 @@ Findings
      - Both passive corners are in the search and the headroom table, and
        the schematic NF budget is 3.2 dB at all 45 points.
      - The ``op`` bench at all 45 points, passive corners included, with
-       rppd in the schematic (``signoff run signoff/lna.toml`` at b30439d). ``wellmatch size``
-       searches at both passive corners and predicts NF 4.04 dB at
-       ss_fast_passives, 85 C, 1.08 V (at 9f8c7ca, where ``vref`` and the
-       cascode bias follow RR, MCR and RC), over the 3.2 dB budget. The ``noise``
+       rppd in the schematic (``signoff run signoff/lna.toml`` in ``make test`` at 84db9bd). ``wellmatch size``
+       searches at both passive corners and predicts NF 3.61 dB at
+       ss_fast_passives, 85 C, 1.08 V (at 84db9bd, where ``vref`` and the
+       cascode bias follow RR, MCR and RC), over the 3.5 dB limit. The ``noise``
        bench is not built. Pending as ``lna:spec:nf`` and
        ``wellmatch:sizing``.
    * - 21
@@ -319,8 +320,8 @@ Findings
      - medium
      - Everything outside the signal path stays under 0.4 mA at that point,
        or current comes out of M1 and M2.
-     - The ``op`` bench's ``idd_ma`` at all 45 points (``signoff run signoff/lna.toml`` at b30439d):
-       13.67 mA at worst (ff_slow_passives, 85 C, 1.32 V). Pending as
+     - The ``op`` bench's ``idd_ma`` at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at 84db9bd):
+       13.21 mA at worst (ff_slow_passives, 85 C, 1.32 V). Pending as
        ``lna:spec:supply_current`` until the layout is extracted.
    * - 22
      - The benches table still defined NF as 10 log10(total/share), which

@@ -67,8 +67,8 @@ Every NF is referred to a source at 290 K. The kit's default MOS card (rfmode=0)
 | device tables | `wellmatch tables`, every corner and temperature | not a sign-off item | |
 | design equations | `wellmatch equations`, compared with lcapy | not a sign-off item | |
 | `lna_mirror` (M1, M2, M3) | schematic, layout, LEF, `wellmatch check-layout` with the current density of every wire and via at the file's drain currents | DRC, LVS, extraction, LEF and the guard-ring fault pass in `signoff run signoff/lna.toml`, and the kit's KLayout LVS matches in `make klvs` (2026-12-23) | the drain currents are placeholders until the sizing gives them (`wellmatch:sizing`) |
-| sizing of the LNA | `wellmatch size designs/lna.toml` on the equations and tables (`doc/sizing.md`); the predicted worst NF misses its budget | not a sign-off item | `wellmatch:sizing` |
-| the LNA's schematic and `op` bench | `wellmatch netlist --sizing` from the hand-chosen `tests/cases/sizing/hand.toml`, `benches/op.sp` | the `op` bench runs on the schematic at all 45 points in `signoff run signoff/lna.toml`: headroom, supply current and the DC error of `out` are met on the schematic (2026-12-23) | the layout, `wellmatch:netlist` (from the sizing) |
+| sizing of the LNA | `wellmatch size designs/lna.toml` on the equations and tables (`doc/sizing.md`); the predicted worst NF (3.61 dB) misses its budget | not a sign-off item | `wellmatch:sizing` |
+| the LNA's schematic and `op` bench | `wellmatch netlist --sizing build/lna/sizing.toml`, `benches/op.sp` | the `op` bench runs on the sized schematic at all 45 points in `signoff run signoff/lna.toml`: headroom, supply current and the DC error of `out` are met on the schematic (2026-12-23) | the layout |
 | the LNA's other benches and layout | no | | every other `lna:spec` row, `wellmatch:layout` |
 | the buffer | no | | `wellmatch:buffer` |
 
@@ -177,9 +177,9 @@ Each gate is contacted at both ends. Each row carries a Metal2 `vss` source bus,
 
 ## The LNA's schematic
 
-`wellmatch netlist --sizing FILE` writes `.subckt lna in out ibias vdd vss` from a sizing file. Every device is a kit device (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, and MOS capacitors), named after the architecture's devices (XM1, XRF, XM2C and so on), with no `m=`. An rppd's length is worked from its resistance and width with the sheet resistance, width delta and end resistance of SG13G2 Process Specification, section 2.8. The file that `wellmatch size` writes holds every device and is netlisted whole, but its schematic misses headroom and the supply current on the `op` bench (Sizing of the LNA, section Operating point of the sized schematic), so `make` still netlists the hand-chosen design in `tests/cases/sizing/hand.toml`. Besides the signal path, it holds the `ibias` diode and its pmos mirrors, the cascode bias and `vref` from `ibias`, the servo (a differential pair into an integrating MIM capacitor, sinking the current of the pmos diode that M5 mirrors) and the decoupling of every bias line.
+`wellmatch netlist --sizing FILE` writes `.subckt lna in out ibias vdd vss` from a sizing file. Every device is a kit device (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, and MOS capacitors), named after the architecture's devices (XM1, XRF, XM2C and so on), with no `m=`. An rppd's length is worked from its resistance and width with the sheet resistance, width delta and end resistance of SG13G2 Process Specification, section 2.8. `make` netlists the file that `wellmatch size` writes, which holds every device. `tests/cases/sizing/hand.toml` keeps the hand-chosen design that the bias circuit was first proven on. Besides the signal path, the LNA holds the `ibias` diode and its pmos mirrors, the cascode bias and `vref` from `ibias`, the servo (a differential pair into an integrating MIM capacitor, sinking the current of the pmos diode that M5 mirrors) and the decoupling of every bias line.
 
-`benches/op.sp` is the `op` bench. It feeds `ibias` from an ideal 100 uA source and prints `idd_ma`, the branch currents, `out_error_mv` (`out` less `vref`) and `headroom_mv`, the least of the PSP model's Vds - Vdsat over every transistor, and echoes the device that sets it. signoff judges two rows of our own on it at every point: `headroom` (at least 50 mV) and `out_dc` (within 30 mV of `vref`). The 30 mV window is a judgement that keeps M2C and M5 inside the range for which `vref` was set. No run derived it. In `signoff run signoff/lna.toml` at b30439d (2026-12-23), the hand-chosen schematic draws at most 13.67 mA, holds `out` within -2.4 to +9.6 mV of `vref` (9.58 mV at worst), and leaves at least 56.8 mV of headroom (M2C at ss_fast_passives, 85 C, 1.32 V). M2 and M2C at ss_fast_passives, 85 C, and M5 at ff_slow_passives, 85 C, 1.08 V, sit within 7 mV of the limit, because `vref` moves with rppd. The attempts that led there are in `doc/sizing_attempts.md`. `tests/op_bench.rs` runs the bench's picking lines on two devices in both orders and with one device missing.
+`benches/op.sp` is the `op` bench. It feeds `ibias` from an ideal 100 uA source and prints `idd_ma`, the branch currents, `out_error_mv` (`out` less `vref`) and `headroom_mv`, the least of the PSP model's Vds - Vdsat over every transistor, and echoes the device that sets it. signoff judges two rows of our own on it at every point: `headroom` (at least 50 mV) and `out_dc` (within 30 mV of `vref`). The 30 mV window is a judgement that keeps M2C and M5 inside the range for which `vref` was set. No run derived it. In `signoff run signoff/lna.toml` in `make test` at 84db9bd (2026-12-23), the sized schematic draws at most 13.21 mA (ff_slow_passives, 85 C, 1.32 V), holds `out` within -6.3 to +7.0 mV of `vref`, and leaves at least 50.97 mV of headroom (MC at ss, 85 C, 1.08 V), with M2 at 52.3 mV (ss_fast_passives, 85 C, 1.08 V). That margin is thin, and the sizes of MC, the servo and M5's diode chain were set against this bench rather than by a headroom model of their own. The attempts that led there, on the hand-chosen and on the sized design, are in `doc/sizing_attempts.md`. `tests/op_bench.rs` runs the bench's picking lines on two devices in both orders and with one device missing.
 
 ## The kit's LVS
 
