@@ -65,10 +65,12 @@ tt, 27 C also at rfmode=1), and print the least NFmin of each device, corner and
     /// Size the LNA of a design file into DIR/lna/sizing.toml
     #[command(long_about = "\
 Size every device of the LNA in FILE from the device tables and the loaded design equations at
-every corner, supply and temperature of the limits file that FILE names, and write the devices,
-the predicted figures and the headroom table to DIR/lna/sizing.toml. A design with less than
-50 mV of Vds - Vdsat on a transistor, or more supply current than the limit, at any point is
-refused with exit 1, and nothing is written.")]
+every corner, supply and temperature of the limits file that FILE names, netlist the chosen
+design and run the op bench on its schematic with ngspice at every one of those points, and
+write the devices, the predicted figures, the headroom table and the simulated figures to
+DIR/lna/sizing.toml. A design with less than 50 mV of Vds - Vdsat on a transistor, or more
+supply current than the limit, at any point, predicted or simulated, is refused with exit 1,
+and nothing is written; so is a design whose op run fails or leaves a figure out.")]
     Size(SizeOptions),
 
     /// Print the stage's design equations for a parameter file as JSON
@@ -128,6 +130,14 @@ struct SizeOptions {
     /// Kit to size in
     #[arg(long, value_name = "NAME", default_value = "ihp-sg13g2")]
     kit: String,
+
+    /// The op bench that the chosen design's schematic must pass at every point
+    #[arg(long, value_name = "FILE", default_value = "benches/op.sp")]
+    bench: PathBuf,
+
+    /// Number of ngspice runs at a time (by default the machine's count)
+    #[arg(long, value_name = "N", allow_negative_numbers = true, value_parser = positive_count)]
+    workers: Option<usize>,
 }
 
 #[derive(Args)]
@@ -449,7 +459,7 @@ fn tables(options: &TableOptions) -> Result<()> {
 }
 
 fn size(options: &SizeOptions, kit: &Kit) -> Result<bool> {
-    let outcome = wellmatch::sizing::size(&options.file, &options.tables, kit)?;
+    let mut outcome = wellmatch::sizing::size(&options.file, &options.tables, kit)?;
     let e = &outcome.evaluation;
     let m = &e.margins;
     eprintln!(
@@ -461,6 +471,16 @@ fn size(options: &SizeOptions, kit: &Kit) -> Result<bool> {
         "size: W1 {:.1} um, I1 {:.3} mA, RF {:.1} ohm, W2 {:.1} um, RL {:.1} ohm, cascode {:.3} V",
         p.w1_um, p.i1_ma, p.rf_ohm, p.w2_um, p.rl_ohm, p.cascode_v
     );
+    if outcome.refusal.is_none() {
+        let workers = options.workers.unwrap_or_else(|| {
+            std::thread::available_parallelism().map_or(1, std::num::NonZeroUsize::get)
+        });
+        let folder = options.out.join("lna").join("op");
+        outcome.check_schematic(kit, &options.bench, &folder, workers)?;
+        if let Some(line) = wellmatch::sizing::op_summary(&outcome.sizing.simulated) {
+            eprintln!("size: {line}");
+        }
+    }
     if let Some(reason) = &outcome.refusal {
         eprintln!(
             "wellmatch: size {}: refused: {reason}; nothing is written",

@@ -153,7 +153,7 @@ pub fn judge(log: &str, name: &str, exit: Option<i32>) -> Result<()> {
         "unknown subckt",
         "incomplete or empty netlist",
     ];
-    for line in log.lines() {
+    for line in log.lines().filter(|line| !is_printed_value(line)) {
         let lower = line.to_ascii_lowercase();
         if SIGNS.iter().any(|sign| lower.contains(sign)) {
             return Err(Error::new(format!(
@@ -167,6 +167,15 @@ pub fn judge(log: &str, name: &str, exit: Option<i32>) -> Result<()> {
         Some(code) => Err(Error::new(format!("{name}: ngspice exited with {code}"))),
         None => Err(Error::new(format!("{name}: ngspice was ended by a signal"))),
     }
+}
+
+/// A vector that `print` wrote (`out_error_mv = -2.26e+00`), whose name may hold a sign word.
+fn is_printed_value(line: &str) -> bool {
+    line.split_once(" = ").is_some_and(|(name, value)| {
+        !name.is_empty()
+            && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+            && value.trim().parse::<f64>().is_ok()
+    })
 }
 
 /// Columns of a file written by `wrdata` with wr_vecnames and wr_singlescale.

@@ -258,6 +258,7 @@ fn m2_width_from_its_gm_matches_a_hand_calculation_from_the_table() {
         corner: "tt".to_string(),
         process: "tt".to_string(),
         res: "typ".to_string(),
+        cap: "typ".to_string(),
         vdd: 1.2,
         temp: 27.0,
     };
@@ -286,6 +287,7 @@ fn point(process: &str, res: &str, vdd: f64, temp: f64) -> CornerPoint {
         corner: process.to_string(),
         process: process.to_string(),
         res: res.to_string(),
+        cap: res.to_string(),
         vdd,
         temp,
     }

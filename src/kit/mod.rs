@@ -123,6 +123,10 @@ pub struct Kit {
     pub cmim_model: &'static str,
     /// The corner library of the 1.2 V devices; its sections are mos_tt, mos_ss, mos_ff and others.
     pub mos_library: &'static str,
+    /// The corner libraries of the resistors and the MIM capacitor; sections res_typ,
+    /// res_bcs, res_wcs and cap_typ, cap_bcs, cap_wcs.
+    pub res_library: &'static str,
+    pub cap_library: &'static str,
     pub layers: Layers,
     pub rules: Rules,
     /// Salicided n+ GatPoly, ohm per square.
@@ -339,6 +343,8 @@ impl Kit {
             rppd: SG13G2_RPPD,
             cmim_model: "cap_cmim",
             mos_library: "cornerMOSlv.lib",
+            res_library: "cornerRES.lib",
+            cap_library: "cornerCAP.lib",
             layers: SG13G2_LAYERS,
             rules: SG13G2_RULES,
             // SG13G2 Process Specification, sections 2.7 (Rsil) and 2.14, typical values

@@ -3,6 +3,7 @@ mod design;
 mod op;
 mod rules;
 mod search;
+mod simulate;
 
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -21,6 +22,7 @@ pub use op::{
 };
 pub use rules::{greatest, least, refusal, HEADROOM_MV};
 pub use search::{Context, Evaluation, Limits, Margins};
+pub use simulate::{op_deck, op_refusal, op_summary, parse_op, simulate, Simulated};
 
 /// What `wellmatch size` writes to `build/lna/sizing.toml`, and what the netlister reads.
 #[derive(Clone, Debug, Default, Serialize, Deserialize, PartialEq)]
@@ -34,6 +36,8 @@ pub struct Sizing {
     pub points: Vec<Prediction>, // one per corner, supply and temperature
     #[serde(default, rename = "headroom")]
     pub headroom: Vec<Headroom>, // every transistor at every point
+    #[serde(default, rename = "simulated")]
+    pub simulated: Vec<Simulated>, // the op bench on the schematic at every point
 }
 
 #[derive(Clone, Debug, Default, Serialize, Deserialize, PartialEq)]
@@ -148,6 +152,8 @@ impl Sizing {
 /// designs the search evaluated.
 pub struct Outcome {
     pub sizing: Sizing,
+    pub points: Vec<CornerPoint>,
+    pub current_max_ma: f64,
     pub evaluation: Evaluation,
     pub refusal: Option<String>,
     pub evaluations: usize,
@@ -222,6 +228,8 @@ pub fn size(design_path: &Path, tables_dir: &Path, kit: &Kit) -> Result<Outcome>
     let refusal = refusal(&sizing.headroom, &sizing.points, limits.current_max_ma);
     Ok(Outcome {
         sizing,
+        points,
+        current_max_ma: limits.current_max_ma,
         evaluation,
         refusal,
         evaluations,
@@ -420,7 +428,32 @@ pub fn sizing_of(
         devices,
         points,
         headroom,
+        simulated: Vec::new(),
     })
+}
+
+impl Outcome {
+    /// Netlists the chosen design and runs the op bench on it at every point, keeping the
+    /// figures in the sizing; a point that fails the rules or cannot run refuses the design.
+    pub fn check_schematic(
+        &mut self,
+        kit: &Kit,
+        bench_path: &Path,
+        folder: &Path,
+        workers: usize,
+    ) -> Result<()> {
+        let bench = std::fs::read_to_string(bench_path)
+            .map_err(|e| Error::new(format!("{}: {e}", bench_path.display())))?;
+        let netlist = crate::netlist::lna::lna_spice(&self.sizing, kit, &self.sizing.design)?;
+        match simulate(&self.points, kit, &netlist, &bench, folder, workers) {
+            Ok(simulated) => {
+                self.refusal = op_refusal(&simulated, self.current_max_ma);
+                self.sizing.simulated = simulated;
+            }
+            Err(err) => self.refusal = Some(err.message().to_string()),
+        }
+        Ok(())
+    }
 }
 
 impl Sizing {

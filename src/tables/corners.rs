@@ -20,6 +20,8 @@ struct LimitsCorner {
     process: String,
     #[serde(default)]
     res: Option<String>,
+    #[serde(default)]
+    cap: Option<String>,
     temp: f64,
 }
 
@@ -86,6 +88,7 @@ pub struct CornerPoint {
     pub corner: String,
     pub process: String,
     pub res: String, // typ, bcs or wcs
+    pub cap: String, // typ, bcs or wcs
     pub vdd: f64,
     pub temp: f64,
 }
@@ -129,6 +132,7 @@ pub fn points_of(path: &Path) -> Result<Vec<CornerPoint>> {
                     corner: corner.name.clone(),
                     process: corner.process.clone(),
                     res: corner.res.clone().unwrap_or_else(|| "typ".to_string()),
+                    cap: corner.cap.clone().unwrap_or_else(|| "typ".to_string()),
                     vdd: *vdd,
                     temp: *temp,
                 });
