@@ -7,8 +7,8 @@ use common::{case, design, scratch};
 use wellmatch::kit::Kit;
 use wellmatch::netlist::lna::{lna_spice, transistors};
 use wellmatch::sizing::{
-    greatest, least, refusal, solve, Design, Device, Headroom, Params, Prediction, Sizes, Sizing,
-    Tables,
+    greatest, least, op_deck, op_refusal, op_summary, parse_op, refusal, simulate, size, solve,
+    Design, Device, Headroom, Params, Prediction, Simulated, Sizes, Sizing, Tables,
 };
 use wellmatch::tables::{points_of, write_csv, CornerPoint, Table};
 
@@ -519,6 +519,9 @@ fn the_design_is_sized_the_same_twice_and_read_back() {
     assert_eq!(sizing.headroom.len(), 45 * 8);
     assert!(sizing.headroom.iter().all(|h| h.margin_mv >= 50.0));
     assert!(sizing.points.iter().all(|p| p.supply_ma <= 14.0));
+    assert_eq!(sizing.simulated.len(), 45);
+    assert!(sizing.simulated.iter().all(|s| s.headroom_mv >= 50.0));
+    assert!(sizing.simulated.iter().all(|s| s.idd_ma <= 14.0));
     for name in [
         "M1", "RF", "M2", "M2C", "M3", "M4", "M5", "M6", "M7", "RL", "CL",
     ] {
@@ -693,4 +696,192 @@ fn write_small_sizing_tables() {
         )
         .unwrap();
     }
+}
+
+// THE OP BENCH ON THE SCHEMATIC
+
+const OP_LOG: &str = "\
+Circuit: lna op at tt, 1.2 v, 27 c, res typ, cap typ
+
+No. of Data Rows : 1
+idd_ma = 1.210011e+01
+out_error_mv = 9.576800e-01
+i_m1_ma = 3.150200e+00
+headroom_mv = 8.448135e+01
+headroom set by xm2
+Note: Simulation executed from .control section
+";
+
+fn typical() -> CornerPoint {
+    point("tt", "typ", 1.2, 27.0)
+}
+
+fn simulated(corner: &str, headroom_mv: f64, idd_ma: f64, device: &str) -> Simulated {
+    Simulated {
+        corner: corner.to_string(),
+        vdd: 1.2,
+        temp: 27.0,
+        idd_ma,
+        out_error_mv: 0.0,
+        headroom_mv,
+        least_device: device.to_string(),
+    }
+}
+
+#[test]
+fn the_op_log_is_read_with_its_least_device() {
+    let s = parse_op(OP_LOG, &typical()).unwrap();
+    assert_eq!(s.idd_ma, 12.10011);
+    assert_eq!(s.out_error_mv, 0.95768);
+    assert_eq!(s.headroom_mv, 84.48135);
+    assert_eq!(s.least_device, "M2");
+    assert_eq!((s.corner.as_str(), s.vdd, s.temp), ("tt", 1.2, 27.0));
+}
+
+#[test]
+fn a_missing_or_garbled_op_figure_fails() {
+    let cases = [
+        (OP_LOG.replace("idd_ma = 1.210011e+01\n", ""), "no idd_ma"),
+        (
+            OP_LOG.replace("headroom_mv = 8.448135e+01", "headroom_mv = 8.44x8e+01"),
+            "headroom_mv is not a number",
+        ),
+        (
+            OP_LOG.replace("out_error_mv = 9.576800e-01", "out_error_mv = nan"),
+            "out_error_mv is not a number",
+        ),
+        (
+            OP_LOG.replace(
+                "idd_ma = 1.210011e+01",
+                "idd_ma = 1.2e+01\nidd_ma = 1.3e+01",
+            ),
+            "idd_ma more than once",
+        ),
+        (
+            OP_LOG.replace("headroom set by xm2\n", ""),
+            "does not name the device",
+        ),
+        (String::new(), "does not name the device"),
+    ];
+    for (log, says) in cases {
+        let err = parse_op(&log, &typical()).unwrap_err();
+        assert!(err.to_string().contains(says), "{err}");
+        assert!(err.to_string().contains("tt, 1.2 V, 27 C"), "{err}");
+    }
+}
+
+#[test]
+fn the_schematic_is_refused_at_49_9_mv_and_accepted_at_50_1_mv() {
+    let refused = op_refusal(&[simulated("ss", 49.9, 12.0, "MC")], 14.0).expect("49.9 mV");
+    assert!(
+        refused.contains("ss, 1.2 V, 27 C")
+            && refused.contains("headroom_mv 49.90")
+            && refused.contains("MC"),
+        "{refused}"
+    );
+    assert_eq!(op_refusal(&[simulated("ss", 50.1, 12.0, "MC")], 14.0), None);
+    assert!(op_refusal(&[simulated("ss", f64::NAN, 12.0, "MC")], 14.0).is_some());
+    assert!(op_refusal(&[], 14.0).is_some());
+}
+
+#[test]
+fn the_schematic_is_refused_at_14_01_ma_and_accepted_at_13_99_ma() {
+    let refused = op_refusal(&[simulated("ff", 80.0, 14.01, "M2")], 14.0).expect("14.01 mA");
+    assert!(
+        refused.contains("ff, 1.2 V, 27 C")
+            && refused.contains("idd_ma 14.010")
+            && refused.contains("Vdd"),
+        "{refused}"
+    );
+    assert_eq!(
+        op_refusal(&[simulated("ff", 80.0, 13.99, "M2")], 14.0),
+        None
+    );
+}
+
+#[test]
+fn the_worst_simulated_point_is_named_in_either_order() {
+    let low = simulated("ss", 49.0, 12.0, "MC");
+    let high = simulated("ff", 60.0, 14.5, "M2");
+    for points in [
+        vec![low.clone(), high.clone()],
+        vec![high.clone(), low.clone()],
+    ] {
+        let refused = op_refusal(&points, 14.0).unwrap();
+        assert!(
+            refused.contains("ss, 1.2 V, 27 C: headroom_mv 49.00 on MC"),
+            "{refused}"
+        );
+        assert!(
+            refused.contains("ff, 1.2 V, 27 C: idd_ma 14.500"),
+            "{refused}"
+        );
+        let line = op_summary(&points).unwrap();
+        assert!(
+            line.contains("49.00 mV (MC at ss, 1.2 V, 27 C)")
+                && line.contains("14.500 mA (at ff, 1.2 V, 27 C)"),
+            "{line}"
+        );
+    }
+}
+
+#[test]
+fn the_op_deck_takes_the_corner_libraries_of_the_point() {
+    let kit = Kit::named("ihp-sg13g2").unwrap();
+    let mut point = point("ff", "wcs", 1.32, 85.0);
+    point.corner = "ff_slow_passives".to_string();
+    let deck = op_deck(
+        &point,
+        &kit,
+        ".subckt lna\n.ends",
+        "title\nxlna in out ibias vdd 0 lna\n.end\n",
+    );
+    let lines: Vec<&str> = deck.lines().collect();
+    assert!(lines[0].starts_with("lna op at ff_slow_passives"));
+    assert!(lines.contains(&".lib cornerMOSlv.lib mos_ff"));
+    assert!(lines.contains(&".lib cornerRES.lib res_wcs"));
+    assert!(lines.contains(&".lib cornerCAP.lib cap_wcs"));
+    assert!(lines.contains(&".temp 85"));
+    assert!(lines.contains(&".param vdd=1.32"));
+    assert!(!lines.contains(&"title"));
+    assert_eq!(lines.last(), Some(&".end"));
+}
+
+/// The figures of `signoff sim signoff/lna.toml op --schematic --corner tt` at tt, 1.2 V, 27 C,
+/// on build/spice/lna.spice netlisted from the sizing of commit 78175cc.
+const SIGNOFF_TT_HEADROOM_MV: f64 = 84.481353315;
+const SIGNOFF_TT_IDD_MA: f64 = 12.100114606;
+
+#[test]
+fn the_typical_point_agrees_with_the_signoff_run() {
+    let kit = Kit::named("ihp-sg13g2").unwrap();
+    let outcome = size(&design("lna.toml"), &root().join("build/tables"), &kit).unwrap();
+    let netlist = lna_spice(&outcome.sizing, &kit, "lna.toml").unwrap();
+    let bench = std::fs::read_to_string(root().join("benches/op.sp")).unwrap();
+    let folder = scratch("sizing_op");
+    let simulated = simulate(&[typical()], &kit, &netlist, &bench, &folder, 1).unwrap();
+    let s = &simulated[0];
+    assert!(
+        (s.headroom_mv - SIGNOFF_TT_HEADROOM_MV).abs() < 0.5,
+        "{}",
+        s.headroom_mv
+    );
+    assert!((s.idd_ma - SIGNOFF_TT_IDD_MA).abs() < 0.01, "{}", s.idd_ma);
+    assert_eq!(s.least_device, "M2");
+}
+
+#[test]
+fn an_op_run_that_fails_names_its_point() {
+    let kit = Kit::named("ihp-sg13g2").unwrap();
+    let folder = scratch("sizing_op_broken");
+    let err = simulate(
+        &[typical()],
+        &kit,
+        ".subckt lna in out ibias vdd vss\n.ends\n",
+        "title\nxlna in out ibias vdd 0 nolna\n.control\nop\nprint idd_ma\n.endc\n.end\n",
+        &folder,
+        1,
+    )
+    .unwrap_err();
+    assert!(err.to_string().contains("op at tt, 1.2 V, 27 C"), "{err}");
 }

@@ -139,6 +139,18 @@ fn an_error_line_fails_a_run_that_exited_zero() {
 }
 
 #[test]
+fn a_printed_figure_named_error_does_not_fail_a_run() {
+    assert!(judge("out_error_mv = -2.26025e+00", "probe", Some(0)).is_ok());
+    for log in [
+        "out_error_mv = garbage",
+        "Error: out_error_mv = 1",
+        "error on line 3 = 1",
+    ] {
+        assert!(judge(log, "probe", Some(0)).is_err(), "{log}");
+    }
+}
+
+#[test]
 fn an_error_in_a_real_run_fails() {
     let deck = "bad vector\nvd d 0 1\nr1 d 0 1k\n.control\nop\nlet x = nosuchvector * 2\necho \"X $&x\"\n.endc\n.end\n";
     let err = simulator()
