@@ -103,7 +103,7 @@ Both commands set up what they need themselves. They set PDK=ihp-sg13g2 (the mac
 | `wellmatch layout --array FILE [--out DIR]` | `DIR/gds/CELL.gds` and `DIR/lef/CELL.lef` |
 | `wellmatch area --array FILE` | the array's bounding box |
 | `wellmatch tables [--workers N] [--out DIR]` | `DIR/tables/{nmos,pmos}_{tt,ss,ff}.csv`, `nfmin.csv` and `least_noise.csv`, with the least-noise densities printed |
-| `wellmatch size FILE [--tables DIR] [--out DIR] [--kit NAME]` | `DIR/lna/sizing.toml`, every device of the LNA with its predicted figures and headroom at the 45 points; a design under 50 mV of Vds - Vdsat or over 14 mA at any point is refused with exit 1, and a kit not on the machine exits 2 |
+| `wellmatch size FILE [--tables DIR] [--out DIR] [--kit NAME] [--bench FILE] [--workers N]` | `DIR/lna/sizing.toml`, every device of the LNA with its predicted figures and headroom at the 45 points, and the `op` bench's figures on the chosen design's schematic at the same points (`[[simulated]]`, run by ngspice in `DIR/lna/op`, N runs at a time, by default the machine's count); a design under 50 mV of Vds - Vdsat or over 14 mA at any point, predicted or simulated, or whose op run fails, is refused with exit 1 and nothing is written, and a kit not on the machine exits 2 |
 | `wellmatch equations FILE` | the design equations of the stage for every `[[point]]` of a parameter file, as JSON on standard output |
 | `wellmatch check-layout GDS [CELL] --array FILE ...` | the tiler's own layout check, read from the GDS with the array file of every array in it; one line per miss and exit 1, or a one-line summary and exit 0 |
 

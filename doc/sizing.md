@@ -161,6 +161,20 @@ The next least margins are M2 (52.3 mV at ss_fast_passives, 1.08 V, 85 C) and M5
 
 The design before this one (commit ac1f2ab, W2 550 um, `vref` 0.65 V, cascode 0.874 V) missed the bench at 33 of 45 points, on MSA and MSB, MC and M5D, and drew 14.45 mA. The servo pair, MC and M5D's load were then still the hand-chosen ones, drawn for a `vref` of 0.53 V and a cascode bias of 0.85 V.
 
+## Check on the schematic before writing
+
+After the search, `wellmatch size` netlists the chosen design and runs the op bench on its schematic at every one of the 45 points. The deck of each point holds the kit's corner libraries (`mos_tt`, `mos_ss` or `mos_ff` of the 1.2 V MOS library, `res_typ`, `res_bcs` or `res_wcs`, and `cap_typ`, `cap_bcs` or `cap_wcs`, as the corner of the limits file names them), the temperature, the supply, the LNA's netlist and the body of `benches/op.sp`. Each run has one thread and a folder of its own under `build/lna/op`. The design is refused, and nothing is written, when any point has less than 50 mV of headroom, draws more than 14 mA, or fails to run or to print `idd_ma`, `out_error_mv`, `headroom_mv` and the device that sets the headroom. The message names the point, the figure and the device. The figures of every point are written to the sizing file as `[[simulated]]` tables.
+
+At commit 78175cc, with the tables copied from the main worktree's `build/tables`, `wellmatch size designs/lna.toml --tables build/tables --out build --workers 4` printed:
+
+| Figure | Result | Point |
+|---|---|---|
+| least headroom | 50.97 mV (MC) | ss, 1.08 V, 85 C |
+| largest supply current | 13.209 mA | ff_slow_passives, 1.32 V, 85 C |
+| out less vref | -6.34 to +7.00 mV | |
+
+These are the figures of the signoff run above. The whole command took 4.9 s of wall time and 12.1 s of CPU time (user and system, ngspice included) on 4 workers. At tt, 1.2 V, 27 C it gives 84.48 mV of headroom (M2) and 12.100 mA, as does `signoff sim signoff/lna.toml op --schematic --corner tt` on the same netlist (84.481 mV, 12.1001 mA), and `tests/sizing.rs` holds that comparison.
+
 ## Sizing model against ngspice, device by device
 
 To find where the sizing's operating point departs from the schematic, the sized design was run at commit 6b7789f with the tables copied from the main worktree's `build/tables`:
