@@ -44,7 +44,7 @@ $(TABLES): signoff/lna.limits.toml $(TOOL)
 	$(TOOL) tables --workers $(WORKERS) --out $(BUILD)
 
 $(SIZING): designs/lna.toml signoff/lna.limits.toml $(TABLES) $(TOOL)
-	$(TOOL) size designs/lna.toml --tables $(BUILD)/tables --out $(BUILD)
+	$(TOOL) size designs/lna.toml --tables $(BUILD)/tables --out $(BUILD) --workers $(WORKERS)
 
 $(BUILD)/spice/%.spice: designs/%.toml $(TOOL)
 	$(TOOL) netlist --array $< --out $(BUILD)

@@ -499,6 +499,8 @@ fn the_design_is_sized_the_same_twice_and_read_back() {
         tables.to_str().unwrap(),
         "--out",
         out.to_str().unwrap(),
+        "--workers",
+        "2",
     ]);
     assert_eq!(output.status.code(), Some(0), "{}", stderr(&output));
     let text = std::fs::read_to_string(out.join("lna/sizing.toml")).unwrap();
@@ -510,6 +512,8 @@ fn the_design_is_sized_the_same_twice_and_read_back() {
         tables.to_str().unwrap(),
         "--out",
         again.to_str().unwrap(),
+        "--workers",
+        "2",
     ]);
     assert_eq!(output.status.code(), Some(0), "{}", stderr(&output));
     let second = std::fs::read_to_string(again.join("lna/sizing.toml")).unwrap();
