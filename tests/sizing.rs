@@ -52,6 +52,13 @@ fn prediction(corner: &str, supply_ma: f64) -> Prediction {
 
 // REFUSAL RULES
 
+/// A refusal: a failing exit, the message on standard error, and nothing written.
+fn assert_refused(output: &Output, out: &Path, says: &str) {
+    assert_ne!(output.status.code(), Some(0));
+    assert!(stderr(output).contains(says), "{}", stderr(output));
+    assert!(!out.join("lna").exists());
+}
+
 #[test]
 fn a_headroom_of_49_mv_is_refused_and_51_mv_accepted() {
     let points = [prediction("tt", 12.0)];
@@ -476,13 +483,7 @@ fn a_design_without_the_mirror_gain_is_refused() {
     let out = scratch("sizing_no_mirror_gain");
     let file = edited_design(&out, "cascode_mirror_gain = 1.16\n", "");
     let output = size_into(&file, &out);
-    assert_ne!(output.status.code(), Some(0));
-    assert!(
-        stderr(&output).contains("cascode_mirror_gain"),
-        "{}",
-        stderr(&output)
-    );
-    assert!(!out.join("lna").exists());
+    assert_refused(&output, &out, "cascode_mirror_gain");
 }
 
 // THE COMMITTED DESIGN
@@ -641,13 +642,7 @@ fn a_design_without_a_reference_device_is_refused() {
     let out = scratch("sizing_no_mr");
     let file = edited_design(&out, "name = \"MR\"", "name = \"MRX\"");
     let output = size_into(&file, &out);
-    assert_ne!(output.status.code(), Some(0));
-    assert!(
-        stderr(&output).contains("no device MR"),
-        "{}",
-        stderr(&output)
-    );
-    assert!(!out.join("lna").exists());
+    assert_refused(&output, &out, "no device MR");
 }
 
 #[test]
