@@ -54,7 +54,7 @@ fn prediction(corner: &str, supply_ma: f64) -> Prediction {
 
 /// A refusal: a failing exit, the message on standard error, and nothing written.
 fn assert_refused(output: &Output, out: &Path, says: &str) {
-    assert_ne!(output.status.code(), Some(0));
+    assert_eq!(output.status.code(), Some(1));
     assert!(stderr(output).contains(says), "{}", stderr(output));
     assert!(!out.join("lna").exists());
 }
@@ -132,13 +132,7 @@ fn the_points_are_every_corner_at_every_supply_and_temperature() {
 fn a_missing_design_file_stops_with_its_name() {
     let out = scratch("sizing_missing_design");
     let output = run(&["size", "designs/none.toml", "--out", out.to_str().unwrap()]);
-    assert_eq!(output.status.code(), Some(1));
-    assert!(
-        stderr(&output).contains("designs/none.toml"),
-        "{}",
-        stderr(&output)
-    );
-    assert!(!out.join("lna").exists());
+    assert_refused(&output, &out, "designs/none.toml");
 }
 
 #[test]
@@ -186,13 +180,7 @@ fn missing_tables_stop_with_the_file_named() {
         "--out",
         out.to_str().unwrap(),
     ]);
-    assert_eq!(output.status.code(), Some(1));
-    assert!(
-        stderr(&output).contains("nmos_tt.csv is missing"),
-        "{}",
-        stderr(&output)
-    );
-    assert!(!out.join("lna").exists());
+    assert_refused(&output, &out, "nmos_tt.csv is missing");
 }
 
 #[test]
@@ -650,12 +638,7 @@ fn a_design_that_gives_a_sized_device_is_refused() {
     let out = scratch("sizing_given_rr");
     let file = edited_design(&out, "name = \"CR\"", "name = \"RR\"");
     let output = size_into(&file, &out);
-    assert_ne!(output.status.code(), Some(0));
-    assert!(
-        stderr(&output).contains("RR is set by the sizing"),
-        "{}",
-        stderr(&output)
-    );
+    assert_refused(&output, &out, "RR is set by the sizing");
 }
 
 /// Rewrites tests/cases/sizing/tables from a full run in build/tables; run by hand.
