@@ -93,3 +93,91 @@ In a3 the wider M2C let the search pick a wider M2, which drew 14.6 mA. In x6 th
 On the kept design (a11), at commit bbea8f2, `make unit derivation check klvs` passed and `signoff run -v -j 3 signoff/lna.toml` ended SIGNOFF OPEN. Its op figures at all 45 points are a least headroom of 50.97 mV (MC at ss, 85 C, 1.08 V), a largest supply current of 13.21 mA (ff_slow_passives, 85 C, 1.32 V) and `out` within -6.34 to 7.00 mV of `vref`.
 
 The margin is less than 1 mV above the row at MC, and M2 (52.3 mV at ss_fast_passives, 85 C, 1.08 V) and M5D (58.5 mV at ff, 85 C, 1.32 V) are close behind. MC and M2 share the 1.08 V supply between them at the ss corners, so the cascode range in the design file is a hand choice against this bench and not a rule the sizing derives. The sizing has no model of MC, MT, M5D or the servo pair, and its supply current runs 0.3 to 0.7 mA under ngspice for the wider designs.
+
+# Noise figure of the sized LNA, attempt 1 of 3
+
+With the ac, noise and psrr benches in place, the kept design above (a11) was run at all 45 points on the schematic. It meets the S11, gain, PSRR and supply-current limits everywhere, but its noise figure misses the 3.5 dB limit at 20 of the 45 points, worst at 4.42 dB (ss_fast_passives, 85 C, 1.08 V). The sizing had predicted 3.61 dB there. Every NF here is referred to a 290 K source, on the kit's default MOS card (rfmode=0), which has no gate resistance and its excess short-channel noise off.
+
+The schematic also misses three of the margins that the layout needs: S11 reaches -11.13 dB (ff_slow_passives, 85 C, 1.08 V) against -11.5 dB, gain falls to 13.01 dB (ss_fast_passives, 85 C, 1.08 V) against 13.5 dB, and NF is above 3.2 dB at 26 points. The current (13.21 mA) and PSRR (30.5 dB at worst) keep theirs. The figures at every point are in doc/lna.md.
+
+This is the first of the three recorded attempts that the specification asks for before the NF row may be called out of reach.
+
+## What limits the noise figure
+
+- NF is worst at the top of the band. At the worst point it is about 0.9 dB higher at 2 GHz than at 0.4 GHz, and the shares of M2 and of the injector (M5 with R5) grow with frequency (the per-device shares are in doc/lna_cases.md).
+- The Y path carries less signal than the equations assume. The gain from `in` to `y` is 4.22 at 0.4 GHz and 3.01 at 2 GHz at the worst point, where an ideal node `y` would give 1 - gm1 RF, about -8. The output conductance of M1 (L = 0.13 um) and M4 at `y` is 2.2 mS, which halves that gain at low frequency, and the capacitance at `y` (mostly the drain of M4, 520 um wide) takes more of it at 2 GHz. M1's noise is still cancelled, because the cancellation condition does not depend on the load at `y`. But the signal current at `out` falls, so every noise current at `out` that is not cancelled (M2, M5 with R5, M6 and M7) grows against the source's share.
+- The injector is barely degenerated. R5 is 10 ohm, so M5 (1000 um by 0.35 um, in weak inversion) passes most of its own noise current to `out`. R5 is bounded by M5's headroom at ff_slow_passives, 85 C, 1.08 V (20 ohm leaves M5 28 mV). A smaller, more degenerated M5 also pulls its gate down. At 600 um and 30 ohm the gate sits at 0.16 V at ss, 85 C, 1.08 V, where the servo's sink MS is in triode and `out` is no longer held.
+
+## Attempts
+
+Each variant below is the sized netlist with the listed devices changed, run through benches/op.sp, ac.sp and noise.sp unchanged at the six points that bound the design. The table was written by `python3 tests/cases/lna/attempts.py build/spice/lna.spice` at commit e9d473b, on the netlist of the kept design a11. The last two columns come from a small deck inside that script: the gain from `in` to `y` at 0.4 and 2 GHz, and gds of M1 and M4 added. None of these variants was taken into the design.
+
+| Variant | Point | NF (dB) | S11 (dB) | Gain (dB) | Idd (mA) | Headroom (mV) | out - vref (mV) | y/in at 0.4, 2 GHz | g at y (mS) |
+|---|---|---|---|---|---|---|---|---|---|
+| sized design | ss_fast_passives, 1.08 V, 85 C | 4.42 | -12.96 | 13.01 | 11.39 | 52.3 (xm2) | -5.0 | 4.22, 3.01 | 2.22 |
+|  | ss, 1.08 V, 85 C | 4.23 | -11.87 | 13.05 | 11.54 | 51.0 (xmc) | -6.3 | 4.50, 3.13 | 2.22 |
+|  | ff_slow_passives, 1.08 V, 85 C | 3.95 | -11.13 | 13.54 | 12.66 | 56.7 (xmt) | -2.1 | 4.70, 3.29 | 2.42 |
+|  | ff_slow_passives, 1.32 V, 85 C | 3.77 | -11.92 | 14.96 | 13.21 | 67.7 (xm5d) | 6.6 | 4.88, 3.45 | 2.32 |
+|  | ss, 1.08 V, -40 C | 2.82 | -13.81 | 14.83 | 11.30 | 55.9 (xmc) | -4.4 | 5.30, 3.63 | 2.06 |
+|  | ff, 1.32 V, -40 C | 2.59 | -14.95 | 16.52 | 12.78 | 66.1 (xm5d) | 6.8 | 5.52, 3.88 | 2.04 |
+| R5 15 ohm, R5D 750 ohm | ss_fast_passives, 1.08 V, 85 C | 4.32 | -12.96 | 12.95 | 11.40 | 52.3 (xm2) | -5.2 | 4.22, 3.01 | 2.22 |
+|  | ss, 1.08 V, 85 C | 4.13 | -11.86 | 12.95 | 11.55 | 51.0 (xmc) | -6.6 | 4.50, 3.13 | 2.22 |
+|  | ff_slow_passives, 1.08 V, 85 C | 3.85 | -11.09 | 13.22 | 12.66 | 47.7 (xmt) | -2.4 | 4.70, 3.29 | 2.42 |
+|  | ff_slow_passives, 1.32 V, 85 C | 3.68 | -11.92 | 14.89 | 13.21 | 82.0 (xm5d) | 6.4 | 4.88, 3.45 | 2.32 |
+|  | ss, 1.08 V, -40 C | 2.74 | -13.81 | 14.77 | 11.30 | 55.9 (xmc) | -4.6 | 5.30, 3.63 | 2.06 |
+|  | ff, 1.32 V, -40 C | 2.52 | -14.96 | 16.48 | 12.79 | 76.7 (xm5d) | 6.6 | 5.52, 3.88 | 2.04 |
+| R5 20 ohm, R5D 1000 ohm | ss_fast_passives, 1.08 V, 85 C | 4.26 | -12.95 | 12.89 | 11.40 | 52.3 (xm2) | -5.4 | 4.22, 3.01 | 2.22 |
+|  | ss, 1.08 V, 85 C | 4.07 | -11.85 | 12.81 | 11.55 | 51.0 (xmc) | -6.8 | 4.50, 3.13 | 2.22 |
+|  | ff_slow_passives, 1.08 V, 85 C | 3.80 | -11.02 | 12.71 | 12.66 | 28.3 (xm5) | -2.8 | 4.70, 3.29 | 2.42 |
+|  | ff_slow_passives, 1.32 V, 85 C | 3.63 | -11.90 | 14.81 | 13.21 | 83.7 (xmt) | 6.1 | 4.88, 3.45 | 2.32 |
+|  | ss, 1.08 V, -40 C | 2.68 | -13.80 | 14.69 | 11.30 | 55.9 (xmc) | -4.7 | 5.30, 3.63 | 2.06 |
+|  | ff, 1.32 V, -40 C | 2.47 | -14.95 | 16.43 | 12.79 | 87.3 (xm5d) | 6.5 | 5.52, 3.88 | 2.04 |
+| M5 600/0.35 um, R5 30 ohm, M5D 12 um, R5D 1500 ohm | ss_fast_passives, 1.08 V, 85 C | 4.06 | -13.10 | 13.98 | 11.40 | -28.4 (xms) | -6.4 | 4.22, 3.01 | 2.22 |
+|  | ss, 1.08 V, 85 C | 3.89 | -11.90 | 13.34 | 11.55 | -99.3 (xms) | -8.5 | 4.50, 3.13 | 2.22 |
+|  | ff_slow_passives, 1.08 V, 85 C | 3.65 | -10.80 | 11.13 | 12.67 | -223.9 (xms) | -7.5 | 4.70, 3.29 | 2.42 |
+|  | ff_slow_passives, 1.32 V, 85 C | 3.47 | -12.08 | 15.91 | 13.22 | 52.6 (xmt) | 5.3 | 4.88, 3.45 | 2.32 |
+|  | ss, 1.08 V, -40 C | 2.54 | -13.97 | 15.82 | 11.30 | 55.9 (xmc) | -5.1 | 5.30, 3.64 | 2.06 |
+|  | ff, 1.32 V, -40 C | 2.35 | -15.25 | 17.84 | 12.79 | 104.1 (xm2) | 6.1 | 5.52, 3.88 | 2.04 |
+| M4 at 12 A/m (MB, MR, MBN scaled with it) | ss_fast_passives, 1.08 V, 85 C | 4.42 | -14.37 | 13.50 | 11.29 | 62.0 (xmc) | -5.2 | 4.19, 3.35 | 2.39 |
+|  | ss, 1.08 V, 85 C | 4.23 | -13.40 | 13.55 | 11.44 | 40.9 (xmc) | -6.5 | 4.47, 3.50 | 2.39 |
+|  | ff_slow_passives, 1.08 V, 85 C | 3.93 | -12.61 | 14.07 | 12.58 | 56.6 (xmt) | -2.3 | 4.80, 3.77 | 2.45 |
+|  | ff_slow_passives, 1.32 V, 85 C | 3.72 | -13.53 | 15.64 | 13.14 | 68.0 (xm5d) | 6.6 | 5.03, 3.97 | 2.29 |
+|  | ss, 1.08 V, -40 C | 2.81 | -15.91 | 15.48 | 11.24 | 45.7 (xmc) | -4.7 | 5.39, 4.18 | 2.16 |
+|  | ff, 1.32 V, -40 C | 2.56 | -16.58 | 17.29 | 12.71 | 66.2 (xm5d) | 6.7 | 5.75, 4.51 | 1.99 |
+| M4 at 12 A/m, RF 350 ohm, M3 55.4 um | ss_fast_passives, 1.08 V, 85 C | 4.36 | -13.13 | 13.30 | 11.18 | 62.0 (xm2) | -5.4 | 4.61, 3.63 | 2.39 |
+|  | ss, 1.08 V, 85 C | 4.18 | -12.19 | 13.33 | 11.32 | 40.9 (xmc) | -6.7 | 4.90, 3.79 | 2.39 |
+|  | ff_slow_passives, 1.08 V, 85 C | 3.89 | -11.52 | 13.84 | 12.45 | 55.8 (xmt) | -2.6 | 5.25, 4.07 | 2.45 |
+|  | ff_slow_passives, 1.32 V, 85 C | 3.69 | -12.38 | 15.39 | 12.99 | 70.4 (xm5d) | 6.3 | 5.51, 4.30 | 2.29 |
+|  | ss, 1.08 V, -40 C | 2.78 | -14.46 | 15.24 | 11.13 | 45.7 (xmc) | -4.8 | 5.91, 4.51 | 2.16 |
+|  | ff, 1.32 V, -40 C | 2.52 | -15.33 | 17.02 | 12.56 | 67.9 (xm5d) | 6.6 | 6.32, 4.89 | 1.99 |
+| M4 at 12 A/m, RF 400 ohm, M3 48.4 um | ss_fast_passives, 1.08 V, 85 C | 4.34 | -12.01 | 13.06 | 11.06 | 62.0 (xm2) | -5.6 | 5.02, 3.91 | 2.39 |
+|  | ss, 1.08 V, 85 C | 4.17 | -11.14 | 13.09 | 11.21 | 40.9 (xmc) | -6.9 | 5.32, 4.06 | 2.39 |
+|  | ff_slow_passives, 1.08 V, 85 C | 3.90 | -10.57 | 13.56 | 12.32 | 54.9 (xmt) | -2.8 | 5.67, 4.36 | 2.45 |
+|  | ff_slow_passives, 1.32 V, 85 C | 3.70 | -11.35 | 15.09 | 12.84 | 72.8 (xm5d) | 6.1 | 5.96, 4.61 | 2.29 |
+|  | ss, 1.08 V, -40 C | 2.78 | -13.16 | 14.94 | 11.02 | 45.7 (xmc) | -4.9 | 6.41, 4.84 | 2.16 |
+|  | ff, 1.32 V, -40 C | 2.53 | -14.09 | 16.69 | 12.42 | 69.7 (xm5d) | 6.5 | 6.88, 5.26 | 1.99 |
+| RF 400 ohm, M3 48.4 um | ss_fast_passives, 1.08 V, 85 C | 4.32 | -10.49 | 12.56 | 11.17 | 52.3 (xm2) | -5.4 | 5.06, 3.44 | 2.22 |
+|  | ss, 1.08 V, 85 C | 4.15 | -9.63 | 12.60 | 11.32 | 51.0 (xmc) | -6.7 | 5.35, 3.54 | 2.22 |
+|  | ff_slow_passives, 1.08 V, 85 C | 3.90 | -9.12 | 13.04 | 12.39 | 55.0 (xmt) | -2.6 | 5.52, 3.71 | 2.42 |
+|  | ff_slow_passives, 1.32 V, 85 C | 3.74 | -9.76 | 14.39 | 12.90 | 72.5 (xm5d) | 6.2 | 5.74, 3.91 | 2.32 |
+|  | ss, 1.08 V, -40 C | 2.77 | -11.04 | 14.30 | 11.08 | 55.9 (xmc) | -4.6 | 6.27, 4.11 | 2.06 |
+|  | ff, 1.32 V, -40 C | 2.55 | -12.03 | 15.89 | 12.49 | 69.6 (xm5d) | 6.5 | 6.54, 4.40 | 2.04 |
+| RL 200 ohm | ss_fast_passives, 1.08 V, 85 C | 4.47 | -12.80 | 12.43 | 11.39 | 52.3 (xm2) | -5.0 | 4.22, 3.01 | 2.22 |
+|  | ss, 1.08 V, 85 C | 4.28 | -11.75 | 12.54 | 11.54 | 51.0 (xmc) | -6.3 | 4.50, 3.12 | 2.22 |
+|  | ff_slow_passives, 1.08 V, 85 C | 3.99 | -11.01 | 13.08 | 12.66 | 56.7 (xmt) | -2.2 | 4.70, 3.29 | 2.42 |
+|  | ff_slow_passives, 1.32 V, 85 C | 3.81 | -11.78 | 14.49 | 13.21 | 67.7 (xm5d) | 6.6 | 4.88, 3.45 | 2.32 |
+|  | ss, 1.08 V, -40 C | 2.85 | -13.66 | 14.33 | 11.30 | 55.9 (xmc) | -4.4 | 5.30, 3.63 | 2.06 |
+|  | ff, 1.32 V, -40 C | 2.62 | -14.71 | 16.01 | 12.78 | 66.1 (xm5d) | 6.8 | 5.52, 3.88 | 2.04 |
+
+The variants show the following:
+- A larger R5 lowers NF by 0.1 to 0.16 dB, and then MT (47.7 mV) or M5 (28.3 mV) loses its headroom at ff_slow_passives, 85 C, 1.08 V.
+- M5 at 600 um by 0.35 um with 30 ohm lowers the worst NF by 0.36 dB. The servo's sink then leaves saturation at three of the six points.
+- M4 at 12 A/m in place of 6 A/m gives 1.5 dB more S11 margin and 0.5 dB more gain, with NF unchanged. MC then falls to 40.9 mV at ss, 85 C, 1.08 V, because MBN was scaled by hand here and its share of the ibias line moved.
+- RF at 350 or 400 ohm lowers NF at 0.4 GHz, but it moves the worst NF (at 2 GHz) by 0.1 dB at most and costs S11.
+- RL at 200 ohm costs gain and NF.
+
+## What the next attempt changes
+
+- The sizing equations get the output conductance and the capacitance at `y` (M1, M4, M3's gate), and M5's gate capacitance across R5, so that the search sees the loss of Y-path gain at 2 GHz. They predicted 3.61 dB where the bench gives 4.42 dB.
+- The injector is resized with its sink chain. M5 is made narrower, with more degeneration, and MS and MT are sized for a gate of M5 near 0.15 V, so that MS keeps its headroom.
+- M4 runs at a higher density (about 12 A/m), with MB, MR and MBN resized by the sizing from the ibias line, and the S11 margin it buys is spent on RF or on M2's width.
