@@ -98,7 +98,7 @@ The margin is less than 1 mV above the row at MC, and M2 (52.3 mV at ss_fast_pas
 
 With the ac, noise and psrr benches in place, the kept design above (a11) was run at all 45 points on the schematic. It meets the S11, gain, PSRR and supply-current limits everywhere, but its noise figure misses the 3.5 dB limit at 20 of the 45 points, worst at 4.42 dB (ss_fast_passives, 85 C, 1.08 V). The sizing had predicted 3.61 dB there. Every NF here is referred to a 290 K source, on the kit's default MOS card (rfmode=0), which has no gate resistance and its excess short-channel noise off.
 
-The schematic also misses three of the margins that the layout needs: S11 reaches -11.13 dB (ff_slow_passives, 85 C, 1.08 V) against -11.5 dB, gain falls to 13.01 dB (ss_fast_passives, 85 C, 1.08 V) against 13.5 dB, and NF is above 3.2 dB at 26 points. The current (13.21 mA) and PSRR (30.5 dB at worst) keep theirs. The figures at every point are in doc/lna.md.
+The schematic also misses three of the margins that the layout needs: S11 reaches -11.13 dB (ff_slow_passives, 85 C, 1.08 V) against -11.5 dB, gain falls to 13.01 dB (ss_fast_passives, 85 C, 1.08 V) against 13.5 dB, and NF is above 3.2 dB at 29 points. The current (13.21 mA) and PSRR (30.5 dB at worst) keep theirs. The figures at every point are in doc/lna.md.
 
 This is the first of the three recorded attempts that the specification asks for before the NF row may be called out of reach.
 
