@@ -152,7 +152,17 @@ pub fn judge(log: &str, name: &str, exit: Option<i32>) -> Result<()> {
         "timestep too small",
         "unknown subckt",
         "incomplete or empty netlist",
+        "should be",
     ];
+    if let Some(line) = log
+        .lines()
+        .find(|line| is_printed_value(line) && !is_finite_value(line))
+    {
+        return Err(Error::new(format!(
+            "{name}: ngspice printed a value that is not a number: {}",
+            line.trim()
+        )));
+    }
     for line in log.lines().filter(|line| !is_printed_value(line)) {
         let lower = line.to_ascii_lowercase();
         if SIGNS.iter().any(|sign| lower.contains(sign)) {
@@ -176,6 +186,12 @@ fn is_printed_value(line: &str) -> bool {
             && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
             && value.trim().parse::<f64>().is_ok()
     })
+}
+
+fn is_finite_value(line: &str) -> bool {
+    line.split_once(" = ")
+        .and_then(|(_, value)| value.trim().parse::<f64>().ok())
+        .is_some_and(f64::is_finite)
 }
 
 /// Columns of a file written by `wrdata` with wr_vecnames and wr_singlescale.

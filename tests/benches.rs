@@ -317,7 +317,6 @@ fn the_psrr_bench_fails_without_an_output_or_with_a_broken_figure_line() {
 }
 
 #[test]
-#[ignore = "listed miss: ngspice clamps an index past the sweep to its last point with only a warning, which the log judge passes"]
 fn the_psrr_bench_fails_with_an_index_past_its_sweep() {
     let good = deck(&bench("psrr"), 27.0, PSRR_CIRCUIT);
     let text = broken(&good, "signal[49]", "signal[50]");

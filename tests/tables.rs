@@ -151,6 +151,21 @@ fn a_printed_figure_named_error_does_not_fail_a_run() {
 }
 
 #[test]
+fn a_printed_value_that_is_not_finite_fails_a_run() {
+    for log in ["big = inf", "odd = -nan", "nf_db = NaN", "low = -inf"] {
+        let err = judge(log, "probe", Some(0)).unwrap_err();
+        assert!(err.to_string().contains("not a number"), "{log}: {err}");
+    }
+    assert!(judge("big = 1e300", "probe", Some(0)).is_ok());
+}
+
+#[test]
+fn an_index_clamped_by_ngspice_fails_a_run() {
+    let log = "Warning: upper limit 50 should be 49\nx = 1.0";
+    assert!(judge(log, "probe", Some(0)).is_err());
+}
+
+#[test]
 fn an_error_in_a_real_run_fails() {
     let deck = "bad vector\nvd d 0 1\nr1 d 0 1k\n.control\nop\nlet x = nosuchvector * 2\necho \"X $&x\"\n.endc\n.end\n";
     let err = simulator()
