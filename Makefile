@@ -28,7 +28,7 @@ NETLISTS := $(ARRAYS:%=$(BUILD)/spice/%.spice)
 LAYOUTS := $(ARRAYS:%=$(BUILD)/gds/%.gds)
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all test unit derivation check signoff klvs clean
+.PHONY: all test unit derivation cases-unit check signoff klvs cases clean
 
 # The LNA's schematic comes from the sizing, which passes the op bench at every point.
 LNA_SIZING := $(SIZING)
@@ -55,7 +55,7 @@ $(LNA): $(LNA_SIZING) $(TOOL)
 $(BUILD)/gds/%.gds: designs/%.toml $(TOOL)
 	$(TOOL) layout --array $< --out $(BUILD)
 
-test: unit derivation check signoff klvs
+test: unit derivation cases-unit check signoff klvs
 
 unit: all
 	$(CARGO) test --release --locked
@@ -69,6 +69,14 @@ $(VENV_READY):
 
 derivation: $(TOOL) $(VENV_READY)
 	WELLMATCH=$(CURDIR)/$(TOOL) $(PYTEST) -q tests/test_derivation.py
+
+cases-unit:
+	python3 -m unittest discover -s tests/cases/lna
+
+# The schematic cases of doc/lna_cases.md, rerun on whatever netlist the sizing gives.
+cases: $(LNA)
+	python3 tests/cases/lna/cases.py --netlist $(LNA) --out $(BUILD)/cases --doc doc/lna_cases.md \
+	  --workers $(WORKERS)
 
 check: all
 	@for array in $(ARRAYS); do \
@@ -90,4 +98,4 @@ klvs: $(NETLISTS) $(LAYOUTS)
 	done
 
 clean:
-	rm -rf $(BUILD)/tables $(BUILD)/lna $(BUILD)/spice $(BUILD)/gds $(BUILD)/lef $(BUILD)/signoff $(BUILD)/klvs $(BUILD)/test
+	rm -rf $(BUILD)/tables $(BUILD)/lna $(BUILD)/spice $(BUILD)/gds $(BUILD)/lef $(BUILD)/signoff $(BUILD)/klvs $(BUILD)/test $(BUILD)/cases
