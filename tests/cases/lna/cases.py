@@ -335,6 +335,8 @@ def gate_deck(point, models, design, volts):
         fields = design.fields(device)
         if fields[1:5] != [drain if drain != "0" else "vss", gate, source if source != "0" else "vss", "vss"]:
             raise CaseError(f"{design.path}: X{device} is not on {gate}, {drain}, {source}: {' '.join(fields)}")
+    for device, fields in gate_devices(design):
+        gate, drain, source = RF_TERMINALS[device.split("_")[0]]
         sizes = [f for f in fields[6:] if f.split("=")[0].lower() in ("w", "l", "ng")]
         for mode in (0, 1):
             deck.append(f"Vg{k} g{k} 0 dc {levels[gate]:.6f} ac 1")
@@ -347,6 +349,19 @@ def gate_deck(point, models, design, volts):
             k += 1
     control.append("print " + " ".join(wanted))
     return "\n".join(deck + control + [".endc", ".end"]) + "\n", tuple(wanted)
+
+
+def gate_devices(design):
+    """The RF devices as netlisted, and M2's fingers alone and in ten to show how the gate resistance scales."""
+    devices = [(device, design.fields(device)) for device in RF_TERMINALS]
+    fields = design.fields("M2")
+    width = micrometres(parameter(fields, "w"))
+    fingers = int(parameter(fields, "ng"))
+    length = parameter(fields, "l")
+    for count in (1, 10):
+        sized = fields[:6] + [f"w={width / fingers * count:.4f}u", f"l={length}", f"ng={count}"]
+        devices.append((f"M2_{count}", sized))
+    return devices
 
 
 # CASES
@@ -739,8 +754,10 @@ def rfmode_table(rfmode, pair, gate_resistance, worst):
             figures = row[p.folder]
             rows.append([row["variant"], p.label, f"{figures['nf_db']:.3f} dB", f"{figures['nf_hz'] / 1e9:.2f} GHz",
                          f"{figures['s11_db']:.2f} dB", f"{figures['gain_db']:.2f} dB", percent(figures["gate_share"])])
-    gate_rows = [[f"X{device}", f"{gate_resistance[f'rg_{device}_0']:.2f} ohm", f"{gate_resistance[f'rg_{device}_1']:.2f} ohm"]
-                 for device in RF_TERMINALS]
+    gate_rows = []
+    for device in list(RF_TERMINALS) + ["M2_1", "M2_10"]:
+        name = {"M2_1": "one finger of XM2", "M2_10": "ten fingers of XM2"}.get(device, f"X{device}")
+        gate_rows.append([name, f"{gate_resistance[f'rg_{device}_0']:.2f} ohm", f"{gate_resistance[f'rg_{device}_1']:.2f} ohm"])
     return (
         table(header, rows)
         + f"\n\nThe real part of each device's gate input impedance at 2 GHz, alone at its bias at {worst.label}, "
