@@ -129,8 +129,10 @@ Findings
      - Each mirror gate line gets at least 10 pF of pmos capacitors returned
        to ``vdd``.
      - A schematic sweep of the value and of the return rail, kept as a
-       case, and the ``psrr`` bench after extraction. Not built yet. Pending
-       as ``wellmatch:decoupling-sweep``, ``lna:spec:psrr_10m`` and
+       case (``make cases``, ``doc/lna_cases.md``), and the ``psrr`` bench
+       after extraction. On the sized schematic the ``vss`` return fails both
+       PSRR rows and only the ``g5`` line's value matters. The bench after
+       extraction is pending as ``lna:spec:psrr_10m`` and
        ``lna:spec:psrr_500m``.
    * - 7
      - The quarter-width fault on the auxiliary device may not fail the gain
@@ -220,9 +222,10 @@ Findings
        The pmos gate lines go to ``vdd``, while ``vcm``, ``vref`` and the
        cascode bias go to ``vss``.
      - The ``psrr`` bench at all 45 points, with the ``vdd`` return kept as
-       a case of the decoupling sweep. Not built yet. Pending as
-       ``lna:spec:psrr_10m``, ``lna:spec:psrr_500m`` and
-       ``wellmatch:decoupling-sweep``.
+       a case of the decoupling sweep (``doc/lna_cases.md``). On the sized
+       schematic that return costs about 5 dB at 500 MHz but still meets
+       20 dB at the two points run. The rows are pending as
+       ``lna:spec:psrr_10m`` and ``lna:spec:psrr_500m``.
    * - 15
      - The gain model had no impedance at ``vcm``. At 0.1 GHz a 20 pF
        capacitor is still about 80 ohm. That accounts for 2.5 to 4 dB of the

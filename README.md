@@ -81,7 +81,8 @@ On a fresh machine of the project's kind, from the repository's root:
 | Command | Does |
 |---|---|
 | `make` | builds the tool, then the device tables (266 ngspice runs) before any layout, the LNA's sizing (`build/lna/sizing.toml`), then every netlist and layout under `build/` |
-| `make test` | runs what `make` builds, every test (cargo's and the lcapy derivation), the layout check on every array, `signoff run` for every configuration, and the kit's KLayout LVS on every array (`make klvs`) |
+| `make test` | runs what `make` builds, every test (cargo's, the lcapy derivation and the Python tests of the LNA cases), the layout check on every array, `signoff run` for every configuration, and the kit's KLayout LVS on every array (`make klvs`) |
+| `make cases` | reruns the LNA's schematic cases (decoupling sweep, rfmode, per-device noise shares) on a copy of `build/spice/lna.spice` and rewrites the generated tables of `doc/lna_cases.md`, `WORKERS` ngspice runs at once |
 
 ## Tools the project needs
 
@@ -197,5 +198,6 @@ Each gate is contacted at both ends. Each row carries a Metal2 `vss` source bus,
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/design_review.rst` | the project's review table |
 | `doc/mirror_array.md` | the mirror array's drawing, currents, gate feed and extracted coupling |
+| `doc/lna_cases.md` | the LNA's schematic cases: the decoupling sweep, the kit's RF model and the noise shares at the worst point |
 | `doc/tables.md` | the device tables, with plots written by `doc/plot_tables.py` |
 | `doc/sizing.md` | the LNA's sizing: objective, method, chosen design, predicted worst figures and headroom |
