@@ -493,10 +493,10 @@ def main(arguments):
     except OSError as error:
         raise CaseError(f"{options.netlist}: {error}") from None
     benches = {name: Path(f"benches/{name}.sp").read_text() for name in ("noise", "psrr", "ac")}
+    doc_text = Path(options.doc).read_text()
     out = Path(options.out).resolve()
     if out.exists():
         shutil.rmtree(out)
-    doc_text = Path(options.doc).read_text()
     widths_design = {name: check_capacitor(design, name, line, "pmos") for name, line in PMOS_LINES}
     widths_design["CL"] = check_capacitor(design, VCM_CAP[0], VCM_CAP[1], "nmos")
 
