@@ -73,6 +73,19 @@ supply current than the limit, at any point, predicted or simulated, is refused 
 and nothing is written; so is a design whose op run fails or leaves a figure out.")]
     Size(SizeOptions),
 
+    /// Measure the LNA servo's phase margin and settling time at one signoff point
+    #[command(long_about = "\
+Break the servo loop of the LNA in NETLIST at the gate of M5, which is moved off g5 onto a net of
+its own in a copy of the cell, and find the loop gain by double injection (a voltage in series
+with the gate, then a current into g5, two ac runs). Then ramp vdd from 0 in 1 us with ns started
+at 0 and at vdd, and time out entering and staying within 30 mV of vref, counted from the start
+of the ramp. Prints servo_pm_deg, the least phase margin over the unity-gain crossings, and
+settle_us, the larger of the two times. The runs go into DIR/loop_gain, DIR/settle_low and
+DIR/settle_high. Exits 1 when a run fails, when the loop gain does not cross unity, when out
+ends outside the window, or when the netlist has no M5 with its gate on g5. Each input falls
+back on the variable that signoff sets for a command bench.")]
+    LoopBench(LoopOptions),
+
     /// Print the stage's design equations for a parameter file as JSON
     #[command(long_about = "\
 Evaluate the stage's design equations for the [[point]]s of a parameter file and print them
@@ -138,6 +151,25 @@ struct SizeOptions {
     /// Number of ngspice runs at a time (by default the machine's count)
     #[arg(long, value_name = "N", allow_negative_numbers = true, value_parser = positive_count)]
     workers: Option<usize>,
+}
+
+#[derive(Args)]
+struct LoopOptions {
+    /// The cells' netlist [default: $SIGNOFF_NETLIST]
+    #[arg(long, value_name = "FILE")]
+    netlist: Option<PathBuf>,
+
+    /// The corner's header of models, temperature and vdd [default: $SIGNOFF_HEADER]
+    #[arg(long, value_name = "FILE")]
+    header: Option<PathBuf>,
+
+    /// Folder of the runs [default: $SIGNOFF_DIR]
+    #[arg(long, value_name = "DIR")]
+    dir: Option<PathBuf>,
+
+    /// Supply in V [default: $SIGNOFF_VDD]
+    #[arg(long, value_name = "V")]
+    vdd: Option<f64>,
 }
 
 #[derive(Args)]
@@ -494,6 +526,53 @@ fn size(options: &SizeOptions, kit: &Kit) -> Result<bool> {
     Ok(true)
 }
 
+fn from_signoff(given: &Option<PathBuf>, variable: &str) -> Result<PathBuf> {
+    given
+        .clone()
+        .or_else(|| std::env::var_os(variable).map(PathBuf::from))
+        .ok_or_else(|| {
+            Error::new(format!(
+                "loop-bench: no file given and {variable} is not set"
+            ))
+        })
+}
+
+fn loop_bench(options: &LoopOptions) -> Result<()> {
+    let vdd = match options.vdd {
+        Some(vdd) => vdd,
+        None => std::env::var("SIGNOFF_VDD")
+            .map_err(|_| Error::new("loop-bench: no --vdd given and SIGNOFF_VDD is not set"))?
+            .trim()
+            .parse()
+            .map_err(|_| Error::new("loop-bench: SIGNOFF_VDD is not a number"))?,
+    };
+    let inputs = wellmatch::servo::Inputs {
+        netlist: from_signoff(&options.netlist, "SIGNOFF_NETLIST")?,
+        header: from_signoff(&options.header, "SIGNOFF_HEADER")?,
+        folder: from_signoff(&options.dir, "SIGNOFF_DIR")?,
+        vdd,
+    };
+    let kit = Kit::named("ihp-sg13g2")?;
+    let simulator = wellmatch::spice::Simulator::new(&kit, std::time::Duration::from_secs(600))?;
+    let probe = wellmatch::servo::Probe::default();
+    let figures = wellmatch::servo::run(&inputs, &probe, &simulator)?;
+    let margin = figures.margin;
+    for (start_v, time) in &figures.settle_s {
+        eprintln!(
+            "loop-bench: {} from {start_v} V settles in {:.4} us",
+            probe.servo,
+            time * 1e6
+        );
+    }
+    eprintln!(
+        "loop-bench: unity gain at {:.6e} Hz with {:.3} degrees of phase margin",
+        margin.frequency_hz, margin.phase_margin_deg
+    );
+    println!("servo_pm_deg = {:.4}", margin.phase_margin_deg);
+    println!("settle_us = {:.6}", figures.settle_s() * 1e6);
+    Ok(())
+}
+
 fn equations(file: &str) -> Result<()> {
     let kit = Kit::named("ihp-sg13g2")?;
     let stages = wellmatch::equations::Stage::load_all(Path::new(file))?;
@@ -528,6 +607,7 @@ fn main() -> ExitCode {
         Command::Area(options) => (print_area(options).map(done), 1),
         Command::Equations { file } => (equations(file).map(done), 1),
         Command::Tables(options) => (tables(options).map(done), 1),
+        Command::LoopBench(options) => (loop_bench(options).map(done), 1),
         // A kit that is not on the machine exits 2, as the layout check does.
         Command::Size(options) => match Kit::named(&options.kit) {
             Err(err) => (Err(err), 2),
