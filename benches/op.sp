@@ -24,8 +24,9 @@ let i_m5d_ma = 1000*@n.xlna.xm5d.nsg13_lv_pmos[ids]
 let i_m6_ma = 1000*@n.xlna.xm6.nsg13_lv_pmos[ids]
 let i_m7_ma = 1000*@n.xlna.xm7.nsg13_lv_pmos[ids]
 let i_ms_ma = 1000*@n.xlna.xms.nsg13_lv_nmos[ids]
+let i_mf_ma = 1000*@n.xlna.xmf.nsg13_lv_nmos[ids]
 let i_mb_ma = 1000*@n.xlna.xmb.nsg13_lv_pmos[ids]
-print i_m1_ma i_m2_ma i_m3_ma i_m4_ma i_m5_ma i_m5d_ma i_m6_ma i_m7_ma i_ms_ma i_mb_ma
+print i_m1_ma i_m2_ma i_m3_ma i_m4_ma i_m5_ma i_m5d_ma i_m6_ma i_m7_ma i_ms_ma i_mf_ma i_mb_ma
 
 * HEADROOM
 * Vds - Vdsat of every transistor from the PSP model's own vds and vdss, both positive for pmos too
@@ -86,6 +87,11 @@ let margin = 1000*(@n.xlna.xms.nsg13_lv_nmos[vds]-@n.xlna.xms.nsg13_lv_nmos[vdss
 if margin < headroom_mv
   let headroom_mv = margin
   set least = XMS
+end
+let margin = 1000*(@n.xlna.xmf.nsg13_lv_nmos[vds]-@n.xlna.xmf.nsg13_lv_nmos[vdss])
+if margin < headroom_mv
+  let headroom_mv = margin
+  set least = XMF
 end
 let margin = 1000*(@n.xlna.xmsa.nsg13_lv_nmos[vds]-@n.xlna.xmsa.nsg13_lv_nmos[vdss])
 if margin < headroom_mv

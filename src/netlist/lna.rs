@@ -46,6 +46,9 @@ const CIRCUIT: &[Place] = &[
     place("CT", Cmim, &["d5", "g5"]),
     place("C5", PmosCap, &["g5"]),
     // SERVO
+    // MF sinks a fixed share of the diode's current from the cascode bias line, so that MS
+    // trims only the rest and the loop's gain falls to a stable crossing.
+    place("MF", Nmos, &["d5", "nb", "vss"]),
     place("MS", Nmos, &["d5", "ns", "vss"]),
     place("MSA", Nmos, &["oa", "vref", "tail"]),
     place("MSB", Nmos, &["ns", "vcm", "tail"]),

@@ -144,6 +144,14 @@ fingers = 20
 finger_width_um = 10
 
 [[device]]
+name = "MF"
+kind = "nmos"
+w_um = 54
+l_um = 4
+fingers = 27
+finger_width_um = 2
+
+[[device]]
 name = "MS"
 kind = "nmos"
 w_um = 8
