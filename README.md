@@ -69,6 +69,7 @@ Every NF is referred to a source at 290 K. The kit's default MOS card (rfmode=0)
 | `lna_mirror` (M1, M2, M3) | schematic, layout, LEF, `wellmatch check-layout` with the current density of every wire and via at the file's drain currents | DRC, LVS, extraction, LEF and the guard-ring fault pass in `signoff run signoff/lna.toml`, and the kit's KLayout LVS matches in `make klvs` (2026-12-23) | the drain currents are placeholders until the sizing gives them (`wellmatch:sizing`) |
 | sizing of the LNA | `wellmatch size designs/lna.toml` on the equations and tables (`doc/sizing.md`); the predicted worst NF (3.61 dB) misses its budget | not a sign-off item | `wellmatch:sizing` |
 | the LNA's schematic and `op` bench | `wellmatch netlist --sizing build/lna/sizing.toml`, `benches/op.sp` | the `op` bench runs on the sized schematic at all 45 points in `signoff run signoff/lna.toml`: headroom, supply current and the DC error of `out` are met on the schematic (2026-12-23) | the layout |
+| the servo's `loop` bench | `wellmatch loop-bench`, a command bench of `signoff/lna.toml` (`doc/servo.md`) | phase margin met at all 45 points on the schematic (65.3 degrees at worst); settling missed at all 45 (6.79 us at worst) | `lna:spec:settle_us`, the layout |
 | the LNA's other benches and layout | no | | every other `lna:spec` row, `wellmatch:layout` |
 | the buffer | no | | `wellmatch:buffer` |
 
@@ -104,6 +105,7 @@ Both commands set up what they need themselves. They set PDK=ihp-sg13g2 (the mac
 | `wellmatch area --array FILE` | the array's bounding box |
 | `wellmatch tables [--workers N] [--out DIR]` | `DIR/tables/{nmos,pmos}_{tt,ss,ff}.csv`, `nfmin.csv` and `least_noise.csv`, with the least-noise densities printed |
 | `wellmatch size FILE [--tables DIR] [--out DIR] [--kit NAME] [--bench FILE] [--workers N]` | `DIR/lna/sizing.toml`, every device of the LNA with its predicted figures and headroom at the 45 points, and the `op` bench's figures on the chosen design's schematic at the same points (`[[simulated]]`, run by ngspice in `DIR/lna/op`, N runs at a time, by default the machine's count); a design under 50 mV of Vds - Vdsat or over 14 mA at any point, predicted or simulated, or whose op run fails, is refused with exit 1 and nothing is written, and a kit not on the machine exits 2 |
+| `wellmatch loop-bench [--netlist FILE] [--header FILE] [--dir DIR] [--vdd V]` | the `loop` bench at one point, with its inputs from signoff's SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR and SIGNOFF_VDD by default: `servo_pm_deg` by double injection at M5's gate and `settle_us` after the supply ramp, with its runs in `DIR/loop_gain`, `DIR/settle_low` and `DIR/settle_high`; exit 1 on a failed run, no unity-gain crossing, `out` ending outside its window, or no M5 with its gate on `g5` |
 | `wellmatch equations FILE` | the design equations of the stage for every `[[point]]` of a parameter file, as JSON on standard output |
 | `wellmatch check-layout GDS [CELL] --array FILE ...` | the tiler's own layout check, read from the GDS with the array file of every array in it; one line per miss and exit 1, or a one-line summary and exit 0 |
 
