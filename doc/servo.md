@@ -40,3 +40,7 @@ The servo draws about 5 uA less than before, because its tail current is halved,
 ## Settling
 
 Settling misses at every point, and no start-up aid is built yet. After the ramp `ns` sits near 0.3 V, whether it started at 0 or at vdd, because the drain junction of MSLB pulls it down with the supply and the servo drives it low while `out` is high during the ramp. From there the pair's tail current (about 5 uA into 30 pF, so near 0.17 V/us) slews it to its level of 0.40 to 0.83 V. A clamp at a fixed level does not fit, because that level moves by 0.43 V over the points, mostly with vdd. A clamp must stay at least about 100 mV clear of `ns` to keep its leakage out of the integrator. The aid that remains to be tried is a slew boost that acts only while `vcm` is far from `vref`.
+
+## Effect on the signal path
+
+We ran `signoff sim signoff/lna.toml ac noise psrr --schematic --corner C --at vdd=1.08,1.32 --at temp=85` at tt, ss and ff_slow_passives on the schematic of 8fe0975 and on that of 04b7586. S11, gain and NF moved by at most 0.03 dB. PSRR moved by more than the 0.05 dB we allow. At 1.32 V it fell by 0.16 to 0.20 dB at 10 MHz (36.61 to 36.41 dB at ss, 85 C) and by about 0.07 dB at 500 MHz, while at 1.08 V it moved by -0.07 to +0.05 dB. MF's gate line `nb` comes from MBN, a pmos mirror referred to `vdd`, so MF passes some supply ripple into `d5`, where MS at `ns` passed none. The least PSRR stays above 30 dB. Feeding MF from a line referred to `vss`, or decoupling `nb` further, has not been tried.
