@@ -30,8 +30,9 @@ equations with their lcapy derivation exist as well. So does ``wellmatch
 size``, which sizes the signal path on the equations, and a transistor-level
 schematic of the whole LNA netlisted from that sizing, run by the ``op``
 bench at all 45 points. ``.ci/run`` sets RUSTUP_HOME and CARGO_HOME and stops with
-a clear message if ``cargo --version`` fails. There is no other bench, no
-layout of the whole LNA and no buffer yet. Where the covering test does not
+a clear message if ``cargo --version`` fails. The ``ac``, ``noise``, ``psrr``
+and ``loop`` benches run on that schematic at all 45 points as well. There is
+no layout of the whole LNA and no buffer yet. Where the covering test does not
 exist, the table names the pending signoff row that holds it.
 
 Findings
@@ -56,7 +57,7 @@ Findings
        ``out``, and the DC level of ``out`` is tied to that of X (see 12
        and 13).
      - The ``op`` bench on the sized schematic at all 45 points in
-       ``signoff run signoff/lna.toml`` in ``make test`` at 84db9bd: every transistor keeps at least 50.97 mV of
+       ``signoff run signoff/lna.toml`` in ``make test`` at RUNCOMMIT: every transistor keeps at least 50.97 mV of
        Vds - Vdsat (row ``headroom``, MC at ss, 85 C, 1.08 V), with ``out``
        set to 0.58 V at tt. The sizing's own headroom table covers the
        signal path only.
@@ -72,7 +73,7 @@ Findings
        Since finding 12 the servo sets M5 instead. The device tables gain a
        Vds axis.
      - The ``op`` bench prints each branch current at all 45 points
-       (``signoff run signoff/lna.toml`` in ``make test`` at 84db9bd), and ``wellmatch size`` writes each
+       (``signoff run signoff/lna.toml`` in ``make test`` at RUNCOMMIT), and ``wellmatch size`` writes each
        device's current at every point in its headroom table. The tables with
        their Vds axis exist (``wellmatch tables``). The sizing does not yet
        refuse a design whose ``out`` leaves its window, and the Monte Carlo
@@ -193,8 +194,8 @@ Findings
      - high
      - A slow servo sets the gate of M5 to hold the DC level of ``out``, and
        M5 has resistor degeneration.
-     - The ``op`` bench at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at 84db9bd): the
-       servo holds ``out`` within -6.3 to +7.0 mV of ``vref`` (row
+     - The ``op`` bench at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at RUNCOMMIT): the
+       servo holds ``out`` within -7.8 to +12.2 mV of ``vref`` (row
        ``out_dc``) with M5 in saturation. The ``loop`` bench (phase margin,
        and settling from both initial states) and the headroom table over
        the Monte Carlo samples are not built. Pending as
@@ -208,8 +209,8 @@ Findings
      - The servo removes the DC error. ``vcm`` is a decoupled node without a
        DC feed, and ``vref`` (a diode replica of M1) only gives the servo its
        target.
-     - The ``op`` bench's ``out_dc`` row at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at 84db9bd,
-       -6.3 to +7.0 mV, both signs). The Monte Carlo run with the spread
+     - The ``op`` bench's ``out_dc`` row at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at RUNCOMMIT,
+       -7.8 to +12.2 mV, both signs). The Monte Carlo run with the spread
        of ``out`` and of each headroom figure, and the ``nf_mismatch`` row,
        are not built. Pending as ``wellmatch:monte-carlo`` and
        ``lna:spec:nf_mismatch``.
@@ -255,8 +256,12 @@ Findings
        test ``the_source_share_is_referred_to_290_kelvin`` in
        ``tests/tables.rs`` turns the 3.50 dB at 358 K into 4.03 dB, and the
        lcapy test compares the noise factor at 233 to 358 K. The ``noise``
-       bench is not built yet. Pending as ``wellmatch:nf-reference-290k``
-       and ``lna:spec:nf``.
+       bench refers the share to 290 K at all 45 points (``signoff run
+       signoff/lna.toml`` in ``make test`` at RUNCOMMIT), with T recovered
+       from the source resistor's own share, and ``tests/benches.rs`` holds
+       it to F = 2 at -40, 27 and 85 C (2.56, 3.09 and 3.49 dB). The sized
+       schematic misses the row (4.42 dB at ss_fast_passives, 85 C,
+       1.08 V). Pending as ``lna:spec:nf/schematic`` and ``lna:spec:nf``.
    * - 17
      - M1C could not keep its headroom at ff, 85 C. Y sits at 0.525 V, and
        M1 and M1C each need Vds - Vdsat of 50 mV under that one Vgs, so D1
@@ -267,7 +272,7 @@ Findings
      - The cascoded M1 is dropped. The plain M1 reached 3.02 dB against
        3.00 dB on the same search.
      - The ``op`` bench's ``headroom`` row at all 45 points, which names the
-       device that sets it (``signoff run signoff/lna.toml`` in ``make test`` at 84db9bd, 50.97 mV at worst on
+       device that sets it (``signoff run signoff/lna.toml`` in ``make test`` at RUNCOMMIT, 50.97 mV at worst on
        MC), and the headroom table of ``wellmatch size``.
    * - 18
      - ``vref`` from MR (a replica of M1) moved ``out`` the wrong way. X
@@ -280,7 +285,7 @@ Findings
      - ``vref`` is a level from ``ibias`` that does not follow Vgs, chosen
        with the cascode bias so that every device keeps its headroom. The
        sizing prints the window of ``out`` at all 45 points.
-     - The ``op`` bench's headroom figures at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at 84db9bd,
+     - The ``op`` bench's headroom figures at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at RUNCOMMIT,
        with ``vref`` from ``ibias`` through an rppd). The margins are
        thin: MC keeps 50.97 mV at ss, 85 C, 1.08 V and M2 52.3 mV at
        ss_fast_passives, 85 C, 1.08 V, because ``vref`` and the cascode
@@ -296,11 +301,15 @@ Findings
      - M5 mirrors a pmos diode at ``vdd`` whose current the servo sets
        through an nmos sink. The loop's dominant pole moves to the servo's
        output.
-     - The ``op`` bench at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at 84db9bd):
+     - The ``op`` bench at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at RUNCOMMIT):
        M5 mirrors the diode M5D at 1:50, its gate tapped below the drain by
        an nmos diode so that the sink keeps its headroom, and every device
-       keeps 50 mV. The ``loop`` bench (phase margin, and settling from both
-       states) is not built. Pending as ``wellmatch:servo-loop``.
+       keeps 50 mV. The ``loop`` bench (``wellmatch loop-bench``, in the same
+       run at RUNCOMMIT) gives at least 65.3 degrees of phase margin at all
+       45 points, but ``out`` settles in 2.45 to 6.79 us against 2 us, because
+       the servo's output slews at about 0.17 V/us from 0.3 V and no start-up
+       aid is built. Pending as ``lna:spec:settle_us/schematic`` and
+       ``wellmatch:servo-loop``.
    * - 20
      - The search ran with ideal resistors at the 27 transistor points. With
        rppd at its corners, NF was 3.23 dB at ss_fast_passives, 85 C,
@@ -309,12 +318,13 @@ Findings
      - Both passive corners are in the search and the headroom table, and
        the schematic NF budget is 3.2 dB at all 45 points.
      - The ``op`` bench at all 45 points, passive corners included, with
-       rppd in the schematic (``signoff run signoff/lna.toml`` in ``make test`` at 84db9bd). ``wellmatch size``
+       rppd in the schematic (``signoff run signoff/lna.toml`` in ``make test`` at RUNCOMMIT). ``wellmatch size``
        searches at both passive corners and predicts NF 3.61 dB at
        ss_fast_passives, 85 C, 1.08 V (at 84db9bd, where ``vref`` and the
-       cascode bias follow RR, MCR and RC), over the 3.5 dB limit. The ``noise``
-       bench is not built. Pending as ``lna:spec:nf`` and
-       ``wellmatch:sizing``.
+       cascode bias follow RR, MCR and RC), over the 3.5 dB limit. The
+       ``noise`` bench gives 4.42 dB there (at RUNCOMMIT), and the first of
+       three recorded attempts is in ``doc/sizing_attempts.md``. Pending as
+       ``lna:spec:nf/schematic`` and ``wellmatch:sizing``.
    * - 21
      - The supply current was over-allocated. The searched signal path drew
        13.49 mA at ff, 85 C, 1.32 V, which left 0.51 mA for the ``ibias``
@@ -323,8 +333,8 @@ Findings
      - medium
      - Everything outside the signal path stays under 0.4 mA at that point,
        or current comes out of M1 and M2.
-     - The ``op`` bench's ``idd_ma`` at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at 84db9bd):
-       13.21 mA at worst (ff_slow_passives, 85 C, 1.32 V). Pending as
+     - The ``op`` bench's ``idd_ma`` at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at RUNCOMMIT):
+       13.20 mA at worst (ff_slow_passives, 85 C, 1.32 V). Pending as
        ``lna:spec:supply_current`` until the layout is extracted.
    * - 22
      - The benches table still defined NF as 10 log10(total/share), which
@@ -334,8 +344,8 @@ Findings
      - One formula and one target (3.2 dB) in both documents.
      - The test ``the_source_share_is_referred_to_290_kelvin`` in
        ``tests/tables.rs`` turns 3.50 dB at 358 K into 4.03 dB. The
-       ``noise`` bench is not built yet. Pending as ``lna:spec:nf`` and
-       ``wellmatch:nf-reference-290k``.
+       ``noise`` bench uses the same formula and the README gives it once.
+       Its run at RUNCOMMIT is named under finding 16.
 
 Findings of the review of lna_mirror at 8fbe53e
 -----------------------------------------------
