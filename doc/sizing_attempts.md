@@ -105,7 +105,7 @@ This is the first of the three recorded attempts that the specification asks for
 ## What limits the noise figure
 
 - NF is worst at the top of the band. At the worst point it is about 0.9 dB higher at 2 GHz than at 0.4 GHz, and the shares of M2 and of the injector (M5 with R5) grow with frequency (the per-device shares are in doc/lna_cases.md).
-- The Y path carries less signal than the equations assume. The gain from `in` to `y` is 4.22 at 0.4 GHz and 3.01 at 2 GHz at the worst point, where an ideal node `y` would give 1 - gm1 RF, about -8. The output conductance of M1 (L = 0.13 um) and M4 at `y` is 2.2 mS, which halves that gain at low frequency, and the capacitance at `y` (mostly the drain of M4, 520 um wide) takes more of it at 2 GHz. M1's noise is still cancelled, because the cancellation condition does not depend on the load at `y`. But the signal current at `out` falls, so every noise current at `out` that is not cancelled (M2, M5 with R5, M6 and M7) grows against the source's share.
+- The Y path carries less signal than an ideal stage. The gain from `in` to `y` is 4.22 at 0.4 GHz and 3.01 at 2 GHz at the worst point, where an ideal node `y` would give 1 - gm1 RF, about -8. The output conductance of M1 (L = 0.13 um) and M4 at `y` is 2.2 mS, which halves that gain at low frequency, and the capacitance at `y` (with the drain of M4, 520 um wide) takes more of it at 2 GHz. M1's noise is still cancelled, because the cancellation condition does not depend on the load at `y`. But the signal current at `out` falls, so every noise current at `out` that is not cancelled (M2, M5 with R5, M6 and M7) grows against the source's share.
 - The injector is barely degenerated. R5 is 10 ohm, so M5 (1000 um by 0.35 um, in weak inversion) passes most of its own noise current to `out`. R5 is bounded by M5's headroom at ff_slow_passives, 85 C, 1.08 V (20 ohm leaves M5 28 mV). A smaller, more degenerated M5 also pulls its gate down. At 600 um and 30 ohm the gate sits at 0.16 V at ss, 85 C, 1.08 V, where the servo's sink MS is in triode and `out` is no longer held.
 
 ## Attempts
@@ -178,6 +178,6 @@ The variants show the following:
 
 ## What the next attempt changes
 
-- The sizing equations get the output conductance and the capacitance at `y` (M1, M4, M3's gate), and M5's gate capacitance across R5, so that the search sees the loss of Y-path gain at 2 GHz. They predicted 3.61 dB where the bench gives 4.42 dB.
+- The sizing's small-signal stage gets the drain junction capacitances. It already carries gds1, gds4 and a capacitance at `y`, but that capacitance is Cgs3 + Cgd3 + Cgd4 alone, without the drains of M1 and M4 (520 um). The load at `out` likewise leaves out the drains of M5 (1000 um), M7 and M2C, and the mirror node those of M3 and M6. M5's gate capacitance across R5 is also left out. The equations predicted 3.61 dB and 17.2 dB of gain where the benches give 4.42 dB and 13.0 dB, so a search on them cannot see what the top of the band costs.
 - The injector is resized with its sink chain. M5 is made narrower, with more degeneration, and MS and MT are sized for a gate of M5 near 0.15 V, so that MS keeps its headroom.
 - M4 runs at a higher density (about 12 A/m), with MB, MR and MBN resized by the sizing from the ibias line, and the S11 margin it buys is spent on RF or on M2's width.
