@@ -28,7 +28,7 @@ NETLISTS := $(ARRAYS:%=$(BUILD)/spice/%.spice)
 LAYOUTS := $(ARRAYS:%=$(BUILD)/gds/%.gds)
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all test unit derivation check signoff klvs clean
+.PHONY: all test unit derivation check signoff klvs datasheet datasheet-test clean
 
 # The LNA's schematic comes from the sizing, which passes the op bench at every point.
 LNA_SIZING := $(SIZING)
@@ -88,6 +88,15 @@ klvs: $(NETLISTS) $(LAYOUTS)
 	  python3 klvs/klvs.py $(BUILD)/gds/$$array.gds $(BUILD)/spice/$$array.spice $$array \
 	    $(BUILD)/klvs/$$array || exit 1; \
 	done
+
+# The LNA datasheet from the last signoff run, in the venv that doc/lna.md describes; CI does not run it.
+DOC_VENV ?= $(BUILD)/venv-doc
+
+datasheet:
+	$(DOC_VENV)/bin/python doc/plot_lna.py
+
+datasheet-test:
+	$(DOC_VENV)/bin/python -m unittest discover -s doc -p 'test_plot_lna.py'
 
 clean:
 	rm -rf $(BUILD)/tables $(BUILD)/lna $(BUILD)/spice $(BUILD)/gds $(BUILD)/lef $(BUILD)/signoff $(BUILD)/klvs $(BUILD)/test

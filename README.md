@@ -199,3 +199,4 @@ Each gate is contacted at both ends. Each row carries a Metal2 `vss` source bus,
 | `doc/mirror_array.md` | the mirror array's drawing, currents, gate feed and extracted coupling |
 | `doc/tables.md` | the device tables, with plots written by `doc/plot_tables.py` |
 | `doc/sizing.md` | the LNA's sizing: objective, method, chosen design, predicted worst figures and headroom |
+| `doc/lna.md` | the LNA's datasheet: ports, circuit, sizing, results at every corner and curves, written by `doc/plot_lna.py` (`make datasheet`) from the last `signoff run` |
