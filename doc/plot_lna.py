@@ -214,15 +214,14 @@ def check_topology(ports, instances, netlist):
 
 
 def commit_of_run():
-    head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-    changed = subprocess.run(
-        ["git", "status", "--porcelain", "--untracked-files=no", "--", "src", "designs", "benches", "signoff", "Cargo.toml", "Cargo.lock"],
-        capture_output=True,
-        text=True,
-        check=True,
+    inputs = ["src", "designs", "benches", "signoff", "Cargo.toml", "Cargo.lock"]
+    last = subprocess.run(["git", "log", "-1", "--format=%h", "--abbrev=7", "--", *inputs], capture_output=True, text=True, check=True).stdout.strip()
+    status = subprocess.run(
+        ["git", "status", "--porcelain", "--untracked-files=no", "--", *inputs], capture_output=True, text=True, check=True
     ).stdout.split("\n")
-    changed = [line[3:] for line in changed if line.strip()]
-    return head, changed
+    if not last:
+        raise DatasheetError("no commit of the design inputs in git")
+    return last, [line[3:] for line in status if line.strip()]
 
 
 # WORST POINTS
@@ -691,6 +690,7 @@ def main():
     results_lines, findings = results_table(rows, corners, benches, values)
     generated["results"] = generated_note(f"`{spec}/values.csv` and `{arguments.config}`") + [
         f"Every value comes from {run} (signoff {report['version']}, verdict {report['verdict']}), on the schematic netlist. "
+        f"Commit {head} is the last that changed the tool, the design file, the benches or the signoff configuration. "
         "Each corner's column gives its worst value over the supplies and temperatures that the row is run at, with the point in parentheses, "
         f"and a two-sided row gives its least and greatest value. Every NF is {NF_CAVEAT}.",
         "",
