@@ -57,7 +57,7 @@ Findings
        ``out``, and the DC level of ``out`` is tied to that of X (see 12
        and 13).
      - The ``op`` bench on the sized schematic at all 45 points in
-       ``signoff run signoff/lna.toml`` in ``make test`` at RUNCOMMIT: every transistor keeps at least 50.97 mV of
+       ``signoff run signoff/lna.toml`` in ``make test`` at e17785f: every transistor keeps at least 50.97 mV of
        Vds - Vdsat (row ``headroom``, MC at ss, 85 C, 1.08 V), with ``out``
        set to 0.58 V at tt. The sizing's own headroom table covers the
        signal path only.
@@ -73,7 +73,7 @@ Findings
        Since finding 12 the servo sets M5 instead. The device tables gain a
        Vds axis.
      - The ``op`` bench prints each branch current at all 45 points
-       (``signoff run signoff/lna.toml`` in ``make test`` at RUNCOMMIT), and ``wellmatch size`` writes each
+       (``signoff run signoff/lna.toml`` in ``make test`` at e17785f), and ``wellmatch size`` writes each
        device's current at every point in its headroom table. The tables with
        their Vds axis exist (``wellmatch tables``). The sizing does not yet
        refuse a design whose ``out`` leaves its window, and the Monte Carlo
@@ -194,7 +194,7 @@ Findings
      - high
      - A slow servo sets the gate of M5 to hold the DC level of ``out``, and
        M5 has resistor degeneration.
-     - The ``op`` bench at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at RUNCOMMIT): the
+     - The ``op`` bench at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at e17785f): the
        servo holds ``out`` within -7.8 to +12.2 mV of ``vref`` (row
        ``out_dc``) with M5 in saturation. The ``loop`` bench (phase margin,
        and settling from both initial states) and the headroom table over
@@ -209,7 +209,7 @@ Findings
      - The servo removes the DC error. ``vcm`` is a decoupled node without a
        DC feed, and ``vref`` (a diode replica of M1) only gives the servo its
        target.
-     - The ``op`` bench's ``out_dc`` row at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at RUNCOMMIT,
+     - The ``op`` bench's ``out_dc`` row at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at e17785f,
        -7.8 to +12.2 mV, both signs). The Monte Carlo run with the spread
        of ``out`` and of each headroom figure, and the ``nf_mismatch`` row,
        are not built. Pending as ``wellmatch:monte-carlo`` and
@@ -257,7 +257,7 @@ Findings
        ``tests/tables.rs`` turns the 3.50 dB at 358 K into 4.03 dB, and the
        lcapy test compares the noise factor at 233 to 358 K. The ``noise``
        bench refers the share to 290 K at all 45 points (``signoff run
-       signoff/lna.toml`` in ``make test`` at RUNCOMMIT), with T recovered
+       signoff/lna.toml`` in ``make test`` at e17785f), with T recovered
        from the source resistor's own share, and ``tests/benches.rs`` holds
        it to F = 2 at -40, 27 and 85 C (2.56, 3.09 and 3.49 dB). The sized
        schematic misses the row (4.42 dB at ss_fast_passives, 85 C,
@@ -272,7 +272,7 @@ Findings
      - The cascoded M1 is dropped. The plain M1 reached 3.02 dB against
        3.00 dB on the same search.
      - The ``op`` bench's ``headroom`` row at all 45 points, which names the
-       device that sets it (``signoff run signoff/lna.toml`` in ``make test`` at RUNCOMMIT, 50.97 mV at worst on
+       device that sets it (``signoff run signoff/lna.toml`` in ``make test`` at e17785f, 50.97 mV at worst on
        MC), and the headroom table of ``wellmatch size``.
    * - 18
      - ``vref`` from MR (a replica of M1) moved ``out`` the wrong way. X
@@ -285,7 +285,7 @@ Findings
      - ``vref`` is a level from ``ibias`` that does not follow Vgs, chosen
        with the cascode bias so that every device keeps its headroom. The
        sizing prints the window of ``out`` at all 45 points.
-     - The ``op`` bench's headroom figures at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at RUNCOMMIT,
+     - The ``op`` bench's headroom figures at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at e17785f,
        with ``vref`` from ``ibias`` through an rppd). The margins are
        thin: MC keeps 50.97 mV at ss, 85 C, 1.08 V and M2 52.3 mV at
        ss_fast_passives, 85 C, 1.08 V, because ``vref`` and the cascode
@@ -301,11 +301,11 @@ Findings
      - M5 mirrors a pmos diode at ``vdd`` whose current the servo sets
        through an nmos sink. The loop's dominant pole moves to the servo's
        output.
-     - The ``op`` bench at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at RUNCOMMIT):
+     - The ``op`` bench at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at e17785f):
        M5 mirrors the diode M5D at 1:50, its gate tapped below the drain by
        an nmos diode so that the sink keeps its headroom, and every device
        keeps 50 mV. The ``loop`` bench (``wellmatch loop-bench``, in the same
-       run at RUNCOMMIT) gives at least 65.3 degrees of phase margin at all
+       run at e17785f) gives at least 65.3 degrees of phase margin at all
        45 points, but ``out`` settles in 2.45 to 6.79 us against 2 us, because
        the servo's output slews at about 0.17 V/us from 0.3 V and no start-up
        aid is built. Pending as ``lna:spec:settle_us/schematic`` and
@@ -318,11 +318,11 @@ Findings
      - Both passive corners are in the search and the headroom table, and
        the schematic NF budget is 3.2 dB at all 45 points.
      - The ``op`` bench at all 45 points, passive corners included, with
-       rppd in the schematic (``signoff run signoff/lna.toml`` in ``make test`` at RUNCOMMIT). ``wellmatch size``
+       rppd in the schematic (``signoff run signoff/lna.toml`` in ``make test`` at e17785f). ``wellmatch size``
        searches at both passive corners and predicts NF 3.61 dB at
        ss_fast_passives, 85 C, 1.08 V (at 84db9bd, where ``vref`` and the
        cascode bias follow RR, MCR and RC), over the 3.5 dB limit. The
-       ``noise`` bench gives 4.42 dB there (at RUNCOMMIT), and the first of
+       ``noise`` bench gives 4.42 dB there (at e17785f), and the first of
        three recorded attempts is in ``doc/sizing_attempts.md``. Pending as
        ``lna:spec:nf/schematic`` and ``wellmatch:sizing``.
    * - 21
@@ -333,7 +333,7 @@ Findings
      - medium
      - Everything outside the signal path stays under 0.4 mA at that point,
        or current comes out of M1 and M2.
-     - The ``op`` bench's ``idd_ma`` at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at RUNCOMMIT):
+     - The ``op`` bench's ``idd_ma`` at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at e17785f):
        13.20 mA at worst (ff_slow_passives, 85 C, 1.32 V). Pending as
        ``lna:spec:supply_current`` until the layout is extracted.
    * - 22
@@ -345,7 +345,7 @@ Findings
      - The test ``the_source_share_is_referred_to_290_kelvin`` in
        ``tests/tables.rs`` turns 3.50 dB at 358 K into 4.03 dB. The
        ``noise`` bench uses the same formula and the README gives it once.
-       Its run at RUNCOMMIT is named under finding 16.
+       Its run at e17785f is named under finding 16.
 
 Findings of the review of lna_mirror at 8fbe53e
 -----------------------------------------------

@@ -64,10 +64,10 @@ SIGNAL_PATH = {
     "RL": ["out", "vcm", "vss"],
     "CL": ["vss", "vcm", "vss", "vss"],
 }
-SERVO = {"MS", "MSA", "MSB", "MSLA", "MSLB", "RST", "CS", "M5D", "R5D", "MT", "RT", "CT", "C5"}
+SERVO = {"MF", "MS", "MSA", "MSB", "MSLA", "MSLB", "RST", "CS", "M5D", "R5D", "MT", "RT", "CT", "C5"}
 BIAS = {"MB", "CB", "MR", "RR", "CR", "MBN", "MND", "MNC", "MPC", "MC", "CPC", "CNB", "RC", "MCR", "CC"}
-SERVO_NETS = {"g5", "vcm", "vref", "vdd", "vss"}
-BIAS_NETS = {"ibias", "vcas", "vref", "vdd", "vss"}
+SERVO_NETS = {"g5", "nb", "vcm", "vref", "vdd", "vss"}
+BIAS_NETS = {"ibias", "vcas", "nb", "vref", "vdd", "vss"}
 
 GATE_DEVICES = ("M1", "M2", "M2C", "M3")
 

@@ -183,7 +183,7 @@ Each gate is contacted at both ends. Each row carries a Metal2 `vss` source bus,
 
 `wellmatch netlist --sizing FILE` writes `.subckt lna in out ibias vdd vss` from a sizing file. Every device is a kit device (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, and MOS capacitors), named after the architecture's devices (XM1, XRF, XM2C and so on), with no `m=`. An rppd's length is worked from its resistance and width with the sheet resistance, width delta and end resistance of SG13G2 Process Specification, section 2.8. `make` netlists the file that `wellmatch size` writes, which holds every device. `tests/cases/sizing/hand.toml` keeps the hand-chosen design that the bias circuit was first proven on. Besides the signal path, the LNA holds the `ibias` diode and its pmos mirrors, the cascode bias and `vref` from `ibias`, the servo (a differential pair into an integrating MIM capacitor, sinking the current of the pmos diode that M5 mirrors) and the decoupling of every bias line.
 
-`benches/op.sp` is the `op` bench. It feeds `ibias` from an ideal 100 uA source and prints `idd_ma`, the branch currents, `out_error_mv` (`out` less `vref`) and `headroom_mv`, the least of the PSP model's Vds - Vdsat over every transistor, and echoes the device that sets it. signoff judges two rows of our own on it at every point: `headroom` (at least 50 mV) and `out_dc` (within 30 mV of `vref`). The 30 mV window is a judgement that keeps M2C and M5 inside the range for which `vref` was set. No run derived it. In `signoff run signoff/lna.toml` in `make test` at RUNCOMMIT (2026-12-23), the sized schematic draws at most 13.20 mA (ff_slow_passives, 85 C, 1.32 V), holds `out` within -7.8 to +12.2 mV of `vref`, and leaves at least 50.97 mV of headroom (MC at ss, 85 C, 1.08 V), with M2 at 52.3 mV (ss_fast_passives, 85 C, 1.08 V). That margin is thin, and the sizes of MC, the servo and M5's diode chain were set against this bench rather than by a headroom model of their own. The attempts that led there, on the hand-chosen and on the sized design, are in `doc/sizing_attempts.md`. `tests/op_bench.rs` runs the bench's picking lines on two devices in both orders and with one device missing.
+`benches/op.sp` is the `op` bench. It feeds `ibias` from an ideal 100 uA source and prints `idd_ma`, the branch currents, `out_error_mv` (`out` less `vref`) and `headroom_mv`, the least of the PSP model's Vds - Vdsat over every transistor, and echoes the device that sets it. signoff judges two rows of our own on it at every point: `headroom` (at least 50 mV) and `out_dc` (within 30 mV of `vref`). The 30 mV window is a judgement that keeps M2C and M5 inside the range for which `vref` was set. No run derived it. In `signoff run signoff/lna.toml` in `make test` at e17785f (2026-12-23), the sized schematic draws at most 13.20 mA (ff_slow_passives, 85 C, 1.32 V), holds `out` within -7.8 to +12.2 mV of `vref`, and leaves at least 50.97 mV of headroom (MC at ss, 85 C, 1.08 V), with M2 at 52.3 mV (ss_fast_passives, 85 C, 1.08 V). That margin is thin, and the sizes of MC, the servo and M5's diode chain were set against this bench rather than by a headroom model of their own. The attempts that led there, on the hand-chosen and on the sized design, are in `doc/sizing_attempts.md`. `tests/op_bench.rs` runs the bench's picking lines on two devices in both orders and with one device missing.
 
 The `ac`, `noise` and `psrr` benches drive `in` from a 50 ohm source behind an ideal DC block, with the 50 fF pad at `in` and 250 fF at `out`. `benches/ac.sp` prints `s11_db`, the worst of S11 = 2 v(in) - 1 from 0.1 to 2 GHz, and `gain_db`, the least of v(out)/v(in) over the same band. `benches/noise.sp` prints `nf_db`, the worst from 0.2 to 2 GHz of 10 log10(1 + (total/share - 1) T/290), where share is the source resistor's part of the output noise and T is recovered from that share, and prints T as `temp_c`. `benches/psrr.sp` runs the signal and then an AC source in series with `vdd`, and prints `psrr_10m_db` and `psrr_500m_db`, the gain from `in` less the gain from `vdd`, in dB. `tests/benches.rs` runs each bench's own text on small circuits whose figures are worked by hand (S11 of 100 and 25 ohm with its sign, F = 2 at -40, 27 and 85 C, PSRR at both frequencies), with the worst picked in both orders and broken figure lines refused. The figures at every point are in `doc/lna.md`, and the attempt to close the NF miss is in `doc/sizing_attempts.md`.
 

@@ -84,7 +84,7 @@ The levels at tt, 1.2 V, 27 C are `vref` = `out` = 0.58 V and a cascode bias of 
 
 The least current is 11.08 mA (ss_fast_passives, 1.08 V, -40 C). At tt, 1.2 V, 27 C the predictions are NF 2.85 dB, S11 -13.7 dB, gain 18.6 dB and 11.9 mA. The cancellation gain runs from 6.28 to 7.85 over the points while gm2/gm3 as sized runs from 5.80 to 6.67. The predicted worst NF is 0.11 dB over the locked limit, so this design does not meet the NF row on the equations.
 
-The benches give less than the equations at the worst point. `signoff run signoff/lna.toml` at RUNCOMMIT gives NF 4.42 dB and gain 13.01 dB at ss_fast_passives, 1.08 V, 85 C, and S11 -11.14 dB at ff_slow_passives, 1.08 V, 85 C (doc/lna.md). The loaded equations carry gds1, gds4 and a capacitance at Y, but the stage above builds that capacitance from gate capacitances alone and leaves out every drain junction (M1 and M4 at Y, M5, M7 and M2C at `out`). The sized schematic's gain from `in` to `y` falls from 4.2 at 0.4 GHz to 3.0 at 2 GHz, and the shares of M2 and of the injector grow with frequency more than predicted. The causes and the first of the three recorded attempts are in the attempts note (Noise figure of the sized LNA, attempt 1 of 3).
+The benches give less than the equations at the worst point. `signoff run signoff/lna.toml` at e17785f gives NF 4.42 dB and gain 13.01 dB at ss_fast_passives, 1.08 V, 85 C, and S11 -11.14 dB at ff_slow_passives, 1.08 V, 85 C (doc/lna.md). The loaded equations carry gds1, gds4 and a capacitance at Y, but the stage above builds that capacitance from gate capacitances alone and leaves out every drain junction (M1 and M4 at Y, M5, M7 and M2C at `out`). The sized schematic's gain from `in` to `y` falls from 4.2 at 0.4 GHz to 3.0 at 2 GHz, and the shares of M2 and of the injector grow with frequency more than predicted. The causes and the first of the three recorded attempts are in the attempts note (Noise figure of the sized LNA, attempt 1 of 3).
 
 At the worst NF point the noise is worst at 2 GHz, where the excess noise factors are:
 
