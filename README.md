@@ -206,4 +206,6 @@ The `ac`, `noise` and `psrr` benches drive `in` from a 50 ohm source behind an i
 | `doc/lna_cases.md` | the LNA's schematic cases: the decoupling sweep, the kit's RF model and the noise shares at the worst point |
 | `doc/tables.md` | the device tables, with plots written by `doc/plot_tables.py` |
 | `doc/sizing.md` | the LNA's sizing: objective, method, chosen design, predicted worst figures and headroom |
+| `doc/sizing_attempts.md` | the recorded attempts on the sizing: headroom, and the NF miss (attempt 1 of 3, rerun by `tests/cases/lna/attempts.py`) |
+| `doc/servo.md` | the servo, its loop bench and its settling |
 | `doc/lna.md` | the LNA's datasheet: ports, circuit, sizing, results at every corner and curves, written by `doc/plot_lna.py` (`make datasheet`) from the last `signoff run` |
