@@ -236,6 +236,7 @@ fn a_dc_row_that_is_not_positive_fails_with_its_line() {
         ("dc_cgg_negative", 2, "Cgg"),
         ("dc_cgd_negative", 3, "Cgd"),
         ("dc_vdsat_zero", 4, "Vdsat"),
+        ("dc_cjd_zero", 2, "Cjd"),
         ("dc_gm_negative", 4, "gm"),
     ] {
         let err = parse_case(&format!("tables/{name}.txt"))
@@ -948,7 +949,7 @@ fn a_garbled_row_after_comment_and_blank_lines_fails_with_its_line() {
         .unwrap_err()
         .to_string();
     assert!(
-        err.contains("garbled_between_comments.csv:9: a row needs 14 finite values, found 8"),
+        err.contains("garbled_between_comments.csv:9: a row needs 15 finite values, found 8"),
         "{err}"
     );
 }

@@ -37,7 +37,7 @@ pub fn dc_deck(
         device.model, sweep.fingers
     );
     let names = [
-        "ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cgd", "vdss", "lp_cgbov",
+        "ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cgd", "vdss", "lp_cgbov", "cjd",
     ];
     let vectors: Vec<String> = names
         .iter()
@@ -70,9 +70,9 @@ pub fn parse_dc(
 ) -> Result<Vec<Point>> {
     let file = format!("{name}: table.txt");
     let (header, rows) = read_columns(text, &file)?;
-    if header.len() != 11 {
+    if header.len() != 12 {
         return Err(Error::new(format!(
-            "{file}: expected 11 columns, found {}",
+            "{file}: expected 12 columns, found {}",
             header.len()
         )));
     }
@@ -91,6 +91,7 @@ pub fn parse_dc(
         let cgg = row[5] + row[6] + row[7] + sweep.fingers as f64 * row[10];
         let cgd = row[8] + row[7];
         let vdsat = row[9];
+        let cjd = row[11];
         for (quantity, value) in [
             ("ID", id),
             ("gm", gm),
@@ -98,6 +99,7 @@ pub fn parse_dc(
             ("Cgg", cgg),
             ("Cgd", cgd),
             ("Vdsat", vdsat),
+            ("Cjd", cjd),
         ] {
             if value <= 0.0 {
                 return Err(Error::new(format!("{file}:{line}: {quantity} = {value:e} at |Vgs| = {vgs} V, |Vds| = {vds} V is not positive")));
@@ -116,6 +118,7 @@ pub fn parse_dc(
             cgd_per_w: cgd / width_m,
             gds_per_w: gds / width_m,
             vdsat,
+            cjd_per_w: cjd / width_m,
         });
     }
     Ok(points)

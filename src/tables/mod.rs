@@ -125,4 +125,5 @@ pub struct Point {
     pub cgd_per_w: f64,
     pub gds_per_w: f64,
     pub vdsat: f64,
+    pub cjd_per_w: f64, // drain junction, at the table's finger count and width
 }

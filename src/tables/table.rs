@@ -8,7 +8,7 @@ use csv::{ReaderBuilder, StringRecord, Trim};
 use super::{Device, Point};
 use crate::error::{Error, Result};
 
-const CSV_HEADER: &str = "temp_c,l_um,fingers,finger_width_um,vgs_v,vds_v,id_per_w_a_per_m,gm_id_per_v,gm_gds,ft_hz,cgg_f_per_m,cgd_f_per_m,gds_s_per_m,vdsat_v";
+const CSV_HEADER: &str = "temp_c,l_um,fingers,finger_width_um,vgs_v,vds_v,id_per_w_a_per_m,gm_id_per_v,gm_gds,ft_hz,cgg_f_per_m,cgd_f_per_m,gds_s_per_m,vdsat_v,cjd_f_per_m";
 
 pub fn write_csv(
     path: &Path,
@@ -36,6 +36,7 @@ pub fn write_csv(
                 p.cgd_per_w,
                 p.gds_per_w,
                 p.vdsat,
+                p.cjd_per_w,
             ]
             .map(|value| format!("{value:.6e}")),
         );
@@ -87,7 +88,7 @@ pub struct Table {
 }
 
 /// Columns of a table row that must be positive, by index; the voltages may also be zero.
-const POSITIVE: [(usize, &str); 11] = [
+const POSITIVE: [(usize, &str); 12] = [
     (1, "l_um"),
     (2, "fingers"),
     (3, "finger_width_um"),
@@ -99,6 +100,7 @@ const POSITIVE: [(usize, &str); 11] = [
     (11, "cgd_f_per_m"),
     (12, "gds_s_per_m"),
     (13, "vdsat_v"),
+    (14, "cjd_f_per_m"),
 ];
 
 impl Table {
@@ -137,9 +139,9 @@ impl Table {
                 .map(str::parse::<f64>)
                 .collect::<std::result::Result<_, _>>()
                 .map_err(|_| at("not a row of numbers".to_string()))?;
-            if v.len() != 14 || v.iter().any(|x| !x.is_finite()) {
+            if v.len() != 15 || v.iter().any(|x| !x.is_finite()) {
                 return Err(at(format!(
-                    "a row needs 14 finite values, found {}",
+                    "a row needs 15 finite values, found {}",
                     v.len()
                 )));
             }
@@ -178,6 +180,7 @@ impl Table {
                 cgd_per_w: v[11],
                 gds_per_w: v[12],
                 vdsat: v[13],
+                cjd_per_w: v[14],
             });
         }
         let Some((fingers, finger_width_um)) = geometry else {
