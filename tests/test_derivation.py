@@ -58,6 +58,7 @@ def stage_netlist(p, drive):
         f"Vrl r v {excite('rl')}",
         "W v 0" if p["cl"] == math.inf else f"Cl v 0 {p['cl']!r}",
         f"Co out 0 {p['cout']!r}",
+        f"Go 0 out out 0 {p['gout']!r}",
         f"Ga a 0 out 0 {p['servo_gain']!r}",
         "Ra a 0 1",
         f"Ca a 0 {servo_capacitance!r}",
@@ -74,7 +75,7 @@ def idealised(p):
     M5 are off and `vcm` is shorted, so RL alone loads out.
     """
     q = dict(p)
-    q.update(gds1=0.0, gds4=0.0, cx=0.0, cgd1=0.0, cy=0.0, cm=0.0, cout=0.0, gm7=p["gm6"], gm5=0.0, servo_gain=0.0, cl=math.inf)
+    q.update(gds1=0.0, gds4=0.0, cx=0.0, cgd1=0.0, cy=0.0, cm=0.0, cout=0.0, gout=0.0, gm7=p["gm6"], gm5=0.0, servo_gain=0.0, cl=math.inf)
     return q
 
 
@@ -116,14 +117,14 @@ def excess_factors(p, names, source_kelvin):
     source_share = abs(out) ** 2 * 4.0 * BOLTZMANN * source_kelvin * p["rs"]
     density = {
         "m1": 4 * kt * p["nef"] * p["gm1"],
-        "m4": 4 * kt * p["nef"] * p["gm4"],
+        "m4": 4 * kt * p["nef_pmos"] * p["gm4"],
         "rf": 4 * kt * p["rf"],
         "m2": 4 * kt * p["nef"] * p["gm2"],
         "rg2": 4 * kt * p["rg2"],
         "m3": 4 * kt * p["nef"] * p["gm3"],
-        "m6": 4 * kt * p["nef"] * p["gm6"],
-        "m7": 4 * kt * p["nef"] * p["gm7"],
-        "m5": 4 * kt * p["nef"] * p["gm5"],
+        "m6": 4 * kt * p["nef_pmos"] * p["gm6"],
+        "m7": 4 * kt * p["nef_pmos"] * p["gm7"],
+        "m5": 4 * kt * p["nef_pmos"] * p["gm5"],
         "rl": 4 * kt * p["rl"],
     }
     excess = {}

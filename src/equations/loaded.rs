@@ -39,11 +39,12 @@ fn load_branch(p: &Stage) -> Complex64 {
     (p.rl + (p.s() * p.cl).inv()).inv()
 }
 
-/// Impedance at out: RL with CL at vcm, the load capacitance, and the servo through M5.
+/// Impedance at out: RL with CL at vcm, the capacitance and conductance at out, and the servo
+/// through M5.
 fn out_impedance(p: &Stage) -> Complex64 {
     let s = p.s();
     let servo = p.gm5 * p.servo_gain / (1.0 + s / (2.0 * PI * p.servo_pole_hz));
-    (load_branch(p) + s * p.cout + servo).inv()
+    (load_branch(p) + s * p.cout + p.gout + servo).inv()
 }
 
 /// Current into out for given node voltages.
@@ -106,16 +107,17 @@ pub fn loaded(p: &Stage) -> Loaded {
     let at_out = z_out.norm_sqr();
     let at_mirror = (z_out * mirror(p)).norm_sqr();
     let channel = |gm: f64| 4.0 * kt * p.nef * gm;
+    let channel_pmos = |gm: f64| 4.0 * kt * p.nef_pmos * gm;
     let mut excess = BTreeMap::new();
     excess.insert("m1", at_y * channel(p.gm1) / source);
-    excess.insert("m4", at_y * channel(p.gm4) / source);
+    excess.insert("m4", at_y * channel_pmos(p.gm4) / source);
     excess.insert("rf", across_rf * 4.0 * kt / p.rf / source);
     excess.insert("m2", at_out * channel(p.gm2) / source);
     excess.insert("rg2", at_out * p.gm2 * p.gm2 * 4.0 * kt * p.rg2 / source);
     excess.insert("m3", at_mirror * channel(p.gm3) / source);
-    excess.insert("m6", at_mirror * channel(p.gm6) / source);
-    excess.insert("m7", at_out * channel(p.gm7) / source);
-    excess.insert("m5", at_out * channel(p.gm5) / source);
+    excess.insert("m6", at_mirror * channel_pmos(p.gm6) / source);
+    excess.insert("m7", at_out * channel_pmos(p.gm7) / source);
+    excess.insert("m5", at_out * channel_pmos(p.gm5) / source);
     // RL's noise voltage drives out through its own branch.
     let rl_share = (z_out * load_branch(p)).norm_sqr() * 4.0 * kt * p.rl / source;
     excess.insert("rl", rl_share);

@@ -12,8 +12,10 @@ pub struct Stage {
     pub name: String,
     pub frequency_hz: f64,
     pub temperature_k: f64,
-    /// Excess noise factor of every transistor's channel noise, 4kT NEF gm.
+    /// Excess noise factor of the nmos channels (M1, M2, M3), 4kT NEF gm.
     pub nef: f64,
+    /// Excess noise factor of the pmos channels (M4, M5, M6, M7).
+    pub nef_pmos: f64,
     pub rs: f64,
     pub rf: f64,
     pub gm1: f64,
@@ -37,6 +39,8 @@ pub struct Stage {
     pub rl: f64,
     pub cl: f64,
     pub cout: f64,
+    /// Conductance at out: the output conductance of M7, of M5 under R5 and of M2 under M2C.
+    pub gout: f64,
     pub servo_gain: f64,
     pub servo_pole_hz: f64,
     #[serde(default)]
@@ -68,6 +72,7 @@ const REQUIRED: &[&str] = &[
     "frequency_hz",
     "temperature_k",
     "nef",
+    "nef_pmos",
     "rs",
     "rf",
     "gm1",
@@ -87,6 +92,7 @@ const REQUIRED: &[&str] = &[
     "rl",
     "cl",
     "cout",
+    "gout",
     "servo_gain",
     "servo_pole_hz",
 ];
@@ -134,6 +140,7 @@ impl Stage {
             ("frequency_hz", self.frequency_hz),
             ("temperature_k", self.temperature_k),
             ("nef", self.nef),
+            ("nef_pmos", self.nef_pmos),
             ("rs", self.rs),
             ("rf", self.rf),
             ("gm1", self.gm1),
@@ -156,6 +163,7 @@ impl Stage {
             ("cm", self.cm),
             ("gm5", self.gm5),
             ("cout", self.cout),
+            ("gout", self.gout),
             ("servo_gain", self.servo_gain),
         ];
         for (name, value) in positive.iter().chain(not_negative.iter()) {

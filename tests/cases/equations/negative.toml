@@ -4,6 +4,7 @@ name = "negative_rf"
 frequency_hz = 1.0e9
 temperature_k = 300.15
 nef = 1.0
+nef_pmos = 1.0
 rs = 50.0
 rf = -400.0
 gm1 = 0.02
@@ -23,6 +24,7 @@ gm5 = 6.0e-3
 rl = 100.0
 cl = 40e-12
 cout = 250e-15
+gout = 0.0
 servo_gain = 50.0
 servo_pole_hz = 2.0e4
 

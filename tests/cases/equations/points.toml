@@ -7,6 +7,7 @@ name = "probe"
 frequency_hz = 1.0e9
 temperature_k = 300.15
 nef = 1.0
+nef_pmos = 1.0
 rs = 50.0
 rf = 400.0
 gm1 = 0.02
@@ -26,6 +27,7 @@ gm5 = 6.0e-3
 rl = 100.0
 cl = 40e-12
 cout = 250e-15
+gout = 0.0
 servo_gain = 50.0
 servo_pole_hz = 2.0e4
 
@@ -45,6 +47,7 @@ name = "ideal"
 frequency_hz = 1.0e6
 temperature_k = 290.0
 nef = 1.0
+nef_pmos = 1.0
 rs = 50.0
 rf = 400.0
 gm1 = 0.02
@@ -64,6 +67,7 @@ gm5 = 0.0
 rl = 100.0
 cl = 1.0
 cout = 0.0
+gout = 0.0
 servo_gain = 0.0
 servo_pole_hz = 1.0e4
 
@@ -73,6 +77,7 @@ name = "loaded"
 frequency_hz = 2.0e8
 temperature_k = 358.15
 nef = 1.2
+nef_pmos = 1.5
 rs = 50.0
 rf = 400.0
 gm1 = 0.02
@@ -92,6 +97,7 @@ gm5 = 8.0e-3
 rl = 100.0
 cl = 20e-12
 cout = 250e-15
+gout = 2e-3
 servo_gain = 100.0
 servo_pole_hz = 1.0e4
 
@@ -101,6 +107,7 @@ name = "band_edge"
 frequency_hz = 2.0e9
 temperature_k = 233.15
 nef = 0.9
+nef_pmos = 0.9
 rs = 50.0
 rf = 350.0
 gm1 = 0.022
@@ -120,6 +127,7 @@ gm5 = 5.0e-3
 rl = 120.0
 cl = 40e-12
 cout = 250e-15
+gout = 0.0
 servo_gain = 50.0
 servo_pole_hz = 2.0e4
 
@@ -129,6 +137,7 @@ name = "low_edge"
 frequency_hz = 1.0e8
 temperature_k = 300.15
 nef = 1.0
+nef_pmos = 1.0
 rs = 50.0
 rf = 450.0
 gm1 = 0.019
@@ -148,6 +157,7 @@ gm5 = 7.0e-3
 rl = 90.0
 cl = 20e-12
 cout = 250e-15
+gout = 0.0
 servo_gain = 200.0
 servo_pole_hz = 5.0e4
 
@@ -157,6 +167,7 @@ name = "mirror"
 frequency_hz = 1.5e9
 temperature_k = 300.15
 nef = 1.1
+nef_pmos = 1.45
 rs = 50.0
 rf = 380.0
 gm1 = 0.021
@@ -176,5 +187,6 @@ gm5 = 6.5e-3
 rl = 100.0
 cl = 40e-12
 cout = 300e-15
+gout = 1e-3
 servo_gain = 50.0
 servo_pole_hz = 2.0e4
