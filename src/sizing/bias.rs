@@ -14,6 +14,7 @@ pub struct Bias {
     pub cgg_per_w: f64,
     pub cgd_per_w: f64,
     pub vdsat: f64,
+    pub cjd_per_w: f64,
 }
 
 /// One table at one temperature and length, on its Vgs by Vds grid.
@@ -133,6 +134,7 @@ impl Grid {
             cgg_per_w: blend(&|p| p.cgg_per_w),
             cgd_per_w: blend(&|p| p.cgd_per_w),
             vdsat: blend(&|p| p.vdsat),
+            cjd_per_w: blend(&|p| p.cjd_per_w),
         }
     }
 

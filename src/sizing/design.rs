@@ -35,7 +35,8 @@ pub struct Source {
 #[serde(deny_unknown_fields)]
 pub struct Topology {
     pub out_v: f64,         // DC level of out, which the servo holds at vref
-    pub nef: f64,           // excess noise factor of every channel, 4kT NEF gm
+    pub nef_nmos: f64,      // excess noise factor of the nmos channels, 4kT NEF gm
+    pub nef_pmos: f64,      // and of the pmos channels
     pub frequencies: usize, // log-spaced over the NF band, with the band's lower edge
     pub nmos_l_um: f64,     // M1, M2, M2C and M3
     pub finger_width_um: f64,
@@ -150,7 +151,8 @@ impl Design {
             ("source.rs_ohm", s.rs_ohm),
             ("source.ibias_ua", s.ibias_ua),
             ("topology.out_v", t.out_v),
-            ("topology.nef", t.nef),
+            ("topology.nef_nmos", t.nef_nmos),
+            ("topology.nef_pmos", t.nef_pmos),
             ("topology.nmos_l_um", t.nmos_l_um),
             ("topology.finger_width_um", t.finger_width_um),
             ("topology.m2c_ratio", t.m2c_ratio),

@@ -432,7 +432,13 @@ pub fn stage(
     // M5's noise current under its degeneration, as a channel noise of gm5
     let gm5 = m("M5").gm();
     let r5 = solved.r5_ohm;
-    let gm5_noise = (gm5 + gm5 * gm5 * r5 / t.nef) / (1.0 + gm5 * r5).powi(2);
+    let gm5_noise = (gm5 + gm5 * gm5 * r5 / t.nef_pmos) / (1.0 + gm5 * r5).powi(2);
+
+    // CONDUCTANCE AND JUNCTIONS
+    let gds = |name| m(name).bias.gds_per_w * m(name).w_m();
+    let junction = |name| m(name).bias.cjd_per_w * m(name).w_m();
+    let gds5 = gds("M5") / (1.0 + (gm5 + gds("M5")) * r5);
+    let gds2 = gds("M2") * gds("M2C") / (m("M2C").gm() + gds("M2C") + gds("M2"));
 
     Stage {
         name: format!(
@@ -441,7 +447,8 @@ pub fn stage(
         ),
         frequency_hz,
         temperature_k: solved.point.temp + 273.15,
-        nef: t.nef,
+        nef: t.nef_nmos,
+        nef_pmos: t.nef_pmos,
         rs: design.source.rs_ohm,
         rf: solved.rf_ohm,
         gm1: m("M1").gm(),
@@ -450,17 +457,24 @@ pub fn stage(
         gm4: m("M4").gm(),
         cx: design.source.pad_ff * 1e-15 + cgs1 + cgs2 + 2.0 * cgd2,
         cgd1,
-        cy: cgs3 + cgd3 + cgd4,
+        cy: cgs3 + cgd3 + cgd4 + junction("M1") + junction("M4"),
         gm2: m("M2").gm(),
         rg2,
         gm3: m("M3").gm(),
         gm6: m("M6").gm(),
         gm7: m("M7").gm(),
-        cm: cgs6 + cgd6 + cgs7 + cgd7 + cgd3,
+        cm: cgs6 + cgd6 + cgs7 + cgd7 + cgd3 + junction("M3") + junction("M6"),
         gm5: gm5_noise,
         rl: solved.rl_ohm,
         cl: t.cl_pf * 1e-12,
-        cout: design.source.load_ff * 1e-15 + cgd7 + cgd5 + cgd2c,
+        cout: design.source.load_ff * 1e-15
+            + cgd7
+            + cgd5
+            + cgd2c
+            + junction("M7")
+            + junction("M5")
+            + junction("M2C"),
+        gout: gds("M7") + gds5 + gds2,
         servo_gain: t.servo_gain,
         servo_pole_hz: t.servo_pole_hz,
         gate: None,

@@ -171,9 +171,10 @@ impl<'a> Context<'a> {
             gain_db: fewest(|f| f.gain_db) - l.gain_min_db - m.gain_db,
             current: (l.current_max_ma - m.current_ma - most_current) / m.current_ma_per_db,
         };
-        // The refusal rules are constraints: a design that breaks either ranks under all
-        // that keep both, by how far it breaks them.
-        let over_current = (most_current - l.current_max_ma).max(0.0);
+        // The headroom rule and the current budget (the limit less its margin) are
+        // constraints: a design that breaks either ranks under all that keep both, by how far
+        // it breaks them.
+        let over_current = (most_current - (l.current_max_ma - m.current_ma)).max(0.0);
         let under_headroom = (HEADROOM_MV - least_headroom_mv).max(0.0);
         let score = if over_current == 0.0 && under_headroom == 0.0 {
             margins.least()
