@@ -8,6 +8,7 @@ pub mod geometry;
 pub mod kit;
 pub mod layout;
 pub mod netlist;
+pub mod predict;
 pub mod servo;
 pub mod sizing;
 pub mod spice;

@@ -73,6 +73,10 @@ supply current than the limit, at any point, predicted or simulated, is refused 
 and nothing is written; so is a design whose op run fails or leaves a figure out.")]
     Size(SizeOptions),
 
+    /// Compare the sizing's predicted gain, NF and cancellation gain with ngspice
+    #[command(long_about = wellmatch::predict::LONG_ABOUT)]
+    Predict(wellmatch::predict::Options),
+
     /// Measure the LNA servo's phase margin and settling time at one signoff point
     #[command(long_about = "\
 Break the servo loop of the LNA in NETLIST at the gate of M5, which is moved off g5 onto a net of
@@ -620,6 +624,20 @@ fn main() -> ExitCode {
                     }
                 }),
                 1,
+            ),
+        },
+        // A comparison that cannot be made exits 2, apart from the 1 of a miss.
+        Command::Predict(options) => match Kit::named("ihp-sg13g2") {
+            Err(err) => (Err(err), 2),
+            Ok(kit) => (
+                wellmatch::predict::run(options, &kit).map(|pass| {
+                    if pass {
+                        ExitCode::SUCCESS
+                    } else {
+                        ExitCode::FAILURE
+                    }
+                }),
+                2,
             ),
         },
         Command::CheckLayout(options) => (

@@ -37,6 +37,7 @@ fn the_help_lists_every_command() {
             "tables",
             "equations",
             "size",
+            "predict",
         ] {
             assert!(text.contains(&format!("  {command} ")), "{flag}: {text}");
         }
@@ -61,6 +62,10 @@ fn the_help_of_every_command_names_its_output() {
         ),
         ("tables", &["DIR/tables", "NFmin", "[default: 2]"][..]),
         ("equations", &["JSON"][..]),
+        (
+            "predict",
+            &["DIR/predict/NAME/BENCH/POINT", "1 dB", "1.25", "--detail"][..],
+        ),
     ] {
         let output = run(&[command, "--help"]);
         assert_eq!(output.status.code(), Some(0), "{command}");
