@@ -28,7 +28,7 @@ NETLISTS := $(ARRAYS:%=$(BUILD)/spice/%.spice)
 LAYOUTS := $(ARRAYS:%=$(BUILD)/gds/%.gds)
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all test unit derivation cases-unit check signoff klvs cases datasheet datasheet-test clean
+.PHONY: all test unit derivation cases-unit check signoff klvs cases predict datasheet datasheet-test clean
 
 # The LNA's schematic comes from the sizing, which passes the op bench at every point.
 LNA_SIZING := $(SIZING)
@@ -97,6 +97,10 @@ klvs: $(NETLISTS) $(LAYOUTS)
 	    $(BUILD)/klvs/$$array || exit 1; \
 	done
 
+# The sizing's predictions against ngspice on the schematic (doc/sizing.md); not in make test.
+predict: $(TABLES) $(TOOL)
+	$(TOOL) predict designs/lna.toml --tables $(BUILD)/tables --out $(BUILD) --workers $(WORKERS) --detail
+
 # The LNA datasheet from the last signoff run, in the venv that doc/lna.md describes; CI does not run it.
 DOC_VENV ?= $(BUILD)/venv-doc
 
@@ -107,4 +111,4 @@ datasheet-test:
 	$(DOC_VENV)/bin/python -m unittest discover -s doc -p 'test_plot_lna.py'
 
 clean:
-	rm -rf $(BUILD)/tables $(BUILD)/lna $(BUILD)/spice $(BUILD)/gds $(BUILD)/lef $(BUILD)/signoff $(BUILD)/klvs $(BUILD)/test $(BUILD)/cases
+	rm -rf $(BUILD)/tables $(BUILD)/lna $(BUILD)/spice $(BUILD)/gds $(BUILD)/lef $(BUILD)/signoff $(BUILD)/klvs $(BUILD)/test $(BUILD)/cases $(BUILD)/predict

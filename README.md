@@ -84,6 +84,7 @@ On a fresh machine of the project's kind, from the repository's root:
 |---|---|
 | `make` | builds the tool, then the device tables (266 ngspice runs) before any layout, the LNA's sizing (`build/lna/sizing.toml`), then every netlist and layout under `build/` |
 | `make test` | runs what `make` builds, every test (cargo's, the lcapy derivation and the Python tests of the LNA cases), the layout check on every array, `signoff run` for every configuration, and the kit's KLayout LVS on every array (`make klvs`) |
+| `make predict` | sizes `designs/lna.toml` again and compares its predicted gain, NF and cancellation gain with ngspice on the schematic (`wellmatch predict --detail`), `WORKERS` ngspice runs at once; not part of `make test` |
 | `make cases` | reruns the LNA's schematic cases (decoupling sweep, rfmode, per-device noise shares) on a copy of `build/spice/lna.spice` and rewrites the generated tables of `doc/lna_cases.md`, `WORKERS` ngspice runs at once |
 
 ## Tools the project needs
@@ -107,6 +108,7 @@ Both commands set up what they need themselves. They set PDK=ihp-sg13g2 (the mac
 | `wellmatch area --array FILE` | the array's bounding box |
 | `wellmatch tables [--workers N] [--out DIR]` | `DIR/tables/{nmos,pmos}_{tt,ss,ff}.csv`, `nfmin.csv` and `least_noise.csv`, with the least-noise densities printed |
 | `wellmatch size FILE [--tables DIR] [--out DIR] [--kit NAME] [--bench FILE] [--workers N]` | `DIR/lna/sizing.toml`, every device of the LNA with its predicted figures and headroom at the 45 points, and the `op` bench's figures on the chosen design's schematic at the same points (`[[simulated]]`, run by ngspice in `DIR/lna/op`, N runs at a time, by default the machine's count); a design under 50 mV of Vds - Vdsat or over 14 mA at any point, predicted or simulated, or whose op run fails, is refused with exit 1 and nothing is written, and a kit not on the machine exits 2 |
+| `wellmatch predict DESIGN... [--tables DIR] [--out DIR] [--ac FILE] [--noise FILE] [--workers N] [--detail]` | a table of predicted against simulated gain, NF and cancellation gain on standard output, at tt, 1.2 V, 27 C and at each corner's point of worst simulated NF, from the sizing run in process, the ac and noise benches and an AC current injected at `y` (runs in `DIR/predict/NAME`); exit 1 past 1 dB of gain or NF error or a cancellation ratio of 1.25, naming the worst, and exit 2 on a failed run or a missing or garbled figure |
 | `wellmatch loop-bench [--netlist FILE] [--header FILE] [--dir DIR] [--vdd V]` | the `loop` bench at one point, with its inputs from signoff's SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR and SIGNOFF_VDD by default: `servo_pm_deg` by double injection at M5's gate and `settle_us` after the supply ramp, with its runs in `DIR/loop_gain`, `DIR/settle_low` and `DIR/settle_high`; exit 1 on a failed run, no unity-gain crossing, `out` ending outside its window, or no M5 with its gate on `g5` |
 | `wellmatch equations FILE` | the design equations of the stage for every `[[point]]` of a parameter file, as JSON on standard output |
 | `wellmatch check-layout GDS [CELL] --array FILE ...` | the tiler's own layout check, read from the GDS with the array file of every array in it; one line per miss and exit 1, or a one-line summary and exit 0 |
@@ -195,7 +197,7 @@ The `ac`, `noise` and `psrr` benches drive `in` from a 50 ohm source behind an i
 
 | Path | Holds |
 |---|---|
-| `src/` | the crate, one folder per stage: `kit`, `cells` (the array's description and the unit finger), `layout` (placement, drawing, GDS and LEF), `netlist`, `check`, `tables`, `equations`; `spice` runs ngspice for every stage |
+| `src/` | the crate, one folder per stage: `kit`, `cells` (the array's description and the unit finger), `layout` (placement, drawing, GDS and LEF), `netlist`, `check`, `tables`, `equations`, `sizing`; `predict` compares the sizing with ngspice, and `spice` runs ngspice for every stage |
 | `designs/` | the design inputs (the LNA's design file and the mirror array's file) |
 | `benches/` | the ngspice benches that signoff runs |
 | `tests/` | the tests, with inputs we write in `tests/cases/` |
