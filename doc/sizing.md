@@ -284,6 +284,80 @@ M2's Vds now agrees within 26 to 65 mV, where it was off by up to 107 mV. What r
 
 None of these lower a margin below 50 mV at the three points, but the last one works against M5, which is the device that binds in the sizing. The remaining causes need tables at the drawn finger widths and with a source-to-body voltage, or the reference mirrors solved from the tables. Of these, only MC's current offset has since been taken up, by the fitted mirror gain of commit 91b6cc4 (see Devices that follow from the choice).
 
+## Prediction against the schematic
+
+`wellmatch predict designs/lna.toml` sizes the design again in process (the search of `wellmatch size`, without its op check), netlists it, and compares the predicted gain, NF and cancellation gain with ngspice on that schematic. The noise bench runs at all 45 points, and the comparison is made at tt, 1.2 V, 27 C and at the point of each corner with the worst simulated NF, because NF is the binding row. At those points the ac bench gives `gain_db`, and the noise bench `nf_db`, each from the bench's own text. A third deck holds the ac bench's circuit with an AC current source from ground into `xlna.y`, which a top-level source reaches in ngspice. It runs one ac point at each of the prediction's 11 frequencies, first under the source and then under the injection with the source's AC magnitude at zero.
+
+| Figure | Predicted | Simulated | Limit |
+|---|---|---|---|
+| gain | `gain_db` of the sizing, least of 11 frequencies | the ac bench's `gain_db`, least over 0.1 to 2 GHz | within 1 dB |
+| NF | `nf_db` of the sizing, worst of 10 frequencies | the noise bench's `nf_db`, worst over 0.2 to 2 GHz | within 1 dB |
+| cancellation gain | `cancellation` of the sizing, mirror included, at 0.1 GHz | \|v(y)/v(x)\| under the injection at 0.1 GHz | a ratio of at most 1.25, the larger over the smaller |
+
+The realised cancellation gain is printed beside it but not judged. It is \|A_X/A_Y\|, where out = A_X v(x) + A_Y v(y) is solved from the node voltages under both excitations, so it is the v(y)/v(x) at which the two paths cancel at `out`. The command exits 1 when a row is past its limit and names the worst gain or NF error and the worst ratio, and exits 2 when a run fails or a figure is missing or garbled. `tests/predict.rs` holds the cases at 0.99 and 1.01 dB and at ratios of 1.24 and 1.26, the worst picked in both orders, missing and garbled figures, a noise bench that prints no `nf_db`, and the injection deck on an ideal stage of resistors and VCCSs against its hand figures (v(y)/v(x) = 1 + RF/Rs = 7, a realised gain of gm2/gm3 = 6 and the gain under the source).
+
+### Result
+
+Made by `make predict WORKERS=3` at commit 6c8132d, which ran `wellmatch predict designs/lna.toml --tables build/tables --out build --workers 3 --detail` on tables swept again by `make` at that commit. The design is the one of the chosen design above (W1 153.3 um, I1 3.102 mA, RF 303.0 ohm, W2 450 um, RL 400 ohm, cascode 0.845 V). The command took 11.7 s of wall time on 3 workers, and it fails on gain, as expected for this model:
+
+    wellmatch: predict designs/lna.toml: past the limits: gain_db at ss_fast_passives, 1.08 V, 85 C: predicted 17.21 dB, simulated 13.01 dB, error -4.20 dB (limit 1 dB)
+
+| Point | Picked by | Simulated NF |
+|---|---|---|
+| tt, 1.2 V, 27 C | typical | 3.44 dB |
+| tt, 1.08 V, 85 C | worst simulated NF of tt | 4.20 dB |
+| ss, 1.08 V, 85 C | worst simulated NF of ss | 4.23 dB |
+| ff, 1.08 V, 85 C | worst simulated NF of ff | 4.09 dB |
+| ss_fast_passives, 1.08 V, 85 C | worst simulated NF of ss_fast_passives | 4.42 dB |
+| ff_slow_passives, 1.08 V, 85 C | worst simulated NF of ff_slow_passives | 3.95 dB |
+
+| Point | Figure | Predicted | Simulated | Error | Realised |
+|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | gain_db | 18.59 dB | 14.75 dB | -3.84 dB |  |
+| tt, 1.2 V, 27 C | nf_db | 2.85 dB | 3.44 dB | +0.59 dB |  |
+| tt, 1.2 V, 27 C | cancellation | 7.042 | 7.060 | ratio 1.003 | 6.450 |
+| tt, 1.08 V, 85 C | gain_db | 17.24 dB | 13.22 dB | -4.02 dB |  |
+| tt, 1.08 V, 85 C | nf_db | 3.41 dB | 4.20 dB | +0.80 dB |  |
+| tt, 1.08 V, 85 C | cancellation | 6.964 | 7.082 | ratio 1.017 | 6.790 |
+| ss, 1.08 V, 85 C | gain_db | 17.24 dB | 13.05 dB | -4.19 dB |  |
+| ss, 1.08 V, 85 C | nf_db | 3.44 dB | 4.23 dB | +0.80 dB |  |
+| ss, 1.08 V, 85 C | cancellation | 6.917 | 7.082 | ratio 1.024 | 7.004 |
+| ff, 1.08 V, 85 C | gain_db | 17.50 dB | 13.69 dB | -3.81 dB |  |
+| ff, 1.08 V, 85 C | nf_db | 3.33 dB | 4.09 dB | +0.76 dB |  |
+| ff, 1.08 V, 85 C | cancellation | 7.019 | 7.081 | ratio 1.009 | 6.601 |
+| ss_fast_passives, 1.08 V, 85 C | gain_db | 17.21 dB | 13.01 dB | -4.20 dB |  |
+| ss_fast_passives, 1.08 V, 85 C | nf_db | 3.61 dB | 4.42 dB | +0.81 dB |  |
+| ss_fast_passives, 1.08 V, 85 C | cancellation | 6.403 | 6.541 | ratio 1.022 | 6.778 |
+| ff_slow_passives, 1.08 V, 85 C | gain_db | 17.35 dB | 13.57 dB | -3.78 dB |  |
+| ff_slow_passives, 1.08 V, 85 C | nf_db | 3.19 dB | 3.95 dB | +0.76 dB |  |
+| ff_slow_passives, 1.08 V, 85 C | cancellation | 7.501 | 7.623 | ratio 1.016 | 6.834 |
+
+The gain is predicted 3.8 to 4.2 dB high at every point compared, so the command fails. The NF is predicted 0.59 to 0.81 dB low, inside the limit but always on the optimistic side, and the cancellation gain agrees within a ratio of 1.024.
+
+### Where the model departs
+
+`--detail` prints the transfers at every frequency of the prediction at the point of the worst gain or NF error (same run). Each cell gives the loaded equations' value, then ngspice's. The injected column of the equations is v(y)/v(x) for a current into Y, without the mirror.
+
+| Frequency | \|v(out)/v(in)\| | \|v(y)/v(in)\| | injected \|v(y)/v(x)\| | realised \|A_X/A_Y\| |
+|---|---|---|---|---|
+| 0.100 GHz | 44.047 / 22.251 | 4.443 / 4.316 | 6.516 / 6.541 | 6.778 |
+| 0.200 GHz | 41.140 / 21.199 | 4.434 / 4.297 | 6.521 / 6.544 | 6.790 |
+| 0.258 GHz | 39.156 / 20.447 | 4.425 / 4.280 | 6.526 / 6.548 | 6.801 |
+| 0.334 GHz | 36.382 / 19.347 | 4.411 / 4.253 | 6.533 / 6.554 | 6.819 |
+| 0.431 GHz | 32.744 / 17.812 | 4.389 / 4.209 | 6.546 / 6.566 | 6.849 |
+| 0.557 GHz | 28.351 / 15.820 | 4.351 / 4.140 | 6.567 / 6.587 | 6.897 |
+| 0.719 GHz | 23.514 / 13.455 | 4.291 / 4.033 | 6.602 / 6.626 | 6.978 |
+| 0.928 GHz | 18.645 / 10.909 | 4.197 / 3.875 | 6.660 / 6.693 | 7.110 |
+| 1.199 GHz | 14.135 / 8.425 | 4.052 / 3.652 | 6.755 / 6.804 | 7.322 |
+| 1.549 GHz | 10.279 / 6.229 | 3.840 / 3.360 | 6.907 / 6.983 | 7.658 |
+| 2.000 GHz | 7.253 / 4.470 | 3.551 / 3.007 | 7.147 / 7.258 | 8.176 |
+
+- The input side is close. Under the injection, v(y)/v(x) agrees within 0.4 % at 0.1 GHz and 1.6 % at 2 GHz. Under the source, v(y)/v(in) is 3 % high at 0.1 GHz and 18 % high at 2 GHz, which is the drain capacitance at Y that the stage leaves out (see Predicted worst figures).
+- The gain to `out` is about twice the simulated one at 0.1 GHz (44.0 against 22.3, 5.9 dB), where no capacitance matters, and 1.6 times it at 2 GHz. The departure is therefore mostly in the resistance at `out` and the transconductances into it, not in a pole.
+- The paths into `out` do not cancel M1's noise exactly in ngspice. The realised gain is 3.6 % above the injected v(y)/v(x) at 0.1 GHz and 12.6 % above it at 2 GHz, and the equations do not see this, because they put the cancellation gain on gm2/gm3 and the mirror alone.
+
+To look at `out`, two decks were written by hand from the noise deck of that point (in `build/scratch`, not kept in the tree) and run once each. One prints the PSP model's gm and gds at the operating point, and the other drives a 1 A AC current into `out` at 0.1 GHz with the source's AC magnitude at zero. The impedance at `out` is 201 ohm there (194.6 - j50.0 ohm), where the sizing takes RL alone as 364 ohm at that corner and temperature. The stage of the equations takes RL with CL, the load capacitance and the servo at `out`, but no output conductance of the devices on `out`, which ngspice gives as 7.0 mS for M2C (gm 73.6 mS, over 7.6 mS of M2 below it), 1.03 mS for M5 (gm 42.1 mS, over R5) and 0.23 mS for M7. M2's gds also takes part of M2's signal current from M2C's source, and gds3 (0.80 mS) loads the M6 diode beside gm6 (7.91 mS), which lowers the mirror's gain. We have not put these figures through the equations, so their share of the 5.9 dB is an estimate from the impedance alone (201 against 364 ohm, about 5 dB).
+
 ## Limits of the prediction
 
 - The tables are of nmos and pmos with 3 um fingers and the source on the body. The drawn 3.46 um nmos fingers carry 3.3 % more current than the tables give, and M2C's body effect is left out.
