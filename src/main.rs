@@ -144,7 +144,8 @@ struct SizeOptions {
     #[arg(long, value_name = "NAME", default_value = "ihp-sg13g2")]
     kit: String,
 
-    /// The op bench that the chosen design's schematic must pass at every point
+    /// The op bench that the chosen design's schematic must pass at every point, with $ROOT
+    /// read as the current directory
     #[arg(long, value_name = "FILE", default_value = "benches/op.sp")]
     bench: PathBuf,
 

@@ -136,6 +136,12 @@ impl Simulator {
     }
 }
 
+/// A bench's text with the project's root in place of `$ROOT`, as signoff writes its run decks,
+/// so that a bench can include a control file of its own folder from any run folder.
+pub fn with_root(bench: &str, root: &Path) -> String {
+    bench.replace("$ROOT", &root.display().to_string())
+}
+
 /// A run fails on a non-zero exit, and on any error line in its log, because ngspice exits 0
 /// after many errors (a failed measure, a bad expression, a missing vector).
 pub fn judge(log: &str, name: &str, exit: Option<i32>) -> Result<()> {

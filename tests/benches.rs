@@ -10,6 +10,8 @@ use wellmatch::spice::{Run, Simulator};
 
 const SOURCE_OHMS: f64 = 50.0; // Rsource of every bench
 const PAD_FARADS: f64 = 50e-15; // Cpad at in
+const Y_OHMS: f64 = 300.0; // RY from in to y in every test circuit
+const HEADROOM_INCLUDE: &str = ".include $ROOT/benches/headroom.ctl";
 
 // DECKS
 
@@ -23,16 +25,26 @@ fn bench(name: &str) -> String {
 }
 
 /// The bench's own text with `lna` defined as a small circuit of the same ports, and the
-/// supply and temperature that signoff would otherwise give.
+/// supply and temperature that signoff would otherwise give. Every circuit has the inner nodes
+/// that the noise bench reads: `y` behind `RY` from `in`, a dead end but for the current
+/// injected there, and `vref` at `vss` unless the circuit sets it. The shared headroom lines
+/// are left out, because they probe the LNA's own transistors (`tests/op_bench.rs` runs them).
 fn deck(bench: &str, temp_c: f64, circuit: &str) -> String {
     let (title, rest) = bench.split_once('\n').unwrap();
     assert!(
         rest.contains("\nxlna in out ibias vdd 0 lna\n"),
         "the bench no longer places lna as in out ibias vdd 0"
     );
+    let rest = rest.replace(&format!("\n{HEADROOM_INCLUDE}\n"), "\n");
+    let reference = if circuit.contains(" vref ") {
+        ""
+    } else {
+        "Rref vref vss 1k\n"
+    };
     format!(
         "{title}\n.param vdd=1.2\n.temp {temp_c}\n\
-         .subckt lna in out ibias vdd vss\nRbias ibias vss 10k\n{circuit}\n.ends lna\n{rest}"
+         .subckt lna in out ibias vdd vss\nRbias ibias vss 10k\nRY y in {Y_OHMS}\n{reference}\
+         {circuit}\n.ends lna\n{rest}"
     )
 }
 
@@ -280,12 +292,64 @@ fn the_noise_bench_fails_without_an_output_or_with_a_broken_figure_line() {
     assert_refused("noise_broken_line", &text);
 }
 
+/// v(y)/v(in) for a current into y, with `in` loaded by its resistor, the source resistor and
+/// the pad, and y reached from `in` through RY alone.
+fn cancel_by_hand(in_ohms: f64, hertz: f64) -> f64 {
+    let admittance = 1.0 / in_ohms + 1.0 / SOURCE_OHMS + pad(hertz);
+    (1.0 + Y_OHMS * admittance).norm()
+}
+
+/// 100 ohm at in, out 25 mV above a vref halved from vdd, and 2.4 kohm across the supply.
+const NOISE_DC_CIRCUIT: &str = "R1 in vss 100\nE1 o1 vss in vss 10\nVo out o1 dc 0.625\n\
+                                Rtop vdd vref 1k\nRbot vref vss 1k\nRload vdd vss 2.4k";
+
+#[test]
+fn the_noise_bench_prints_the_current_the_dc_error_and_the_cancellation_gain() {
+    let run = bench_run("noise_prints", "noise", 27.0, NOISE_DC_CIRCUIT);
+
+    // 0.6 mA through the divider and 0.5 mA through Rload; out at 0.625 V, vref at 0.6 V
+    assert_near(figure(&run, "idd_ma"), 1.1, 1e-6, "idd_ma");
+    assert_near(figure(&run, "out_error_mv"), 25.0, 1e-6, "out_error_mv");
+
+    // 1 + 300/(100 || 50) = 10; the source's own 1 V, were it left on, would give 9.82
+    let low = cancel_by_hand(100.0, 1e8);
+    assert_near(low, 10.0, 1e-3, "hand cancellation at 0.1 GHz");
+    assert_near(figure(&run, "cancel_100m"), low, 1e-4, "cancel_100m");
+    let high = cancel_by_hand(100.0, 2e9);
+    assert!(high > low + 1e-3, "{high} against {low}");
+    assert_near(figure(&run, "cancel_2g"), high, 1e-4, "cancel_2g");
+
+    // the noise run sees the source alone: RY and the injection add nothing to F = 1 + 50/100
+    assert_near(figure(&run, "nf_db"), nf_290(0.5, 27.0), 0.005, "nf_db");
+}
+
+#[test]
+fn the_noise_bench_fails_with_a_broken_operating_point_or_cancellation_line() {
+    let good = deck(&bench("noise"), 27.0, NOISE_DC_CIRCUIT);
+    assert_refused(
+        "noise_broken_vref",
+        &broken(&good, "v(xlna.vref)", "v(xlna.vrf)"),
+    );
+    assert_refused(
+        "noise_broken_cancel",
+        &broken(&good, "mag(cancel[2])", "mag(cancel[3])"),
+    );
+}
+
+#[test]
+fn the_noise_bench_fails_when_its_injection_misses_y() {
+    // the current goes into a node of its own, so v(in) stays at zero
+    let good = deck(&bench("noise"), 27.0, NOISE_DC_CIRCUIT);
+    let text = broken(&good, "Iinject 0 xlna.y ", "Iinject 0 xlna.yy ");
+    assert!(simulate("noise_injection_missed", &text).is_err());
+}
+
 // PSRR BENCH
 
 /// Gain 10 from in with a pole at 1 GHz, plus the supply through a pole at 100 MHz.
 const PSRR_CIRCUIT: &str = "R1 in vss 50\nE1 a vss in vss 10\nR2 a b 1k\nC2 b vss 159.15494f\n\
-                            E3 y1 vss vdd vss 1\nR3 y1 y 1k\nC3 y vss 1.5915494p\n\
-                            E4 x vss y vss 1\nE2 out x b vss 1";
+                            E3 s1 vss vdd vss 1\nR3 s1 s 1k\nC3 s vss 1.5915494p\n\
+                            E4 x vss s vss 1\nE2 out x b vss 1";
 
 #[test]
 fn the_psrr_bench_divides_signal_by_supply_gain_at_10_and_500_mhz() {

@@ -60,14 +60,18 @@ fn the_hand_sizing_gives_the_architecture_names_on_kit_devices() {
 }
 
 #[test]
-fn every_transistor_of_the_netlist_is_in_the_headroom_of_the_op_bench() {
-    let bench = std::fs::read_to_string(
-        std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("benches/op.sp"),
+fn every_transistor_of_the_netlist_is_in_the_shared_headroom_lines() {
+    let shared = std::fs::read_to_string(
+        std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("benches/headroom.ctl"),
     )
     .unwrap();
     for name in transistors() {
         let probe = format!("@n.xlna.x{}.", name.to_lowercase());
-        assert!(bench.contains(&probe), "{name} is not in the op bench");
+        let named = format!("set least = X{name}\n");
+        assert!(
+            shared.contains(&probe) && shared.contains(&named),
+            "{name} is not in the headroom lines"
+        );
     }
 }
 

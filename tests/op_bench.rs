@@ -1,19 +1,29 @@
 mod common;
 
+use std::path::PathBuf;
 use std::time::Duration;
 
 use common::scratch;
 use wellmatch::kit::Kit;
-use wellmatch::spice::{Run, Simulator};
+use wellmatch::sizing::{op_deck, parse_op, Simulated};
+use wellmatch::spice::{with_root, Run, Simulator};
+use wellmatch::tables::CornerPoint;
 
-/// The headroom lines of the op bench for the named devices, in the bench's order: the first
-/// device's block sets the figure, and each later one replaces it when its margin is less.
+const HEADROOM_INCLUDE: &str = ".include $ROOT/benches/headroom.ctl";
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn read(path: &str) -> String {
+    std::fs::read_to_string(root().join(path)).unwrap_or_else(|err| panic!("{path}: {err}"))
+}
+
+/// The shared headroom lines for the named devices, in the file's order: the first device's
+/// block sets the figure, and each later one replaces it when its margin is less.
 fn picking_lines(devices: &[&str]) -> String {
-    let bench = std::fs::read_to_string(
-        std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("benches/op.sp"),
-    )
-    .unwrap();
-    let section: Vec<&str> = bench
+    let shared = read("benches/headroom.ctl");
+    let section: Vec<&str> = shared
         .lines()
         .skip_while(|l| *l != "* HEADROOM")
         .skip(1)
@@ -39,7 +49,7 @@ fn picking_lines(devices: &[&str]) -> String {
     };
     assert!(
         blocks[0].iter().any(|l| l.starts_with("let headroom_mv")),
-        "the first block of the op bench does not set the figure"
+        "the first block of the headroom lines does not set the figure"
     );
     assert!(named(&blocks[0], devices[0]), "{} is not first", devices[0]);
     let mut text = String::new();
@@ -47,7 +57,7 @@ fn picking_lines(devices: &[&str]) -> String {
         let block = blocks
             .iter()
             .find(|b| named(b, device))
-            .unwrap_or_else(|| panic!("{device} is not in the op bench"));
+            .unwrap_or_else(|| panic!("{device} is not in the headroom lines"));
         text.push_str(&block.join("\n"));
         text.push('\n');
     }
@@ -129,6 +139,88 @@ fn a_device_missing_from_the_circuit_fails_the_op_bench() {
     let error = simulate("op_picking_missing", &deck(0.9, 0.2, false, &picking)).unwrap_err();
     assert!(
         error.message().contains("picking: ngspice reported") && error.message().contains("xm4"),
+        "{}",
+        error.message()
+    );
+}
+
+#[test]
+fn the_op_and_noise_benches_include_the_headroom_lines_after_their_own() {
+    for bench in ["benches/op.sp", "benches/noise.sp"] {
+        let text = read(bench);
+        let lines: Vec<&str> = text.lines().collect();
+        let include = lines.iter().position(|l| *l == HEADROOM_INCLUDE);
+        let include = include.unwrap_or_else(|| panic!("{bench} does not include the lines"));
+        let last_endc = lines.iter().rposition(|l| *l == ".endc").unwrap();
+        assert!(
+            include > last_endc,
+            "{bench} includes them inside its own block"
+        );
+        assert!(!text.contains("set least"), "{bench} has its own copy");
+    }
+}
+
+// THE SHARED LINES ON THE LNA
+
+fn typical() -> CornerPoint {
+    CornerPoint {
+        corner: "tt".to_string(),
+        process: "tt".to_string(),
+        res: "typ".to_string(),
+        cap: "typ".to_string(),
+        vdd: 1.2,
+        temp: 27.0,
+    }
+}
+
+/// The bench at tt, 1.2 V, 27 C on the given netlist of the LNA, with $ROOT as signoff sets it.
+fn lna_run(test: &str, bench: &str, netlist: &str) -> wellmatch::error::Result<Run> {
+    let kit = Kit::named("ihp-sg13g2").unwrap();
+    let text = with_root(&read(bench), &root());
+    let deck = op_deck(&typical(), &kit, netlist, &text);
+    Simulator::new(&kit, Duration::from_secs(120))
+        .unwrap()
+        .run(&scratch(test), "lna", &deck)
+}
+
+fn operating_point(run: &Run) -> Simulated {
+    parse_op(&run.log, &typical()).unwrap_or_else(|err| panic!("{err}\n{}", run.log))
+}
+
+#[test]
+fn the_noise_bench_prints_the_op_benchs_operating_point_on_the_lna() {
+    let netlist = read("build/spice/lna.spice");
+    let op = operating_point(&lna_run("lna_op", "benches/op.sp", &netlist).unwrap());
+    let noise = lna_run("lna_noise", "benches/noise.sp", &netlist).unwrap();
+    let from_noise = operating_point(&noise);
+
+    assert_eq!(from_noise.least_device, op.least_device);
+    for (name, a, b) in [
+        ("idd_ma", from_noise.idd_ma, op.idd_ma),
+        ("out_error_mv", from_noise.out_error_mv, op.out_error_mv),
+        ("headroom_mv", from_noise.headroom_mv, op.headroom_mv),
+    ] {
+        assert!(
+            (a - b).abs() <= 1e-6 * b.abs().max(1.0),
+            "{name}: {a} against {b}"
+        );
+    }
+    for name in ["nf_db", "cancel_100m", "cancel_2g"] {
+        assert_eq!(noise.marked(name).len(), 1, "{name} in\n{}", noise.log);
+    }
+}
+
+#[test]
+fn a_transistor_missing_from_the_lna_fails_the_noise_bench() {
+    let netlist = read("build/spice/lna.spice");
+    let line = netlist
+        .lines()
+        .find(|l| l.starts_with("XMCR "))
+        .expect("no XMCR in the netlist");
+    let cut = netlist.replace(&format!("{line}\n"), "");
+    let error = lna_run("lna_noise_cut", "benches/noise.sp", &cut).unwrap_err();
+    assert!(
+        error.message().contains("lna: ngspice reported") && error.message().contains("xmcr"),
         "{}",
         error.message()
     );

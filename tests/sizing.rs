@@ -840,6 +840,7 @@ fn the_typical_point_agrees_with_the_signoff_run() {
     let outcome = size(&design("lna.toml"), &root().join("build/tables"), &kit).unwrap();
     let netlist = lna_spice(&outcome.sizing, &kit, "lna.toml").unwrap();
     let bench = std::fs::read_to_string(root().join("benches/op.sp")).unwrap();
+    let bench = wellmatch::spice::with_root(&bench, &root());
     let folder = scratch("sizing_op");
     let simulated = simulate(&[typical()], &kit, &netlist, &bench, &folder, 1).unwrap();
     let s = &simulated[0];

@@ -435,6 +435,8 @@ pub fn sizing_of(
 impl Outcome {
     /// Netlists the chosen design and runs the op bench on it at every point, keeping the
     /// figures in the sizing; a point that fails the rules or cannot run refuses the design.
+    /// `$ROOT` in the bench is the current directory, which is the project's root when signoff
+    /// runs the same bench.
     pub fn check_schematic(
         &mut self,
         kit: &Kit,
@@ -444,6 +446,9 @@ impl Outcome {
     ) -> Result<()> {
         let bench = std::fs::read_to_string(bench_path)
             .map_err(|e| Error::new(format!("{}: {e}", bench_path.display())))?;
+        let root = std::env::current_dir()
+            .map_err(|e| Error::new(format!("no current directory for $ROOT: {e}")))?;
+        let bench = crate::spice::with_root(&bench, &root);
         let netlist = crate::netlist::lna::lna_spice(&self.sizing, kit, &self.sizing.design)?;
         match simulate(&self.points, kit, &netlist, &bench, folder, workers) {
             Ok(simulated) => {

@@ -101,7 +101,7 @@ def run(folder, point, bench, netlist, models, spiceinit):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(spiceinit, folder / ".spiceinit")
     (folder / "cells.spice").write_text(netlist)
-    text = YPATH if bench == "ypath" else (ROOT / "benches" / f"{bench}.sp").read_text()
+    text = YPATH if bench == "ypath" else (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT))
     lines = text.splitlines()
     deck = lines[0] + "\n" + header(point, models) + "\n".join(lines[1:]) + "\n"
     (folder / "run.sp").write_text(deck)

@@ -492,7 +492,8 @@ def main(arguments):
         design = Netlist(netlist_path.read_text(), options.netlist)
     except OSError as error:
         raise CaseError(f"{options.netlist}: {error}") from None
-    benches = {name: Path(f"benches/{name}.sp").read_text() for name in ("noise", "psrr", "ac")}
+    # signoff puts the project's root in place of $ROOT, which the noise bench includes from
+    benches = {name: (ROOT / "benches" / f"{name}.sp").read_text().replace("$ROOT", str(ROOT)) for name in ("noise", "psrr", "ac")}
     doc_text = Path(options.doc).read_text()
     out = Path(options.out).resolve()
     if out.exists():
