@@ -71,7 +71,20 @@ BIAS_NETS = {"ibias", "vcas", "nb", "vref", "vdd", "vss"}
 
 GATE_DEVICES = ("M1", "M2", "M2C", "M3")
 
-SECTIONS = ("ports", "circuit", "sizing", "results", "curves", "gate")
+# Every figure that the noise bench prints: what it is, its unit and its decimals
+SAMPLE_FIGURES = {
+    "nf_db": ("NF, worst from 0.2 to 2 GHz", "dB", 3),
+    "temp_c": ("temperature read back from the source resistor's noise", "C", 2),
+    "cancel_100m": ("cancellation gain, the magnitude of v(y)/v(x) for a current into y, at 0.1 GHz", "", 3),
+    "cancel_2g": ("cancellation gain, the magnitude of v(y)/v(x) for a current into y, at 2 GHz", "", 3),
+    "idd_ma": ("supply current", "mA", 3),
+    "out_error_mv": ("DC level of `out` less `vref`", "mV", 2),
+    "headroom_mv": ("least Vds - Vdsat over every transistor", "mV", 2),
+}
+# The row whose limits are a figure's window over the samples
+SAMPLE_WINDOWS = {"nf_db": "nf_mismatch", "out_error_mv": "out_dc", "headroom_mv": "headroom", "idd_ma": "supply_current"}
+
+SECTIONS = ("ports", "circuit", "sizing", "results", "mismatch", "curves", "gate")
 
 
 class DatasheetError(Exception):
@@ -256,6 +269,7 @@ CURVE_LINES = {
         "print " + " ".join(f"@n.xlna.x{name.lower()}.nsg13_lv_nmos[rg]" for name in GATE_DEVICES),
     ],
     "noise": [
+        "setplot noise1",
         "let nf_curve = 10*log10(f290)",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -263,6 +277,8 @@ CURVE_LINES = {
     ],
 }
 PRINTED = {"ac": ("s11_db", "gain_db"), "noise": ("nf_db",)}
+# Control blocks of each run deck: the bench's own, then the headroom lines that signoff inlines
+CONTROL_BLOCKS = {"ac": 1, "noise": 2}
 
 
 def rerun(bench, folder, scratch, pdk_root):
@@ -275,8 +291,8 @@ def rerun(bench, folder, scratch, pdk_root):
     shutil.copy(pdk_root / SPICEINIT, target / ".spiceinit")
     lines = (source / "run.sp").read_text().splitlines()
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
-    if len(ends) != 1:
-        raise DatasheetError(f"{source}/run.sp: {len(ends)} .endc lines, one expected")
+    if len(ends) != CONTROL_BLOCKS[bench]:
+        raise DatasheetError(f"{source}/run.sp: {len(ends)} .endc lines, {CONTROL_BLOCKS[bench]} expected")
     lines[ends[0]:ends[0]] = CURVE_LINES[bench]
     (target / "run.sp").write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=target, capture_output=True, text=True)
@@ -316,6 +332,153 @@ def read_curves(path):
     if not columns.get("frequency"):
         raise DatasheetError(f"{path}: no frequency column")
     return columns
+
+
+# MISMATCH SAMPLES
+FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
+DEVICE_LINE = re.compile(r"headroom set by (\S+)")
+
+
+def read_sample_log(path):
+    """Every figure the run printed, and the device that sets its headroom."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no log")
+    figures, devices = {}, []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        match = FIGURE_LINE.fullmatch(line.strip())
+        if match:
+            name, text = match.groups()
+            try:
+                value = float(text)
+            except ValueError:
+                raise DatasheetError(f"{path}:{number}: {name} = {text} is not a number")
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}:{number}: {name} = {text} is not finite")
+            if name in figures:
+                raise DatasheetError(f"{path}:{number}: {name} printed twice")
+            figures[name] = value
+        device = DEVICE_LINE.fullmatch(line.strip())
+        if device:
+            devices.append(device.group(1).upper())
+    if not figures:
+        raise DatasheetError(f"{path}: no figures")
+    if "headroom_mv" in figures and len(devices) != 1:
+        raise DatasheetError(f"{path}: {len(devices)} devices named for the headroom, one expected")
+    return figures, devices[0] if devices else None
+
+
+def mismatch_row(rows):
+    sampled = [row for row in rows if "samples" in row]
+    if len(sampled) != 1:
+        raise DatasheetError(f"{len(sampled)} rows with samples, one expected")
+    return sampled[0]
+
+
+def read_samples(row, values, folder):
+    """The logs of the row's samples, in sample order, each checked against signoff's value."""
+    entries = values.get(row["name"])
+    if not entries:
+        raise DatasheetError(f"values.csv: no {row['name']} values")
+    if len(entries) != row["samples"]:
+        raise DatasheetError(f"values.csv: {len(entries)} {row['name']} values for {row['samples']} samples")
+    figure_name = row["figure"].split(".")[1]
+    samples = []
+    for where, value, _, _ in entries:
+        match = re.fullmatch(r"(\S+) sample (\d+)", where)
+        if not match:
+            raise DatasheetError(f"values.csv: {where!r} is not a sample")
+        path = folder / f"{match.group(1)}_sample_{match.group(2)}" / "run.log"
+        figures, device = read_sample_log(path)
+        if figure_name not in figures:
+            raise DatasheetError(f"{path}: no {figure_name}")
+        if abs(figures[figure_name] - value) > 1e-6 * max(1.0, abs(value)):
+            raise DatasheetError(f"{path}: {figure_name} = {figures[figure_name]} against {value} in values.csv")
+        samples.append({"sample": int(match.group(2)), "path": path, "figures": figures, "device": device})
+    samples.sort(key=lambda sample: sample["sample"])
+    names = set(samples[0]["figures"])
+    for sample in samples[1:]:
+        if set(sample["figures"]) != names:
+            raise DatasheetError(f"{sample['path']}: prints {', '.join(sorted(set(sample['figures']) ^ names))} unlike {samples[0]['path']}")
+    unknown = sorted(names - set(SAMPLE_FIGURES))
+    if unknown:
+        raise DatasheetError(f"{samples[0]['path']}: {', '.join(unknown)} not described in {SCRIPT}")
+    return samples
+
+
+def window_of(rows, name):
+    """The window of a figure over the samples: (min, max), either None, or None without one."""
+    if name not in SAMPLE_WINDOWS:
+        return None
+    found = [row for row in rows if row["name"] == SAMPLE_WINDOWS[name]]
+    if len(found) != 1 or found[0]["figure"].split(".")[1] != name:
+        raise DatasheetError(f"no row {SAMPLE_WINDOWS[name]} of the figure {name} for its window")
+    return found[0].get("min"), found[0].get("max")
+
+
+def outside(window, value):
+    low, high = window
+    return (low is not None and value < low) or (high is not None and value > high)
+
+
+def worst_samples(samples, name, window):
+    """The worst sample for a one-sided window, the nearest each edge of a two-sided one, and
+    the least and greatest where there is no window."""
+    by_value = sorted(samples, key=lambda sample: sample["figures"][name])
+    if window is None or (window[0] is not None and window[1] is not None):
+        return [("least", by_value[0]), ("greatest", by_value[-1])]
+    if window[1] is not None:
+        return [("greatest", by_value[-1])]
+    return [("least", by_value[0])]
+
+
+def spread(samples, name):
+    data = [sample["figures"][name] for sample in samples]
+    if len(data) < 2:
+        raise DatasheetError(f"{name}: {len(data)} samples, a spread needs two")
+    mean = sum(data) / len(data)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in data) / (len(data) - 1))
+    return mean, sigma
+
+
+def window_text(window, unit):
+    low, high = window
+    parts = []
+    if low is not None:
+        parts.append(f"at least {low:g}")
+    if high is not None:
+        parts.append(f"at most {high:g}")
+    return " and ".join(parts) + (f" {unit}" if unit else "")
+
+
+def mismatch_table(samples, rows):
+    lines = [
+        "| Figure | Printed as | Unit | Mean | Sigma | Worst (sample) | Window | Samples outside |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    leaving = []
+    names = [name for name in SAMPLE_FIGURES if name in samples[0]["figures"]]
+    for name in names:
+        description, unit, digits = SAMPLE_FIGURES[name]
+        window = window_of(rows, name)
+        mean, sigma = spread(samples, name)
+        worst_cells = []
+        for word, sample in worst_samples(samples, name, window):
+            device = f" on {sample['device'].removeprefix('X')}" if name == "headroom_mv" else ""
+            worst_cells.append(f"{word} {sample['figures'][name]:.{digits}f}{device} (sample {sample['sample']})")
+        if window is None:
+            window_cell, outside_cell = "none", ""
+        else:
+            window_cell = window_text(window, unit)
+            out = [sample for sample in samples if outside(window, sample["figures"][name])]
+            outside_cell = ", ".join(str(sample["sample"]) for sample in out) if out else "none"
+            for sample in out:
+                leaving.append((sample["sample"], name, sample["figures"][name], window, unit, digits))
+        lines.append(
+            f"| {description} | `{name}` | {unit} | {mean:.{digits}f} | {sigma:.{digits + 1}f} | "
+            + "<br>".join(worst_cells)
+            + f" | {window_cell} | {outside_cell} |"
+        )
+    return lines, sorted(leaving)
 
 
 # CIRCUIT FIGURE
@@ -702,6 +865,25 @@ def main():
             generated["results"].append(f"- `{name}` {miss}: {entry[1]:.3f} at {entry[0]}{caveat}")
     else:
         generated["results"].append("No worst figure misses its margin or its limit.")
+    sampled = mismatch_row(rows)
+    bench = sampled["figure"].split(".")[0]
+    samples = read_samples(sampled, values, spec / bench)
+    mismatch_lines, leaving = mismatch_table(samples, rows)
+    first, last = samples[0]["path"].parent, samples[-1]["path"].parent
+    generated["mismatch"] = generated_note(f"the `{bench}` run logs of the `{sampled['name']}` samples and `{arguments.config}`") + [
+        f"Every value comes from the {len(samples)} fixed-seed mismatch samples of the `{sampled['name']}` row in {run}, "
+        f"one `{bench}` run per sample, whose logs are `{first}/run.log` to `{last}/run.log`. "
+        "Sigma is the standard deviation over the samples (divided by their count less one). "
+        "A figure's window is the row of the same figure in the configuration, and a two-sided window gives the samples nearest each edge. "
+        f"The headroom names the device that sets it. NF is {NF_CAVEAT}.",
+        "",
+    ] + mismatch_lines + [""]
+    if leaving:
+        generated["mismatch"] += ["Samples that leave a window:", ""]
+        for number_of_sample, name, value, window, unit, digits in leaving:
+            generated["mismatch"].append(f"- sample {number_of_sample}: `{name}` = {value:.{digits}f} {unit}, outside {window_text(window, unit)}")
+    else:
+        generated["mismatch"].append("No sample leaves a window.")
     curve_lines = generated_note("the `ac` and `noise` run decks of the signoff run, rerun with `wrdata`")
     for name, file_name, bench, sources, entry in captions:
         corner, place = point_parts(entry[0])
