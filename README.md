@@ -70,7 +70,7 @@ Every NF is referred to a source at 290 K. The kit's default MOS card (rfmode=0)
 | sizing of the LNA | `wellmatch size designs/lna.toml` on the equations and tables (`doc/sizing.md`); the predicted worst NF (3.61 dB) misses its budget, and the noise bench gives 4.42 dB (attempt 1 of 3 in `doc/sizing_attempts.md`) | not a sign-off item | `wellmatch:sizing` |
 | the LNA's schematic and `op` bench | `wellmatch netlist --sizing build/lna/sizing.toml`, `benches/op.sp` | the `op` bench runs on the sized schematic at all 45 points in `signoff run signoff/lna.toml`: headroom, supply current and the DC error of `out` are met on the schematic (2026-12-23) | the layout |
 | the servo's `loop` bench | `wellmatch loop-bench`, a command bench of `signoff/lna.toml` (`doc/servo.md`) | phase margin met at all 45 points on the schematic (65.3 degrees at worst); settling missed at all 45 (6.79 us at worst) | `lna:spec:settle_us`, the layout |
-| the LNA's `ac`, `noise` and `psrr` benches | `benches/ac.sp`, `benches/noise.sp`, `benches/psrr.sp`, with `tests/benches.rs` | run on the sized schematic at all 45 points in `signoff run signoff/lna.toml`: S11 (-11.14 dB at worst), gain (13.01 dB) and PSRR (30.5 dB) met; NF missed at 20 points (4.42 dB at ss_fast_passives, 85 C, 1.08 V) and over 40 mismatch samples (3.57 dB) | `lna:spec:nf/schematic`, `lna:spec:nf_mismatch/schematic`, `wellmatch:sizing`, the layout |
+| the LNA's `ac`, `noise` and `psrr` benches | `benches/ac.sp`, `benches/noise.sp`, `benches/psrr.sp`, with `tests/benches.rs` | run on the sized schematic at all 45 points in `signoff run signoff/lna.toml`: S11 (-11.14 dB at worst), gain (13.01 dB) and PSRR (30.5 dB) met; NF missed at 20 points (4.42 dB at ss_fast_passives, 85 C, 1.08 V) and over 40 mismatch samples (3.57 dB), where one sample also leaves 36.5 mV of headroom on MSB | `lna:spec:nf/schematic`, `lna:spec:nf_mismatch/schematic`, `wellmatch:mismatch-headroom`, `wellmatch:sizing`, the layout |
 | the LNA's layout | no | | every `lna:spec` row, `wellmatch:layout` |
 | the buffer | no | | `wellmatch:buffer` |
 
@@ -106,7 +106,7 @@ Both commands set up what they need themselves. They set PDK=ihp-sg13g2 (the mac
 | `wellmatch layout --array FILE [--out DIR]` | `DIR/gds/CELL.gds` and `DIR/lef/CELL.lef` |
 | `wellmatch area --array FILE` | the array's bounding box |
 | `wellmatch tables [--workers N] [--out DIR]` | `DIR/tables/{nmos,pmos}_{tt,ss,ff}.csv`, `nfmin.csv` and `least_noise.csv`, with the least-noise densities printed |
-| `wellmatch size FILE [--tables DIR] [--out DIR] [--kit NAME] [--bench FILE] [--workers N]` | `DIR/lna/sizing.toml`, every device of the LNA with its predicted figures and headroom at the 45 points, and the `op` bench's figures on the chosen design's schematic at the same points (`[[simulated]]`, run by ngspice in `DIR/lna/op`, N runs at a time, by default the machine's count); a design under 50 mV of Vds - Vdsat or over 14 mA at any point, predicted or simulated, or whose op run fails, is refused with exit 1 and nothing is written, and a kit not on the machine exits 2 |
+| `wellmatch size FILE [--tables DIR] [--out DIR] [--kit NAME] [--bench FILE] [--workers N]` | `DIR/lna/sizing.toml`, every device of the LNA with its predicted figures and headroom at the 45 points, and the `op` bench's figures on the chosen design's schematic at the same points (`[[simulated]]`, run by ngspice in `DIR/lna/op`, N runs at a time, by default the machine's count, with `$ROOT` in the bench read as the current directory); a design under 50 mV of Vds - Vdsat or over 14 mA at any point, predicted or simulated, or whose op run fails, is refused with exit 1 and nothing is written, and a kit not on the machine exits 2 |
 | `wellmatch loop-bench [--netlist FILE] [--header FILE] [--dir DIR] [--vdd V]` | the `loop` bench at one point, with its inputs from signoff's SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR and SIGNOFF_VDD by default: `servo_pm_deg` by double injection at M5's gate and `settle_us` after the supply ramp, with its runs in `DIR/loop_gain`, `DIR/settle_low` and `DIR/settle_high`; exit 1 on a failed run, no unity-gain crossing, `out` ending outside its window, or no M5 with its gate on `g5` |
 | `wellmatch equations FILE` | the design equations of the stage for every `[[point]]` of a parameter file, as JSON on standard output |
 | `wellmatch check-layout GDS [CELL] --array FILE ...` | the tiler's own layout check, read from the GDS with the array file of every array in it; one line per miss and exit 1, or a one-line summary and exit 0 |
@@ -183,9 +183,11 @@ Each gate is contacted at both ends. Each row carries a Metal2 `vss` source bus,
 
 `wellmatch netlist --sizing FILE` writes `.subckt lna in out ibias vdd vss` from a sizing file. Every device is a kit device (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, and MOS capacitors), named after the architecture's devices (XM1, XRF, XM2C and so on), with no `m=`. An rppd's length is worked from its resistance and width with the sheet resistance, width delta and end resistance of SG13G2 Process Specification, section 2.8. `make` netlists the file that `wellmatch size` writes, which holds every device. `tests/cases/sizing/hand.toml` keeps the hand-chosen design that the bias circuit was first proven on. Besides the signal path, the LNA holds the `ibias` diode and its pmos mirrors, the cascode bias and `vref` from `ibias`, the servo (a differential pair into an integrating MIM capacitor, sinking the current of the pmos diode that M5 mirrors) and the decoupling of every bias line.
 
-`benches/op.sp` is the `op` bench. It feeds `ibias` from an ideal 100 uA source and prints `idd_ma`, the branch currents, `out_error_mv` (`out` less `vref`) and `headroom_mv`, the least of the PSP model's Vds - Vdsat over every transistor, and echoes the device that sets it. signoff judges two rows of our own on it at every point: `headroom` (at least 50 mV) and `out_dc` (within 30 mV of `vref`). The 30 mV window is a judgement that keeps M2C and M5 inside the range for which `vref` was set. No run derived it. In `signoff run signoff/lna.toml` in `make test` at e17785f (2026-12-23), the sized schematic draws at most 13.20 mA (ff_slow_passives, 85 C, 1.32 V), holds `out` within -7.8 to +12.2 mV of `vref`, and leaves at least 50.97 mV of headroom (MC at ss, 85 C, 1.08 V), with M2 at 52.3 mV (ss_fast_passives, 85 C, 1.08 V). That margin is thin, and the sizes of MC, the servo and M5's diode chain were set against this bench rather than by a headroom model of their own. The attempts that led there, on the hand-chosen and on the sized design, are in `doc/sizing_attempts.md`. `tests/op_bench.rs` runs the bench's picking lines on two devices in both orders and with one device missing.
+`benches/op.sp` is the `op` bench. It feeds `ibias` from an ideal 100 uA source and prints `idd_ma`, the branch currents, `out_error_mv` (`out` less `vref`) and `headroom_mv`, the least of the PSP model's Vds - Vdsat over every transistor, and echoes the device that sets it. signoff judges two rows of our own on it at every point: `headroom` (at least 50 mV) and `out_dc` (within 30 mV of `vref`). The 30 mV window is a judgement that keeps M2C and M5 inside the range for which `vref` was set. No run derived it. In `signoff run signoff/lna.toml` in `make test` at e17785f (2026-12-23), the sized schematic draws at most 13.20 mA (ff_slow_passives, 85 C, 1.32 V), holds `out` within -7.8 to +12.2 mV of `vref`, and leaves at least 50.97 mV of headroom (MC at ss, 85 C, 1.08 V), with M2 at 52.3 mV (ss_fast_passives, 85 C, 1.08 V). That margin is thin, and the sizes of MC, the servo and M5's diode chain were set against this bench rather than by a headroom model of their own. The attempts that led there, on the hand-chosen and on the sized design, are in `doc/sizing_attempts.md`. The headroom lines are kept in `benches/headroom.ctl`, which the `op` and `noise` benches both include from `$ROOT`. signoff puts the project's root in place of `$ROOT`, `wellmatch size` the current directory, and the LNA cases the repository's root. `tests/op_bench.rs` runs the file's picking lines on two devices in both orders and with one device missing, and runs both benches on the built netlist at tt, 1.2 V, 27 C, where they must give the same operating point.
 
-The `ac`, `noise` and `psrr` benches drive `in` from a 50 ohm source behind an ideal DC block, with the 50 fF pad at `in` and 250 fF at `out`. `benches/ac.sp` prints `s11_db`, the worst of S11 = 2 v(in) - 1 from 0.1 to 2 GHz, and `gain_db`, the least of v(out)/v(in) over the same band. `benches/noise.sp` prints `nf_db`, the worst from 0.2 to 2 GHz of 10 log10(1 + (total/share - 1) T/290), where share is the source resistor's part of the output noise and T is recovered from that share, and prints T as `temp_c`. `benches/psrr.sp` runs the signal and then an AC source in series with `vdd`, and prints `psrr_10m_db` and `psrr_500m_db`, the gain from `in` less the gain from `vdd`, in dB. `tests/benches.rs` runs each bench's own text on small circuits whose figures are worked by hand (S11 of 100 and 25 ohm with its sign, F = 2 at -40, 27 and 85 C, PSRR at both frequencies), with the worst picked in both orders and broken figure lines refused. The figures at every point are in `doc/lna.md`, and the attempt to close the NF miss is in `doc/sizing_attempts.md`.
+The `ac`, `noise` and `psrr` benches drive `in` from a 50 ohm source behind an ideal DC block, with the 50 fF pad at `in` and 250 fF at `out`. `benches/ac.sp` prints `s11_db`, the worst of S11 = 2 v(in) - 1 from 0.1 to 2 GHz, and `gain_db`, the least of v(out)/v(in) over the same band. `benches/noise.sp` prints `nf_db`, the worst from 0.2 to 2 GHz of 10 log10(1 + (total/share - 1) T/290), where share is the source resistor's part of the output noise and T is recovered from that share, and prints T as `temp_c`. Each `noise` run also prints the operating point of the `op` bench (`idd_ma`, `out_error_mv`, and `headroom_mv` with its device) and the cancellation gain, the magnitude of v(y)/v(x) for an AC current injected at `y` from a top-level source on `xlna.y`, at 0.1 GHz (`cancel_100m`) and at 2 GHz (`cancel_2g`). The injection is off during the noise run, and the source is off during the injection. These prints let the 40 mismatch samples of `nf_mismatch` show a sample that leaves the window of `out_dc` or `headroom`, and `doc/lna.md` tabulates their spread. `benches/psrr.sp` runs the signal and then an AC source in series with `vdd`, and prints `psrr_10m_db` and `psrr_500m_db`, the gain from `in` less the gain from `vdd`, in dB. `tests/benches.rs` runs each bench's own text on small circuits whose figures are worked by hand (S11 of 100 and 25 ohm with its sign, F = 2 at -40, 27 and 85 C, PSRR at both frequencies, and the noise bench's supply current, DC error and cancellation gain), with the worst picked in both orders and broken figure lines and an injection that misses `y` refused. The figures at every point are in `doc/lna.md`, and the attempt to close the NF miss is in `doc/sizing_attempts.md`.
+
+Two faults of `signoff/lna.toml` plant M2 at a quarter of its width (W and finger count) in the built schematic with `tests/faults/quarter_width_m2.py`, after the sizing and its headroom check, with every other device as sized. `quarter_width_m2_gain` is caught by the gain row on the schematic. `quarter_width_m2_nf` cannot catch anything while the schematic already misses the NF row, and is pending. Both wait for the LNA's layout for their layout half.
 
 ## The kit's LVS
 
