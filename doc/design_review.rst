@@ -75,10 +75,16 @@ Findings
      - The ``op`` bench prints each branch current at all 45 points
        (``signoff run signoff/lna.toml`` in ``make test`` at e17785f), and ``wellmatch size`` writes each
        device's current at every point in its headroom table. The tables with
-       their Vds axis exist (``wellmatch tables``). The sizing does not yet
-       refuse a design whose ``out`` leaves its window, and the Monte Carlo
-       run is not built. Pending as ``wellmatch:sizing`` and
-       ``wellmatch:monte-carlo``.
+       their Vds axis exist (``wellmatch tables``). In the Monte Carlo run,
+       each of the 40 samples of ``nf_mismatch`` runs the ``noise`` bench,
+       which also prints ``out`` against ``vref``, the supply current and the
+       cancellation gain v(y)/v(x) for a current injected at ``y``
+       (``signoff run -j 3 signoff/lna.toml`` at adf7b33). Over the samples ``out`` stays within -2.80 to +10.52 mV of
+       ``vref``, the current within 12.805 mA, and the cancellation gain is
+       6.951 to 7.220 at 0.1 GHz and 7.698 to 8.017 at 2 GHz (the spread is
+       in the LNA datasheet, Mismatch samples). The sizing does not yet
+       refuse a design whose ``out`` leaves its window. Pending as
+       ``wellmatch:sizing``.
    * - 3
      - Y is loaded. At L = 0.13 um, ro1 and ro4 leave about 450 ohm at Y.
        vY/vX is then -3.8 to -4.5 rather than -7, Zin is 72 to 94 ohm, and
@@ -145,8 +151,23 @@ Findings
        check, with the other devices as sized. There are two entries, one for
        ``spec:nf`` and one for ``spec:gain``. A row the fault does not trip
        stays listed as a miss.
-     - The two fault entries of the LNA signoff configuration. Not written
-       yet. Pending as ``wellmatch:fault-nf-quarter-width`` and
+     - The faults ``quarter_width_m2_nf`` and ``quarter_width_m2_gain`` of
+       the LNA signoff configuration, in ``signoff run -j 3 signoff/lna.toml`` at adf7b33. Each plants M2 at a
+       quarter of its width and finger count in the built schematic with
+       ``tests/faults/quarter_width_m2.py``, after the sizing and its
+       headroom check. The gain entry is caught by the gain row on the
+       schematic (-10.91 dB at worst, all 45 points outside). The NF entry
+       cannot catch anything, because the clean schematic already misses
+       the NF row, and signoff says "spec:nf fails without the fault too, so
+       it can catch nothing". It stays as a listed miss, pending as
+       ``lna:faults:quarter_width_m2_nf``. With M2 that narrow the servo
+       cannot take M5's current down far enough, so ``out`` sits 381 to
+       746 mV above ``vref`` (``signoff sim -j 3 signoff/lna.toml op noise
+       ac --schematic --samples 0`` on the planted netlist at adf7b33, with
+       NF 11.08 to 14.56 dB). By the ideal gain form the loss of gm2 alone
+       would cost about 6 dB, so most of the fall to -10.91 dB comes from
+       that loss of the operating point. The layout half is pending as
+       ``wellmatch:fault-nf-quarter-width`` and
        ``wellmatch:fault-gain-quarter-width``.
    * - 8
      - With an empty HOME, cargo does not start, because it is a rustup
@@ -196,10 +217,12 @@ Findings
        M5 has resistor degeneration.
      - The ``op`` bench at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at e17785f): the
        servo holds ``out`` within -7.8 to +12.2 mV of ``vref`` (row
-       ``out_dc``) with M5 in saturation. The ``loop`` bench (phase margin,
-       and settling from both initial states) and the headroom table over
-       the Monte Carlo samples are not built. Pending as
-       ``wellmatch:servo-loop`` and ``wellmatch:monte-carlo``.
+       ``out_dc``) with M5 in saturation. In ``signoff run -j 3
+       signoff/lna.toml`` at adf7b33 the ``loop`` bench leaves at least 65.31 degrees of phase margin and
+       misses settling at all 45 points (6.79 us at worst), pending as
+       ``lna:spec:settle_us/schematic``. Over the 40 Monte Carlo samples the least
+       headroom with its device is printed (``signoff run -j 3 signoff/lna.toml`` at adf7b33), and one sample misses
+       (see 13).
    * - 13
      - The DC error at ``out`` had one sign only (-0.05 to -0.42 mA through
        RL) with a mismatch sigma of 0.2 mA, and the ``vcm`` diode could only
@@ -210,10 +233,20 @@ Findings
        DC feed, and ``vref`` (a diode replica of M1) only gives the servo its
        target.
      - The ``op`` bench's ``out_dc`` row at all 45 points (``signoff run signoff/lna.toml`` in ``make test`` at e17785f,
-       -7.8 to +12.2 mV, both signs). The Monte Carlo run with the spread
-       of ``out`` and of each headroom figure, and the ``nf_mismatch`` row,
-       are not built. Pending as ``wellmatch:monte-carlo`` and
-       ``lna:spec:nf_mismatch``.
+       -7.8 to +12.2 mV, both signs). The Monte Carlo run: the
+       ``nf_mismatch`` row runs the ``noise`` bench on 40 fixed-seed samples
+       at tt, and each run also prints ``out`` against ``vref``, the supply
+       current, the least headroom with its device and the cancellation
+       gain (``signoff run -j 3 signoff/lna.toml`` at adf7b33). Over the samples ``out`` stays within -2.80 to
+       +10.52 mV of ``vref`` (mean 3.21 mV, sigma 3.33 mV). The least
+       headroom is 36.52 mV on MSB at sample 23, the only sample under
+       50 mV (mean 82.12 mV, sigma 13.8 mV), pending as
+       ``wellmatch:mismatch-headroom``. NF misses at 7 samples (3.569 dB at
+       worst, sample 14), pending as ``lna:spec:nf_mismatch/schematic``.
+       The spread of each figure is in the LNA datasheet (Mismatch samples).
+       Only NF is judged by signoff over the samples, and the headroom of
+       each device is not printed on its own. Pending as
+       ``wellmatch:monte-carlo``.
    * - 14
      - With the ``vcm`` capacitor returned to ``vdd``, ``out`` follows the
        supply above the pole of the reference, and PSRR at 500 MHz was 16.3
@@ -289,8 +322,8 @@ Findings
        with ``vref`` from ``ibias`` through an rppd). The margins are
        thin: MC keeps 50.97 mV at ss, 85 C, 1.08 V and M2 52.3 mV at
        ss_fast_passives, 85 C, 1.08 V, because ``vref`` and the cascode
-       level move with rppd. The
-       Monte Carlo samples are not run. Pending as ``wellmatch:monte-carlo``.
+       level move with rppd. Over the 40 Monte Carlo samples
+       (``signoff run -j 3 signoff/lna.toml`` at adf7b33) the least headroom is 36.52 mV on MSB at sample 23 (see 13).
    * - 19
      - M5's gate could not be lifted to 0.3 V. With the searched M5 it sat
        at 0.11 to 0.22 V at 1.08 V. Without degeneration it reached 0.38 V
