@@ -55,7 +55,7 @@ $(LNA): $(LNA_SIZING) $(TOOL)
 $(BUILD)/gds/%.gds: designs/%.toml $(TOOL)
 	$(TOOL) layout --array $< --out $(BUILD)
 
-test: unit derivation cases-unit check signoff klvs
+test: unit derivation cases-unit check predict signoff klvs
 
 unit: all
 	$(CARGO) test --release --locked

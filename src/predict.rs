@@ -441,8 +441,14 @@ fn deck(point: &CornerPoint, kit: &Kit, netlist: &str, bench: &str, name: &str) 
     )
 }
 
+/// A bench's text, with `$ROOT` read as the current directory, which is the project's root
+/// when signoff or make runs the command.
 fn read(path: &Path) -> Result<String> {
-    std::fs::read_to_string(path).map_err(|e| Error::new(format!("{}: {e}", path.display())))
+    let text = std::fs::read_to_string(path)
+        .map_err(|e| Error::new(format!("{}: {e}", path.display())))?;
+    let root = std::env::current_dir()
+        .map_err(|e| Error::new(format!("no current directory for $ROOT: {e}")))?;
+    Ok(crate::spice::with_root(&text, &root))
 }
 
 /// One point of the comparison, with what picked it.
