@@ -34,9 +34,9 @@ The headroom table gives each transistor's drain current and Vds - Vdsat at ever
 
 ## Predicted figures
 
-The small-signal stage of each point is built from the biases (gm, gds1, gds4, the capacitances at X, Y, the mirror line and `out`, M2's gate resistance, M5's noise under its degeneration) and solved by the loaded equations at the band's lower edge and at 10 log-spaced frequencies over the NF band. Gain is the least over the band, S11 the worst over the band and NF the worst over the NF band. NF is referred to a source at 290 K, NF = 10 log10(1 + (total/share - 1) T/290). The cancellation gain is the loaded equations' gm2/gm3 at which M1's noise vanishes at `out`, at 0.1 GHz, and `gm2_over_gm3` is the ratio as sized.
+The small-signal stage of each point is built from the biases (gm, gds1, gds4, the capacitances at X, Y, the mirror line and `out` with the drain junctions at the last three, the output conductance of M7, of M5 under R5 and of M2 under M2C at `out`, M2's gate resistance, M5's noise under its degeneration) and solved by the loaded equations at the band's lower edge and at 10 log-spaced frequencies over the NF band. Gain is the least over the band, S11 the worst over the band and NF the worst over the NF band. NF is referred to a source at 290 K, NF = 10 log10(1 + (total/share - 1) T/290). The cancellation gain is the loaded equations' gm2/gm3 at which M1's noise vanishes at `out`, at 0.1 GHz, and `gm2_over_gm3` is the ratio as sized.
 
-The kit's default MOS card (rfmode=0) has no gate resistance, and its excess short-channel noise is off. The design file therefore sets every channel's noise factor to the long-channel 2/3. This value is not fitted to the tables, and with 1.0 the same search ends at a worst NF of about 4.2 dB.
+The kit's default MOS card (rfmode=0) has no gate resistance, and its excess short-channel noise is off. Its thermal channel noise is still well above the long-channel 2/3 of 4kT gm: one device at its bias gives 0.81 (M2) and 0.84 (M1) for the nmos, and 1.48 to 1.50 for the pmos M4, M5 and M6. The design file states 0.83 and 1.49, and `tests/noise_factor.rs` holds both to the model within 3 %. Until attempt 2 the design file set 2/3 for every channel, which made the pmos mirror and the injector look half as noisy as they are.
 
 ## Objective and search
 
@@ -45,15 +45,17 @@ The objective is the least margin over the binding rows at their worst points ag
 | Row | Budget | Margin |
 |---|---|---|
 | NF | 3.2 dB (limit 3.5 dB less 0.3 dB) | budget less the worst NF |
-| S11 | -11.5 dB (limit -10 dB less 1.5 dB) | budget less the worst S11 |
+| S11 | -10.2 dB (limit -10 dB less 0.2 dB) | budget less the worst S11 |
 | gain | 13.5 dB (limit 12 dB plus 1.5 dB) | the least gain less the budget |
-| supply current | 13.6 mA (limit 14 mA less 0.4 mA) | budget less the largest current, at 1 mA per dB |
+| supply current | 13.2 mA (limit 14 mA less 0.8 mA) | budget less the largest current, at 1 mA per dB |
 
-Headroom and the 14 mA limit are constraints. A design that breaks either ranks under every design that keeps both.
+Headroom and the current budget are constraints. A design that breaks either ranks under every design that keeps both. The S11 budget is the limit less 0.2 dB rather than the schematic's 1.5 dB, because the sizing's S11 runs 1.3 to 1.5 dB worse than ngspice (see Limits of the prediction). The current budget holds 0.4 mA for extraction and 0.4 mA for the sizing's own shortfall against ngspice. Until attempt 2 the budgets were -11.5 dB and 13.6 mA, and only the 14 mA limit was a constraint.
 
 The search runs over W1, I1, RF, W2 and RL. M3 is M2 over 1 + RF/Rs, M2C is as wide as M2, M4 is sized for its density at I1, and M6 and M7 for theirs at M3's nominal current. Every nmos width is an even count of 3.46 um fingers, so the prediction is of the devices as drawn. For each design, the cascode bias (its level at tt, 1.2 V, 27 C) is the one that keeps the most headroom on M2 and M2C together, by a golden section with 20 steps over 0.5 to 0.845 V. The range ends at 0.845 V so that MC keeps its margin at 1.08 V, which the sizing does not model (see the attempts note, Headroom of the sized LNA). W2 is searched up to 450 um, because wider designs drew more than 14 mA in ngspice. The search first tries a grid of 4 values of each parameter (1,024 designs), then makes 6 coordinate passes of 7 values each in windows that halve every pass (210 designs). Ties keep the earlier design, and nothing depends on time, so the result depends only on the design file and the tables. The run takes about 2.5 s.
 
 ## Chosen design
+
+This section and the sections Predicted worst figures, Headroom, Devices that follow from the choice, Set by the design file and Operating point of the sized schematic describe the design of commit f729a22, which attempt 1 ran through the benches. The design that `make` builds now is in The design after attempt 2.
 
 Made by `wellmatch size designs/lna.toml --tables build/tables --out build` at commit f729a22 (the sizing code of commit 91b6cc4), with the tables copied from the main worktree's `build/tables` (not swept again here). The search reports a least margin of -0.410 dB (NF -0.410, S11 -0.408, gain 3.710, current 0.728) and a least predicted headroom of 50.3 mV.
 
@@ -72,6 +74,19 @@ Made by `wellmatch size designs/lna.toml --tables build/tables --out build` at c
 | CL | 40 pF nmos capacitor | |
 
 The levels at tt, 1.2 V, 27 C are `vref` = `out` = 0.58 V and a cascode bias of 0.845 V, at the top of its search range. `vref` may lie from 0.530 to 0.634 V there with every transistor of the `out` branches at 50 mV or more at every point. RL and W2 end at the top of their search ranges (400 ohm and 450 um).
+
+## The design after attempt 2
+
+Attempt 2 (see the attempts note) changed the sizing's model and budgets, not the search. `make test WORKERS=6` at commit 1555fcb ran `wellmatch size designs/lna.toml --tables build/tables --out build --workers 6` on tables swept again at that commit, and it printed a least margin of -1.216 dB (NF -1.215, S11 -1.216, gain 0.275, current 0.328) and a least predicted headroom of 50.3 mV. The search chose W1 153.3 um, I1 3.102 mA, RF 330.7 ohm, W2 450 um, RL 400 ohm and a cascode bias of 0.845 V. Against the design of f729a22 only RF moved (303.0 to 330.7 ohm), and M3 stays at 18 fingers. The op check on the schematic gave a least headroom of 50.97 mV (MC at ss, 1.08 V, 85 C), at most 13.204 mA (ff_slow_passives, 1.32 V, 85 C) and `out` within -7.78 to +12.17 mV of `vref`.
+
+| Figure | Predicted worst | Point | Bench, same run | Point |
+|---|---|---|---|---|
+| NF | 4.42 dB | ss_fast_passives, 1.08 V, 85 C | 4.31 dB | ss_fast_passives, 1.08 V, 85 C |
+| S11 | -8.98 dB | ff_slow_passives, 1.08 V, 85 C | -10.35 dB | ff_slow_passives, 1.08 V, 85 C |
+| gain | 13.78 dB | ss, 1.08 V, 85 C | 12.98 dB | ss_fast_passives, 1.08 V, 85 C |
+| supply current | 12.87 mA | ff_slow_passives, 1.32 V, 85 C | 13.20 mA | ff_slow_passives, 1.32 V, 85 C |
+
+The bench figures are from `signoff run signoff/lna.toml` in the same `make test`. At the worst NF point the sizing's excess noise factors at 2 GHz are M2 0.698, M5 with R5 0.478, RF 0.152, M7 0.133, M4 0.072, M6 0.067, M1 0.062, M3 0.053, RL 0.032 and M2's gate resistance 0.017.
 
 ## Predicted worst figures
 
@@ -298,72 +313,72 @@ The realised cancellation gain is printed beside it but not judged. It is \|A_X/
 
 ### Result
 
-Made by `make predict WORKERS=3` at commit 6c8132d, which ran `wellmatch predict designs/lna.toml --tables build/tables --out build --workers 3 --detail` on tables swept again by `make` at that commit. The design is the one of the chosen design above (W1 153.3 um, I1 3.102 mA, RF 303.0 ohm, W2 450 um, RL 400 ohm, cascode 0.845 V). The command took 11.7 s of wall time on 3 workers, and it fails on gain, as expected for this model:
+Made by `make test WORKERS=6` at commit 1555fcb, whose `predict` step ran `wellmatch predict designs/lna.toml --tables build/tables --out build --workers 6 --detail` on the tables that `make` swept at that commit. The design is the one after attempt 2 (see The design after attempt 2 below). The command passes, and it printed:
 
-    wellmatch: predict designs/lna.toml: past the limits: gain_db at ss_fast_passives, 1.08 V, 85 C: predicted 17.21 dB, simulated 13.01 dB, error -4.20 dB (limit 1 dB)
+    predict: designs/lna.toml: worst gain_db at ff, 1.08 V, 85 C: predicted 14.49 dB, simulated 13.67 dB, error -0.82 dB (limit 1 dB); cancellation at ss, 1.08 V, 85 C: predicted 7.461, simulated 7.640, ratio 1.024 (limit 1.25)
 
 | Point | Picked by | Simulated NF |
 |---|---|---|
-| tt, 1.2 V, 27 C | typical | 3.44 dB |
-| tt, 1.08 V, 85 C | worst simulated NF of tt | 4.20 dB |
-| ss, 1.08 V, 85 C | worst simulated NF of ss | 4.23 dB |
-| ff, 1.08 V, 85 C | worst simulated NF of ff | 4.09 dB |
-| ss_fast_passives, 1.08 V, 85 C | worst simulated NF of ss_fast_passives | 4.42 dB |
-| ff_slow_passives, 1.08 V, 85 C | worst simulated NF of ff_slow_passives | 3.95 dB |
+| tt, 1.2 V, 27 C | typical | 3.36 dB |
+| tt, 1.08 V, 85 C | worst simulated NF of tt | 4.11 dB |
+| ss, 1.08 V, 85 C | worst simulated NF of ss | 4.14 dB |
+| ff, 1.08 V, 85 C | worst simulated NF of ff | 4.00 dB |
+| ss_fast_passives, 1.08 V, 85 C | worst simulated NF of ss_fast_passives | 4.31 dB |
+| ff_slow_passives, 1.08 V, 85 C | worst simulated NF of ff_slow_passives | 3.87 dB |
 
 | Point | Figure | Predicted | Simulated | Error | Realised |
 |---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | gain_db | 18.59 dB | 14.75 dB | -3.84 dB |  |
-| tt, 1.2 V, 27 C | nf_db | 2.85 dB | 3.44 dB | +0.59 dB |  |
-| tt, 1.2 V, 27 C | cancellation | 7.042 | 7.060 | ratio 1.003 | 6.450 |
-| tt, 1.08 V, 85 C | gain_db | 17.24 dB | 13.22 dB | -4.02 dB |  |
-| tt, 1.08 V, 85 C | nf_db | 3.41 dB | 4.20 dB | +0.80 dB |  |
-| tt, 1.08 V, 85 C | cancellation | 6.964 | 7.082 | ratio 1.017 | 6.790 |
-| ss, 1.08 V, 85 C | gain_db | 17.24 dB | 13.05 dB | -4.19 dB |  |
-| ss, 1.08 V, 85 C | nf_db | 3.44 dB | 4.23 dB | +0.80 dB |  |
-| ss, 1.08 V, 85 C | cancellation | 6.917 | 7.082 | ratio 1.024 | 7.004 |
-| ff, 1.08 V, 85 C | gain_db | 17.50 dB | 13.69 dB | -3.81 dB |  |
-| ff, 1.08 V, 85 C | nf_db | 3.33 dB | 4.09 dB | +0.76 dB |  |
-| ff, 1.08 V, 85 C | cancellation | 7.019 | 7.081 | ratio 1.009 | 6.601 |
-| ss_fast_passives, 1.08 V, 85 C | gain_db | 17.21 dB | 13.01 dB | -4.20 dB |  |
-| ss_fast_passives, 1.08 V, 85 C | nf_db | 3.61 dB | 4.42 dB | +0.81 dB |  |
-| ss_fast_passives, 1.08 V, 85 C | cancellation | 6.403 | 6.541 | ratio 1.022 | 6.778 |
-| ff_slow_passives, 1.08 V, 85 C | gain_db | 17.35 dB | 13.57 dB | -3.78 dB |  |
-| ff_slow_passives, 1.08 V, 85 C | nf_db | 3.19 dB | 3.95 dB | +0.76 dB |  |
-| ff_slow_passives, 1.08 V, 85 C | cancellation | 7.501 | 7.623 | ratio 1.016 | 6.834 |
+| tt, 1.2 V, 27 C | gain_db | 15.36 dB | 14.73 dB | -0.63 dB |  |
+| tt, 1.2 V, 27 C | nf_db | 3.57 dB | 3.36 dB | -0.20 dB |  |
+| tt, 1.2 V, 27 C | cancellation | 7.595 | 7.611 | ratio 1.002 | 6.450 |
+| tt, 1.08 V, 85 C | gain_db | 14.01 dB | 13.20 dB | -0.81 dB |  |
+| tt, 1.08 V, 85 C | nf_db | 4.20 dB | 4.11 dB | -0.08 dB |  |
+| tt, 1.08 V, 85 C | cancellation | 7.512 | 7.640 | ratio 1.017 | 6.790 |
+| ss, 1.08 V, 85 C | gain_db | 13.78 dB | 13.02 dB | -0.75 dB |  |
+| ss, 1.08 V, 85 C | nf_db | 4.21 dB | 4.14 dB | -0.08 dB |  |
+| ss, 1.08 V, 85 C | cancellation | 7.461 | 7.640 | ratio 1.024 | 7.004 |
+| ff, 1.08 V, 85 C | gain_db | 14.49 dB | 13.67 dB | -0.82 dB |  |
+| ff, 1.08 V, 85 C | nf_db | 4.11 dB | 4.00 dB | -0.11 dB |  |
+| ff, 1.08 V, 85 C | cancellation | 7.572 | 7.639 | ratio 1.009 | 6.601 |
+| ss_fast_passives, 1.08 V, 85 C | gain_db | 13.78 dB | 12.98 dB | -0.80 dB |  |
+| ss_fast_passives, 1.08 V, 85 C | nf_db | 4.42 dB | 4.31 dB | -0.10 dB |  |
+| ss_fast_passives, 1.08 V, 85 C | cancellation | 6.899 | 7.043 | ratio 1.021 | 6.778 |
+| ff_slow_passives, 1.08 V, 85 C | gain_db | 14.32 dB | 13.55 dB | -0.78 dB |  |
+| ff_slow_passives, 1.08 V, 85 C | nf_db | 3.95 dB | 3.87 dB | -0.08 dB |  |
+| ff_slow_passives, 1.08 V, 85 C | cancellation | 8.099 | 8.236 | ratio 1.017 | 6.834 |
 
-The gain is predicted 3.8 to 4.2 dB high at every point compared, so the command fails. The NF is predicted 0.59 to 0.81 dB low, inside the limit but always on the optimistic side, and the cancellation gain agrees within a ratio of 1.024.
+The gain is predicted 0.6 to 0.8 dB high at every point compared, within the 1 dB limit but with little to spare. NF is predicted 0.08 to 0.20 dB high, and the cancellation gain agrees within a ratio of 1.024.
+
+Before attempt 2 the same command failed on gain by 4.20 dB, with NF 0.8 dB low (at commit 6c8132d, on the design of commit f729a22). The stage then had no conductance at `out`, no drain junctions, and one noise factor of 2/3 for every channel, where the PSP model gives 0.81 to 0.84 for the nmos and 1.48 to 1.50 for the pmos devices (tests/noise_factor.rs).
 
 ### Where the model departs
 
-`--detail` prints the transfers at every frequency of the prediction at the point of the worst gain or NF error (same run). Each cell gives the loaded equations' value, then ngspice's. The injected column of the equations is v(y)/v(x) for a current into Y, without the mirror.
+`--detail` prints the transfers at every frequency of the prediction at the point of the worst gain or NF error (same run, ff, 1.08 V, 85 C). Each cell gives the loaded equations' value, then ngspice's. The injected column of the equations is v(y)/v(x) for a current into Y, without the mirror.
 
 | Frequency | \|v(out)/v(in)\| | \|v(y)/v(in)\| | injected \|v(y)/v(x)\| | realised \|A_X/A_Y\| |
 |---|---|---|---|---|
-| 0.100 GHz | 44.047 / 22.251 | 4.443 / 4.316 | 6.516 / 6.541 | 6.778 |
-| 0.200 GHz | 41.140 / 21.199 | 4.434 / 4.297 | 6.521 / 6.544 | 6.790 |
-| 0.258 GHz | 39.156 / 20.447 | 4.425 / 4.280 | 6.526 / 6.548 | 6.801 |
-| 0.334 GHz | 36.382 / 19.347 | 4.411 / 4.253 | 6.533 / 6.554 | 6.819 |
-| 0.431 GHz | 32.744 / 17.812 | 4.389 / 4.209 | 6.546 / 6.566 | 6.849 |
-| 0.557 GHz | 28.351 / 15.820 | 4.351 / 4.140 | 6.567 / 6.587 | 6.897 |
-| 0.719 GHz | 23.514 / 13.455 | 4.291 / 4.033 | 6.602 / 6.626 | 6.978 |
-| 0.928 GHz | 18.645 / 10.909 | 4.197 / 3.875 | 6.660 / 6.693 | 7.110 |
-| 1.199 GHz | 14.135 / 8.425 | 4.052 / 3.652 | 6.755 / 6.804 | 7.322 |
-| 1.549 GHz | 10.279 / 6.229 | 3.840 / 3.360 | 6.907 / 6.983 | 7.658 |
-| 2.000 GHz | 7.253 / 4.470 | 3.551 / 3.007 | 7.147 / 7.258 | 8.176 |
+| 0.100 GHz | 31.933 / 24.540 | 5.012 / 4.822 | 7.691 / 7.639 | 6.601 |
+| 0.200 GHz | 30.265 / 23.439 | 4.991 / 4.799 | 7.697 / 7.637 | 6.611 |
+| 0.258 GHz | 29.027 / 22.619 | 4.972 / 4.779 | 7.703 / 7.636 | 6.620 |
+| 0.334 GHz | 27.228 / 21.408 | 4.941 / 4.746 | 7.713 / 7.637 | 6.635 |
+| 0.431 GHz | 24.760 / 19.712 | 4.890 / 4.694 | 7.729 / 7.642 | 6.661 |
+| 0.557 GHz | 21.630 / 17.502 | 4.809 / 4.611 | 7.755 / 7.659 | 6.703 |
+| 0.719 GHz | 18.012 / 14.871 | 4.683 / 4.484 | 7.799 / 7.697 | 6.772 |
+| 0.928 GHz | 14.226 / 12.031 | 4.492 / 4.297 | 7.870 / 7.772 | 6.885 |
+| 1.199 GHz | 10.648 / 9.255 | 4.220 / 4.035 | 7.986 / 7.904 | 7.068 |
+| 1.549 GHz | 7.606 / 6.796 | 3.860 / 3.695 | 8.170 / 8.122 | 7.359 |
+| 2.000 GHz | 5.303 / 4.827 | 3.421 / 3.291 | 8.456 / 8.458 | 7.811 |
 
-- The input side is close. Under the injection, v(y)/v(x) agrees within 0.4 % at 0.1 GHz and 1.6 % at 2 GHz. Under the source, v(y)/v(in) is 3 % high at 0.1 GHz and 18 % high at 2 GHz, which is the drain capacitance at Y that the stage leaves out (see Predicted worst figures).
-- The gain to `out` is about twice the simulated one at 0.1 GHz (44.0 against 22.3, 5.9 dB), where no capacitance matters, and 1.6 times it at 2 GHz. The departure is therefore mostly in the resistance at `out` and the transconductances into it, not in a pole.
-- The paths into `out` do not cancel M1's noise exactly in ngspice. The realised gain is 3.6 % above the injected v(y)/v(x) at 0.1 GHz and 12.6 % above it at 2 GHz, and the equations do not see this, because they put the cancellation gain on gm2/gm3 and the mirror alone.
-
-To look at `out`, two decks were written by hand from the noise deck of that point (in `build/scratch`, not kept in the tree) and run once each. One prints the PSP model's gm and gds at the operating point, and the other drives a 1 A AC current into `out` at 0.1 GHz with the source's AC magnitude at zero. The impedance at `out` is 201 ohm there (194.6 - j50.0 ohm), where the sizing takes RL alone as 364 ohm at that corner and temperature. The stage of the equations takes RL with CL, the load capacitance and the servo at `out`, but no output conductance of the devices on `out`, which ngspice gives as 7.0 mS for M2C (gm 73.6 mS, over 7.6 mS of M2 below it), 1.03 mS for M5 (gm 42.1 mS, over R5) and 0.23 mS for M7. M2's gds also takes part of M2's signal current from M2C's source, and gds3 (0.80 mS) loads the M6 diode beside gm6 (7.91 mS), which lowers the mirror's gain. We have not put these figures through the equations, so their share of the 5.9 dB is an estimate from the impedance alone (201 against 364 ohm, about 5 dB).
+- The gain to `out` is still 2.3 dB high at 0.1 GHz and 0.8 dB high at 2 GHz. The least gain over the band, which is what the row judges, sits at 2 GHz.
+- The paths into `out` do not cancel M1's noise exactly in ngspice. The realised gain \|A_X/A_Y\| is 14 % under the injected v(y)/v(x) at 0.1 GHz and 8 % under it at 2 GHz, and the equations do not see this, because they put the cancellation gain on gm2/gm3 and the mirror alone. The sizing still draws M3 from M2 / (1 + RF/Rs).
 
 ## Limits of the prediction
 
 - The tables are of nmos and pmos with 3 um fingers and the source on the body. The drawn 3.46 um nmos fingers carry 3.3 % more current than the tables give, and M2C's body effect is left out.
 - MR's current is taken from the W/L ratio, and MC's from the W/L ratios times a fitted gain, without the Vds of the mirrors at each point.
 - MC, MT, M5D, MS and the servo pair are not in the headroom table, and the cascode range that keeps MC's margin is a choice in the design file.
-- Junction capacitances are not in the tables and are left out of C_X, C_Y, the mirror line and `out`. M5's gate capacitance across R5 is left out, so M5's noise is its low-frequency value.
+- The drain junctions are in the tables at 4 fingers of 3 um and are scaled by width alone. The source junctions, and the junction capacitance at X, are left out. M5's gate capacitance across R5 is left out, so M5's noise is its low-frequency value.
+- S11 comes out 1.3 to 1.5 dB worse than ngspice at the worst points. At ff_slow_passives, 85 C, 1.08 V on the design of f729a22 the sizing's input impedance at 2 GHz is 64.3 - j36.5 ohm against ngspice's 62.2 - j29.8 ohm, so about 33 fF too much at X and 1.3 mS too little conductance. The design file's S11 margin is 0.2 dB for this reason, and the benches hold the schematic to -11.5 dB in doc/lna.md.
 - CL's drawn area is not checked against the 40 pF that the equations take, because the kit data holds no gate capacitance per area.
 - The noise factor 2/3 is an assumption and must be checked against ngspice .noise runs once the netlist and benches exist.
 - rppd is drawn with the card's end resistance (35 ohm um at each end) but has not been simulated.

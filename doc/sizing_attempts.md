@@ -181,3 +181,41 @@ The variants show the following:
 - The sizing's small-signal stage gets the drain junction capacitances. It already carries gds1, gds4 and a capacitance at `y`, but that capacitance is Cgs3 + Cgd3 + Cgd4 alone, without the drains of M1 and M4 (520 um). The load at `out` likewise leaves out the drains of M5 (1000 um), M7 and M2C, and the mirror node those of M3 and M6. M5's gate capacitance across R5 is also left out. The equations predicted 3.61 dB and 17.2 dB of gain where the benches give 4.42 dB and 13.0 dB, so a search on them cannot see what the top of the band costs.
 - The injector is resized with its sink chain. M5 is made narrower, with more degeneration, and MS and MT are sized for a gate of M5 near 0.15 V, so that MS keeps its headroom.
 - M4 runs at a higher density (about 12 A/m), with MB, MR and MBN resized by the sizing from the ibias line, and the S11 margin it buys is spent on RF or on M2's width.
+
+# Noise figure of the sized LNA, attempt 2 of 3
+
+Attempt 1 found that the sizing could not see what the top of the band costs. Attempt 2 therefore changed the sizing's model and budgets and let the search choose again. The search itself and the topology were not changed.
+
+## What was changed
+
+- The device tables gained the drain junction capacitance per width (the PSP model's `cjd`). The stage now carries it at `y` (M1, M4), at the mirror line (M3, M6) and at `out` (M5, M7, M2C).
+- The stage gained a conductance at `out`, made of the output conductance of M7, of M5 under R5 and of M2 under its cascode. ngspice gave `out` 201 ohm at 0.1 GHz where the stage had taken RL alone, 364 ohm at that point. The lcapy derivation carries the same conductance.
+- Every channel had the long-channel noise factor of 2/3. The PSP model of the default card gives 0.81 to 0.84 for the nmos and 1.48 to 1.50 for the pmos devices at their biases (`tests/noise_factor.rs`). The stage now has a noise factor for each kind, 0.83 and 1.49.
+- The current budget (the limit less its margin) became a constraint of the search, and its margin rose from 0.4 to 0.8 mA. The added 0.4 mA covers the sizing's own shortfall against ngspice, which comes from the tables' 3 um fingers.
+- The S11 margin of the design file fell from 1.5 to 0.2 dB, because the sizing's S11 now runs 1.3 to 1.5 dB worse than ngspice. With the 1.5 dB margin the search traded NF for an S11 that ngspice did not need, and chose W1 192 um, I1 3.8 mA and RF 333 ohm. With the servo as drawn, the op check refused that design (MSB at -105 mV at ss_fast_passives, 1.32 V, -40 C, because MS was asked for less than nothing). With MF narrowed to 44 um and MS widened to 4 um it passed the op check but gave 4.56 dB of NF and 45 degrees of phase margin (`signoff run` on a scratch build, not kept), so neither was taken.
+
+## Result
+
+`make test WORKERS=6` at commit 1555fcb sized the design again, checked it with `wellmatch predict`, and ran every bench through `signoff run signoff/lna.toml`. The search moved RF from 303.0 to 330.7 ohm and kept everything else.
+
+| Figure | Attempt 1 (f729a22, run at e17785f) | Attempt 2 (1555fcb) | Point of attempt 2 |
+|---|---|---|---|
+| NF, worst | 4.42 dB, 20 points over 3.5 dB | 4.31 dB, 17 points over | ss_fast_passives, 85 C, 1.08 V |
+| NF over the 40 samples | 3.57 dB, 7 samples over | 3.48 dB, none over | tt, sample 14 |
+| S11, worst | -11.14 dB | -10.35 dB | ff_slow_passives, 85 C, 1.08 V |
+| gain, least | 13.01 dB | 12.98 dB | ss_fast_passives, 85 C, 1.08 V |
+| supply current | 13.20 mA | 13.20 mA | ff_slow_passives, 85 C, 1.32 V |
+| PSRR at 10 and 500 MHz | 32.70 and 30.51 dB | 32.77 and 30.46 dB | ff_slow_passives, 85 C, 1.08 V |
+| predicted against simulated | gain 4.20 dB high, NF 0.81 dB low | gain 0.82 dB high, NF 0.20 dB high at most | |
+
+The `nf_mismatch` row is now met on the schematic. The `nf` row still misses by 0.81 dB at its worst point. The sizing itself predicts 4.42 dB there, so the equations now agree with the bench that this topology, at its present sizes and current, does not reach 3.5 dB at 85 C and 1.08 V with the fast passives.
+
+## What limits it
+
+At the worst NF point the sizing's excess noise factors at 2 GHz add to 1.76 against 1.0 for the source. M2 gives 0.70 of it, the injector (M5 with R5) 0.48, RF 0.15, M7 0.13 and M4, M6, M1, M3, RL and M2's gate resistance 0.03 to 0.07 each. NF at 290 K reaches 3.5 dB only if their sum falls to about 1.24 at 85 C, so the injector alone cannot close the gap, and M2 is bounded by the current budget.
+
+## What the next attempt changes
+
+- M5, R5 and the diode ratio become search parameters, with the servo's sink chain (MS, MF, MT) sized from the diode current the sizing predicts, so that a more degenerated M5 keeps its gate and its sink in range. The injector's 0.48 is the largest share that no other row pays for.
+- M3 is sized from the realised cancellation of the loaded stage rather than from M2 / (1 + RF/Rs). `wellmatch predict` shows the realised \|A_X/A_Y\| 14 % under the injected v(y)/v(x) at 0.1 GHz, so M1's noise is not cancelled in full (M1 takes 1.6 % of the output noise at 2 GHz).
+- The S11 error of the sizing (about 33 fF too much at X at 2 GHz) is found device by device, so that the S11 margin can return to the schematic's 1.5 dB.
