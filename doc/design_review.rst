@@ -79,9 +79,9 @@ Findings
        each of the 40 samples of ``nf_mismatch`` runs the ``noise`` bench,
        which also prints ``out`` against ``vref``, the supply current and the
        cancellation gain v(y)/v(x) for a current injected at ``y``
-       (``signoff run -j 3 signoff/lna.toml`` at adf7b33). Over the samples ``out`` stays within -2.80 to +10.52 mV of
+       (``signoff run signoff/lna.toml`` in ``make test`` at 1555fcb). Over the samples ``out`` stays within -2.80 to +10.52 mV of
        ``vref``, the current within 12.805 mA, and the cancellation gain is
-       6.951 to 7.220 at 0.1 GHz and 7.698 to 8.017 at 2 GHz (the spread is
+       7.495 to 7.776 at 0.1 GHz and 8.268 to 8.600 at 2 GHz (the spread is
        in the LNA datasheet, Mismatch samples). The sizing does not yet
        refuse a design whose ``out`` leaves its window. Pending as
        ``wellmatch:sizing``.
@@ -101,8 +101,13 @@ Findings
        eq. 13, which are compared with the paper's formulas written in the
        test. Its ``loaded``
        point has Y at 450 ohm, where the unloaded gain and Zin are more than
-       10% off. The 1 dB prediction check on each design is not built yet.
-       Pending as ``wellmatch:predict``.
+       10% off. ``wellmatch predict`` (``make predict``, in ``make test`` at
+       1555fcb) compares the sized design's gain, NF and cancellation gain
+       with the benches at tt and at each corner's worst NF point: gain
+       within 0.82 dB, NF within 0.20 dB and the cancellation gain within a
+       ratio of 1.024. The stage now carries the drain junctions, the
+       conductance at ``out`` and a pmos noise factor, which the lcapy
+       circuit carries too.
    * - 4
      - After re-centring, S11 at 2 GHz misses at the hot corners (-9.4 dB at
        ss, 85 C, 1.08 V and -9.5 to -9.6 dB at ff_slow_passives, 85 C).
@@ -156,7 +161,8 @@ Findings
        quarter of its width and finger count in the built schematic with
        ``tests/faults/quarter_width_m2.py``, after the sizing and its
        headroom check. The gain entry is caught by the gain row on the
-       schematic (-10.91 dB at worst, all 45 points outside). The NF entry
+       schematic (-10.91 dB at worst at adf7b33, and -11.07 dB in ``make test``
+       at 1555fcb after attempt 2, all 45 points outside). The NF entry
        cannot catch anything, because the clean schematic already misses
        the NF row, and signoff says "spec:nf fails without the fault too, so
        it can catch nothing". It stays as a listed miss, pending as
@@ -237,12 +243,11 @@ Findings
        ``nf_mismatch`` row runs the ``noise`` bench on 40 fixed-seed samples
        at tt, and each run also prints ``out`` against ``vref``, the supply
        current, the least headroom with its device and the cancellation
-       gain (``signoff run -j 3 signoff/lna.toml`` at adf7b33). Over the samples ``out`` stays within -2.80 to
+       gain (``signoff run signoff/lna.toml`` in ``make test`` at 1555fcb). Over the samples ``out`` stays within -2.80 to
        +10.52 mV of ``vref`` (mean 3.21 mV, sigma 3.33 mV). The least
        headroom is 36.52 mV on MSB at sample 23, the only sample under
        50 mV (mean 82.12 mV, sigma 13.8 mV), pending as
-       ``wellmatch:mismatch-headroom``. NF misses at 7 samples (3.569 dB at
-       worst, sample 14), pending as ``lna:spec:nf_mismatch/schematic``.
+       ``wellmatch:mismatch-headroom``. NF is met at every sample (3.484 dB at worst, sample 14), after attempt 2 of the sizing.
        The spread of each figure is in the LNA datasheet (Mismatch samples).
        Only NF is judged by signoff over the samples, and the headroom of
        each device is not printed on its own. Pending as
@@ -269,8 +274,9 @@ Findings
      - Z_vcm is carried in the equations and in the lcapy circuit.
      - ``tests/test_derivation.py`` carries RL with CL at ``vcm`` in its
        circuit, and its ``low_edge`` point has 20 pF at 0.1 GHz. The
-       prediction check over the band is not built yet. Pending as
-       ``wellmatch:predict``.
+       prediction check (``wellmatch predict`` in ``make test`` at 1555fcb)
+       compares the least gain over the band, which lies at 2 GHz; at
+       0.1 GHz its detail shows the gain still 2.3 dB high.
    * - 16
      - From the second reading of the plan. The NF bench would take the 50 ohm
        source resistor at the circuit temperature. At 85 C (358 K) the source
@@ -290,10 +296,10 @@ Findings
        ``tests/tables.rs`` turns the 3.50 dB at 358 K into 4.03 dB, and the
        lcapy test compares the noise factor at 233 to 358 K. The ``noise``
        bench refers the share to 290 K at all 45 points (``signoff run
-       signoff/lna.toml`` in ``make test`` at e17785f), with T recovered
+       signoff/lna.toml`` in ``make test`` at 1555fcb), with T recovered
        from the source resistor's own share, and ``tests/benches.rs`` holds
        it to F = 2 at -40, 27 and 85 C (2.56, 3.09 and 3.49 dB). The sized
-       schematic misses the row (4.42 dB at ss_fast_passives, 85 C,
+       schematic misses the row (4.31 dB at ss_fast_passives, 85 C,
        1.08 V). Pending as ``lna:spec:nf/schematic`` and ``lna:spec:nf``.
    * - 17
      - M1C could not keep its headroom at ff, 85 C. Y sits at 0.525 V, and
@@ -355,8 +361,9 @@ Findings
        searches at both passive corners and predicts NF 3.61 dB at
        ss_fast_passives, 85 C, 1.08 V (at 84db9bd, where ``vref`` and the
        cascode bias follow RR, MCR and RC), over the 3.5 dB limit. The
-       ``noise`` bench gives 4.42 dB there (at e17785f), and the first of
-       three recorded attempts is in ``doc/sizing_attempts.md``. Pending as
+       ``noise`` bench gave 4.42 dB there (at e17785f). After attempt 2 the
+       sizing predicts 4.42 dB and the bench gives 4.31 dB (``make test`` at
+       1555fcb). The first two of three recorded attempts are in ``doc/sizing_attempts.md``. Pending as
        ``lna:spec:nf/schematic`` and ``wellmatch:sizing``.
    * - 21
      - The supply current was over-allocated. The searched signal path drew
