@@ -67,10 +67,10 @@ Every NF is referred to a source at 290 K. The kit's default MOS card (rfmode=0)
 | device tables | `wellmatch tables`, every corner and temperature | not a sign-off item | |
 | design equations | `wellmatch equations`, compared with lcapy | not a sign-off item | |
 | `lna_mirror` (M1, M2, M3) | schematic, layout, LEF, `wellmatch check-layout` with the current density of every wire and via at the file's drain currents | DRC, LVS, extraction, LEF and the guard-ring fault pass in `signoff run signoff/lna.toml`, and the kit's KLayout LVS matches in `make klvs` (2026-12-23) | the drain currents are placeholders until the sizing gives them (`wellmatch:sizing`) |
-| sizing of the LNA | `wellmatch size designs/lna.toml` on the equations and tables (`doc/sizing.md`); the predicted worst NF (3.61 dB) misses its budget, and the noise bench gives 4.42 dB (attempt 1 of 3 in `doc/sizing_attempts.md`) | not a sign-off item | `wellmatch:sizing` |
+| sizing of the LNA | `wellmatch size designs/lna.toml` on the equations and tables (`doc/sizing.md`); after attempt 2 the sizing predicts a worst NF of 4.42 dB and the noise bench gives 4.31 dB, and `wellmatch predict` holds gain, NF and the cancellation gain to the benches (attempts 1 and 2 of 3 in `doc/sizing_attempts.md`) | not a sign-off item | `wellmatch:sizing` |
 | the LNA's schematic and `op` bench | `wellmatch netlist --sizing build/lna/sizing.toml`, `benches/op.sp` | the `op` bench runs on the sized schematic at all 45 points in `signoff run signoff/lna.toml`: headroom, supply current and the DC error of `out` are met on the schematic (2026-12-23) | the layout |
 | the servo's `loop` bench | `wellmatch loop-bench`, a command bench of `signoff/lna.toml` (`doc/servo.md`) | phase margin met at all 45 points on the schematic (65.3 degrees at worst); settling missed at all 45 (6.79 us at worst) | `lna:spec:settle_us`, the layout |
-| the LNA's `ac`, `noise` and `psrr` benches | `benches/ac.sp`, `benches/noise.sp`, `benches/psrr.sp`, with `tests/benches.rs` | run on the sized schematic at all 45 points in `signoff run signoff/lna.toml`: S11 (-11.14 dB at worst), gain (13.01 dB) and PSRR (30.5 dB) met; NF missed at 20 points (4.42 dB at ss_fast_passives, 85 C, 1.08 V) and over 40 mismatch samples (3.57 dB), where one sample also leaves 36.5 mV of headroom on MSB | `lna:spec:nf/schematic`, `lna:spec:nf_mismatch/schematic`, `wellmatch:mismatch-headroom`, `wellmatch:sizing`, the layout |
+| the LNA's `ac`, `noise` and `psrr` benches | `benches/ac.sp`, `benches/noise.sp`, `benches/psrr.sp`, with `tests/benches.rs` | run on the sized schematic at all 45 points in `signoff run signoff/lna.toml`: S11 (-10.35 dB at worst), gain (12.98 dB), PSRR (30.5 dB) and NF over 40 mismatch samples (3.48 dB) met; NF missed at 17 points (4.31 dB at ss_fast_passives, 85 C, 1.08 V), and one mismatch sample leaves 36.5 mV of headroom on MSB (`make test` at 1555fcb) | `lna:spec:nf/schematic`, `wellmatch:mismatch-headroom`, `wellmatch:sizing`, the layout |
 | the LNA's layout | no | | every `lna:spec` row, `wellmatch:layout` |
 | the buffer | no | | `wellmatch:buffer` |
 
@@ -83,8 +83,8 @@ On a fresh machine of the project's kind, from the repository's root:
 | Command | Does |
 |---|---|
 | `make` | builds the tool, then the device tables (266 ngspice runs) before any layout, the LNA's sizing (`build/lna/sizing.toml`), then every netlist and layout under `build/` |
-| `make test` | runs what `make` builds, every test (cargo's, the lcapy derivation and the Python tests of the LNA cases), the layout check on every array, `signoff run` for every configuration, and the kit's KLayout LVS on every array (`make klvs`) |
-| `make predict` | sizes `designs/lna.toml` again and compares its predicted gain, NF and cancellation gain with ngspice on the schematic (`wellmatch predict --detail`), `WORKERS` ngspice runs at once; not part of `make test` |
+| `make test` | runs what `make` builds, every test (cargo's, the lcapy derivation and the Python tests of the LNA cases), the layout check on every array, `make predict`, `signoff run` for every configuration, and the kit's KLayout LVS on every array (`make klvs`) |
+| `make predict` | sizes `designs/lna.toml` again and compares its predicted gain, NF and cancellation gain with ngspice on the schematic (`wellmatch predict --detail`), `WORKERS` ngspice runs at once; part of `make test` |
 | `make cases` | reruns the LNA's schematic cases (decoupling sweep, rfmode, per-device noise shares) on a copy of `build/spice/lna.spice` and rewrites the generated tables of `doc/lna_cases.md`, `WORKERS` ngspice runs at once |
 
 ## Tools the project needs

@@ -1,6 +1,6 @@
 # LNA schematic cases
 
-These cases hold three questions about the LNA's schematic that the benches alone do not answer: how much decoupling the mirror gate lines need and to which rail (design review, findings 6 and 14), what the kit's RF model changes, and which devices make up the output noise at the worst point. The LNA is still being resized, so no case keeps numbers of its own. Each one is a script, `tests/cases/lna/cases.py`, that patches a copy of whatever netlist it is given and reruns the benches on it. `make cases` runs it on `build/spice/lna.spice` and rewrites every block of this note that is marked as generated. The prose around those blocks is not rewritten. The figures it quotes come from `make cases WORKERS=3` at commit 3469946, on the netlist before the servo was redrawn for its loop (sha256 66850e63d37d). The blocks were regenerated at e17785f on the netlist with the new servo, and they differ from the prose by up to 0.7 dB of PSRR and 0.14 dB of NF in the sweep, while the worst point, the as-netlisted NF and M1's shares quoted in the prose are unchanged to the digits given.
+These cases hold three questions about the LNA's schematic that the benches alone do not answer: how much decoupling the mirror gate lines need and to which rail (design review, findings 6 and 14), what the kit's RF model changes, and which devices make up the output noise at the worst point. The LNA is still being resized, so no case keeps numbers of its own. Each one is a script, `tests/cases/lna/cases.py`, that patches a copy of whatever netlist it is given and reruns the benches on it. `make cases` runs it on `build/spice/lna.spice` and rewrites every block of this note that is marked as generated. The prose around those blocks is not rewritten. The figures it quotes come from `make cases WORKERS=3` at commit 3469946, on the netlist before the servo was redrawn for its loop (sha256 66850e63d37d). The blocks were regenerated at 1555fcb, on the netlist with the new servo and the RF of attempt 2 (330.7 ohm in place of 303.0), so they differ from the prose: the worst NF is 4.31 dB in place of 4.42 dB, and M1 takes 1.59% in place of 1.62% at 2 GHz.
 
 ## How the cases are run
 
