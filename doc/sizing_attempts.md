@@ -216,6 +216,6 @@ At the worst NF point the sizing's excess noise factors at 2 GHz add to 1.76 aga
 
 ## What the next attempt changes
 
-- M5, R5 and the diode ratio become search parameters, with the servo's sink chain (MS, MF, MT) sized from the diode current the sizing predicts, so that a more degenerated M5 keeps its gate and its sink in range. The injector's 0.48 is the largest share that no other row pays for.
+- M5, R5 and the diode ratio become search parameters, with the servo's sink chain (MS, MF, MT) sized from the diode current the sizing predicts, so that a more degenerated M5 keeps its gate and its sink in range. The injector's 0.48 is the largest share that no other row pays for. Two probes after attempt 2 point the same way, and neither was kept. On the netlist of 1555fcb, M3 widened from 18 to 20 and 22 fingers moved current from M5 into the Y path and gave a worst NF of 4.23 and 4.17 dB against 4.31 dB, with S11 at -10.21 and -10.06 dB and up to 13.51 mA (one scratch run of the op, ac and noise benches at five points, not kept). A factor on M3's width in the design file (1.15 and 1.3) made the search move to other designs, and the op check refused both, because the servo's sink MS was asked for less than nothing at ss_fast_passives, 1.32 V, -40 C (MSB at -336 and -353 mV). So the sink chain must follow the design before M3 or M5 can move.
 - M3 is sized from the realised cancellation of the loaded stage rather than from M2 / (1 + RF/Rs). `wellmatch predict` shows the realised \|A_X/A_Y\| 14 % under the injected v(y)/v(x) at 0.1 GHz, so M1's noise is not cancelled in full (M1 takes 1.6 % of the output noise at 2 GHz).
 - The S11 error of the sizing (about 33 fF too much at X at 2 GHz) is found device by device, so that the S11 margin can return to the schematic's 1.5 dB.
