@@ -75,24 +75,7 @@ the worst, and 2 when a run fails, a figure is missing or a log is garbled.";
 
 // SIMULATED FIGURES
 
-/// The one value printed under a name in a log, which must be a finite number.
-pub fn figure(log: &str, name: &str, run: &str) -> Result<f64> {
-    let values: Vec<&str> = log
-        .lines()
-        .filter_map(|line| line.trim().strip_prefix(name)?.trim().strip_prefix('='))
-        .map(str::trim)
-        .collect();
-    match values.as_slice() {
-        [text] => match text.parse::<f64>() {
-            Ok(value) if value.is_finite() => Ok(value),
-            _ => Err(Error::new(format!("{run}: {name} is not a number: {text}"))),
-        },
-        [] => Err(Error::new(format!("{run}: the log gives no {name}"))),
-        _ => Err(Error::new(format!(
-            "{run}: the log gives {name} more than once"
-        ))),
-    }
-}
+pub use crate::spice::figure;
 
 /// The node voltages of the injection deck at one frequency, first under the source and then
 /// under the current injected at Y.

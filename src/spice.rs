@@ -243,3 +243,22 @@ pub fn read_columns(text: &str, name: &str) -> Result<(Vec<String>, Vec<Vec<f64>
     }
     Ok((header, rows))
 }
+
+/// The one value printed under a name in a log, which must be a finite number.
+pub fn figure(log: &str, name: &str, run: &str) -> Result<f64> {
+    let values: Vec<&str> = log
+        .lines()
+        .filter_map(|line| line.trim().strip_prefix(name)?.trim().strip_prefix('='))
+        .map(str::trim)
+        .collect();
+    match values.as_slice() {
+        [text] => match text.parse::<f64>() {
+            Ok(value) if value.is_finite() => Ok(value),
+            _ => Err(Error::new(format!("{run}: {name} is not a number: {text}"))),
+        },
+        [] => Err(Error::new(format!("{run}: the log gives no {name}"))),
+        _ => Err(Error::new(format!(
+            "{run}: the log gives {name} more than once"
+        ))),
+    }
+}

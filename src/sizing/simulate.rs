@@ -9,7 +9,7 @@ use serde::{Deserialize, Serialize};
 use super::rules::{greatest, least, HEADROOM_MV};
 use crate::error::{Error, Result};
 use crate::kit::Kit;
-use crate::spice::Simulator;
+use crate::spice::{figure, Simulator};
 use crate::tables::CornerPoint;
 
 /// The op bench's figures at one point, from ngspice on the schematic.
@@ -63,24 +63,6 @@ pub fn op_deck(point: &CornerPoint, kit: &Kit, netlist: &str, bench: &str) -> St
         let _ = writeln!(deck, "{line}");
     }
     deck
-}
-
-fn figure(log: &str, name: &str, run: &str) -> Result<f64> {
-    let values: Vec<&str> = log
-        .lines()
-        .filter_map(|line| line.trim().strip_prefix(name)?.trim().strip_prefix('='))
-        .map(str::trim)
-        .collect();
-    match values.as_slice() {
-        [text] => match text.parse::<f64>() {
-            Ok(value) if value.is_finite() => Ok(value),
-            _ => Err(Error::new(format!("{run}: {name} is not a number: {text}"))),
-        },
-        [] => Err(Error::new(format!("{run}: the log gives no {name}"))),
-        _ => Err(Error::new(format!(
-            "{run}: the log gives {name} more than once"
-        ))),
-    }
 }
 
 /// Reads the op bench's figures from its log; a figure that is missing, repeated or not a
