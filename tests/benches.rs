@@ -3,7 +3,7 @@ mod common;
 use std::f64::consts::PI;
 use std::time::Duration;
 
-use common::scratch;
+use common::{bench, scratch};
 use num_complex::Complex64;
 use wellmatch::kit::Kit;
 use wellmatch::spice::{Run, Simulator};
@@ -14,15 +14,6 @@ const Y_OHMS: f64 = 300.0; // RY from in to y in every test circuit
 const HEADROOM_INCLUDE: &str = ".include $ROOT/benches/headroom.ctl";
 
 // DECKS
-
-fn bench(name: &str) -> String {
-    std::fs::read_to_string(
-        std::path::Path::new(env!("CARGO_MANIFEST_DIR"))
-            .join("benches")
-            .join(format!("{name}.sp")),
-    )
-    .unwrap()
-}
 
 /// The bench's own text with `lna` defined as a small circuit of the same ports, and the
 /// supply and temperature that signoff would otherwise give. Every circuit has the inner nodes

@@ -9,6 +9,28 @@ pub fn case(name: &str) -> PathBuf {
         .join(name)
 }
 
+/// A bench's own text, as the repository holds it.
+pub fn bench(name: &str) -> String {
+    std::fs::read_to_string(
+        PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+            .join("benches")
+            .join(format!("{name}.sp")),
+    )
+    .unwrap()
+}
+
+/// tt, 1.2 V, 27 C with the typical passives.
+pub fn typical() -> wellmatch::tables::CornerPoint {
+    wellmatch::tables::CornerPoint {
+        corner: "tt".to_string(),
+        process: "tt".to_string(),
+        res: "typ".to_string(),
+        cap: "typ".to_string(),
+        vdd: 1.2,
+        temp: 27.0,
+    }
+}
+
 /// A fresh, empty folder under the build tree for one test.
 pub fn scratch(name: &str) -> PathBuf {
     let dir = PathBuf::from(env!("CARGO_MANIFEST_DIR"))

@@ -3,11 +3,10 @@ mod common;
 use std::path::PathBuf;
 use std::time::Duration;
 
-use common::scratch;
+use common::{scratch, typical};
 use wellmatch::kit::Kit;
 use wellmatch::sizing::{op_deck, parse_op, Simulated};
 use wellmatch::spice::{with_root, Run, Simulator};
-use wellmatch::tables::CornerPoint;
 
 const HEADROOM_INCLUDE: &str = ".include $ROOT/benches/headroom.ctl";
 
@@ -161,17 +160,6 @@ fn the_op_and_noise_benches_include_the_headroom_lines_after_their_own() {
 }
 
 // THE SHARED LINES ON THE LNA
-
-fn typical() -> CornerPoint {
-    CornerPoint {
-        corner: "tt".to_string(),
-        process: "tt".to_string(),
-        res: "typ".to_string(),
-        cap: "typ".to_string(),
-        vdd: 1.2,
-        temp: 27.0,
-    }
-}
 
 /// The bench at tt, 1.2 V, 27 C on the given netlist of the LNA, with $ROOT as signoff sets it.
 fn lna_run(test: &str, bench: &str, netlist: &str) -> wellmatch::error::Result<Run> {

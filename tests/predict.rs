@@ -3,7 +3,7 @@ mod common;
 use std::process::Command;
 use std::time::Duration;
 
-use common::{design, scratch};
+use common::{bench, design, scratch};
 use num_complex::Complex64;
 use wellmatch::kit::Kit;
 use wellmatch::predict::{
@@ -20,15 +20,6 @@ fn row(point: &str, figure: Figure, predicted: f64, simulated: f64) -> Row {
         simulated,
         realised: None,
     }
-}
-
-fn bench(name: &str) -> String {
-    std::fs::read_to_string(
-        std::path::Path::new(env!("CARGO_MANIFEST_DIR"))
-            .join("benches")
-            .join(format!("{name}.sp")),
-    )
-    .unwrap()
 }
 
 // LIMITS

@@ -3,7 +3,7 @@ mod common;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-use common::{case, design, scratch};
+use common::{case, design, scratch, typical};
 use wellmatch::kit::Kit;
 use wellmatch::netlist::lna::{lna_spice, transistors};
 use wellmatch::sizing::{
@@ -249,14 +249,7 @@ fn m2_width_from_its_gm_matches_a_hand_calculation_from_the_table() {
         rl_ohm: 203.0,
         cascode_v: 0.85,
     };
-    let point = CornerPoint {
-        corner: "tt".to_string(),
-        process: "tt".to_string(),
-        res: "typ".to_string(),
-        cap: "typ".to_string(),
-        vdd: 1.2,
-        temp: 27.0,
-    };
+    let point = typical();
     let sizes = Sizes::of(&design, &params);
     let solved = solve(&design, &tables, &sizes, &params, &point).unwrap();
     let m2 = solved.device("M2");
@@ -693,10 +686,6 @@ headroom_mv = 8.448135e+01
 headroom set by xm2
 Note: Simulation executed from .control section
 ";
-
-fn typical() -> CornerPoint {
-    point("tt", "typ", 1.2, 27.0)
-}
 
 fn simulated(corner: &str, headroom_mv: f64, idd_ma: f64, device: &str) -> Simulated {
     Simulated {
