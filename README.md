@@ -18,7 +18,7 @@ The first block is `lna`, a 0.1 to 2 GHz LNA for a 50 ohm source at 1.2 V. It ke
 | M3 | nmos | Y-path device, gate at Y, its drain into M6 |
 | M6, M7 | pmos | unity mirror that copies M3's current into `out` |
 | M5 | pmos, long L, degenerated | current injector that supplies I2 - I3, mirrored from a pmos diode that the servo sets |
-| servo | transistors and kit capacitors | holds the DC level of `out` (sensed at `vcm`) at `vref` |
+| servo | transistors and kit capacitors | holds the DC level of `out` (sensed at `vcm`) at `vref`, except in some mismatch samples, most of them at 1.32 V (doc/servo.md) |
 | RL | rppd | load from `out` to `vcm` |
 | CL | nmos capacitor | decouples `vcm` to `vss` |
 | bias | mirrors from `ibias` | the cascode bias, `vref` and every pmos gate line, each decoupled to the rail its node refers to |
@@ -28,8 +28,8 @@ Every device in the signal path is an nmos with its source at `vss`, and every p
 | Port | Direction | Description |
 |---|---|---|
 | `in` | input | RF input at the pad node, biased inside at about 0.6 V, so the source is AC coupled off chip |
-| `out` | output | single-ended output at about 0.6 V, for a load of 250 fF |
-| `ibias` | input | 100 uA reference current drawn from the pin |
+| `out` | output | single-ended output for a load of 250 fF, at about 0.6 V except in some mismatch samples, most of them at 1.32 V (doc/servo.md) |
+| `ibias` | input | 100 uA reference current drawn from the pin. Every figure is for exactly 100 uA. A reference 10% off was seen to miss S11 (low) and the supply current (high), and its tolerance is not characterised. |
 | `vdd` | supply | 1.2 V, 1.08 to 1.32 V |
 | `vss` | supply | ground and substrate |
 

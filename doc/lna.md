@@ -25,8 +25,8 @@ make datasheet
 | Port | Direction | Description |
 |---|---|---|
 | `in` | input | RF input at the pad node (X), biased inside at M1's gate-source voltage, so the source is AC coupled off chip |
-| `out` | output | single-ended output, held near `vref` by the servo, for a load of 250 fF |
-| `ibias` | input | 100 uA reference current drawn from the pin by the chip's bias generator |
+| `out` | output | single-ended output for a load of 250 fF, held near `vref` by the servo except in some mismatch samples, most of them at 1.32 V (doc/servo.md) |
+| `ibias` | input | 100 uA reference current drawn from the pin by the chip's bias generator. Every figure is for exactly 100 uA. A reference 10% off was seen to miss S11 (low) and the supply current (high), and its tolerance is not characterised. |
 | `vdd` | supply | 1.2 V, 1.08 to 1.32 V |
 | `vss` | supply | ground and substrate |
 <!-- generated: ports end -->

@@ -13,7 +13,7 @@ The loop as first netlisted (the schematic of 04b7586, run with `wellmatch loop-
 | RST | 10 kohm | 20 kohm | halves the tail current and the pair's gm |
 | CS | 20 pF (116 by 116 um) | 30 pF (142 by 142 um) | lowers the crossing at ff, -40 C, where the gain is highest |
 
-MF draws its current from the cascode bias line, so it tracks `ibias` and not the process. MS must never be asked for less than nothing, and at ss_fast_passives, -40 C, 1.32 V it carries 1.8 uA, which is the least of the 45 points. MF and MS are in the headroom list of `benches/op.sp`.
+MF draws its current from the cascode bias line, so it tracks `ibias` and not the process. MS must never be asked for less than nothing, and at ss_fast_passives, -40 C, 1.32 V it carries 1.8 uA, which is the least of the 45 points. With mismatch at 1.32 V it is, in some samples even at tt. MS is then cut off, the loop opens and `out` sits above the 30 mV window. The window holds at the 45 points without mismatch and over the samples at tt, 1.2 V, 27 C. Some samples at ss_fast_passives, 1.2 V, -40 C were also seen above the window, and one at ff_slow_passives, 1.08 V, 85 C below it, with MS at the top of its range and MSLB out of saturation. MF and MS are in the headroom list of `benches/op.sp`.
 
 ## The loop bench
 
