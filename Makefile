@@ -17,9 +17,11 @@ export CARGO_HOME := $(CURDIR)/$(BUILD)/cargo-home
 export PATH := /root/.cargo/bin:$(PATH)
 endif
 
-# The derivation test's own Python, outside the tree so that signoff's fault copies stay small.
-VENV ?= /tmp/wellmatch-venv-lcapy-1.26
-PYTEST := $(VENV)/bin/pytest
+# The derivation test's own Python, outside the tree so that signoff's fault copies stay small,
+# and named after the checkout so that no two checkouts share it.
+CHECKOUT := $(shell printf '%s' '$(CURDIR)' | sha1sum | cut -c1-12)
+VENV ?= /tmp/wellmatch-venv-lcapy-1.26-$(CHECKOUT)
+PYTEST := $(VENV)/bin/python -m pytest
 VENV_READY := $(VENV)/installed
 
 TABLES := $(BUILD)/tables/least_noise.csv
@@ -60,12 +62,12 @@ test: unit derivation cases-unit check predict signoff klvs
 unit: all
 	$(CARGO) test --release --locked
 
-# A venv left without its stamp is half made (an earlier run stopped), so it is made anew.
+# The venv is made beside its place and renamed into it whole, so a stopped run leaves no half-made one.
+# Its console scripts keep the old path after the rename, so pytest runs through its python.
 $(VENV_READY):
-	rm -rf $(VENV)
-	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --no-cache-dir lcapy==1.26 pytest==9.2.0
-	touch $@
+	part=$(VENV).part.$$$$ && rm -rf $$part && python3 -m venv $$part && \
+	  $$part/bin/python -m pip install --quiet --no-cache-dir lcapy==1.26 pytest==9.2.0 && \
+	  touch $$part/installed && rm -rf $(VENV) && mv -T $$part $(VENV)
 
 derivation: $(TOOL) $(VENV_READY)
 	WELLMATCH=$(CURDIR)/$(TOOL) $(PYTEST) -q tests/test_derivation.py

@@ -144,7 +144,7 @@ The JSON is written with serde_json, pretty-printed, with its keys in a fixed or
 | `ideal.ef_m1`, `ideal.ef_rf`, `ideal.ef_a`, `ideal.noise_factor` | the noise of M1, RF and M2 at `out` in the idealised circuit |
 | `ideal.input_pole_hz`, `ideal.noise_factor_at_f` | the paper's formulas (f_p = 1/(pi Rs C_X) and eq. 13) written in the test, on the derived ideal noise factor, because they are the paper's approximations |
 
-The lcapy test does not compare the point's name or the `gate` block (the resistance of a finger and of M2, the share, the widest finger and the search limit). `tests/equations.rs` checks these against hand calculations written in the test. `make test` installs lcapy and pytest into a virtual environment of its own (`/tmp/wellmatch-venv-lcapy-1.26` by default, `VENV=` sets another).
+The lcapy test does not compare the point's name or the `gate` block (the resistance of a finger and of M2, the share, the widest finger and the search limit). `tests/equations.rs` checks these against hand calculations written in the test. `make test` installs lcapy and pytest into a virtual environment of its own (`/tmp/wellmatch-venv-lcapy-1.26-` followed by a hash of the checkout's path by default, `VENV=` sets another).
 
 ## The layout check
 
